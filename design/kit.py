@@ -1,0 +1,143 @@
+# ----------------------------------------------------------------------------
+# kit.py    corner headers and netlists for own decks
+# ----------------------------------------------------------------------------
+"""Corner header and cell netlist for decks run outside signoff.
+
+Inside a signoff run the command benches get $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, and these are used as they are. Make targets run the same
+scripts without signoff, so the header is written here from the locked corner
+table and the netlist is the concatenation of circuits/.
+"""
+import os
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "wrap.limits.toml"
+COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+
+# leaf cells in dependency order; parents come last
+CELLS = ["coil_pi", "vco_core", "cml2cmos", "tspc_div2", "pfd", "cp",
+         "loop_filter", "bias"]
+PARENTS = ["div32", "wrap_top"]
+
+MODELS = ["models_global", "models_fet", "models_bjt", "models_diodes",
+          "models_resistors", "models_capacitors"]
+
+
+class KitError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {row["name"]: row for row in table["corner"]}
+
+
+def corner_row(name=None, process=None, temp=None, vdd=None):
+    """Corner by name, or by process with an optional temperature and supply.
+
+    A process that matches a named corner takes that corner's supply and
+    res/cap skew, so CORNER=ss TEMP=125 is the slow, hot corner.
+    """
+    table = corners()
+    if name is not None:
+        if name not in table:
+            raise KitError(f"unknown corner {name!r}; known: {', '.join(table)}")
+        row = dict(table[name])
+    else:
+        if process is None:
+            raise KitError("give a corner name or a process")
+        matches = [row for row in table.values() if row["process"] == process]
+        if not matches and process not in ("tt", "ss", "ff", "sf", "fs"):
+            raise KitError(f"unknown process {process!r}")
+        row = dict(matches[0]) if matches else {"name": process, "process": process,
+                                                  "vdd": 1.8, "temp": 27}
+    if temp is not None:
+        row["temp"] = float(temp)
+    if vdd is not None:
+        row["vdd"] = float(vdd)
+    row.setdefault("res", "typical")
+    row.setdefault("cap", "typical")
+    return row
+
+
+def header_text(row):
+    process = row["process"]
+    res = {"high": "high", "low": "low"}.get(row.get("res"), "nom")
+    cap = {"high": "high", "low": "low"}.get(row.get("cap"), "nom")
+    rescap_res = {"nom": "typical"}.get(res, res)
+    rescap_cap = {"nom": "typical"}.get(cap, cap)
+    if not COMBINED.is_dir():
+        raise KitError(f"kit models not found under {COMBINED}")
+    lines = [f"* {row['name']}",
+             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1",
+             ".param mismatch_factor=1",
+             f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
+             f".include {COMBINED}/continuous/parameters_res_{res}.spice",
+             f".include {COMBINED}/continuous/parameters_cap_{cap}.spice"]
+    lines += [f".include {COMBINED}/continuous/{name}.spice" for name in MODELS]
+    lines += [f".include {COMBINED}/corners/{process}.spice",
+              f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+              f".include {COMBINED}/rescap/res_{rescap_res}__cap_{rescap_cap}.spice",
+              f".include {COMBINED}/rescap/res_{rescap_res}__cap_{rescap_cap}__lin.spice",
+              ".option seed=1",
+              f".temp {row['temp']:g}",
+              f".param vdd={row['vdd']:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist_text(cells=None):
+    names = cells or CELLS
+    parts = []
+    for name in names:
+        path = ROOT / "circuits" / f"{name}.sp"
+        if not path.is_file():
+            raise KitError(f"missing circuit {path}")
+        parts.append(path.read_text())
+    return "\n".join(parts)
+
+
+def setup(workdir, corner=None, process=None, temp=None, vdd=None, cells=None):
+    """Return (header, netlist, row) paths for a run in workdir.
+
+    Under signoff the environment's files are used and the corner comes from
+    SIGNOFF_* variables. Otherwise both files are written into workdir. The
+    netlist holds leaf cells only; decks include div32 and wrap_top from
+    circuits/ themselves.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    if os.environ.get("SIGNOFF_HEADER"):
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        for path in (header, netlist):
+            if not path.is_file():
+                raise KitError(f"signoff file missing: {path}")
+        row = {"name": os.environ.get("SIGNOFF_CORNER", "?"),
+               "process": os.environ.get("SIGNOFF_PROCESS", "?"),
+               "vdd": float(os.environ["SIGNOFF_VDD"]),
+               "temp": float(os.environ["SIGNOFF_TEMP"]),
+               "res": os.environ.get("SIGNOFF_RES", "typ"),
+               "cap": os.environ.get("SIGNOFF_CAP", "typ")}
+        return header, netlist, row
+    row = corner_row(corner, process, temp, vdd)
+    header = workdir / "header.spice"
+    header.write_text(header_text(row))
+    netlist = workdir / "cells.spice"
+    netlist.write_text(netlist_text(cells))
+    return header, netlist, row
+
+
+if __name__ == "__main__":
+    import argparse
+    parser = argparse.ArgumentParser(description="print a corner header for ngspice")
+    parser.add_argument("corner", help="tt, ss_hot, ff_cold, or a process with --temp")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vdd", type=float)
+    args = parser.parse_args()
+    named = args.corner in corners()
+    print(header_text(corner_row(args.corner if named else None,
+                                 None if named else args.corner, args.temp, args.vdd)), end="")

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+# spice.py    batch ngspice runs and their results
+# ----------------------------------------------------------------------------
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+FATAL = re.compile(r"(^|\s)(error|fatal)\b|could not find|unknown (subckt|model)|"
+                   r"no such|singular matrix|timestep too small",
+                   re.IGNORECASE)
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def run(deck, workdir, name="run", timeout=1800, expect=()):
+    """Run one batch deck; return (measures, log text).
+
+    Fails on a non-zero exit, on any error line, and on a measure named in
+    expect that ngspice did not print, because a failed meas keeps no value.
+    """
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    log = workdir / f"{name}.log"
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as exc:
+        raise SpiceError("ngspice is not installed") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise SpiceError(f"{name}: ngspice ran past {timeout} s") from exc
+    text = done.stdout + done.stderr
+    log.write_text(text)
+    bad = [line for line in text.splitlines() if FATAL.search(line)
+           and "warning" not in line.lower()]
+    if done.returncode != 0 or bad:
+        raise SpiceError(f"{name}: ngspice failed (exit {done.returncode}); "
+                         f"see {log}: " + "; ".join(bad[:3]))
+    measures = parse_measures(text)
+    missing = [key for key in expect if key.lower() not in measures]
+    if missing:
+        raise SpiceError(f"{name}: no value for {', '.join(missing)}; see {log}")
+    return measures, text
+
+
+def parse_measures(text):
+    values = {}
+    for line in text.splitlines():
+        match = MEASURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file written with 'set wr_singlescale'.
+
+    Returns the time (or sweep) axis and one array per named column.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"missing data file {path}")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != len(columns) + 1:
+        raise SpiceError(f"{path}: {data.shape[1]} columns, expected {len(columns) + 1}")
+    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(columns)}
