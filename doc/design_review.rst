@@ -1,0 +1,81 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    faults found in the plan, and their cover
+.. ----------------------------------------------------------------------------
+
+=====================
+WRAP design review
+=====================
+
+1. Findings on the plan
+=======================
+
+The plan was worked through by hand before any circuit existed: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each fault below came with a failing case. The plan was fixed for each, and no limit was eased. The last column names the test or run that covers the fault, or the later work that will, and says plainly where that cover is not built yet.
+
+The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The logic's flip-flops clocked at 100 MHz in standby cost about 2.6 uA each, near 200 uA in all against 50 uA.
+     - High
+     - One kit clock gate stops the reference into wrap_ctrl and the pfd in standby. Only a two-flop wake synchroniser runs.
+     - standby_current row with the routed logic in the deck. Not built yet (standby bench and logic are pending).
+   * - 2
+     - With the oscillator off, cml2cmos would sit at its trip point and draw current, or leave ck at mid-rail into div32.
+     - High
+     - en low opens every self-bias loop and clamps ck low and ckb high.
+     - benches/buf_enable (ck and ckb at the rails, supply current). standby_current row later.
+   * - 3
+     - The control node is unheld in standby, drifts with leakage, and C1 recovers at wake only through R1 x C1, so relock at ss_hot takes 2.9 to 3.1 us.
+     - High
+     - In standby the preset tap holds the control node through the ladder (hold), about 5 uA.
+     - cp hold path in benches/cp_codes. Standby deck with a leakage case and the relock row are pending.
+   * - 4
+     - Correcting 1 ns at a 2 MHz crossover with 80 MHz/V takes the pump node past its range, so relock is not linear and takes 3.2 to 3.5 us.
+     - High
+     - K_vco 120 MHz/V, Icp 1.33 mA, preset at the predicted lock voltage, pump range 0.35 to 1.35 V at ss_hot, and the model carries the fitted range.
+     - Pump range in benches/cp_codes. relock (model) and settle rows are pending.
+   * - 5
+     - The first TSPC stage is too slow at ss_hot (half a period at 3.28 GHz is 152 ps), and a divider that drops cycles misleads band search.
+     - High
+     - The first stage has lvt devices and its own sizing and must toggle at 3.6 GHz at ss_hot with the real buffer edge and stage 2 as load.
+     - benches/div_first_stage at tt, ss_hot and ff_cold. lock_corners row.
+   * - 6
+     - With coarse counts and low K_vco, lock lands at 1.33 V at ff_cold and 0.397 V at ss_hot.
+     - Medium
+     - 2048-cycle counts with a final neighbour comparison, centre tap at 0.47 of vdd, K_vco at least 90 MHz/V.
+     - K_vco per band in the vco bench. cold_start_vctrl row (model) is pending.
+   * - 7
+     - Trim at mid-rail measures a secant slope while lock can sit 0.36 V away, so fc falls to 1.28 to 1.46 MHz.
+     - Medium
+     - Trim in two steps, the second centred on the predicted lock voltage. Varactor slices at staggered bias.
+     - bandwidth row (model). Pending.
+   * - 8
+     - An exact-count lock detector almost never sees 16 exact windows because the fb skew drifts across the sampling edge.
+     - Medium
+     - Lock on an error of at most one count, loss of lock at two or more, Gray-coded counter handed over after the window.
+     - Logic bench case sweeping the fb skew. Pending.
+   * - 9
+     - Four binary trim bits cannot give both 3.5 : 1 and steps under 13 %.
+     - Medium
+     - Icp = I_unit x (8 + t[2:0]) x (1 + t3), 3.75 : 1 with steps of at most 12.5 %.
+     - benches/cp_codes prints each code's current. tests/test_pump.py checks the ladder is monotonic, spans 3.5 : 1 and steps by at most 12.5 %.
+   * - 10
+     - A divider reset with its outputs low gives fb about 1 ns after release, so the detector corrects a 9 ns lead instead of a 1 ns lag.
+     - Low
+     - div32's reset state puts the first fb edge 32 input cycles after release, and the detector is enabled on the release edge.
+     - benches/div32_reset prints the cycles to the first fb edge. The loop bench starts this way.
+   * - 11
+     - With MIM 11.5 % high and a narrowed band, adjacent bands overlap by only 29.3 %.
+     - Low
+     - Band width at least 3 band steps (K_vco 120 MHz/V).
+     - band_overlap row (vco bench) at every corner.
+
+Noise on the varactor bias vvar enters at the full K_vco (100 nV/sqrt(Hz) costs about 0.4 ps). It was raised without a failing row. vvar is filtered below 10 kHz, and the noise run must list vvar's share once it exists.
