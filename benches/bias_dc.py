@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# bias_dc.py    bias currents, vvar, standby and start-up
+# ----------------------------------------------------------------------------
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from design import kit, spice                          # noqa: E402
+from design import bias_measure as measure             # noqa: E402
+
+OUTPUTS   = ("ivco", "icp", "ibuf")
+# far-end diode of each block, width and length in um
+LOADS     = {"ivco": (5.0, 0.3), "icp": (10.0, 1.0), "ibuf": (2.0, 0.5)}
+# the oscillator's varactor ladder, about 330 kohm to vss
+LADDER_L  = 350
+SUPPLIES  = (1.71, 1.89)
+TEMPS     = (-40, 125)
+RAMP      = 100e-6
+HOLD      = 10e-6
+STANDBY   = 5e-6
+WAKE      = 5e-6
+
+
+def load_lines(vdd_node):
+    lines = []
+    for port in OUTPUTS:
+        w, l = LOADS[port]
+        lines += [f"Cw_{port} {port} 0 20f",
+                  f"Vsense_{port} {port} {port}_load 0",
+                  f"Xload_{port} {port}_load {port}_load 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} "
+                  f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"]
+    lines.append("Cw_vvar vvar 0 20f")
+    lines.append("Vsense_vvar vvar vvar_load 0")
+    lines.append(f"Xladder vvar_load 0 0 sky130_fd_pr__res_high_po w=0.35 l={LADDER_L:g}")
+    lines.append(f"Xbias en ivco icp ibuf vvar {vdd_node} 0 bias")
+    return lines
+
+
+def dc_deck(header, netlist, vdd, temp):
+    currents = " ".join(f"i(vsense_{p})" for p in OUTPUTS)
+    sweep = []
+    for t in TEMPS:
+        sweep += [f"option temp={t:g}", f"dc vdd {SUPPLIES[0]:g} {SUPPLIES[1]:g} 0.01",
+                  f"wrdata sweep_{'cold' if t < 0 else 'hot'}.txt {currents} v(vvar)"]
+    lines = ["bias_dc: bias currents and vvar", f".include {header}", f".include {netlist}",
+             f"Vdd vdd 0 {vdd:g}", f"Ven en 0 {vdd:g}"] + load_lines("vdd") + [
+        ".control", "set num_threads=1", "set wr_singlescale",
+        "op",
+        f"print {currents} v(vvar) i(vdd) > op_on.txt",
+        "alter ven dc=0",
+        "op",
+        "print i(vdd) i(vsense_vvar) " + currents + " > op_standby.txt",
+        "alter ven dc=" + f"{vdd:g}"] + sweep + [f"option temp={temp:g}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def startup_deck(header, netlist, vdd, temp):
+    """Slow supply ramp with en high, then standby and wake."""
+    sleep, wake = RAMP + HOLD, RAMP + HOLD + STANDBY
+    stop = wake + WAKE
+    en = (f"pwl 0 0 {RAMP:.3e} {vdd:g} {sleep:.4e} {vdd:g} {sleep + 1e-9:.4e} 0 "
+          f"{wake:.4e} 0 {wake + 1e-9:.4e} {vdd:g}")
+    runs = []
+    for t in TEMPS:
+        runs += [f"option temp={t:g}", f"tran 1n {stop:.4e} 0 5n",
+                 f"wrdata startup_{'cold' if t < 0 else 'hot'}.txt v(vdd) "
+                 + " ".join(f"i(vsense_{p})" for p in OUTPUTS)]
+    lines = ["bias_startup: slow supply ramp", f".include {header}", f".include {netlist}",
+             f"Vdd vdd 0 pwl 0 0 {RAMP:.3e} {vdd:g}", f"Ven en 0 {en}"
+             ] + load_lines("vdd") + [
+        ".control", "set num_threads=1", "set wr_singlescale"] + runs + [
+        f"option temp={temp:g}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    corner = os.environ.get("SIGNOFF_CORNER") or (sys.argv[1] if len(sys.argv) > 1 else "tt")
+    default = ROOT / "build" / "bias_dc" / corner
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or (sys.argv[2] if len(sys.argv) > 2 else default))
+    header, netlist, row = kit.setup(workdir, corner=corner, cells=["bias"])
+    vdd, temp = float(row["vdd"]), float(row["temp"])
+    results = {}
+
+    spice.run(dc_deck(header, netlist, vdd, temp), workdir, "bias_dc")
+    on = measure.read_print(workdir / "op_on.txt",
+                            [f"i(vsense_{p})" for p in OUTPUTS] + ["v(vvar)", "i(vdd)"])
+    standby = measure.read_print(workdir / "op_standby.txt", ["i(vdd)", "i(vsense_vvar)"]
+                                 + [f"i(vsense_{p})" for p in OUTPUTS])
+    for p in OUTPUTS:
+        results[f"{p}_ua"] = 1e6 * on[f"i(vsense_{p})"]
+    results["vvar_v"] = on["v(vvar)"]
+    results["supply_ua"] = -1e6 * on["i(vdd)"]
+    results["standby_ua"] = -1e6 * standby["i(vdd)"]
+    results["standby_vvar_load_ua"] = 1e6 * standby["i(vsense_vvar)"]
+    results["standby_output_na"] = 1e9 * measure.spread([[abs(standby[f"i(vsense_{p})"])]
+                                                         for p in OUTPUTS])[1]
+
+    # supply sweeps at both ends of the temperature range
+    columns = [f"i(vsense_{p})" for p in OUTPUTS] + ["v(vvar)"]
+    sweeps = {name: spice.read_wrdata(workdir / f"sweep_{name}.txt", columns)
+              for name in ("cold", "hot")}
+    for p in OUTPUTS:
+        currents = [wave[f"i(vsense_{p})"] for _, wave in sweeps.values()]
+        low, high = measure.spread(currents)
+        results[f"{p}_min_ua"], results[f"{p}_max_ua"] = 1e6 * low, 1e6 * high
+        results[f"{p}_supply_pct"] = measure.worst_supply_change(currents)
+    results["vvar_min_v"], results["vvar_max_v"] = measure.spread(
+        [wave["v(vvar)"] for _, wave in sweeps.values()])
+
+    # start-up from a slow ramp, held against the DC value at the same temperature
+    spice.run(startup_deck(header, netlist, vdd, temp), workdir, "bias_startup")
+    for name, (supply, wave) in sweeps.items():
+        final = float(np.interp(vdd, supply, wave["i(vsense_ivco)"]))
+        t, ramp = spice.read_wrdata(workdir / f"startup_{name}.txt",
+                                    ["v(vdd)"] + [f"i(vsense_{p})" for p in OUTPUTS])
+        ivco = ramp["i(vsense_ivco)"]
+        before = t < RAMP + HOLD
+        results[f"startup_{name}_us"] = 1e6 * measure.settle_time(t[before], ivco[before], final, 0.05)
+        wake = t >= RAMP + HOLD + STANDBY
+        results[f"wake_{name}_ns"] = 1e9 * (measure.settle_time(t[wake], ivco[wake], final, 0.05)
+                                            - (RAMP + HOLD + STANDBY))
+
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, kit.KitError, measure.MeasureError) as error:
+        print(f"bias_dc failed: {error}", file=sys.stderr)
+        sys.exit(1)
