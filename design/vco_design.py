@@ -1,0 +1,642 @@
+# ----------------------------------------------------------------------------
+# vco_design.py    oscillator Hopf point, averaging and transients
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from design import kit, spice, tank
+
+# ----------------------------------------------------------------------------
+# Operating point and limits
+# ----------------------------------------------------------------------------
+
+BANDS           = 16
+IREF            = 100e-6           # ivco from bias
+IBUF            = 50e-6            # ibuf from bias
+VTUNE_MID       = 0.47             # centre tap, share of vdd
+TUNE_RANGE      = (0.35, 1.35)     # pump output range at ss_hot, V
+TUNE_BAND       = 8
+TUNE_POINTS     = 5
+SWEEP_V         = 2.6              # largest differential voltage of the laws, V
+RAMP_LEG        = 0.2e-9           # one ramp leg, s, see ramp_legs
+RAMP_STEP       = 0.5e-12
+AC_START        = 2.2e9
+AC_STOP         = 4.8e9
+AC_POINTS       = 53
+COIL_SPAN       = 0.12             # local coil fit, share of frequency
+IREF_SWEEP      = (2e-6, 200e-6, 2e-6)
+SLOPE_STEP      = 0.01             # V either side of zero for the pair slope
+TRAN_STEP       = 5e-12            # 50 steps a cycle up to 4 GHz
+TRAN_STOP       = 40e-9
+TRAN_KEEP       = 20e-9
+KICK            = 2e-3             # start-up current pulse, A
+FREQ_LIMIT_PCT  = 1.0
+AMP_LIMIT_PCT   = 15.0
+SETTLE_PCT      = 1.0
+
+WIRE_OUT        = "10f"
+WIRE_LOCAL      = "5f"
+WIRE_LONG       = "20f"
+
+
+@dataclass
+class Setup:
+    header: Path
+    netlist: Path
+    row: dict
+    workdir: Path
+    vvar: float
+    jobs: int
+    buffer: bool = False
+    divider: bool = False
+    bias: bool = False
+    iref: float = IREF
+    ibuf: float = IBUF
+
+    @property
+    def vdd(self):
+        return float(self.row["vdd"])
+
+
+@dataclass
+class Case:
+    band: int
+    vtune: float
+    conductance: float = 0.0
+    coil_conductance: float = 0.0
+    core_loss: float = 0.0
+    cap_small: float = 0.0
+    cap_ramp0: float = 0.0
+    hopf: float = 0.0
+    inductance: float = 0.0
+    f0: float = 0.0
+    amp_model: float = 0.0
+    f_model: float = 0.0
+    grosz_ppm: float = 0.0
+    f_sim: float = None
+    amp_sim: float = None
+    settle_pct: float = None
+    tail_sim: float = None
+    notes: list = field(default_factory=list)
+
+    def freq_error_pct(self):
+        return 100.0 * (self.f_model - self.f_sim) / self.f_sim
+
+    def amp_error_pct(self):
+        return 100.0 * (self.amp_model - self.amp_sim) / self.amp_sim
+
+
+class DesignError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Waveform measurement
+# ----------------------------------------------------------------------------
+
+def rising_crossings(t, v):
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    if t.size != v.size or t.size < 3:
+        raise DesignError("waveform: too few points")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise DesignError("waveform: NaN or infinite samples")
+    if np.any(np.diff(t) <= 0):
+        raise DesignError("waveform: time does not increase")
+    centre = 0.5 * (np.max(v) + np.min(v))
+    x = v - centre
+    k = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
+    return t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+
+
+def measure_oscillation(t, v, min_cycles=8):
+    """Frequency, fundamental amplitude and settling of a periodic waveform.
+
+    The fundamental is projected over the whole cycles between the first and
+    last rising crossing. Settling compares the fundamental of the first and
+    second half of those cycles, in percent.
+    """
+    edges = rising_crossings(t, v)
+    if edges.size < min_cycles + 1:
+        raise DesignError(f"waveform: {max(edges.size - 1, 0)} cycles, "
+                          f"at least {min_cycles} needed")
+    cycles = edges.size - 1
+    freq = cycles / (edges[-1] - edges[0])
+
+    def fundamental(start, stop):
+        grid = np.linspace(start, stop, 64 * int(round((stop - start) * freq)) + 1)
+        sample = np.interp(grid, t, v)
+        phase = 2 * np.pi * freq * (grid - start)
+        cos_part = 2 * np.trapezoid(sample * np.cos(phase), grid) / (stop - start)
+        sin_part = 2 * np.trapezoid(sample * np.sin(phase), grid) / (stop - start)
+        return float(np.hypot(cos_part, sin_part))
+
+    half = cycles // 2
+    amplitude = fundamental(edges[0], edges[-1])
+    first = fundamental(edges[0], edges[half])
+    second = fundamental(edges[half], edges[2 * half])
+    settle = 100.0 * abs(second - first) / amplitude
+    return float(freq), amplitude, settle
+
+
+def ramp_capacitance(t, v, i, legs, trim=0.05, points=261):
+    """C(v) and the resistive current from a falling and a rising ramp.
+
+    legs gives (start, stop) times of the falling and then the rising leg,
+    both of the same speed. i = C dv/dt + i_dc on each leg, so the half
+    difference over the slope is C and the mean is i_dc.
+    """
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    i = np.asarray(i, float)
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise DesignError("ramp: NaN or infinite samples")
+    curves = []
+    for start, stop in legs:
+        span = stop - start
+        keep = (t >= start + trim * span) & (t <= stop - trim * span)
+        if np.count_nonzero(keep) < 20:
+            raise DesignError(f"ramp: too few samples in {start:.3g} to {stop:.3g} s")
+        leg_v, leg_i = v[keep], i[keep]
+        slope = np.polyfit(t[keep], leg_v, 1)[0]
+        order = np.argsort(leg_v)
+        curves.append((leg_v[order], leg_i[order], slope))
+    (down_v, down_i, down_slope), (up_v, up_i, up_slope) = curves
+    if down_slope >= 0 or up_slope <= 0:
+        raise DesignError("ramp: legs are not falling then rising")
+    if abs(up_slope + down_slope) > 0.02 * up_slope:
+        raise DesignError("ramp: legs differ in speed")
+    low = max(down_v[0], up_v[0])
+    high = min(down_v[-1], up_v[-1])
+    reach = min(-low, high)
+    if reach <= 0:
+        raise DesignError("ramp: legs do not span zero")
+    grid = np.linspace(-reach, reach, points)
+    falling = np.interp(grid, down_v, down_i)
+    rising = np.interp(grid, up_v, up_i)
+    capacitance = (rising - falling) / (up_slope - down_slope)
+    return grid, capacitance, 0.5 * (rising + falling)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def band_bits(band):
+    if not 0 <= band < BANDS:
+        raise DesignError(f"band {band} outside 0 to {BANDS - 1}")
+    return [(band >> bit) & 1 for bit in range(4)]
+
+
+def _preamble(setup, title):
+    # The default reltol let one transient of a cap_var_lvt draft core stop
+    # with a time step too small, so every deck runs at 1e-4.
+    return [f"* {title}",
+            f".include {setup.header}",
+            f".include {setup.netlist}",
+            ".options method=trap reltol=1e-4"]
+
+
+def _core(setup, band, vtune, iref=None, biased=False):
+    lines = ["Vdd vdd 0 {vdd}",
+             "Ven en 0 {vdd}",
+             f"Cw_iref iref 0 {WIRE_LONG}",
+             f"Vtune vtune 0 {vtune:.6g}",
+             f"Cw_vtune vtune 0 {WIRE_LONG}",
+             f"Cw_vvar vvar 0 {WIRE_LONG}"]
+
+    # bias block, or ideal sources at its currents for the model sweeps
+    if biased:
+        lines += ["Xbias en ivco icp ibuf vvar vdd 0 bias",
+                  "Vsense ivco iref 0",
+                  f"Cw_ivco ivco 0 {WIRE_LONG}",
+                  "Vsbuf ibuf ibuf_in 0",
+                  f"Cw_ibuf ibuf 0 {WIRE_LONG}",
+                  f"Cw_icp icp 0 {WIRE_LONG}",
+                  "XMicp icp icp 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 "
+                  "ad=1.45 as=1.45 pd=10.58 ps=10.58"]
+        if not setup.buffer:
+            lines += ["XMibuf ibuf_in ibuf_in 0 0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 nf=1 "
+                      "ad=1.45 as=1.45 pd=10.58 ps=10.58"]
+    else:
+        lines += [f"Iref vdd iref {setup.iref if iref is None else iref:.6g}",
+                  f"Vvar vvar 0 {setup.vvar:.6g}",
+                  f"Ibuf vdd ibuf_in {setup.ibuf:.6g}"]
+        if not setup.buffer:
+            lines += ["Rbuf ibuf_in 0 1k"]
+
+    for bit, level in enumerate(band_bits(band)):
+        lines.append(f"Vb{bit} b{bit} 0 {'{vdd}' if level else '0'}")
+    lines += ["Xcore outp outn vtune vvar b0 b1 b2 b3 iref en vdd 0 vco_core",
+              f"Cw_outp outp 0 {WIRE_OUT}",
+              f"Cw_outn outn 0 {WIRE_OUT}"]
+
+    # buffer and first divider as load
+    if setup.buffer:
+        lines += ["Xbuf outp outn ck ckb ibuf_in en vdd 0 cml2cmos",
+                  f"Cw_ck ck 0 {WIRE_LOCAL}",
+                  f"Cw_ckb ckb 0 {WIRE_LOCAL}"]
+        if setup.divider:
+            lines += ["Vrst rst 0 0",
+                      "Xdiv ck q rst vdd 0 tspc_div2",
+                      f"Cw_q q 0 {WIRE_LOCAL}"]
+    return lines
+
+
+def deck_bias(setup):
+    lines = _preamble(setup, "vco_design bias operating point")
+    lines += _core(setup, 0, VTUNE_MID * setup.vdd, biased=True)
+    lines += ["Vct ct 0 {vdd}", "Xcoil outp outn ct coil_pi"]
+    lines += _control(["op",
+                       "let ivco = i(vsense)", "let ibuf = i(vsbuf)",
+                       "let vvar_op = v(vvar)", "let tail = -i(vct)",
+                       "print ivco", "print ibuf", "print vvar_op", "print tail"])
+    return "\n".join(lines)
+
+
+def _control(body):
+    return [".control", "set num_threads=1", "set wr_singlescale"] + body + [".endc", ".end", ""]
+
+
+def deck_tail(setup):
+    start, stop, step = IREF_SWEEP
+    lines = _preamble(setup, "vco_design tail current against iref")
+    lines += _core(setup, 0, VTUNE_MID * setup.vdd)
+    lines += ["Vct ct 0 {vdd}", "Xcoil outp outn ct coil_pi"]
+    lines += _control([f"dc Iref {start:.6g} {stop:.6g} {step:.6g}",
+                       "let tail = -i(vct)",
+                       "wrdata tail.dat tail v(outp) v(outn)"])
+    return "\n".join(lines)
+
+
+def deck_pair(setup, vcm):
+    start, stop, step = IREF_SWEEP
+    lines = _preamble(setup, "vco_design pair current law")
+    lines += _core(setup, 0, VTUNE_MID * setup.vdd)
+    lines += ["Vctl ctl 0 0",
+              f"Bp outp 0 V = {vcm:.6g} + v(ctl)/2",
+              f"Bn outn 0 V = {vcm:.6g} - v(ctl)/2"]
+    body = [f"dc Vctl {-SWEEP_V:.6g} {SWEEP_V:.6g} 0.01",
+            "let id = (i(bn) - i(bp))/2",
+            "wrdata pair_law.dat id"]
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        body += [f"alter vctl dc = {sign * SLOPE_STEP:.6g}",
+                 f"dc Iref {start:.6g} {stop:.6g} {step:.6g}",
+                 "let id = (i(bn) - i(bp))/2",
+                 f"wrdata pair_{name}.dat id"]
+    lines += _control(body)
+    return "\n".join(lines)
+
+
+def deck_coil(setup):
+    lines = _preamble(setup, "vco_design coil admittance")
+    lines += ["Vct ct 0 {vdd}",
+              "Xcoil outp outn ct coil_pi",
+              "Vp outp 0 dc {vdd} ac 0.5",
+              "Vn outn 0 dc {vdd} ac 0.5 180"]
+    lines += _control([f"ac lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}",
+                       "let y = (i(vn) - i(vp))/2",
+                       "let yr = real(y)", "let yi = imag(y)",
+                       "wrdata coil.dat yr yi"])
+    return "\n".join(lines)
+
+
+def ramp_legs():
+    # Legs of 0.2 ns are needed because the varactor gates recharge through
+    # their 50 kOhm bias resistors in tens of ns, and a slower ramp reads
+    # part of the coupling capacitance as tank capacitance.
+    return ((RAMP_LEG, 3 * RAMP_LEG), (3 * RAMP_LEG, 5 * RAMP_LEG))
+
+
+def deck_core(setup, band, vtune, vcm, tag):
+    """Small-signal admittance at the operating point, then the ramp."""
+    leg = RAMP_LEG
+    times = [0, leg, 3 * leg, 5 * leg]
+    levels = [0, SWEEP_V, -SWEEP_V, SWEEP_V]
+    pwl_p = " ".join(f"{t:.6g} {vcm + x / 2:.6g}" for t, x in zip(times, levels))
+    pwl_n = " ".join(f"{t:.6g} {vcm - x / 2:.6g}" for t, x in zip(times, levels))
+    lines = _preamble(setup, f"vco_design core admittance and ramp, {tag}")
+    lines += _core(setup, band, vtune)
+    lines += [f"Vp outp 0 dc {vcm:.6g} ac 0.5 pwl({pwl_p})",
+              f"Vn outn 0 dc {vcm:.6g} ac 0.5 180 pwl({pwl_n})"]
+    lines += _control([f"ac lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}",
+                       "let y = (i(vn) - i(vp))/2",
+                       "let yr = real(y)", "let yi = imag(y)",
+                       f"wrdata core_{tag}.dat yr yi",
+                       f"tran {RAMP_STEP:.6g} {5 * leg:.6g} 0 {RAMP_STEP:.6g}",
+                       "let vd = v(outp) - v(outn)",
+                       "let id = (i(vn) - i(vp))/2",
+                       f"wrdata ramp_{tag}.dat vd id"])
+    return "\n".join(lines)
+
+
+def deck_transient(setup, band, vtune, vcm, tag):
+    lines = _preamble(setup, f"vco_design oscillator transient, {tag}")
+    lines += _core(setup, band, vtune, biased=setup.bias)
+    # A short current pulse starts the oscillation. An .ic across the coil
+    # would set a large inductor current at the operating point instead.
+    lines += ["Vct ct 0 {vdd}", "Xcoil outp outn ct coil_pi",
+              f"Ikick outn outp pulse(0 {KICK:.6g} 0 20p 20p 100p 1)"]
+    lines += _control([f"tran {TRAN_STEP:.6g} {TRAN_STOP:.6g} {TRAN_KEEP:.6g} {TRAN_STEP:.6g}",
+                       "let vd = v(outp) - v(outn)",
+                       "let tail = -i(vct)",
+                       f"wrdata tran_{tag}.dat vd tail"])
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def _run(setup, deck, name):
+    spice.run(deck, setup.workdir, name)
+
+
+def _parallel(setup, jobs):
+    with ThreadPoolExecutor(max_workers=setup.jobs) as pool:
+        for future in [pool.submit(_run, setup, deck, name) for deck, name in jobs]:
+            future.result()
+
+
+def _read(setup, name, columns):
+    return spice.read_wrdata(setup.workdir / name, columns)
+
+
+def tag_of(band, vtune):
+    return f"b{band:02d}_v{int(round(vtune * 1000)):04d}"
+
+
+def cases(setup):
+    mid = VTUNE_MID * setup.vdd
+    chosen = [Case(band, mid) for band in range(BANDS)]
+    points = np.linspace(*TUNE_RANGE, TUNE_POINTS)
+    points[np.argmin(np.abs(points - mid))] = mid
+    chosen += [Case(TUNE_BAND, float(vtune)) for vtune in points if vtune != mid]
+    return chosen
+
+
+def analyse(setup, transients=True):
+    """Build the tank model at the corner, predict, and run the transients."""
+    bias_tail = None
+    if setup.bias:
+        found, _ = spice.run(deck_bias(setup), setup.workdir, "bias",
+                             expect=["ivco", "ibuf", "vvar_op", "tail"])
+        if not 0.2 * IREF < found["ivco"] < 5 * IREF:
+            raise DesignError(f"bias gives {found['ivco'] * 1e6:.3g} uA of ivco")
+        setup.iref, setup.ibuf, setup.vvar = found["ivco"], found["ibuf"], found["vvar_op"]
+        bias_tail = found["tail"]
+
+    _parallel(setup, [(deck_tail(setup), "tail"), (deck_coil(setup), "coil")])
+
+    # operating point
+    iref_axis, tail_data = _read(setup, "tail.dat", ["tail", "outp", "outn"])
+    tails = tail_data["tail"]
+    tail_nominal = float(np.interp(setup.iref, iref_axis, tails))
+    vcm = float(np.interp(setup.iref, iref_axis, 0.5 * (tail_data["outp"] + tail_data["outn"])))
+    if tail_nominal <= 0 or not np.all(np.isfinite(tails)):
+        raise DesignError("tail sweep: no tail current")
+
+    # coil
+    coil_freq, coil = _read(setup, "coil.dat", ["yr", "yi"])
+    coil_y = coil["yr"] + 1j * coil["yi"]
+    inductance, coil_cap = tank.fit_coil(coil_freq, coil_y)
+
+    # pair law and slope against tail
+    _run(setup, deck_pair(setup, vcm), "pair")
+    law_v, law = _read(setup, "pair_law.dat", ["id"])
+    law_v, law_i = tank.check_curve(law_v, law["id"], "pair current law", min_points=50)
+    slope_nominal = tank.slope_at_origin(law_v, law_i)
+    sweep_axis, plus = _read(setup, "pair_plus.dat", ["id"])
+    _, minus = _read(setup, "pair_minus.dat", ["id"])
+    slopes = (plus["id"] - minus["id"]) / (2 * SLOPE_STEP)
+    slope_tails = np.interp(sweep_axis, iref_axis, tails)
+
+    # core admittance and capacitance law
+    chosen = cases(setup)
+    _parallel(setup, [(deck_core(setup, c.band, c.vtune, vcm, tag_of(c.band, c.vtune)),
+                       f"core_{tag_of(c.band, c.vtune)}") for c in chosen])
+
+    for case in chosen:
+        tag = tag_of(case.band, case.vtune)
+        core_freq, core = _read(setup, f"core_{tag}.dat", ["yr", "yi"])
+        t, ramp = _read(setup, f"ramp_{tag}.dat", ["vd", "id"])
+        cap_v, cap, _ = ramp_capacitance(t, ramp["vd"], ramp["id"], ramp_legs())
+        cap_v, cap = tank.check_curve(cap_v, cap, f"capacitance law {tag}", min_points=50)
+        case.cap_ramp0 = float(np.interp(0.0, cap_v, cap))
+
+        def coil_at(freq):
+            near = np.abs(coil_freq - freq) <= COIL_SPAN * freq
+            return tank.fit_coil(coil_freq[near], coil_y[near])
+
+        # The core's AC conductance holds the pair's own slope, which the
+        # current law already carries, so it is taken out of the tank loss.
+        def small_signal(freq):
+            omega = 2 * np.pi * freq
+            coil_g = tank.interpolate(coil_freq, coil_y.real, freq)
+            core_g = tank.interpolate(core_freq, core["yr"], freq) - slope_nominal
+            core_c = tank.interpolate(core_freq, core["yi"], freq) / omega
+            return coil_g, core_g, core_c
+
+        # Hopf point at the small-signal resonance
+        f0 = tank.averaged_frequency(inductance, cap_v, cap, 0.0, coil_cap)
+        for _ in range(3):
+            coil_g, core_g, core_c = small_signal(f0)
+            local_l, local_c = coil_at(f0)
+            f0 = 1 / (2 * np.pi * np.sqrt(local_l * (core_c + local_c)))
+        case.f0 = f0
+        case.cap_small = core_c
+        case.coil_conductance, case.core_loss = coil_g, core_g
+        case.conductance = coil_g + core_g
+        case.hopf = tank.hopf_current(slope_tails, slopes, case.conductance)
+
+        # averaging with the conductance at the averaged frequency
+        freq = f0
+        for _ in range(4):
+            coil_g, core_g, _ = small_signal(freq)
+            conductance = coil_g + core_g
+            amplitude = tank.averaged_amplitude(law_v, law_i, conductance)
+            local_l, local_c = coil_at(freq)
+            freq = tank.averaged_frequency(local_l, cap_v, cap, amplitude, local_c)
+        case.inductance = local_l
+        omega = 2 * np.pi * freq
+        c_eff = tank.effective_capacitance(cap_v, cap, amplitude) + local_c
+        shift = tank.groszkowski_shift(law_v, law_i, amplitude, omega, c_eff)
+        case.grosz_ppm = 1e6 * shift
+        case.f_model = freq * (1 + shift)
+        case.amp_model = amplitude
+        case.conductance = conductance
+        if amplitude == 0:
+            case.notes.append("below Hopf")
+
+    # transients
+    if transients:
+        runs = [c for c in chosen if c.amp_model > 0]
+        _parallel(setup, [(deck_transient(setup, c.band, c.vtune, vcm, tag_of(c.band, c.vtune)),
+                           f"tran_{tag_of(c.band, c.vtune)}") for c in runs])
+        for case in runs:
+            t, wave = _read(setup, f"tran_{tag_of(case.band, case.vtune)}.dat", ["vd", "tail"])
+            case.f_sim, case.amp_sim, case.settle_pct = measure_oscillation(t, wave["vd"])
+            case.tail_sim = float(np.mean(wave["tail"]))
+            if case.settle_pct > SETTLE_PCT:
+                case.notes.append("not settled")
+
+    return {"corner": setup.row, "vcm": vcm, "inductance": inductance,
+            "coil_cap": coil_cap, "tail": tail_nominal, "slope": slope_nominal,
+            "cases": chosen, "buffer": setup.buffer, "divider": setup.divider,
+            "tail_design": float(np.interp(IREF, iref_axis, tails)),
+            "bias": setup.bias, "iref": setup.iref, "vvar": setup.vvar, "bias_tail": bias_tail}
+
+
+# ----------------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------------
+
+def worst_hopf(result):
+    bands = [c for c in result["cases"] if c.vtune == VTUNE_MID * float(result["corner"]["vdd"])]
+    if not bands:
+        raise DesignError("no band cases")
+    return max(bands, key=lambda c: c.hopf)
+
+
+def misses(case):
+    marks = []
+    if case.f_sim is None:
+        marks.append("no transient")
+        return marks
+    if abs(case.freq_error_pct()) > FREQ_LIMIT_PCT:
+        marks.append("FREQ MISS")
+    if abs(case.amp_error_pct()) > AMP_LIMIT_PCT:
+        marks.append("AMP MISS")
+    return marks
+
+
+def _span(values, scale):
+    values = [v * scale for v in values if v is not None]
+    return f"{min(values):8.3f} to {max(values):.3f}" if values else "       -"
+
+
+def report(result):
+    row = result["corner"]
+    worst = worst_hopf(result)
+    ratio = result["tail"] / worst.hopf
+    nan = float("nan")
+    lines = [f"Corner {row['name']} (process {row['process']}, {float(row['vdd']):g} V, "
+             f"{float(row['temp']):g} C), schematic",
+             "",
+             f"  L_t over the sweep   {result['inductance'] * 1e9:8.4f} nH",
+             f"  coil capacitance     {result['coil_cap'] * 1e15:8.2f} fF",
+             f"  output common mode   {result['vcm']:8.4f} V",
+             f"  pair slope at 0      {result['slope'] * 1e3:8.3f} mS",
+             f"  ivco into iref       {result['iref'] * 1e6:8.2f} uA "
+             f"({'bias block' if result['bias'] else 'ideal source'})",
+             f"  vvar                 {result['vvar']:8.4f} V",
+             f"  tail current         {result['tail'] * 1e3:8.3f} mA",
+             f"  tail at bias op      "
+             f"{'       -' if result['bias_tail'] is None else format(result['bias_tail'] * 1e3, '8.3f')} mA",
+             f"  Hopf current         {worst.hopf * 1e3:8.3f} mA (band {worst.band}, worst)",
+             f"  tail over Hopf       {ratio:8.3f}",
+             f"  same at 100 uA ivco  {result['tail_design'] / worst.hopf:8.3f}",
+             f"  mean tail in runs    {_span([c.tail_sim for c in result['cases']], 1e3)} mA",
+             f"  buffer load          {'cml2cmos' if result['buffer'] else 'absent'}"
+             f"{' with tspc_div2' if result['divider'] else ''}",
+             ""]
+    lines.append(f"{'band':>4} {'vtune':>6} {'L_t nH':>7} {'R_t ohm':>7} {'C0 fF':>7} "
+                 f"{'C0r fF':>7} {'f0 GHz':>7} {'hopf mA':>7} {'f_kbm GHz':>9} "
+                 f"{'f_sim GHz':>9} {'err %':>6} {'A_kbm V':>7} {'A_sim V':>7} "
+                 f"{'err %':>6} {'settle %':>8}  notes")
+    for c in result["cases"]:
+        sim = c.f_sim is not None
+        lines.append(
+            f"{c.band:>4} {c.vtune:6.3f} {c.inductance * 1e9:7.4f} {1 / c.conductance:7.1f} "
+            f"{c.cap_small * 1e15:7.1f} {c.cap_ramp0 * 1e15:7.1f} {c.f0 / 1e9:7.4f} "
+            f"{c.hopf * 1e3:7.3f} {c.f_model / 1e9:9.4f} "
+            f"{(c.f_sim / 1e9 if sim else nan):9.4f} "
+            f"{(c.freq_error_pct() if sim else nan):6.2f} "
+            f"{c.amp_model:7.3f} {(c.amp_sim if sim else nan):7.3f} "
+            f"{(c.amp_error_pct() if sim else nan):6.2f} "
+            f"{(c.settle_pct if sim else nan):8.2f}  "
+            + " ".join(misses(c) + c.notes))
+    lines.append("")
+    tuning = sorted([c for c in result["cases"] if c.band == TUNE_BAND], key=lambda c: c.vtune)
+    lines.append(f"Tuning curve of band {TUNE_BAND}")
+    for c in tuning:
+        sim = f"{c.f_sim / 1e9:.4f}" if c.f_sim else "-"
+        lines.append(f"  vtune {c.vtune:5.3f} V   f_kbm {c.f_model / 1e9:.4f} GHz   "
+                     f"f_sim {sim} GHz")
+    lines += ["",
+              "C0 is the core capacitance from AC at the operating point and C0r from the ramp.",
+              "Amplitudes are the fundamental of v(outp) - v(outn), peak.",
+              f"Limits: {FREQ_LIMIT_PCT:g} % frequency, {AMP_LIMIT_PCT:g} % amplitude, "
+              "tail over Hopf at least 2 at ss_hot."]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Setup
+# ----------------------------------------------------------------------------
+
+def _has_subckt(text, name):
+    return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def make_setup(workdir, corner=None, process=None, temp=None, netlist=None, vvar=None,
+               jobs=None):
+    workdir = Path(workdir)
+    cells = ["coil_pi", "vco_core"] + [name for name in ("cml2cmos", "tspc_div2", "bias")
+                                       if (kit.ROOT / "circuits" / f"{name}.sp").is_file()]
+    header, cells_file, row = kit.setup(workdir, corner=corner, process=process, temp=temp,
+                                        cells=cells)
+    if netlist is not None:
+        cells_file = Path(netlist).resolve()
+        if not cells_file.is_file():
+            raise DesignError(f"missing netlist {cells_file}")
+    text = Path(cells_file).read_text()
+    for name in ("coil_pi", "vco_core"):
+        if not _has_subckt(text, name):
+            raise DesignError(f"netlist {cells_file} has no subcircuit {name}")
+    vdd = float(row["vdd"])
+    jobs = jobs or int(os.environ.get("WRAP_JOBS", "2"))
+    return Setup(header=Path(header).resolve(), netlist=Path(cells_file).resolve(), row=row,
+                 workdir=workdir, vvar=vdd / 2 if vvar is None else vvar, jobs=max(1, jobs),
+                 buffer=_has_subckt(text, "cml2cmos"), bias=_has_subckt(text, "bias"),
+                 divider=_has_subckt(text, "cml2cmos") and _has_subckt(text, "tspc_div2"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Hopf point and averaging of the oscillator")
+    parser.add_argument("--corner", help="tt, ss_hot or ff_cold")
+    parser.add_argument("--process", help="process with --temp, for example ss")
+    parser.add_argument("--temp", type=float)
+    parser.add_argument("--vvar", type=float, help="varactor bias without the bias block, V (default vdd/2)")
+    parser.add_argument("--netlist", help="cell netlist to use in place of circuits/")
+    parser.add_argument("--workdir", help="run folder")
+    parser.add_argument("--no-transient", action="store_true")
+    args = parser.parse_args(argv)
+    if args.corner is None and args.process is None:
+        args.corner = "tt"
+    name = args.corner or args.process + ("" if args.temp is None else f"_{args.temp:g}")
+    workdir = Path(args.workdir or f"/tmp/wrap-vco_design/{name}")
+    try:
+        setup = make_setup(workdir, corner=args.corner, process=args.process, temp=args.temp,
+                           netlist=args.netlist, vvar=args.vvar)
+        result = analyse(setup, transients=not args.no_transient)
+    except (kit.KitError, spice.SpiceError, tank.ModelError, DesignError) as exc:
+        print(f"vco_design: {exc}", file=sys.stderr)
+        return 1
+    text = report(result)
+    (workdir / "vco_design.txt").write_text(text)
+    print(text, end="")
+    failed = [c for c in result["cases"] if misses(c)]
+    if failed:
+        print(f"{len(failed)} of {len(result['cases'])} cases miss the averaging limits.")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,370 @@
+# ----------------------------------------------------------------------------
+# test_vco_design.py    tank model, averaging and waveform measurement
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from design import spice, tank
+from design import vco_design as design
+
+CASES = Path(__file__).parent / "cases"
+
+# closed-form tank: i = -g1 v + g3 v^3 with parallel G, L and C
+G1 = 6e-3
+G3 = 2e-3
+G = 2.5e-3
+L = 2e-9
+C = 1.2e-12
+
+
+def cubic_law(g1=G1, g3=G3, reach=3.0, points=601):
+    v = np.linspace(-reach, reach, points)
+    return v, -g1 * v + g3 * v ** 3
+
+
+def cubic_amplitude(g1=G1, g3=G3, conductance=G):
+    return np.sqrt(4 * (g1 - conductance) / (3 * g3))
+
+
+# ----------------------------------------------------------------------------
+# Hopf point
+# ----------------------------------------------------------------------------
+
+def test_hopf_point_is_where_pair_slope_meets_tank():
+    tails = np.linspace(0.1e-3, 4e-3, 40)
+    slopes = -2.0 * tails            # -gm/2 growing linearly with tail, 2 S/A
+    assert tank.hopf_current(tails, slopes, G) == pytest.approx(G / 2.0, rel=1e-6)
+
+
+def test_hopf_point_order_of_sweep_does_not_matter():
+    tails = np.linspace(0.1e-3, 4e-3, 40)
+    slopes = -2.0 * tails
+    forward = tank.hopf_current(tails, slopes, G)
+    backward = tank.hopf_current(tails[::-1], slopes[::-1], G)
+    assert forward == backward
+
+
+def test_hopf_point_outside_sweep_raises():
+    tails = np.linspace(0.1e-3, 1e-3, 10)
+    with pytest.raises(tank.ModelError):
+        tank.hopf_current(tails, -2.0 * tails, G)
+    with pytest.raises(tank.ModelError):
+        tank.hopf_current(tails, -2.0 * tails, 1e-5)
+
+
+def test_slope_at_origin_of_cubic():
+    v, i = cubic_law()
+    assert tank.slope_at_origin(v, i) == pytest.approx(-G1, rel=1e-4)
+
+
+# ----------------------------------------------------------------------------
+# Averaging
+# ----------------------------------------------------------------------------
+
+def test_first_harmonic_of_cubic():
+    v, i = cubic_law()
+    amplitude = 1.3
+    expected = -G1 * amplitude + 0.75 * G3 * amplitude ** 3
+    assert tank.harmonic_current(v, i, amplitude) == pytest.approx(expected, rel=1e-4)
+    assert tank.harmonic_current(v, i, amplitude, 3) == pytest.approx(
+        0.25 * G3 * amplitude ** 3, rel=1e-3)
+
+
+def test_averaged_amplitude_of_cubic():
+    v, i = cubic_law()
+    assert tank.averaged_amplitude(v, i, G) == pytest.approx(cubic_amplitude(), rel=1e-4)
+
+
+def test_averaged_amplitude_below_hopf_is_zero():
+    v, i = cubic_law()
+    assert tank.averaged_amplitude(v, i, 1.2 * G1) == 0.0
+
+
+def test_averaged_amplitude_against_integrated_tank():
+    v_law, i_law = cubic_law()
+
+    def field(t, state):
+        v, current = state
+        return [-(current + G * v - G1 * v + G3 * v ** 3) / C, v / L]
+
+    period = 2 * np.pi * np.sqrt(L * C)
+    solution = solve_ivp(field, (0, 400 * period), [0.05, 0.0], max_step=period / 100,
+                         rtol=1e-8, atol=1e-12, dense_output=True)
+    t = np.linspace(300 * period, 400 * period, 20001)
+    freq, amplitude, _ = design.measure_oscillation(t, solution.sol(t)[0])
+    assert tank.averaged_amplitude(v_law, i_law, G) == pytest.approx(amplitude, rel=0.02)
+    assert freq == pytest.approx(1 / period, rel=0.01)
+
+
+def test_linear_capacitance_frequency():
+    v = np.linspace(-2, 2, 101)
+    f = tank.averaged_frequency(L, v, np.full_like(v, C), 1.0)
+    assert f == pytest.approx(1 / (2 * np.pi * np.sqrt(L * C)), rel=1e-9)
+
+
+def test_fixed_capacitance_is_added():
+    v = np.linspace(-2, 2, 101)
+    f = tank.averaged_frequency(L, v, np.full_like(v, C / 2), 1.0, fixed=C / 2)
+    assert f == pytest.approx(1 / (2 * np.pi * np.sqrt(L * C)), rel=1e-9)
+
+
+def test_effective_capacitance_of_even_law():
+    # C(v) = C0 + C2 v^2 averages to C0 + C2 A^2 / 4
+    v = np.linspace(-2, 2, 2001)
+    c0, c2, amplitude = 1e-12, 0.1e-12, 1.5
+    expected = c0 + c2 * amplitude ** 2 / 4
+    assert tank.effective_capacitance(v, c0 + c2 * v ** 2, amplitude) == pytest.approx(
+        expected, rel=1e-4)
+
+
+def test_effective_capacitance_of_odd_part_vanishes():
+    v = np.linspace(-2, 2, 2001)
+    c0 = 1e-12
+    assert tank.effective_capacitance(v, c0 + 0.2e-12 * v, 1.5) == pytest.approx(c0, rel=1e-6)
+
+
+def test_groszkowski_shift_of_hard_limiter():
+    # a sharp limiter gives I3 = I1 / 3, so the shift is -(1/9)(3/16) / Q^2
+    v = np.linspace(-3, 3, 60001)
+    current = -2e-3 * np.tanh(v / 1e-3)
+    amplitude = 1.0
+    omega = 2 * np.pi * 3.2e9
+    first = -tank.harmonic_current(v, current, amplitude)
+    q_factor = omega * C * amplitude / first
+    shift = tank.groszkowski_shift(v, current, amplitude, omega, C, orders=(3,))
+    assert shift == pytest.approx(-(1 / 9) * (3 / 16) / q_factor ** 2, rel=0.01)
+    assert shift < 0
+
+
+def test_amplitude_beyond_sweep_raises():
+    v, i = cubic_law(reach=0.5)
+    with pytest.raises(tank.ModelError):
+        tank.harmonic_current(v, i, 1.0)
+    with pytest.raises(tank.ModelError):
+        tank.averaged_amplitude(v, i, G)
+
+
+def test_nan_in_sweep_raises():
+    v, i = cubic_law()
+    i[100] = np.nan
+    with pytest.raises(tank.ModelError):
+        tank.averaged_amplitude(v, i, G)
+
+
+def test_too_few_points_raises():
+    with pytest.raises(tank.ModelError):
+        tank.check_curve([0.0, 1.0, 2.0], [0.0, 1.0, 2.0], "law")
+
+
+def test_repeated_points_raise():
+    with pytest.raises(tank.ModelError):
+        tank.check_curve([0, 1, 1, 2, 3], [0, 1, 2, 3, 4], "law")
+
+
+# ----------------------------------------------------------------------------
+# Coil
+# ----------------------------------------------------------------------------
+
+def test_coil_fit_of_exact_lc():
+    freq = np.linspace(2.5e9, 4.5e9, 21)
+    omega = 2 * np.pi * freq
+    admittance = 2.5e-3 + 1j * (omega * 50e-15 - 1 / (omega * L))
+    inductance, capacitance = tank.fit_coil(freq, admittance)
+    assert inductance == pytest.approx(L, rel=1e-6)
+    assert capacitance == pytest.approx(50e-15, rel=1e-4)
+
+
+def test_coil_fit_of_capacitor_raises():
+    freq = np.linspace(2.5e9, 4.5e9, 21)
+    with pytest.raises(tank.ModelError):
+        tank.fit_coil(freq, 1j * 2 * np.pi * freq * 1e-12)
+
+
+def test_coil_from_saved_sweep():
+    freq, data = spice.read_wrdata(CASES / "vco_design_coil.dat", ["yr", "yi"])
+    inductance, capacitance = tank.fit_coil(freq, data["yr"] + 1j * data["yi"])
+    assert inductance == pytest.approx(2e-9, rel=0.03)
+    assert 10e-15 < capacitance < 40e-15
+
+
+def test_interpolate_outside_sweep_raises():
+    with pytest.raises(tank.ModelError):
+        tank.interpolate([1e9, 2e9], [1.0, 2.0], 3e9)
+
+
+# ----------------------------------------------------------------------------
+# Waveform measurement
+# ----------------------------------------------------------------------------
+
+def test_frequency_and_amplitude_of_sine():
+    t = np.linspace(0, 10e-9, 20001)
+    wave = 0.8 * np.sin(2 * np.pi * 3.2e9 * t + 0.3) + 1.8
+    freq, amplitude, settle = design.measure_oscillation(t, wave)
+    assert freq == pytest.approx(3.2e9, rel=1e-4)
+    assert amplitude == pytest.approx(0.8, rel=1e-3)
+    assert settle < 0.1
+
+
+def test_amplitude_is_the_fundamental():
+    t = np.linspace(0, 10e-9, 40001)
+    phase = 2 * np.pi * 3.0e9 * t
+    wave = 1.0 * np.cos(phase) + 0.2 * np.cos(3 * phase)
+    _, amplitude, _ = design.measure_oscillation(t, wave)
+    assert amplitude == pytest.approx(1.0, rel=2e-3)
+
+
+def test_growing_wave_is_not_settled():
+    t = np.linspace(0, 10e-9, 20001)
+    wave = (1 + 0.2 * t / 10e-9) * np.sin(2 * np.pi * 3.2e9 * t)
+    _, _, settle = design.measure_oscillation(t, wave)
+    assert settle > design.SETTLE_PCT
+
+
+def test_too_few_cycles_raise():
+    t = np.linspace(0, 1e-9, 1001)
+    with pytest.raises(design.DesignError):
+        design.measure_oscillation(t, np.sin(2 * np.pi * 3.2e9 * t))
+
+
+def test_nan_in_waveform_raises():
+    t = np.linspace(0, 10e-9, 20001)
+    wave = np.sin(2 * np.pi * 3.2e9 * t)
+    wave[500] = np.nan
+    with pytest.raises(design.DesignError):
+        design.measure_oscillation(t, wave)
+
+
+def test_flat_waveform_raises():
+    t = np.linspace(0, 10e-9, 2001)
+    with pytest.raises(design.DesignError):
+        design.measure_oscillation(t, np.zeros_like(t))
+
+
+# ----------------------------------------------------------------------------
+# Ramp capacitance
+# ----------------------------------------------------------------------------
+
+def ramp(c0=1e-12, c2=0.2e-12, g=5e-3, leg=1e-9, reach=2.0):
+    t = np.linspace(0, 5 * leg, 5001)
+    v = np.interp(t, [0, leg, 3 * leg, 5 * leg], [0, reach, -reach, reach])
+    slope = np.gradient(v, t)
+    i = (c0 + c2 * v ** 2) * slope - g * v
+    return t, v, i, ((leg, 3 * leg), (3 * leg, 5 * leg))
+
+
+def test_ramp_gives_capacitance_and_current():
+    t, v, i, legs = ramp()
+    grid, cap, current = design.ramp_capacitance(t, v, i, legs)
+    assert np.interp(0.0, grid, cap) == pytest.approx(1e-12, rel=1e-3)
+    assert np.interp(1.5, grid, cap) == pytest.approx(1e-12 + 0.2e-12 * 2.25, rel=1e-3)
+    assert np.interp(1.0, grid, current) == pytest.approx(-5e-3, rel=1e-3)
+
+
+def test_ramp_with_swapped_legs_raises():
+    t, v, i, legs = ramp()
+    with pytest.raises(design.DesignError):
+        design.ramp_capacitance(t, v, i, legs[::-1])
+
+
+def test_ramp_with_nan_raises():
+    t, v, i, legs = ramp()
+    i[2000] = np.nan
+    with pytest.raises(design.DesignError):
+        design.ramp_capacitance(t, v, i, legs)
+
+
+# ----------------------------------------------------------------------------
+# Worst band and limits
+# ----------------------------------------------------------------------------
+
+def result_of(hopf_values, vdd=1.8):
+    mid = design.VTUNE_MID * vdd
+    cases = [design.Case(band, mid, hopf=value) for band, value in enumerate(hopf_values)]
+    return {"corner": {"vdd": vdd}, "cases": cases}
+
+
+@pytest.mark.parametrize("values", [(1.0e-3, 1.4e-3), (1.4e-3, 1.0e-3)])
+def test_worst_hopf_is_the_largest(values):
+    worst = design.worst_hopf(result_of(values))
+    assert worst.hopf == 1.4e-3
+
+
+def test_misses_are_marked_in_both_directions():
+    case = design.Case(0, 0.846, f_model=3.2e9, f_sim=3.2e9, amp_model=1.0, amp_sim=1.0)
+    assert design.misses(case) == []
+    case.f_model = 3.2e9 * 1.011
+    assert "FREQ MISS" in design.misses(case)
+    case.f_model = 3.2e9 * 0.989
+    assert "FREQ MISS" in design.misses(case)
+    case.f_model, case.amp_model = 3.2e9, 1.16
+    assert design.misses(case) == ["AMP MISS"]
+    case.amp_model = 0.84
+    assert design.misses(case) == ["AMP MISS"]
+
+
+def test_case_without_transient_is_a_miss():
+    assert design.misses(design.Case(0, 0.846)) == ["no transient"]
+
+
+def test_band_bits_are_binary():
+    assert design.band_bits(0) == [0, 0, 0, 0]
+    assert design.band_bits(1) == [1, 0, 0, 0]
+    assert design.band_bits(8) == [0, 0, 0, 1]
+    with pytest.raises(design.DesignError):
+        design.band_bits(16)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def dummy_setup(bias=False):
+    return design.Setup(header=Path("header.spice"), netlist=Path("cells.spice"),
+                        row={"name": "tt", "vdd": 1.8}, workdir=Path("."), vvar=0.9,
+                        jobs=1, buffer=True, divider=True, bias=bias)
+
+
+def test_band_code_reaches_the_switches():
+    deck = design.deck_transient(dummy_setup(), 5, 0.846, 1.8, "x")
+    assert "Vb0 b0 0 {vdd}" in deck
+    assert "Vb1 b1 0 0" in deck
+    assert "Vb2 b2 0 {vdd}" in deck
+    assert "Vb3 b3 0 0" in deck
+
+
+def test_ramp_legs_match_the_drive():
+    deck = design.deck_core(dummy_setup(), 0, 0.846, 1.8, "x")
+    drive = deck.split("pwl(")[1].split(")")[0].split()
+    times = [float(x) for x in drive[0::2]]
+    (down_start, down_stop), (up_start, up_stop) = design.ramp_legs()
+    assert times[1:] == pytest.approx([down_start, down_stop, up_stop])
+    assert down_stop == up_start
+
+
+def test_transient_uses_the_bias_block_when_present():
+    assert "Xbias" in design.deck_transient(dummy_setup(bias=True), 0, 0.846, 1.8, "x")
+    assert "Iref vdd iref" in design.deck_transient(dummy_setup(), 0, 0.846, 1.8, "x")
+
+
+# ----------------------------------------------------------------------------
+# Garbled and missing runs
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["vco_design_pair_nan.dat", "vco_design_pair_short.dat"])
+def test_garbled_pair_sweep_raises(name):
+    v, data = spice.read_wrdata(CASES / name, ["id"])
+    with pytest.raises(tank.ModelError):
+        tank.averaged_amplitude(*tank.check_curve(v, data["id"], "pair current law",
+                                                  min_points=50), G)
+
+
+def test_missing_run_output_raises(tmp_path, monkeypatch):
+    setup = dummy_setup()
+    setup.workdir = tmp_path
+    monkeypatch.setattr(design, "_run", lambda *args: None)
+    monkeypatch.setattr(design, "_parallel", lambda *args: None)
+    with pytest.raises(spice.SpiceError):
+        design.analyse(setup)
