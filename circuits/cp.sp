@@ -1,0 +1,386 @@
+* ----------------------------------------------------------------------------
+* cp.sp    current-steering charge pump with trim and preset
+* ----------------------------------------------------------------------------
+.subckt cp up upb dn dnb t0 t1 t2 t3 p0 p1 p2 p3 force offp offn hold iref en out vdd vss
+
+* ----------------------------------------------------------------------------
+* Control decode
+* ----------------------------------------------------------------------------
+* enable and its complement
+xpen1      enb_i   en      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnen1      enb_i   en      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpen2      en_i    enb_i   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnen2      en_i    enb_i   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* Sources are off while forced, so that their output conductance does not
+* load the amplifier and its gain stays high.
+xpnsra     src_onb en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpnsrb     src_onb forceb  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnsra     src_onb en_i    nsr_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnsrb     nsr_s   forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpisr      src_on  src_onb vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnisr      src_on  src_onb vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* upper half of the trim (t3)
+xpnb0a     eb0b    src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpnb0b     eb0b    t3      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnb0a     eb0b    src_on  nb0_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnb0b     nb0_s   t3      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpib0      eb0     eb0b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnib0      eb0     eb0b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* binary segments of both halves
+xpna1a     ea1b    src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpna1b     ea1b    t0      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnna1a     ea1b    src_on  na1_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnna1b     na1_s   t0      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpia1      ea1     ea1b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnia1      ea1     ea1b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpna2a     ea2b    src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpna2b     ea2b    t1      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnna2a     ea2b    src_on  na2_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnna2b     na2_s   t1      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpia2      ea2     ea2b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnia2      ea2     ea2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpna4a     ea4b    src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpna4b     ea4b    t2      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnna4a     ea4b    src_on  na4_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnna4b     na4_s   t2      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpia4      ea4     ea4b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnia4      ea4     ea4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpnb1a     eb1b    eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpnb1b     eb1b    t0      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnb1a     eb1b    eb0     nb1_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnb1b     nb1_s   t0      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpib1      eb1     eb1b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnib1      eb1     eb1b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpnb2a     eb2b    eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpnb2b     eb2b    t1      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnb2a     eb2b    eb0     nb2_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnb2b     nb2_s   t1      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpib2      eb2     eb2b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnib2      eb2     eb2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpnb4a     eb4b    eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpnb4b     eb4b    t2      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnb4a     eb4b    eb0     nb4_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnb4b     nb4_s   t2      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpib4      eb4     eb4b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnib4      eb4     eb4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* force and offsets
+xpfo1      forceb  force   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnfo1      forceb  force   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpfo2      force_i forceb  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnfo2      force_i forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpnopa     offpb   force_i vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpnopb     offpb   offp    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnopa     offpb   force_i nop_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnopb     nop_s   offp    vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpiop      offp_i  offpb   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xniop      offp_i  offpb   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpnona     offnb   force_i vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpnonb     offnb   offn    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnona     offnb   force_i non_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnnonb     non_s   offn    vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpion      offn_i  offnb   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnion      offn_i  offnb   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* ladder on with en or hold
+xpnlaa     nla_s   en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xpnlab     ladder_offb hold    nla_s   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnnlaa     ladder_offb en_i    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnnlab     ladder_offb hold    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xphl1      holdb   hold    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnhl1      holdb   hold    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xphl2      hold_i  holdb   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnhl2      hold_i  holdb   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* tap select
+xpps0      p0b     p0      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnps0      p0b     p0      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xppt0      p0i     p0b     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnpt0      p0i     p0b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpps1      p1b     p1      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnps1      p1b     p1      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xppt1      p1i     p1b     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnpt1      p1i     p1b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpps2      p2b     p2      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnps2      p2b     p2      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xppt2      p2i     p2b     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnpt2      p2i     p2b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpps3      p3b     p3      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnps3      p3b     p3      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xppt3      p3i     p3b     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnpt3      p3i     p3b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
+* Bias mirrors
+* ----------------------------------------------------------------------------
+* unit diode, L = 2 (13x Lmin) for output resistance, matching and flicker
+xmref      iref    iref    vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
+* Copies are gate switched because a series switch drop of 10 mV moves
+* a unit by several percent.
+xngnb      iref    en_i    nbias   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgnb      iref    enb_i   nbias   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xknb       nbias   enb_i   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* unit copy that feeds the PMOS diode
+xmpc       pbias   nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
+* PMOS diode, 6x the NMOS width to keep Vsd,sat near 0.25 V
+xmpd       pbias   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=240   l=2    nf=4  ad=34.8   as=52.2   pd=241.2  ps=361.7
+* pull pbias up when disabled
+xmpoff     pbias   en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
+* Source arrays
+* ----------------------------------------------------------------------------
+* Gates are switched per segment so that trim costs no headroom. The binary
+* segments are 0.98 of a unit, because exact units put the 8 to 9 step on
+* the 12.5 % limit, and any corner drift then crosses it. Code 8 is unchanged.
+* NMOS unit 40/2 and PMOS unit 240/2, L = 2 for output resistance
+* segment a0, 8 units
+xngna0     iref    src_on  gn_a0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgna0     iref    src_onb gn_a0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkna0      gn_a0   src_onb vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsna0      ns      gn_a0   vss     vss  sky130_fd_pr__nfet_01v8    w=320   l=2    nf=16 ad=46.4   as=52.2   pd=324.6  ps=365.2
+xngpa0     pbias   src_on  gp_a0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgpa0     pbias   src_onb gp_a0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkpa0      gp_a0   src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xspa0      ps      gp_a0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=1920  l=2    nf=32 ad=278.4  as=295.8  pd=1929   ps=2050
+* segment a1, 0.98 units
+xngna1     iref    ea1     gn_a1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgna1     iref    ea1b    gn_a1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkna1      gn_a1   ea1b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsna1      ns      gn_a1   vss     vss  sky130_fd_pr__nfet_01v8    w=39.2  l=2    nf=2  ad=5.684  as=11.37  pd=39.78  ps=79.56
+xngpa1     pbias   ea1     gp_a1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgpa1     pbias   ea1b    gp_a1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkpa1      gp_a1   ea1     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xspa1      ps      gp_a1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=235.2 l=2    nf=4  ad=34.1   as=51.16  pd=236.4  ps=354.5
+* segment a2, 1.96 units
+xngna2     iref    ea2     gn_a2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgna2     iref    ea2b    gn_a2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkna2      gn_a2   ea2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsna2      ns      gn_a2   vss     vss  sky130_fd_pr__nfet_01v8    w=78.4  l=2    nf=4  ad=11.37  as=17.05  pd=79.56  ps=119.3
+xngpa2     pbias   ea2     gp_a2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgpa2     pbias   ea2b    gp_a2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkpa2      gp_a2   ea2     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xspa2      ps      gp_a2   vdd     vdd  sky130_fd_pr__pfet_01v8    w=470.4 l=2    nf=8  ad=68.21  as=85.26  pd=472.7  ps=590.9
+* segment a4, 3.92 units
+xngna4     iref    ea4     gn_a4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgna4     iref    ea4b    gn_a4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkna4      gn_a4   ea4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsna4      ns      gn_a4   vss     vss  sky130_fd_pr__nfet_01v8    w=156.8 l=2    nf=8  ad=22.74  as=28.42  pd=159.1  ps=198.9
+xngpa4     pbias   ea4     gp_a4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgpa4     pbias   ea4b    gp_a4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkpa4      gp_a4   ea4     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xspa4      ps      gp_a4   vdd     vdd  sky130_fd_pr__pfet_01v8    w=940.8 l=2    nf=16 ad=136.4  as=153.5  pd=945.4  ps=1064
+* segment b0, 8 units
+xngnb0     iref    eb0     gn_b0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgnb0     iref    eb0b    gn_b0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xknb0      gn_b0   eb0b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsnb0      ns      gn_b0   vss     vss  sky130_fd_pr__nfet_01v8    w=320   l=2    nf=16 ad=46.4   as=52.2   pd=324.6  ps=365.2
+xngpb0     pbias   eb0     gp_b0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgpb0     pbias   eb0b    gp_b0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkpb0      gp_b0   eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xspb0      ps      gp_b0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=1920  l=2    nf=32 ad=278.4  as=295.8  pd=1929   ps=2050
+* segment b1, 0.98 units
+xngnb1     iref    eb1     gn_b1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgnb1     iref    eb1b    gn_b1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xknb1      gn_b1   eb1b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsnb1      ns      gn_b1   vss     vss  sky130_fd_pr__nfet_01v8    w=39.2  l=2    nf=2  ad=5.684  as=11.37  pd=39.78  ps=79.56
+xngpb1     pbias   eb1     gp_b1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgpb1     pbias   eb1b    gp_b1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkpb1      gp_b1   eb1     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xspb1      ps      gp_b1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=235.2 l=2    nf=4  ad=34.1   as=51.16  pd=236.4  ps=354.5
+* segment b2, 1.96 units
+xngnb2     iref    eb2     gn_b2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgnb2     iref    eb2b    gn_b2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xknb2      gn_b2   eb2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsnb2      ns      gn_b2   vss     vss  sky130_fd_pr__nfet_01v8    w=78.4  l=2    nf=4  ad=11.37  as=17.05  pd=79.56  ps=119.3
+xngpb2     pbias   eb2     gp_b2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgpb2     pbias   eb2b    gp_b2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkpb2      gp_b2   eb2     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xspb2      ps      gp_b2   vdd     vdd  sky130_fd_pr__pfet_01v8    w=470.4 l=2    nf=8  ad=68.21  as=85.26  pd=472.7  ps=590.9
+* segment b4, 3.92 units
+xngnb4     iref    eb4     gn_b4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgnb4     iref    eb4b    gn_b4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xknb4      gn_b4   eb4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xsnb4      ns      gn_b4   vss     vss  sky130_fd_pr__nfet_01v8    w=156.8 l=2    nf=8  ad=22.74  as=28.42  pd=159.1  ps=198.9
+xngpb4     pbias   eb4     gp_b4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgpb4     pbias   eb4b    gp_b4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkpb4      gp_b4   eb4     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xspb4      ps      gp_b4   vdd     vdd  sky130_fd_pr__pfet_01v8    w=940.8 l=2    nf=16 ad=136.4  as=153.5  pd=945.4  ps=1064
+
+* ----------------------------------------------------------------------------
+* Steering switches
+* ----------------------------------------------------------------------------
+* The dn switches are lone lvt NMOS, so that near the top of the range they
+* saturate and cascode the sink. The up switches add a PMOS to the same lvt
+* NMOS, because the NMOS alone cannot pass the up current near 1.35 V.
+* lvt, wide enough to conduct 1.33 mA at 1.35 V and ss_hot
+xsdn       out     dn      ns      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
+* matched dummy side
+xsdd       dum     dnb     ns      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
+* lvt and as wide as xsdn, so that up and dn cross at the same gate level
+xsup       out     up      ps      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
+xsupp      out     upb     ps      vdd  sky130_fd_pr__pfet_01v8    w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
+* Half-size devices with source and drain on out, driven by the opposite
+* phase, take back the channel charge that each out switch releases.
+* half of xsdn
+xcdn       out     dnb     out     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+* half of xsup
+xcup       out     upb     out     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+* half of xsupp
+xcupp      out     up      out     vdd  sky130_fd_pr__pfet_01v8    w=40    l=0.15 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+* matched dummy side
+xsud       dum     upb     ps      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
+xsudp      dum     up      ps      vdd  sky130_fd_pr__pfet_01v8    w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
+
+* ----------------------------------------------------------------------------
+* Dummy-branch amplifier
+* ----------------------------------------------------------------------------
+* NMOS and PMOS input pairs share the output so that the input range
+* covers both ends of the pump range.
+* lvt pair for low-side headroom
+xan1       an_d1   inp     an_t    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=1  ad=5.8    as=5.8    pd=40.58  ps=40.58
+xan2       dum     sns     an_t    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=1  ad=5.8    as=5.8    pd=40.58  ps=40.58
+* mirror load, long for gain
+xal1       an_d1   an_d1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=160   l=1    nf=2  ad=23.2   as=46.4   pd=160.6  ps=321.2
+xal2       dum     an_d1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=160   l=1    nf=2  ad=23.2   as=46.4   pd=160.6  ps=321.2
+* two units of tail for gm
+xat        an_t    nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=80    l=2    nf=4  ad=11.6   as=17.4   pd=81.16  ps=121.7
+* lvt pair for high-side headroom
+xap1       ap_d1   inp     ap_t    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+xap2       dum     sns     ap_t    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+* mirror load, long for gain
+xbl1       ap_d1   ap_d1   vss     vss  sky130_fd_pr__nfet_01v8    w=16    l=1    nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
+xbl2       dum     ap_d1   vss     vss  sky130_fd_pr__nfet_01v8    w=16    l=1    nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
+* two units of tail for gm
+xpt        ap_t    pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=480   l=2    nf=8  ad=69.6   as=87     pd=482.3  ps=602.9
+* 2 pF on the dummy node absorbs the unbalanced unit currents during
+* one-sided pulses, which the amplifier cannot source at full Icp.
+xcdum      dum     vss     sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ----------------------------------------------------------------------------
+* Input select and force
+* ----------------------------------------------------------------------------
+xninl      out     forceb  inp     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpinl      out     force_i inp     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xninf      tapsel  force_i inp     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpinf      tapsel  forceb  inp     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnfrc      dum     force_i out     vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xpfrc      dum     forceb  out     vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+* R1 replica, 2.7 kohm at w = 1 (the filter's R1 must use the same width)
+xrrep      dum     sns     vss  sky130_fd_pr__res_high_po w=1 l=7.14
+* Each offset current has a return copy on the amplifier output, so that
+* the amplifier supplies only the NMOS to PMOS mismatch.
+* unit sink for offp
+xofn       ofn_d   nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
+xofns      sns     offp_i  ofn_d   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* unit return for offp
+xofr       ofr_d   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=240   l=2    nf=4  ad=34.8   as=52.2   pd=241.2  ps=361.7
+xofrs      dum     offpb   ofr_d   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* unit source for offn
+xofp       ofp_d   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=240   l=2    nf=4  ad=34.8   as=52.2   pd=241.2  ps=361.7
+xofps      sns     offnb   ofp_d   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+* unit return for offn
+xonr       onr_d   nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
+xonrs      dum     offn_i  onr_d   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* ----------------------------------------------------------------------------
+* Preset ladder
+* ----------------------------------------------------------------------------
+* 32 equal 11.25 kohm segments, taps at (8 + p) / 32 of vdd, about 5 uA in all
+* header, under 0.2 % of the ladder
+xlhead     lad32   ladder_offb vdd     vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xrl0       lad1    vss     vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl1       lad2    lad1    vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl2       lad3    lad2    vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl3       lad4    lad3    vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl4       lad5    lad4    vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl5       lad6    lad5    vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl6       lad7    lad6    vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl7       lad8    lad7    vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl8       lad9    lad8    vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl9       lad10   lad9    vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl10      lad11   lad10   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl11      lad12   lad11   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl12      lad13   lad12   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl13      lad14   lad13   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl14      lad15   lad14   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl15      lad16   lad15   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl16      lad17   lad16   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl17      lad18   lad17   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl18      lad19   lad18   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl19      lad20   lad19   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl20      lad21   lad20   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl21      lad22   lad21   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl22      lad23   lad22   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl23      lad24   lad23   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl24      lad25   lad24   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl25      lad26   lad25   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl26      lad27   lad26   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl27      lad28   lad27   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl28      lad29   lad28   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl29      lad30   lad29   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl30      lad31   lad30   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+xrl31      lad32   lad31   vss  sky130_fd_pr__res_high_po w=1 l=33.46
+* four-level selection tree, p0 first
+xnm00      lad8    p0b     m0_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm00      lad8    p0i     m0_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm01      lad9    p0i     m0_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm01      lad9    p0b     m0_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm02      lad10   p0b     m0_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm02      lad10   p0i     m0_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm03      lad11   p0i     m0_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm03      lad11   p0b     m0_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm04      lad12   p0b     m0_2    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm04      lad12   p0i     m0_2    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm05      lad13   p0i     m0_2    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm05      lad13   p0b     m0_2    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm06      lad14   p0b     m0_3    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm06      lad14   p0i     m0_3    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm07      lad15   p0i     m0_3    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm07      lad15   p0b     m0_3    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm08      lad16   p0b     m0_4    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm08      lad16   p0i     m0_4    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm09      lad17   p0i     m0_4    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm09      lad17   p0b     m0_4    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm010     lad18   p0b     m0_5    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm010     lad18   p0i     m0_5    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm011     lad19   p0i     m0_5    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm011     lad19   p0b     m0_5    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm012     lad20   p0b     m0_6    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm012     lad20   p0i     m0_6    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm013     lad21   p0i     m0_6    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm013     lad21   p0b     m0_6    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm014     lad22   p0b     m0_7    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm014     lad22   p0i     m0_7    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm015     lad23   p0i     m0_7    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm015     lad23   p0b     m0_7    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm10      m0_0    p1b     m1_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm10      m0_0    p1i     m1_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm11      m0_1    p1i     m1_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm11      m0_1    p1b     m1_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm12      m0_2    p1b     m1_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm12      m0_2    p1i     m1_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm13      m0_3    p1i     m1_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm13      m0_3    p1b     m1_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm14      m0_4    p1b     m1_2    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm14      m0_4    p1i     m1_2    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm15      m0_5    p1i     m1_2    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm15      m0_5    p1b     m1_2    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm16      m0_6    p1b     m1_3    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm16      m0_6    p1i     m1_3    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm17      m0_7    p1i     m1_3    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm17      m0_7    p1b     m1_3    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm20      m1_0    p2b     m2_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm20      m1_0    p2i     m2_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm21      m1_1    p2i     m2_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm21      m1_1    p2b     m2_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm22      m1_2    p2b     m2_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm22      m1_2    p2i     m2_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm23      m1_3    p2i     m2_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm23      m1_3    p2b     m2_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm30      m2_0    p3b     tapsel  vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm30      m2_0    p3i     tapsel  vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnm31      m2_1    p3i     tapsel  vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpm31      m2_1    p3b     tapsel  vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* hold path through the ladder's own resistance
+xnhld      tapsel  hold_i  out     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xphld      tapsel  holdb   out     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+.ends cp
