@@ -1,0 +1,150 @@
+# ----------------------------------------------------------------------------
+# tuning.py    oscillator tuning-curve measurements
+# ----------------------------------------------------------------------------
+import csv
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ["band", "vtune_v", "freq_ghz", "amp_v"]
+
+
+class TuningError(ValueError):
+    pass
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise TuningError("time and signal must be 1-D arrays of one length")
+    if t.size < 3:
+        raise TuningError("too few samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise TuningError("non-finite sample")
+    if np.any(np.diff(t) <= 0):
+        raise TuningError("time is not strictly increasing")
+    return t, v
+
+
+def rising_crossings(t, v):
+    """Times where v crosses zero going up, linearly interpolated."""
+    t, v = _checked(t, v)
+    index = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    fraction = -v[index] / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def frequency(t, v, start, stop, min_cycles=8):
+    """Mean frequency in Hz over the whole cycles between start and stop."""
+    t, v = _checked(t, v)
+    window = (t >= start) & (t <= stop)
+    crossings = rising_crossings(t[window], v[window])
+    if crossings.size < min_cycles + 1:
+        raise TuningError(f"{crossings.size} rising crossings between {start:g} and "
+                          f"{stop:g} s, need {min_cycles + 1}")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def amplitude(t, v, start, stop):
+    """Half the peak-to-peak value between start and stop."""
+    t, v = _checked(t, v)
+    window = (t >= start) & (t <= stop)
+    if not np.any(window):
+        raise TuningError("empty window")
+    return 0.5 * (v[window].max() - v[window].min())
+
+
+def band_range(freq):
+    freq = np.asarray(freq, dtype=float)
+    if freq.size < 2 or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise TuningError("a band needs at least two positive frequencies")
+    return float(freq.min()), float(freq.max())
+
+
+def overlap_pct(first, second):
+    """Overlap of two (low, high) ranges as a share of the narrower one."""
+    for low, high in (first, second):
+        if not high > low:
+            raise TuningError(f"empty range {low:g} to {high:g}")
+    narrower = min(first[1] - first[0], second[1] - second[0])
+    shared = min(first[1], second[1]) - max(first[0], second[0])
+    return 100.0 * shared / narrower
+
+
+def overlap_min_pct(ranges):
+    """Least overlap of adjacent bands; ranges are ordered by band code."""
+    if len(ranges) < 2:
+        raise TuningError("need at least two bands")
+    return min(overlap_pct(ranges[k], ranges[k + 1]) for k in range(len(ranges) - 1))
+
+
+def kvco(vtune, freq, at, half_span=0.125):
+    """Slope of freq over vtune at `at`, by a central difference of the curve."""
+    vtune = np.asarray(vtune, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vtune.shape != freq.shape or vtune.size < 3:
+        raise TuningError("need at least three points of one curve")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(freq))):
+        raise TuningError("non-finite point")
+    order = np.argsort(vtune)
+    vtune, freq = vtune[order], freq[order]
+    if np.any(np.diff(vtune) <= 0):
+        raise TuningError("repeated control voltage")
+    low, high = at - half_span, at + half_span
+    if low < vtune[0] - 1e-9 or high > vtune[-1] + 1e-9:
+        raise TuningError(f"{at:g} +- {half_span:g} V is outside the swept range")
+    return (np.interp(high, vtune, freq) - np.interp(low, vtune, freq)) / (2 * half_span)
+
+
+def write_curves(path, rows):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(COLUMNS)
+        for band, vtune, freq, amp in rows:
+            writer.writerow([band, f"{vtune:.4f}", f"{freq:.6f}", f"{amp:.4f}"])
+
+
+def read_curves(path):
+    """Return {band: (vtune, freq_ghz, amp)} from a curve file."""
+    path = Path(path)
+    if not path.is_file():
+        raise TuningError(f"missing curve file {path}")
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header != COLUMNS:
+            raise TuningError(f"{path}: header {header}, expected {COLUMNS}")
+        points = {}
+        for number, row in enumerate(reader, start=2):
+            if len(row) != len(COLUMNS):
+                raise TuningError(f"{path}:{number}: {len(row)} fields")
+            try:
+                band = int(row[0])
+                values = [float(field) for field in row[1:]]
+            except ValueError as exc:
+                raise TuningError(f"{path}:{number}: {exc}") from exc
+            if not all(np.isfinite(values)):
+                raise TuningError(f"{path}:{number}: non-finite value")
+            points.setdefault(band, []).append(values)
+    if not points:
+        raise TuningError(f"{path}: no points")
+    return {band: tuple(np.array(column) for column in zip(*rows))
+            for band, rows in sorted(points.items())}
+
+
+def figures(curves, mid=0.85):
+    """Bench figures from {band: (vtune, freq_ghz, amp)}, bands 0 upwards."""
+    bands = sorted(curves)
+    if bands != list(range(len(bands))):
+        raise TuningError(f"bands {bands} are not 0 to {len(bands) - 1}")
+    ranges = [band_range(curves[band][1]) for band in bands]
+    result = {"f_low_ghz": min(low for low, _ in ranges),
+              "f_high_ghz": max(high for _, high in ranges),
+              "overlap_min_pct": overlap_min_pct(ranges)}
+    for band in bands:
+        vtune, freq = curves[band][0], curves[band][1]
+        result[f"kvco_b{band}_mhz_per_v"] = 1000.0 * kvco(vtune, freq, mid)
+    return result

@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# test_tuning.py    tuning-curve measurements
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from design import tuning
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def sine(freq, stop=10e-9, points=4000, phase=0.0, seed=1):
+    rng = np.random.default_rng(seed)
+    t = np.sort(rng.uniform(0, stop, points))
+    return t, 0.6 * np.sin(2 * np.pi * freq * t + phase)
+
+
+# ----------------------------------------------------------------------------
+# Frequency from crossings
+# ----------------------------------------------------------------------------
+def test_known_sine_on_an_uneven_grid():
+    t, v = sine(3.2e9)
+    assert tuning.frequency(t, v, 1e-9, 9e-9) == pytest.approx(3.2e9, rel=1e-4)
+
+
+def test_half_frequency_is_not_read_as_double():
+    t, v = sine(1.6e9)
+    assert tuning.frequency(t, v, 1e-9, 9e-9) == pytest.approx(1.6e9, rel=1e-4)
+
+
+def test_crossings_are_rising_edges():
+    t = np.linspace(0, 1e-9, 2001)
+    v = np.sin(2 * np.pi * 2e9 * t + 0.5 * np.pi)
+    rising = tuning.rising_crossings(t, v)
+    assert rising[0] == pytest.approx(0.375e-9, abs=1e-13)
+    falling = tuning.rising_crossings(t, -v)
+    assert falling[0] == pytest.approx(0.125e-9, abs=1e-13)
+
+
+def test_window_limits_are_kept():
+    t = np.linspace(0, 10e-9, 20001)
+    v = np.where(t < 5e-9, np.sin(2 * np.pi * 3e9 * t), np.sin(2 * np.pi * 3.5e9 * t))
+    assert tuning.frequency(t, v, 0.5e-9, 4.5e-9) == pytest.approx(3e9, rel=1e-3)
+    assert tuning.frequency(t, v, 5.5e-9, 9.5e-9) == pytest.approx(3.5e9, rel=1e-3)
+
+
+def test_amplitude_is_half_peak_to_peak():
+    t, v = sine(3.2e9)
+    assert tuning.amplitude(t, v, 1e-9, 9e-9) == pytest.approx(0.6, rel=1e-3)
+
+
+def test_too_few_cycles_fail():
+    t, v = sine(3.2e9)
+    with pytest.raises(tuning.TuningError):
+        tuning.frequency(t, v, 1e-9, 2e-9)
+
+
+def test_flat_signal_fails():
+    t = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(tuning.TuningError):
+        tuning.frequency(t, np.zeros_like(t), 0, 10e-9)
+
+
+@pytest.mark.parametrize("garble", ["nan", "short", "backwards"])
+def test_garbled_waveform_fails(garble):
+    t, v = sine(3.2e9)
+    if garble == "nan":
+        v[100] = np.nan
+    elif garble == "short":
+        v = v[:-1]
+    else:
+        t = t[::-1]
+    with pytest.raises(tuning.TuningError):
+        tuning.frequency(t, v, 1e-9, 9e-9)
+
+
+# ----------------------------------------------------------------------------
+# Overlap and gain
+# ----------------------------------------------------------------------------
+def test_overlap_of_known_ranges():
+    assert tuning.overlap_pct((3.0, 3.2), (3.1, 3.4)) == pytest.approx(50.0)
+    assert tuning.overlap_pct((3.1, 3.4), (3.0, 3.2)) == pytest.approx(50.0)
+
+
+def test_gap_gives_negative_overlap():
+    assert tuning.overlap_pct((3.0, 3.1), (3.2, 3.3)) == pytest.approx(-100.0)
+
+
+def test_least_overlap_in_either_order():
+    ranges = [(3.30, 3.40), (3.26, 3.34), (3.22, 3.32)]
+    assert tuning.overlap_min_pct(ranges) == pytest.approx(50.0)
+    assert tuning.overlap_min_pct(ranges[::-1]) == pytest.approx(50.0)
+    swapped = [(3.30, 3.40), (3.28, 3.38), (3.20, 3.34)]
+    assert tuning.overlap_min_pct(swapped) == pytest.approx(60.0)
+    assert tuning.overlap_min_pct(swapped[::-1]) == pytest.approx(60.0)
+
+
+def test_empty_range_fails():
+    with pytest.raises(tuning.TuningError):
+        tuning.overlap_pct((3.2, 3.2), (3.1, 3.3))
+    with pytest.raises(tuning.TuningError):
+        tuning.overlap_min_pct([(3.1, 3.3)])
+
+
+def test_kvco_of_a_line_and_its_sign():
+    vtune = np.linspace(0.35, 1.35, 9)
+    assert tuning.kvco(vtune, 3.2 + 0.12 * vtune, 0.85) == pytest.approx(0.12)
+    assert tuning.kvco(vtune, 3.2 - 0.12 * vtune, 0.85) == pytest.approx(-0.12)
+    assert tuning.kvco(vtune[::-1], (3.2 + 0.12 * vtune)[::-1], 0.85) == pytest.approx(0.12)
+
+
+def test_kvco_of_a_curve_is_the_local_slope():
+    vtune = np.linspace(0.35, 1.35, 41)
+    freq = 3.2 + 0.1 * (vtune - 0.85) ** 2 + 0.2 * vtune
+    assert tuning.kvco(vtune, freq, 0.85) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_kvco_outside_the_sweep_fails():
+    vtune = np.linspace(0.35, 1.35, 9)
+    with pytest.raises(tuning.TuningError):
+        tuning.kvco(vtune, vtune, 1.3)
+    with pytest.raises(tuning.TuningError):
+        tuning.kvco(vtune[:2], vtune[:2], 0.4)
+
+
+# ----------------------------------------------------------------------------
+# Curve files and figures
+# ----------------------------------------------------------------------------
+def test_figures_of_the_three_band_case():
+    result = tuning.figures(tuning.read_curves(CASES / "tuning_three_bands.csv"))
+    assert result["f_low_ghz"] == pytest.approx(3.22)
+    assert result["f_high_ghz"] == pytest.approx(3.40)
+    assert result["overlap_min_pct"] == pytest.approx(25.0)
+    assert result["kvco_b0_mhz_per_v"] == pytest.approx(100.0)
+    assert result["kvco_b2_mhz_per_v"] == pytest.approx(40.0)
+
+
+def test_curve_file_round_trip(tmp_path):
+    rows = [(0, 0.35, 3.3, 0.6), (0, 1.35, 3.4, 0.6), (1, 0.35, 3.25, 0.6),
+            (1, 1.35, 3.35, 0.6)]
+    tuning.write_curves(tmp_path / "curves.csv", rows)
+    curves = tuning.read_curves(tmp_path / "curves.csv")
+    assert list(curves) == [0, 1]
+    assert curves[1][1] == pytest.approx([3.25, 3.35])
+
+
+def test_garbled_curve_file_fails():
+    with pytest.raises(tuning.TuningError):
+        tuning.read_curves(CASES / "tuning_garbled.csv")
+
+
+def test_missing_curve_file_fails(tmp_path):
+    with pytest.raises(tuning.TuningError):
+        tuning.read_curves(tmp_path / "absent.csv")
+
+
+def test_missing_band_fails(tmp_path):
+    rows = [(0, 0.35, 3.3, 0.6), (0, 1.35, 3.4, 0.6), (2, 0.35, 3.25, 0.6),
+            (2, 1.35, 3.35, 0.6)]
+    tuning.write_curves(tmp_path / "curves.csv", rows)
+    with pytest.raises(tuning.TuningError):
+        tuning.figures(tuning.read_curves(tmp_path / "curves.csv"))
