@@ -139,7 +139,9 @@ xsna0      ns      gn_a0   vss     vss  sky130_fd_pr__nfet_01v8    w=320   l=2  
 xngpa0     pbias   src_on  gp_a0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpgpa0     pbias   src_onb gp_a0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xkpa0      gp_a0   src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xspa0      ps      gp_a0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=1920  l=2    nf=32 ad=278.4  as=295.8  pd=1929   ps=2050
+* split in two, because the kit's pfet bins end at 1000 um of total width
+xspa0a     ps      gp_a0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
+xspa0b     ps      gp_a0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
 * segment a1, 0.98 units
 xngna1     iref    ea1     gn_a1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpgna1     iref    ea1b    gn_a1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -175,7 +177,9 @@ xsnb0      ns      gn_b0   vss     vss  sky130_fd_pr__nfet_01v8    w=320   l=2  
 xngpb0     pbias   eb0     gp_b0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpgpb0     pbias   eb0b    gp_b0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xkpb0      gp_b0   eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xspb0      ps      gp_b0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=1920  l=2    nf=32 ad=278.4  as=295.8  pd=1929   ps=2050
+* split in two, because the kit's pfet bins end at 1000 um of total width
+xspb0a     ps      gp_b0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
+xspb0b     ps      gp_b0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
 * segment b1, 0.98 units
 xngnb1     iref    eb1     gn_b1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpgnb1     iref    eb1b    gn_b1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58

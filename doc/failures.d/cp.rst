@@ -134,3 +134,21 @@ the fault stays open. The cause is not yet isolated. Neither the dummy node
 nor the symmetry of the switch types moved it, while the gate loads of the
 phases did. The likely cause is the edge timing of the four phases together
 with the break windows on the source nodes, whose capacitance is several pF.
+
+Source device past the model bins
+---------------------------------
+
+Cause
+   The 8-unit PMOS segments (xspa0, xspb0) were single instances of
+   1920 um in 32 fingers. The kit's pfet_01v8 bins end at 1000 um of total
+   width whatever the finger count, so any deck without HSPICE-compatible
+   parsing stopped with "could not find a valid modelname". The code bench
+   wrote its own .spiceinit with that mode and never saw it.
+
+Run
+   The loop swap decks at tt, with circuits/cp.sp in place of the
+   behavioural pump.
+
+Fix
+   Each segment is two repeated instances of 960 um in 16 fingers, the same
+   device.
