@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # bias_dc.py    bias currents, vvar, standby and start-up
 # ----------------------------------------------------------------------------
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -24,6 +25,9 @@ RAMP      = 100e-6
 HOLD      = 10e-6
 STANDBY   = 5e-6
 WAKE      = 5e-6
+# largest time step, and the mean that removes trap's point-to-point ringing
+STEP      = 5e-9
+WINDOW    = 20e-9
 
 
 def load_lines(vdd_node):
@@ -67,7 +71,7 @@ def startup_deck(header, netlist, vdd, temp):
           f"{wake:.4e} 0 {wake + 1e-9:.4e} {vdd:g}")
     runs = []
     for t in TEMPS:
-        runs += [f"option temp={t:g}", f"tran 1n {stop:.4e} 0 5n",
+        runs += [f"option temp={t:g}", f"tran 1n {stop:.4e} 0 {STEP:g}",
                  f"wrdata startup_{'cold' if t < 0 else 'hot'}.txt v(vdd) "
                  + " ".join(f"i(vsense_{p})" for p in OUTPUTS)]
     lines = ["bias_startup: slow supply ramp", f".include {header}", f".include {netlist}",
@@ -79,10 +83,18 @@ def startup_deck(header, netlist, vdd, temp):
 
 
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER") or (sys.argv[1] if len(sys.argv) > 1 else "tt")
-    default = ROOT / "build" / "bias_dc" / corner
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or (sys.argv[2] if len(sys.argv) > 2 else default))
-    header, netlist, row = kit.setup(workdir, corner=corner, cells=["bias"])
+    parser = argparse.ArgumentParser(description="bias currents, vvar, standby and start-up")
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("workdir", nargs="?")
+    parser.add_argument("--vdd", type=float, help="supply in V, for a crossing corner")
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    default = ROOT / "build" / "bias_dc" / (corner if args.vdd is None else f"{corner}_{args.vdd:g}")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or default)
+    named = corner in kit.corners()
+    header, netlist, row = kit.setup(workdir, corner=corner if named else None,
+                                     process=None if named else corner, vdd=args.vdd,
+                                     cells=["bias"])
     vdd, temp = float(row["vdd"]), float(row["temp"])
     results = {}
 
@@ -114,16 +126,20 @@ def main():
 
     # start-up from a slow ramp, held against the DC value at the same temperature
     spice.run(startup_deck(header, netlist, vdd, temp), workdir, "bias_startup")
+    # icp has its own bandgap core, so it is held to its own DC value too
     for name, (supply, wave) in sweeps.items():
-        final = float(np.interp(vdd, supply, wave["i(vsense_ivco)"]))
         t, ramp = spice.read_wrdata(workdir / f"startup_{name}.txt",
                                     ["v(vdd)"] + [f"i(vsense_{p})" for p in OUTPUTS])
-        ivco = ramp["i(vsense_ivco)"]
         before = t < RAMP + HOLD
-        results[f"startup_{name}_us"] = 1e6 * measure.settle_time(t[before], ivco[before], final, 0.05)
         wake = t >= RAMP + HOLD + STANDBY
-        results[f"wake_{name}_ns"] = 1e9 * (measure.settle_time(t[wake], ivco[wake], final, 0.05)
-                                            - (RAMP + HOLD + STANDBY))
+        for port, label in (("ivco", ""), ("icp", "icp_")):
+            final = float(np.interp(vdd, supply, wave[f"i(vsense_{port})"]))
+            current = ramp[f"i(vsense_{port})"]
+            times, mean = measure.window_mean(t[before], current[before], WINDOW, STEP)
+            results[f"startup_{label}{name}_us"] = 1e6 * measure.settle_time(times, mean, final, 0.05)
+            times, mean = measure.window_mean(t[wake], current[wake], WINDOW, STEP)
+            results[f"wake_{label}{name}_ns"] = 1e9 * (measure.settle_time(times, mean, final, 0.05)
+                                                       - (RAMP + HOLD + STANDBY))
 
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

@@ -73,3 +73,46 @@ def settle_time(t, current, final, tolerance):
                            f"{100 * tolerance:g}% of {final:g}: no start-up")
     last = np.nonzero(outside)[0]
     return float(t[last[-1] + 1]) if last.size else float(t[0])
+
+
+def drift_pct(products, reference=27):
+    """Signed largest change of a product over temperature, in percent of its reference value.
+
+    products maps temperature in C to the product at that temperature.
+    """
+    if reference not in products or len(products) < 2:
+        raise MeasureError(f"need the {reference:g} C value and one other temperature")
+    values = {}
+    for temp, value in products.items():
+        value = float(value)
+        if not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"product at {temp:g} C is {value:g}, not a positive number")
+        values[temp] = value
+    base = values[reference]
+    changes = [100 * (value - base) / base for temp, value in values.items() if temp != reference]
+    return float(max(changes, key=abs))
+
+
+def window_mean(t, value, width, step):
+    """Running mean of value over width, on a uniform grid of the given step.
+
+    Trap integration can leave a branch current alternating from one time
+    point to the next around its true value, so settling is judged on this
+    mean rather than on single points.
+    """
+    t, value = np.asarray(t, dtype=float), np.asarray(value, dtype=float)
+    if t.shape != value.shape or t.size < 2:
+        raise MeasureError("time and value must match and hold 2 points or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a non-finite value")
+    if np.any(np.diff(t) <= 0):
+        raise MeasureError("time must rise")
+    if not (width > 0 and step > 0 and width >= step):
+        raise MeasureError("window and step must be positive, the window at least one step")
+    grid = np.arange(t[0], t[-1] + step / 2, step)
+    resampled = np.interp(grid, t, value)
+    count = max(int(round(width / step)), 1)
+    if grid.size < count:
+        raise MeasureError("waveform is shorter than the window")
+    mean = np.convolve(resampled, np.ones(count) / count, mode="valid")
+    return grid[count - 1:], mean

@@ -158,6 +158,67 @@ def test_worst_supply_change_in_both_orders():
         bias_measure.worst_supply_change([np.zeros(5)])
 
 
+def test_drift_keeps_the_sign_of_the_larger_change():
+    assert bias_measure.drift_pct({-40: 0.9, 27: 1.0, 125: 1.2}) == pytest.approx(20.0)
+    assert bias_measure.drift_pct({-40: 1.2, 27: 1.0, 125: 0.9}) == pytest.approx(20.0)
+    assert bias_measure.drift_pct({-40: 0.7, 27: 1.0, 125: 1.2}) == pytest.approx(-30.0)
+    assert bias_measure.drift_pct({125: 0.7, 27: 1.0, -40: 1.2}) == pytest.approx(-30.0)
+
+
+def test_drift_is_relative_to_the_room_value():
+    assert bias_measure.drift_pct({-40: 150e-3, 27: 200e-3, 125: 300e-3}) == pytest.approx(50.0)
+
+
+def test_drift_without_room_value_or_with_a_bad_product_fails():
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.drift_pct({-40: 1.0, 125: 1.1})
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.drift_pct({27: 1.0})
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.drift_pct({-40: np.nan, 27: 1.0, 125: 1.1})
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.drift_pct({-40: -1.0, 27: 1.0, 125: 1.1})
+
+
+def test_bias_icp_comes_from_a_resistor_like_r1():
+    devices = {words[0]: words for words in cards("bias")}
+    r1 = next(words for words in cards("loop_filter") if words[0] == "XR1")
+    width = dict(w.split("=") for w in r1 if "=" in w)["w"]
+    for name in ("XRP", "XR2A", "XR2B"):
+        assert "sky130_fd_pr__res_high_po" in devices[name]
+        assert dict(w.split("=") for w in devices[name] if "=" in w)["w"] == width
+    assert devices["XMO_icp"][2] != "p2"
+    assert devices["XMI1"][2] == "pg"
+
+
+def test_window_mean_removes_point_to_point_ringing():
+    t = np.arange(0, 1e-6, 5e-9)
+    ringing = 78e-6 + 4e-6 * (-1) ** np.arange(t.size)
+    times, mean = bias_measure.window_mean(t, ringing, 20e-9, 5e-9)
+    assert np.allclose(mean, 78e-6, rtol=1e-9)
+    assert times[0] == pytest.approx(15e-9)
+
+
+def test_window_mean_delays_a_step_by_half_the_window():
+    t = np.arange(0, 1e-6, 5e-9)
+    step = np.where(t >= 500e-9, 100e-6, 0.0)
+    times, mean = bias_measure.window_mean(t, step, 20e-9, 5e-9)
+    half = times[np.argmax(mean >= 50e-6)]
+    assert half == pytest.approx(510e-9, abs=6e-9)
+
+
+def test_window_mean_of_garbled_input_fails():
+    t = np.arange(0, 1e-6, 5e-9)
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.window_mean(t, np.ones(t.size - 1), 20e-9, 5e-9)
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.window_mean(t[::-1], np.ones(t.size), 20e-9, 5e-9)
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.window_mean(t, np.full(t.size, np.nan), 20e-9, 5e-9)
+    with pytest.raises(bias_measure.MeasureError):
+        bias_measure.window_mean(t, np.ones(t.size), 0, 5e-9)
+
+
 def test_settle_time_of_a_known_exponential():
     t = np.linspace(0, 100e-6, 100001)
     tau = 10e-6
@@ -183,7 +244,9 @@ PORTS = {"pfd": "ref fb up upb dn dnb en vdd vss",
          "loop_filter": "in out vss",
          "bias": "en ivco icp ibuf vvar vdd vss"}
 KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
-       "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1"}
+       "sky130_fd_pr__pfet_01v8_lvt",
+       "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1",
+       "sky130_fd_pr__pnp_05v5_W3p40L3p40"}
 
 
 def cards(name):
