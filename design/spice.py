@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # spice.py    batch ngspice runs and their results
 # ----------------------------------------------------------------------------
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -11,6 +12,12 @@ MEASURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|could not find|unknown (subckt|model)|"
                    r"no such|singular matrix|timestep too small",
                    re.IGNORECASE)
+
+
+# The kit's own spinit settings. Under signoff SPICE_USERINIT_DIR already
+# carries them; elsewhere they go into the run folder, because the kit bins a
+# multi-finger device by its finger width only in HSPICE-compatible mode.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class SpiceError(RuntimeError):
@@ -27,6 +34,8 @@ def run(deck, workdir, name="run", timeout=1800, expect=()):
     workdir.mkdir(parents=True, exist_ok=True)
     path = workdir / f"{name}.sp"
     path.write_text(deck)
+    if not os.environ.get("SPICE_USERINIT_DIR"):
+        (workdir / ".spiceinit").write_text(SPICEINIT)
     log = workdir / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,

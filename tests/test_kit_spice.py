@@ -75,3 +75,9 @@ def test_wrdata_column_count_is_checked(tmp_path):
         spice.read_wrdata(path, ["a"])
     with pytest.raises(spice.SpiceError):
         spice.read_wrdata(tmp_path / "missing.txt", ["a"])
+
+
+def test_run_folder_gets_the_kit_settings(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    spice.run(RC_DECK.format(extra=""), tmp_path, expect=["t_half"])
+    assert "ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
