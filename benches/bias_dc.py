@@ -15,8 +15,8 @@ from design import kit, spice                          # noqa: E402
 from design import bias_measure as measure             # noqa: E402
 
 OUTPUTS   = ("ivco", "icp", "ibuf")
-# far-end diode of each block, width and length in um
-LOADS     = {"ivco": (5.0, 0.3), "icp": (10.0, 1.0), "ibuf": (2.0, 0.5)}
+# far-end diode of each block, width and length in um and fingers
+LOADS     = {"ivco": (5.0, 0.3, 1), "icp": (40.0, 2.0, 2), "ibuf": (2.0, 0.5, 1)}
 # the oscillator's varactor ladder, about 330 kohm to vss
 LADDER_L  = 350
 SUPPLIES  = (1.71, 1.89)
@@ -30,14 +30,23 @@ STEP      = 5e-9
 WINDOW    = 20e-9
 
 
+def junctions(w, fingers):
+    """Shared-diffusion areas and perimeters, sources on the outside."""
+    finger = w / fingers
+    drains = (fingers + 1) // 2
+    sources = fingers // 2 + 1
+    return (f"ad={0.29 * finger * drains:.4g} as={0.29 * finger * sources:.4g} "
+            f"pd={2 * (finger + 0.29) * drains:.4g} ps={2 * (finger + 0.29) * sources:.4g}")
+
+
 def load_lines(vdd_node):
     lines = []
     for port in OUTPUTS:
-        w, l = LOADS[port]
+        w, l, fingers = LOADS[port]
         lines += [f"Cw_{port} {port} 0 20f",
                   f"Vsense_{port} {port} {port}_load 0",
                   f"Xload_{port} {port}_load {port}_load 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} "
-                  f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"]
+                  f"nf={fingers} {junctions(w, fingers)}"]
     lines.append("Cw_vvar vvar 0 20f")
     lines.append("Vsense_vvar vvar vvar_load 0")
     lines.append(f"Xladder vvar_load 0 0 sky130_fd_pr__res_high_po w=0.35 l={LADDER_L:g}")
@@ -87,13 +96,16 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt")
     parser.add_argument("workdir", nargs="?")
     parser.add_argument("--vdd", type=float, help="supply in V, for a crossing corner")
+    parser.add_argument("--temp", type=float, help="temperature in C, for a crossing corner")
     args = parser.parse_args()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
-    default = ROOT / "build" / "bias_dc" / (corner if args.vdd is None else f"{corner}_{args.vdd:g}")
+    folder = "_".join([corner] + [f"{v:g}" for v in (args.vdd, args.temp) if v is not None])
+    default = ROOT / "build" / "bias_dc" / folder
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or default)
     named = corner in kit.corners()
     header, netlist, row = kit.setup(workdir, corner=corner if named else None,
-                                     process=None if named else corner, vdd=args.vdd,
+                                     process=None if named else corner,
+                                     vdd=args.vdd, temp=args.temp,
                                      cells=["bias"])
     vdd, temp = float(row["vdd"]), float(row["temp"])
     results = {}

@@ -5,14 +5,19 @@
 .subckt bias en ivco icp ibuf vvar vdd vss
 
 * ----------------------------------------------------------------------------
-* Beta-multiplier core, about 4 uA a branch
+* Beta-multiplier core, 4 uA a branch
 * ----------------------------------------------------------------------------
 * 4 um length for flicker and a large Vgs for the start-up sense
 XMN1       n1        n1        vss       vss  sky130_fd_pr__nfet_01v8  w=1     l=4    nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
-* 4x MN1 as four matched fingers
-XMN2       p2        n1        degen     vss  sky130_fd_pr__nfet_01v8  w=4     l=4    nf=4  ad=0.58    as=0.87    pd=5.16    ps=7.74
-* sets the core current, 1 um wide for matching
-XRS        degen     vss       vss  sky130_fd_pr__res_high_po  w=1 l=101.5
+* 4x MN1 as four single-finger copies. As one nf=4 device it was binned by
+* finger width in the HSPICE-compatible mode only, and the core current rose
+* by half in that mode.
+XMN2A      p2        n1        degen     vss  sky130_fd_pr__nfet_01v8  w=1     l=4    nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMN2B      p2        n1        degen     vss  sky130_fd_pr__nfet_01v8  w=1     l=4    nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMN2C      p2        n1        degen     vss  sky130_fd_pr__nfet_01v8  w=1     l=4    nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+XMN2D      p2        n1        degen     vss  sky130_fd_pr__nfet_01v8  w=1     l=4    nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
+* sets the core current to 4 uA, 1 um wide for matching
+XRS        degen     vss       vss  sky130_fd_pr__res_high_po  w=1 l=122.2
 * 1 um PMOS mirror, 2x minimum length or more for flicker
 XMP1       n1        p2        vdd       vdd  sky130_fd_pr__pfet_01v8  w=4     l=1    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
 XMP2       p2        p2        vdd       vdd  sky130_fd_pr__pfet_01v8  w=4     l=1    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
@@ -103,7 +108,8 @@ XMS_ivco   ivco      enb       d_ivco    vdd  sky130_fd_pr__pfet_01v8  w=100   l
 XMI1       n_mid     pg        vdd       vdd  sky130_fd_pr__pfet_01v8  w=1     l=4    nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
 XMI2       n_mid     n_mid     vss       vss  sky130_fd_pr__nfet_01v8  w=1     l=4    nf=1  ad=0.29    as=0.29    pd=2.58    ps=2.58
 * 30 fingers of 1 um like MI2, L = 4 so that drain-induced barrier lowering
-* does not move the ratio as p_mid moves with temperature
+* does not move the ratio as p_mid moves with temperature. Fingers of 2 um
+* doubled the gate on n_mid and the icp wake time with it.
 XMI3       d_mid     n_mid     vss       vss  sky130_fd_pr__nfet_01v8  w=30    l=4    nf=30 ad=4.35    as=4.64    pd=38.7    ps=40.0
 XMS_mid    p_mid     cancel    d_mid     vss  sky130_fd_pr__nfet_01v8  w=12    l=0.15 nf=3  ad=1.74    as=2.32    pd=12.87   ps=17.16
 * XMI3 leaves triode at wake and pushes n_mid up. This plate, driven by
@@ -111,10 +117,11 @@ XMS_mid    p_mid     cancel    d_mid     vss  sky130_fd_pr__nfet_01v8  w=12    l
 XCNM       n_mid     enb       sky130_fd_pr__cap_mim_m3_1  w=3.6 l=3.6
 * The icp output leaves triode at wake and pulls p_mid down. This plate,
 * driven by the buffered en, takes most of that charge back.
-XCNP       p_mid     cancel    sky130_fd_pr__cap_mim_m3_1  w=6 l=6
-* 5 um fingers like the icp output, which is 11x this diode
+XCNP       p_mid     cancel    sky130_fd_pr__cap_mim_m3_1  w=6.6 l=6.6
+* 5 um fingers like the icp output
 XMI4       p_mid     p_mid     vdd       vdd  sky130_fd_pr__pfet_01v8  w=15    l=2    nf=3  ad=1.45    as=2.9     pd=11.16   ps=22.32
-XMO_icp    d_icp     p_mid     vdd       vdd  sky130_fd_pr__pfet_01v8  w=165   l=2    nf=33 ad=23.93   as=24.65   pd=181.6   ps=187.1
+* 40 fingers, 13.3x MI4, sets icp to 83 uA
+XMO_icp    d_icp     p_mid     vdd       vdd  sky130_fd_pr__pfet_01v8  w=200   l=2    nf=40 ad=29.0    as=30.45   pd=211.6   ps=222.2
 * drain switch, minimum length for a small drop
 XMS_icp    icp       enb       d_icp     vdd  sky130_fd_pr__pfet_01v8  w=78    l=0.15 nf=20 ad=11.31   as=12.44   pd=85.8    ps=94.4
 

@@ -20,4 +20,4 @@ The logic bench must enter standby in each calibration state (bias delay, each b
 2. Varactor bias settling
 =========================
 
-The varactor bias vvar is filtered below 10 kHz, a time constant of at least 16 us. Band search must not start before vvar is within 3 mV of its final value, because vvar moves the oscillator at the full K_vco and 3 mV at 120 MHz/V is half a count (0.78 MHz a count). After reset the sequencer closes a bypass across the filter resistor until vvar has settled, then opens it and starts the search. In standby vvar and its filter stay charged, so wake needs no settling time. Neither the bypass switch nor a standby-powered vvar is in the circuits yet.
+The varactor bias vvar is filtered below 10 kHz inside vco_core, a time constant of at least 16 us. Band search must not start before vvar is within 3 mV of its final value, because vvar moves the oscillator at the full K_vco and 3 mV at 120 MHz/V is half a count (0.78 MHz a count). After the bias is enabled the sequencer therefore waits 16384 reference cycles (164 us, ten time constants) before it enables the oscillator and starts the search, in place of the plan's 64 cycles. The bias keeps vvar driven in standby, so the filter stays charged and wake needs no settling time. The model must carry vvar's settling, so that a shorter wait shows in the cold-start row.

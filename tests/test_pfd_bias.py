@@ -295,3 +295,31 @@ def test_filter_values_follow_the_plan():
                for name, p in values.items() if name.startswith("XC1"))
     assert 2e-15 * area * 1e12 == pytest.approx(160e-12 * 1e12, rel=0.01)
     assert {"XR1", "XR3", "XC2", "XC3"} <= set(values)
+
+
+# ----------------------------------------------------------------------------
+# Bench loads
+# ----------------------------------------------------------------------------
+
+def bias_bench():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("bias_dc", ROOT / "benches" / "bias_dc.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_single_finger_junctions():
+    assert bias_bench().junctions(5.0, 1) == "ad=1.45 as=1.45 pd=10.58 ps=10.58"
+
+
+def test_two_finger_junctions_share_the_drain():
+    # the pump's own 40/2 diode in circuits/cp.sp
+    assert bias_bench().junctions(40.0, 2) == "ad=5.8 as=11.6 pd=40.58 ps=81.16"
+
+
+def test_icp_load_is_the_pump_diode():
+    pump = [words for words in cards("cp") if words[0].lower() == "xmref"][0]
+    params = dict(w.split("=") for w in pump if "=" in w)
+    w, l, fingers = bias_bench().LOADS["icp"]
+    assert (w, l, fingers) == (float(params["w"]), float(params["l"]), int(params["nf"]))

@@ -151,3 +151,14 @@ in each. standby_ua is 14.48 at tt. The icp wake settles to 5% in 100 ns to
 the bias should be enabled at least 0.5 us before the pump. The two cancel
 plates on n_mid and p_mid were sized for the worst of these, because the
 charge they cancel changes with temperature.
+
+Figures without the kit's spinit
+--------------------------------
+
+Every figure above came from runs without the kit's HSPICE-compatible
+settings, in which multi-finger devices are binned by total width. In the
+mode that sign-off uses, the same circuit gave ivco 147.6 uA, icp 68.2 uA,
+ibuf 73.1 uA, standby_ua 18.2 and iunit_r1_drift_pct -2.39 at tt. The
+re-centred circuit and its figures in that mode are in the entry on the bias
+in HSPICE-compatible mode. Its drift reads -2.46% at tt, -1.60% at ss_hot and
+-3.32% at ff_cold.
