@@ -79,3 +79,33 @@ The findings are listed in the following table.
      - band_overlap row (vco bench) at every corner.
 
 Noise on the varactor bias vvar enters at the full K_vco (100 nV/sqrt(Hz) costs about 0.4 ps). It was raised without a failing row. vvar is filtered below 10 kHz, and the noise run must list vvar's share once it exists.
+
+2. Cases from the second review
+===============================
+
+A second reading of the plan raised three more cases. Each was checked with the shortest simulation that could show it, and each held. They are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The varactor bias filter (time constant at least 16 us) is still charging when band search starts 0.64 us after the bias, so the first decisions can be a band or more off. In standby a decaying vvar would move the oscillator after wake.
+     - High
+     - The varactor taps hang on a ladder from the supply that stays on in standby, and the bias keeps vvar driven in standby. The taps settle in 168 us at tt and 218 us at ss_hot (benches/vvar_settle.sp), so the sequencer waits 32768 reference cycles (328 us) before band search.
+     - vvar_settle row (schematic). The logic's wait and the model's vvar state are pending with wrap_ctrl and the model.
+   * - 13
+     - The pump current came from the beta multiplier, so I_unit x R1 rose by 52 % from -40 C to 125 C (benches/trim_drift.py on the first bias). A loop trimmed cold and run hot would reach about 3.4 MHz against 2.4 MHz.
+     - High
+     - The pump's unit current comes from a small bandgap forced across res_high_po of R1's width, so it follows 1/R1. The drift is now -2.5 % at tt and within 3.3 % at every corner.
+     - pump_temperature_drift row (schematic, within plus and minus 5 %). Model runs that trim at one temperature end and measure at the other are pending with the model.
+   * - 14
+     - Standby during band search or pump trim keeps unfinished codes, and wake goes straight to closing the loop, which cannot lock from four bands away.
+     - High
+     - A calibration-valid flag, cleared by reset and at the start of calibration and set only on success. Wake with the flag clear runs the whole start-up sequence (doc/wrap_ctrl.rst).
+     - Logic bench case per calibration state. Pending with wrap_ctrl.

@@ -20,4 +20,4 @@ The logic bench must enter standby in each calibration state (bias delay, each b
 2. Varactor bias settling
 =========================
 
-The varactor bias vvar is filtered below 10 kHz inside vco_core, a time constant of at least 16 us. Band search must not start before vvar is within 3 mV of its final value, because vvar moves the oscillator at the full K_vco and 3 mV at 120 MHz/V is half a count (0.78 MHz a count). After the bias is enabled the sequencer therefore waits 16384 reference cycles (164 us, ten time constants) before it enables the oscillator and starts the search, in place of the plan's 64 cycles. The bias keeps vvar driven in standby, so the filter stays charged and wake needs no settling time. The model must carry vvar's settling, so that a shorter wait shows in the cold-start row.
+The varactor bias vvar is filtered below 10 kHz inside vco_core, a time constant of at least 16 us. Band search must not start before vvar is within 3 mV of its final value, because vvar moves the oscillator at the full K_vco and 3 mV at 120 MHz/V is half a count (0.78 MHz a count). The varactor taps hang on a ladder from the supply, and benches/vvar_settle.sp shows them within 3 mV of their final values 168 us after the supply comes up at tt and 218 us at ss_hot. After reset the sequencer therefore waits 32768 reference cycles (328 us) before it enables the oscillator and starts the search, in place of the plan's 64 cycles. The row vvar_settle holds the circuit to that wait. The ladder stays on in standby and the bias keeps vvar driven, so the filters stay charged and wake needs no settling time. The model must carry vvar's settling, so that a shorter wait shows in the cold-start row.
