@@ -83,7 +83,7 @@ Noise on the varactor bias vvar enters at the full K_vco (100 nV/sqrt(Hz) costs 
 2. Cases from the second review
 ===============================
 
-A second reading of the plan raised three more cases. Each was checked with the shortest simulation that could show it, and each held. They are listed in the following table.
+A second reading of the plan raised three more cases, and all three held. The first two were shown by the shortest simulation that could show them. The third concerns the logic, which is not written yet, and was worked through by reading the sequence. They are listed in the following table.
 
 .. list-table::
    :header-rows: 1
