@@ -3,18 +3,28 @@
 # ----------------------------------------------------------------------------
 CORNER ?= tt
 TEMP   ?=
-PYTHON ?= python3
 
-BUILD  := build
-OSDI   := $(BUILD)/model/wrap_vco.osdi
+BUILD   := build
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
+OSDI    := $(BUILD)/model/wrap_vco.osdi
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PACKAGES := pytest==9.2.0 scipy==1.17.1 matplotlib==3.11.2
+
+# benches started by signoff call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/mpl
 
 .PHONY: all build model vco-design loop model-fit noise layout wake datasheet \
         plots test clean
 
 all: build
 
-build: model
+build: $(PYTHON) model
+
+$(PYTHON):
+	python3 -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check $(PACKAGES)
 
 model: $(OSDI)
 
@@ -25,13 +35,13 @@ $(OSDI): model/wrap_vco.va
 # ----------------------------------------------------------------------------
 # Design runs
 # ----------------------------------------------------------------------------
-vco-design:
+vco-design: $(PYTHON)
 	$(PYTHON) -m design.vco_design $(if $(filter tt ss ff sf fs,$(CORNER)),--process,--corner) $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 loop: build
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
-plots:
+plots: $(PYTHON)
 	$(PYTHON) design/plot_tuning.py
 	$(PYTHON) design/plot_lock.py
 
