@@ -7,7 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from design import divider, kit, spice  # noqa: E402
 
@@ -156,7 +157,7 @@ def main(argv=None):
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
     args = parser.parse_args(argv)
     label = args.process and f"{args.process}_{args.temp:g}_{args.vdd:g}" or args.corner
-    workdir = Path(args.workdir or f"/tmp/wrap-div/first_stage_{label}")
+    workdir = Path(args.workdir or ROOT / "build" / "div" / f"first_stage_{label}")
     corner = None if args.process else args.corner
     try:
         header, netlist, row = kit.setup(workdir, corner=corner, process=args.process,

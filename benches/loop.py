@@ -432,7 +432,7 @@ def main():
                         help="run the all-behavioural settling deck instead")
     args = parser.parse_args()
     if args.behavioural:
-        workdir = Path(args.workdir or "/tmp/wrap-loop/behavioural")
+        workdir = Path(args.workdir or ROOT / "build" / "loop" / "behavioural")
         workdir.mkdir(parents=True, exist_ok=True)
         (workdir / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
         try:
@@ -447,7 +447,7 @@ def main():
     if model and os.environ.get("SIGNOFF_HEADER"):
         parser.error("behavioural blocks are not allowed in a signoff run")
 
-    default = f"/tmp/wrap-loop/{args.corner}" + ("-" + "-".join(sorted(model)) if model else "")
+    default = ROOT / "build" / "loop" / (args.corner + ("-" + "-".join(sorted(model)) if model else ""))
     workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR") or default)
     workdir.mkdir(parents=True, exist_ok=True)
     if not os.environ.get("SIGNOFF_HEADER"):

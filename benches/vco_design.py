@@ -7,7 +7,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 
 from design import kit, spice, tank                  # noqa: E402
 from design import vco_design as design              # noqa: E402
@@ -22,7 +23,7 @@ def main(argv=None):
     # every message are written to the run folder or to standard error.
     under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     name = os.environ.get("SIGNOFF_CORNER", args.corner)
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or f"/tmp/wrap-vco_design/bench_{name}")
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "vco_design" / f"bench_{name}")
     try:
         setup = design.make_setup(workdir, corner=None if under_signoff else args.corner)
         result = design.analyse(setup)

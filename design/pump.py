@@ -148,3 +148,104 @@ def code_currents(figures, prefix="icp_code", suffix="_ma"):
     if missing:
         raise PumpError(f"no current for codes {missing}")
     return [figures[f"{prefix}{code}{suffix}"] for code in range(16)]
+
+
+# ----------------------------------------------------------------------------
+# Charge per reference cycle in lock
+# ----------------------------------------------------------------------------
+
+def stored_charge(voltages, capacitances):
+    """Sum of C x V over the filter plates, one trace a plate."""
+    if not capacitances:
+        raise PumpError("no filter capacitors given")
+    missing = [name for name in capacitances if name not in voltages]
+    if missing:
+        raise PumpError(f"no voltage for plates {missing}")
+    total = None
+    for name, farads in capacitances.items():
+        if not math.isfinite(farads) or farads <= 0:
+            raise PumpError(f"plate {name}: capacitance must be positive")
+        trace = _clean(name, voltages[name]) * farads
+        if total is not None and trace.size != total.size:
+            raise PumpError(f"plate {name}: trace length differs")
+        total = trace if total is None else total + trace
+    return total
+
+
+def cycle_average(time, value, start, period, samples=2000):
+    """Mean of value over one period from start, on a uniform grid."""
+    time = _clean("time", time)
+    value = _clean("value", value, time.size)
+    if np.any(np.diff(time) <= 0):
+        raise PumpError("time must rise")
+    if period <= 0 or start < time[0] or start + period > time[-1]:
+        raise PumpError(f"cycle from {start:g} s lies outside the record")
+    grid = np.linspace(start, start + period, samples)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def net_charge(time, charge, first, cycles, period):
+    """Net charge a cycle, from the cycle averages of the first and the last
+    of cycles + 1 consecutive windows starting at first."""
+    if cycles < 1:
+        raise PumpError("need at least one cycle")
+    begin = cycle_average(time, charge, first, period)
+    end = cycle_average(time, charge, first + cycles * period, period)
+    return (end - begin) / cycles
+
+
+def zero_crossing(phases, charges):
+    """Phase error at which the net charge crosses zero.
+
+    The crossing is interpolated between the bracketing points, or taken from
+    a straight-line fit when the sweep holds no sign change. A charge law that
+    falls with phase error has the wrong sign for the loop and fails.
+    """
+    phases = _clean("phases", phases)
+    charges = _clean("charges", charges, phases.size)
+    if np.any(np.diff(phases) <= 0):
+        raise PumpError("phase errors must rise")
+    slope = charge_slope(phases, charges)
+    if slope <= 0:
+        raise PumpError("net charge does not rise with phase error")
+    signs = np.sign(charges)
+    for index in range(phases.size):
+        if signs[index] == 0:
+            return float(phases[index])
+    change = np.nonzero(signs[:-1] != signs[1:])[0]
+    if change.size > 1:
+        raise PumpError("net charge crosses zero more than once")
+    if change.size == 1:
+        i = int(change[0])
+        fraction = charges[i] / (charges[i] - charges[i + 1])
+        return float(phases[i] + fraction * (phases[i + 1] - phases[i]))
+    intercept = np.mean(charges) - slope * np.mean(phases)
+    return float(-intercept / slope)
+
+
+def charge_slope(phases, charges):
+    """Least-squares slope of net charge against phase error."""
+    phases = _clean("phases", phases)
+    charges = _clean("charges", charges, phases.size)
+    if np.ptp(phases) <= 0:
+        raise PumpError("phase errors must differ")
+    return float(np.polyfit(phases, charges, 1)[0])
+
+
+def phase_gain(phases, charges):
+    """Average current per radian of phase error, from seconds and coulombs.
+
+    A charge Q a cycle at a time error dt is a mean current Q / T at a phase
+    of 2 pi dt / T, so the gain is dQ/dt over 2 pi whatever the period.
+    """
+    return charge_slope(phases, charges) / (2 * math.pi)
+
+
+def worst_offset(offsets):
+    """Signed offset of largest magnitude."""
+    values = [float(value) for value in offsets]
+    if not values:
+        raise PumpError("no offsets given")
+    if not all(math.isfinite(value) for value in values):
+        raise PumpError("offsets contain nan or inf")
+    return max(values, key=abs)

@@ -9,6 +9,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
+
 import numpy as np
 
 from design import kit, spice, tank
@@ -621,7 +623,7 @@ def main(argv=None):
     if args.corner is None and args.process is None:
         args.corner = "tt"
     name = args.corner or args.process + ("" if args.temp is None else f"_{args.temp:g}")
-    workdir = Path(args.workdir or f"/tmp/wrap-vco_design/{name}")
+    workdir = Path(args.workdir or ROOT / "build" / "vco_design" / name)
     try:
         setup = make_setup(workdir, corner=args.corner, process=args.process, temp=args.temp,
                            netlist=args.netlist, vvar=args.vvar)
