@@ -24,9 +24,9 @@ SLOW_FB    = 90e6
 SEGMENT    = 6
 STANDBY    = 3
 STANDBY_PS = 1000
-# gate widths of one pump switch pair on each line, in um
-SWITCH_N   = 40.0
-SWITCH_P   = 80.0
+# pump gate on each line, a switch and its half-size compensation device
+SWITCH_UP  = ("p", "pfet_01v8_lvt", 120.0, 0.35)
+SWITCH_DN  = ("n", "nfet_01v8_lvt", 120.0, 0.15)
 MAX_STEP   = 10e-12
 
 
@@ -88,15 +88,16 @@ def driver(name, source, pin):
 
 
 def switch_load(vdd):
-    """Each line drives one NMOS and one PMOS switch gate of the pump's size.
+    """Each line drives the pump's switch gate of its own side.
 
     The channels sit at mid-rail, where the pump's output is in lock.
     """
     lines = [f"Vmid mid 0 {vdd / 2:g}"]
     for pin in ("up", "upb", "dn", "dnb"):
-        for kind, w, body in (("n", SWITCH_N, "0"), ("p", SWITCH_P, "vdd")):
-            lines.append(f"Xsw_{pin}{kind} mid {pin} mid {body} sky130_fd_pr__{kind}fet_01v8 w={w:g} l=0.15 "
-                         f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}")
+        kind, model, w, l = SWITCH_UP if pin.startswith("up") else SWITCH_DN
+        body = "vdd" if kind == "p" else "0"
+        lines.append(f"Xsw_{pin} mid {pin} mid {body} sky130_fd_pr__{model} w={w:g} l={l:g} "
+                     f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}")
     return lines
 
 

@@ -211,27 +211,28 @@ xspb4      ps      gp_b4   vdd     vdd  sky130_fd_pr__pfet_01v8    w=940.8 l=2  
 * ----------------------------------------------------------------------------
 * Steering switches
 * ----------------------------------------------------------------------------
-* The dn switches are lone lvt NMOS, so that near the top of the range they
-* saturate and cascode the sink. The up switches add a PMOS to the same lvt
-* NMOS, because the NMOS alone cannot pass the up current near 1.35 V.
-* lvt, wide enough to conduct 1.33 mA at 1.35 V and ss_hot
+* Both sides steer their source between out and dum with a source-coupled
+* pair, so that each keeps its current until its phases cross. An up switch
+* with its source on out turned off early and lost about 40 ps of charge in
+* every pulse.
+* lvt NMOS, saturates near the top of the range and cascodes the sink
 xsdn       out     dn      ns      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
-* matched dummy side
 xsdd       dum     dnb     ns      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
-* lvt and as wide as xsdn, so that up and dn cross at the same gate level
-xsup       out     up      ps      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
-xsupp      out     upb     ps      vdd  sky130_fd_pr__pfet_01v8    w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
+* lvt PMOS at l = 0.35 (the bin's minimum), keeps ps in headroom while the phases cross
+xsup       out     upb     ps      vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=0.35 nf=2  ad=11.6   as=23.2   pd=80.58  ps=161.2
+xsud       dum     up      ps      vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=0.35 nf=2  ad=11.6   as=23.2   pd=80.58  ps=161.2
+
 * Half-size devices with source and drain on out, driven by the opposite
-* phase, take back the channel charge that each out switch releases.
+* phase, take back the channel charge that each out switch releases. The
+* copies on dum give both phases of a pair the same gate load.
 * half of xsdn
 xcdn       out     dnb     out     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
 * half of xsup
-xcup       out     upb     out     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
-* half of xsupp
-xcupp      out     up      out     vdd  sky130_fd_pr__pfet_01v8    w=40    l=0.15 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
-* matched dummy side
-xsud       dum     upb     ps      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
-xsudp      dum     up      ps      vdd  sky130_fd_pr__pfet_01v8    w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
+xcup       out     up      out     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+* half of xsdd
+xcdd       dum     dn      dum     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+* half of xsud
+xcud       dum     upb     dum     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
 
 * ----------------------------------------------------------------------------
 * Dummy-branch amplifier

@@ -34,11 +34,15 @@ XQBUpa    qb_u    rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  
 XQBUpb    qb_u    q_u     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XQBUna    qb_u    rstb    qbu_mid vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XQBUnb    qbu_mid q_u     vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* Gate load on qb_u, ends up about 7 ps later at tt. With the 3 um dn
+* reset pull-up it gives up the 11 ps of extra width that the pump needs
+* for zero net charge in lock.
+XQBUc     vss     qb_u    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.4   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * Isolating inverter, 2/4 um, keeps the driver load off the latch
 XBUp      buf_u   q_u     vdd     vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XBUn      buf_u   q_u     vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-* Switch drivers, 8/16 um for about 0.25 pF of pump gate a line. The 2.2/6 um
+* Switch drivers, 8/16 um for about 0.35 pF of pump gate a line. The 2.2/6 um
 * inverter and the 2/3.5 um pass gate are trimmed for under 1 ps of skew at tt.
 XIU1p     drive_u buf_u   vdd     vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XIU1n     drive_u buf_u   vss     vss  sky130_fd_pr__nfet_01v8  w=2.2   l=0.15  ad=0.638  as=0.638  pd=4.98   ps=4.98
@@ -75,7 +79,8 @@ XQDpa     q_d     setb_d  vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  
 XQDpb     q_d     qb_d    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XQDna     q_d     setb_d  qd_mid  vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XQDnb     qd_mid  qb_d    vss     vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XQBDpa    qb_d    rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* 3 um reset pull-up, ends dn about 4 ps sooner
+XQBDpa    qb_d    rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XQBDpb    qb_d    q_d     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XQBDna    qb_d    rstb    qbd_mid vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XQBDnb    qbd_mid q_d     vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -83,7 +88,7 @@ XQBDnb    qbd_mid q_d     vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  
 * Isolating inverter, 2/4 um, keeps the driver load off the latch
 XBDp      buf_d   q_d     vdd     vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XBDn      buf_d   q_d     vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-* Switch drivers, 8/16 um for about 0.25 pF of pump gate a line. The 2.2/6 um
+* Switch drivers, 8/16 um for about 0.15 pF of pump gate a line. The 2.2/6 um
 * inverter and the 2/3.5 um pass gate are trimmed for under 1 ps of skew at tt.
 XID1p     drive_d buf_d   vdd     vdd  sky130_fd_pr__pfet_01v8  w=6     l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XID1n     drive_d buf_d   vss     vss  sky130_fd_pr__nfet_01v8  w=2.2   l=0.15  ad=0.638  as=0.638  pd=4.98   ps=4.98

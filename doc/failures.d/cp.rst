@@ -152,3 +152,29 @@ Run
 Fix
    Each segment is two repeated instances of 960 um in 16 fingers, the same
    device.
+
+Up switch with its source on out
+--------------------------------
+
+Cause
+   The lock-pulse imbalance above came from the up switch. Its lvt NMOS has
+   its source on out and turns off as soon as up falls below out plus a
+   threshold, and its PMOS has its source on ps, about 30 mV above out, so
+   it conducts only near the end of the upb ramp. With the detector in
+   place (``benches/pump_offset.py``) zero net charge needed fb late by
+   55 ps to 111 ps at 0.85 V and 1.1 V over the corners, and the gain was
+   120 to 141 uA/rad against the ideal 212 uA/rad.
+
+Fix
+   The up side is a source-coupled lvt PMOS pair (80/0.35 um) on ps, driven
+   by upb to out and by up to dum, like the dn pair on ns. Each half-size
+   compensation device has a copy on dum, so that both phases of a pair
+   carry the same gate load. The attempts and the results at every corner
+   are in the offset record.
+
+Note that the equal-pulse figures (``lock_offset_v*_ps``) of
+``benches/cp_codes.py`` use 2/16 um inverter stand-ins for the detector.
+Since the up phases now carry about 0.35 pF against 0.15 pF on the dn
+phases, the stand-in edges differ by side and these figures (-63 ps at
+0.8 V and tt) no longer predict the offset in lock. The figure that counts
+is ``offset_worst_ps`` of ``benches/pump_offset.py``.

@@ -134,3 +134,19 @@ node to an inverted copy of en, which cancels most of that charge, with the
 faster. Wake to within 5% now takes 185 ns to 242 ns at tt, 13 ns to 223 ns at
 ss_hot and 204 ns to 212 ns at ff_cold, over -40 C and 125 C. The bias should
 therefore be enabled at least 0.25 us before the oscillator tail at wake.
+
+Reset skew for the pump offset
+------------------------------
+
+With the new up switch pair the pump still needed an up pulse 7 ps to 21 ps
+longer than dn for zero net charge (``benches/pump_offset.py``, all corners,
+0.6 V to 1.1 V). The dn reset pull-up (XQBDpa) is now 3 um and qb_u carries
+a 1/0.4 um gate load (XQBUc), which moves the zero-charge phase error by
+about 11 ps at tt.
+The switch drivers now see 120 um of lvt PMOS gate at l = 0.35 on up and
+upb and 120 um of lvt NMOS gate on dn and dnb, and ``benches/pfd_gain.py``
+loads each line that way. The skew moves with the corner (17 ps to 23 ps
+for the 1/0.6 um load) and the pump's own offset does not follow, so no
+single load centres every corner. A qb_u load of
+1/0.6 um centred tt (-4.2 to 3.1 ps) and gave -14.2 ps at ss_hot and
+-16.6 ps at ff_cold, so the smaller load is kept.

@@ -1,0 +1,206 @@
+# ----------------------------------------------------------------------------
+# test_pump_offset.py    lock charge, zero crossing and gain
+# ----------------------------------------------------------------------------
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from design import pump
+
+ROOT = Path(__file__).resolve().parent.parent
+PERIOD = 10e-9
+ICP = 1.33e-3
+PHASES = np.array([-40, -20, -10, -5, 0, 5, 10, 20, 40]) * 1e-12
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("pump_offset", ROOT / "benches" / "pump_offset.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def staircase(steps, cycles=6, points=400):
+    """Charge record of a pump that delivers steps[k] a cycle at each edge,
+    with ripple that settles inside the cycle."""
+    time = np.linspace(0, cycles * PERIOD, cycles * points + 1)
+    charge = np.zeros_like(time)
+    for k in range(1, cycles):
+        edge = k * PERIOD
+        after = time >= edge
+        charge[after] += steps * (1 - np.exp(-(time[after] - edge) / 0.3e-9))
+        charge[after] += 50e-15 * np.exp(-(time[after] - edge) / 0.1e-9)
+    return time, charge
+
+
+# ----------------------------------------------------------------------------
+# Known charge laws
+# ----------------------------------------------------------------------------
+
+def test_linear_law_gives_its_zero_crossing():
+    charges = ICP * (PHASES - 7e-12)
+    assert pump.zero_crossing(PHASES, charges) == pytest.approx(7e-12, abs=1e-15)
+    assert pump.phase_gain(PHASES, charges) == pytest.approx(ICP / (2 * math.pi))
+
+
+def test_gain_catches_a_factor_of_two():
+    full = pump.phase_gain(PHASES, ICP * PHASES)
+    half = pump.phase_gain(PHASES, 0.5 * ICP * PHASES)
+    assert half == pytest.approx(0.5 * full)
+    assert full == pytest.approx(211.7e-6, rel=1e-3)
+
+
+def test_zero_crossing_sign_follows_the_offset():
+    late = pump.zero_crossing(PHASES, ICP * (PHASES - 12e-12))
+    early = pump.zero_crossing(PHASES, ICP * (PHASES + 12e-12))
+    assert late == pytest.approx(12e-12)
+    assert early == pytest.approx(-12e-12)
+
+
+def test_zero_crossing_outside_the_sweep_is_extrapolated():
+    assert pump.zero_crossing(PHASES, ICP * (PHASES - 71e-12)) == pytest.approx(71e-12)
+
+
+def test_falling_law_fails():
+    with pytest.raises(pump.PumpError):
+        pump.zero_crossing(PHASES, -ICP * PHASES)
+
+
+def test_zero_crossing_of_a_bent_law_is_local():
+    charges = ICP * (PHASES - 3e-12) + 0.2 * ICP * np.abs(PHASES)
+    crossing = pump.zero_crossing(PHASES, charges)
+    assert crossing == pytest.approx(3e-12 / 1.2, abs=0.1e-12)
+
+
+# ----------------------------------------------------------------------------
+# Cycle charge from the record
+# ----------------------------------------------------------------------------
+
+def test_net_charge_of_a_staircase():
+    time, charge = staircase(20e-15)
+    assert pump.net_charge(time, charge, 1.5 * PERIOD, 3, PERIOD) == pytest.approx(20e-15, rel=1e-3)
+    time, charge = staircase(-20e-15)
+    assert pump.net_charge(time, charge, 1.5 * PERIOD, 3, PERIOD) == pytest.approx(-20e-15, rel=1e-3)
+
+
+def test_stored_charge_sums_c_times_v():
+    volts = {"c1": [0.8, 0.9], "c2": [0.8, 1.0]}
+    farads = {"c1": 160e-12, "c2": 5.7e-12}
+    total = pump.stored_charge(volts, farads)
+    assert total[1] - total[0] == pytest.approx(160e-12 * 0.1 + 5.7e-12 * 0.2)
+
+
+def test_net_charge_window_outside_the_record_fails():
+    time, charge = staircase(20e-15)
+    with pytest.raises(pump.PumpError):
+        pump.net_charge(time, charge, 4.5 * PERIOD, 3, PERIOD)
+
+
+@pytest.mark.parametrize("volts, farads", [
+    ({"c1": [0.8, 0.9]}, {"c1": 1e-12, "c2": 1e-12}),
+    ({"c1": [0.8, float("nan")]}, {"c1": 1e-12}),
+    ({"c1": [0.8, 0.9]}, {"c1": -1e-12}),
+    ({"c1": [0.8, 0.9], "c2": [0.8, 0.9, 1.0]}, {"c1": 1e-12, "c2": 1e-12}),
+    ({}, {}),
+])
+def test_stored_charge_rejects_bad_input(volts, farads):
+    with pytest.raises(pump.PumpError):
+        pump.stored_charge(volts, farads)
+
+
+@pytest.mark.parametrize("phases, charges", [
+    ([0.0], [1.0]),
+    ([0.0, 1.0, 2.0], [1.0, float("nan"), 3.0]),
+    ([0.0, 1.0], [1.0, 2.0, 3.0]),
+    ([1.0, 0.0, 2.0], [0.0, -1.0, 1.0]),
+])
+def test_zero_crossing_rejects_garbled_data(phases, charges):
+    with pytest.raises(pump.PumpError):
+        pump.zero_crossing(phases, charges)
+
+
+def test_double_crossing_fails():
+    with pytest.raises(pump.PumpError):
+        pump.zero_crossing([-2.0, -1.0, 0.0, 1.0, 2.0], [-1.0, 1.0, -0.5, 0.5, 1.0])
+
+
+# ----------------------------------------------------------------------------
+# Worst offset
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("offsets", [[2e-12, -6e-12, 4e-12], [4e-12, -6e-12, 2e-12],
+                                     [-6e-12, 4e-12, 2e-12]])
+def test_worst_offset_in_any_order(offsets):
+    assert pump.worst_offset(offsets) == pytest.approx(-6e-12)
+
+
+@pytest.mark.parametrize("offsets", [[], [1e-12, float("inf")]])
+def test_worst_offset_rejects_bad_input(offsets):
+    with pytest.raises(pump.PumpError):
+        pump.worst_offset(offsets)
+
+
+# ----------------------------------------------------------------------------
+# Filter plates read from the netlist
+# ----------------------------------------------------------------------------
+
+def test_filter_plates_of_the_project_filter():
+    text = (ROOT / "circuits" / "loop_filter.sp").read_text()
+    plates = bench().filter_plates(text)
+    area = sum(w * l for _, _, w, l in plates)
+    assert 2e-15 * area == pytest.approx(167e-12, rel=0.05)
+    assert {node for _, node, _, _ in plates} == {"out", "vtune", "xlf.zero"}
+
+
+def test_filter_plates_missing_subcircuit_fails():
+    with pytest.raises(pump.PumpError):
+        bench().filter_plates(".subckt cp out vss\n.ends cp\n")
+
+
+def test_filter_plates_garbled_plate_fails():
+    text = ".subckt loop_filter in out vss\nXC1 in vss sky130_fd_pr__cap_mim_m3_1 w=10\n.ends\n"
+    with pytest.raises(pump.PumpError):
+        bench().filter_plates(text)
+
+
+# ----------------------------------------------------------------------------
+# Phase error at the detector pins
+# ----------------------------------------------------------------------------
+
+def clocks(lags, vdd=1.8, points=4000):
+    module = bench()
+    ref, fb, windows, stop = module.schedule()
+    blocks = [0.0 if j < module.WARMUP else lags[(j - module.WARMUP) // module.HOLD]
+              for j in range(len(ref))]
+    time = np.linspace(0, stop, int(stop / PERIOD) * points)
+
+    def wave(rises):
+        value = np.zeros_like(time)
+        for rise in rises:
+            value += np.clip((time - rise) / 50e-12, 0, 1) - np.clip((time - rise - PERIOD / 2) / 50e-12, 0, 1)
+        return vdd * value
+
+    fb_rises = [edge + lag for edge, lag in zip(ref, blocks)]
+    return module, time, wave(ref), wave(fb_rises), windows
+
+
+def test_pin_phases_of_known_lags():
+    lags = list(np.linspace(-45e-12, 35e-12, 7))
+    module, time, ref, fb, windows = clocks(lags)
+    phases = module.pin_phases(time, ref, fb, 0.9, windows)
+    assert phases == pytest.approx(lags, abs=0.5e-12)
+
+
+def test_pin_phases_sign_of_a_late_fb():
+    module, time, ref, fb, windows = clocks([30e-12] * 7)
+    assert np.all(module.pin_phases(time, ref, fb, 0.9, windows) > 25e-12)
+    assert np.all(module.pin_phases(time, fb, ref, 0.9, windows) < -25e-12)
+
+
+def test_pin_phases_missing_edges_fail():
+    module, time, ref, fb, windows = clocks([0.0] * 7)
+    with pytest.raises(pump.PumpError):
+        module.pin_phases(time, ref, np.zeros_like(fb), 0.9, windows)
