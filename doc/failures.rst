@@ -1,0 +1,1408 @@
+.. ----------------------------------------------------------------------------
+.. failures.rst    design failures met, with cause and fix
+.. ----------------------------------------------------------------------------
+
+=====================
+WRAP design failures
+=====================
+
+Each entry below is a design failure met while the blocks were built: a value of the plan that did not work, a bench that showed a fault, or an attempt at a hard figure. Every figure names the bench that made it and comes from the schematic unless it says otherwise. Runs made before the simulator settings entry in section 1 used ngspice's default mode, so their absolute figures differ slightly from what signoff sees.
+
+Simulator and top level
+=======================
+
+Own decks ran without the kit's simulator settings
+--------------------------------------------------
+
+Cause
+   The kit's spinit sets ngbehavior=hsa and ng_nomodcheck, and signoff runs
+   every deck that way through SPICE_USERINIT_DIR. The project's own runs
+   had no .spiceinit, so ngspice binned a multi-finger device by its total
+   width instead of its finger width. The bias then read icp 83 uA in an own
+   run and 68 uA under signoff (trim_drift at tt), and a 1920 um pump device
+   loaded in one mode only.
+
+Fix
+   design/spice.py writes the kit's settings into every run folder that
+   signoff has not prepared, and tests/test_kit_spice.py checks it. The bias
+   was re-centred in that mode (below).
+
+Divider clocked from the loaded buffer output
+---------------------------------------------
+
+Cause
+   div32 was characterised from ckb (benches/div32_reset), which rests high
+   in standby so that every stage holds reset with no current. The first top
+   level drove it from ck instead, which also carries clk_out.
+
+Fix
+   div32 runs from ckb, which rests high in standby, and clk_out alone loads
+   ck. The loop bench at tt locked the same way after the change.
+
+
+Oscillator core
+===============
+
+Kit varactor carries almost no capacitance in transient
+-------------------------------------------------------
+
+The first core used sky130_fd_pr__cap_var_lvt slices. Every tt transient of
+the core stopped between 4 and 41 ns with ``out of range for cosh`` in the
+varactor's charge source, followed by ``timestep too small``. The options
+``klu``, ``itl4=100``, ``reltol=1e-4``, gear integration, a 2.5 ps step and a
+kit-mirror iref did not help, while ``rshunt=1e9`` let the run finish. A deck
+with one varactor (w=5, l=0.5) driven by a 10 mV sine at 3.2 GHz then showed
+the fault. Its fundamental current gives 1.05 fF at 1.0 V of gate bias,
+where the AC analysis of the same device gives 21.5 fF (and a Q of 2.3 to 5.6
+at 3.2 GHz). The transient does not follow the model's charge expression,
+so the device cannot tune a transient oscillator in ngspice.
+
+Fix: each slice is an nfet_01v8_lvt inversion-mode varactor (w=32, l=0.5,
+nf=8) with source and drain on vtune. Its transient capacitance agrees with
+the device charge model (20.7 fF on and 5.2 fF off for w=5, l=0.5 at
+3.2 GHz). The drawn block uses this device. cap_var_hvt has the same charge
+expression and was not tried.
+
+No fixed tank capacitance in the first sizing
+---------------------------------------------
+
+With the varactors replaced by fixed capacitors, the first tt transient ran
+at 8.2 GHz with a 3.4 V differential peak. The pair, bank switches, coil
+shunt and buffer load came to about 0.25 pF a side, while 2 nH needs 1.24 pF
+across the tank at 3.2 GHz. Fix: a 0.79 pF cap_mim_m3_1 across the tank
+(1.58 pF a side).
+
+Off bank switches over-stressed
+-------------------------------
+
+The bank plates of an off switch were first pulled to vdd. The tank drives
+each plate with its full single-ended amplitude, which reached 0.73 V at
+ff_cold in band 0, so the plate would reach 2.6 V against a gate at 0 V.
+This figure is the measured amplitude added to vdd, not a simulated node.
+Holding the plates at the ladder tap t2 (1.08 V at tt) still gave 0.52 to
+1.83 V on the plate in the ff_cold band 0 transient. Fix: the plates of an
+off switch are held at t1 (0.81 V at tt), and the same transient then gives
+0.24 to 1.54 V, so the gate oxide stays under 1.8 V and the junctions stay
+reverse biased.
+
+Varactor taps above vvar
+------------------------
+
+The first ladder ran from vvar to vss with taps at 1, 0.8 and 0.6 of vvar,
+which needs vvar = 1.37 V. The bias cell delivers vvar = vdd/2 (0.9 V at tt)
+from an NMOS follower, which cannot reach 1.37 V at 1.71 V. Fix: the ladder
+runs from vdd to vss with vvar tied to its vdd/2 node, so the taps keep
+0.756, 0.6 and 0.45 of vdd (1.36, 1.08 and 0.81 V at tt) and vvar carries
+6 nA at tt. Every tap still reaches the varactors through 1.5 MOhm and
+16 pF.
+
+Gain and band width
+-------------------
+
+The plan asks for K_vco near 120 MHz/V at lock, 90 to 160 MHz/V over
+corners and bands, and bands at least 120 MHz wide at mid range. The slope
+of every curve falls above vtune = 1.1 V (to about 40 MHz/V at 1.3 V), and
+raising the top tap (attempt 6) did not restore it, so the width and the
+gain at lock trade against each other. The attempts are listed
+in the following table (schematic, tt). Attempts 1 to 4 ran with a stand-in
+buffer load before circuits/cml2cmos.sp existed, and attempts 5 and 6 ran
+with cml2cmos and the 36 um pair. The final core (attempt 5 with the 72 um
+pair) gives 111 to 159 MHz/V and 108 MHz at tt.
+
+========  ===============================  ===========  ==============  ===========
+Attempt   Varactor, taps (V)               Corner       K at 0.85 V     Width b8
+========  ===============================  ===========  ==============  ===========
+1         w=40, 0.75 / 1.05 / 1.35         tt, b0 only  up to 344       not run
+2         w=24, 0.58 / 0.96 / 1.36         tt, b0 only  60 to 124       not run
+3         w=32, 0.58 / 0.96 / 1.35         tt           90 to 145       95 MHz
+4         w=36, 0.81 / 1.08 / 1.36         tt           124 to 179      119 MHz
+5         w=32, 0.81 / 1.08 / 1.36         tt           112 to 163      110 MHz
+6         w=32, 0.81 / 1.08 / 1.48         tt           104 to 159      107 MHz
+========  ===============================  ===========  ==============  ===========
+
+Attempts 1 and 2 were single-band decks that list the slope between each
+pair of control levels instead of the bench's value at 0.85 V.
+
+Attempt 5 is kept. In the final core the bands that reach 3.12 to 3.28 GHz
+have K_vco of 122 to 152 MHz/V at vtune = 0.85 V over the three corners, and
+the band that is nearest 3.2 GHz at 0.85 V has 128 to 139 MHz/V. The width of
+that band is 108 to 113 MHz, about 3 band steps, so the 120 MHz target stays
+unmet with a best of 119 MHz (attempt 4, which raised the gain at lock to
+147 MHz/V at tt). The locked overlap row is met with at least 63.7 %. Over
+all bands K_vco spans 93 to 186 MHz/V, because the gain scales with the cube
+of the frequency. Bands 0 to 6 exceed 160 MHz/V at ff_cold, and none of them
+reaches the output range at that corner.
+
+Low edge at ff_cold
+-------------------
+
+Attempt 3 gave f_low = 3.105 GHz at ff_cold against a limit of at most
+3.12 GHz, a margin of 15 MHz. Fix: the tap change of attempt 5 and a larger
+fixed capacitance moved it to 3.054 GHz in the final core. The high edge at
+ss_hot is 3.358 GHz against at least 3.28 GHz.
+
+Tail margin at ss_hot
+---------------------
+
+With a 36 um pair the core in band 15 at ss_hot was started from a 20 mV
+differential kick at several tail currents set through iref (30 ns
+transients). The oscillation died at 1.71 mA, held about 0.09 V at 2.11 mA
+and grew at 2.50 mA, so the critical tail was near 2.1 mA and the 4.06 mA
+tail was only about 1.9 times that. This is a transient bracket, not the
+bifurcation analysis. Fix: the pair is 72 um (nf=16), which raises gm/Id at
+the critical point, and the fixed capacitor went from 0.82 to 0.79 pF to keep
+the band plan. The same bracket then decays slowly at 1.32 mA and holds
+0.21 V at 1.73 mA, so the 4.06 mA tail is 2.3 to 3.1 times the critical
+current.
+
+Measurement window too short
+----------------------------
+
+A 3 ns window after a 6 ns settling time held 8 rising crossings in the
+lowest band, and the bench failed as it should. The window is now 4 ns after
+5.5 ns of settling, which holds at least 10 cycles at 2.73 GHz.
+
+
+Oscillator tank model and averaging
+===================================
+
+Start-up by initial condition across the coil
+---------------------------------------------
+
+The first transients started the oscillator with an ``.ic`` of plus and minus
+0.15 V on outp and outn. The operating point then holds that voltage across
+the coil, which sets about 75 mA in each winding half. The run diverged within
+a few nanoseconds and stopped in the varactor's charge expression ("out of
+range for cosh"). This was seen on a draft core with cap_var_lvt varactors,
+run before circuits/vco_core.sp existed. The transient now starts from the
+symmetric operating point with a 2 mA, 100 ps current pulse between outp and
+outn. It ends 20 ns before the measured window, whose settling check stays
+under 0.7 % at every corner.
+
+Time step too small in one transient
+------------------------------------
+
+On the same draft core one transient stopped at 14.55 ns with "timestep too
+small" at node iref, in both runs of it. The runs passed with reltol = 1e-4,
+with xmu = 0.45 and with a 2.5 ps maximum step. Every deck of the analysis
+now runs at reltol = 1e-4 with trap integration.
+
+Averaged frequency, attempt 1: slow capacitance ramp (miss)
+-----------------------------------------------------------
+
+C_t(v) was first taken from a falling and a rising ramp of the differential
+voltage of plus and minus 2.6 V with 2 ns legs. At tt every one of the 21
+cases missed the 1 % limit, with the averaged frequency between 1.2 % and
+2.2 % below the transient. The ramp's capacitance at zero stood 33 to 46 fF
+above the core's AC capacitance at the operating point, in every band.
+
+The cause is the varactor bias. Each varactor gate is fed through 50 kOhm,
+which with its 600 fF coupling capacitor recharges in about 37 ns, and the
+10 ns ramp lets part of that charge move. The slow ramp then reads part of
+the coupling capacitance as tank capacitance, which the oscillation at
+3.2 GHz never sees. The bank's 40 kOhm pull-ups add to it in the bands with
+switches off. On a later revision of the core the same slow ramp, rerun for bands 0 and
+15 and for band 8 at 0.35 V, gave errors of -1.88 %, -0.99 % and -1.43 %,
+and the ramp's capacitance at zero stood 31 to 46 fF above AC.
+
+Fix: legs of 0.2 ns (a 1 ns ramp). The ramp's capacitance at zero then agrees
+with AC within 1.5 fF, and at tt the worst error fell to 0.20 % with a global
+fit of the coil.
+
+Averaged frequency, attempt 2: local coil fit (met)
+---------------------------------------------------
+
+A single fit of omega C - 1/(omega L) over 2.2 to 4.8 GHz leaves a
+susceptance error worth up to 0.1 % of frequency inside the bands and
+0.25 % at the lower end, because the winding resistance of the pi model
+does not follow that law. The coil is now fitted over plus and minus 12 %
+of each band's frequency. On the same tt data the errors moved
+from -0.01 to 0.20 % with the global fit to 0.05 to 0.28 % with the local
+one. The local fit is kept because it reproduces the coil exactly, and the
+earlier agreement was in part a cancellation.
+
+Averaged amplitude is low by 4 to 10 %
+--------------------------------------
+
+At every corner the averaged amplitude is below the transient by 4 to 10 %
+(worst 9.8 % at ff_cold in band 6, inside the 15 % limit). At tt the mean
+tail current in the transient equals the DC tail within 1 %, so the bias
+point is not the cause there. At ff_cold the mean tail rises by up to 16 %
+in the bands of largest swing. The DC current law saturates at half the tail
+current (2.1 mA at tt), while in oscillation the common source node swings
+at twice the frequency and its capacitance adds current to the conducting
+side. A law taken from the mean of the 0.2 ns ramps, where that node is
+charged at the peak rate all the way, overshoots instead (1.411 V against
+1.352 V in band 0 at tt on an earlier revision of the core, +4.4 %). The DC
+law is kept, as a conservative estimate of the swing.
+
+Tail margin at ss_hot is thin
+-----------------------------
+
+With an ideal 100 uA into iref the tail is 4.07 mA at ss_hot and the worst
+Hopf current (band 15, all bank switches on, R_t = 262 ohm) is 2.01 mA, a
+ratio of 2.03 against the specification's 2. With the bias block on the same
+run its ivco is 111.8 uA and the tail 4.51 mA, a ratio of 2.25. The row is
+met, but the bias spread and the extra loss of extraction are not covered
+by a margin of 1.4 % at the design current. A tail of at least 4.6 mA at
+ss_hot (2.3 times the Hopf current) is recommended to the core, either by a
+45 to 1 mirror or by about 114 uA of ivco at that corner.
+
+
+Divider and buffer
+==================
+
+Every figure below is from the schematic (kit transistors, junction areas,
+estimated wire loads) in ngspice, with a 0.4 V differential peak sine
+(0.2 V each side about vdd) through 200 Ohm each side, 50 fF of clk_out
+load on ck and div32 on ckb. f_max is the highest input frequency at which
+the first tspc_div2 divides by two and the second divides its output by two,
+every cycle of a 32-cycle window, found by benches/div_first_stage.py.
+
+Latch held the buffer against the input
+---------------------------------------
+
+Cause
+   The first buffer had a latch at a quarter of the input inverters
+   (p 1 um, n 0.5 um, both 0.15 um long). With 0.2 V at each input the
+   input inverters could not flip it, so ck toggled on some input cycles
+   only and the divider saw roughly a third of the clock.
+
+Run
+   div_first_stage at tt: f_max 3.225 GHz (attempt 1 of the f_max target).
+
+Fix
+   Latch cut to 0.42 um devices, later lengthened to 0.6 um.
+
+ck driver too weak for clk_out at ss_hot
+----------------------------------------
+
+Cause
+   A three-inverter chain with an 8/4 um driver could not pull 55 fF on ck
+   rail to rail in 139 ps. At 3.6 GHz ck swung only 0.47 to 1.62 V, while the
+   lightly loaded ckb was full swing.
+
+Run
+   div_first_stage at ss_hot: f_max 4.025 GHz with ck not full swing at
+   3.6 GHz. After the chain was made four stages with a 16/8 um driver, ck
+   was full swing but the input stage dropped edges above 3.6 GHz (ck at
+   3.692 GHz for a 3.7 GHz input), so f_max was 3.6 GHz with no margin
+   (attempt 2).
+
+Fix
+   Buffer first stage doubled to 8/4 um, coupling capacitors to 8 x 8 um
+   (128 fF), latch lengthened to 0.6 um. In tspc_div2 the stacked input
+   pull-up went from 1.5 to 2.5 um, the evaluate n devices from 1 to 1.5 um,
+   the output pull-up from 1.5 to 2.5 um behind a 3 um reset device, and the
+   q inverter from 1/0.5 to 1.5/0.75 um. f_max became 4.675 GHz at ss_hot,
+   6.225 GHz at tt and 7.4 GHz at ff_cold (attempt 3).
+
+Buffer stuck at ss and -40 C
+----------------------------
+
+Cause
+   At ss, -40 C and 1.71 V (a crossing of the specification's ranges, not a
+   sign-off corner) the gain of each inverter at 3.2 GHz fell to about 1.3.
+   The rectified swing moved the mean of the third stage 0.3 V below its trip
+   point, and ck stayed between 1.69 and 1.73 V, so div32 never counted.
+
+Run
+   div32_reset at ss, -40 C, 1.71 V: fb never rose after release.
+
+Fix
+   lvt n devices in every buffer inverter and in the latch, and a
+   switched 19 kOhm feedback resistor around the second and third stages, so
+   that each stage keeps its own mean at its trip point. With this the
+   figures were as in the table below (attempt 4, the design kept).
+
+The kept design gives the following first-stage figures.
+
+========================  ========  ========  ========  ============
+Figure                    tt        ss_hot    ff_cold   ss, -40 C
+========================  ========  ========  ========  ============
+f_max (GHz)               6.9       5.0       8.175     4.05
+cml2cmos current (mA)     1.75      1.63      2.00      1.25
+first stage (mA)          0.108     0.106     0.111     0.097
+========================  ========  ========  ========  ============
+
+At ss_hot the first stage is now the limit. The buffer stays full swing at
+5.1 GHz, where the divider no longer divides.
+
+Reset release next to a clock edge
+----------------------------------
+
+Cause
+   The first reset bench released rst 3 ps after a ck rising edge. The reset
+   devices turn off before rst reaches mid supply, so the chain took that edge
+   as its first, and first_edge_cycles (counted from the mid-supply crossing
+   of rst) read 31. The chain itself was right, because fb rose on the 32nd
+   edge that it saw.
+
+Run
+   div32_reset at tt with the release at 5.1 ns. A sweep of the release over
+   one ck period at tt read 31 for releases 3 to 27 ps after a ck edge and 32
+   from 52 ps after an edge to 23 ps before the next. At ss_hot it read 31
+   for releases 12 and 26 ps after an edge and 32 from 45 ps after.
+
+Fix
+   The bench releases rst 164 ps after a ck edge at tt (260 ps at ss_hot),
+   away from that window. The design was not changed, because an
+   asynchronous release always leaves a window of one clock edge.
+
+
+Detector, loop filter and bias
+==============================
+
+Bias stuck at 3.5 uA at ss and -40 C
+------------------------------------
+
+The first start-up injector was an NMOS from the PMOS diode node (p2) to the
+NMOS diode node (n1). At ss, -40 C and 1.71 V to 1.72 V it clamped p2 to n1
+at about 0.64 V, which sits below the sense device's threshold, so the sense
+never released the injector. The core held a second operating point and ivco
+read 3.5 uA instead of 55 uA. The run was benches/bias_dc.py at ss_hot, in the
+supply sweep at -40 C (ivco_min_ua = 3.52). The injector now pulls p2 to vss,
+so the PMOS mirror turns fully on and n1 rises well past the sense threshold.
+The same sweep gives ivco_min_ua = 54.5 with no hysteresis between an upward
+and a downward supply sweep.
+
+Kit model bin with a negative Pclm
+----------------------------------
+
+PMOS and NMOS of 0.42 um by 20 um (the start-up pull-up, and later the vvar
+sink) fall in a bin of the ss models whose Pclm is negative, and ngspice stops
+with a fatal parameter error. The benches at tt passed and only ss_hot showed
+it. Both devices are now 0.6 um wide, outside that bin.
+
+Reset delay of 150 ps
+---------------------
+
+The plan asks for a reset delay of about 150 ps. The first cut had three
+inverters in the reset path and gave a 388 ps pulse in lock at tt. With one
+inverter and upsized latch gates the loop from the later output to both
+outputs falling still took 288 ps at tt. The flip-flop reset and the AND alone
+exceed 150 ps, so no delay element is used. The final detector, with the reset
+taps described below, gives pulses in lock of 337 ps at tt, 439 ps at ss_hot and 253 ps at
+ff_cold (445 ps at ss and -40 C). The pump noise and
+spur estimates must use these widths in place of 150 ps.
+
+Gain near zero phase
+--------------------
+
+The AND of the two outputs loads each latch output with a gate whose Miller
+capacitance depends on the other side's state, so the later flip-flop is
+slower by up to 10 ps than the earlier. The transfer then steepens near zero.
+Three attempts were recorded with benches/pfd_gain.py at tt, each giving the
+slope over plus and minus 10 ps (gain_near_zero) against the slope over plus
+and minus 500 ps (gain) and the pulse in lock:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Reset AND
+     - gain_near_zero
+     - gain
+     - min_pulse_ps
+   * - NAND2 on the latch outputs
+     - 1.190
+     - 1.028
+     - 290
+   * - NOR2 (1/2 um) on the isolating inverters
+     - 1.043
+     - 1.003
+     - 399
+   * - NOR2 (1.5/4 um) on dedicated 0.5/1 um taps
+     - 1.069
+     - 1.005
+     - 337
+
+The third is kept, because it trades 47 ps of pulse width for most of the
+linearity. At ss_hot it gives 1.062 and at ff_cold 1.073. The remaining
+steepening is under 1.6 ps at 50 ps of phase error, and the model must fit the
+detector gain near zero rather than take it as 1.
+
+Detector load of 10 fF a line
+-----------------------------
+
+The detector was first sized for the estimated 10 fF of pump input on each
+line. The pump netlist on disk drives one 40 um NMOS and one 80 um PMOS switch
+gate from each of up, upb, dn and dnb, about 0.25 pF a line. The drivers are
+now 8/16 um behind an isolating inverter, and the bench loads every line with
+kit transistors of the pump's switch sizes. The up/upb skew went from 25 ps to
+0.7 ps at tt after trimming the pass gate against the inverter. It is 7 ps at
+ss_hot, 10 ps to 18 ps at ff_cold and 21 ps at ss and -40 C, because the pass
+gate and the inverter do not track over process. A weak cross-coupled pair
+between the two phases was tried at tt and ss, -40 C and made the skew worse,
+so it is not used.
+
+The pump netlist itself cannot be instantiated yet, because one of its PMOS
+devices (w = 1920, nf = 32) has no model bin and ngspice stops.
+
+Varactor bias loaded by the oscillator's ladder
+-----------------------------------------------
+
+vvar was first a 450 kohm over 450 kohm divider of vdd. The oscillator's
+varactor bias ladder is about 330 kohm to vss, which would have pulled vvar
+from 0.9 V to about 0.54 V. The divider is now 1 Mohm over 1 Mohm, buffered by
+an lvt NMOS amplifier and an NMOS follower that sources the ladder current.
+At tt vvar reads 0.888 V into the ladder, and a 1 uA load step moves it by
+10 mV and it recovers within 1 us with no ringing.
+
+Bias currents over temperature
+------------------------------
+
+The beta multiplier holds gm constant, so its current rises as mobility falls.
+At 1.71 V to 1.89 V ivco spans 67.5 uA to 146 uA over -40 C to 125 C at tt,
+54.5 uA to 117 uA at ss and 90.4 uA to 198 uA at ff. At the named corners the
+spread is small (99.6 uA at tt, 112 uA at ss_hot, 94.4 uA at ff_cold) because
+process and temperature partly cancel. The outputs are not trimmed. The
+oscillator tail and the pump's unit current scale with these figures.
+
+Filter resistors over temperature
+---------------------------------
+
+The plan's loop corners take R at plus and minus 14%. The res_high_po body has
+a positive temperature coefficient, so R1 reads 3.226 kohm at ss_hot (+19.5%)
+and 2.252 kohm at ff_cold (-16.6%) in benches/filter_ac.sp. The zero moves to
+276 kHz and 497 kHz. The second pole moves with it, because C1/C2 is fixed.
+The phase margin computed from the three measured time constants, with the
+crossover trimmed to 2 MHz, stays at 66 to 67 degrees (no loop simulation). The model must take R1 from this
+bench and not from the plan's spread.
+
+Bias outputs slow after wake
+----------------------------
+
+The outputs are switched off at their drains in standby so that the mirror
+gates stay on the core. When en rises the three drains fall by about 0.9 V and
+kick the core's PMOS gate node down through the output gate-drain
+capacitance. At tt ivco overshot to 136 uA, 35% high, and took 0.53 us (125 C)
+to 0.79 us (-40 C) to come within 5% of its DC value, in the wake step of
+benches/bias_dc.py. A 40 uA intermediate branch driving the output gates was
+tried and gave 21% more current than the core ratio, 6.3% to 8.9% supply
+sensitivity and no faster wake (170 ns to 280 ns, with a failed settle at
+ss and -40 C), so it was dropped. The kept fix is a 40 fF plate from the core
+node to an inverted copy of en, which cancels most of that charge, with the
+1.9 pF filter plate on the core node removed so that the core recovers
+faster. Wake to within 5% now takes 185 ns to 242 ns at tt, 13 ns to 223 ns at
+ss_hot and 204 ns to 212 ns at ff_cold, over -40 C and 125 C. The bias should
+therefore be enabled at least 0.25 us before the oscillator tail at wake.
+
+Reset skew for the pump offset
+------------------------------
+
+With the new up switch pair the pump still needed an up pulse 7 ps to 21 ps
+longer than dn for zero net charge (``benches/pump_offset.py``, all corners,
+0.6 V to 1.1 V). The dn reset pull-up (XQBDpa) is now 3 um and qb_u carries
+a 1/0.4 um gate load (XQBUc), which moves the zero-charge phase error by
+about 11 ps at tt.
+The switch drivers now see 120 um of lvt PMOS gate at l = 0.35 on up and
+upb and 120 um of lvt NMOS gate on dn and dnb, and ``benches/pfd_gain.py``
+loads each line that way. The skew moves with the corner (17 ps to 23 ps
+for the 1/0.6 um load) and the pump's own offset does not follow, so no
+single load centres every corner. A qb_u load of
+1/0.6 um centred tt (-4.2 to 3.1 ps) and gave -14.2 ps at ss_hot and
+-16.6 ps at ff_cold, so the smaller load is kept.
+
+
+Charge pump
+===========
+
+Every figure below comes from ``benches/cp_codes.py`` on the schematic of
+``circuits/cp.sp``, or from its pulse deck run on a variant of that netlist,
+with a stand-in filter of kit devices at the plan's values because
+``circuits/loop_filter.sp`` did not exist yet.
+
+PMOS unit too weak for the up current
+-------------------------------------
+
+Cause
+   The first PMOS unit (60/1) needed a source-gate voltage of 1.19 V at
+   83 uA and left too little drain headroom. At tt the up current at code 8
+   was 1.07 mA against 1.33 mA for dn.
+
+Fix
+   The PMOS unit is 240/2 (moderate inversion, Vsd,sat near 0.25 V). Up and
+   dn now agree within 1.2 % at mid range at every corner.
+
+Series enable switch in the bias copy
+-------------------------------------
+
+Cause
+   The NMOS copy feeding the PMOS diode had a series enable switch. Its
+   12 mV drop cut the copy from 83 uA to 61 uA at tt because the 20/1 unit
+   sat near weak inversion.
+
+Fix
+   Every copy and segment is gate switched (transmission gate to the bias
+   line, pull-down or pull-up when off), and the NMOS unit is 40/2.
+
+Forced output loaded by the pump sources
+----------------------------------------
+
+Cause
+   With the sources left on under force, their output conductance loaded
+   the amplifier to a gain near 10, and the amplifier had to supply the whole
+   offset current. At tt the forced output missed its tap by up to -33 mV and
+   the offset was 0.107 V against I_unit x R_rep = 0.224 V.
+
+Fix
+   The sources are off while force is asserted, each offset current has a
+   matched return copy on the amplifier output, and each input pair has two
+   units of tail. At tt the offset is now 0.215 V and the forced output is
+   within 12.1 mV of its tap.
+
+Output range at ss_hot (three attempts)
+---------------------------------------
+
+The range is where up and dn each stay within 5 % of their own value at
+0.8 V and within 5 % of each other, at code 8. The requirement is 0.35 to
+1.35 V at ss_hot.
+
+.. list-table:: Attempts at the output range
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - Range at ss_hot
+   * - 1
+     - Sources at L = 1, transmission-gate switches on both sides
+     - 0.417 to 1.278 V
+   * - 2
+     - Sources at L = 2
+     - 0.322 to 1.346 V
+   * - 3
+     - dn switches are lone lvt NMOS, which saturate near the top and
+       cascode the sink
+     - 0.298 to 1.423 V
+
+Attempt 3 meets the requirement, with 0.298 to 1.423 V at ss_hot and 0.267
+to 1.508 V at tt.
+
+Trim step on the 12.5 % limit
+-----------------------------
+
+Cause
+   With exact unit segments the 8 to 9 unit step is nominally 12.5 %, and
+   at ff_cold it measured 12.502 %.
+
+Fix
+   The binary segments are 0.98 of a unit, so that the first step is
+   12.25 % nominal. Code 8 (16 units) is unchanged, and the span is 3.71 : 1
+   at tt.
+
+Charge imbalance of lock pulses (open)
+--------------------------------------
+
+Equal 150 ps up and dn pulses every 10 ns, from matched kit-inverter
+buffers, should leave no net charge. The bench prints the net charge of one
+cycle as an equivalent time at code 8 (``lock_offset_v80_ps``).
+
+.. list-table:: Attempts at the lock-pulse charge balance (tt, 0.8 V)
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - Net charge per cycle
+   * - 1
+     - up switch NMOS of standard Vt, no compensation
+     - -64 fC (-48 ps)
+   * - 2
+     - up switch NMOS lvt and as wide as the dn switch, half-size
+       compensation devices on out
+     - -29 fC (-22 ps)
+   * - 3
+     - attempt 2 with a PMOS added to the dn switch, or with 10 pF instead of
+       2 pF on the dummy node
+     - -25 fC and -29 fC (no real change)
+
+A fourth run added dummy gate load to dn and dnb only, and gave -13.8 fC
+(-10.5 ps) at tt. Balancing all four phases to 120 um of lvt NMOS and 120 um
+of PMOS gate each gave -32.4 fC instead. The balance is this sensitive to
+the phase edges, so neither was kept. A fifth run replaced the up
+transmission gates with a source-coupled PMOS pair, to match the NMOS dn
+pair, and gave -107 fC (-82 ps) at tt and -154 fC at ss_hot, because the
+PMOS sources leave saturation while the phases cross. It was not kept.
+
+Runs with one side pulsing alone show the asymmetry. At tt and 0.8 V the up
+side delivers 141.6 fC per 150 ps pulse (107 ps at 1.317 mA) and the dn side
+199.6 fC (150 ps at 1.331 mA). The dn pair is source coupled, so it keeps
+its current until its phases cross, while the up NMOS has its source on out
+and turns off as soon as up falls below out plus its threshold.
+
+Attempt 2 is kept. At ss_hot it gives -91 ps at 0.8 V, and at the range ends
+it reaches +61 ps (0.35 V) and -101 ps (1.35 V) at tt. This alone exceeds the
+15 ps budget for static phase error and the specification's 25 ps limit, so
+the fault stays open. The cause is not yet isolated. Neither the dummy node
+nor the symmetry of the switch types moved it, while the gate loads of the
+phases did. The likely cause is the edge timing of the four phases together
+with the break windows on the source nodes, whose capacitance is several pF.
+
+Source device past the model bins
+---------------------------------
+
+Cause
+   The 8-unit PMOS segments (xspa0, xspb0) were single instances of
+   1920 um in 32 fingers. The kit's pfet_01v8 bins end at 1000 um of total
+   width whatever the finger count, so any deck without HSPICE-compatible
+   parsing stopped with "could not find a valid modelname". The code bench
+   wrote its own .spiceinit with that mode and never saw it.
+
+Run
+   The loop swap decks at tt, with circuits/cp.sp in place of the
+   behavioural pump.
+
+Fix
+   Each segment is two repeated instances of 960 um in 16 fingers, the same
+   device.
+
+Up switch with its source on out
+--------------------------------
+
+Cause
+   The lock-pulse imbalance above came from the up switch. Its lvt NMOS has
+   its source on out and turns off as soon as up falls below out plus a
+   threshold, and its PMOS has its source on ps, about 30 mV above out, so
+   it conducts only near the end of the upb ramp. With the detector in
+   place (``benches/pump_offset.py``) zero net charge needed fb late by
+   55 ps to 111 ps at 0.85 V and 1.1 V over the corners, and the gain was
+   120 to 141 uA/rad against the ideal 212 uA/rad.
+
+Fix
+   The up side is a source-coupled lvt PMOS pair (80/0.35 um) on ps, driven
+   by upb to out and by up to dum, like the dn pair on ns. Each half-size
+   compensation device has a copy on dum, so that both phases of a pair
+   carry the same gate load. The attempts and the results at every corner
+   are in the offset record.
+
+Note that the equal-pulse figures (``lock_offset_v*_ps``) of
+``benches/cp_codes.py`` use 2/16 um inverter stand-ins for the detector.
+Since the up phases now carry about 0.35 pF against 0.15 pF on the dn
+phases, the stand-in edges differ by side and these figures (-63 ps at
+0.8 V and tt) no longer predict the offset in lock. The figure that counts
+is ``offset_worst_ps`` of ``benches/pump_offset.py``.
+
+
+Detector and pump offset in lock
+================================
+
+Every figure below comes from ``benches/pump_offset.py`` on the schematics
+of ``circuits/pfd.sp``, ``circuits/cp.sp`` and ``circuits/loop_filter.sp``.
+The bench drives the detector from kit-inverter buffers at 100 MHz, with
+20 fF on ref and on fb, and runs the pump at code 8 into the filter started
+at the control voltage. The net charge of a cycle is taken from the filter
+plates (C x V, cycle averaged) after one cycle of settling at each phase
+error. The phase error is measured at the detector pins, so that a skew of
+the input buffers does not enter the result. The offset is the phase error
+of zero net charge (positive when fb must be late), and the gain is the
+average current per radian of phase error, ideally 1.33 mA / 2 pi =
+212 uA/rad.
+
+Zero-charge offset of 55 ps to 111 ps
+-------------------------------------
+
+Cause
+   With equal up and dn pulses the dn side delivered about 40 ps more charge
+   than the up side. The up switch was an lvt NMOS with its source on out in
+   parallel with a PMOS whose source (ps) sits only about 30 mV above out.
+   The NMOS turned off as soon as up fell below out plus its threshold, and
+   the PMOS conducted only near the end of the upb ramp, while the dn pair is
+   source coupled and keeps its current until its phases cross. The slope
+   was also low, because the added time of the wider pulse fell inside the
+   slow switch transitions.
+
+Fix
+   The up side is a source-coupled lvt PMOS pair on ps, driven by upb (to
+   out) and up (to dum), like the dn pair on ns. The half-size charge
+   compensation devices have copies on dum, so that both phases of a pair
+   carry the same gate load. Most of the remaining offset is taken up by a
+   skew of the detector's reset, which ends up later than dn.
+
+The following table gives the attempts, each run at tt and 0.85 V unless
+noted.
+
+.. list-table:: Attempts at the lock offset
+   :header-rows: 1
+
+   * - Attempt
+     - Circuit
+     - Offset (ps)
+     - Gain (uA/rad)
+   * - 0
+     - Pump and detector as found
+     - 58.6
+     - 137
+   * - 1
+     - Up transmission gates replaced by an lvt PMOS pair of 160/0.35 um
+     - 19.9
+     - 172
+   * - 2
+     - Attempt 1 with dum-side compensation devices and gate-only loads that
+       give all four phases the same PMOS and NMOS gate (about 0.8 pF a line)
+     - -478
+     - 106
+   * - 3
+     - lvt PMOS pair of 80/0.35 um with dum-side compensation devices
+     - 17.0
+     - 176
+   * - 4
+     - Attempt 3 with the dn latch reset pull-up (XQBDpa) at 3 um
+     - 13.2
+     - 176
+   * - 5
+     - Attempt 4 with a 4/0.5 um gate load on qb_u, which delays the end of up
+     - -56.7
+     - 196
+   * - 6
+     - The qb_u load at 1/0.4 um (kept)
+     - 6.0
+     - 175
+   * - 7
+     - The qb_u load at 1/0.6 um
+     - 0.5
+     - 175
+
+In attempt 2 the drivers could not swing 0.8 pF within the reset time, so dn
+peaked at 0.79 V and the pulses were runts. Attempt 3 held its offset
+within 7 ps to 21 ps at every corner and control voltage, and attempts 4
+to 7 shift it by a delay of the up reset. Attempt 7 centred tt (-4.2 to
+3.1 ps) but gave -14.2 to -4.0 ps at ss_hot and -16.6 to -6.0 ps at ff_cold,
+with 168 uA/rad at ff_cold. Attempt 6 is kept because its worst offset over
+the corners is the smallest.
+
+Results
+-------
+
+The following table compares the circuits as found with the kept circuit at
+each corner. The before figures at tt are from a run with both clock
+buffers loaded by 20 fF. A first run with 5 fF on ref gave -27.0, 47.1 and
+49.2 ps, because the detector delay depends on the input edge rate.
+
+.. list-table:: Lock offset and gain, before and after
+   :header-rows: 1
+
+   * - Corner
+     - Offset at 0.6 / 0.85 / 1.1 V, before (ps)
+     - Gain before (uA/rad)
+     - Offset at 0.6 / 0.85 / 1.1 V, after (ps)
+     - Gain after (uA/rad)
+   * - tt
+     - -8.5 / 58.6 / 78.6
+     - 137
+     - 2.8 / 6.0 / 9.2
+     - 175
+   * - ss_hot
+     - -24.4 / 74.1 / 34.2
+     - 141
+     - -7.4 / -2.3 / 3.1
+     - 176
+   * - ff_cold
+     - 0.2 / 55.1 / 110.8
+     - 120
+     - -10.5 / -2.5 / 1.4
+     - 167
+
+The target of plus and minus 5 ps is met at none of the corners. The
+worst offsets are 9.2 ps at tt, -7.4 ps at ss_hot and -10.5 ps at ff_cold,
+each at an end of the control range, so the offset still moves by 6 ps to
+12 ps over 0.6 V to 1.1 V within a corner. The gain is 17 % below the ideal
+at tt and ss_hot and 21 % below it at ff_cold (unmet by 1 %), because the
+switch transitions of 100 ps to 150 ps still take part of the added pulse
+time. The remaining spread over the control voltage comes from the pump,
+and the next step is to hold dum at out through the pulse (it moved by
+up to 70 mV in the first circuit) and to cut the several pF on ps and ns.
+
+
+Pump reference drift
+====================
+
+I_unit x R1 rising 52% over temperature
+---------------------------------------
+
+The pump's unit current came from the beta multiplier, whose current rises
+as mobility falls, and the filter's R1 rises with temperature as well. The
+loop bandwidth follows Icp x R1 x K_vco and the pump trim is set once, so a
+loop trimmed cold and then warmed (or woken hot with the kept codes) drifts
+out of the 1.6 to 2.4 MHz window. No corner row shows it, because every row
+calibrates at its own temperature. benches/trim_drift.py measures icp into a
+copy of the pump's 40/2 diode and an R1 of the filter's own sizes at -40 C,
+27 C and 125 C. With the beta multiplier it gave the following figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - icp at -40 / 27 / 125 C (uA)
+     - iunit_r1_drift_pct
+     - 2 MHz trimmed cold, seen hot (MHz)
+   * - tt
+     - 57.5 / 82.8 / 119.3
+     - +52.4
+     - 4.51
+   * - ss_hot
+     - 45.4 / 65.3 / 93.2
+     - +51.0
+     - 4.46
+   * - ff_cold
+     - 78.6 / 113.3 / 165.0
+     - +54.1
+     - 4.57
+
+The last column scales 2 MHz by this product alone. K_vco falls when hot and
+takes part of it back. The fix gives icp its own current-mode bandgap whose
+branch current is vbe / R2 plus vt ln(8) / RP, with every resistor a
+res_high_po 2 um wide like R1, so icp follows 1 / R1. ivco, ibuf and vvar
+still come from the beta multiplier.
+
+Standby budget
+--------------
+
+The old bias drew 14.55 uA in standby at tt against 15 uA, which left no room
+for a second core. The beta core took 8.6 uA, the start-up pull-up 0.73 uA
+(not the 0.5 uA its comment gave), the vvar amplifier 1.24 uA, the follower
+3.06 uA (2.54 uA of it into the oscillator's ladder, 0.51 uA into its own
+sink) and the divider 0.9 uA. The pull-up is now four 20 um devices in series
+(about 0.2 uA), the sink three in series (0.17 uA) and the divider 2 Mohm over
+2 Mohm (0.45 uA, 80 kHz with its 2 pF). vvar reads 0.889 V at tt as before.
+The bandgap, its amplifier and its output copy add about 1.3 uA. benches/bias_dc.py gives
+standby_ua = 14.48 at tt.
+
+Bandgap amplifier out of range or unstable
+------------------------------------------
+
+Four amplifier and output arrangements were tried before the one kept. Each
+was run with benches/trim_drift.py at tt and, from the second on, with
+benches/bias_dc.py at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arrangement
+     - Result
+   * - PMOS lvt pair driving pg, tail from pg
+     - The pair's output cannot rise above its tail, 0.48 V at 125 C, while
+       pg needs 0.82 V. icp fell from 27 uA to 6 uA at 125 C
+       (iunit_r1_drift_pct = -75.8).
+   * - Same pair into an NMOS stage and a pg diode, icp mirrored from pg
+     - -3.0%, -3.0% and -3.3% at tt, ss_hot and ff_cold, but standby_ua =
+       15.59 and ivco took 3.0 us to wake at -40 C.
+   * - As above at lower current with a 270x output
+     - standby_ua = 14.87 and -3.4% to -3.6%, but in the start-up transient
+       at -40 C the loop ran a slow relaxation cycle (icp between 16 uA and
+       230 uA), because the tail followed pg and the 5 pF output gate and
+       0.16 uA pg diode made two slow poles.
+   * - lvt NMOS pair driving pg, tail from the beta core, icp mirrored from pg
+     - Stable, -3.6% at tt, but the amplifier slews the 5 pF gate at about
+       50 mV/us. After wake icp overshot to 220 uA and was still more than 5%
+       off after 5 us, so bias_dc failed.
+
+The kept circuit uses the lvt NMOS pair with its tail from the beta core and
+3 pF on pg as the dominant pole. pg drives only 1 um devices. A 0.2 uA copy
+stays on into an NMOS diode (n_mid), and the switched 30x NMOS stage below it
+drives a PMOS diode (p_mid) that carries the icp output gate. Neither switch
+at wake touches pg.
+
+Mirror ratios that drift with temperature
+-----------------------------------------
+
+With icp mirrored straight from pg, the 1 um branch device and the 5 um
+output fingers had a ratio that rose about 20% from -40 C to 125 C, and R2
+had been tuned against it. With the intermediate stage the core's own
+current x R1 was found to fall 17%. The NMOS stage at L = 2 moved its ratio
+from 35.3 to 30.4 over temperature, because its drain follows p_mid while
+its diode does not. At L = 4 it moves 3%. Every mirror now pairs equal finger
+widths, and R2 = 18000 um over RP = 1600 um was set for the flattest
+icp x R1 through the whole chain.
+
+Trap ringing in the wake check
+------------------------------
+
+After wake the sensed icp alternated between 81.8 uA and 73.9 uA from one
+5 ns time point to the next, while every node voltage matched its value
+before standby and the two-point mean was the DC value (77.8 uA at tt,
+125 C). The settle check read this as a failed wake. It is the undamped
+point-to-point error of trap integration in a branch current, not a circuit
+oscillation. benches/bias_dc.py now judges start-up and wake on a 20 ns
+running mean on a 5 ns grid, and holds icp to its own DC value as well as
+ivco.
+
+Result
+------
+
+benches/trim_drift.py with the kept circuit gave the following figures. The
+crossings use the ss and ff models with 1.71 V and their corner's res and
+cap skew. ss_hot already runs at 1.71 V, so its crossing repeats it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - icp at -40 / 27 / 125 C (uA)
+     - I_unit x R1 at -40 / 27 / 125 C (mV)
+     - iunit_r1_drift_pct
+   * - tt
+     - 84.6 / 83.0 / 77.9
+     - 222.0 / 223.8 / 222.2
+     - -0.8
+   * - ss_hot (and ss at 1.71 V)
+     - 82.3 / 78.7 / 72.0
+     - 244.3 / 240.1 / 232.2
+     - -3.3
+   * - ff_cold
+     - 90.1 / 90.4 / 86.8
+     - 203.0 / 209.3 / 212.5
+     - -3.0
+   * - ff at 1.71 V
+     - 88.8 / 89.3 / 85.8
+     - 199.9 / 206.5 / 210.1
+     - -3.2
+
+A loop trimmed to 2 MHz at one end and run at the other moves by this
+product to 1.90 to 2.10 MHz at the worst corner, before K_vco and detector
+drift. benches/bias_dc.py passes at tt, ss_hot, ff_cold and at ss and ff
+with 1.71 V, with start-up from the 100 us supply ramp at -40 C and 125 C
+in each. standby_ua is 14.48 at tt. The icp wake settles to 5% in 100 ns to
+455 ns (380 ns at tt and 125 C), slower than the 20 ns to 135 ns of ivco, so
+the bias should be enabled at least 0.5 us before the pump. The two cancel
+plates on n_mid and p_mid were sized for the worst of these, because the
+charge they cancel changes with temperature.
+
+Figures without the kit's spinit
+--------------------------------
+
+Every figure above came from runs without the kit's HSPICE-compatible
+settings, in which multi-finger devices are binned by total width. In the
+mode that sign-off uses, the same circuit gave ivco 147.6 uA, icp 68.2 uA,
+ibuf 73.1 uA, standby_ua 18.2 and iunit_r1_drift_pct -2.39 at tt. The
+re-centred circuit and its figures in that mode are in the entry on the bias
+in HSPICE-compatible mode. Its drift reads -2.46% at tt, -1.60% at ss_hot and
+-3.32% at ff_cold.
+
+
+Bias off centre in HSPICE-compatible mode
+=========================================
+
+Multi-finger devices binned by finger width
+-------------------------------------------
+
+The bias was sized in ngspice runs without the kit's spinit settings. The
+kit sets ngbehavior=hsa and ng_nomodcheck, and sign-off runs every deck that
+way. In that mode a device with nf > 1 is binned by its finger width, not by
+its total width, so every ratio between a multi-finger device and a
+single-finger reference moved. benches/bias_dc.py and benches/trim_drift.py
+at tt in this mode gave the following figures before the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - Before the fix
+   * - ivco_ua
+     - 100
+     - 147.6
+   * - icp_ua
+     - 83
+     - 68.2
+   * - ibuf_ua
+     - 50
+     - 73.1
+   * - standby_ua
+     - 15 at most
+     - 18.2
+   * - iunit_r1_drift_pct
+     - within 5
+     - -2.39
+
+The beta-multiplier's XMN2 (w=4, nf=4) was binned as a 4 um device before
+and as four 1 um devices now, the width of XMN1. Its threshold rose, and the
+core current went from 4 uA to 5.96 uA a branch. ivco and ibuf are fixed
+ratios of the core, so both rose by the same 48%, and the two core branches
+and the tails mirrored from n1 added 4.4 uA to the standby current. In the
+pump path XMI3 (w=30, nf=30) had been binned as a 30 um device against the
+1 um XMI2. As 1 um fingers it now matches XMI2 exactly, so the ratio fell to
+30.0 and icp fell by 18% with it. The pump reference branch itself (0.43 uA)
+did not move.
+
+Fix
+---
+
+XMN2 is now four single-finger copies of XMN1, which behave the same in
+either mode, and XRS was lengthened from 101.5 um to 122.2 um to bring the
+core back to 4 uA. XMI2 and XMI3 keep their 1 um fingers, since in this mode
+they match exactly. The icp output XMO_icp went from 33 to 40 fingers of
+5 um (13.3x XMI4, whose fingers are also 5 um), and the cancel plate on p_mid
+was scaled by the same gate width, from 6 um to 6.6 um a side. The ivco and
+ibuf outputs already used 4 um fingers like XMP2 and were left alone. ibuf
+reads 1% low because its 12 fingers are 4.17 um wide, and it was kept.
+
+A first attempt used 2 um fingers for XMI2 and XMI3. It gave the same icp
+but doubled the gate on n_mid, which only 0.2 uA charges, and the icp wake
+at tt went from 255 ns to 605 ns when cold and from 325 ns to 985 ns when
+hot (1035 ns at ss_hot). It was dropped for that reason.
+
+The icp load in benches/bias_dc.py was a 10/1 diode, while the pump's own
+diode is 40/2 with two fingers. The bench now loads icp with that device,
+as benches/trim_drift.py already did.
+
+Result
+------
+
+benches/bias_dc.py and benches/trim_drift.py were run in HSPICE-compatible
+mode at every named corner and at two crossings (ss at -40 C and 1.71 V, ff
+at 125 C and 1.71 V, given with --temp and --vdd). The DC figures are at the
+corner's own temperature, while start-up, wake and the supply sweeps cover
+-40 C and 125 C in every run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - ss, -40 C
+     - ff, 125 C, 1.71 V
+   * - ivco_ua
+     - 100.1
+     - 107.1
+     - 97.8
+     - 64.1
+     - 171.2
+   * - icp_ua
+     - 82.4
+     - 74.4
+     - 89.2
+     - 78.9
+     - 86.4
+   * - ibuf_ua
+     - 49.5
+     - 53.0
+     - 48.3
+     - 31.6
+     - 84.6
+   * - vvar_v
+     - 0.889
+     - 0.845
+     - 0.932
+     - 0.840
+     - 0.846
+   * - standby_ua
+     - 13.78
+     - 13.54
+     - 14.76
+     - 9.86
+     - 25.05
+   * - iunit_r1_drift_pct
+     - -2.46
+     - -1.60
+     - -3.32
+     - -1.60
+     - -3.53
+   * - startup_cold_us / startup_hot_us
+     - 86.3 / 88.5
+     - 88.6 / 89.3
+     - 85.0 / 88.8
+     - 88.6 / 89.3
+     - 89.9 / 93.5
+   * - wake_icp_cold_ns / wake_icp_hot_ns
+     - 255 / 325
+     - 415 / 225
+     - 155 / 410
+     - 415 / 225
+     - 140 / 445
+
+Start-up is measured from the start of the 100 us supply ramp. The standby
+figure holds vvar driven into the oscillator's ladder (2.5 uA at tt). At ff
+and 125 C the core runs higher and one drain switch leaks 3.1 uA into its
+output, so that crossing reads 25 uA. The standby limit applies at tt only. I_unit x R1
+still rises with temperature at every corner (216.7, 222.1 and 226.5 mV at
+-40 C, 27 C and 125 C at tt), so the worst drift is at the cold end. R2 and
+RP were not retuned, because every corner is within 5%.
+
+
+Loop, top level and lock bench
+==============================
+
+Swap record
+-----------
+
+The transistor deck was built from the behavioural loop by swapping one
+block at a time. Every row is a run of benches/loop.py at tt unless a corner
+is named, started with fb 50 ps late. The behavioural oscillator includes
+the divider unless the divider is listed as transistors. The buffer
+(cml2cmos) is transistors in every row. Rows that name neither signoff
+nor the final files ran in ngspice's default mode, not with the kit
+settings that signoff uses (see "Kit settings missing outside signoff"),
+and most of them read the charge from point samples, before the averaging
+described under "Carrier ripple in the charge". Their transistor figures
+are indicative only, and the same holds for the tuning figures in the
+entries below. The signoff rows and the final-file rows use the kit
+settings and the averaged charge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transistor blocks
+     - lock_ok
+     - Net charge (pC)
+     - Phase error after ten cycles (ps)
+     - Note
+   * - none
+     - 1
+     - 0.466
+     - 6.2
+     - all-behavioural loop
+   * - loop_filter
+     - 1
+     - 0.466
+     - 6.2
+     -
+   * - loop_filter, cp
+     - no run
+     -
+     -
+     - stopped on a model bin (kit settings, below)
+   * - loop_filter, pfd
+     - 1
+     - 0.436
+     - 7.5
+     -
+   * - loop_filter, bias
+     - 1
+     - 0.466
+     - 6.2
+     -
+   * - loop_filter, pfd, bias, div32
+     - 1
+     - 0.688
+     - -17.6
+     - divider delay 359 ps from release
+   * - all but cp and bias
+     - 1
+     - 0.613
+     - -30.9
+     - K_vco 54.7 MHz/V, lock voltage read off the fit (below)
+   * - all but cp
+     - 1
+     - 0.732
+     - -6.5
+     - K_vco 130.2 MHz/V, band 7, 0.880 V
+   * - all but cp, later files
+     - 1
+     - 0.733
+     - -3.9
+     - K_vco 130.9 MHz/V, band 7, 0.826 V, charge averaged
+   * - all, pump copy with split devices
+     - 1
+     - 0.220
+     - 51.4
+     - default ngspice mode (below)
+   * - all, pump copy, fb 50 ps early
+     - 1
+     - -0.411
+     - 15.8
+     - default ngspice mode, start -50.7 ps
+   * - all, signoff sim at tt
+     - 1
+     - 0.613
+     - 10.9
+     - K_vco 116.9 MHz/V, band 6, 0.714 V, 21.3 mW, earlier pump
+   * - all, signoff sim at ss_hot
+     - 1
+     - 0.0065
+     - 24.9
+     - K_vco 109.1 MHz/V, band 2, 0.849 V, 17.6 mW, earlier bias
+   * - all, signoff sim at ff_cold
+     - 1
+     - 0.063
+     - 76.9
+     - K_vco 117.0 MHz/V, band 12, 0.923 V, 18.4 mW, earlier bias
+   * - all but cp, ss_hot
+     - 1
+     - 0.795
+     - -23.4
+     - K_vco 126.6 MHz/V, band 2, 0.702 V
+   * - all but cp, ff_cold
+     - 1
+     - 0.832
+     - 9.4
+     - K_vco 129.2 MHz/V, band 13, 0.978 V
+   * - all, final files, tt
+     - 1
+     - 0.204
+     - 42.7
+     - K_vco 131.1 MHz/V, band 7, 0.814 V, 14.8 mW
+   * - all, final files, ss_hot
+     - 1
+     - 0.456
+     - -17.6
+     - K_vco 130.1 MHz/V, band 2, 0.644 V, 13.9 mW
+   * - all, final files, ff_cold
+     - 0
+     - -0.133
+     - 67.8
+     - K_vco 126.4 MHz/V, band 13, 1.021 V, 16.0 mW
+
+OpenVAF analysis() does not separate the operating point
+--------------------------------------------------------
+
+The first phase integrator held its phase node at zero under
+``analysis("static")`` and integrated otherwise. In ngspice 45 with OSDI,
+``analysis("static")`` and ``analysis("ic")`` were false during the
+operating point and ``analysis("tran")`` was true during both the operating
+point and the transient, so the node started at 500 V in a test deck.
+Fix: the model holds the node with a unit conductance while ``$abstime`` is
+zero and integrates once it is positive. The test deck then read exactly
+the integral of the frequency offset (5 V after 100 ns of 0.1 GHz).
+
+Phase node held against the carrier
+-----------------------------------
+
+A phase node that counts every cycle reaches 16,000 V in a 5 us run, where
+the solver's relative tolerance is worth several cycles. The node holds the
+excess phase against f0, in cycles, and the carrier phase f0 x t is added in
+closed form. In lock the node stays within a fraction of a cycle.
+
+fb edge coincident with a counted oscillator edge
+-------------------------------------------------
+
+The model's fb first rose exactly where an output rising edge was counted,
+so the cycle count between fb edges depended on interpolation error. The
+model now delays fb by half an oscillator cycle (parameter ``lag``).
+
+Static phase error of the behavioural loop
+------------------------------------------
+
+The all-behavioural loop at tt settles to -4.46 ps and stays there, while
+the linear loop predicts -0.06 ps at 3 us. An open-loop deck of the
+behavioural detector and pump gives zero net charge for two 50 ps pulse
+edges at the same time, but fb in the loop is a tanh-shaped 32 ps edge, and
+the smooth detector fires a few ps earlier on the faster edge. The offset is
+a property of the model's input shaping and is well inside the 10 ps
+target. It is kept in mind for the model's agreement with the transistors.
+
+Behavioural oscillator left its bias port floating
+--------------------------------------------------
+
+In swap decks with the behavioural oscillator, the bias's ivco output had
+no load, the operating point failed with a singular matrix at xtop.ivco,
+and the transient started with vtune at 0 V. The phase error then grew by
+300 ps a cycle. Fix: the swap deck loads ivco with 5 kohm to vss in place of
+the core's diode.
+
+Kit settings missing outside signoff
+------------------------------------
+
+Swapping in circuits/cp.sp stopped ngspice with ``could not find a valid
+modelname`` on xspa0 and xspb0 (sky130_fd_pr__pfet_01v8, w=1920, l=2,
+nf=32). Single-device decks at tt loaded w=1000 and failed at w=1050
+whatever the finger count. The same deck loads once ``set
+ngbehavior=hsa`` is in .spiceinit, which is how signoff runs ngspice
+(together with ng_nomodcheck, norefvalue and numdgt=10). In the default
+mode the kit's bins are chosen by total width, so every multi-finger device
+is modelled differently there, and the missing bin is no fault of the pump. Fix: outside
+signoff the bench writes the same settings into its run folder. The swap
+rows above that name no signoff run were made before this fix.
+
+Varactor bias too low for the plan's gain
+-----------------------------------------
+
+With circuits/bias.sp as first saved, vvar sat at 0.549 V at tt and the
+core tuned at 7.2 MHz/V in band 9 (3.1945 to 3.1967 GHz from 0.696 to
+0.996 V), so no band reached 3.2 GHz and the tuning run stopped. With the
+behavioural bias (vvar at vdd/2) the same core gave 54.7 MHz/V. Later
+versions of the bias and core gave 47.7 MHz/V at tt and 136.8 MHz/V at
+ss_hot. The bench now stops with the band's range in its message when the
+target is more than 0.3 V from the centre tap.
+
+Circuit file saved between the two passes
+-----------------------------------------
+
+The lock bench runs the deck twice, first to find the first fb edge and
+then with the reference placed 50 ps ahead of it. At ss_hot the oscillator
+ran at 3.2006 GHz in the first pass and 3.1701 GHz in the second, so the
+phase error grew from 27 ps to 547 ps. Both passes were identical except
+for the reference, and a rerun of the first pass gave 3.1704 GHz. The core
+had been saved in between. Fix: the bench copies every circuit into its run
+folder before the tuning run, and every deck of the run includes the copies.
+
+Quadratic fit read outside its points
+-------------------------------------
+
+The lock voltage from the three-point tuning fit was 0.587 V in a band
+measured from 0.696 to 0.996 V. The oscillator was then about 3 MHz off, and
+the phase error fell by 10 ps a reference cycle from the frequency error
+alone. Fix: the bench measures the fitted voltage and takes secant steps
+until the frequency is within 0.3 MHz of 3.2 GHz.
+
+Carrier ripple in the charge
+----------------------------
+
+With the transistor core, vtune carries a carrier ripple of 5 mV at tt and
+25 mV at ss_hot from the varactor current, which is up to 50 fC on the 2 pF
+of the vtune node. Charge from point samples at the ends of the window was
+then off by a quarter of a typical correction (0.2 to 0.8 pC). Fix: each
+node voltage is averaged over four whole oscillator cycles at both ends of
+the window. A test case with the ripple at opposite phases at the two ends
+reads 0.008 pC from point samples and 0.0845 pC (0.0846 pC expected) with
+the averaging.
+
+Detector and pump offset on transistors
+---------------------------------------
+
+The loop corrects the 49 ps start on transistors only where the detector
+and pump have little offset. The step of the pump output at each reference
+edge (cycle-averaged, from 0.4 ns before to 1.0 ns after the edge) gives
+the pump's charge against the phase error of that edge. With the circuits
+as saved for the final runs, the three corners gave the figures in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - lock_ok
+     - Net charge (pC)
+     - Phase error, start to tenth cycle (ps)
+     - Step at the start (mV)
+     - Zero-charge lag (ps)
+   * - tt
+     - 1
+     - 0.204
+     - 49.2 to 42.7
+     - 2.48
+     - about 28
+   * - ss_hot
+     - 1
+     - 0.456
+     - 49.1 to -17.6
+     - 7.52
+     - about -18
+   * - ff_cold
+     - 0
+     - -0.133
+     - 49.4 to 67.8
+     - -2.21
+     - about 71
+
+A pump of 1.33 mA with no offset would step the 5.7 pF node by about
+0.2 mV/ps of lag in that window, so 9.8 mV at the start. The slope seen is
+about 0.1 mV/ps at every corner, and the zero-charge lag moves by 90 ps
+over the corners, well past the specification's 25 ps of static phase
+error. At ff_cold fb is late and the pump still takes charge out, so
+lock_ok is 0 there. The oscillator also ran 0.6 MHz slower after release
+than before it at ff_cold (3.20015 GHz before, 3.19932 GHz at 80 ns).
+
+Earlier versions gave the same pattern. A signoff sim with an earlier pump
+gave lock_ok 1 at tt (49.3 ps to 10.9 ps, +0.613 pC, 21.3 mW), and with
+the final pump and an earlier bias at ss_hot (+0.0065 pC) and ff_cold
+(49.3 ps to 76.9 ps, +0.063 pC, zero-charge lag about 57 ps). Runs in ngspice's default mode
+with a copy of the pump whose 1920 um devices were split also corrected an
+early fb (-50.7 ps to +15.8 ps) much better than a late one (49.2 ps to
+51.4 ps).
+
+Note that lock_ok only checks the sign of the charge, so a run whose phase
+error does not move can still pass. The detector and pump benches at every
+corner are where the offset must be found, because with the behavioural
+pump and the transistor detector the same deck corrected at every corner
+(table above).
