@@ -204,7 +204,7 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--workdir")
     args = parser.parse_args()
-    workdir = Path(args.workdir or f"/tmp/wrap-cp/{args.corner}")
+    workdir = Path(args.workdir or Path(__file__).resolve().parent.parent / "build" / "cp_codes" / args.corner)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     header, netlist, row = kit.setup(workdir, corner=args.corner, cells=["cp"])
