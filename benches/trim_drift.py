@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # trim_drift.py    pump unit current times R1 over temperature
 # ----------------------------------------------------------------------------
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -69,21 +67,7 @@ def deck(header, netlist, temp):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="pump unit current times R1 over temperature")
-    parser.add_argument("corner", nargs="?", default="tt")
-    parser.add_argument("workdir", nargs="?")
-    parser.add_argument("--vdd", type=float, help="supply in V, for a crossing corner")
-    parser.add_argument("--temp", type=float, help="temperature in C, for a crossing corner")
-    args = parser.parse_args()
-    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
-    folder = "_".join([corner] + [f"{v:g}" for v in (args.vdd, args.temp) if v is not None])
-    default = ROOT / "build" / "trim_drift" / folder
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or default)
-    named = corner in kit.corners()
-    header, netlist, row = kit.setup(workdir, corner=corner if named else None,
-                                     process=None if named else corner,
-                                     vdd=args.vdd, temp=args.temp,
-                                     cells=["bias"])
+    header, netlist, row, workdir = kit.bench_setup("trim_drift", "pump unit current times R1 over temperature", ["bias"])
 
     spice.run(deck(header, netlist, float(row["temp"])), workdir, "trim_drift")
     products, results = {}, {}

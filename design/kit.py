@@ -131,6 +131,30 @@ def setup(workdir, corner=None, process=None, temp=None, vdd=None, cells=None):
     return header, netlist, row
 
 
+def bench_setup(name, description, cells):
+    """Arguments, run folder and corner files of a block's command bench.
+
+    The bench takes a corner (or a process with --vdd and --temp for a
+    crossing) and an optional run folder; under signoff both come from the
+    environment. Returns (header, netlist, row, workdir).
+    """
+    import argparse
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("corner", nargs="?", default="tt")
+    parser.add_argument("workdir", nargs="?")
+    parser.add_argument("--vdd", type=float, help="supply in V, for a crossing corner")
+    parser.add_argument("--temp", type=float, help="temperature in C, for a crossing corner")
+    args = parser.parse_args()
+    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
+    folder = "_".join([corner] + [f"{v:g}" for v in (args.vdd, args.temp) if v is not None])
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or ROOT / "build" / name / folder)
+    named = corner in corners()
+    header, netlist, row = setup(workdir, corner=corner if named else None,
+                                 process=None if named else corner,
+                                 vdd=args.vdd, temp=args.temp, cells=cells)
+    return header, netlist, row, workdir
+
+
 if __name__ == "__main__":
     import argparse
     parser = argparse.ArgumentParser(description="print a corner header for ngspice")

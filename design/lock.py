@@ -5,6 +5,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
+from design import waveform
+
 
 class LockError(ValueError):
     pass
@@ -44,20 +46,7 @@ class LockResult:
 # Waveform checks
 # ----------------------------------------------------------------------------
 def _checked(time, *signals):
-    time = np.asarray(time, dtype=float)
-    if time.ndim != 1 or time.size < 3:
-        raise LockError("time axis is missing or too short")
-    if not np.all(np.isfinite(time)) or np.any(np.diff(time) <= 0):
-        raise LockError("time axis is not finite and increasing")
-    out = []
-    for signal in signals:
-        signal = np.asarray(signal, dtype=float)
-        if signal.shape != time.shape:
-            raise LockError(f"signal of {signal.size} points against {time.size} times")
-        if not np.all(np.isfinite(signal)):
-            raise LockError("signal holds nan or inf")
-        out.append(signal)
-    return time, out
+    return waveform.checked(time, *signals, error=LockError)
 
 
 def rising_edges(time, signal, threshold):

@@ -3,26 +3,15 @@
 # ----------------------------------------------------------------------------
 import numpy as np
 
+from design import waveform
+
 
 class MeasureError(ValueError):
     pass
 
 
 def _check(t, *signals):
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size < 3:
-        raise MeasureError("time axis must be one-dimensional with at least 3 points")
-    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
-        raise MeasureError("time axis must be finite and strictly increasing")
-    out = []
-    for v in signals:
-        v = np.asarray(v, dtype=float)
-        if v.shape != t.shape:
-            raise MeasureError(f"signal has {v.size} points against {t.size} times")
-        if not np.all(np.isfinite(v)):
-            raise MeasureError("signal holds a non-finite value")
-        out.append(v)
-    return t, out
+    return waveform.checked(t, *signals, error=MeasureError)
 
 
 def crossings(t, v, level, edge):

@@ -81,3 +81,17 @@ def test_run_folder_gets_the_kit_settings(tmp_path, monkeypatch):
     monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     spice.run(RC_DECK.format(extra=""), tmp_path, expect=["t_half"])
     assert "ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_waveform_checks_raise_the_callers_error():
+    from design import waveform
+
+    class Own(ValueError):
+        pass
+
+    time, (signal,) = waveform.checked([0, 1, 2], [1, 2, 3], error=Own)
+    assert list(signal) == [1, 2, 3]
+    for bad in (([0, 1], [1, 2]), ([0, 2, 1], [1, 2, 3]), ([0, 1, 2], [1, float("nan"), 3]),
+                ([0, 1, 2], [1, 2])):
+        with pytest.raises(Own):
+            waveform.checked(*bad, error=Own)
