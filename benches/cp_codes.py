@@ -26,26 +26,8 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 CONTROLS = ["up", "upb", "dn", "dnb", "t0", "t1", "t2", "t3", "p0", "p1", "p2", "p3",
             "force", "offp", "offn", "hold", "en"]
 
-# Plan values, in kit devices, for use until circuits/loop_filter.sp exists.
-FILTER_STANDIN = """
-.subckt cp_filter_standin in out vss
-xr1 in  n1  vss sky130_fd_pr__res_high_po w=1 l=7.14
-xc1 n1  vss     sky130_fd_pr__cap_mim_m3_1 w=200 l=400
-xc2 in  vss     sky130_fd_pr__cap_mim_m3_1 w=53.4 l=53.4
-xr3 in  out vss sky130_fd_pr__res_high_po w=1 l=2.83
-xc3 out vss     sky130_fd_pr__cap_mim_m3_1 w=29.2 l=29.2
-.ends cp_filter_standin
-"""
-
-
 def deck_head(header, netlist, levels):
     lines = ["* cp_codes bench", f".include {header}", f".include {netlist}"]
-    text = Path(netlist).read_text().lower()
-    if ".subckt loop_filter " in text:
-        filter_name = "loop_filter"
-    else:
-        lines.append(FILTER_STANDIN)
-        filter_name = "cp_filter_standin"
     lines += ["vdd vdd 0 {vdd}",
               "vss vss 0 0",
               "* bias block stand-in on its own supply, so that i(vdd) is the pump alone",
@@ -58,7 +40,7 @@ def deck_head(header, netlist, levels):
         lines.append(f"cw_{name} {name} 0 5f")
     lines.append("xcp " + " ".join(CONTROLS[:16]) + " iref en out vdd vss cp")
     lines.append("cw_out out 0 20f")
-    return lines, filter_name
+    return lines
 
 
 def alter(name, high, vdd):
@@ -80,7 +62,7 @@ def steer(state, vdd):
 # ----------------------------------------------------------------------------
 
 def currents_deck(header, netlist, vdd):
-    lines, _ = deck_head(header, netlist, {"en": vdd, "upb": vdd, "dnb": vdd})
+    lines = deck_head(header, netlist, {"en": vdd, "upb": vdd, "dnb": vdd})
     lines += ["vout out 0 0.8", ".control", "set num_threads=1", "set wr_singlescale"]
     points = (MID,) + ENDS
     for code in range(16):
@@ -109,8 +91,8 @@ def currents_deck(header, netlist, vdd):
 # ----------------------------------------------------------------------------
 
 def ladder_deck(header, netlist, vdd):
-    lines, filter_name = deck_head(header, netlist, {"upb": vdd, "dnb": vdd, "hold": vdd})
-    lines += [f"xlf out vtune vss {filter_name}", "cw_vtune vtune 0 20f",
+    lines = deck_head(header, netlist, {"upb": vdd, "dnb": vdd, "hold": vdd})
+    lines += [f"xlf out vtune vss loop_filter", "cw_vtune vtune 0 20f",
               ".control", "set num_threads=1"]
     for tap in range(16):
         lines += bits("p", tap, vdd)
@@ -128,7 +110,7 @@ def ladder_deck(header, netlist, vdd):
 
 
 def settle_deck(header, netlist, vdd, start_volts):
-    lines, filter_name = deck_head(header, netlist, {"upb": vdd, "dnb": vdd, "en": vdd,
+    lines = deck_head(header, netlist, {"upb": vdd, "dnb": vdd, "en": vdd,
                                                      "p0": vdd, "p1": vdd, "p2": vdd})
     for name in ("force", "offp", "offn"):
         lines.remove(f"vc_{name} s_{name} 0 0")
@@ -136,8 +118,8 @@ def settle_deck(header, netlist, vdd, start_volts):
     lines += [f"vc_force s_force 0 pwl(0 0 0.5u 0 {{0.5u+{edge}}} {vdd})",
               f"vc_offp s_offp 0 pwl(0 0 0.5u 0 {{0.5u+{edge}}} {vdd} 8u {vdd} {{8u+{edge}}} 0)",
               f"vc_offn s_offn 0 pwl(0 0 8u 0 {{8u+{edge}}} {vdd})",
-              f"xlf out vtune vss {filter_name}", "cw_vtune vtune 0 20f",
-              f".ic v(out)={start_volts} v(vtune)={start_volts} v(xlf.n1)={start_volts}",
+              f"xlf out vtune vss loop_filter", "cw_vtune vtune 0 20f",
+              f".ic v(out)={start_volts} v(vtune)={start_volts} v(xlf.zero)={start_volts}",
               ".control", "set num_threads=1", "set wr_singlescale",
               "tran 2n 16u uic", "wrdata force_settle.txt v(out)",
               ".endc", ".end"]
@@ -145,12 +127,12 @@ def settle_deck(header, netlist, vdd, start_volts):
 
 
 def hold_deck(header, netlist, vdd, start_volts):
-    lines, filter_name = deck_head(header, netlist, {"upb": vdd, "dnb": vdd,
+    lines = deck_head(header, netlist, {"upb": vdd, "dnb": vdd,
                                                      "p0": vdd, "p1": vdd, "p2": vdd})
     lines.remove("vc_hold s_hold 0 0")
     lines += [f"vc_hold s_hold 0 pwl(0 0 1u 0 {{1u+50p}} {vdd})",
-              f"xlf out vtune vss {filter_name}", "cw_vtune vtune 0 20f",
-              f".ic v(out)={start_volts} v(vtune)={start_volts} v(xlf.n1)={start_volts}",
+              f"xlf out vtune vss loop_filter", "cw_vtune vtune 0 20f",
+              f".ic v(out)={start_volts} v(vtune)={start_volts} v(xlf.zero)={start_volts}",
               ".control", "set num_threads=1", "set wr_singlescale",
               "tran 20n 200u uic", "wrdata hold_settle.txt v(out)",
               ".endc", ".end"]
@@ -162,7 +144,7 @@ def hold_deck(header, netlist, vdd, start_volts):
 # ----------------------------------------------------------------------------
 
 def pulse_deck(header, netlist, vdd, volts):
-    lines, filter_name = deck_head(header, netlist, {"en": vdd, "t3": vdd})
+    lines = deck_head(header, netlist, {"en": vdd, "t3": vdd})
     for name in ("up", "upb", "dn", "dnb"):
         lines.remove(f"vc_{name} s_{name} 0 0")
         lines.remove(f"rs_{name} s_{name} {name} 1k")
@@ -184,8 +166,8 @@ def pulse_deck(header, netlist, vdd, volts):
     lines.remove("xcp " + " ".join(CONTROLS[:16]) + " iref en out vdd vss cp")
     lines += ["xcp " + " ".join(CONTROLS[:16]) + " iref en pump vdd vss cp",
               "vsense pump out 0",
-              f"xlf out vtune vss {filter_name}", "cw_vtune vtune 0 20f",
-              f".ic v(out)={volts} v(pump)={volts} v(vtune)={volts} v(xlf.n1)={volts} "
+              f"xlf out vtune vss loop_filter", "cw_vtune vtune 0 20f",
+              f".ic v(out)={volts} v(pump)={volts} v(vtune)={volts} v(xlf.zero)={volts} "
               f"v(xcp.dum)={volts}",
               ".meas tran q_cycle integ i(vsense) from=21n to=31n",
               ".meas tran v_peak max v(out) from=21n to=31n",
@@ -207,7 +189,7 @@ def main():
     workdir = Path(args.workdir or Path(__file__).resolve().parent.parent / "build" / "cp_codes" / args.corner)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    header, netlist, row = kit.setup(workdir, corner=args.corner, cells=["cp"])
+    header, netlist, row = kit.setup(workdir, corner=args.corner, cells=["cp", "loop_filter"])
     vdd = row["vdd"]
     figures = {}
 
