@@ -63,6 +63,22 @@ def corner_row(name=None, process=None, temp=None, vdd=None):
     return row
 
 
+def crossing_row(process, vdd, temp, res="typical", cap="typical"):
+    """Row for a crossing of process, supply, temperature and res/cap skew.
+
+    Unlike corner_row, the res and cap skew are taken as given and never from
+    a named corner, so passives can be set against the transistors.
+    """
+    if process not in ("tt", "ss", "ff", "sf", "fs"):
+        raise KitError(f"unknown process {process!r}")
+    for kind, value in (("res", res), ("cap", cap)):
+        if value not in ("low", "typical", "high"):
+            raise KitError(f"unknown {kind} skew {value!r}")
+    name = f"{process}_{float(vdd):g}V_{float(temp):g}C_res_{res}_cap_{cap}"
+    return {"name": name, "process": process, "vdd": float(vdd), "temp": float(temp),
+            "res": res, "cap": cap}
+
+
 def header_text(row):
     process = row["process"]
     res = {"high": "high", "low": "low"}.get(row.get("res"), "nom")
