@@ -7,7 +7,10 @@
 * ----------------------------------------------------------------------------
 * Zero branch, R1 = 2.7 kohm and C1 = 160 pF
 * ----------------------------------------------------------------------------
-* R1 is 2 um wide so that the pump's R_rep replica (same w and l) tracks it
+* Same res_high_po sheet as the pump's R_rep replica (w=1 l=7.14) at nearly
+* the same squares (7.7 against 7.1). Both read 2.70 kohm at tt and follow
+* sheet and temperature together, but R1 is twice as wide, so width error
+* and head resistance do not track exactly.
 XR1     in    zero  vss  sky130_fd_pr__res_high_po  w=2  l=15.37
 * C1 as eight 20 pF plates of 99.85 um square, an array unit for layout
 XC1a    zero  vss        sky130_fd_pr__cap_mim_m3_1 w=99.85 l=99.85
