@@ -1,0 +1,97 @@
+# ----------------------------------------------------------------------------
+# logic.py    wrap_ctrl simulation runs in Icarus and Verilator
+# ----------------------------------------------------------------------------
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+SOURCES = ["sync2.sv", "fb_counter.sv", "wrap_regs.sv", "wrap_seq.sv", "wrap_ctrl.sv"]
+DEFINES = ["-DFUNCTIONAL", "-DUNIT_DELAY="]
+RESULT = re.compile(r"^(\w+) = (-?\d+)$")
+
+
+class LogicError(RuntimeError):
+    pass
+
+
+def kit_verilog():
+    """The kit's cell models, read in place and never copied into the project."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LogicError("PDK_ROOT is not set")
+    folder = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    files = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for path in files:
+        if not path.is_file():
+            raise LogicError(f"missing kit model {path}")
+    return files
+
+
+def sources(rtl=RTL):
+    rtl = Path(rtl)
+    files = [rtl / name for name in SOURCES]
+    for path in files:
+        if not path.is_file():
+            raise LogicError(f"missing source {path}")
+    return files
+
+
+def tool(command, workdir, timeout):
+    try:
+        done = subprocess.run([str(word) for word in command], cwd=workdir,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as exc:
+        raise LogicError(f"{command[0]} is not installed") from exc
+    except subprocess.TimeoutExpired as exc:
+        raise LogicError(f"{command[0]} ran past {timeout} s") from exc
+    text = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise LogicError(f"{command[0]} failed (exit {done.returncode}): {text[-2000:]}")
+    return text
+
+
+def results(text, names):
+    """Values printed as 'name = integer', each expected exactly once."""
+    found = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if match:
+            if match.group(1) in found:
+                raise LogicError(f"{match.group(1)} printed twice")
+            found[match.group(1)] = int(match.group(2))
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise LogicError(f"no value for {', '.join(missing)}")
+    return found
+
+
+# ----------------------------------------------------------------------------
+# Icarus
+# ----------------------------------------------------------------------------
+
+def icarus(top, testbench, workdir, rtl=RTL, options=(), plusargs=(), timeout=600):
+    """Compile rtl with one testbench and the kit's clock gate model, and run it."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = workdir / f"{top}.vvp"
+    tool(["iverilog", "-g2012", *DEFINES, *options, "-s", top, "-o", image,
+          *kit_verilog(), *sources(rtl), testbench], workdir, timeout)
+    text = tool(["vvp", "-n", image, *plusargs], workdir, timeout)
+    (workdir / f"{top}.log").write_text(text)
+    if "$finish" not in text:
+        raise LogicError(f"{top} did not finish")
+    return text
+
+
+def reset_unknowns(workdir, rtl=RTL):
+    """Output bits of wrap_ctrl that are X or Z during and after reset."""
+    text = icarus("reset_tb", Path(rtl) / "tb" / "reset_tb.sv", workdir, rtl=rtl)
+    count = results(text, ["reset_unknowns"])["reset_unknowns"]
+    named = [line.split(None, 1)[1] for line in text.splitlines()
+             if line.startswith("unknown ")]
+    if len(named) != count:
+        raise LogicError(f"reset test lists {len(named)} unknown bits against a count of {count}")
+    return count, named
