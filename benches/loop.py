@@ -34,6 +34,7 @@ CENTRE_TAP   = 0.47          # of vdd
 KVCO_STEP    = 0.15          # V either side of the centre tap
 TRIM_CODE    = 8             # Icp = 16 units = 1.33 mA
 LOCK_TOLERANCE = 0.3e6       # Hz at the lock voltage
+ICP          = lock.ICP      # design unit current at trim code 8
 
 # filter and wire capacitance on each node whose charge is counted
 CHARGE_NODES = {"cpout": 5.7e-12 + 20e-15,
@@ -133,6 +134,58 @@ def cell_includes(model, netlist, circuits):
     if "div" not in model:
         lines.append(f".include {circuits / 'div32.sp'}")
     return lines
+
+
+# Element letters of controlled sources, switches, XSPICE and OSDI
+# instances, none of which may stand in the transistor deck.
+BEHAVIOURAL = set("abefghnsw")
+
+
+def behavioural_lines(deck, skip=()):
+    """Lines of a deck, and of every file that it includes except those in
+    skip, that bring a behavioural element or a compiled model into it.
+
+    Bench sources (V and I) are allowed at the deck's top level only.
+    """
+    skip = {Path(path).resolve() for path in skip}
+    found, seen = [], set()
+
+    def scan(path, top):
+        path = Path(path).resolve()
+        if path in skip or path in seen:
+            return
+        seen.add(path)
+        if not path.is_file():
+            found.append(f"{path}: included file is missing")
+            return
+        depth, control = 0, False
+        for number, line in enumerate(path.read_text().splitlines(), 1):
+            words = line.split()
+            if not words or words[0][0] in "*+$;":
+                continue
+            word = words[0].lower()
+            where = f"{path.name}:{number}: {line.strip()}"
+            if word in (".control", ".endc"):
+                control = word == ".control"
+            elif control:
+                if word in ("pre_osdi", "osdi") or ".osdi" in line.lower():
+                    found.append(where)
+            elif word in (".include", ".inc", ".lib") and len(words) > 1:
+                target = Path(words[1].strip("'\""))
+                if "model" in target.parts or target.suffix == ".osdi":
+                    found.append(where)
+                scan(target if target.is_absolute() else path.parent / target, False)
+            elif word == ".subckt":
+                depth += 1
+            elif word == ".ends":
+                depth -= 1
+            elif word in ("pre_osdi", "osdi") or ".osdi" in line.lower():
+                found.append(where)
+            elif word[0] in BEHAVIOURAL or (word[0] in "vi" and (depth or not top)):
+                found.append(where)
+
+    scan(deck, True)
+    return found
 
 
 # ----------------------------------------------------------------------------
@@ -290,6 +343,8 @@ def loop_deck(header, includes, model, osdi, band, vlock, vdd, ref_edge, release
                 f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                 f"wrdata {data} v(ref) v(fb) v(xtop.outp,xtop.outn) v(clk_out) v(xtop.cpout) "
                 "v(xtop.xlf.zero) v(xtop.vtune) i(vip)",
+                f"wrdata {Path(data).with_name(Path(data).stem + '_pump.dat')} "
+                "v(xtop.up) v(xtop.dn)",
                 ".endc", ".end", ""]
     return "\n".join(lines + control)
 
@@ -302,6 +357,18 @@ def first_fb(workdir, name, after):
     if edges.size == 0:
         raise BenchError(f"{name}: no fb edge after {after * 1e9:.2f} ns")
     return float(edges[0])
+
+
+def run_checked(deck, workdir, name, header, model):
+    """Run a loop deck; a deck meant for transistors must hold no behavioural block."""
+    path = Path(workdir) / f"{name}.sp"
+    path.write_text(deck)
+    if not model:
+        found = behavioural_lines(path, skip=[header])
+        if found:
+            raise BenchError(f"{name}: behavioural lines in the transistor deck: "
+                             + "; ".join(found[:3]))
+    spice.run(deck, workdir, name)
 
 
 def cpu_seconds():
@@ -345,7 +412,7 @@ def run(corner, model, workdir, log):
         deck = loop_deck(header, includes, model, osdi, band, vlock, vdd,
                          ref_edge=probe_edge, release=release, stop=probe_stop,
                          data=Path(workdir) / "loop_probe.dat", enable=2 * probe_stop)
-        spice.run(deck, workdir, "loop_probe")
+        run_checked(deck, workdir, "loop_probe", header, model)
         t, columns = lock.load(Path(workdir) / "loop_probe.dat", COLUMNS)
         edges = lock.rising_edges(t, columns["osc"], 0.0)
         edges = edges[(edges > release - 8e-9) & (edges < release)]
@@ -369,7 +436,7 @@ def run(corner, model, workdir, log):
     data = Path(workdir) / "loop.dat"
     deck = loop_deck(header, includes, model, osdi, band, vlock, vdd,
                      ref_edge=ref_edge, release=release, stop=stop, data=data)
-    spice.run(deck, workdir, "loop")
+    run_checked(deck, workdir, "loop", header, model)
     log.write(f"release {release * 1e9:.3f} ns, first fb {fb_first * 1e9:.3f} ns, "
               f"release edge {ref_edge * 1e9:.3f} ns\n")
 
@@ -377,7 +444,7 @@ def run(corner, model, workdir, log):
     charges = [(capacitance, columns[node]) for node, capacitance in CHARGE_NODES.items()]
     result = lock.measure(t, columns["ref"], columns["fb"], columns["osc"], charges, vdd,
                           start=ref_edge + 0.5 / FREF, cycles=CYCLES, ndiv=NDIV,
-                          gain_sign=1)
+                          gain_sign=1, icp=ICP)
     begin, end = result.window
     inside = (t >= begin) & (t <= end)
     power = -np.trapezoid(columns["ivdd"][inside], t[inside]) / (end - begin) * vdd
@@ -386,6 +453,11 @@ def run(corner, model, workdir, log):
     log.write("cycles " + " ".join(str(c) for c in result.cycles) + "\n")
     log.write("fb per cycle " + " ".join(str(c) for c in result.fb_per_cycle) + "\n")
     log.write("phase error ps " + " ".join(f"{e:.1f}" for e in result.phase_error_ps) + "\n")
+    log.write("charge fC " + " ".join(f"{q * 1e3:.1f}" for q in result.charge_per_cycle_pc)
+              + "\n")
+    log.write(f"net charge {result.net_charge_pc:.4f} pC against {result.predicted_charge_pc:.4f} "
+              f"pC predicted at Icp {ICP * 1e3:.3f} mA, |error| slope "
+              f"{result.error_slope_ps:.2f} ps a cycle\n")
     cpu = cpu_seconds()
     log.write(f"cpu {cpu:.1f} s for the tuning and loop runs\n")
     return result, power * 1e3, cpu
@@ -462,7 +534,15 @@ def main():
             return 1
         log.write(f"wall {time.time() - started:.0f} s\n")
 
+    try:
+        zero, gain = result.zero_charge
+    except lock.LockError as exc:
+        print(f"lock_ok = {result.lock_ok}")
+        print(f"loop: no zero-charge phase: {exc}", file=sys.stderr)
+        return 1
     print(f"lock_ok = {result.lock_ok}")
+    print(f"zero_charge_ps = {zero:.2f}")
+    print(f"charge_gain = {gain:.4f}")
     print(f"cycles_min = {result.cycles_min}")
     print(f"cycles_max = {result.cycles_max}")
     print(f"fb_edges = {result.fb_edges}")

@@ -12,14 +12,32 @@ class LockError(ValueError):
     pass
 
 
+IUNIT = 83.33e-6             # pump unit current, A
+ICP   = 16 * IUNIT           # trim code 8
+FALL  = 0.1                  # least fitted fall of |error| over the window, of the first
+
+
 @dataclass
 class LockResult:
+    """Figures of a loop run judged by lock_ok.
+
+    lock_ok is 1 only where three things hold. Every reference cycle holds
+    exactly ndiv oscillator cycles, counted between successive reference
+    edges. The magnitude of the phase error falls: a line fitted to |error|
+    against cycle falls by at least FALL of the first |error| over the run,
+    and the last |error| is smaller than the first. The net charge has the
+    sign and at least half the size of the predicted charge, which is Icp
+    times the sum of the phase errors over the same edges, with the
+    oscillator gain's sign.
+    """
     cycles: list
     fb_per_cycle: list
     phase_error_ps: list
     start_offset_ps: float
     net_charge_pc: float
     ndiv: int
+    icp: float = ICP
+    charge_per_cycle_pc: list = field(default_factory=list)
     window: tuple = field(default=(0.0, 0.0))
 
     @property
@@ -35,11 +53,54 @@ class LockResult:
         return sum(self.fb_per_cycle[1:])
 
     @property
+    def counts_ok(self):
+        return (all(count == self.ndiv for count in self.cycles)
+                and all(edges == 1 for edges in self.fb_per_cycle))
+
+    @property
+    def error_slope_ps(self):
+        """Slope of the line fitted to |phase error| against cycle, ps a cycle."""
+        magnitude = np.abs(np.asarray(self.phase_error_ps, dtype=float))
+        if magnitude.size < 3 or not np.all(np.isfinite(magnitude)):
+            return float("nan")
+        return float(np.polyfit(np.arange(magnitude.size), magnitude, 1)[0])
+
+    @property
+    def error_falls(self):
+        magnitude = np.abs(np.asarray(self.phase_error_ps, dtype=float))
+        slope = self.error_slope_ps
+        if not np.isfinite(slope):
+            return False
+        fall = -slope * (magnitude.size - 1)
+        return bool(fall >= FALL * magnitude[0] and fall > 0 and magnitude[-1] < magnitude[0])
+
+    @property
+    def predicted_charge_pc(self):
+        errors = np.asarray(self.phase_error_ps, dtype=float)
+        return float(self.icp * np.sum(errors)) if np.all(np.isfinite(errors)) else float("nan")
+
+    @property
+    def charge_ratio(self):
+        """Net charge over the predicted charge; 1 is an ideal pump."""
+        predicted = self.predicted_charge_pc
+        if not np.isfinite(predicted) or predicted == 0:
+            return float("nan")
+        return self.net_charge_pc / predicted
+
+    @property
+    def charge_ok(self):
+        ratio = self.charge_ratio
+        return bool(np.isfinite(ratio) and ratio >= 0.5)
+
+    @property
     def lock_ok(self):
-        counts = all(count == self.ndiv for count in self.cycles)
-        single = all(edges == 1 for edges in self.fb_per_cycle)
-        opposes = self.start_offset_ps * self.net_charge_pc > 0
-        return int(counts and single and opposes)
+        return int(self.counts_ok and self.error_falls and self.charge_ok)
+
+    @property
+    def zero_charge(self):
+        """(phase error in ps where the fitted charge a cycle is zero, charge gain)."""
+        zero, slope = zero_charge(self.phase_error_ps, self.charge_per_cycle_pc)
+        return zero, slope / self.icp
 
 
 # ----------------------------------------------------------------------------
@@ -81,20 +142,29 @@ def cycle_mean(time, signal, cycle_edges, when, cycles=4):
 # Lock measurement
 # ----------------------------------------------------------------------------
 def measure(time, ref, fb, osc, charges, vdd, start=0.0, cycles=10, ndiv=32,
-            osc_threshold=0.0, gain_sign=1):
+            osc_threshold=0.0, gain_sign=1, icp=ICP):
     """Measure `cycles` reference cycles that follow the first reference edge
-    after `start`.
+    after `start`, and judge them as LockResult describes.
 
     That first edge is the start edge. Each later reference edge owns the
     fb edges within half a reference period of it. charges is a list of
     (capacitance, voltage) pairs of the filter nodes. gain_sign is the sign
-    of the oscillator gain, so a late fb must be met by charge of that sign.
-    Node voltages are averaged over four oscillator cycles at each end of
-    the window, because the control node carries the oscillator's ripple.
+    of the oscillator gain, so a late fb must be met by charge of that sign,
+    and icp is the pump current in A.
+
+    Oscillator cycles are whole turns of the oscillator's phase between
+    reference edges, with the phase read from its own rising edges and
+    counted from the start edge. An oscillator edge lying close to a
+    reference edge then cannot add or drop a count as the phase settles,
+    while a drift of half an oscillator cycle from the start shows.
+    Node voltages are averaged over four oscillator cycles at each boundary,
+    because the control node carries the oscillator's ripple.
     """
     time, (ref, fb, osc) = _checked(time, ref, fb, osc)
     if not charges:
         raise LockError("no filter nodes given for the charge")
+    if not np.isfinite(icp) or icp <= 0:
+        raise LockError(f"bad pump current {icp!r}")
     nodes = []
     for capacitance, voltage in charges:
         if not np.isfinite(capacitance) or capacitance <= 0:
@@ -121,29 +191,47 @@ def measure(time, ref, fb, osc, charges, vdd, start=0.0, cycles=10, ndiv=32,
     errors = [float(group[0] - edge) * 1e12 if group.size else float("nan")
               for group, edge in zip(owned, edges)]
 
-    # oscillator cycles between successive fb edges
+    # oscillator cycles between successive reference edges
     osc_edges = rising_edges(time, osc, osc_threshold)
-    counts = []
-    for k in range(1, cycles + 1):
-        if fb_per_cycle[k] == 0 or fb_per_cycle[k - 1] == 0:
-            counts.append(0)
-            continue
-        first, last = owned[k - 1][-1], owned[k][0]
-        counts.append(int(np.count_nonzero((osc_edges > first) & (osc_edges <= last))))
+    if osc_edges.size < 2 or osc_edges[0] >= edges[0] or osc_edges[-1] <= edges[-1]:
+        raise LockError("oscillator edges do not cover the reference cycles")
+    phase = np.interp(edges, osc_edges, np.arange(osc_edges.size, dtype=float))
+    turns = np.rint(phase - phase[0]).astype(int)
+    counts = [int(count) for count in np.diff(turns)]
 
-    # charge on the filter capacitors
+    # charge on the filter capacitors, cycle by cycle between the midpoints
+    # of reference edges
     begin = edges[0] - 0.5 * period
     end = edges[-1] + 0.5 * period
     if begin < time[0]:
         raise LockError("run starts inside the first reference cycle")
-    charge = sum(capacitance * (cycle_mean(time, voltage, osc_edges, end)
-                                - cycle_mean(time, voltage, osc_edges, begin))
-                 for capacitance, voltage in nodes)
+    bounds = np.concatenate(([begin], 0.5 * (edges[:-1] + edges[1:]), [end]))
+    stored = [sum(capacitance * cycle_mean(time, voltage, osc_edges, when)
+                  for capacitance, voltage in nodes) for when in bounds]
+    per_cycle = [gain_sign * float(b - a) * 1e12 for a, b in zip(stored[:-1], stored[1:])]
 
     return LockResult(cycles=counts, fb_per_cycle=fb_per_cycle, phase_error_ps=errors,
                       start_offset_ps=errors[0],
-                      net_charge_pc=gain_sign * charge * 1e12, ndiv=ndiv,
+                      net_charge_pc=gain_sign * float(stored[-1] - stored[0]) * 1e12,
+                      ndiv=ndiv, icp=icp, charge_per_cycle_pc=per_cycle,
                       window=(begin, end))
+
+
+def zero_charge(errors_ps, charges_pc):
+    """Phase error (ps) where a line fitted to charge a cycle against phase
+    error crosses zero, and the line's slope (pC a ps)."""
+    errors = np.asarray(errors_ps, dtype=float)
+    charges = np.asarray(charges_pc, dtype=float)
+    if errors.size < 3 or errors.shape != charges.shape:
+        raise LockError(f"{errors.size} phase errors against {charges.size} charges")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise LockError("phase errors or charges hold nan or inf")
+    if np.ptp(errors) < 1.0:
+        raise LockError(f"phase errors span {np.ptp(errors):.3f} ps, too little to fit")
+    slope, offset = np.polyfit(errors, charges, 1)
+    if slope == 0:
+        raise LockError("charge does not depend on phase error")
+    return float(-offset / slope), float(slope)
 
 
 def phase_errors(time, ref, fb, vdd, start=0.0):

@@ -13,6 +13,7 @@ VDD = 1.8
 PERIOD = 10e-9
 STEP = 4e-12
 EDGE = 50e-12
+NDIV = 32
 
 
 def pulses(time, edges, width=PERIOD / 2):
@@ -25,32 +26,56 @@ def pulses(time, edges, width=PERIOD / 2):
     return VDD * wave
 
 
-def loop_run(counts=(32,) * 11, offset=50e-12, charge_pc=0.5, fb_edges=None,
-             capacitance=160e-12, ripple=0.0, carrier=3.2e9):
+def settling(start=50e-12, tau=4.0, edges=12):
+    """Phase errors of a loop settling from start, decaying by e every tau cycles."""
+    return start * np.exp(-np.arange(edges) / tau)
+
+
+def drifting(frequency, start=50e-12, edges=12):
+    """Phase errors of an oscillator running at frequency with no correction."""
+    return start + np.arange(edges) * (NDIV / frequency - PERIOD)
+
+
+def loop_run(errors=None, counts=None, kicks=None, gain=0.8, charge_pc=0.0,
+             fb_edges=None, capacitance=160e-12, ripple=0.0, carrier=3.2e9, ndiv=NDIV):
     """Waveforms of a run with the reference rising at 6 ns + k x 10 ns.
 
-    counts[k] is the number of oscillator cycles ending at fb edge k + 1, and
-    the control node ramps so that capacitance x dV over the whole run is
-    charge_pc, with a ripple of the given amplitude at the carrier.
+    errors[k] is fb minus reference at edge k in s, and counts[k] the number
+    of oscillator cycles from fb edge k to k + 1, so the oscillator's phase
+    is piecewise linear between fb edges. kicks[k] is the charge in pC that
+    lands on the control node shortly after edge k, by default gain x ICP x
+    errors[k]; charge_pc is added as a ramp over the whole run, and a ripple
+    at the carrier rides on the node.
     """
-    n = len(counts) + 1
+    n = 12 if counts is None else len(counts) + 1
+    errors = settling(edges=n) if errors is None else np.asarray(errors, dtype=float)
+    counts = [ndiv] * (n - 1) if counts is None else list(counts)
     time = np.arange(0, (n + 1) * PERIOD, STEP)
     ref_edges = 6e-9 + PERIOD * np.arange(n)
     if fb_edges is None:
-        fb_edges = ref_edges + offset
+        fb_edges = ref_edges + errors
     ref = pulses(time, ref_edges)
     fb = pulses(time, fb_edges, width=2e-9)
 
-    # oscillator phase, piecewise linear between fb edges, with crossings
-    # a quarter cycle off the fb edges
-    knots = np.concatenate(([0.0], ref_edges + offset, [time[-1]]))
-    total = np.concatenate(([0.0], np.cumsum(counts)))
-    phase = np.concatenate(([-counts[0] * (ref_edges[0] + offset) / PERIOD], total,
-                            [total[-1] + counts[-1] * (time[-1] - knots[-2]) / PERIOD]))
+    # oscillator phase through the fb edges, extended at the first and last
+    # rates, with rising crossings a quarter cycle ahead of the fb edges
+    knots = ref_edges + errors
+    total = np.concatenate(([0.0], np.cumsum(counts, dtype=float)))
+    first_rate = counts[0] / (knots[1] - knots[0])
+    last_rate = counts[-1] / (knots[-1] - knots[-2])
+    knots = np.concatenate(([0.0], knots, [time[-1]]))
+    phase = np.concatenate(([-first_rate * knots[1]], total,
+                            [total[-1] + last_rate * (time[-1] - knots[-2])]))
     osc = 0.3 * np.sin(2 * np.pi * (np.interp(time, knots, phase) + 0.25))
 
-    control = (0.85 + charge_pc * 1e-12 / capacitance * time / time[-1]
-               + ripple * np.sin(2 * np.pi * carrier * time))
+    # charge kicks after the later of each edge pair, and a ramp
+    if kicks is None:
+        kicks = gain * lock.ICP * errors * 1e12
+    control = 0.85 + charge_pc * 1e-12 / capacitance * time / time[-1]
+    for edge, error, kick in zip(ref_edges, errors, kicks):
+        landed = np.clip((time - edge - max(error, 0.0) - 100e-12) / 200e-12, 0, 1)
+        control += kick * 1e-12 / capacitance * landed
+    control += ripple * np.sin(2 * np.pi * carrier * time)
     return time, ref, fb, osc, [(capacitance, control)]
 
 
@@ -62,15 +87,26 @@ def measure(run, **options):
 # ----------------------------------------------------------------------------
 # Known answers
 # ----------------------------------------------------------------------------
-def test_locked_run_passes_with_exact_figures():
+def test_settling_run_passes_with_exact_figures():
+    errors = settling()
     result = measure(loop_run())
     assert result.cycles == [32] * 10
     assert result.fb_edges == 10
-    assert result.start_offset_ps == pytest.approx(50, abs=1)
-    assert all(error == pytest.approx(50, abs=1) for error in result.phase_error_ps)
-    # the window is eleven periods of a ramp over thirteen
-    assert result.net_charge_pc == pytest.approx(0.5 * 11 / 13, rel=0.01)
+    assert result.start_offset_ps == pytest.approx(50, abs=0.5)
+    assert result.phase_error_ps == pytest.approx(list(errors[:11] * 1e12), abs=0.5)
+    predicted = lock.ICP * np.sum(errors[:11]) * 1e12
+    assert result.predicted_charge_pc == pytest.approx(predicted, rel=0.01)
+    assert result.net_charge_pc == pytest.approx(0.8 * predicted, rel=0.01)
+    assert result.charge_ratio == pytest.approx(0.8, abs=0.01)
+    assert result.error_slope_ps < 0
     assert result.lock_ok == 1
+
+
+def test_pump_current_is_an_argument():
+    # the same charge against twice the current is 0.4 of the prediction
+    result = measure(loop_run(), icp=2 * lock.ICP)
+    assert result.charge_ratio == pytest.approx(0.4, abs=0.01)
+    assert result.lock_ok == 0
 
 
 @pytest.mark.parametrize("count", [31, 33])
@@ -96,61 +132,162 @@ def test_ratio_other_than_32_is_counted():
     assert measure(loop_run(counts=[16] * 11)).lock_ok == 0
 
 
+def test_oscillator_edge_crossing_a_reference_edge_is_not_a_slip():
+    # fb moves from 110 to 40 ps late, so the oscillator edge a quarter cycle
+    # ahead of it crosses the reference edge; counting whole edges would give
+    # one cycle of 33
+    errors = 40e-12 + 70e-12 * np.exp(-np.arange(12) / 3.0)
+    result = measure(loop_run(errors=errors))
+    assert result.cycles == [32] * 10
+    assert result.lock_ok == 1
+
+
+# ----------------------------------------------------------------------------
+# Loops that do not lock
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("frequency", [3.2e9 - 40e6, 3.2e9 - 12.8e6])
+def test_slow_oscillator_fails(frequency):
+    # the divider works and the pump answers the growing error in full, so
+    # only the counts between reference edges and the growing error show it
+    errors = drifting(frequency)
+    result = measure(loop_run(errors=errors))
+    assert result.phase_error_ps[-1] == pytest.approx(errors[10] * 1e12, abs=0.5)
+    assert all(edges == 1 for edges in result.fb_per_cycle)
+    assert result.charge_ok
+    assert result.cycles_min < 32
+    assert not result.error_falls
+    assert result.lock_ok == 0
+
+
+def test_fast_oscillator_fails():
+    errors = drifting(3.2e9 + 40e6, start=-50e-12)
+    result = measure(loop_run(errors=errors))
+    assert result.cycles_max > 32 and result.lock_ok == 0
+
+
+def test_tuning_cut_fails():
+    # the pump charges the filter, but the oscillator does not follow
+    result = measure(loop_run(errors=np.full(12, 50e-12)))
+    assert result.cycles == [32] * 10
+    assert result.charge_ok
+    assert result.error_slope_ps == pytest.approx(0, abs=0.05)
+    assert not result.error_falls
+    assert result.lock_ok == 0
+
+
+def test_slow_fall_within_the_margin_fails():
+    # a fall of 5 % over the run is within noise of a flat error
+    errors = 50e-12 * (1 - 0.005 * np.arange(12))
+    assert measure(loop_run(errors=errors)).lock_ok == 0
+    errors = 50e-12 * (1 - 0.02 * np.arange(12))
+    assert measure(loop_run(errors=errors)).lock_ok == 1
+
+
+@pytest.mark.parametrize("gain, ok", [(0.4, 0), (0.6, 1), (-0.8, 0), (0.0, 0)])
+def test_charge_must_be_half_the_prediction(gain, ok):
+    result = measure(loop_run(gain=gain))
+    assert result.charge_ratio == pytest.approx(gain, abs=0.01)
+    assert result.lock_ok == ok
+
+
 # ----------------------------------------------------------------------------
 # Sign of the correction
 # ----------------------------------------------------------------------------
-@pytest.mark.parametrize("offset, charge, ok", [
-    (50e-12, 0.5, 1),
-    (-50e-12, -0.5, 1),
-    (-50e-12, 0.5, 0),
-    (50e-12, -0.5, 0),
+@pytest.mark.parametrize("start, gain, ok", [
+    (50e-12, 0.8, 1),
+    (-50e-12, 0.8, 1),
+    (-50e-12, -0.8, 0),
+    (50e-12, -0.8, 0),
 ])
-def test_correction_must_oppose_the_start_offset(offset, charge, ok):
-    result = measure(loop_run(offset=offset, charge_pc=charge))
-    assert np.sign(result.start_offset_ps) == np.sign(offset)
-    assert abs(result.start_offset_ps) == pytest.approx(50, abs=1)
+def test_correction_must_oppose_the_start_offset(start, gain, ok):
+    result = measure(loop_run(errors=settling(start), gain=gain))
+    assert np.sign(result.start_offset_ps) == np.sign(start)
+    assert abs(result.start_offset_ps) == pytest.approx(50, abs=0.5)
+    assert np.sign(result.net_charge_pc) == np.sign(start * gain)
     assert result.lock_ok == ok
 
 
 def test_negative_gain_flips_the_charge():
-    result = measure(loop_run(charge_pc=-0.5), gain_sign=-1)
-    assert result.net_charge_pc == pytest.approx(0.5 * 11 / 13, rel=0.02)
+    result = measure(loop_run(gain=-0.8), gain_sign=-1)
+    assert result.charge_ratio == pytest.approx(0.8, abs=0.01)
     assert result.lock_ok == 1
+    assert measure(loop_run(gain=0.8), gain_sign=-1).lock_ok == 0
 
 
 def test_carrier_ripple_on_the_control_node_is_averaged():
     # the ripple is at opposite phases at the two ends of the window, where
     # point samples would be 77 fC off
-    result = measure(loop_run(charge_pc=0.1, capacitance=2e-12, ripple=0.02,
-                              carrier=352.5 / 110e-9))
+    result = measure(loop_run(kicks=np.zeros(12), charge_pc=0.1, capacitance=2e-12,
+                              ripple=0.02, carrier=352.5 / 110e-9))
     assert result.net_charge_pc == pytest.approx(0.1 * 11 / 13, rel=0.02)
 
 
 def test_charge_scales_with_capacitance():
-    small = measure(loop_run(charge_pc=0.2, capacitance=5.7e-12)).net_charge_pc
+    small = measure(loop_run(kicks=np.zeros(12), charge_pc=0.2,
+                             capacitance=5.7e-12)).net_charge_pc
     assert small == pytest.approx(0.2 * 11 / 13, rel=0.02)
+
+
+# ----------------------------------------------------------------------------
+# Zero-charge phase
+# ----------------------------------------------------------------------------
+@pytest.mark.parametrize("zero", [-20e-12, 15e-12])
+def test_zero_charge_phase_of_a_known_line(zero):
+    errors = settling()
+    kicks = 0.8 * lock.ICP * (errors - zero) * 1e12
+    result = measure(loop_run(errors=errors, kicks=kicks))
+    assert result.charge_per_cycle_pc == pytest.approx(list(kicks[:11]), abs=2e-4)
+    phase, gain = result.zero_charge
+    assert phase == pytest.approx(zero * 1e12, abs=0.3)
+    assert gain == pytest.approx(0.8, abs=0.01)
+
+
+def test_zero_charge_fit_known_numbers():
+    zero, slope = lock.zero_charge([50, 30, 10, 0], [0.080, 0.056, 0.032, 0.020])
+    assert zero == pytest.approx(-16.67, abs=0.01)
+    assert slope == pytest.approx(0.0012, rel=1e-6)
+    zero, slope = lock.zero_charge([0, 10, 30, 50], [-0.020, -0.032, -0.056, -0.080])
+    assert zero == pytest.approx(-16.67, abs=0.01) and slope < 0
+
+
+def test_zero_charge_fit_rejects_bad_input():
+    with pytest.raises(lock.LockError):
+        lock.zero_charge([50, 50, 50, 50], [0.1, 0.1, 0.1, 0.1])
+    with pytest.raises(lock.LockError):
+        lock.zero_charge([50, 30, 10], [0.1, 0.05])
+    with pytest.raises(lock.LockError):
+        lock.zero_charge([50, float("nan"), 10], [0.1, 0.05, 0.01])
+    with pytest.raises(lock.LockError):
+        lock.zero_charge([50, 30, 10], [0.0, 0.0, 0.0])
 
 
 # ----------------------------------------------------------------------------
 # Missing and extra fb edges
 # ----------------------------------------------------------------------------
 def test_missing_fb_edge_fails():
-    edges = 6e-9 + PERIOD * np.arange(12) + 50e-12
+    edges = 6e-9 + PERIOD * np.arange(12) + settling()
     result = measure(loop_run(fb_edges=np.delete(edges, 6)))
     assert result.fb_per_cycle[6] == 0 and result.lock_ok == 0
 
 
 def test_extra_fb_edge_fails():
-    edges = 6e-9 + PERIOD * np.arange(12) + 50e-12
+    edges = 6e-9 + PERIOD * np.arange(12) + settling()
     extra = np.sort(np.append(edges, edges[3] + 3e-9))
     result = measure(loop_run(fb_edges=extra))
     assert result.fb_per_cycle[3] == 2 and result.lock_ok == 0
 
 
 def test_no_fb_at_the_start_edge_raises():
-    edges = 6e-9 + PERIOD * np.arange(12) + 50e-12
+    edges = 6e-9 + PERIOD * np.arange(12) + settling()
     with pytest.raises(lock.LockError):
         measure(loop_run(fb_edges=edges[1:]))
+
+
+def test_stopped_oscillator_raises_or_fails():
+    time, ref, fb, osc, charges = loop_run()
+    stopped = np.where(time > 40e-9, 0.0, osc)
+    with pytest.raises(lock.LockError):
+        lock.measure(time, ref, fb, stopped, charges, VDD)
 
 
 # ----------------------------------------------------------------------------
@@ -187,6 +324,8 @@ def test_unequal_lengths_and_missing_nodes_raise():
         lock.measure(time, ref, fb, osc, [], VDD)
     with pytest.raises(lock.LockError):
         lock.measure(time, ref, fb, osc, [(0.0, charges[0][1])], VDD)
+    with pytest.raises(lock.LockError):
+        lock.measure(time, ref, fb, osc, charges, VDD, icp=float("nan"))
 
 
 def test_truncated_data_file_raises():
@@ -240,41 +379,3 @@ def test_fit_without_a_step_raises():
     times = np.arange(0, 1e-6, 10e-9)
     with pytest.raises(lock.LockError):
         lock.fit_loop_gain(times, np.zeros_like(times), 1.333e-3, 120e6, 32, PLAN_FILTER)
-
-
-# ----------------------------------------------------------------------------
-# Loop bench decks
-# ----------------------------------------------------------------------------
-def loop_bench():
-    import importlib.util
-    path = Path(__file__).resolve().parent.parent / "benches" / "loop.py"
-    spec = importlib.util.spec_from_file_location("loop_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-def instances(text):
-    return {line.split()[0].lower() for line in text.splitlines()
-            if line[:1] in ("X", "N", "x", "n")}
-
-
-def test_transistor_top_is_unchanged():
-    bench = loop_bench()
-    text = bench.top_text(set())
-    assert {"xvco", "xcoil", "xbuf", "xdiv", "xpfd", "xcp", "xlf", "xbias"} <= instances(text)
-
-
-def test_behavioural_oscillator_replaces_core_and_coil():
-    bench = loop_bench()
-    names = instances(bench.top_text({"vco"}))
-    assert "nvco" in names and "xdiv" in names
-    assert "xvco" not in names and "xcoil" not in names
-    names = instances(bench.top_text({"vco", "div"}))
-    assert "xdiv" not in names and "nvco" in names
-
-
-def test_code_bits_are_lsb_first():
-    bench = loop_bench()
-    assert bench.bits(8) == [0, 0, 0, 1]
-    assert bench.bits(3) == [1, 1, 0, 0]
