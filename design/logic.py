@@ -95,3 +95,75 @@ def reset_unknowns(workdir, rtl=RTL):
     if len(named) != count:
         raise LogicError(f"reset test lists {len(named)} unknown bits against a count of {count}")
     return count, named
+
+
+# ----------------------------------------------------------------------------
+# Sequence cases around the behavioural oscillator of rtl/tb/ctrl_tb.sv
+# ----------------------------------------------------------------------------
+# (name, plusargs); standby cases get the codes of the middle search
+SEQUENCES = [
+    ("startup",         ["+case=startup"]),
+    ("search_middle",   ["+case=search", "+position=7.5"]),
+    ("search_band0",    ["+case=search", "+position=-0.2"]),
+    ("search_band15",   ["+case=search", "+position=15.3"]),
+    ("lock",            ["+case=lock"]),
+    ("lock_one_count",  ["+case=lock_edge"]),
+    ("registers",       ["+case=registers"]),
+    ("fail_slow",       ["+case=fail", "+position=-4"]),
+    ("fail_fast",       ["+case=fail", "+position=20"]),
+    ("fail_no_fb",      ["+case=dead"]),
+]
+STANDBY = [("BIAS_WAIT", 0), ("OSC_START", 0), ("SEARCH", 8), ("SEARCH", 4), ("SEARCH", 2),
+           ("SEARCH", 1), ("PAIR_LOW", 0), ("PAIR_HIGH", 0), ("COARSE_UP", 0),
+           ("COARSE_DOWN", 0), ("TRIM_UP", 0), ("TRIM_DOWN", 0), ("CLOSE_FORCE", 0),
+           ("CLOSE_PUMP", 0), ("TRACK", 0)]
+CODES = re.compile(r"^codes = ([0-9a-fA-F]{3})$", re.MULTILINE)
+
+
+def standby_cases(codes):
+    return [(f"standby_{state.lower()}{'_' + str(mask) if mask else ''}",
+             ["+case=standby", f"+at={state}", f"+mask={mask}", f"+codes={codes}"])
+            for state, mask in STANDBY]
+
+
+def compile_sequences(workdir, rtl=RTL, timeout=600):
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    image = workdir / "ctrl_tb.vvp"
+    tool(["iverilog", "-g2012", *DEFINES, "-s", "ctrl_tb", "-o", image,
+          *kit_verilog(), *sources(rtl), Path(rtl) / "tb" / "ctrl_tb.sv"], workdir, timeout)
+    return image
+
+
+def run_sequence(image, name, plusargs, workdir, timeout=600):
+    """One case; returns (failures, log text)."""
+    text = tool(["vvp", "-n", image, *plusargs], workdir, timeout)
+    (Path(workdir) / f"{name}.log").write_text(text)
+    if "$finish" not in text:
+        raise LogicError(f"{name} did not finish")
+    return results(text, ["failures"])["failures"], text
+
+
+def sequences(workdir, rtl=RTL, names=None, jobs=2):
+    """Run the sequence cases (all, or those named) on two cores at most.
+
+    Returns {case: failures}. The middle search runs first, because every
+    standby case compares its codes with that uninterrupted calibration.
+    """
+    from concurrent.futures import ThreadPoolExecutor
+
+    workdir = Path(workdir).resolve()
+    image = compile_sequences(workdir, rtl)
+    failures = {}
+    first, text = run_sequence(image, "search_middle", SEQUENCES[1][1], workdir)
+    failures["search_middle"] = first
+    match = CODES.search(text)
+    if not match:
+        raise LogicError("the middle search printed no codes")
+    cases = [case for case in SEQUENCES + standby_cases(match.group(1))
+             if case[0] != "search_middle" and (names is None or case[0] in names)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        done = pool.map(lambda case: run_sequence(image, case[0], case[1], workdir)[0], cases)
+        for (name, _), count in zip(cases, done):
+            failures[name] = count
+    return failures

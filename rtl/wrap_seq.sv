@@ -67,8 +67,13 @@ module wrap_seq #(
     output logic                  parked
 );
 
-    localparam logic [3:0] CENTRE_TAP = 4'd7;
-    localparam int         WIDE       = COUNT_BITS + 6;
+    localparam logic [3:0] CENTRE_TAP   = 4'd7;
+    localparam int         WIDE         = COUNT_BITS + 6;
+
+    // The count reaches the sequencer three edges after fb, so the first lock
+    // window opens four cycles after div32 is released, once fb has run
+    // through the synchroniser. An earlier start would count three edges short.
+    localparam int         FIRST_WINDOW = 4;
 
     typedef logic signed [WIDE-1:0] wide_t;
 
@@ -130,7 +135,7 @@ module wrap_seq #(
             BIAS_WAIT:  length = vvar_wait;
             CLOSE_PUMP: length = pump_wait;
             WAKE_PUMP:  length = pump_wait > 16'(WAKE_MIN) ? pump_wait : 16'(WAKE_MIN);
-            TRACK:      length = search_window;
+            TRACK:      length = measuring ? search_window : 16'(FIRST_WINDOW);
             default:    length = measuring ? window : 16'(SETTLE);
         endcase
 
@@ -330,8 +335,11 @@ module wrap_seq #(
                 TRACK: begin
                     hold <= 1'b0;
                     if (step_done) begin
+                        measuring   <= 1'b1;
                         start_count <= count;
                         elapsed     <= '0;
+                    end
+                    if (step_done && measuring) begin
                         if (lock_error >= -1 && lock_error <= 1) begin
                             if (streak != 16'hffff)
                                 streak <= streak + 1'b1;
@@ -429,12 +437,12 @@ module wrap_seq #(
 
     // div32 and the detector are released on the same reference edge
     task automatic start_tracking();
-        state       <= TRACK;
-        div_rst     <= 1'b0;
-        en_pfd      <= 1'b1;
-        start_count <= count;
-        elapsed     <= '0;
-        streak      <= '0;
+        state     <= TRACK;
+        measuring <= 1'b0;
+        elapsed   <= '0;
+        div_rst   <= 1'b0;
+        en_pfd    <= 1'b1;
+        streak    <= '0;
     endtask
 
     task automatic fail();

@@ -7,7 +7,7 @@ module reset_tb;
 
     localparam int BITS = 16 + 1 + 12 + 4 + 6 + 4;
 
-    logic        ref_clk = 1'b0, fb = 1'b0, rst_n = 1'b0, standby = 1'b0;
+    logic        ref_clk = 1'b0, fb = 1'b0, rst_n = 1'b1, standby = 1'b0;
     logic        reg_we = 1'b0;
     logic [3:0]  reg_addr = '0;
     logic [15:0] reg_wdata = '0;
@@ -63,7 +63,8 @@ module reset_tb;
     endtask
 
     initial begin
-        #40 sample(4);
+        #1 rst_n = 1'b0;
+        #39 sample(4);
         rst_n = 1'b1;
         #30 sample(4);
 
