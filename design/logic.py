@@ -167,3 +167,40 @@ def sequences(workdir, rtl=RTL, names=None, jobs=2):
         for (name, _), count in zip(cases, done):
             failures[name] = count
     return failures
+
+
+# ----------------------------------------------------------------------------
+# Synthesis check
+# ----------------------------------------------------------------------------
+GATE_STUB = """\
+(* blackbox *)
+module sky130_fd_sc_hd__dlclkp_1 (output GCLK, input GATE, input CLK);
+endmodule
+"""
+CELL_LINE = re.compile(r"^\s+(\d+)\s+(\S+)$")
+
+
+def synthesise(workdir, rtl=RTL, timeout=600):
+    """Generic yosys synthesis with the kit's clock gate as a black box.
+
+    Returns {cell type: count} of the flattened netlist, and fails on any
+    error or on a problem that yosys's check pass reports.
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    stub = workdir / "dlclkp_stub.v"
+    stub.write_text(GATE_STUB)
+    files = " ".join(str(path) for path in [*sources(rtl), stub])
+    script = (f"read_slang {files} --top wrap_ctrl; synth -flatten -top wrap_ctrl; "
+              "check -assert; stat")
+    text = tool(["yosys", "-p", script], workdir, timeout)
+    (workdir / "yosys.log").write_text(text)
+    table = text[text.rfind("Printing statistics"):]
+    cells = {}
+    for line in table.splitlines():
+        match = CELL_LINE.match(line)
+        if match and (match.group(2).startswith("$_") or match.group(2).startswith("sky130")):
+            cells[match.group(2)] = int(match.group(1))
+    if not cells:
+        raise LogicError("yosys printed no cell statistics")
+    return cells

@@ -1,23 +1,315 @@
 .. ----------------------------------------------------------------------------
-.. wrap_ctrl.rst    required behaviour of the control logic
+.. wrap_ctrl.rst    control logic datasheet page
 .. ----------------------------------------------------------------------------
 
 =======================
 WRAP control logic
 =======================
 
-The control logic (wrap_ctrl) is not built yet. This page holds the behaviour that it must have, so that the logic, its bench and the model are written against one description. The sequence itself follows the plan: bias, oscillator with the control node forced to the centre tap, band search, pump trim, loop closure and lock detection, with standby and wake.
+1. Design
+=========
 
-1. Calibration state
-====================
+wrap_ctrl is the synthesisable SystemVerilog logic that starts WRAP, calibrates its band and pump current, closes the loop, reports lock and parks the analog blocks in standby. It is held in rtl/ as one module a file.
 
-A calibration-valid flag is kept beside the band and trim codes. Reset clears it, the start of calibration clears it, and only a calibration that ends without a failure flag sets it. Standby keeps the flag with the codes.
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
 
-Wake reads the flag. Where it is set, wake presets the control voltage from the kept tap and closes the loop as the plan describes. Where it is clear, wake runs the whole start-up sequence from the bias delay onwards, because the kept codes may belong to an unfinished band search or pump trim. An oscillator left four bands from its target is about 150 MHz away, which the pump's output range cannot reach.
+   * - Module
+     - Contents
+   * - wrap_ctrl
+     - Top level, reset and wake synchronisers, the clock gate, count decoding and the override of the codes
+   * - wrap_regs
+     - Register block
+   * - wrap_seq
+     - Sequencer for start-up, band search, pump trim, loop closure, lock detection, standby and wake
+   * - fb_counter
+     - Gray-coded fb edge counter in the fb domain
+   * - sync2
+     - Two-flop synchroniser, also used for the reset release
 
-The logic bench must enter standby in each calibration state (bias delay, each band search step, each trim step, lock) and check that the loop locks after wake with codes equal to those of an uninterrupted calibration.
+The logic has three clock domains. The free 100 MHz reference clocks only the reset synchroniser, the two-flop wake synchroniser on standby and the enable of one kit clock gate (sky130_fd_sc_hd__dlclkp_1). The gate's output is the logic's own clock and also the detector's reference ref_pfd, so standby stops both at one cell. The registers, the sequencer and the count synchroniser run on the gated clock. The fb counter runs on fb.
 
-2. Varactor bias settling
+Three signals cross between domains and no others do. rst_n is asserted at once and released through two flops of the free reference. standby passes two flops of the free reference, and the gate opens again as soon as the synchronised request falls. The fb count is an 18-bit Gray code that changes by one bit an edge, so it is sampled through a two-flop synchroniser at any time and decoded to binary in the logic's domain. A window count is the difference between the decoded values sampled at the window's two ends, which carry the same three-cycle delay. The fb counter's reset is released while div32 holds fb still, because div_rst resets high.
+
+Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier.
+
+Generic synthesis in yosys 0.69 (read_slang and synth, the gate as a black box, no Liberty) gave 455 flip-flops, one clock gate and no latch. tests/test_rtl_synth.py repeats that run.
+
+2. Ports
+========
+
+The ports are listed in the following table. Every length is in reference cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 8 74
+
+   * - Port
+     - Dir.
+     - Function
+   * - ref_clk
+     - in
+     - Free-running 100 MHz reference
+   * - fb
+     - in
+     - div32 output
+   * - rst_n
+     - in
+     - Asynchronous reset, low active
+   * - standby
+     - in
+     - Asynchronous standby request, high active
+   * - reg_we, reg_addr[3:0], reg_wdata[15:0]
+     - in
+     - Register write, sampled on the logic's clock. Writes during standby are lost.
+   * - reg_rdata[15:0]
+     - out
+     - Register read, combinational from reg_addr
+   * - ref_pfd
+     - out
+     - Gated reference to pfd, the gate's output
+   * - band[3:0]
+     - out
+     - Oscillator bank code (vco_core b0 to b3). Code 0 is the highest frequency, and each step adds bank capacitance.
+   * - trim[3:0]
+     - out
+     - Pump trim (cp t0 to t3), Icp = I_unit x (8 + t[2:0]) x (1 + t[3])
+   * - tap[3:0]
+     - out
+     - Preset tap (cp p0 to p3) at (8 + p)/32 of vdd. Tap 7 is the centre tap.
+   * - force_tap, offp, offn
+     - out
+     - Force the control node to the tap, or to the tap plus or minus I_ref x R_rep
+   * - hold
+     - out
+     - Hold the control node weakly on the tap in standby
+   * - en_bias, en_vco, en_buf, en_cp, en_pfd
+     - out
+     - Enables of the bias outputs, oscillator tail, buffer, pump and detector
+   * - div_rst
+     - out
+     - div32 reset, high active
+   * - cal_valid, cal_fail, lock, loss
+     - out
+     - Calibration and lock flags, also in the status register
+
+3. Registers
+============
+
+The registers are listed in the following table. Reset sets every register to its default and clears cal_valid.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 16 10 67
+
+   * - Addr.
+     - Name
+     - Default
+     - Use
+   * - 0
+     - control
+     - 0
+     - Bit 0 override puts the codes register on band, trim and tap. Bit 1 valid_set, written together with bit 0, copies the codes into the kept codes, sets cal_valid and closes the loop on them as a finished calibration would. Bit 2 recal starts calibration again from the vvar wait. Bits 1 and 2 act on the write and read back as 0.
+   * - 1
+     - vvar_wait
+     - 32768
+     - Bias enable to oscillator start
+   * - 2
+     - pump_wait
+     - 100
+     - Pump enable and force release to detector enable. The value is a placeholder until the cp_wake bench sets it with margin.
+   * - 3
+     - search_window
+     - 2048
+     - Count window of each band search step and of lock detection, and the reference count of both
+   * - 4
+     - trim_window
+     - 8192
+     - Count window of each fine trim measurement
+   * - 5
+     - trim_target
+     - 2574
+     - Level times count difference that gives fc = 2.0 MHz (section 4.3). The value is a placeholder for a pump gain of 0.8.
+   * - 6
+     - lock_windows
+     - 16
+     - Windows in a row within one count before lock is reported
+   * - 7
+     - codes
+     - 0
+     - [3:0] band, [7:4] trim, [11:8] tap, used with override
+   * - 8
+     - status
+     - read only
+     - [0] cal_valid, [1] cal_fail, [2] lock, [3] loss, [7:4] band, [11:8] trim, [15:12] tap as driven
+
+Other addresses read 0 and ignore writes. A window or wait of 0 lasts one cycle.
+
+4. Start-up and calibration
+===========================
+
+After reset, after recal and after a wake with cal_valid clear the sequencer runs the steps in the following table. Settle is 256 cycles (2.56 us, about six times R1 x C1), the parameter SETTLE, and precedes every count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 50 32
+
+   * - Step
+     - Outputs
+     - Length
+   * - Bias
+     - en_bias on, all else off, div_rst high, tap 7
+     - vvar_wait
+   * - Oscillator
+     - en_vco, en_buf and force_tap on, tap 7, div_rst high
+     - settle, then div_rst falls
+   * - Band search
+     - one count a step at bands 8, then 4 or 12, down to the last bit
+     - 4 x (settle + search_window)
+   * - Neighbours
+     - counts of bands b and b + 1
+     - 2 x (settle + search_window)
+   * - Coarse trim
+     - tap 7 with offp, then with offn
+     - 2 x (settle + search_window)
+   * - Tap prediction
+     - tap moved to the predicted lock tap
+     - 16 cycles
+   * - Fine trim
+     - that tap with offp, then with offn
+     - 2 x (settle + trim_window)
+   * - Trim selection
+     - trim set, cal_valid set
+     - 16 cycles
+   * - Closure
+     - force_tap alone on the final tap, div_rst high
+     - settle
+   * - Pump start
+     - force_tap off and en_cp on on the same edge, en_pfd off, div_rst high
+     - pump_wait
+   * - Tracking
+     - div_rst off and en_pfd on on the same edge
+     - until standby or recal
+
+At the defaults a calibration takes about 36,000 cycles (360 us) after the vvar wait.
+
+4.1 Band search
+---------------
+
+A count is the number of fb edges in a window of W reference cycles. With the oscillator on target it equals W, so one count over 2048 cycles is 1.5625 MHz of oscillator frequency. The search is a successive approximation that finds the highest band b whose count is at least the reference count with the control node forced to the centre tap (15/32 of vdd, 0.844 V at 1.8 V). Band b then runs fast and band b + 1 slow. Both are counted again, and the step between them is the band step in counts.
+
+The neighbour comparison keeps the band whose lock voltage leaves the trim span below the tuning knee near 1.1 V. A band step is about 38 MHz, or 0.29 V of lock voltage at a K_vco of 130 MHz/V, and trim forces lock plus and minus 0.225 V. Lock at 0.95 V or below keeps the span's top near the knee, which is 0.106 V above the centre tap and 3/8 of a band step. Band b + 1 is therefore kept while 8 x (W - count(b + 1)) <= 3 x step, and band b otherwise, so that lock lands in 0.66 to 0.95 V. The share is the parameter pair NEIGHBOUR_NUM and NEIGHBOUR_DEN, and in counts it needs no K_vco. The end bands take the same rule. Band 0 is kept while slow only if 8 x (W - count(0)) <= 3 x step, and band 15 is kept while fast only if 8 x (count(15) - W) <= 5 x step.
+
+The residual W - count of the kept band is stored for the tap prediction.
+
+4.2 Pump trim
+-------------
+
+The coarse trim counts tap 7 with offp and with offn over search_window. Their difference D_c spans 8 tap steps, because I_ref x R_rep is 4 tap steps of vdd/32 (0.225 V at 1.8 V, the parameter OFFSET_TAPS). The predicted lock tap p minimises the magnitude of 8 x residual - (p - 7) x D_c, and the preset tap moves there.
+
+The fine trim counts tap p with offp and with offn over trim_window, and D is their difference. The trim code t is the one whose level(t) x D is nearest trim_target, where level(t) = (8 + t[2:0]) x (1 + t[3]) runs 8 to 15 and then 16 to 30 in steps of 2.
+
+4.3 Trim target
+---------------
+
+Between the filter's zero (368 kHz) and its pole (10 MHz) the impedance of the third-order filter with C1 >> C2 is close to R1. From the filter values it is 0.965 R1 at 2 MHz. The crossover is then
+
+   fc = g x I_unit x level x R1 x K_vco / (2 pi x N)
+
+where g is the dynamic gain of detector and pump against the ideal Icp/(2 pi), K_vco is in Hz/V and N = 32. The forced offsets move the oscillator by 2 x I_ref x R_rep x K_vco, which gives D = 2 x I_ref x R_rep x K_vco x W / (N x f_ref) over W = trim_window cycles. Eliminating K_vco gives
+
+   fc = g x level x D x f_ref x (I_unit / I_ref) x (R1 / R_rep) / (4 pi x W)
+
+I_ref is a copy of the pump's unit current and R_rep is a res_high_po replica of R1, so both ratios are 1 and trim_target = level x D = 4 pi x W x fc / (g x f_ref). At W = 8192, fc = 2.0 MHz and f_ref = 100 MHz this is 2059 / g. The default 2574 is the value for g = 0.8. It stays a placeholder until the model's fit gives g at tt. A bench that shortens trim_window must scale trim_target by the same factor.
+
+4.4 Loop closure and lock detection
+-----------------------------------
+
+After trim the force moves to the final tap alone and settles, then the force is released and the pump enabled on one edge, with the detector off and div32 in reset. pump_wait cycles later div32 is released and the detector enabled on the same reference edge, so the first fb edge comes 32 oscillator cycles after the release.
+
+Lock detection counts over search_window windows against the reference count. The first window opens four cycles after the release, once fb has passed the synchroniser, because an earlier start counts three edges short. A window within one count (1.5625 MHz at 2048 cycles) adds to a run, and lock is reported after lock_windows windows in a row. An error of 2 counts or more ends the run, and while lock is reported it clears lock and sets loss. loss stays set until the loop is closed again by a calibration, a wake or valid_set.
+
+4.5 Calibration failure
+-----------------------
+
+Calibration stops with cal_fail set in the cases of the following table. The codes are held, force_tap stays on the last tap with div32 in reset, and pump and detector stay off until recal, reset, or standby and wake.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Case
+     - Rule
+   * - Target outside the end band
+     - band 0 slow or band 15 fast by more than the rule of section 4.1
+   * - Count far from any band
+     - step between the neighbours 0 or less, or over W/16 (6 % of the frequency)
+   * - Coarse difference outside the ladder
+     - D_c of 0 or less, or the predicted tap off the ladder by over half a tap
+   * - Fine difference outside the trim range
+     - D of 0 or less, or the nearest code more than trim_target/16 from the target
+
+A calibration that ends without cal_fail sets cal_valid. Reset, recal and the start of calibration clear it, and valid_set sets it.
+
+5. Standby and wake
+===================
+
+The synchronised standby request parks the analog blocks from any step in two cycles. The first turns en_pfd and en_cp off, releases force_tap and its offsets and turns hold on. The second takes en_buf low, div_rst high and en_vco and en_bias low. The gate then closes, and ref_pfd and the logic's clock stop. The tap output keeps the kept tap, which hold presets on the control node.
+
+Wake with cal_valid set runs the steps in the following table. The relock time counts from wake, so it includes the pump wait.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 50 28
+
+   * - Step
+     - Outputs
+     - Length
+   * - Pump start
+     - en_bias, en_vco, en_buf and en_cp on, hold still on, div_rst high
+     - pump_wait, at least 16 for the oscillator's amplitude
+   * - Release
+     - div_rst off and en_pfd on on the same edge
+     - 1 cycle
+   * - Tracking
+     - hold off, lock detection as in section 4.4
+     - until standby
+
+5.1 Calibration state
+---------------------
+
+cal_valid is kept with the codes over standby. Where it is clear at wake, the whole start-up runs again from the vvar wait, because the kept codes may belong to an unfinished band search or pump trim. An oscillator left four bands from its target is about 150 MHz away, which the pump's output range cannot reach.
+
+6. Varactor bias settling
 =========================
 
-The varactor bias vvar is filtered below 10 kHz inside vco_core, a time constant of at least 16 us. Band search must not start before vvar is within 3 mV of its final value, because vvar moves the oscillator at the full K_vco and 3 mV at 120 MHz/V is half a count (0.78 MHz a count). The varactor taps hang on a ladder from the supply, and benches/vvar_settle.sp shows them within 3 mV of their final values 168 us after the supply comes up at tt and 218 us at ss_hot. After reset the sequencer therefore waits 32768 reference cycles (328 us) before it enables the oscillator and starts the search, in place of the plan's 64 cycles. The row vvar_settle holds the circuit to that wait. The ladder stays on in standby and the bias keeps vvar driven, so the filters stay charged and wake needs no settling time. The model must carry vvar's settling, so that a shorter wait shows in the cold-start row.
+The varactor bias vvar is filtered below 10 kHz inside vco_core, a time constant of at least 16 us. Band search must not start before vvar is within 3 mV of its final value, because vvar moves the oscillator at the full K_vco and 3 mV at 120 MHz/V is 0.36 MHz, a quarter of a count. The taps hang on a ladder from the supply, and benches/vvar_settle.sp shows them within 3 mV of their final values 168 us after the supply comes up at tt and 218 us at ss_hot (schematic). vvar_wait therefore defaults to 32768 cycles (328 us), and the row vvar_settle holds the circuit to that wait. The ladder stays on in standby and the bias keeps vvar driven, so the filters stay charged. The model carries vvar's settling, so that a shorter wait shows in the cold-start row. The logic bench starts the taps settled, because with vvar_wait cut to 2048 cycles the taps are at 57 % of their final values and calibration ends about one band off.
+
+7. Verification
+===============
+
+The reset test (rtl/tb/reset_tb.sv) runs wrap_ctrl in Icarus with the kit's functional model of the clock gate, read from the PDK in place. It samples every output bit eight times a cycle for four cycles in reset and four cycles after, while reg_addr steps through every address, and prints reset_unknowns, the number of bits that were X or Z. The run of tests/test_rtl_reset.py gave 0. The same test on a copy with the trim code left out of reset (tests/faults/wrap_ctrl_trim_unreset.patch) gave 8, trim and its four status bits.
+
+The sequence bench (rtl/tb/ctrl_tb.sv) closes the loops around a behavioural oscillator in the testbench, with bands 38 MHz apart, 130 MHz/V to a knee at 1.1 V and 40 MHz/V above, and a closed loop taken as locked. It is not the fitted model. The cases are listed in the following table. The run of tests/test_rtl_sequences.py in Icarus 13 gave 0 failed checks in each of the 25 cases, and the startup and locked-standby cases also passed in Verilator 5.046.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Case
+     - Checks
+   * - startup
+     - bias first, vvar_wait to the oscillator on the forced centre tap, settle to the divider's release, then calibration and closure
+   * - search_middle, search_band0, search_band15
+     - target between bands 7 and 8 (codes 0x497), in the band 0 region (0x890) and in the band 15 region (0x59f). Band as the rule of section 4.1, lock voltage in 0.64 to 0.97 V, tap within 0.06 V of lock, trim nearest the target within one count.
+   * - lock, lock_one_count
+     - closure order and pump_wait, lock after four cycles and lock_windows windows, no loss while the fb phase crosses the reference edge or with 1.25 MHz of error, loss after 3.4 MHz
+   * - registers
+     - defaults, write and read-back of every register, read-only status, override, valid_set closing the loop, recal
+   * - fail_slow, fail_fast, fail_no_fb
+     - band 0 four band steps slow, band 15 five band steps fast, and no fb. cal_fail set, cal_valid clear, codes and outputs held for 20,000 cycles.
+   * - standby (15 cases)
+     - standby in the vvar wait, oscillator start, each band search step and neighbour count, each coarse and fine trim count, closure, pump start and lock. Outputs parked, ref_pfd stopped, hold on the kept tap. Wake with cal_valid clear reruns start-up and ends on the codes of the uninterrupted case, and wake with cal_valid set follows section 5 and locks.
+
+The same run of the sequence bench on a copy with the band search comparison inverted (tests/faults/wrap_ctrl_band_compare.patch) failed every case that it ran. The logic bench that closes these loops around the fitted model in ngspice, with wrap_ctrl in d_cosim through Verilator, is not built yet.
