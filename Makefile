@@ -45,7 +45,10 @@ plots: $(PYTHON)
 	$(PYTHON) design/plot_tuning.py
 	$(PYTHON) design/plot_lock.py
 
-model-fit noise layout wake datasheet:
+model-fit: $(PYTHON)
+	$(PYTHON) -m model.fit $(CORNER) $(if $(TEMP),--temp $(TEMP))
+
+noise layout wake datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

@@ -105,7 +105,7 @@ def inverter(name, a, y, wn):
     return lines
 
 
-def build_deck(header, netlist, vdd, volts, plates):
+def build_deck(header, netlist, vdd, volts, plates, probes=()):
     ref, fb, _, stop = schedule()
     lines = [f"pump_offset: detector and pump at {volts:g} V",
              f".include {header}", f".include {netlist}",
@@ -142,7 +142,8 @@ def build_deck(header, netlist, vdd, volts, plates):
                   f".meas tran cal_{name} find v(cal_{name}) at=1.5n"]
     lines.append(".ic " + " ".join(f"v(cal_{name})=0" for name, _, _, _ in plates))
 
-    traces = sorted({node for _, node, _, _ in plates} | {"out", "vtune", "ref", "fb"})
+    traces = sorted({node for _, node, _, _ in plates} | {"out", "vtune", "ref", "fb"}
+                    | set(probes))
     lines += [".control", "set num_threads=1", "set wr_singlescale",
               f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}",
               "wrdata offset_wave.txt " + " ".join(f"v({node})" for node in traces),
@@ -172,8 +173,10 @@ def pin_phases(time, ref, fb, level, windows):
     return np.array(phases)
 
 
-def measure(header, netlist, vdd, volts, plates, workdir):
-    deck, traces = build_deck(header, netlist, vdd, volts, plates)
+def measure(header, netlist, vdd, volts, plates, workdir, probes=()):
+    """Phase errors, net charges a cycle and total filter capacitance at one
+    control voltage. Nodes in probes are added to the written waveform."""
+    deck, traces = build_deck(header, netlist, vdd, volts, plates, probes)
     tag = f"v{volts * 100:.0f}"
     names = [f"cal_{name}" for name, _, _, _ in plates]
     values, _ = spice.run(deck, workdir / tag, "pump_offset", expect=names)

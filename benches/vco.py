@@ -103,10 +103,11 @@ def windows():
     return result
 
 
-def deck(band, header, netlist, extra, data):
+def deck(band, header, netlist, extra, data, points=None):
+    """Deck of one band; points is the control voltage's PWL, the stair by default."""
     bits = "\n".join(f"Vb{k}      bsrc{k} 0      {'{vdd}' if band >> k & 1 else 0}\n"
                      f"Rb{k}      bsrc{k} b{k}     1k" for k in range(4))
-    points = stair()
+    points = points or stair()
     stop = points[-1][0]
     return DECK.format(band=band, header=header, netlist=netlist, extra=extra,
                        bits=bits,
