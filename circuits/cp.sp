@@ -114,13 +114,16 @@ xnpt3      p3i     p3b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.1
 xmref      iref    iref    vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
 * Copies are gate switched because a series switch drop of 10 mV moves
 * a unit by several percent.
-xngnb      iref    en_i    nbias   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgnb      iref    enb_i   nbias   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xngnb      iref    en_i    nbias   vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xpgnb      iref    enb_i   nbias   vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xknb       nbias   enb_i   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-* unit copy that feeds the PMOS diode
-xmpc       pbias   nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
-* PMOS diode, 6x the NMOS width to keep Vsd,sat near 0.25 V
-xmpd       pbias   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=240   l=2    nf=4  ad=34.8   as=52.2   pd=241.2  ps=361.7
+* Eight units feed an eight-unit PMOS diode. The source gates (about 120 pF
+* at code 15) come back from vdd at eight times the slew of a single unit.
+xmpc       pbias   nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=320   l=2    nf=16 ad=46.4   as=52.2   pd=324.6  ps=365.2
+* PMOS diode, 6x the NMOS width to keep Vsd,sat near 0.25 V, in two halves
+* for the kit's width bins
+xmpda      pbias   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
+xmpdb      pbias   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
 * pull pbias up when disabled
 xmpoff     pbias   en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
@@ -131,13 +134,16 @@ xmpoff     pbias   en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.1
 * segments are 0.98 of a unit, because exact units put the 8 to 9 step on
 * the 12.5 % limit, and any corner drift then crosses it. Code 8 is unchanged.
 * NMOS unit 40/2 and PMOS unit 240/2, L = 2 for output resistance
+* Gate switches grow with the segment (8/16 um for 8 units on pbias), so that
+* about 30 pF of PMOS gate charges in tens of nanoseconds at enable. With
+* 1/2 um switches the up current took 0.72 us after en at ss_hot.
 * segment a0, 8 units
-xngna0     iref    src_on  gn_a0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgna0     iref    src_onb gn_a0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xngna0     iref    src_on  gn_a0   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpgna0     iref    src_onb gn_a0   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xkna0      gn_a0   src_onb vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsna0      ns      gn_a0   vss     vss  sky130_fd_pr__nfet_01v8    w=320   l=2    nf=16 ad=46.4   as=52.2   pd=324.6  ps=365.2
-xngpa0     pbias   src_on  gp_a0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgpa0     pbias   src_onb gp_a0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xngpa0     pbias   src_on  gp_a0   vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xpgpa0     pbias   src_onb gp_a0   vdd  sky130_fd_pr__pfet_01v8    w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
 xkpa0      gp_a0   src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * split in two, because the kit's pfet bins end at 1000 um of total width
 xspa0a     ps      gp_a0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
@@ -156,8 +162,8 @@ xngna2     iref    ea2     gn_a2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.1
 xpgna2     iref    ea2b    gn_a2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xkna2      gn_a2   ea2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsna2      ns      gn_a2   vss     vss  sky130_fd_pr__nfet_01v8    w=78.4  l=2    nf=4  ad=11.37  as=17.05  pd=79.56  ps=119.3
-xngpa2     pbias   ea2     gp_a2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgpa2     pbias   ea2b    gp_a2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xngpa2     pbias   ea2     gp_a2   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpgpa2     pbias   ea2b    gp_a2   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xkpa2      gp_a2   ea2     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspa2      ps      gp_a2   vdd     vdd  sky130_fd_pr__pfet_01v8    w=470.4 l=2    nf=8  ad=68.21  as=85.26  pd=472.7  ps=590.9
 * segment a4, 3.92 units
@@ -165,17 +171,17 @@ xngna4     iref    ea4     gn_a4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.1
 xpgna4     iref    ea4b    gn_a4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xkna4      gn_a4   ea4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsna4      ns      gn_a4   vss     vss  sky130_fd_pr__nfet_01v8    w=156.8 l=2    nf=8  ad=22.74  as=28.42  pd=159.1  ps=198.9
-xngpa4     pbias   ea4     gp_a4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgpa4     pbias   ea4b    gp_a4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xngpa4     pbias   ea4     gp_a4   vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xpgpa4     pbias   ea4b    gp_a4   vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xkpa4      gp_a4   ea4     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspa4      ps      gp_a4   vdd     vdd  sky130_fd_pr__pfet_01v8    w=940.8 l=2    nf=16 ad=136.4  as=153.5  pd=945.4  ps=1064
 * segment b0, 8 units
-xngnb0     iref    eb0     gn_b0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgnb0     iref    eb0b    gn_b0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xngnb0     iref    eb0     gn_b0   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpgnb0     iref    eb0b    gn_b0   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xknb0      gn_b0   eb0b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsnb0      ns      gn_b0   vss     vss  sky130_fd_pr__nfet_01v8    w=320   l=2    nf=16 ad=46.4   as=52.2   pd=324.6  ps=365.2
-xngpb0     pbias   eb0     gp_b0   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgpb0     pbias   eb0b    gp_b0   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xngpb0     pbias   eb0     gp_b0   vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xpgpb0     pbias   eb0b    gp_b0   vdd  sky130_fd_pr__pfet_01v8    w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
 xkpb0      gp_b0   eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * split in two, because the kit's pfet bins end at 1000 um of total width
 xspb0a     ps      gp_b0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
@@ -194,8 +200,8 @@ xngnb2     iref    eb2     gn_b2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.1
 xpgnb2     iref    eb2b    gn_b2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xknb2      gn_b2   eb2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsnb2      ns      gn_b2   vss     vss  sky130_fd_pr__nfet_01v8    w=78.4  l=2    nf=4  ad=11.37  as=17.05  pd=79.56  ps=119.3
-xngpb2     pbias   eb2     gp_b2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgpb2     pbias   eb2b    gp_b2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xngpb2     pbias   eb2     gp_b2   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpgpb2     pbias   eb2b    gp_b2   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xkpb2      gp_b2   eb2     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspb2      ps      gp_b2   vdd     vdd  sky130_fd_pr__pfet_01v8    w=470.4 l=2    nf=8  ad=68.21  as=85.26  pd=472.7  ps=590.9
 * segment b4, 3.92 units
@@ -203,8 +209,8 @@ xngnb4     iref    eb4     gn_b4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.1
 xpgnb4     iref    eb4b    gn_b4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xknb4      gn_b4   eb4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsnb4      ns      gn_b4   vss     vss  sky130_fd_pr__nfet_01v8    w=156.8 l=2    nf=8  ad=22.74  as=28.42  pd=159.1  ps=198.9
-xngpb4     pbias   eb4     gp_b4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgpb4     pbias   eb4b    gp_b4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xngpb4     pbias   eb4     gp_b4   vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xpgpb4     pbias   eb4b    gp_b4   vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 xkpb4      gp_b4   eb4     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspb4      ps      gp_b4   vdd     vdd  sky130_fd_pr__pfet_01v8    w=940.8 l=2    nf=16 ad=136.4  as=153.5  pd=945.4  ps=1064
 
@@ -268,7 +274,9 @@ xninf      tapsel  force_i inp     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.1
 xpinf      tapsel  forceb  inp     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xnfrc      dum     force_i out     vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xpfrc      dum     forceb  out     vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-* R1 replica, 2.7 kohm at w = 1 (the filter's R1 must use the same width)
+* R1 replica, 2.7 kohm at w = 1. The filter's R1 is 2 um wide, so the two
+* share the sheet resistance but not the width and end terms, and R_rep / R1
+* moves by about 1 % between corners.
 xrrep      dum     sns     vss  sky130_fd_pr__res_high_po w=1 l=7.14
 * Each offset current has a return copy on the amplifier output, so that
 * the amplifier supplies only the NMOS to PMOS mismatch.

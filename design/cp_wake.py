@@ -266,10 +266,12 @@ def run_wake(workdir, header, netlist, vdd, code, event, record=RECORD):
 
 
 def measure_wake(workdir, header, netlist, vdd, codes=(0, 8, 15), jobs=1, record=RECORD):
-    """Wake times in s by code, event and side, with the worst of each side.
+    """Wake times in s by event, side and code, with the worst of each side.
 
-    Returns {"times": {(code, event, side): s}, "currents": {...: A},
-    "wake_up", "wake_down", "wake" (s) and "worst_up", "worst_down" (keys)}.
+    Keys read EVENT_SIDE_cCODE (enable_up_c8). Returns a JSON-able dict:
+    times (s) and currents (A, final) by key, out_start and out_end (V) by
+    EVENT_cCODE, wake_up, wake_down and wake (s), and worst_up and
+    worst_down (the keys where they fell).
     """
     cases = [(code, event) for code in codes for event in EVENTS]
     if not cases:
@@ -277,15 +279,17 @@ def measure_wake(workdir, header, netlist, vdd, codes=(0, 8, 15), jobs=1, record
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         runs = list(pool.map(lambda case: run_wake(workdir, header, netlist, vdd, *case,
                                                    record=record), cases))
-    times, currents, nodes = {}, {}, {}
+    result = {"times": {}, "currents": {}, "out_start": {}, "out_end": {}}
     for (code, event), run in zip(cases, runs):
         for side in SIDES:
-            times[(code, event, side)] = run["sides"][side]["time"]
-            currents[(code, event, side)] = run["sides"][side]["current"]
-        nodes[(code, event)] = (run["vout_start"], run["vout_end"])
-    result = {"times": times, "currents": currents, "nodes": nodes}
+            key = f"{event}_{side}_c{code}"
+            result["times"][key] = run["sides"][side]["time"]
+            result["currents"][key] = run["sides"][side]["current"]
+        result["out_start"][f"{event}_c{code}"] = run["vout_start"]
+        result["out_end"][f"{event}_c{code}"] = run["vout_end"]
     for side in SIDES:
-        key, value = worst({k: v for k, v in times.items() if k[2] == side})
+        key, value = worst({k: v for k, v in result["times"].items()
+                            if k.split("_")[1] == side})
         result[f"wake_{side}"] = value
         result[f"worst_{side}"] = key
     result["wake"] = max(result["wake_up"], result["wake_down"])
@@ -358,12 +362,12 @@ def force_deck(header, netlist, vdd, codes, taps, rep):
 
 
 def measure_force(workdir, header, netlist, vdd, codes=(0, 8, 15), taps=(0, 7, 15)):
-    """Forced offsets in V against I_unit x R_rep, by code and tap.
+    """Forced offsets in V against I_unit x R_rep, by sign, code and tap.
 
-    Returns {"offsets": {(code, tap, "plus"|"minus"): V}, "iunit": {(code, tap): A},
-    "rrep": {(code, tap): ohm}, "errors": {...: fraction}, "error" (worst
-    signed fraction), "worst" (its key), "source_max" (A, largest source
-    current in force)}.
+    Keys read SIGN_cCODE_pTAP (plus_c8_p7) for offsets (V) and errors
+    (fraction), and cCODE_pTAP for iunit (A) and rrep (ohm). Also returns
+    error (worst signed fraction), worst (its key) and source_max (A, the
+    largest source current in force). The dict is JSON-able.
     """
     if not codes or not taps:
         raise WakeError("no codes or taps given")
@@ -407,16 +411,16 @@ def force_of_values(values, codes, taps, probes):
                 raise WakeError(f"{tag}: unit current {current:.3g} A or replica current "
                                 f"{through:.3g} A is not positive")
             resistance = REP_VOLTS / through
-            iunit[(code, tap)] = current
-            rrep[(code, tap)] = resistance
+            iunit[tag] = current
+            rrep[tag] = resistance
             expected = current * resistance
-            offsets[(code, tap, "plus")] = values[f"out_{tag}_plus"] - plain
-            offsets[(code, tap, "minus")] = values[f"out_{tag}_minus"] - plain
-            errors[(code, tap, "plus")] = offsets[(code, tap, "plus")] / expected - 1
-            errors[(code, tap, "minus")] = -offsets[(code, tap, "minus")] / expected - 1
+            offsets[f"plus_{tag}"] = values[f"out_{tag}_plus"] - plain
+            offsets[f"minus_{tag}"] = values[f"out_{tag}_minus"] - plain
+            errors[f"plus_{tag}"] = offsets[f"plus_{tag}"] / expected - 1
+            errors[f"minus_{tag}"] = -offsets[f"minus_{tag}"] / expected - 1
             for name in ("plain", "plus", "minus"):
                 for index in range(probes):
-                    sources[(code, tap, name, index)] = abs(values[f"src{index}_{tag}_{name}"])
+                    sources[f"src{index}_{tag}_{name}"] = abs(values[f"src{index}_{tag}_{name}"])
     key, error = worst_signed(errors)
     return {"offsets": offsets, "iunit": iunit, "rrep": rrep, "errors": errors,
             "error": error, "worst": key, "source_max": worst(sources)[1]}

@@ -189,9 +189,9 @@ def force_values(plus_scale=1.0, minus_scale=1.0, source=1e-12, iunit=83e-6, rre
 def test_force_known_answer():
     result = cp_wake.force_of_values(force_values(1.01, 0.985), (0, 8), (0, 7), 4)
     assert result["error"] == pytest.approx(-0.015)
-    assert result["worst"][2] == "minus"
-    assert result["offsets"][(8, 7, "plus")] == pytest.approx(1.01 * 83e-6 * 2.7e3)
-    assert result["rrep"][(0, 0)] == pytest.approx(2.7e3)
+    assert result["worst"].startswith("minus")
+    assert result["offsets"]["plus_c8_p7"] == pytest.approx(1.01 * 83e-6 * 2.7e3)
+    assert result["rrep"]["c0_p0"] == pytest.approx(2.7e3)
     assert result["source_max"] == pytest.approx(1e-12)
 
 
@@ -200,7 +200,7 @@ def test_force_worst_in_both_orders():
     second = cp_wake.force_of_values(force_values(0.99, 1.03), (0, 8), (0, 7), 4)
     assert first["error"] == pytest.approx(0.03)
     assert second["error"] == pytest.approx(0.03)
-    assert first["worst"][2] == "plus" and second["worst"][2] == "minus"
+    assert first["worst"].startswith("plus") and second["worst"].startswith("minus")
 
 
 def test_force_swapped_offsets_fail_far_outside():
