@@ -10,8 +10,6 @@ import numpy as np
 from design import spice
 from design.waveform import checked
 
-ROOT = Path(__file__).resolve().parent.parent
-
 CYCLE      = 10e-9
 EDGE       = 30e-12
 EVENT_AT   = 100e-9
@@ -202,24 +200,17 @@ def wake_deck(header, netlist, vdd, code, event, record=RECORD):
     force is released at the wake tap (en on, as after trim)."""
     if event not in EVENTS:
         raise WakeError(f"unknown event {event!r}")
-    rise = f"{EVENT_AT:.4e} 0 {EVENT_AT + EDGE:.4e} {vdd:g}"
-    fall = f"{EVENT_AT:.4e} {vdd:g} {EVENT_AT + EDGE:.4e} 0"
-    values = levels(vdd, code, WAKE_TAP, hold=event == "enable", force=event == "release")
-    lines = deck_head(f"cp_wake: {event} at code {code}", header, netlist, vdd)
+    step = f"{EVENT_AT:.4e} {{}} {EVENT_AT + EDGE:.4e} {{}}"
     if event == "enable":
-        en = f"pwl(0 0 {rise})"
-        force = None
+        en, force = f"pwl(0 0 {step.format(0, f'{vdd:g}')})", "0"
     else:
-        en = f"{vdd:g}"
-        force = f"pwl(0 {vdd:g} {fall})"
+        en, force = f"{vdd:g}", f"pwl(0 {vdd:g} {step.format(f'{vdd:g}', 0)})"
+    values = levels(vdd, code, WAKE_TAP, hold=event == "enable")
+    lines = deck_head(f"cp_wake: {event} at code {code}", header, netlist, vdd)
     lines += controls(values, skip=("up", "upb", "dn", "dnb", "force"))
     lines += [f"vc_en s_en 0 {en}", "rs_en s_en en 1k", "cw_en en 0 5f",
-              "ren s_en en_bias 1k", "cw_en_bias en_bias 0 5f"]
-    if force is None:
-        lines += [f"vc_force s_force 0 0", "rs_force s_force force 1k", "cw_force force 0 5f"]
-    else:
-        lines += [f"vc_force s_force 0 {force}", "rs_force s_force force 1k",
-                  "cw_force force 0 5f"]
+              "ren s_en en_bias 1k", "cw_en_bias en_bias 0 5f",
+              f"vc_force s_force 0 {force}", "rs_force s_force force 1k", "cw_force force 0 5f"]
 
     # The detector stays disabled through the wait, so up and dn rest at
     # their idle levels, each from its own source through the detector's
@@ -332,7 +323,7 @@ def force_deck(header, netlist, vdd, codes, taps, rep):
     lines += controls(levels(vdd, 0, 0, force=True))
     lines += [f"vc_en s_en 0 {vdd:g}", "rs_en s_en en 1k", "cw_en en 0 5f",
               "ren s_en en_bias 1k", "cw_en_bias en_bias 0 5f"]
-    lines += [f"vrep_bottom rep_bottom 0 0.8", f"vrep rep_top rep_bottom {REP_VOLTS:g}",
+    lines += ["vrep_bottom rep_bottom 0 0.8", f"vrep rep_top rep_bottom {REP_VOLTS:g}",
               f"xrep_copy rep_top rep_bottom 0 sky130_fd_pr__res_high_po w={rep[0]:g} l={rep[1]:g}"]
     probes = source_probes()
     control = [".control", "set num_threads=1",
