@@ -337,16 +337,18 @@ def fit(workdir, header, netlist, vdd, log=None, bands=range(16)):
     note = log or (lambda line: None)
     started, cpu = time.time(), resource.getrusage(resource.RUSAGE_CHILDREN)
 
-    # longest first, two at a time
-    jobs = {"pump_offset": lambda: charge_run(runs)}
+    # longest first, two at a time; the pump's DC sweep falls back to gmin
+    # stepping at every point at ff_cold and takes about a minute there
+    jobs = {"pump_offset": lambda: charge_run(runs), "pump_dc": lambda: pump_dc(runs)}
     jobs |= {f"band {band}": (lambda band=band: band_table(runs, band)) for band in bands}
     for name, (extra, nodes) in sensitivity_cases().items():
-        jobs[f"tap {name}"] = lambda extra=extra, nodes=nodes, name=name: short_run(runs, name, extra, nodes)
+        jobs[f"tap {name}"] = (lambda name=name, extra=extra, nodes=nodes:
+                               short_run(runs, name, extra, nodes))
     for code in WAKE_CODES:
         jobs[f"wake code {code}"] = lambda code=code: wake_of_code(runs, code)
-    jobs |= {"vvar_settle": lambda: tap_settling(runs), "pump_dc": lambda: pump_dc(runs),
-             "pump_unit": lambda: pump_unit(runs), "force": lambda: forced_offset(runs),
-             "filter_ac": lambda: filter_values(runs), "cin": lambda: tuning_input(runs)}
+    jobs |= {"vvar_settle": lambda: tap_settling(runs), "pump_unit": lambda: pump_unit(runs),
+             "force": lambda: forced_offset(runs), "filter_ac": lambda: filter_values(runs),
+             "cin": lambda: tuning_input(runs)}
 
     def run(item):
         name, job = item
@@ -498,15 +500,19 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--bands", help="comma-separated band codes, all 16 by default")
     args = parser.parse_args()
+    try:
+        bands = [int(band) for band in args.bands.split(",")] if args.bands else range(16)
+    except ValueError:
+        parser.error(f"--bands {args.bands!r} is not a list of band codes")
     named = args.corner in kit.corners()
     label = "_".join([args.corner] + [f"{v:g}" for v in (args.temp, args.vdd) if v is not None])
     workdir = ROOT / "build" / "model-fit" / label
     header, netlist, row = kit.setup(workdir, corner=args.corner if named else None,
                                      process=None if named else args.corner,
                                      temp=args.temp, vdd=args.vdd)
-    bands = [int(b) for b in args.bands.split(",")] if args.bands else range(16)
     result = fit(workdir, header, netlist, row["vdd"], log=print, bands=bands)
-    print(f"corner {row['name']}, {row['process']}, {row['vdd']:g} V, {row['temp']:g} C "
+    print(f"corner {label}: {row['process']}, {row['vdd']:g} V, {row['temp']:g} C, "
+          f"res {row['res']}, cap {row['cap']} "
           f"(schematic block benches, run folder {workdir})")
     print(table(result))
     print(f"fit CPU time {result['cpu_s']:.0f} s, wall {result['wall_s']:.0f} s")
