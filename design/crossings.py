@@ -28,16 +28,19 @@ CROSSINGS = {
 
 # command benches: arguments after python, cells, cores
 COMMANDS = {
-    "vco":             (["benches/vco.py"], ["coil_pi", "vco_core", "cml2cmos"], 2),
-    "vco_design":      (["-m", "design.vco_design", "--workdir", "{folder}"],
-                        ["coil_pi", "vco_core", "cml2cmos", "tspc_div2", "bias"], 2),
-    "div_first_stage": (["benches/div_first_stage.py", "--workdir", "{folder}"],
-                        ["cml2cmos", "tspc_div2"], 1),
-    "cp_codes":        (["benches/cp_codes.py", "--workdir", "{folder}"], ["cp", "loop_filter"], 1),
-    "pump_offset":     (["benches/pump_offset.py"], ["pfd", "cp", "loop_filter"], 1),
-    "trim_drift":      (["benches/trim_drift.py"], ["bias", "loop_filter"], 1),
-    "bias_dc":         (["benches/bias_dc.py"], ["bias"], 1),
-    "pfd_gain":        (["benches/pfd_gain.py"], ["pfd"], 1),
+    "vco":              (["benches/vco.py"], ["coil_pi", "vco_core", "cml2cmos"], 2),
+    # the make vco-design script, with the bias block
+    "vco_design":       (["-m", "design.vco_design", "--workdir", "{folder}"],
+                         ["coil_pi", "vco_core", "cml2cmos", "tspc_div2", "bias"], 2),
+    # the signoff bench, with 100 uA into iref in place of the bias block
+    "vco_design_bench": (["benches/vco_design.py"], ["coil_pi", "vco_core", "cml2cmos"], 2),
+    "div_first_stage":  (["benches/div_first_stage.py", "--workdir", "{folder}"],
+                         ["cml2cmos", "tspc_div2"], 1),
+    "cp_codes":         (["benches/cp_codes.py", "--workdir", "{folder}"], ["cp", "loop_filter"], 1),
+    "pump_offset":      (["benches/pump_offset.py"], ["pfd", "cp", "loop_filter"], 1),
+    "trim_drift":       (["benches/trim_drift.py"], ["bias", "loop_filter"], 1),
+    "bias_dc":          (["benches/bias_dc.py"], ["bias"], 1),
+    "pfd_gain":         (["benches/pfd_gain.py"], ["pfd"], 1),
 }
 
 # deck benches and the script that reads each run's data

@@ -236,17 +236,24 @@ charged at the peak rate all the way, overshoots instead (1.411 V against
 1.352 V in band 0 at tt on an earlier revision of the core, +4.4 %). The DC
 law is kept, as a conservative estimate of the swing.
 
-Tail margin at ss_hot is thin
------------------------------
+Tail margin at ss_hot, tank analysis
+------------------------------------
 
-With an ideal 100 uA into iref the tail is 4.07 mA at ss_hot and the worst
-Hopf current (band 15, all bank switches on, R_t = 262 ohm) is 2.01 mA, a
-ratio of 2.03 against the specification's 2. With the bias block on the same
-run its ivco is 111.8 uA and the tail 4.51 mA, a ratio of 2.25. The row is
-met, but the bias spread and the extra loss of extraction are not covered
-by a margin of 1.4 % at the design current. A tail of at least 4.6 mA at
-ss_hot (2.3 times the Hopf current) is recommended to the core, either by a
-45 to 1 mirror or by about 114 uA of ivco at that corner.
+An earlier run of the tank analysis at ss_hot, with an ideal 100 uA into
+iref, gave a tail of 4.07 mA and a worst Hopf current of 2.01 mA (band 15,
+all bank switches on, R_t = 262 ohm), a ratio of 2.03 against the
+specification's 2, and 2.25 with the bias block's 111.8 uA. A tail of at
+least 4.6 mA was then recommended to the core.
+
+The last recorded run gives 3.18. That is vco_design at ss_hot in the CI run
+whose results the README gives (tail_over_hopf 3.18, schematic, 100 uA into
+iref). ``signoff sim signoff/wrap.toml vco_design --corner ss_hot`` on the
+same schematic gives 3.183, with a tail of 3.98 mA and a worst Hopf current of
+1.25 mA (band 15, R_t = 264 ohm). The tank loss is nearly the same as in the
+earlier run, so the change lies in the pair's measured law, and the 2.03 is
+no longer the design's figure. The coil's winding resistance is still fixed
+over temperature, so this margin does not yet include the coil's loss at
+125 C.
 
 
 Divider and buffer

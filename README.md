@@ -74,9 +74,11 @@ The project is arranged in the following folders.
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, with the parents div32 and wrap_top |
-| model/ | the OpenVAF oscillator with its divider and the behavioural detector, pump and filter |
-| design/ | Python for the oscillator design, measurements, corner headers and plots |
-| benches/ | ngspice decks and the command benches that signoff runs |
+| model/ | the OpenVAF oscillator with its divider, the behavioural detector, pump, filter and bias, and the model fit |
+| rtl/ | wrap_ctrl in SystemVerilog, with its benches in tb/ |
+| design/ | Python for the oscillator design, measurements, corner headers, crossing runs and plots |
+| benches/ | ngspice decks and command benches of the blocks, most of them run by signoff |
 | signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | pytest, with cases/ (inputs written here), fixtures/ and faults/ (planted bugs) |
-| doc/ | design review, logic rules, failure notes and plots |
+| tests/ | pytest, with cases/ (inputs written here) and faults/ (planted bugs) |
+| doc/ | design review, wrap_ctrl datasheet, failure notes, crossing results and plots |
+| .ci/ | the CI script, run |
