@@ -67,7 +67,7 @@ header and cells included in place of its own includes, and div32_reset's
 post script then reads its data. The rows marked make vco-design are runs of
 that target's script (python -m design.vco_design), which takes iref and vvar
 from the bias block. At most three cores were used at a time, and all runs
-took 70 minutes of CPU.
+took 59 minutes of CPU.
 
 2. Results
 ==========
