@@ -48,7 +48,10 @@ plots: $(PYTHON)
 model-fit: $(PYTHON)
 	$(PYTHON) -m model.fit $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
-noise layout wake datasheet:
+wake: $(PYTHON)
+	$(PYTHON) benches/wake.py --corner $(CORNER)
+
+noise layout datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 

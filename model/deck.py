@@ -116,8 +116,10 @@ class Scenario:
                   (logic False)
     step_cycle    reference cycle of the step
     save          vectors written to NAME.dat, time first
-    max_step      largest time step, s; at most a quarter of fb's period, so
+    max_step      largest time step, s; under fb's shortest half period, so
                   that the logic sees every fb edge
+    stop_when     condition that ends the run early, for example
+                  "v(lock) > 0.9"; stop still bounds the run
     """
     name: str
     stop: float
@@ -135,7 +137,8 @@ class Scenario:
     ref_step: float = 0.0
     step_cycle: int = 0
     save: list = None
-    max_step: float = 2e-9
+    max_step: float = 4e-9
+    stop_when: str = None
 
 
 # ----------------------------------------------------------------------------
@@ -407,8 +410,11 @@ def write(fit, scenario, workdir, osdi=None, library=None):
               f"pre_osdi {osdi}",
               "set num_threads=1",
               "set wr_singlescale",
-              "option method=trap",
-              f"tran {scenario.max_step / 10:.4g} {scenario.stop:.6g} 0 {scenario.max_step:.4g}",
+              "set numdgt=15",
+              "option method=trap"]
+    if scenario.stop_when:
+        lines.append(f"stop when {scenario.stop_when}")
+    lines += [f"tran {scenario.max_step / 10:.4g} {scenario.stop:.6g} 0 {scenario.max_step:.4g}",
               f"wrdata {scenario.name}.dat " + " ".join(save),
               "rusage totcputime",
               ".endc",

@@ -150,7 +150,7 @@ module vco_div(fb, perr, vtune, en, en_bias, rst, en_pfd, b0, b1, b2, b3, vdd, v
             I(deficit) <+ tap_tau * ddt(V(deficit)) + bias_on * V(deficit);
 
             // release time in us, tracked in reset and held after it
-            I(released) <+ held * (V(released) - 1e6 * $abstime) + (1 - held) * ddt(V(released));
+            I(released) <+ held * (V(released) - 1e6 * $abstime) + (1 - held) * 1e-12 * ddt(V(released));
 
             // Excess cycles against fnom since release are integrated on a
             // node, so the node stays small and its tolerance does not eat phase.
