@@ -32,7 +32,7 @@ The logic has three clock domains. The free 100 MHz reference clocks only the re
 
 Three signals cross between domains and no others do. rst_n is asserted at once and released through two flops of the free reference. standby passes two flops of the free reference, and the gate opens again as soon as the synchronised request falls. The fb count is an 18-bit Gray code that changes by one bit an edge, so it is sampled through a two-flop synchroniser at any time and decoded to binary in the logic's domain. A window count is the difference between the decoded values sampled at the window's two ends, which carry the same three-cycle delay. The fb counter's reset is released while div32 holds fb still, because div_rst resets high.
 
-Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier.
+Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. No path runs from an input port to an output port, because in d_cosim an output that followed an input at once (reg_rdata from reg_addr in the first cut) made ngspice drop register writes. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier.
 
 Generic synthesis in yosys 0.69 (read_slang and synth, the gate as a black box, no Liberty) gave 455 flip-flops, one clock gate and no latch. tests/test_rtl_synth.py repeats that run.
 
@@ -65,7 +65,7 @@ The ports are listed in the following table. Every length is in reference cycles
      - Register write, sampled on the logic's clock. Writes during standby are lost.
    * - reg_rdata[15:0]
      - out
-     - Register read, combinational from reg_addr
+     - Register read, registered on the logic's clock from the reg_addr of the cycle before
    * - ref_pfd
      - out
      - Gated reference to pfd, the gate's output
@@ -289,7 +289,7 @@ The varactor bias vvar is filtered below 10 kHz inside vco_core, a time constant
 7. Verification
 ===============
 
-The reset test (rtl/tb/reset_tb.sv) runs wrap_ctrl in Icarus with the kit's functional model of the clock gate, read from the PDK in place. It samples every output bit eight times a cycle for four cycles in reset and four cycles after, while reg_addr steps through every address, and prints reset_unknowns, the number of bits that were X or Z. The run of tests/test_rtl_reset.py gave 0. The same test on a copy with the trim code left out of reset (tests/faults/wrap_ctrl_trim_unreset.patch) gave 8, trim and its four status bits.
+The reset test (rtl/tb/reset_tb.sv) runs wrap_ctrl in Icarus with the kit's functional model of the clock gate, read from the PDK in place. It samples every output bit eight times a cycle for 17 cycles in reset and 17 cycles after, while reg_addr steps through every address one a cycle, and prints reset_unknowns, the number of bits that were X or Z. The run of tests/test_rtl_reset.py gave 0. The same test on a copy with the trim code left out of reset (tests/faults/wrap_ctrl_trim_unreset.patch) gave 8, trim and its four status bits.
 
 The sequence bench (rtl/tb/ctrl_tb.sv) closes the loops around a behavioural oscillator in the testbench, with bands 38 MHz apart, 130 MHz/V to a knee at 1.1 V and 40 MHz/V above, and a closed loop taken as locked. It is not the fitted model. The cases are listed in the following table. The run of tests/test_rtl_sequences.py in Icarus 13 gave 0 failed checks in each of the 25 cases, and the startup and locked-standby cases also passed in Verilator 5.046.
 

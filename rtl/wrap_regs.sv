@@ -76,18 +76,24 @@ module wrap_regs (
                 endcase
         end
 
-    always_comb
-        case (reg_addr)
-            CONTROL:       reg_rdata = {15'd0, override};
-            VVAR_WAIT:     reg_rdata = vvar_wait;
-            PUMP_WAIT:     reg_rdata = pump_wait;
-            SEARCH_WINDOW: reg_rdata = search_window;
-            TRIM_WINDOW:   reg_rdata = trim_window;
-            TRIM_TARGET:   reg_rdata = trim_target;
-            LOCK_WINDOWS:  reg_rdata = lock_windows;
-            CODES:         reg_rdata = {4'd0, codes};
-            STATUS:        reg_rdata = status;
-            default:       reg_rdata = '0;
-        endcase
+    // Read data is registered, so that no path runs from an input port to an
+    // output port. d_cosim dropped register writes while reg_rdata followed
+    // reg_addr combinationally.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            reg_rdata <= '0;
+        else
+            case (reg_addr)
+                CONTROL:       reg_rdata <= {15'd0, override};
+                VVAR_WAIT:     reg_rdata <= vvar_wait;
+                PUMP_WAIT:     reg_rdata <= pump_wait;
+                SEARCH_WINDOW: reg_rdata <= search_window;
+                TRIM_WINDOW:   reg_rdata <= trim_window;
+                TRIM_TARGET:   reg_rdata <= trim_target;
+                LOCK_WINDOWS:  reg_rdata <= lock_windows;
+                CODES:         reg_rdata <= {4'd0, codes};
+                STATUS:        reg_rdata <= status;
+                default:       reg_rdata <= '0;
+            endcase
 
 endmodule

@@ -134,6 +134,7 @@ module ctrl_tb;
     task automatic read(input logic [3:0] addr, output logic [15:0] data);
         @(negedge ref_clk);
         reg_addr = addr;
+        @(posedge ref_clk);
         #1 data = reg_rdata;
     endtask
 

@@ -51,11 +51,12 @@ module reset_tb;
         names[1]  = "lock";      names[0]  = "loss";
     end
 
-    // every address is read while the outputs are sampled eight times a cycle
+    // every address is read, one a cycle, while the outputs are sampled eight
+    // times a cycle
     task automatic sample(input int cycles);
         for (int i = 0; i < 8 * cycles; i++) begin
             #1.25;
-            reg_addr = 4'(i / 2);
+            reg_addr = 4'(i / 8);
             for (int b = 0; b < BITS; b++)
                 if (outputs[b] === 1'bx || outputs[b] === 1'bz)
                     unknown[b] = 1'b1;
@@ -64,9 +65,9 @@ module reset_tb;
 
     initial begin
         #1 rst_n = 1'b0;
-        #39 sample(4);
+        #39 sample(17);
         rst_n = 1'b1;
-        #30 sample(4);
+        #30 sample(17);
 
         count = 0;
         for (int b = 0; b < BITS; b++)
