@@ -2,6 +2,7 @@
 # test_model_measure.py    model bench measurements on known waveforms
 # ----------------------------------------------------------------------------
 import importlib.util
+import json
 import math
 import sys
 from pathlib import Path
@@ -202,3 +203,37 @@ def test_cold_cycles_cover_the_waits():
     assert cycles > values["vvar_wait"] + (values["lock_windows"] + 2) * values["search_window"]
     longer = dict(values, vvar_wait=2 * values["vvar_wait"])
     assert bench.cold_cycles(longer) - cycles == values["vvar_wait"]
+
+
+# ----------------------------------------------------------------------------
+# Bench loop figures
+# ----------------------------------------------------------------------------
+def straight_fit(kvco=130e6):
+    fit = json.loads((CASES / "fit_test_tt.json").read_text())
+    fit["bands"] = {str(band): [3.1e9 + kvco * (v - 0.35) for v in fit["levels"]]
+                    for band in range(16)}
+    return fit
+
+
+class Log:
+    def write(self, text):
+        pass
+
+
+def test_top_of_window_equals_lock_anywhere_on_a_straight_curve():
+    fit = straight_fit()
+    registers = {"trim_window": 8192, "trim_target": 2574}
+    top = bench.top_of_window(fit, 7, registers, Log())
+    difference = measure.trim_counts(fit["levels"], fit["bands"]["7"], 0.8, fit["force_offset"], 8192)
+    trim = measure.trim_code(difference, 2574)
+    fc, _, kvco, _ = bench.loop_at(fit, 7, trim, 0.8)
+    assert kvco == pytest.approx(130e6)
+    assert top == pytest.approx(fc, rel=1e-6)
+
+
+def test_top_of_window_is_lower_past_the_knee():
+    fit = json.loads((CASES / "fit_test_tt.json").read_text())
+    registers = {"trim_window": 8192, "trim_target": 2574}
+    top = bench.top_of_window(fit, 7, registers, Log())
+    fc, _, _, _ = bench.loop_at(fit, 7, 8, 0.85)
+    assert top < 0.8 * fc
