@@ -135,3 +135,17 @@ def test_loop_settles_to_the_zero_charge_phase(tmp_path):
     assert np.mean(columns["perr"][tail]) * 1e-9 == pytest.approx(FIT["zero_charge"], abs=0.5e-12)
     lock = np.mean(columns["vtune"][tail])
     assert measure.tuning(FIT["levels"], FIT["bands"]["7"], lock) == pytest.approx(3.2e9, rel=1e-5)
+
+
+def test_reference_step_moves_the_phase_error(tmp_path):
+    # a reference 100 ps later reads as fb 100 ps early
+    quiet = dict(FIT, pump_gain=1e-9)
+    t, columns = run_fixed(tmp_path, fit=quiet, stop=0.45e-6, band=7, trim=8, tap=7, vctrl=0.85,
+                           ref_step=100e-12, step_cycle=40, max_step=50e-12)
+    step = deck.ref_edge(40) + deck.LOGIC_DELAY
+    phase = lambda time: np.interp(time, t, columns["perr"]) * 1e-9  # noqa: E731
+    # the free-running oscillator drifts, so the step is read against the
+    # slope over the 4 ns before it
+    drift = (phase(step - 1e-9) - phase(step - 5e-9)) / 4e-9
+    jump = phase(step + 1e-9) - phase(step - 1e-9) - drift * 2e-9
+    assert jump == pytest.approx(-100e-12, abs=0.5e-12)
