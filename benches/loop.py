@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# loop.py    ten reference cycles of the loop on transistors
+# loop.py    loop on transistors, settling run and step comparison
 # ----------------------------------------------------------------------------
 import argparse
 import os
@@ -35,6 +35,21 @@ KVCO_STEP    = 0.15          # V either side of the centre tap
 TRIM_CODE    = 8             # Icp = 16 units = 1.33 mA
 LOCK_TOLERANCE = 0.3e6       # Hz at the lock voltage
 ICP          = lock.ICP      # design unit current at trim code 8
+
+# settling run and step
+RELEASE_CYCLE = 2            # reference edge that releases div32 and the detector
+SETTLE_CYCLES = 200          # compared reference cycles before the step
+STEP_CYCLES   = 100          # compared reference cycles from the step on
+START_ERROR   = 1e-9         # fb late at the first compared edge
+REF_STEP      = 100e-12      # reference delay from the step on
+REF_START     = 5e-9         # first reference edge of the settling run
+SETTLE_TMAX   = 0.5e-9       # largest time step of the settling run
+SETTLED_SPAN  = 0.2          # of the step, largest error swing before it
+FB_EDGE_DELAY = 110e-12      # model's fb to its pin, less the reference driver, tt
+FB_SHARPNESS  = 2            # model's fb edge, near a sine
+SETTLE_RELTOL = 1e-4
+MODEL_TMAX    = 0.1e-9       # model run's largest step, to place its reference step
+MODEL_SAMPLE  = 0.2e-9       # model's phase output read this long after each edge
 
 # filter and wire capacitance on each node whose charge is counted
 CHARGE_NODES = {"cpout": 5.7e-12 + 20e-15,
@@ -460,7 +475,255 @@ def run(corner, model, workdir, log):
               f"{result.error_slope_ps:.2f} ps a cycle\n")
     cpu = cpu_seconds()
     log.write(f"cpu {cpu:.1f} s for the tuning and loop runs\n")
-    return result, power * 1e3, cpu
+    context = {"header": header, "netlist": netlist, "circuits": circuits, "vdd": vdd}
+    return result, power * 1e3, cpu, context
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+def settle_top_text(circuits):
+    """wrap_top with the fitted oscillator and divider in place of vco_core,
+    coil_pi, cml2cmos and div32. fb reaches the detector through the bench
+    driver, and the bias outputs keep the mirror inputs they feed."""
+    removed = ("xvco", "xcoil", "xbuf", "xdiv", "cw_outp", "cw_outn", "cw_ckb", "cw_clk_out")
+    lines, skip = [], False
+    for line in (Path(circuits) / "wrap_top.sp").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("+"):
+            if not skip:
+                lines.append(line)
+            continue
+        name = words[0].lower() if words else ""
+        skip = name in removed
+        if skip:
+            continue
+        if name in (".subckt", ".ends"):
+            line = line.replace("wrap_top", "wrap_top_settle", 1)
+        if name == ".ends":
+            lines += [
+                "* Fitted oscillator and divider, fb only. Its en_pfd pin gates only the",
+                "* model's own phase-error output, which is unused here, and is tied low,",
+                "* because the slip state behind that output costs twice the Newton",
+                "* iterations beside the transistor pump. Its reset is tied low too, so",
+                "* fb runs from the start at the phase the card sets: the held release",
+                "* time drifts by up to 0.3 ns a cycle under the solver's tolerance.",
+                "Nosc    fb_osc perr vtune en_vco en_bias vss vss b0 b1 b2 b3 vdd vss"
+                " wrap_osc",
+                "Xfbdrv  fb_osc fb vdd vss                              drive",
+                "* The model's fb is an algebraic node whose edge the time step would",
+                "* quantise. The card gives it a near-sine shape, and this capacitor",
+                "* behind the model's 50 ohm gives the step control a charge to follow.",
+                "Cfbosc  fb_osc vss 1p",
+                "* mirror inputs of vco_core and cml2cmos",
+                "XLivco  ivco ivco vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3",
+                "XLibuf  ibuf ibuf vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 "
+                "ad=0.58 as=0.58 pd=4.58 ps=4.58",
+                ""]
+        lines.append(line)
+    text = "\n".join(lines) + "\n"
+    if "Nosc" not in text or ".subckt wrap_top_settle" not in text:
+        raise BenchError("wrap_top could not be given the fitted oscillator")
+    return text
+
+
+def reference_edges(cycles, step_cycle=None, step=0.0):
+    """Reference source edges, delayed by step from step_cycle on."""
+    edges = REF_START + np.arange(cycles) / FREF
+    if step_cycle is not None:
+        edges[step_cycle:] += step
+    return edges
+
+
+def reference_pwl(edges, vdd):
+    points = ["0 0"]
+    for edge in edges:
+        points += [f"{edge - EDGE / 2:.6g} 0", f"{edge + EDGE / 2:.6g} {vdd:g}",
+                   f"{edge + 0.5 / FREF - EDGE / 2:.6g} {vdd:g}",
+                   f"{edge + 0.5 / FREF + EDGE / 2:.6g} 0"]
+    return "pwl(" + " ".join(points) + ")"
+
+
+def settle_deck(header, netlist, top, card, osdi, codes, vdd, edges, release, stop, data):
+    """Transistor detector, pump, filter and bias with the fitted oscillator,
+    from the preset tap and a phase error."""
+    band, trim, tap = codes
+    preset = (8 + tap) / 32 * vdd
+
+    # At the default reltol the step control takes 0.5 ns steps through the
+    # drivers' edges and times fb by up to 0.3 ns; at 1e-4 the fb driver's
+    # delay holds within 3 ps from cycle to cycle.
+    step = 1 / (STEPS * F_TARGET)
+    lines = ["* WRAP settling run, transistor detector, pump, filter and bias with the "
+             "fitted oscillator",
+             f".include {header}",
+             f".include {netlist}",
+             f".include {top}",
+             "",
+             "* bench drivers, two kit inverters each",
+             ".subckt drive in out vdd vss",
+             "XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+             "XN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+             "XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
+             "XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+             ".ends drive",
+             "",
+             "Vip   vdd  0 {vdd}",
+             "Vbn   vddb 0 {vdd}",
+             "Vref  refs 0 " + reference_pwl(edges, vdd),
+             "Xref  refs ref vddb 0 drive",
+             f"Ven   ens  0 pwl(0 0 {release - EDGE / 2:.6g} 0 {release + EDGE / 2:.6g} {vdd:g})",
+             "Xen   ens  en_pfd vddb 0 drive",
+             "Cw_ref     ref     0 5f",
+             "Rclk       clk_out 0 1meg",
+             "",
+             card,
+             " ".join(["Xtop  ref clk_out fb"] + [rail(b) for b in bits(band)]
+                      + [rail(b) for b in bits(trim)] + [rail(b) for b in bits(tap)]
+                      + ["0 0 0 0 vdd vdd vdd en_pfd vdd 0 vdd 0 wrap_top_settle"]),
+             ".ic " + " ".join(f"v(xtop.{node})={preset:.5f}" for node in ("cpout", "vtune",
+                                                                           "xlf.zero")),
+             ".control",
+             f"pre_osdi {osdi}",
+             "set num_threads=1", "set wr_singlescale",
+             f"option method=trap reltol={SETTLE_RELTOL:g}",
+             f"tran {step:.4g} {stop:.6g} 0 {SETTLE_TMAX:.4g}",
+             f"wrdata {data} v(ref) v(fb) v(xtop.cpout) v(xtop.xlf.zero) v(xtop.vtune)",
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def judged(name, errors, step_index, log):
+    """Checks that make a run's step response worth comparing: the start
+    error, a settled phase before the step and the step itself."""
+    errors = np.asarray(errors, dtype=float)
+    log.write(f"{name}: phase error ps " + " ".join(f"{e:.1f}" for e in errors[:12]) + " ... "
+              + " ".join(f"{e:.1f}" for e in errors[step_index - 10:step_index + 12]) + "\n")
+    if not np.all(np.isfinite(errors)):
+        raise BenchError(f"{name}: phase errors hold nan or inf")
+    if abs(errors[0] * 1e-12 - START_ERROR) > 0.1 * START_ERROR:
+        raise BenchError(f"{name}: first phase error {errors[0]:.1f} ps, "
+                         f"not {START_ERROR * 1e12:.0f} ps")
+    before = errors[step_index - 10:step_index]
+    if np.ptp(before) > SETTLED_SPAN * REF_STEP * 1e12:
+        raise BenchError(f"{name}: not settled before the step, phase error moves "
+                         f"{np.ptp(before):.1f} ps over the last ten cycles")
+    jump = errors[step_index] - errors[step_index - 1]
+    if abs(jump + REF_STEP * 1e12) > 0.2 * REF_STEP * 1e12:
+        raise BenchError(f"{name}: phase error steps by {jump:.1f} ps at the step, "
+                         f"not {-REF_STEP * 1e12:.0f} ps")
+    return errors
+
+
+def model_errors(time_axis, fb, perr, edges, vdd):
+    """Phase errors of the model run in ps, read from its detector's phase
+    output just after each reference edge, once its smoothed reference step
+    has passed, after a check that fb has exactly one edge a cycle. fb's
+    edges are too coarse to time at the model's reference-rate step."""
+    period = 1 / FREF
+    fb_edges = lock.rising_edges(time_axis, fb, 0.5 * vdd)
+    inside = fb_edges[(fb_edges > edges[0] - 0.5 * period) & (fb_edges < edges[-1] + 0.5 * period)]
+    if inside.size != edges.size:
+        raise BenchError(f"model: {inside.size} fb edges in {edges.size} reference cycles")
+    if edges[-1] > time_axis[-1]:
+        raise BenchError("model: run ends before the last reference edge")
+    return np.interp(edges + MODEL_SAMPLE, time_axis, perr) * 1e3
+
+
+def settle_and_step(header, netlist, circuits, vdd, workdir, log):
+    """Fit, calibration codes, settling run and the model's step; returns
+    (settle_error_ps, step_difference_pct, details)."""
+    from design import calibration
+    from model import deck as model_deck
+    from model import fit as model_fit
+
+    workdir = Path(workdir)
+    started = cpu_seconds()
+    fitted = model_fit.fit(workdir / "fit", header, netlist, vdd,
+                           log=lambda text: log.write(f"fit: {text}\n"), bands=range(16))
+    fit_cpu = cpu_seconds() - started
+    codes = calibration.calibrate(fitted)
+    if codes.failed:
+        raise BenchError(f"calibration on the fitted table fails: {codes.failed}")
+    lock_voltage = calibration.lock_voltage(fitted, codes.band)
+    log.write(f"calibration: band {codes.band}, trim {codes.trim}, tap {codes.tap} "
+              f"({codes.tap_voltage:.4f} V), lock at {lock_voltage:.4f} V, counts {codes.counts}\n")
+
+    # settling run
+    step_index = SETTLE_CYCLES
+    first = RELEASE_CYCLE + 1
+    cycles = first + SETTLE_CYCLES + STEP_CYCLES
+    edges = reference_edges(cycles, first + step_index, REF_STEP)
+    # fb runs from the start, so the detector is enabled half a cycle after
+    # the edge before the first compared one, once that edge's fb has passed
+    release = edges[RELEASE_CYCLE] + 0.5 / FREF
+    stop = edges[-1] + 0.6 / FREF
+    osdi = model_deck.build_osdi(workdir / "settle")
+    card = model_deck.oscillator_card(fitted, name="wrap_osc", taps_settled=True,
+                                      phase_error=REF_START + START_ERROR - FB_EDGE_DELAY)
+    card = card.replace(".model wrap_osc vco_div", f".model wrap_osc vco_div sharp={FB_SHARPNESS}", 1)
+    if f"sharp={FB_SHARPNESS}" not in card:
+        raise BenchError("oscillator card has no model line to take the fb shape")
+    top = workdir / "settle" / "wrap_top_settle.sp"
+    top.write_text(settle_top_text(circuits))
+    data = workdir / "settle" / "settle.dat"
+    deck = settle_deck(header, netlist, top, card, osdi, (codes.band, codes.trim, codes.tap),
+                       vdd, edges, release, stop, data)
+    path = workdir / "settle" / "settle.sp"
+    path.write_text(deck)
+    extra = [line for line in behavioural_lines(path, skip=[header])
+             if "Nosc" not in line and "pre_osdi" not in line]
+    if extra:
+        raise BenchError("settle: behavioural lines besides the oscillator: " + "; ".join(extra[:3]))
+    started = cpu_seconds()
+    spice.run(deck, workdir / "settle", "settle", timeout=3600)
+    settle_cpu = cpu_seconds() - started
+    t, columns = lock.load(data, ["ref", "fb", "cpout", "zero", "vtune"])
+
+    # ngspice writes a breakpoint that falls on a time point twice
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    t, columns = t[keep], {name: values[keep] for name, values in columns.items()}
+    ref_edges = lock.rising_edges(t, columns["ref"], 0.5 * vdd)
+    compared = ref_edges[ref_edges > release + 0.5 / FREF]
+    if compared.size < SETTLE_CYCLES + STEP_CYCLES:
+        raise BenchError(f"settle: {compared.size} reference edges after release, "
+                         f"need {SETTLE_CYCLES + STEP_CYCLES}")
+    compared = compared[:SETTLE_CYCLES + STEP_CYCLES]
+    try:
+        settled = lock.edge_errors(compared, lock.rising_edges(t, columns["fb"], 0.5 * vdd),
+                                   1 / FREF)
+    except lock.LockError as exc:
+        raise BenchError(f"settle: {exc}") from exc
+    settled = judged("settle", settled, step_index, log)
+
+    # the model's step from the same codes and start
+    scenario = model_deck.Scenario(name="model_step", stop=stop, logic=False, band=codes.band,
+                                   trim=codes.trim, tap=codes.tap, release=RELEASE_CYCLE,
+                                   vctrl=codes.tap_voltage, taps_settled=True,
+                                   phase_error=START_ERROR, ref_step=REF_STEP,
+                                   step_cycle=first + step_index, max_step=MODEL_TMAX,
+                                   save=["v(fb)", "v(perr)", "v(vtune)"])
+    model_path = model_deck.write(fitted, scenario, workdir / "model", osdi=osdi)
+    started = cpu_seconds()
+    spice.run(model_path.read_text(), workdir / "model", "model_step", timeout=1800)
+    model_cpu = cpu_seconds() - started
+    t, columns = lock.load(workdir / "model" / "model_step.dat", ["fb", "perr", "vtune"])
+    model_edges = np.array([model_deck.ref_edge(c) + model_deck.LOGIC_DELAY
+                            for c in range(first, first + SETTLE_CYCLES + STEP_CYCLES)])
+    model_edges[step_index:] += REF_STEP
+    modelled = judged("model", model_errors(t, columns["fb"], columns["perr"], model_edges, vdd),
+                      step_index, log)
+
+    settle_error = lock.settle_error(settled, step_index)
+    difference = lock.step_difference(lock.step_response(settled, step_index, STEP_CYCLES),
+                                      lock.step_response(modelled, step_index, STEP_CYCLES),
+                                      REF_STEP * 1e12)
+    details = {"band": codes.band, "trim": codes.trim, "tap": codes.tap,
+               "settled_ps": float(np.mean(settled[step_index - 10:step_index])),
+               "model_settled_ps": float(np.mean(modelled[step_index - 10:step_index])),
+               "fit_cpu": fit_cpu, "settle_cpu": settle_cpu, "model_cpu": model_cpu}
+    log.write(f"settle_error {settle_error:.2f} ps, step difference {difference:.2f} %, {details}\n")
+    return settle_error, difference, details
 
 
 def behavioural(workdir):
@@ -495,13 +758,15 @@ def behavioural(workdir):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="ten reference cycles of the WRAP loop")
+    parser = argparse.ArgumentParser(description="WRAP loop on transistors, settling run and step")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--model", default="",
                         help="comma-separated blocks kept behavioural: " + ", ".join(BLOCKS))
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--behavioural", action="store_true",
                         help="run the all-behavioural settling deck instead")
+    parser.add_argument("--cycles-only", action="store_true",
+                        help="stop after the ten transistor cycles")
     args = parser.parse_args()
     if args.behavioural:
         workdir = Path(args.workdir or ROOT / "build" / "loop" / "behavioural")
@@ -527,29 +792,52 @@ def main():
     started = time.time()
     with open(workdir / "bench.log", "w", buffering=1) as log:
         try:
-            result, power, cpu = run(args.corner, model, workdir, log)
+            result, power, cpu, context = run(args.corner, model, workdir, log)
+            zero, gain = result.zero_charge
         except (kit.KitError, spice.SpiceError, lock.LockError, BenchError) as exc:
             log.write(f"failed: {exc}\n")
             print(f"loop: {exc}", file=sys.stderr)
             return 1
         log.write(f"wall {time.time() - started:.0f} s\n")
-
-    try:
-        zero, gain = result.zero_charge
-    except lock.LockError as exc:
         print(f"lock_ok = {result.lock_ok}")
-        print(f"loop: no zero-charge phase: {exc}", file=sys.stderr)
-        return 1
-    print(f"lock_ok = {result.lock_ok}")
-    print(f"zero_charge_ps = {zero:.2f}")
-    print(f"charge_gain = {gain:.4f}")
-    print(f"cycles_min = {result.cycles_min}")
-    print(f"cycles_max = {result.cycles_max}")
-    print(f"fb_edges = {result.fb_edges}")
-    print(f"net_charge_pc = {result.net_charge_pc:.4f}")
-    print(f"start_offset_ps = {result.start_offset_ps:.2f}")
-    print(f"power_mw = {power:.3f}")
-    print(f"loop: waveforms in {workdir / 'loop.dat'}, cpu {cpu:.0f} s", file=sys.stderr)
+        print(f"zero_charge_ps = {zero:.2f}")
+        print(f"charge_gain = {gain:.4f}")
+        print(f"cycles_min = {result.cycles_min}")
+        print(f"cycles_max = {result.cycles_max}")
+        print(f"fb_edges = {result.fb_edges}")
+        print(f"net_charge_pc = {result.net_charge_pc:.4f}")
+        print(f"start_offset_ps = {result.start_offset_ps:.2f}")
+        print(f"power_mw = {power:.3f}")
+        print(f"loop: waveforms in {workdir / 'loop.dat'}, cpu {cpu:.0f} s", file=sys.stderr)
+        if model or args.cycles_only:
+            return 0
+        if not result.lock_ok:
+            print("loop: no settling run, because the loop does not lock on transistors",
+                  file=sys.stderr)
+            return 1
+
+        # Any failure of the fit, the calibration or either run fails the
+        # bench, because a figure from a run that was not judged is no figure.
+        try:
+            settle_error, difference, details = settle_and_step(
+                context["header"], context["netlist"], context["circuits"], context["vdd"],
+                workdir, log)
+        except Exception as exc:
+            log.write(f"failed: {type(exc).__name__}: {exc}\n")
+            print(f"loop: settling run: {type(exc).__name__}: {exc}", file=sys.stderr)
+            return 1
+        print(f"settle_error_ps = {settle_error:.2f}")
+        print(f"step_difference_pct = {difference:.2f}")
+        print(f"settled_phase_ps = {details['settled_ps']:.2f}")
+        print(f"model_settled_phase_ps = {details['model_settled_ps']:.2f}")
+        print(f"settle_band = {details['band']}")
+        print(f"settle_trim = {details['trim']}")
+        print(f"settle_tap = {details['tap']}")
+        total = cpu_seconds() + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+        log.write(f"cpu {total:.0f} s in all, wall {time.time() - started:.0f} s\n")
+        print(f"loop: cpu {total:.0f} s in all (fit {details['fit_cpu']:.0f} s, settling run "
+              f"{details['settle_cpu']:.0f} s, model {details['model_cpu']:.0f} s)",
+              file=sys.stderr)
     return 0
 
 

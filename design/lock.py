@@ -331,3 +331,55 @@ def fit_loop_gain(times, errors, icp, kvco, ndiv, filter_values):
     gain = float(np.exp(best.x))
     fc, margin = crossover(icp * gain, kvco, ndiv, filter_values)
     return gain, fc, margin
+
+
+# ----------------------------------------------------------------------------
+# Settling run and step response
+# ----------------------------------------------------------------------------
+def edge_errors(ref_edges, fb_edges, period):
+    """fb minus reference at each reference edge, in ps; every reference edge
+    must own exactly one fb edge within half a period."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or not np.all(np.isfinite(ref_edges)) \
+            or not np.all(np.isfinite(fb_edges)):
+        raise LockError("no reference edges, or edges that are not finite")
+    errors = []
+    for edge in ref_edges:
+        near = fb_edges[np.abs(fb_edges - edge) < 0.5 * period]
+        if near.size != 1:
+            raise LockError(f"{near.size} fb edges at the reference edge at {edge * 1e9:.3f} ns")
+        errors.append((near[0] - edge) * 1e12)
+    return np.array(errors)
+
+
+def settle_error(errors_ps, step_index, cycles=10):
+    """Largest |phase error| over the cycles before the step."""
+    errors = np.asarray(errors_ps, dtype=float)
+    if step_index < cycles or step_index > errors.size or not np.all(np.isfinite(errors)):
+        raise LockError(f"need {cycles} finite phase errors before the step at {step_index}")
+    return float(np.max(np.abs(errors[step_index - cycles:step_index])))
+
+
+def step_response(errors_ps, step_index, after, before=10):
+    """Phase error from the step on, less its mean over the cycles before."""
+    errors = np.asarray(errors_ps, dtype=float)
+    if step_index < before or step_index + after > errors.size:
+        raise LockError(f"{errors.size} phase errors do not hold {before} cycles before "
+                        f"and {after} after the step at {step_index}")
+    if not np.all(np.isfinite(errors[step_index - before:step_index + after])):
+        raise LockError("phase errors hold nan or inf")
+    return errors[step_index:step_index + after] - np.mean(errors[step_index - before:step_index])
+
+
+def step_difference(response, reference, step_ps):
+    """Largest difference of two step responses, in % of the step."""
+    response = np.asarray(response, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if response.size == 0 or response.shape != reference.shape:
+        raise LockError(f"responses of {response.size} and {reference.size} cycles")
+    if not (np.all(np.isfinite(response)) and np.all(np.isfinite(reference))):
+        raise LockError("responses hold nan or inf")
+    if not np.isfinite(step_ps) or step_ps == 0:
+        raise LockError(f"bad step {step_ps!r}")
+    return float(np.max(np.abs(response - reference)) / abs(step_ps) * 100)

@@ -379,3 +379,62 @@ def test_fit_without_a_step_raises():
     times = np.arange(0, 1e-6, 10e-9)
     with pytest.raises(lock.LockError):
         lock.fit_loop_gain(times, np.zeros_like(times), 1.333e-3, 120e6, 32, PLAN_FILTER)
+
+
+# ----------------------------------------------------------------------------
+# Settling run and step response
+# ----------------------------------------------------------------------------
+def test_edge_errors_known_answer():
+    refs = 10e-9 * np.arange(5)
+    fbs = refs + np.array([1e-9, 0.5e-9, -0.2e-9, 20e-12, 0.0])
+    assert lock.edge_errors(refs, fbs, 10e-9) == pytest.approx([1000, 500, -200, 20, 0])
+
+
+def test_edge_errors_need_one_fb_edge_each():
+    refs = 10e-9 * np.arange(5)
+    with pytest.raises(lock.LockError):
+        lock.edge_errors(refs, refs[:-1], 10e-9)
+    with pytest.raises(lock.LockError):
+        lock.edge_errors(refs, np.sort(np.append(refs, 2e-9)), 10e-9)
+    with pytest.raises(lock.LockError):
+        lock.edge_errors([], refs, 10e-9)
+
+
+@pytest.mark.parametrize("tail, worst", [([3, -8, 5], 8), ([-8, 3, 5], 8), ([5, 3, -2], 5)])
+def test_settle_error_is_the_worst_before_the_step(tail, worst):
+    errors = [1000, 400, 100] + [0] * 7 + tail + [-100, -60]
+    assert lock.settle_error(errors, step_index=13, cycles=10) == worst
+
+
+def test_settle_error_needs_the_cycles():
+    with pytest.raises(lock.LockError):
+        lock.settle_error([1, 2, 3], step_index=3, cycles=10)
+    with pytest.raises(lock.LockError):
+        lock.settle_error([float("nan")] * 12, step_index=12, cycles=10)
+
+
+def test_step_response_removes_the_settled_phase():
+    errors = np.concatenate((np.full(10, -30.0), -30 - 100 * np.exp(-np.arange(20) / 5)))
+    response = lock.step_response(errors, step_index=10, after=20)
+    assert response[0] == pytest.approx(-100) and response[-1] == pytest.approx(-100 * np.exp(-19 / 5))
+
+
+def test_step_difference_known_answer():
+    cycles = np.arange(100)
+    fast = -100 * np.exp(-cycles / 20)
+    slow = -100 * np.exp(-cycles / 30)
+    expected = np.max(np.abs(fast - slow))
+    assert lock.step_difference(fast, slow, 100) == pytest.approx(expected)
+    assert lock.step_difference(slow, fast, 100) == pytest.approx(expected)
+    assert lock.step_difference(fast, 2 * fast, 100) == pytest.approx(100)
+
+
+def test_step_difference_rejects_bad_input():
+    with pytest.raises(lock.LockError):
+        lock.step_difference([1, 2], [1, 2, 3], 100)
+    with pytest.raises(lock.LockError):
+        lock.step_difference([1, float("nan")], [1, 2], 100)
+    with pytest.raises(lock.LockError):
+        lock.step_difference([1, 2], [1, 2], 0)
+    with pytest.raises(lock.LockError):
+        lock.step_response(np.zeros(15), step_index=10, after=10)

@@ -2,8 +2,11 @@
 # test_loop_deck.py    decks written by the loop bench
 # ----------------------------------------------------------------------------
 import importlib.util
+import io
+import json
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from design import kit
@@ -109,3 +112,91 @@ def test_code_bits_are_lsb_first():
     bench = loop_bench()
     assert bench.bits(8) == [0, 0, 0, 1]
     assert bench.bits(3) == [1, 1, 0, 0]
+
+
+# ----------------------------------------------------------------------------
+# Settling run
+# ----------------------------------------------------------------------------
+def test_settling_top_keeps_the_transistor_loop(tmp_path):
+    bench = loop_bench()
+    circuits = bench.snapshot(tmp_path)
+    text = bench.settle_top_text(circuits)
+    path = tmp_path / "wrap_top_settle.sp"
+    path.write_text(text)
+    names = instances(path)
+    assert {"xpfd", "xcp", "xlf", "xbias", "nosc", "xfbdrv"} <= names
+    assert not {"xvco", "xcoil", "xbuf", "xdiv"} & names
+    # the pump's continuation line stays with it
+    assert "+       icp en_cp cpout vdd vss" in text
+    nosc = next(line for line in text.splitlines() if line.startswith("Nosc"))
+    assert nosc.split()[1:8] == ["fb_osc", "perr", "vtune", "en_vco", "en_bias", "vss", "vss"]
+    assert ".subckt wrap_top_settle" in text and ".ends wrap_top_settle" in text
+
+
+def test_settling_deck_holds_only_the_oscillator_behavioural(tmp_path):
+    bench = loop_bench()
+    from model import deck as model_deck
+    circuits = bench.snapshot(tmp_path)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(kit.netlist_text())
+    top = tmp_path / "wrap_top_settle.sp"
+    top.write_text(bench.settle_top_text(circuits))
+    fit = json.loads((CASES / "loop_fit_tt.json").read_text())
+    card = model_deck.oscillator_card(fit, name="wrap_osc", phase_error=5.8e-9)
+    edges = bench.reference_edges(12, 8, 100e-12)
+    deck = tmp_path / "settle.sp"
+    deck.write_text(bench.settle_deck(HEADER, netlist, top, card, tmp_path / "vco_div.osdi",
+                                      (7, 9, 7), 1.8, edges, edges[2] + 5e-9, 130e-9,
+                                      tmp_path / "settle.dat"))
+    found = bench.behavioural_lines(deck, skip=[HEADER])
+    assert found and all("Nosc" in line or "pre_osdi" in line for line in found)
+    text = deck.read_text()
+    assert ".ic v(xtop.cpout)=0.84375 v(xtop.vtune)=0.84375 v(xtop.xlf.zero)=0.84375" in text
+    assert "reltol=0.0001" in text
+
+
+def test_reference_edges_step_from_the_given_cycle():
+    bench = loop_bench()
+    edges = bench.reference_edges(6, 3, 100e-12)
+    assert np.diff(edges) * 1e9 == pytest.approx([10, 10, 10.1, 10, 10])
+    assert edges[0] == pytest.approx(bench.REF_START)
+
+
+# ----------------------------------------------------------------------------
+# Judging the runs
+# ----------------------------------------------------------------------------
+def settling_errors(start=1000.0, final=-20.0, cycles=60, step_index=40, step=100.0, tau=5.0):
+    k = np.arange(cycles)
+    errors = final + (start - final) * np.exp(-k / tau)
+    errors[step_index:] -= step * np.exp(-(k[step_index:] - step_index) / 8.0)
+    return errors
+
+
+def test_good_run_is_judged_good():
+    bench = loop_bench()
+    errors = settling_errors()
+    assert bench.judged("run", errors, 40, io.StringIO()) == pytest.approx(errors)
+
+
+@pytest.mark.parametrize("errors", [
+    settling_errors(start=700),                     # wrong start
+    settling_errors(tau=15.0),                      # not settled before the step
+    settling_errors(step=0),                        # no step
+    settling_errors(step=-100),                     # step of the wrong sign
+])
+def test_bad_runs_fail(errors):
+    bench = loop_bench()
+    with pytest.raises(bench.BenchError):
+        bench.judged("run", errors, 40, io.StringIO())
+
+
+def test_model_errors_read_the_phase_output():
+    bench = loop_bench()
+    time_axis = np.linspace(0, 100e-9, 20001)
+    edges = 5e-9 + 10e-9 * np.arange(9)
+    fb = 1.8 * ((((time_axis - 5.5e-9) % 10e-9) < 5e-9) & (time_axis > 5e-9))
+    perr = 0.5 - 0.004 * time_axis * 1e9
+    errors = bench.model_errors(time_axis, fb, perr, edges, 1.8)
+    assert errors == pytest.approx(500 - 4 * (edges + bench.MODEL_SAMPLE) * 1e9, abs=1e-6)
+    with pytest.raises(bench.BenchError):
+        bench.model_errors(time_axis, np.where(time_axis > 50e-9, 0, fb), perr, edges, 1.8)
