@@ -149,3 +149,29 @@ def test_reference_step_moves_the_phase_error(tmp_path):
     drift = (phase(step - 1e-9) - phase(step - 5e-9)) / 4e-9
     jump = phase(step + 1e-9) - phase(step - 1e-9) - drift * 2e-9
     assert jump == pytest.approx(-100e-12, abs=0.5e-12)
+
+
+def test_logic_takes_override_codes_and_wakes(tmp_path):
+    # codes 5, 9 and 11 differ in every bit position that a swapped vector
+    # would move
+    word = 5 | 9 << 4 | 11 << 8
+    scenario = deck.Scenario(
+        name="logic", stop=deck.ref_edge(200), writes=[(8, 7, word), (9, 0, 3)],
+        standby=[(14, 40)], vctrl=VDD * 19 / 32, phase_error=0.5e-9,
+        save=["v(en_pfd)", "v(hold)", "v(div_rst)"]
+        + [f"v({name}{bit})" for name in ("band", "trim", "tap") for bit in range(4)])
+    library = deck.build_logic(tmp_path / "logic")
+    path = deck.write(FIT, scenario, tmp_path, library=library)
+    spice.run(path.read_text(), tmp_path, "logic")
+    names = [name[2:-1] for name in scenario.save]
+    t, columns = spice.read_wrdata(tmp_path / "logic.dat", names)
+    wake = deck.ref_edge(40) - deck.PERIOD / 2
+    enable = measure.rising_edge(t, columns["en_pfd"], VDD, after=wake)
+    assert measure.level_at(t, columns["hold"], wake - 10e-9, VDD) == 1
+    assert measure.level_at(t, columns["div_rst"], enable - 5e-9, VDD) == 1
+    assert measure.level_at(t, columns["div_rst"], enable + 5e-9, VDD) == 0
+    codes = {name: measure.code_at(t, [columns[f"{name}{bit}"] for bit in range(4)],
+                                   enable + 10e-9, VDD) for name in ("band", "trim", "tap")}
+    assert codes == {"band": 5, "trim": 9, "tap": 11}
+    # pump_wait of 100 cycles, at least, between wake and the detector
+    assert 1.0e-6 < enable - wake < 1.2e-6
