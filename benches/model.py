@@ -32,6 +32,8 @@ STANDBY_AT   = 14            # reference cycle of the standby request
 WAKE_AT      = 40            # reference cycle of wake
 CODES_AT     = 8             # register writes of the relock run
 COLD_MARGIN  = 8192          # reference cycles past the longest calibration
+COLD_TIMEOUT   = 900         # s of wall time, a hung run's guard; runs take 70 s
+RELOCK_TIMEOUT = 120
 COSIM_FAULTS = r"event is in the past|impossible delay|queue overflow|requested output in the past"
 
 # register addresses
@@ -79,9 +81,9 @@ def cold_cycles(registers):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def simulate(fit, scenario, workdir, osdi, library, columns):
+def simulate(fit, scenario, workdir, osdi, library, columns, timeout):
     path = deck.write(fit, scenario, workdir, osdi=osdi, library=library)
-    _, text = spice.run(path.read_text(), workdir, scenario.name, timeout=3600)
+    _, text = spice.run(path.read_text(), workdir, scenario.name, timeout=timeout)
     # The logic runs ahead of a time step that the analog solver then
     # shortens at a release or enable edge. That is harmless while no logic
     # input falls in the gap, which d_cosim reports as an event in the past.
@@ -101,7 +103,7 @@ def cold_start(fit, registers, workdir, osdi, library, log):
                              taps_settled=False, vctrl=0.0, save=COLD_SAVE,
                              stop_when=f"v(lock) > {vdd * 0.6:.3f}")
     names = [name[2:-1] for name in COLD_SAVE]
-    (t, columns), behind = simulate(fit, scenario, workdir, osdi, library, names)
+    (t, columns), behind = simulate(fit, scenario, workdir, osdi, library, names, COLD_TIMEOUT)
     when, vctrl = measure.lock_point(t, columns["lock"], columns["vtune"], vdd)
     codes = {name: measure.code_at(t, [columns[f"{name}{bit}"] for bit in range(4)], when, vdd)
              for name in ("band", "trim", "tap")}
@@ -123,7 +125,7 @@ def relock(fit, codes, workdir, osdi, library, log):
         standby=[(STANDBY_AT, WAKE_AT)], vctrl=vdd * (8 + codes["tap"]) / 32,
         taps_settled=True, phase_error=PHASE_ERROR, save=RELOCK_SAVE)
     names = [name[2:-1] for name in RELOCK_SAVE]
-    (t, columns), behind = simulate(fit, scenario, workdir, osdi, library, names)
+    (t, columns), behind = simulate(fit, scenario, workdir, osdi, library, names, RELOCK_TIMEOUT)
     wake = deck.stimulus_rows(scenario)
     wake = [time for time, level in wake if level["standby"] == 0 and time > 0][-1]
     enable = measure.rising_edge(t, columns["en_pfd"], vdd, after=wake)

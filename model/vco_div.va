@@ -156,14 +156,16 @@ module vco_div(fb, perr, vtune, en, en_bias, rst, en_pfd, b0, b1, b2, b3, vdd, v
             // node, so the node stays small and its tolerance does not eat phase.
             I(excess) <+ held * V(excess) + (1 - held) * 1e-9 * (ddt(V(excess)) - (freq - fnom));
 
-            // Whole cycles between the edge counts are taken when the detector
-            // is enabled and held, as a detector's first edges would set them.
-            I(slip) <+ (1 - detect) * (V(slip) - floor(cycles + 0.5)) + detect * ddt(V(slip));
+            // The reference lead is tracked while the detector is disabled and
+            // held from its enable; its whole cycles are what a detector's first
+            // edges would set. Rounding only the held value keeps the tracked
+            // node free of steps.
+            I(slip) <+ (1 - detect) * (V(slip) - cycles) + detect * 1e-12 * ddt(V(slip));
         end else begin
             I(deficit) <+ V(deficit) - tap_deficit;
             I(released) <+ V(released);
             I(excess)  <+ V(excess);
-            I(slip)    <+ V(slip) - floor(cycles + 0.5);
+            I(slip)    <+ V(slip) - cycles;
         end
 
         // fb, low in reset and with its first rise ndiv cycles after release
@@ -174,7 +176,7 @@ module vco_div(fb, perr, vtune, en, en_bias, rst, en_pfd, b0, b1, b2, b3, vdd, v
         // Detector phase error in ns, fb late positive, linear to one
         // reference period either way and saturated beyond, as a
         // phase-frequency detector's mean output is.
-        error = (cycles - V(slip)) / fref;
+        error = (cycles - floor(V(slip) + 0.5)) / fref;
         error = max(min(error, 1 / fref), -1 / fref);
         I(perr, vss) <+ V(perr, vss) - 1e9 * detect * error;
 
