@@ -640,7 +640,7 @@ def settle_and_step(header, netlist, circuits, vdd, workdir, log):
     workdir = Path(workdir)
     started = cpu_seconds()
     fitted = model_fit.fit(workdir / "fit", header, netlist, vdd,
-                           log=lambda text: log.write(f"fit: {text}\n"), bands=range(16))
+                           log=lambda text: log.write(f"{text}\n"), bands=range(16))
     fit_cpu = cpu_seconds() - started
     codes = calibration.calibrate(fitted)
     if codes.failed:
@@ -714,6 +714,10 @@ def settle_and_step(header, netlist, circuits, vdd, workdir, log):
     modelled = judged("model", model_errors(t, columns["fb"], columns["perr"], model_edges, vdd),
                       step_index, log)
 
+    np.savetxt(workdir / "phase_errors.txt",
+               np.column_stack((np.arange(settled.size) - step_index, settled, modelled)),
+               fmt=["%d", "%.3f", "%.3f"],
+               header="cycle from the step, settling run ps, model ps (fb minus reference)")
     settle_error = lock.settle_error(settled, step_index)
     difference = lock.step_difference(lock.step_response(settled, step_index, STEP_CYCLES),
                                       lock.step_response(modelled, step_index, STEP_CYCLES),
