@@ -7,7 +7,7 @@
 module vco_div(fb, perr, vtune, en, en_bias, rst, en_pfd, b0, b1, b2, b3, vdd, vss);
     inout fb, perr, vtune, en, en_bias, rst, en_pfd, b0, b1, b2, b3, vdd, vss;
     electrical fb, perr, vtune, en, en_bias, rst, en_pfd, b0, b1, b2, b3, vdd, vss;
-    electrical excess, released, deficit, slip;
+    electrical excess, released, deficit;
 
     // divider and reference
     parameter real    fnom        = 3.2e9   from (0:inf);
@@ -155,17 +155,10 @@ module vco_div(fb, perr, vtune, en, en_bias, rst, en_pfd, b0, b1, b2, b3, vdd, v
             // Excess cycles against fnom since release are integrated on a
             // node, so the node stays small and its tolerance does not eat phase.
             I(excess) <+ held * V(excess) + (1 - held) * 1e-9 * (ddt(V(excess)) - (freq - fnom));
-
-            // The reference lead is tracked while the detector is disabled and
-            // held from its enable; its whole cycles are what a detector's first
-            // edges would set. Rounding only the held value keeps the tracked
-            // node free of steps.
-            I(slip) <+ (1 - detect) * (V(slip) - cycles) + detect * 1e-12 * ddt(V(slip));
         end else begin
             I(deficit) <+ V(deficit) - tap_deficit;
             I(released) <+ V(released);
             I(excess)  <+ V(excess);
-            I(slip)    <+ V(slip) - cycles;
         end
 
         // fb, low in reset and with its first rise ndiv cycles after release
@@ -176,7 +169,10 @@ module vco_div(fb, perr, vtune, en, en_bias, rst, en_pfd, b0, b1, b2, b3, vdd, v
         // Detector phase error in ns, fb late positive, linear to one
         // reference period either way and saturated beyond, as a
         // phase-frequency detector's mean output is.
-        error = (cycles - floor(V(slip) + 0.5)) / fref;
+        // The detector is enabled on the release edge, so the whole cycles
+        // between the counts are those of the reference at release. A tracked
+        // node for them, rounded or not, hung the solver at ff_cold.
+        error = (cycles - floor(fref * (1e-6 * V(released) - ref_edge) + 0.5)) / fref;
         error = max(min(error, 1 / fref), -1 / fref);
         I(perr, vss) <+ V(perr, vss) - 1e9 * detect * error;
 
