@@ -22,22 +22,25 @@ from model import deck  # noqa: E402
 # ----------------------------------------------------------------------------
 # Bench settings
 # ----------------------------------------------------------------------------
-REGISTERS    = ROOT / "rtl" / "wrap_regs.sv"
-LOCK_TOP     = 1.3           # V, top of the lock window
-PHASE_ERROR  = 1e-9          # s, relock start
-TOLERANCE    = 10e-12        # s, relock end
-SETTLED_SPAN = 1e-6          # s, relock run's settled tail
-RELOCK_AFTER = 600           # reference cycles from wake to the end of the relock run
-STANDBY_AT   = 14            # reference cycle of the standby request
-WAKE_AT      = 40            # reference cycle of wake
-CODES_AT     = 8             # register writes of the relock run
-COLD_MARGIN  = 8192          # reference cycles past the longest calibration
-COLD_TIMEOUT   = 900         # s of wall time, a hung run's guard; runs take 70 s
+REGISTERS      = ROOT / "rtl" / "wrap_regs.sv"
+LOCK_TOP       = 1.3         # V, top of the lock window
+PHASE_ERROR    = 1e-9        # s, relock start
+TOLERANCE      = 10e-12      # s, relock end
+SETTLED_SPAN   = 1e-6        # s, relock run's settled tail
+RELOCK_AFTER   = 600         # reference cycles from wake to the end of the relock run
+STANDBY_AT     = 14          # reference cycle of the standby request
+WAKE_AT        = 40          # reference cycle of wake
+CODES_AT       = 8           # register writes of the relock run
+COLD_MARGIN    = 8192        # reference cycles past the longest calibration
+
+# Wall-time guards against a hung solver only; the runs are bounded by their
+# cycle counts and take about 70 s and 1 s.
+COLD_TIMEOUT   = 900
 RELOCK_TIMEOUT = 120
-COSIM_FAULTS = r"event is in the past|impossible delay|queue overflow|requested output in the past"
+COSIM_FAULTS   = r"event is in the past|impossible delay|queue overflow|requested output in the past"
 
 # register addresses
-CONTROL, PUMP_WAIT, CODES = 0, 2, 7
+CONTROL, CODES = 0, 7
 OVERRIDE, VALID_SET = 1, 2
 
 COLD_SAVE = (["v(vtune)", "v(cpout)", "v(perr)", "v(lock)", "v(cal_valid)", "v(cal_fail)",
