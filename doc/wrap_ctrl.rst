@@ -117,8 +117,8 @@ The registers are listed in the following table. Reset sets every register to it
      - Bias enable to oscillator start
    * - 2
      - pump_wait
-     - 100
-     - Pump enable and force release to detector enable. The value is a placeholder until the cp_wake bench sets it with margin.
+     - 96
+     - Pump enable and force release to detector enable. The pump_wake row holds the pump's wake to 75 % of it.
    * - 3
      - search_window
      - 2048

@@ -33,10 +33,11 @@ module wrap_regs (
     localparam logic [3:0] STATUS        = 4'd8;
 
     // defaults
-    // pump_wait and trim_target hold placeholders until the cp_wake bench and
-    // the fitted pump gain give their values.
+    // pump_wait covers the pump's wake (pump_wake row, at most 75 % of it).
+    // trim_target holds a placeholder for a pump gain of 0.8 until the fit
+    // gives the gain at tt.
     localparam logic [15:0] VVAR_WAIT_DEFAULT     = 16'd32768;
-    localparam logic [15:0] PUMP_WAIT_DEFAULT     = 16'd100;
+    localparam logic [15:0] PUMP_WAIT_DEFAULT     = 16'd96;
     localparam logic [15:0] SEARCH_WINDOW_DEFAULT = 16'd2048;
     localparam logic [15:0] TRIM_WINDOW_DEFAULT   = 16'd8192;
     localparam logic [15:0] TRIM_TARGET_DEFAULT   = 16'd2574;

@@ -211,7 +211,7 @@ module ctrl_tb;
             cycles(70000);
         join_any
         check(en_pfd && !div_rst, "detector not enabled on the divider's release");
-        check(cycle - released == 100, $sformatf("pump wait %0d cycles", cycle - released));
+        check(cycle - released == 96, $sformatf("pump wait %0d cycles", cycle - released));
         released = cycle;
         fork
             @(posedge lock);
@@ -247,7 +247,7 @@ module ctrl_tb;
         @(negedge div_rst);
         released = cycle;
         check(en_pfd && hold, "detector not enabled on the divider's release under hold");
-        check(released - woken == 100, $sformatf("wake pump wait %0d cycles", released - woken));
+        check(released - woken == 96, $sformatf("wake pump wait %0d cycles", released - woken));
         @(negedge hold);
         check(cycle - released == 1, "hold not released after the detector");
     endtask
@@ -367,7 +367,7 @@ module ctrl_tb;
                 case (a)
                     0: check(value == 0, "control default");
                     1: check(value == 64, "vvar_wait written after reset");
-                    2: check(value == 100, "pump_wait default");
+                    2: check(value == 96, "pump_wait default");
                     3: check(value == 2048, "search_window default");
                     4: check(value == 8192, "trim_window default");
                     5: check(value == 2574, "trim_target default");
