@@ -243,8 +243,16 @@ xcud       dum     upb     dum     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.
 * ----------------------------------------------------------------------------
 * Dummy-branch amplifier
 * ----------------------------------------------------------------------------
-* NMOS and PMOS input pairs share the output so that the input range
-* covers both ends of the pump range.
+* Holds dum at out in lock, and is off while forced. NMOS and PMOS input
+* pairs share the output so that the input range covers both ends of the
+* pump range.
+* tail biases, off while forced
+xngnl      nbias   forceb  nbl     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgnl      nbias   force_i nbl     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xknl       nbl     force_i vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xngpl      pbias   forceb  pbl     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpgpl      pbias   force_i pbl     vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xkpl       pbl     forceb  vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * lvt pair for low-side headroom
 xan1       an_d1   inp     an_t    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=1  ad=5.8    as=5.8    pd=40.58  ps=40.58
 xan2       dum     sns     an_t    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=1  ad=5.8    as=5.8    pd=40.58  ps=40.58
@@ -252,7 +260,7 @@ xan2       dum     sns     an_t    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.
 xal1       an_d1   an_d1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=160   l=1    nf=2  ad=23.2   as=46.4   pd=160.6  ps=321.2
 xal2       dum     an_d1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=160   l=1    nf=2  ad=23.2   as=46.4   pd=160.6  ps=321.2
 * two units of tail for gm
-xat        an_t    nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=80    l=2    nf=4  ad=11.6   as=17.4   pd=81.16  ps=121.7
+xat        an_t    nbl     vss     vss  sky130_fd_pr__nfet_01v8    w=80    l=2    nf=4  ad=11.6   as=17.4   pd=81.16  ps=121.7
 * lvt pair for high-side headroom
 xap1       ap_d1   inp     ap_t    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
 xap2       dum     sns     ap_t    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
@@ -260,10 +268,47 @@ xap2       dum     sns     ap_t    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.
 xbl1       ap_d1   ap_d1   vss     vss  sky130_fd_pr__nfet_01v8    w=16    l=1    nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
 xbl2       dum     ap_d1   vss     vss  sky130_fd_pr__nfet_01v8    w=16    l=1    nf=1  ad=4.64   as=4.64   pd=32.58  ps=32.58
 * two units of tail for gm
-xpt        ap_t    pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=480   l=2    nf=8  ad=69.6   as=87     pd=482.3  ps=602.9
+xpt        ap_t    pbl     vdd     vdd  sky130_fd_pr__pfet_01v8    w=480   l=2    nf=8  ad=69.6   as=87     pd=482.3  ps=602.9
 * 2 pF on the dummy node absorbs the unbalanced unit currents during
 * one-sided pulses, which the amplifier cannot source at full Icp.
 xcdum      dum     vss     sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ----------------------------------------------------------------------------
+* Force amplifier
+* ----------------------------------------------------------------------------
+* Two stages give a DC gain of 450 or more over the forced range, where the
+* single stage gave about 30 and a 3 % short offset, and the common-source
+* output still reaches tap 0 less and tap 15 plus the offset (0.19 V to
+* 1.58 V). The amplifier is biased only while forced and meets dum through
+* its own switch, because the same amplifier in lock moved the zero-charge
+* phase at 1.1 V from 10 ps to -39 ps. The second stage inverts, so sns
+* drives the diode side of each input pair.
+* lvt pair for low-side headroom
+xfn1       fn_d1   sns     fn_t    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
+xfn2       fmid    tapsel  fn_t    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
+* mirror load, long for gain
+xfl1       fn_d1   fn_d1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=160   l=1    nf=16 ad=23.2   as=26.1   pd=164.6  ps=185.2
+xfl2       fmid    fn_d1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=160   l=1    nf=16 ad=23.2   as=26.1   pd=164.6  ps=185.2
+* two units of tail for gm
+xfnt       fn_t    nbf     vss     vss  sky130_fd_pr__nfet_01v8    w=80    l=2    nf=4  ad=11.6   as=17.4   pd=81.16  ps=121.7
+* lvt pair for high-side headroom
+xfp1       fp_d1   sns     fp_t    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
+xfp2       fmid    tapsel  fp_t    vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
+* mirror load, long for gain
+xfb1       fp_d1   fp_d1   vss     vss  sky130_fd_pr__nfet_01v8    w=16    l=1    nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+xfb2       fmid    fp_d1   vss     vss  sky130_fd_pr__nfet_01v8    w=16    l=1    nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+* two units of tail for gm
+xfpt       fp_t    pbf     vdd     vdd  sky130_fd_pr__pfet_01v8    w=480   l=2    nf=8  ad=69.6   as=87     pd=482.3  ps=602.9
+* driver, wide for 0.1 V of Vds,sat
+xfdrv      famp    fmid    vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
+* two units of load, long for gain
+xfld       famp    pbf     vdd     vdd  sky130_fd_pr__pfet_01v8    w=480   l=2    nf=8  ad=69.6   as=87     pd=482.3  ps=602.9
+* 10 pF Miller capacitor and about 1 kohm nulling resistor
+xrz        fmid    fz      vss  sky130_fd_pr__res_high_po w=1 l=2.5
+xcc        fz      famp    sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* output switch
+xnfo       famp    force_i dum     vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+xpfo       famp    forceb  dum     vdd  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
 
 * ----------------------------------------------------------------------------
 * Input select and force
@@ -272,8 +317,10 @@ xninl      out     forceb  inp     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.1
 xpinl      out     force_i inp     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 xninf      tapsel  force_i inp     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xpinf      tapsel  forceb  inp     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnfrc      dum     force_i out     vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xpfrc      dum     forceb  out     vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+* lvt, because standard devices sat near threshold around 1 V and slowed
+* the plus step
+xnfrc      dum     force_i out     vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+xpfrc      dum     forceb  out     vdd  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
 * R1 replica, 2.7 kohm at w = 1. The filter's R1 is 2 um wide, so the two
 * share the sheet resistance but not the width and end terms, and R_rep / R1
 * moves by about 1 % between corners.
@@ -281,17 +328,53 @@ xrrep      dum     sns     vss  sky130_fd_pr__res_high_po w=1 l=7.14
 * Each offset current has a return copy on the amplifier output, so that
 * the amplifier supplies only the NMOS to PMOS mismatch.
 * unit sink for offp
-xofn       ofn_d   nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
-xofns      sns     offp_i  ofn_d   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xofn       ofn_d   snr_g   vss     vss  sky130_fd_pr__nfet_01v8    w=80    l=1    nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
+xofnc      ofn_c   onc     ofn_d   vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
+xofns      sns     offp_i  ofn_c   vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
 * unit return for offp
 xofr       ofr_d   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=240   l=2    nf=4  ad=34.8   as=52.2   pd=241.2  ps=361.7
 xofrs      dum     offpb   ofr_d   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 * unit source for offn
-xofp       ofp_d   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=240   l=2    nf=4  ad=34.8   as=52.2   pd=241.2  ps=361.7
-xofps      sns     offnb   ofp_d   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xofp       ofp_d   ocp_g   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=120   l=1    nf=12 ad=17.4   as=20.3   pd=123.5  ps=144.1
+xofpc      ofp_c   opc     ofp_d   vdd  sky130_fd_pr__pfet_01v8_lvt w=120   l=1    nf=12 ad=17.4   as=20.3   pd=123.5  ps=144.1
+xofps      sns     offnb   ofp_c   vdd  sky130_fd_pr__pfet_01v8    w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
 * unit return for offn
 xonr       onr_d   nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
 xonrs      dum     offn_i  onr_d   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* Offset current generator, biased only while forced. A unit copy whose
+* drain is held at the diode's voltage carries exactly I_unit, and
+* wide-swing cascode mirrors take it to sns, so that every copy works at its
+* reference's Vds from tap 0 to tap 15. Plain copies of the 0.73 V diode
+* were 2.2 % low at tap 0 (0.45 V of drain) and up to 1.8 % high at tap 15.
+* generator bias gates
+xngnf      nbias   force_i nbf     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgnf      nbias   forceb  nbf     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xknf       nbf     forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xngpf      pbias   force_i pbf     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xpgpf      pbias   forceb  pbf     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xkpf       pbf     force_i vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* exact unit, same device as the diode
+xocn       ocn_d   nbf     vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
+xocc       ocp_g   ock     ocn_d   vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
+* cascode gate, a diode copy plus one cascode Vgs above ground
+xokp       ock     pbf     vdd     vdd  sky130_fd_pr__pfet_01v8    w=240   l=2    nf=4  ad=34.8   as=52.2   pd=241.2  ps=361.7
+xokc       ock     ock     okd     vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
+xokd       okd     okd     vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
+* PMOS mirror, lvt and wide for a low gate voltage and 0.3 V of Vsd
+xopr       opr_d   ocp_g   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=120   l=1    nf=12 ad=17.4   as=20.3   pd=123.5  ps=144.1
+xoprc      ocp_g   opc     opr_d   vdd  sky130_fd_pr__pfet_01v8_lvt w=120   l=1    nf=12 ad=17.4   as=20.3   pd=123.5  ps=144.1
+* PMOS cascode bias
+xopb       opc     opc     vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=10    l=1    nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xopn       opc     nbf     vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
+* feed of the NMOS mirror
+xopf       opf_d   ocp_g   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=120   l=1    nf=12 ad=17.4   as=20.3   pd=123.5  ps=144.1
+xopfc      snr_g   opc     opf_d   vdd  sky130_fd_pr__pfet_01v8_lvt w=120   l=1    nf=12 ad=17.4   as=20.3   pd=123.5  ps=144.1
+* NMOS mirror, wide for 0.2 V of Vds at tap 0
+xsnrc      snr_g   onc     snr_s   vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
+xsnr       snr_s   snr_g   vss     vss  sky130_fd_pr__nfet_01v8    w=80    l=1    nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
+* NMOS cascode bias
+xonb       onc     onc     vss     vss  sky130_fd_pr__nfet_01v8    w=10    l=1    nf=1  ad=2.9    as=2.9    pd=20.58  ps=20.58
+xonp       onc     pbf     vdd     vdd  sky130_fd_pr__pfet_01v8    w=240   l=2    nf=4  ad=34.8   as=52.2   pd=241.2  ps=361.7
 
 * ----------------------------------------------------------------------------
 * Preset ladder
