@@ -503,11 +503,9 @@ def settle_top_text(circuits):
         if name == ".ends":
             lines += [
                 "* Fitted oscillator and divider, fb only. Its en_pfd pin gates only the",
-                "* model's own phase-error output, which is unused here, and is tied low,",
-                "* because the slip state behind that output costs twice the Newton",
-                "* iterations beside the transistor pump. Its reset is tied low too, so",
-                "* fb runs from the start at the phase the card sets: the held release",
-                "* time drifts by up to 0.3 ns a cycle under the solver's tolerance.",
+                "* model's own phase-error output, which is unused here, so it is tied",
+                "* low and the model's detector state stays out of the run. Its reset is",
+                "* tied low too, and fb runs from the start at the phase the card sets.",
                 "Nosc    fb_osc perr vtune en_vco en_bias vss vss b0 b1 b2 b3 vdd vss"
                 " wrap_osc",
                 "Xfbdrv  fb_osc fb vdd vss                              drive",
