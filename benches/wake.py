@@ -33,10 +33,12 @@ def plot(workdir, corner, relock_us, out):
     on = columns["en_pfd"] > 0.5 * np.max(columns["en_pfd"])
     origin = (t - wake) * 1e6
 
+    perr = columns["perr"] * 1e3
+    settled = np.mean(perr[t >= t[-1] - bench.SETTLED_SPAN])
+
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 3.8), sharex=True, dpi=90)
-    top.plot(origin[on], columns["perr"][on] * 1e3, lw=0.8)
-    top.axhspan(-10, 10, color="0.9", zorder=0)
-    top.set_ylim(-100, 1100)
+    top.plot(origin[on], perr[on], lw=0.8)
+    top.axhspan(settled - 10, settled + 10, color="0.85", zorder=0)
     top.set_ylabel("phase error (ps)")
     top.axvline(relock_us, color="0.4", lw=0.6, ls="--")
     bottom.plot(origin, columns["vtune"] * 1e3, lw=0.8)
