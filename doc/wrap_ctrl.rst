@@ -312,4 +312,31 @@ The sequence bench (rtl/tb/ctrl_tb.sv) closes the loops around a behavioural osc
    * - standby (15 cases)
      - standby in the vvar wait, oscillator start, each band search step and neighbour count, each coarse and fine trim count, closure, pump start and lock. Outputs parked, ref_pfd stopped, hold on the kept tap. Wake with cal_valid clear reruns start-up and ends on the codes of the uninterrupted case, and wake with cal_valid set follows section 5 and locks.
 
-The same run of the sequence bench on a copy with the band search comparison inverted (tests/faults/wrap_ctrl_band_compare.patch) failed every case that it ran. The logic bench that closes these loops around the fitted model in ngspice, with wrap_ctrl in d_cosim through Verilator, is not built yet.
+The same run of the sequence bench on a copy with the band search comparison inverted (tests/faults/wrap_ctrl_band_compare.patch) failed every case that it ran.
+
+The logic bench (benches/logic.py, signoff bench logic) runs the reset test, fits the model at tt from the block benches, and closes the loops around that model in ngspice with wrap_ctrl in d_cosim through Verilator and the kit's gate model. The taps start settled and register writes after reset shorten the lengths to vvar_wait 64, search_window 512, trim_window 2048 with trim_target 644, and lock_windows 4. The expected codes come from design/calibration.py, which repeats the sequencer's arithmetic on the fitted table, so band must match exactly and tap and trim within one code. It prints failures, cases and reset_unknowns. The cases are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Case
+     - Checks
+   * - startup
+     - vvar wait, oscillator on the forced centre tap, divider release, closure order and pump_wait, lock within 40 windows, codes, lock voltage in 0.60 to 1.00 V
+   * - band0, band15
+     - the same with the table scaled so that band 0 or band 15 reaches 3.2 GHz at 0.80 V
+   * - trim
+     - trim_target raised by half moves the trim code up, as predicted
+   * - fb offsets (7 cases)
+     - loop closed on the calibrated codes by valid_set, lock held for eight windows with the locked fb edge 300, 60 and 15 ps before, on, and 15, 60 and 300 ps after the logic's reference edge
+   * - loss_jump
+     - the logic's reference stepped by 3.2 counts a window against the loop's, lock cleared and loss set
+   * - registers
+     - override on the outputs, valid_set closing the loop on the codes, codes kept with override cleared, recal rerunning start-up to the calibrated codes
+   * - fail
+     - table 3 % below band 0 at the top of the range. cal_fail set, codes held, loop never closed.
+   * - standby (15 cases)
+     - standby in the vvar wait, oscillator start, each band search step and neighbour count, each coarse and fine trim count, closure, pump start and lock, with the checks of the sequence bench except the stopped ref_pfd, which stays inside the d_cosim wrapper
+
+One run of the bench has been made, outside signoff, with the fit read from tests/cases/loop_fit_tt.json (model fitted at tt) in place of a fresh fit. It ran 29 cases and 271 checks in 1871 s of CPU on two cores. Four standby cases (search 1, pair high, coarse up and trim down) could not run, because the model's time step collapsed to below 1 ps after the divider's second release and the runs passed 2 to 10 minutes of CPU against about 40 s for a finished case. Each counts as a failed check. The closure and pump start cases failed on a wrong expectation of the bench, which has been corrected, and their saved waveforms pass the corrected checks. Every other check passed. With the band search comparison inverted, the same bench failed 12 checks in the startup and band0 cases, and band15 could not run for the same collapse. No signoff run of the bench has been made yet.

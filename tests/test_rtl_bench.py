@@ -1,0 +1,114 @@
+# ----------------------------------------------------------------------------
+# test_rtl_bench.py    logic bench helpers on known inputs
+# ----------------------------------------------------------------------------
+import importlib.util
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from design import calibration, logic
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def square(rises, falls, stop=100e-9, step=0.1e-9, edge=50e-12):
+    time = np.arange(0, stop, step)
+    wave = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        wave += np.clip((time - rise) / edge + 0.5, 0, 1) - np.clip((time - fall) / edge + 0.5, 0, 1)
+    return time, VDD * wave
+
+
+# ----------------------------------------------------------------------------
+# Edges and levels
+# ----------------------------------------------------------------------------
+def test_edges_of_a_known_pulse_train():
+    time, wave = square([10e-9, 40e-9], [25e-9, 70e-9])
+    assert logic.edges(time, wave, VDD) == pytest.approx([10e-9, 40e-9], abs=5e-12)
+    assert logic.edges(time, wave, VDD, rising=False) == pytest.approx([25e-9, 70e-9], abs=5e-12)
+
+
+def test_levels_before_and_after_an_edge():
+    time, wave = square([10e-9], [60e-9])
+    assert not logic.level_at(time, wave, 9.9e-9, VDD)
+    assert logic.level_at(time, wave, 10.1e-9, VDD)
+    assert not logic.level_at(time, wave, 60.1e-9, VDD)
+
+
+def test_time_outside_the_run_fails():
+    time, wave = square([10e-9], [60e-9])
+    with pytest.raises(logic.LogicError, match="outside the run"):
+        logic.level_at(time, wave, 200e-9, VDD)
+
+
+def test_garbled_waveform_fails():
+    with pytest.raises(logic.LogicError):
+        logic.edges(np.arange(10.0), np.zeros(9), VDD)
+
+
+# ----------------------------------------------------------------------------
+# Bench arithmetic
+# ----------------------------------------------------------------------------
+def test_step_table_follows_the_sequencer():
+    module = bench()
+    table = {name: (start, length) for name, start, length in module.steps()}
+    assert table["vvar wait"] == (5, module.VVAR_WAIT)
+    search = module.SETTLE + module.SEARCH_WINDOW
+    assert table["search 8"][0] == 5 + module.VVAR_WAIT + module.SETTLE
+    assert table["pair low"][0] == table["search 8"][0] + 4 * search
+    trim = module.SETTLE + module.TRIM_WINDOW
+    assert table["closure"][0] == table["trim up"][0] + 2 * trim + 16
+
+
+def test_trim_target_scales_with_the_window():
+    module = bench()
+    assert module.TRIM_TARGET == round(2574 * module.TRIM_WINDOW / 8192)
+    writes = {address: data for _, address, data in module.setup_writes()}
+    assert writes[module.TARGET] == module.TRIM_TARGET
+    assert writes[module.SEARCH] == module.SEARCH_WINDOW
+
+
+def test_moved_tables_put_the_target_in_the_end_bands():
+    module = bench()
+    fit = json.loads((CASES / "loop_fit_tt.json").read_text())
+    assert module.expected(module.target_in_band(fit, 0)).band == 0
+    assert module.expected(module.target_in_band(fit, 15)).band == 15
+    assert module.expected(module.outside_every_band(fit)).failed
+
+
+def test_deck_edit_that_finds_nothing_fails():
+    module = bench()
+    with pytest.raises(module.BenchError, match="matched 0 times"):
+        module.edit("Vdd vdd 0 1.8\n", r"^Vcntl\s+ref_cntl\s+0\s+0\s*$", "")
+
+
+def test_codes_are_read_from_bit_waves():
+    module = bench()
+    time = np.linspace(0, 200e-9, 2001)
+    high, low = np.full_like(time, VDD), np.zeros_like(time)
+    bits = {"band": 6, "trim": 9, "tap": 15}
+    waves = {f"v({name}{bit})": high if (code >> bit) & 1 else low
+             for name, code in bits.items() for bit in range(4)}
+    run = module.Run(time, waves, VDD)
+    assert run.codes(5) == (6, 9, 15)
+
+
+def test_checks_count_and_name_failures():
+    module = bench()
+    check = module.Checks("case")
+    check(True, "fine")
+    check.near(105, 100, 1, "wait")
+    check.near(None, 100, 1, "missing")
+    assert check.count == 3
+    assert check.failed == ["case: wait: 105 against 100", "case: missing: None against 100"]
