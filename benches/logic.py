@@ -41,7 +41,10 @@ JUMP          = 3.2          # counts a window of the reference frequency jump
 OFFSETS_PS    = [-300, -60, -15, 0, 15, 60, 300]   # locked fb edge after the logic's reference edge
 LOCK_LOW      = 0.60         # V, lock voltage after calibration, with the
 LOCK_HIGH     = 1.00         # rule's 0.66 to 0.95 V and the count rounding
-RUN_TIMEOUT   = 600          # s, a guard only; every run is bounded by its cycles
+# A finished run takes about 1.6 ms of CPU a reference cycle. The guard stops
+# a run whose time step has collapsed; every run is bounded by its cycles.
+GUARD_BASE    = 120          # s
+GUARD_CYCLE   = 8e-3         # s a reference cycle
 COSIM_FAULTS  = r"event is in the past|impossible delay|queue overflow|requested output in the past"
 
 # register addresses and control bits
@@ -153,7 +156,8 @@ def simulate(fit, scenario, workdir, osdi, library, skew=0.0, jump_cycle=None):
                     f"cntl_array=[0 1] freq_array=[{deck.FREF:.6g} {high:.9g}]")
         text = edit(text, r"^Vcntl\s+ref_cntl\s+0\s+0\s*$",
                     f"Vcntl   ref_cntl 0 pwl(0 0 {at:.6e} 0 {at + 1e-9:.6e} 1)")
-    _, log = spice.run(text, workdir, scenario.name, timeout=RUN_TIMEOUT)
+    guard = GUARD_BASE + GUARD_CYCLE * scenario.stop / deck.PERIOD
+    _, log = spice.run(text, workdir, scenario.name, timeout=guard)
     broken = [line for line in log.splitlines() if re.search(COSIM_FAULTS, line, re.IGNORECASE)]
     if broken:
         raise BenchError(f"{scenario.name}: logic and analog time fell out of step: {broken[0]}")
