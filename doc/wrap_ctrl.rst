@@ -32,7 +32,7 @@ The logic has three clock domains. The free 100 MHz reference clocks only the re
 
 Three signals cross between domains and no others do. rst_n is asserted at once and released through two flops of the free reference. standby passes two flops of the free reference, and the gate opens again as soon as the synchronised request falls. The fb count is an 18-bit Gray code that changes by one bit an edge, so it is sampled through a two-flop synchroniser at any time and decoded to binary in the logic's domain. A window count is the difference between the decoded values sampled at the window's two ends, which carry the same three-cycle delay. The fb counter's reset is released while div32 holds fb still, because div_rst resets high.
 
-Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. No path runs from an input port to an output port, because in d_cosim an output that followed an input at once (reg_rdata from reg_addr in the first cut) made ngspice drop register writes. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier.
+Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. Apart from ref_pfd, which is the gated reference itself, no path runs from an input port to an output port, because in d_cosim an output that followed an input at once (reg_rdata from reg_addr in the first cut) made ngspice drop register writes. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier.
 
 Generic synthesis in yosys 0.69 (read_slang and synth, the gate as a black box, no Liberty) gave 455 flip-flops, one clock gate and no latch. tests/test_rtl_synth.py repeats that run.
 

@@ -77,9 +77,9 @@ module wrap_regs (
                 endcase
         end
 
-    // Read data is registered, so that no path runs from an input port to an
-    // output port. d_cosim dropped register writes while reg_rdata followed
-    // reg_addr combinationally.
+    // Read data is registered, so that no input reaches an output at once.
+    // d_cosim dropped register writes while reg_rdata followed reg_addr
+    // combinationally.
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
             reg_rdata <= '0;
