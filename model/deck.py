@@ -137,7 +137,7 @@ class Scenario:
     ref_step: float = 0.0
     step_cycle: int = 0
     save: list = None
-    max_step: float = 4e-9
+    max_step: float = 3e-9
     stop_when: str = None
 
 
