@@ -3,11 +3,11 @@
 # ----------------------------------------------------------------------------
 """Model decks of WRAP from a fit dict and a scenario.
 
-The deck holds the tabulated oscillator with its divider (model/vco_div.va),
-the fitted detector and pump (model/cp_fitted.sp), the filter at the fit's
-values and, with logic, wrap_ctrl through d_cosim and Verilator. Without
-logic the codes are fixed and the enables come from sources, which is the
-form the loop bench's step comparison uses.
+The deck holds the tabulated oscillator with its divider and the detector's
+phase error (model/vco_div.va), the fitted pump (model/cp_fitted.sp), the
+filter at the fit's values and, with logic, wrap_ctrl through d_cosim and
+Verilator. Without logic the codes are fixed and the enables come from
+sources, which is the form the loop bench's step comparison uses.
 
 Times are in seconds. Reference edges are at REF_START + k / FREF, and the
 detector sees them LOGIC_DELAY later, after the logic's clock gate; div_rst
