@@ -35,9 +35,8 @@ COLD_MARGIN    = 8192        # reference cycles past the longest calibration
 
 # Wall-time guards against a hung solver only; the runs are bounded by their
 # cycle counts and take about 80 s and 1 s.
-COLD_TIMEOUT   = 400
-RELOCK_TIMEOUT = 60
-MAX_STEPS      = (3e-9, 2e-9)    # s, tried in turn
+COLD_TIMEOUT   = 600
+RELOCK_TIMEOUT = 120
 COSIM_FAULTS   = r"event is in the past|impossible delay|queue overflow|requested output in the past"
 
 # register addresses
@@ -85,23 +84,13 @@ def cold_cycles(registers):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-def simulate(fit, scenario, workdir, osdi, library, columns, timeout, log):
-    # A co-simulation run has hung at a logic output edge (ss_hot at a 4 ns
-    # step, at 445.495 us of the cold start) where 3 ns and 2 ns steps pass,
-    # so a run that stops making progress is tried again at the next step.
-    for attempt, step in enumerate(MAX_STEPS):
-        scenario.max_step = step
-        path = deck.write(fit, scenario, workdir, osdi=osdi, library=library)
-        try:
-            _, text = spice.run(path.read_text(), workdir, scenario.name, timeout=timeout)
-            break
-        except spice.SpiceError as exc:
-            if "ran past" not in str(exc) or attempt == len(MAX_STEPS) - 1:
-                raise
-            log.write(f"{scenario.name}: no progress at a {step * 1e9:g} ns step; run again\n")
-    # The logic runs ahead of a time step that the analog solver then
-    # shortens at a release or enable edge. That is harmless while no logic
-    # input falls in the gap, which d_cosim reports as an event in the past.
+def simulate(fit, scenario, workdir, osdi, library, columns, timeout):
+    path = deck.write(fit, scenario, workdir, osdi=osdi, library=library)
+    _, text = spice.run(path.read_text(), workdir, scenario.name, timeout=timeout)
+
+    # The logic can run ahead of a time step that the analog solver then
+    # shortens. That is harmless while no logic input falls in the gap,
+    # which d_cosim reports as an event in the past.
     lines = text.splitlines()
     broken = [line for line in lines if re.search(COSIM_FAULTS, line, re.IGNORECASE)]
     if broken:
@@ -118,7 +107,7 @@ def cold_start(fit, registers, workdir, osdi, library, log):
                              taps_settled=False, vctrl=0.0, save=COLD_SAVE,
                              stop_when=f"v(lock) > {vdd * 0.6:.3f}")
     names = [name[2:-1] for name in COLD_SAVE]
-    (t, columns), behind = simulate(fit, scenario, workdir, osdi, library, names, COLD_TIMEOUT, log)
+    (t, columns), behind = simulate(fit, scenario, workdir, osdi, library, names, COLD_TIMEOUT)
     when, vctrl = measure.lock_point(t, columns["lock"], columns["vtune"], vdd)
     codes = {name: measure.code_at(t, [columns[f"{name}{bit}"] for bit in range(4)], when, vdd)
              for name in ("band", "trim", "tap")}
@@ -140,7 +129,7 @@ def relock(fit, codes, workdir, osdi, library, log):
         standby=[(STANDBY_AT, WAKE_AT)], vctrl=vdd * (8 + codes["tap"]) / 32,
         taps_settled=True, phase_error=PHASE_ERROR, save=RELOCK_SAVE)
     names = [name[2:-1] for name in RELOCK_SAVE]
-    (t, columns), behind = simulate(fit, scenario, workdir, osdi, library, names, RELOCK_TIMEOUT, log)
+    (t, columns), behind = simulate(fit, scenario, workdir, osdi, library, names, RELOCK_TIMEOUT)
     wake = deck.stimulus_rows(scenario)
     wake = [time for time, level in wake if level["standby"] == 0 and time > 0][-1]
     enable = measure.rising_edge(t, columns["en_pfd"], vdd, after=wake)

@@ -30,7 +30,7 @@ PERIOD      = 1 / FREF
 NDIV        = 32
 REF_START   = 5e-9          # first reference rising edge, d_osc's half period
 BRIDGE_IN   = 1e-12         # adc_bridge delay, the least it takes
-COSIM_DELAY = 200e-12       # wrap_ctrl clock to output
+COSIM_DELAY = 4.5e-9        # wrap_ctrl clock to output, above any time step
 BRIDGE_RISE = 50e-12        # dac_bridge ramp of every logic output
 LOGIC_DELAY = BRIDGE_IN + COSIM_DELAY + BRIDGE_RISE / 2
 WIRE        = 20e-15        # wire load on cpout and vtune, as in wrap_top
@@ -117,7 +117,7 @@ class Scenario:
     step_cycle    reference cycle of the step
     save          vectors written to NAME.dat, time first
     max_step      largest time step, s; under fb's shortest half period, so
-                  that the logic sees every fb edge
+                  that the logic sees every fb edge, and under COSIM_DELAY
     stop_when     condition that ends the run early, for example
                   "v(lock) > 0.9"; stop still bounds the run
     """
@@ -137,7 +137,7 @@ class Scenario:
     ref_step: float = 0.0
     step_cycle: int = 0
     save: list = None
-    max_step: float = 3e-9
+    max_step: float = 4e-9
     stop_when: str = None
 
 
@@ -332,6 +332,11 @@ def write(fit, scenario, workdir, osdi=None, library=None):
     _check(fit)
     if scenario.stop <= 0 or scenario.max_step <= 0:
         raise DeckError("stop and max_step must be positive")
+    # d_cosim cuts back an analog step that ends more than its delay after
+    # a logic output. The cut has hung whole runs (ss_hot and ff_cold cold
+    # starts, with a 200 ps delay), so the delay is kept above every step.
+    if scenario.logic and scenario.max_step >= COSIM_DELAY:
+        raise DeckError(f"max_step must stay below the logic's {COSIM_DELAY * 1e9:g} ns delay")
     osdi = Path(osdi).resolve() if osdi else build_osdi(workdir)
     vdd = float(fit["vdd"])
     step_time = ref_edge(scenario.step_cycle) + LOGIC_DELAY if scenario.ref_step else 0.0

@@ -175,3 +175,10 @@ def test_logic_takes_override_codes_and_wakes(tmp_path):
     assert codes == {"band": 5, "trim": 9, "tap": 11}
     # about pump_wait (100 cycles) between wake and the detector
     assert 0.9e-6 < enable - wake < 1.2e-6
+
+
+def test_logic_deck_keeps_its_step_below_the_logic_delay(tmp_path):
+    scenario = deck.Scenario(name="slow", stop=1e-6, max_step=deck.COSIM_DELAY)
+    with pytest.raises(deck.DeckError):
+        deck.write(FIT, scenario, tmp_path, osdi=tmp_path / "none.osdi",
+                   library=tmp_path / "none.so")
