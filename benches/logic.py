@@ -29,7 +29,8 @@ VVAR_WAIT     = 64
 PUMP_WAIT     = 96
 SEARCH_WINDOW = 512
 TRIM_WINDOW   = 2048
-TRIM_TARGET   = round(calibration.TRIM_TARGET * TRIM_WINDOW / calibration.TRIM_WINDOW)
+TRIM_TARGET   = round(logic.register_default("trim_target") * TRIM_WINDOW
+                      / logic.register_default("trim_window"))
 LOCK_WINDOWS  = 4
 SETTLE        = 256
 WAKE_MIN      = 16

@@ -232,3 +232,13 @@ def level_at(time, wave, t, vdd):
     if not time[0] <= t <= time[-1]:
         raise LogicError(f"time {t:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
     return bool(np.interp(t, time, np.asarray(wave, dtype=float)) > vdd / 2)
+
+
+def register_default(name, path=RTL / "wrap_regs.sv"):
+    """Reset value of a length register, read from the register block's source."""
+    pattern = re.compile(rf"localparam\s+logic\s*\[15:0\]\s*{name.upper()}_DEFAULT\s*=\s*16'd(\d+)\s*;")
+    path = Path(path)
+    match = pattern.search(path.read_text()) if path.is_file() else None
+    if not match:
+        raise LogicError(f"{path.name}: no default for {name}")
+    return int(match.group(1))

@@ -129,8 +129,8 @@ The registers are listed in the following table. Reset sets every register to it
      - Count window of each fine trim measurement
    * - 5
      - trim_target
-     - 2574
-     - Level times count difference that gives fc = 2.0 MHz (section 4.3). The value is a placeholder for a pump gain of 0.8.
+     - 2406
+     - Level times count difference that gives fc = 2.0 MHz (section 4.3)
    * - 6
      - lock_windows
      - 16
@@ -221,7 +221,7 @@ where g is the dynamic gain of detector and pump against the ideal Icp/(2 pi), K
 
    fc = g x level x D x f_ref x (I_unit / I_ref) x (R1 / R_rep) / (4 pi x W)
 
-I_ref is a copy of the pump's unit current and R_rep is a res_high_po replica of R1, so both ratios are 1 and trim_target = level x D = 4 pi x W x fc / (g x f_ref). At W = 8192, fc = 2.0 MHz and f_ref = 100 MHz this is 2059 / g. The default 2574 is the value for g = 0.8. It stays a placeholder until the model's fit gives g at tt. A bench that shortens trim_window must scale trim_target by the same factor.
+I_ref is a copy of the pump's unit current and R_rep is a res_high_po replica of R1, so both ratios are 1 and trim_target = level x D = 4 pi x W x fc / (g x f_ref). At W = 8192, fc = 2.0 MHz and f_ref = 100 MHz this is 2059 / g. The model fitted at tt in the logic bench's run under signoff sim gave g = 0.856, so the default is 2406. Until then it was 2574, a placeholder for g = 0.8. The bandwidth row of the model bench measures the crossing that this target gives. A bench that shortens trim_window must scale trim_target by the same factor.
 
 4.4 Loop closure and lock detection
 -----------------------------------
@@ -314,7 +314,7 @@ The sequence bench (rtl/tb/ctrl_tb.sv) closes the loops around a behavioural osc
 
 The same run of the sequence bench on a copy with the band search comparison inverted (tests/faults/wrap_ctrl_band_compare.patch) failed every case that it ran.
 
-The logic bench (benches/logic.py, signoff bench logic) runs the reset test, fits the model at tt from the block benches, and closes the loops around that model in ngspice with wrap_ctrl in d_cosim through Verilator and the kit's gate model. The taps start settled and register writes after reset shorten the lengths to vvar_wait 64, search_window 512, trim_window 2048 with trim_target 644, and lock_windows 4. The expected codes come from design/calibration.py, which repeats the sequencer's arithmetic on the fitted table, so band must match exactly and tap and trim within one code. It prints failures, cases and reset_unknowns. The cases are listed in the following table.
+The logic bench (benches/logic.py, signoff bench logic) runs the reset test, fits the model at tt from the block benches, and closes the loops around that model in ngspice with wrap_ctrl in d_cosim through Verilator and the kit's gate model. The taps start settled and register writes after reset shorten the lengths to vvar_wait 64, search_window 512, trim_window 2048 with trim_target scaled by the same factor (644 from 2574 in the runs below), and lock_windows 4. The expected codes come from design/calibration.py, which repeats the sequencer's arithmetic on the fitted table, so band must match exactly and tap and trim within one code. It prints failures, cases and reset_unknowns. The cases are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -339,4 +339,4 @@ The logic bench (benches/logic.py, signoff bench logic) runs the reset test, fit
    * - standby (15 cases)
      - standby in the vvar wait, oscillator start, each band search step and neighbour count, each coarse and fine trim count, closure, pump start and lock, with the checks of the sequence bench except the stopped ref_pfd, which stays inside the d_cosim wrapper
 
-One run of the bench has been made, outside signoff, with the fit read from tests/cases/loop_fit_tt.json (model fitted at tt) in place of a fresh fit. It ran 29 cases and 271 checks in 1871 s of CPU on two cores. Four standby cases (search 1, pair high, coarse up and trim down) could not run, because the model's time step collapsed to below 1 ps after the divider's second release and the runs passed 2 to 10 minutes of CPU against about 40 s for a finished case. Each counts as a failed check. The closure and pump start cases failed on a wrong expectation of the bench, which has been corrected, and their saved waveforms pass the corrected checks. Every other check passed. With the band search comparison inverted, the same bench failed 12 checks in the startup and band0 cases, and band15 could not run for the same collapse. No signoff run of the bench has been made yet.
+The bench was run once under signoff sim (signoff sim signoff/wrap.toml logic, model fitted at tt in that run, trim_target 644 from 2574). It printed failures = 4, cases = 29 and reset_unknowns = 0, with 259 checks in 2444 s of CPU and 1253 s of wall time on two cores, the fit included. The four failures are the standby cases in search 1, pair high, coarse up and trim down, which could not run. In each the model's time step collapsed to below 1 ps at the divider's second release after wake, and the run passed its guard of 120 s plus 8 ms a reference cycle, against about 40 s of CPU for a finished case. Every other check passed. An earlier run outside signoff, with the fit read from tests/cases/loop_fit_tt.json, stalled in the same four cases and passed the rest. With the band search comparison inverted, the bench (outside signoff, same fit file, three cases) failed 12 checks in the startup and band0 cases, and band15 could not run for the same collapse.

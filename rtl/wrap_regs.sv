@@ -34,13 +34,13 @@ module wrap_regs (
 
     // defaults
     // pump_wait covers the pump's wake (pump_wake row, at most 75 % of it).
-    // trim_target holds a placeholder for a pump gain of 0.8 until the fit
-    // gives the gain at tt.
+    // trim_target is 2059 / g for the detector and pump gain g = 0.856 of the
+    // model fitted at tt.
     localparam logic [15:0] VVAR_WAIT_DEFAULT     = 16'd32768;
     localparam logic [15:0] PUMP_WAIT_DEFAULT     = 16'd96;
     localparam logic [15:0] SEARCH_WINDOW_DEFAULT = 16'd2048;
     localparam logic [15:0] TRIM_WINDOW_DEFAULT   = 16'd8192;
-    localparam logic [15:0] TRIM_TARGET_DEFAULT   = 16'd2574;
+    localparam logic [15:0] TRIM_TARGET_DEFAULT   = 16'd2406;
     localparam logic [15:0] LOCK_WINDOWS_DEFAULT  = 16'd16;
 
     logic write_control;

@@ -73,7 +73,9 @@ def test_step_table_follows_the_sequencer():
 
 def test_trim_target_scales_with_the_window():
     module = bench()
-    assert module.TRIM_TARGET == round(2574 * module.TRIM_WINDOW / 8192)
+    assert logic.register_default("trim_window") == 8192
+    target = logic.register_default("trim_target")
+    assert module.TRIM_TARGET == round(target * module.TRIM_WINDOW / 8192)
     writes = {address: data for _, address, data in module.setup_writes()}
     assert writes[module.TARGET] == module.TRIM_TARGET
     assert writes[module.SEARCH] == module.SEARCH_WINDOW
@@ -85,6 +87,14 @@ def test_moved_tables_put_the_target_in_the_end_bands():
     assert module.expected(module.target_in_band(fit, 0)).band == 0
     assert module.expected(module.target_in_band(fit, 15)).band == 15
     assert module.expected(module.outside_every_band(fit)).failed
+
+
+def test_register_default_without_a_value_fails(tmp_path):
+    path = tmp_path / "wrap_regs.sv"
+    path.write_text("localparam logic [15:0] VVAR_WAIT_DEFAULT = 16'd32768;\n")
+    assert logic.register_default("vvar_wait", path) == 32768
+    with pytest.raises(logic.LogicError, match="no default"):
+        logic.register_default("trim_target", path)
 
 
 def test_deck_edit_that_finds_nothing_fails():

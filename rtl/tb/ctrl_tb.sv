@@ -166,7 +166,7 @@ module ctrl_tb;
     endfunction
 
     function automatic real trim_error(input int code, input real counts);
-        real error = level(code) * counts - 2574.0;
+        real error = level(code) * counts - 2406.0;
         return error < 0 ? -error : error;
     endfunction
 
@@ -183,7 +183,7 @@ module ctrl_tb;
             if (trim_error(code, trim_counts(band, tap)) < best)
                 best = trim_error(code, trim_counts(band, tap));
         check(trim_error(trim, trim_counts(band, tap)) <= best + level(trim),
-              $sformatf("trim %0d, level x counts %.0f against 2574",
+              $sformatf("trim %0d, level x counts %.0f against 2406",
                         trim, level(trim) * trim_counts(band, tap)));
     endtask
 
@@ -370,7 +370,7 @@ module ctrl_tb;
                     2: check(value == 96, "pump_wait default");
                     3: check(value == 2048, "search_window default");
                     4: check(value == 8192, "trim_window default");
-                    5: check(value == 2574, "trim_target default");
+                    5: check(value == 2406, "trim_target default");
                     6: check(value == 16, "lock_windows written after reset");
                     7: check(value == 0, "codes default");
                     8: check(value == {tap, trim, band, loss, lock, cal_fail, cal_valid}, "status");
