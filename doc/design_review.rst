@@ -109,3 +109,93 @@ A second reading of the plan raised three more cases, and all three held. The fi
      - High
      - A calibration-valid flag, cleared by reset and at the start of calibration and set only on success. Wake with the flag clear runs the whole start-up sequence (doc/wrap_ctrl.rst).
      - Logic bench case per calibration state. Pending with wrap_ctrl.
+
+3. Review of the first loop
+===========================
+
+The first transistor loop was read whole (netlists, benches and their measurements) with a few short pump runs and one loop rerun at tt, and the plan was revised and read again. The findings continue the numbering above and are listed in the following table. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - lock_ok counted oscillator edges between fb edges, which is 32 for any working divider, and checked only the sign of the charge. Runs with the oscillator 40 MHz slow, 12.8 MHz slow or the tuning cut all passed.
+     - High
+     - Oscillator cycles are counted between reference edges, the magnitude of the phase error must fall over the ten cycles, and the net charge must reach half of Icp times the summed phase error.
+     - tests/test_lock.py (the three failing runs give 0, a settling run gives 1). lock_typical and lock_corners rows.
+   * - 16
+     - After en or force release the pump's up side took 0.61 to 1.04 us to come within 5 %, so an enabled detector met 16 to 22 MHz of error.
+     - High
+     - The sources stay off in standby and force. The PMOS bias has an eight-unit diode and wider segment switches, so the worst wake is 0.44 to 0.57 us. The detector is enabled pump_wait (96 cycles) after the pump, and relock counts that wait.
+     - cp_wake bench and the pump_wake row (at most 720 ns, every corner). relock row (model).
+   * - 17
+     - Trim cannot see the detector and pump's dynamic gain, 17 to 21 % below Icp, so fc landed at 1.58 to 1.65 MHz.
+     - High
+     - The model fit measures the gain at each corner (0.81 to 0.87 of Icp / 2 pi). trim_target (2406) carries the tt value, derived once in doc/wrap_ctrl.rst.
+     - bandwidth row (model, fitted gain).
+   * - 18
+     - The charge a cycle in the tt loop run falls to zero near -29 ps, while pump_lock_offset reported -10.5 ps. The offset bench drove fb from two small inverters and icp from an ideal source.
+     - High
+     - The loop bench prints its fitted zero-charge phase (zero_charge_ps). Identical input buffers in pfd and an offset bench with fb from div32 and icp from bias are not built yet.
+     - zero_charge_ps printed by the loop bench (-35.4 ps at tt). static_phase_error row, pending.
+   * - 19
+     - The pump switches are single 80 um fingers with about 1 ns of gate time constant against 340 ps pulses.
+     - Medium
+     - Fingers of 10 um or less with matching junction areas. Not built yet.
+     - pending (pump_switch_fingers), then pump_lock_offset and static_phase_error.
+   * - 20
+     - coil_pi's winding resistance does not follow temperature, which takes the tail margin at ss_hot to about 1.7.
+     - Medium
+     - The winding resistance follows the top metal's temperature coefficient. Not built yet.
+     - pending (coil_temperature), then tail_margin.
+   * - 21
+     - vco_design takes the Hopf current at mid-tune only and accepts unsettled transients.
+     - Medium
+     - Worst Hopf current over every band and tuning point, and unsettled transients run longer or counted as misses. Not built yet.
+     - pending (hopf_every_point), then tail_margin and kbm_amplitude.
+   * - 22
+     - Sources left on in force halve the forced offset, and trim runs out of range.
+     - Medium
+     - Sources off in force. A two-stage force amplifier and a cascoded offset current generator hold the offset within 0.71 % of I_unit x R_rep at taps 0, 7 and 15.
+     - cp_wake bench, pump_force_offset (within 2 %) and pump_force_sources_off rows at every corner.
+   * - 23
+     - With lock at 1.096 V the trim forces up to 1.35 V, past the tuning knee, and fc lands at 2.34 to 2.60 MHz.
+     - Medium
+     - The neighbour comparison in band search keeps the band whose lock leaves the trim span below the knee. The model tabulates each band's tuning curve.
+     - bandwidth row (model). The model bench's bandwidth_top_mhz figure with lock forced to the top of the window.
+   * - 24
+     - Override codes cannot set cal_valid, so wake reruns the 328 us start-up, and a relock after a full cold start carries thousands of cycles on the model's phase node.
+     - Medium
+     - A test bit (valid_set) sets cal_valid with the override codes. Relock runs as its own short deck from the override codes and settled taps.
+     - relock row (model). Logic bench register case.
+   * - 25
+     - With vvar_wait shortened the taps are at 57 % of their final value, so a bench that compares codes with an uninterrupted calibration fails on correct logic.
+     - Medium
+     - A model parameter starts the taps settled. Only cold start starts them from zero with the full wait.
+     - Logic bench standby cases in each calibration state. cold_start_vctrl row.
+   * - 26
+     - vco_core has no wire loads inside, and the high edge at ss_hot has about 120 fF a side of margin.
+     - Medium
+     - The drawn core's extraction decides. Not built yet.
+     - pending (layout_vco_core), then output_high and core_high on the extracted core.
+   * - 27
+     - One fb count over 2048 cycles is 1.5625 MHz, not 0.78 MHz.
+     - Low
+     - The logic's thresholds use 1.5625 MHz a count.
+     - Logic bench lock and loss cases.
+   * - 28
+     - Band overlap is computed over 0.35 to 1.35 V while lock is held to 0.4 to 1.3 V.
+     - Low
+     - The vco bench prints the overlap over 0.4 to 1.3 V with its own row. Not built yet.
+     - pending (overlap_lock_window).
+   * - 29
+     - Supply pushing is not measured, and the taps and the tank's centre tap follow vdd (about 110 MHz/V, estimate).
+     - Low
+     - A supply-pushing bench with its figure in the datasheet. Not built yet.
+     - pending (supply_pushing).
