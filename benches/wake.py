@@ -47,7 +47,8 @@ def plot(workdir, corner, relock_us, out):
     bottom.set_xlim(0, origin[-1])
     for axes in (top, bottom):
         axes.grid(True, lw=0.3)
-    top.set_title(f"Relock from standby, model, {corner}: {relock_us:.2f} us to 10 ps", fontsize=9)
+    top.set_title(f"Relock from standby (make wake, model, {corner}): {relock_us:.2f} us to 10 ps",
+                  fontsize=9)
     figure.tight_layout()
     figure.savefig(out)
 
