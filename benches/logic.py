@@ -46,6 +46,7 @@ LOCK_HIGH     = 1.00         # rule's 0.66 to 0.95 V and the count rounding
 # a run whose time step has collapsed; every run is bounded by its cycles.
 GUARD_BASE    = 120          # s
 GUARD_CYCLE   = 8e-3         # s a reference cycle
+RETRY_STEP    = 2e-9         # s, largest time step of a run tried again
 COSIM_FAULTS  = r"event is in the past|impossible delay|queue overflow|requested output in the past"
 
 # register addresses and control bits
@@ -158,7 +159,15 @@ def simulate(fit, scenario, workdir, osdi, library, skew=0.0, jump_cycle=None):
         text = edit(text, r"^Vcntl\s+ref_cntl\s+0\s+0\s*$",
                     f"Vcntl   ref_cntl 0 pwl(0 0 {at:.6e} 0 {at + 1e-9:.6e} 1)")
     guard = GUARD_BASE + GUARD_CYCLE * scenario.stop / deck.PERIOD
-    _, log = spice.run(text, workdir, scenario.name, timeout=guard)
+    try:
+        _, log = spice.run(text, workdir, scenario.name, timeout=guard)
+    except spice.SpiceError as exc:
+        # A co-simulation run that stops making progress at one time step
+        # can pass at a shorter one, as in the model bench.
+        if "ran past" not in str(exc) or scenario.max_step <= RETRY_STEP:
+            raise
+        scenario.max_step = RETRY_STEP
+        return simulate(fit, scenario, workdir, osdi, library, skew, jump_cycle)
     broken = [line for line in log.splitlines() if re.search(COSIM_FAULTS, line, re.IGNORECASE)]
     if broken:
         raise BenchError(f"{scenario.name}: logic and analog time fell out of step: {broken[0]}")
