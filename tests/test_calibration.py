@@ -32,7 +32,7 @@ def test_linear_table_by_hand():
     # centre tap 0.84375 V: band 7 counts 2052, band 8 2027, so band 7 stays
     # (8 x 21 > 3 x 25); residual -4 against a coarse difference of 37 puts
     # the tap one step down (6, 0.7875 V); the trim difference there is 150
-    # and 18 x 150 = 2700 is nearest 2574, code 9
+    # and 16 x 150 = 2400 is nearest 2406, code 8
     result = calibration.calibrate(linear_fit())
     assert result.failed == ""
     assert result.visited[:4] == [8, 4, 6, 7]
@@ -40,7 +40,7 @@ def test_linear_table_by_hand():
     assert result.counts["residual"] == -4
     assert result.counts["coarse_diff"] == 37
     assert result.counts["trim_diff"] == 150
-    assert (result.band, result.tap, result.trim) == (7, 6, 9)
+    assert (result.band, result.tap, result.trim) == (7, 6, 8)
     assert result.tap_voltage == pytest.approx(0.7875)
     assert calibration.lock_voltage(linear_fit(), 7) == pytest.approx(0.80, abs=1e-6)
 
@@ -76,7 +76,7 @@ def test_trim_follows_the_gain():
 def test_fit_of_the_tt_run():
     fit = json.loads((CASES / "loop_fit_tt.json").read_text())
     result = calibration.calibrate(fit)
-    assert (result.band, result.trim, result.tap) == (7, 9, 7)
+    assert (result.band, result.trim, result.tap) == (7, 8, 7)
     assert calibration.lock_voltage(fit, 7) == pytest.approx(0.828, abs=0.002)
 
 
