@@ -119,16 +119,8 @@ def build_deck(header, netlist, vdd, volts, plates, probes=()):
         lines += inverter(f"{name}2", f"{name}_mid", name, 1)
     lines += ["Cw_ref ref 0 20f", "Cw_fb fb 0 20f"]
 
-    # The detector is held in reset until a nanosecond before the first
-    # reference edge. Left to the operating point it can start with dn high,
-    # which pulls the filter down before the first measured block.
-    lines += [f"Ven en_src 0 pwl(0 0 {START - 1e-9:.3e} 0 {START - 1e-9 + EDGE:.3e} {vdd:g})"]
-    lines += inverter("en1", "en_src", "en_mid", 1)
-    lines += inverter("en2", "en_mid", "en_pfd", 1)
-    lines += ["Cw_en_pfd en_pfd 0 5f"]
-
     # detector and pump at code 8
-    lines += ["Xpfd ref fb up upb dn dnb en_pfd vdd 0 pfd"]
+    lines += ["Xpfd ref fb up upb dn dnb vdd vdd 0 pfd"]
     lines += [f"Cw_{pin} {pin} 0 5f" for pin in ("up", "upb", "dn", "dnb")]
     lines += ["Vbias vbias 0 {vdd}", f"Iicp vbias iref {I_UNIT:g}", "Cw_iref iref 0 20f",
               "Vlow low 0 0", "Vhigh high 0 {vdd}"]
@@ -142,6 +134,13 @@ def build_deck(header, netlist, vdd, volts, plates, probes=()):
     lines += ["Xlf out vtune 0 loop_filter", f"Cw_vtune vtune 0 {WIRE:g}"]
     start = {"out", "vtune", "xcp.dum"} | {node for _, node, _, _ in plates}
     lines.append(".ic " + " ".join(f"v({node})={volts:g}" for node in sorted(start)))
+
+    # Both flip-flops start reset. Left to the operating point the detector
+    # can start with dn high, which pulls the filter down before the first
+    # measured block and biases the gain.
+    reset = {"xpfd.q_u": 0, "xpfd.q_d": 0, "xpfd.qb_u": vdd, "xpfd.qb_d": vdd,
+             "up": 0, "dn": 0, "upb": vdd, "dnb": vdd}
+    lines.append(".ic " + " ".join(f"v({node})={level:g}" for node, level in reset.items()))
 
     # plate copies charged by 1 pC, to read each capacitance at this corner
     for name, _, w, l in plates:
