@@ -1413,3 +1413,223 @@ error does not move can still pass. The detector and pump benches at every
 corner are where the offset must be found, because with the behavioural
 pump and the transistor detector the same deck corrected at every corner
 (table above).
+
+
+Pump wake and force
+===================
+
+Every figure below comes from ``benches/cp_wake.py`` or ``benches/cp_codes.py``
+on the schematic of ``circuits/cp.sp``, run by ``signoff sim`` at the named
+corner.
+
+Probe pulses moved the pump output
+----------------------------------
+
+Cause
+   The first wake deck drove up and dn with 1 ns pulses every 10 ns to read
+   the currents. While the up side lagged, the output fell from 0.84 V to
+   0.15 V (tt, code 8), so the currents were read far from the lock voltage.
+
+Fix
+   The pump is measured idle, as it is during the real wait with the detector
+   disabled, and each side's current is read from its two steering switches.
+
+Up side starved after en or force release
+-----------------------------------------
+
+Cause
+   One 83 uA unit charged about 120 pF of source gate from vdd, and the
+   segment gate switches (1/2 um) added about 130 ns of RC at ss_hot. The
+   down side was as slow, because it draws from dum, which the amplifier
+   cannot hold while the up side lags (0.80 us at tt code 8 after en). The
+   worst wake was 1.14, 1.33 and 1.04 us at tt, ss_hot and ff_cold.
+
+Fix
+   The NMOS copy and the PMOS diode are eight units each (a four-unit diode
+   gave 0.66 us at tt), and the gate switches grow with their segment. The
+   worst wake is 0.50, 0.57 and 0.44 us, under the 720 ns of the pump_wake
+   row (pump_wait of 96 cycles less 25 %). The pump draws 0.58 mA more while
+   running (cp_codes supply_idle 1.72 to 2.30 mA at tt) and nothing more in
+   standby.
+
+Forced offset short of I_unit x R_rep
+-------------------------------------
+
+Cause
+   The single-stage dummy-branch amplifier has a gain near 30, and its output
+   swings by the 0.22 V offset, which left the offset about 3 % short. Plain
+   unit copies for the offset currents lost another 1 to 2.4 % (NMOS copies
+   at 0.45 V of drain at tap 0, PMOS copies from pbias at 0.64 V against
+   0.73 V). The offset was 7.4 to 11.4 % short over the corners.
+
+Fix
+   Longer amplifier devices (inputs L = 1, loads L = 2) gave -5.9, -9.8 and
+   -5.0 % and were dropped. One two-stage amplifier for both lock and force
+   held the offset within 2.3 %, but it also held dum within 2 mV of out in
+   lock, which moved the zero-charge phase at 1.1 V from 9.9 to -38.6 ps,
+   because the old amplifier's -32 mV offset is part of the lock charge
+   balance. The kept design has a separate two-stage force amplifier (gain
+   above 450, Miller capacitor with a nulling resistor) with its own lvt
+   output switch, and an offset current generator whose unit copy has its
+   drain held at the diode's voltage, with wide-swing cascode mirrors. The
+   lock amplifier is unchanged and off while forced. The offset is within
+   0.71 % at taps 0, 7 and 15 and codes 0, 8 and 15 at every corner. A clamp
+   on the force amplifier's first stage drew 116 uA at tt in standby and was
+   removed.
+
+Standard-threshold force switches
+---------------------------------
+
+Cause
+   Both devices of the force transmission gate (4/0.15 and 8/0.15) sat near
+   threshold around 1.07 V. The plus step took 2.99 us to reach 99 % at tt,
+   and at ss, 1.71 V, -40 C the forced node crept from 0.84 to 0.93 V over
+   7.5 us (doc/crossings.rst).
+
+Fix
+   lvt devices of 16/0.15 and 32/0.35 in 8 um fingers. The plus step settles
+   in 1.16 us at tt. The cold crossing has not been rerun.
+
+Detector started with dn high in the offset bench
+-------------------------------------------------
+
+Cause
+   After the force amplifier was added, the operating point of the offset
+   bench started the detector with dn high. The filter was pulled down before
+   the first measured block, which read -65.4 fC against -49.8 fC at -40 ps,
+   and the fitted gain rose from 180 to 205 uA/rad at tt. The model fit took
+   that gain (0.975 of Icp / 2 pi) and the model's bandwidth read 2.57 MHz.
+
+Fix
+   The bench starts both flip-flops reset by initial condition. An enable
+   ramp was tried first and stopped the ss_hot run at 0.6 V on a time step.
+   The gain is 180.1 uA/rad at tt again.
+
+
+Fitted model
+============
+
+Figures below come from ``make model-fit`` and the model bench
+(``signoff sim signoff/wrap.toml model``), model or schematic as named.
+
+Single-point AC vectors
+-----------------------
+
+Cause
+   In ngspice 45 ``ac lin 2 1e6 1e7`` gave one data row, and a single-point
+   AC vector is a scalar, so indexing it failed in the filter fit.
+
+Fix
+   One ``ac lin 1 f f`` run for each frequency, read without an index.
+
+Smooth behavioural detector lost charge
+---------------------------------------
+
+Cause
+   The first model detector held each flip-flop on a 5 ps state node driven
+   by B-sources. At time steps of 20 ps to 1 ns it lost 10 to 20 % of the
+   charge, and one case read a 100 ps error as 2.28 ns of dn.
+
+Fix
+   The oscillator model computes the detector's phase error itself, and the
+   pump delivers the mean charge a cycle from it with the fitted gain, zero-
+   charge phase, range and wake. The reset pulse then shapes only the ripple
+   and is not modelled.
+
+Reference and fb edges set the time step
+----------------------------------------
+
+Cause
+   An analog reference pulse with 1 ps edges cost about 60 time points a
+   cycle, 20 fF on fb behind 50 ohm rang under trap (36 points a cycle), and
+   an adc_bridge on fb arrived 45 to 77 ps late on average.
+
+Fix
+   The reference is a digital d_osc clock, fb has no wire capacitance in the
+   model deck and is only counted by the logic. The cold start takes about
+   5 points a cycle.
+
+Logic thresholds divided by the supply
+--------------------------------------
+
+Cause
+   Thresholds written as V / V(vdd) divided by zero at the first Newton
+   iteration and gave nan.
+
+Fix
+   Thresholds are written as V - vdd / 2 with a slope.
+
+Co-simulation stalls
+--------------------
+
+Cause
+   Digital and analog nodes of the same name (div_rst, hold, cal_valid) gave
+   unknown states and a hang at reset release. ngspice's Verilator shim
+   tests output bits with a 32-bit shift, so bits above 30 read wrongly. A
+   floor() inside a tracked node hung the ff_cold relock, and a continuous
+   tracked node hung the ff_cold cold start. Where a logic output fell more
+   than the co-simulation delay before the end of an analog step, the step
+   was cut back, and ss_hot hung at 445.5 us.
+
+Fix
+   Digital nodes carry the suffix _d. The output vector is 26 bits, and
+   reg_rdata and ref_pfd stay inside the wrapper. The whole-cycle offset
+   comes from the held release time, with no extra node. wrap_ctrl's outputs
+   arrive 4.5 ns after the clock, above every time step, and the deck writer
+   refuses a larger step. wrdata writes 15 digits, because the default
+   repeated time stamps after 0.33 ms.
+
+Bandwidth high with the placeholder trim target
+-----------------------------------------------
+
+Cause
+   trim_target (2574) assumed a dynamic gain of 0.8. Trim also measures the
+   secant slope over the forced span (130.6 MHz/V at tt) where the loop runs
+   at the local slope at lock (144.5 MHz/V), about 10 % higher. The model
+   bench gave 2.565 MHz at tt with the offset bench's biased gain.
+
+Fix
+   trim_target is 2406, from the gain of 0.856 fitted at tt
+   (doc/wrap_ctrl.rst). The model bench gives 2.047 MHz at tt and 1.880 MHz
+   at ff_cold.
+
+
+Lock measurement and settling run
+=================================
+
+Figures below come from ``benches/loop.py`` under ``signoff sim`` at tt.
+
+Whole oscillator edges between reference edges
+----------------------------------------------
+
+Cause
+   Counting oscillator rising edges between reference edges gave 33 in a
+   settling run whenever an oscillator edge crossed a reference edge.
+
+Fix
+   Cycles are counted as whole turns of oscillator phase from the start
+   edge (tests/test_lock.py).
+
+Settling run pumped the filter to 0.05 V
+----------------------------------------
+
+Cause
+   The fitted fb runs from the start of the deck, so the release cycle's fb
+   edge came after the detector was enabled.
+
+Fix
+   The detector is enabled half a cycle after that edge.
+
+fb timing at the default tolerance
+----------------------------------
+
+Cause
+   At ngspice's default tolerance the solver stepped 0.5 ns through the fb
+   driver's edge, and fb moved by -40 to +230 ps from cycle to cycle. Lower
+   chgtol did not help, and reltol 3e-4 still left 20 ps.
+
+Fix
+   reltol 1e-4, as signoff uses, holds fb within 3 ps. The model's fb has a
+   near-sine edge into 1 pF. The model's detector pins are tied low in the
+   settling run, because its state doubled the Newton iterations next to
+   the transistor pump.
