@@ -339,4 +339,4 @@ The logic bench (benches/logic.py, signoff bench logic) runs the reset test, fit
    * - standby (15 cases)
      - standby in the vvar wait, oscillator start, each band search step and neighbour count, each coarse and fine trim count, closure, pump start and lock, with the checks of the sequence bench except the stopped ref_pfd, which stays inside the d_cosim wrapper
 
-The bench was run once under signoff sim (signoff sim signoff/wrap.toml logic, model fitted at tt in that run, trim_target 644 from 2574). It printed failures = 4, cases = 29 and reset_unknowns = 0, with 259 checks in 2444 s of CPU and 1253 s of wall time on two cores, the fit included. The four failures are the standby cases in search 1, pair high, coarse up and trim down, which could not run. In each the model's time step collapsed to below 1 ps at the divider's second release after wake, and the run passed its guard of 120 s plus 8 ms a reference cycle, against about 40 s of CPU for a finished case. Every other check passed. An earlier run outside signoff, with the fit read from tests/cases/loop_fit_tt.json, stalled in the same four cases and passed the rest. After that run the model deck moved wrap_ctrl's outputs to 4.5 ns after the clock, and the bench now runs a stalled case once more at a 2 ns time step, as the model bench does. Outside signoff, with the fit file, standby in search 1, coarse up and trim down then passed at the first attempt and pair high at the second. With the band search comparison inverted, the bench (outside signoff, same fit file, three cases) failed 12 checks in the startup and band0 cases, and band15 could not run for the same collapse.
+The bench was run once under signoff sim (signoff sim signoff/wrap.toml logic, model fitted at tt in that run, trim_target 644 from 2574). It printed failures = 4, cases = 29 and reset_unknowns = 0, with 259 checks in 2444 s of CPU and 1253 s of wall time on two cores, the fit included. The four failures are the standby cases in search 1, pair high, coarse up and trim down, which could not run. In each the model's time step collapsed to below 1 ps at the divider's second release after wake, and the run passed its guard of 120 s plus 8 ms a reference cycle, against about 40 s of CPU for a finished case. Every other check passed. An earlier run outside signoff, with the fit read from tests/cases/loop_fit_tt.json, stalled in the same four cases and passed the rest. After that run the model deck moved wrap_ctrl's outputs to 4.5 ns after the clock, and the bench now runs a stalled case once more at a 2 ns time step, as the model bench does. A second run under signoff sim then printed failures = 0, cases = 29 and reset_unknowns = 0, with 319 checks in 1940 s of CPU and 1111 s of wall time, the fit included. With the band search comparison inverted, the bench (outside signoff, same fit file, three cases) failed 12 checks in the startup and band0 cases, and band15 could not run for the same collapse.
