@@ -1633,3 +1633,69 @@ Fix
    near-sine edge into 1 pF. The model's detector pins are tied low in the
    settling run, because its state doubled the Newton iterations next to
    the transistor pump.
+
+
+Control logic
+=============
+
+Figures below come from the logic bench (``benches/logic.py``, model with
+wrap_ctrl in d_cosim), the Icarus reset test and the Icarus and Verilator
+sequence bench in ``rtl/tb``.
+
+Register writes dropped in co-simulation
+----------------------------------------
+
+Cause
+   reg_rdata followed reg_addr without a register, so an input change moved
+   an output at once. d_cosim then cut the analog step back and dropped the
+   queued inputs, and register writes were lost.
+
+Fix
+   Read data is registered. Apart from ref_pfd, which is the gated reference
+   itself, no input reaches an output without a flip-flop.
+
+First lock window three edges short
+-----------------------------------
+
+Cause
+   The first lock window after the divider's release opened while the count
+   synchroniser still carried the stopped fb count, so it read three edges
+   short and the first window always failed.
+
+Fix
+   The first lock window opens four cycles after release.
+
+Multipliers in the trim searches
+--------------------------------
+
+Cause
+   The first cut compared level x difference against trim_target with 32-bit
+   multipliers, which were the longest paths of the logic.
+
+Fix
+   The nearest-code searches step one code a cycle through an accumulator.
+
+Model time step at the second release after wake
+------------------------------------------------
+
+Cause
+   In 4 of 15 standby cases the model's time step fell below 1 ps at the
+   divider's second release after wake, and which cases stalled depended on
+   exact timing.
+
+Fix
+   The model deck delays wrap_ctrl's outputs by 4.5 ns, and a run that stalls
+   is run once more at a 2 ns time step. The second logic bench run at tt
+   needed that second run in three of 29 cases and ended with no failure.
+
+Asynchronous reset with a stopped clock in simulation
+-----------------------------------------------------
+
+Cause
+   With rst_n low from time 0 and fb not running, the fb counter's flip-flops
+   never left X in RTL simulation, so band ended X in the first sequence run.
+   Icarus 13 also failed on a case statement over a string in a testbench.
+
+Fix
+   The testbenches drive rst_n high and then low, and the string case is an
+   if chain. The hardware is not affected.
