@@ -68,6 +68,20 @@ MODEL_FILES = {"pfd": "pfd_behavioural.sp", "cp": "cp_behavioural.sp",
 COLUMNS = ["ref", "fb", "osc", "ck", "cpout", "zero", "vtune", "ivdd"]
 
 
+# bench drivers
+DRIVER = [
+    "",
+    "* bench drivers, two kit inverters each",
+    ".subckt drive in out vdd vss",
+    "XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "XN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    "XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
+    "XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+    ".ends drive",
+    "",
+]
+
+
 class BenchError(RuntimeError):
     pass
 
@@ -320,16 +334,7 @@ def loop_deck(header, includes, model, osdi, band, vlock, vdd, ref_edge, release
     low = FREF ** -1 / 2 - EDGE
     lines = ["* WRAP loop, ten reference cycles from lock",
              f".include {header}"] + includes
-    lines += [
-        "",
-        "* bench drivers, two kit inverters each",
-        ".subckt drive in out vdd vss",
-        "XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-        "XN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-        "XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
-        "XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
-        ".ends drive",
-        "",
+    lines += DRIVER + [
         "Vip   vdd  0 {vdd}",
         "Vbn   vddb 0 {vdd}",
         f"Vref  refs 0 pulse(0 {{vdd}} {ref_edge - EDGE / 2:.6g} {EDGE:.3g} {EDGE:.3g} "
@@ -557,15 +562,7 @@ def settle_deck(header, netlist, top, card, osdi, codes, vdd, edges, release, st
              f".include {header}",
              f".include {netlist}",
              f".include {top}",
-             "",
-             "* bench drivers, two kit inverters each",
-             ".subckt drive in out vdd vss",
-             "XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-             "XN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             "XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
-             "XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
-             ".ends drive",
-             "",
+             ] + DRIVER + [
              "Vip   vdd  0 {vdd}",
              "Vbn   vddb 0 {vdd}",
              "Vref  refs 0 " + reference_pwl(edges, vdd),
