@@ -310,6 +310,20 @@ xcc        fz      famp    sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 xnfo       famp    force_i dum     vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
 xpfo       famp    forceb  dum     vdd  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
 
+* Off-state clamps. With its tails off every inner node of the force
+* amplifier and the offset generator would float in lock and standby, and
+* the loop's operating point at ff_cold failed every stepping method. fmid
+* is left to the mirrors, because either rail on it opens a path through
+* one input pair, whose gates sit at the tap (18 uA in standby at tt).
+xkfa       famp    forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkfn       fn_d1   force_i vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkfp       fp_d1   forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkog       ocp_g   force_i vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkoc       opc     force_i vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkok       ock     forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xksg       snr_g   forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkon       onc     forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
 * ----------------------------------------------------------------------------
 * Input select and force
 * ----------------------------------------------------------------------------
