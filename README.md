@@ -20,25 +20,33 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 ## 2. Results
 
-The figures below are from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone, at tt, ss_hot and ff_cold (spec/table.md of that run). Every figure comes from the schematic, with kit devices, junction areas and estimated wire loads. Nothing is extracted yet, and the model rows are not built. Each worst value is given with the corner where it fell.
+The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone, at tt, ss_hot and ff_cold (spec/table.md and the bench logs of that run). Every figure says whether it comes from the schematic (kit devices with junction areas and estimated wire loads) or from the model fitted to the schematic's block benches at the same corner. Nothing is extracted yet. Each worst value is given with the corner where it fell.
 
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| output_low | at most 3.12 GHz | 3.054 GHz | ff_cold | vco |
-| output_high | at least 3.28 GHz | 3.361 GHz | ss_hot | vco |
-| band_overlap | at least 30 % | 63.6 % | ss_hot | vco |
-| tail_margin | at least 2 | 3.18 | ss_hot | vco_design |
-| kbm_frequency | at most 1 % | 0.80 % | ff_cold | vco_design |
-| kbm_amplitude | at most 15 % | 10.2 % | ss_hot | vco_design |
-| lock_typical | 1 | 1 | tt | loop |
-| lock_corners | 1 | 1 at every corner | all | loop |
-| locked_power | at most 36 mW | 14.75 mW (analog blocks only) | tt | loop |
-| bandwidth, phase_margin, cold_start_vctrl, relock | see limits | not built (model) | | model |
-| settle, model_agreement | see limits | not built (settling run) | | loop |
-| standby_current, reference_spur, static_phase_error, jitter | see limits | not built | | standby, pump, pump_mismatch, noise |
-| logic and flow rows | see limits | not built (wrap_ctrl) | | logic, flow |
+The specification's rows are listed in the following table.
 
-The project's own rows guard the blocks that the design reviews named. They are listed in the following table.
+| Row | Limit | Worst | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| output_low | at most 3.12 GHz | 3.054 GHz | ff_cold | schematic | vco |
+| output_high | at least 3.28 GHz | 3.361 GHz | ss_hot | schematic | vco |
+| band_overlap | at least 30 % | 63.6 % | ss_hot | schematic | vco |
+| tail_margin | at least 2 | 3.18 | ss_hot | schematic and tank model | vco_design |
+| kbm_frequency | at most 1 % | 0.80 % | ff_cold | schematic and tank model | vco_design |
+| kbm_amplitude | at most 15 % | 10.2 % | ss_hot | schematic and tank model | vco_design |
+| bandwidth | 1.6 to 2.4 MHz | 1.88 MHz (2.05 at tt, 1.95 at ss_hot) | ff_cold | model | model |
+| phase_margin | at least 55 deg | 62.4 deg | ss_hot | model | model |
+| cold_start_vctrl | 0.4 to 1.3 V | 0.631 V (0.829 at tt, 0.801 at ff_cold) | ss_hot | model | model |
+| relock | at most 3 us | 2.62 us (2.35 at tt, 1.94 at ff_cold) | ss_hot | model | model |
+| lock_typical, lock_corners | 1 | 1 at every corner | all | schematic | loop |
+| settle | at most 25 ps | 25.53 ps, missed (9.09 at tt) | ss_hot | schematic with fitted oscillator | loop |
+| model_agreement | at most 20 % | 7.9 % | tt | model against the settling run | loop |
+| locked_power | at most 36 mW | 15.78 mW (analog blocks only) | tt | schematic | loop |
+| logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
+| standby_current, reference_spur, static_phase_error, jitter | see limits | not built | | | standby, pump, pump_mismatch, noise |
+| flow_violations, flow_setup, flow_hold | see limits | not built | | | flow |
+
+The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 7, trim 8 at tt, band 2, trim 6 at ss_hot and band 12, trim 8 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.14 to 1.37 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. At ss_hot the settling run settles at -20 ps, the detector and pump's zero-charge phase with the fitted fb edge, and its four-cycle pattern of about 5 ps then takes settle 0.5 ps past its limit (signoff/pending).
+
+The project's own rows guard the blocks that the design reviews named. They are listed in the following table, all from the schematic.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -47,12 +55,15 @@ The project's own rows guard the blocks that the design reviews named. They are 
 | buffer_clamp_ck, buffer_clamp_ckb | ck under 10 %, ckb over 90 % of vdd | 0.0003 %, 99.999 % | ss_hot, ff_cold | buf_enable |
 | pump_trim_ratio | at least 3.5 | 3.70 | ss_hot | cp_codes |
 | pump_trim_step | at most 12.5 % | 12.25 % | ff_cold | cp_codes |
-| pump_range_low, pump_range_high | 0.35 V or lower, 1.35 V or higher | 0.297 V, 1.398 V | ss_hot | cp_codes |
+| pump_range_low, pump_range_high | 0.35 V or lower, 1.35 V or higher | 0.297 V, 1.401 V | ss_hot | cp_codes |
 | pump_temperature_drift | within 5 % | -3.3 % | ff_cold | trim_drift |
 | vvar_settle | at most 327 us | 218 us | ss_hot | vvar_settle |
-| pump_lock_offset | within 15 ps | -10.5 ps | ff_cold | pump_offset |
+| pump_lock_offset | within 15 ps | -10.2 ps | ff_cold | pump_offset |
+| pump_wake | at most 720 ns | 562 ns | ss_hot | cp_wake |
+| pump_force_offset | within 2 % | -0.70 % | ss_hot | cp_wake |
+| pump_force_sources_off | at most 100 nA | 16.9 nA | ss_hot | cp_wake |
 
-In the loop bench the reference edge is placed 49 ps ahead of fb when the detector is enabled. In the same run the transistor loop brought this to 4.5 ps in ten reference cycles at tt (doc/plots/lock.png), to -30.3 ps at ss_hot and to 19.5 ps at ff_cold. The spread is that of the untrimmed loop gain at trim code 8, which pump trim is there to remove. Everything not yet built or met is in signoff/pending.
+pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to that wait less 25 %. Everything not yet built or met is in signoff/pending, which CI prints. The block benches were also run once outside CI at four crossings of supply, temperature and passives, and doc/crossings.rst lists their results and misses.
 
 ## 3. Use
 
@@ -60,12 +71,21 @@ Two commands run the design on a fresh machine. Each builds its own Python envir
 
 | Command | What it runs |
 |---|---|
-| `make loop CORNER=tt` | the main job: the whole transistor deck for ten reference cycles from lock, with its lock figures |
-| `make test` | the pytest suite of the design code, then `signoff run` on every configuration in signoff/, then the pending list |
+| `make loop CORNER=tt` | the main job: the whole transistor deck for ten reference cycles from lock, then the model fit, the settling run and the step against the model |
+| `make test` | the pytest suite, then `signoff run` on every configuration in signoff/, then the pending list |
 
-`make vco-design CORNER=ss TEMP=125` prints the Hopf current, the averaging results and their comparison with transients for all 16 bands at a corner. `make plots` redraws doc/plots/ from the last tt runs. The targets model-fit, noise, layout, wake and datasheet are not built yet and fail when called.
+The other targets are listed in the following table.
 
-The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice 45, OpenVAF and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+| Command | What it runs |
+|---|---|
+| `make vco-design CORNER=ss TEMP=125` | Hopf current, averaging results and their comparison with transients for all 16 bands |
+| `make model-fit CORNER=ff` | the model fit from the block benches at a corner, each value beside the block figure that it came from |
+| `make wake CORNER=tt` | standby and relock on the model, with doc/plots/relock.png |
+| `make plots` | doc/plots/ from the last tt runs |
+
+The logic's own runs are `python3 benches/logic.py` (the logic bench around the model) and the pytest files tests/test_rtl_*.py (reset test, sequence bench in Icarus and Verilator, synthesis in yosys). The targets noise, layout and datasheet are not built yet and fail when called.
+
+The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice 45, OpenVAF, Icarus Verilog, Verilator, yosys and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
 ## 4. Layout of the project
 
@@ -74,7 +94,7 @@ The project is arranged in the following folders.
 | Folder | Contents |
 |---|---|
 | circuits/ | one block a file, with the parents div32 and wrap_top |
-| model/ | the OpenVAF oscillator with its divider, the behavioural detector, pump, filter and bias, and the model fit |
+| model/ | the fitted model: the OpenVAF oscillator with its divider, the fitted pump, the deck writer with wrap_ctrl in d_cosim, and the fit; the first-cut behavioural blocks that benches/loop.py --model still uses |
 | rtl/ | wrap_ctrl in SystemVerilog, with its benches in tb/ |
 | design/ | Python for the oscillator design, measurements, corner headers, crossing runs and plots |
 | benches/ | ngspice decks and command benches of the blocks, most of them run by signoff |
