@@ -95,3 +95,18 @@ def test_waveform_checks_raise_the_callers_error():
                 ([0, 1, 2], [1, 2])):
         with pytest.raises(Own):
             waveform.checked(*bad, error=Own)
+
+
+def test_crossing_sets_passives_against_the_transistors():
+    text = kit.header_text(kit.crossing_row("ss", 1.71, 125, res="low", cap="low"))
+    assert "parameters_fet_ss.spice" in text
+    assert "parameters_res_low.spice" in text and "parameters_cap_low.spice" in text
+    assert "res_low__cap_low.spice" in text
+    assert ".temp 125" in text and ".param vdd=1.71" in text
+
+
+@pytest.mark.parametrize("arguments", [("nokit", 1.8, 27), ("ss", 1.71, 125, "lowest"),
+                                       ("ff", 1.89, -40, "high", "")])
+def test_crossing_refuses_unknown_settings(arguments):
+    with pytest.raises(kit.KitError):
+        kit.crossing_row(*arguments)
