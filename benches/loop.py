@@ -749,9 +749,9 @@ def behavioural(workdir):
     print(f"last ten cycles    {np.max(np.abs(errors[-10:])):9.2f} ps at most")
     print(f"under 10 ps after  {settled * 1e6:9.3f} us")
     print(f"control at end     {columns['vtune'][-1]:9.4f} V")
-    print(f"fitted loop gain   {gain:9.3f} of the plan")
+    print(f"fitted loop gain   {gain:9.3f} of the nominal loop")
     print(f"fitted crossover   {fc / 1e6:9.3f} MHz, margin {margin:.1f} deg")
-    print(f"plan crossover     {plan_fc / 1e6:9.3f} MHz, margin {plan_margin:.1f} deg")
+    print(f"nominal crossover  {plan_fc / 1e6:9.3f} MHz, margin {plan_margin:.1f} deg")
     print(f"cpu                {cpu:9.1f} s")
     return 0
 

@@ -1,15 +1,15 @@
 .. ----------------------------------------------------------------------------
-.. design_review.rst    faults found in the plan, and their cover
+.. design_review.rst    faults found in the architecture, and their cover
 .. ----------------------------------------------------------------------------
 
 =====================
 WRAP design review
 =====================
 
-1. Findings on the plan
-=======================
+1. Findings on the architecture
+===============================
 
-The plan was worked through by hand before any circuit existed: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each fault below came with a failing case. The plan was fixed for each, and no limit was eased. The last column names the test or run that covers the fault, or the later work that will, and says plainly where that cover is not built yet.
+The architecture was worked through by hand before any circuit existed: headroom, range, stability and start-up at the worst corner, the logic's sequences and the CPU time of the longest run. Each fault below came with a failing case. The architecture was fixed for each, and no limit was eased. The last column names the test or run that covers the fault, or the later work that will, and says plainly where that cover is not built yet.
 
 The findings are listed in the following table.
 
@@ -83,7 +83,7 @@ Noise on the varactor bias vvar enters at the full K_vco (100 nV/sqrt(Hz) costs 
 2. Cases from the second review
 ===============================
 
-A second reading of the plan raised three more cases, and all three held. The first two were shown by the shortest simulation that could show them. The third concerns the logic, which is not written yet, and was worked through by reading the sequence. They are listed in the following table.
+A second reading of the architecture raised three more cases, and all three held. The first two were shown by the shortest simulation that could show them. The third concerns the logic, which is not written yet, and was worked through by reading the sequence. They are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -113,7 +113,7 @@ A second reading of the plan raised three more cases, and all three held. The fi
 3. Review of the first loop
 ===========================
 
-The first transistor loop was read whole (netlists, benches and their measurements) with a few short pump runs and one loop rerun at tt, and the plan was revised and read again. The findings continue the numbering above and are listed in the following table. No limit was eased.
+The first transistor loop was read whole (netlists, benches and their measurements) with a few short pump runs and one loop rerun at tt, and the architecture was revised and read again. The findings continue the numbering above and are listed in the following table. No limit was eased.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@
 WRAP design failures
 =====================
 
-Each entry below is a design failure met while the blocks were built: a value of the plan that did not work, a bench that showed a fault, or an attempt at a hard figure. Every figure names the bench that made it and comes from the schematic unless it says otherwise. Runs made before the simulator settings entry in section 1 used ngspice's default mode, so their absolute figures differ slightly from what signoff sees.
+Each entry below is a design failure met while the blocks were built: a value of the architecture that did not work, a bench that showed a fault, or an attempt at a hard figure. Every figure names the bench that made it and comes from the schematic unless it says otherwise. Runs made before the simulator settings entry in section 1 used ngspice's default mode, so their absolute figures differ slightly from what signoff sees.
 
 Simulator and top level
 =======================
@@ -99,7 +99,7 @@ runs from vdd to vss with vvar tied to its vdd/2 node, so the taps keep
 Gain and band width
 -------------------
 
-The plan asks for K_vco near 120 MHz/V at lock, 90 to 160 MHz/V over
+The budget asks for K_vco near 120 MHz/V at lock, 90 to 160 MHz/V over
 corners and bands, and bands at least 120 MHz wide at mid range. The slope
 of every curve falls above vtune = 1.1 V (to about 40 MHz/V at 1.3 V), and
 raising the top tap (attempt 6) did not restore it, so the width and the
@@ -384,7 +384,7 @@ it. Both devices are now 0.6 um wide, outside that bin.
 Reset delay of 150 ps
 ---------------------
 
-The plan asks for a reset delay of about 150 ps. The first cut had three
+The budget asks for a reset delay of about 150 ps. The first cut had three
 inverters in the reset path and gave a 388 ps pulse in lock at tt. With one
 inverter and upsized latch gates the loop from the later output to both
 outputs falling still took 288 ps at tt. The flip-flop reset and the AND alone
@@ -468,13 +468,13 @@ oscillator tail and the pump's unit current scale with these figures.
 Filter resistors over temperature
 ---------------------------------
 
-The plan's loop corners take R at plus and minus 14%. The res_high_po body has
+The loop budget takes R at plus and minus 14%. The res_high_po body has
 a positive temperature coefficient, so R1 reads 3.226 kohm at ss_hot (+19.5%)
 and 2.252 kohm at ff_cold (-16.6%) in benches/filter_ac.sp. The zero moves to
 276 kHz and 497 kHz. The second pole moves with it, because C1/C2 is fixed.
 The phase margin computed from the three measured time constants, with the
 crossover trimmed to 2 MHz, stays at 66 to 67 degrees (no loop simulation). The model must take R1 from this
-bench and not from the plan's spread.
+bench and not from the budget's spread.
 
 Bias outputs slow after wake
 ----------------------------
@@ -516,7 +516,7 @@ Charge pump
 
 Every figure below comes from ``benches/cp_codes.py`` on the schematic of
 ``circuits/cp.sp``, or from its pulse deck run on a variant of that netlist,
-with a stand-in filter of kit devices at the plan's values because
+with a stand-in filter of kit devices at the budget's values because
 ``circuits/loop_filter.sp`` did not exist yet.
 
 PMOS unit too weak for the up current
@@ -1311,8 +1311,8 @@ is modelled differently there, and the missing bin is no fault of the pump. Fix:
 signoff the bench writes the same settings into its run folder. The swap
 rows above that name no signoff run were made before this fix.
 
-Varactor bias too low for the plan's gain
------------------------------------------
+Varactor bias too low for the budgeted gain
+-------------------------------------------
 
 With circuits/bias.sp as first saved, vvar sat at 0.549 V at tt and the
 core tuned at 7.2 MHz/V in band 9 (3.1945 to 3.1967 GHz from 0.696 to
