@@ -38,7 +38,7 @@ ICP          = lock.ICP      # design unit current at trim code 8
 
 # settling run and step
 RELEASE_CYCLE = 2            # reference edge that releases div32 and the detector
-SETTLE_CYCLES = 200          # compared reference cycles before the step
+SETTLE_CYCLES = 350          # compared reference cycles before the step; 200 left ss_hot on its R1 C1 tail
 STEP_CYCLES   = 100          # compared reference cycles from the step on
 START_ERROR   = 1e-9         # fb late at the first compared edge
 REF_STEP      = 100e-12      # reference delay from the step on
