@@ -1506,6 +1506,25 @@ Fix
    The gain is 180.1 uA/rad at tt again.
 
 
+Floating force amplifier in lock
+--------------------------------
+
+Cause
+   With its tails off in lock and standby, every inner node of the new force
+   amplifier and offset generator floated. The ff_cold loop's operating
+   point then failed dynamic and true gmin stepping and source stepping, and
+   its transient operating point ran for over 20 CPU-minutes, so the loop
+   bench timed out at ff_cold (CI run of a8a6b53).
+
+Fix
+   Small clamps hold the mirror gates and cascode biases at their off rail
+   while force is low, and the ff_cold probe converges by source stepping as
+   it did before. A clamp on the amplifier's first-stage output (fmid) was
+   tried and dropped, because either rail on it opens a path through one
+   input pair, whose gates sit at the tap (18 uA in standby at tt against
+   5.0 uA without it).
+
+
 Fitted model
 ============
 
@@ -1699,3 +1718,19 @@ Cause
 Fix
    The testbenches drive rst_n high and then low, and the string case is an
    if chain. The hardware is not affected.
+
+Settling window too short at ss_hot
+-----------------------------------
+
+Cause
+   The settling run compared 200 reference cycles before the step. At
+   ss_hot both the run and the model were still on the slow tail of the
+   R1 C1 zero, the run's mean phase moving 0.08 ps a cycle, so the last ten
+   cycles read 25.5 ps against the 25 ps of the settle row.
+
+Fix
+   The run compares 350 cycles before the step. signoff sim at ss_hot then
+   gave 19.7 ps, with a model agreement of 9.7 %. The longer run took the
+   ss_hot loop bench to 28 minutes beside the other benches, so its time-out
+   is 60 minutes.
+
