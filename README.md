@@ -20,7 +20,7 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone, at tt, ss_hot and ff_cold (spec/table.md and the bench logs of that run). The ff_cold settling figures are not in this table, because that run had not ended when it was written. Every figure says whether it comes from the schematic (kit devices with junction areas and estimated wire loads) or from the model fitted to the schematic's block benches at the same corner. Nothing is extracted yet. Each worst value is given with the corner where it fell.
+The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone, at tt, ss_hot and ff_cold (spec/table.md and the bench logs of that run). Every figure says whether it comes from the schematic (kit devices with junction areas and estimated wire loads) or from the model fitted to the schematic's block benches at the same corner. Nothing is extracted yet. Each worst value is given with the corner where it fell.
 
 The specification's rows are listed in the following table.
 
@@ -37,8 +37,8 @@ The specification's rows are listed in the following table.
 | cold_start_vctrl | 0.4 to 1.3 V | 0.631 V (0.829 at tt, 0.801 at ff_cold) | ss_hot | model | model |
 | relock | at most 3 us | 2.62 us (2.35 at tt, 1.94 at ff_cold) | ss_hot | model | model |
 | lock_typical, lock_corners | 1 | 1 at every corner | all | schematic | loop |
-| settle | at most 25 ps | 19.7 ps (6.6 at tt) | ss_hot | schematic with fitted oscillator | loop |
-| model_agreement | at most 20 % | 9.7 % (9.7 at tt) | ss_hot | model against the settling run | loop |
+| settle | at most 25 ps | 19.7 ps (6.6 at tt, 14.1 at ff_cold) | ss_hot | schematic with fitted oscillator | loop |
+| model_agreement | at most 20 % | 10.3 % (9.7 at tt and ss_hot) | ff_cold | model against the settling run | loop |
 | locked_power | at most 36 mW | 15.78 mW (analog blocks only) | tt | schematic | loop |
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
 | standby_current, reference_spur, static_phase_error, jitter | see limits | not built | | | standby, pump, pump_mismatch, noise |
