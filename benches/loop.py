@@ -810,10 +810,13 @@ def main():
         print(f"loop: waveforms in {workdir / 'loop.dat'}, cpu {cpu:.0f} s", file=sys.stderr)
         if model or args.cycles_only:
             return 0
+        # A loop that does not lock is a measured result, so lock_ok = 0
+        # stands printed and the bench exits cleanly. The settling figures
+        # are then missing, and their rows fail for want of a value.
         if not result.lock_ok:
             print("loop: no settling run, because the loop does not lock on transistors",
                   file=sys.stderr)
-            return 1
+            return 0
 
         # Any failure of the fit, the calibration or either run fails the
         # bench, because a figure from a run that was not judged is no figure.
