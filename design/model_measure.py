@@ -5,6 +5,8 @@ import math
 
 import numpy as np
 
+from design import waveform
+
 NDIV = 32
 FREF = 100e6
 BITS = 4
@@ -15,18 +17,7 @@ class MeasureError(ValueError):
 
 
 def _series(t, *signals):
-    t = np.asarray(t, dtype=float)
-    if t.ndim != 1 or t.size < 3:
-        raise MeasureError("too few samples")
-    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
-        raise MeasureError("time is not finite and strictly increasing")
-    out = []
-    for signal in signals:
-        signal = np.asarray(signal, dtype=float)
-        if signal.shape != t.shape or not np.all(np.isfinite(signal)):
-            raise MeasureError("signal is not finite or does not match the time axis")
-        out.append(signal)
-    return t, out
+    return waveform.checked(t, *signals, error=MeasureError)
 
 
 # ----------------------------------------------------------------------------
