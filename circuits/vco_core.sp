@@ -2,7 +2,7 @@
 * vco_core.sp    NMOS cross-coupled LC oscillator core
 * ----------------------------------------------------------------------------
 
-.subckt vco_core outp outn vtune vvar b0 b1 b2 b3 iref en vdd vss
+.subckt vco_core outp outn vtune f1 f2 f3 t1 b0 b1 b2 b3 iref en vdd vss
 
 * ----------------------------------------------------------------------------
 * Tail mirror and enable
@@ -83,26 +83,6 @@ XSb3   xb3   b3    yb3   vss  sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16
 + ad=13.92 as=15.66 pd=100.64 ps=113.22
 XRb3p  xb3   bb3   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 XRb3n  yb3   bb3   vss   sky130_fd_pr__res_high_po w=0.35 l=40
-
-* ----------------------------------------------------------------------------
-* Varactor bias ladder and filters
-* ----------------------------------------------------------------------------
-* The taps must sit above vvar (vdd/2 from bias), so the ladder runs from vdd
-* to vss with vvar tied to the node that its ratio puts at vdd/2. vvar then
-* carries only the mismatch current, and every tap is filtered below 10 kHz.
-
-XRl1   vdd   t3    vss   sky130_fd_pr__res_high_po w=0.35 l=176  $ 2.5 uA, t3 at 0.756 of vdd
-XRl2   t3    t2    vss   sky130_fd_pr__res_high_po w=0.35 l=112  $ t2 at 0.6 of vdd
-XRl3   t2    vvar  vss   sky130_fd_pr__res_high_po w=0.35 l=72
-XRl4   vvar  t1    vss   sky130_fd_pr__res_high_po w=0.35 l=36   $ t1 at 0.45 of vdd
-XRl5   t1    vss   vss   sky130_fd_pr__res_high_po w=0.35 l=324
-
-XRf3   t3    f3    vss   sky130_fd_pr__res_high_po w=0.35 l=1500 $ 1.5 MOhm and 16 pF, 6.6 kHz
-XCf3   f3    vss   sky130_fd_pr__cap_mim_m3_1 w=89 l=89
-XRf2   t2    f2    vss   sky130_fd_pr__res_high_po w=0.35 l=1500
-XCf2   f2    vss   sky130_fd_pr__cap_mim_m3_1 w=89 l=89
-XRf1   t1    f1    vss   sky130_fd_pr__res_high_po w=0.35 l=1500
-XCf1   f1    vss   sky130_fd_pr__cap_mim_m3_1 w=89 l=89
 
 * ----------------------------------------------------------------------------
 * Varactor slices
