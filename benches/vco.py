@@ -41,16 +41,15 @@ XPset    pgate pgate  vdd   vdd sky130_fd_pr__pfet_01v8 w=15 l=1 nf=1 ad=4.35 as
 XPvco    iref  pgate  vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
 XPbuf    ibuf  pgate  vdd   vdd sky130_fd_pr__pfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* varactor bias and control voltage through the filter's output impedance
-Vvar     vvsrc 0      {{vdd/2}}
-Rvar     vvsrc vvar   10k
+* varactor taps and control voltage through the filter's output impedance
+Xvbias   f1    f2     f3    t1   vdd 0 varactor_bias
 Vtune    vtsrc 0      pwl({pwl})
 Rtune    vtsrc vtune  1.3k
 Ctune    vtune 0      1.4p
 
 * oscillator, coil and buffer
 Xcoil    outp  outn   vdd   coil_pi
-Xvco     outp  outn   vtune vvar b0 b1 b2 b3 iref en vdd 0 vco_core
+Xvco     outp  outn   vtune f1 f2 f3 t1 b0 b1 b2 b3 iref en vdd 0 vco_core
 Xbuf     outp  outn   ck    ckb  ibuf en vdd 0 cml2cmos
 Cload_ck  ck   0      50f
 Cload_ckb ckb  0      50f
@@ -59,7 +58,6 @@ Cload_ckb ckb  0      50f
 Cw_outp  outp  0      10f
 Cw_outn  outn  0      10f
 Cw_vtune vtune 0      20f
-Cw_vvar  vvar  0      20f
 Cw_iref  iref  0      20f
 Cw_ibuf  ibuf  0      20f
 Cw_en    en    0      5f
@@ -156,7 +154,7 @@ def main():
         workdir = ROOT / "build" / "vco" / label
     workdir.mkdir(parents=True, exist_ok=True)
 
-    cells = ["coil_pi", "vco_core"] + ([] if args.buffer else ["cml2cmos"])
+    cells = ["coil_pi", "varactor_bias", "vco_core"] + ([] if args.buffer else ["cml2cmos"])
     header, netlist, _ = kit.setup(workdir, corner=corner, process=args.process,
                                    temp=args.temp, vdd=args.vdd, cells=cells)
     extra = f".include {args.buffer.resolve()}" if args.buffer else ""

@@ -211,11 +211,12 @@ def _core(setup, band, vtune, iref=None, biased=False):
              f"Cw_iref iref 0 {WIRE_LONG}",
              f"Vtune vtune 0 {vtune:.6g}",
              f"Cw_vtune vtune 0 {WIRE_LONG}",
-             f"Cw_vvar vvar 0 {WIRE_LONG}"]
+             "Xvbias f1 f2 f3 t1 vdd 0 varactor_bias"]
 
     # bias block, or ideal sources at its currents for the model sweeps
     if biased:
         lines += ["Xbias en ivco icp ibuf vvar vdd 0 bias",
+                  f"Cw_vvar vvar 0 {WIRE_LONG}",
                   "Vsense ivco iref 0",
                   f"Cw_ivco ivco 0 {WIRE_LONG}",
                   "Vsbuf ibuf ibuf_in 0",
@@ -228,14 +229,13 @@ def _core(setup, band, vtune, iref=None, biased=False):
                       "ad=1.45 as=1.45 pd=10.58 ps=10.58"]
     else:
         lines += [f"Iref vdd iref {setup.iref if iref is None else iref:.6g}",
-                  f"Vvar vvar 0 {setup.vvar:.6g}",
                   f"Ibuf vdd ibuf_in {setup.ibuf:.6g}"]
         if not setup.buffer:
             lines += ["Rbuf ibuf_in 0 1k"]
 
     for bit, level in enumerate(band_bits(band)):
         lines.append(f"Vb{bit} b{bit} 0 {'{vdd}' if level else '0'}")
-    lines += ["Xcore outp outn vtune vvar b0 b1 b2 b3 iref en vdd 0 vco_core",
+    lines += ["Xcore outp outn vtune f1 f2 f3 t1 b0 b1 b2 b3 iref en vdd 0 vco_core",
               f"Cw_outp outp 0 {WIRE_OUT}",
               f"Cw_outn outn 0 {WIRE_OUT}"]
 
@@ -590,7 +590,7 @@ def _has_subckt(text, name):
 def make_setup(workdir, corner=None, process=None, temp=None, netlist=None, vvar=None,
                jobs=None):
     workdir = Path(workdir)
-    cells = ["coil_pi", "vco_core"] + [name for name in ("cml2cmos", "tspc_div2", "bias")
+    cells = ["coil_pi", "varactor_bias", "vco_core"] + [name for name in ("cml2cmos", "tspc_div2", "bias")
                                        if (kit.ROOT / "circuits" / f"{name}.sp").is_file()]
     header, cells_file, row = kit.setup(workdir, corner=corner, process=process, temp=temp,
                                         cells=cells)
@@ -599,7 +599,7 @@ def make_setup(workdir, corner=None, process=None, temp=None, netlist=None, vvar
         if not cells_file.is_file():
             raise DesignError(f"missing netlist {cells_file}")
     text = Path(cells_file).read_text()
-    for name in ("coil_pi", "vco_core"):
+    for name in ("coil_pi", "varactor_bias", "vco_core"):
         if not _has_subckt(text, name):
             raise DesignError(f"netlist {cells_file} has no subcircuit {name}")
     vdd = float(row["vdd"])
