@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# core.py    drawn core frequency at the control range ends
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import vco                               # noqa: E402
+from design import core_measure, kit, spice, tuning  # noqa: E402
+
+# ----------------------------------------------------------------------------
+# Sweep
+# ----------------------------------------------------------------------------
+# The top level comes first, so the gated point is held from the operating
+# point. The bottom level follows a 1 V step through the filter's output
+# impedance and the varactor channels (about 3 ns), so it is held twice as
+# long as start-up.
+BANDS  = range(16)
+TOP    = vco.LEVELS[-1]                              # V, the pump's top
+BOTTOM = vco.LEVELS[0]                               # V, the pump's bottom
+WINDOW = vco.HOLD - vco.SETTLE                       # s, measured span a level
+LOWER  = 2 * vco.FIRST                               # s, bottom level's hold
+BLOCKS = ["coil_pi", "cml2cmos", "varactor_bias"]    # schematic around the core
+
+DECK = """* core band {band}
+.include {header}
+.include {netlist}
+.include {blocks}
+
+* supply and controls
+Vdd      vdd   0      {{vdd}}
+Ven      ensrc 0      {{vdd}}
+Ren      ensrc en     1k
+{bits}
+* iref and ibuf from kit mirrors, as bias drives them
+Iset     pgate 0      150u
+XPset    pgate pgate  vdd   vdd sky130_fd_pr__pfet_01v8 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XPvco    iref  pgate  vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XPbuf    ibuf  pgate  vdd   vdd sky130_fd_pr__pfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* varactor taps and control voltage through the filter's output impedance
+Xtaps    f1    f2     f3    t1  vdd 0 varactor_bias
+Vtune    vtsrc 0      pwl({pwl})
+Rtune    vtsrc vtune  1.3k
+Ctune    vtune 0      1.4p
+
+* core, coil and buffer
+Xcoil    outp  outn   vdd   coil_pi
+Xvco     outp  outn   vtune f1 f2 f3 t1 b0 b1 b2 b3 iref en vdd 0 vco_core
+Xbuf     outp  outn   ck    ckb  ibuf en vdd 0 cml2cmos
+Cload_ck  ck   0      50f
+Cload_ckb ckb  0      50f
+
+* wire loads outside the core
+Cw_outp  outp  0      10f
+Cw_outn  outn  0      10f
+Cw_vtune vtune 0      20f
+Cw_f1    f1    0      20f
+Cw_f2    f2    0      20f
+Cw_f3    f3    0      20f
+Cw_t1    t1    0      20f
+Cw_iref  iref  0      20f
+Cw_ibuf  ibuf  0      20f
+Cw_en    en    0      5f
+Cw_b0    b0    0      5f
+Cw_b1    b1    0      5f
+Cw_b2    b2    0      5f
+Cw_b3    b3    0      5f
+
+* A 40 mV kick sets the start-up direction.
+.ic v(outp)={{vdd+0.02}} v(outn)={{vdd-0.02}}
+.option method=trap
+
+.control
+set num_threads=1
+tran {step} {stop} 0 {step}
+set wr_singlescale
+wrdata {data} v(outp)-v(outn) v(vtune)
+.endc
+.end
+"""
+
+
+def control():
+    """PWL points of the control voltage: top, then bottom."""
+    step_at = vco.FIRST
+    stop = step_at + vco.RAMP + LOWER
+    return [(0.0, TOP), (step_at, TOP), (step_at + vco.RAMP, BOTTOM), (stop, BOTTOM)]
+
+
+def windows():
+    """Measured spans of the two levels, each after its settling time."""
+    step_at = vco.FIRST
+    stop = step_at + vco.RAMP + LOWER
+    return [(step_at - WINDOW, step_at), (stop - WINDOW, stop)]
+
+
+def deck(band, header, netlist, blocks, data):
+    bits = "\n".join(f"Vb{k}      bsrc{k} 0      {'{vdd}' if band >> k & 1 else 0}\n"
+                     f"Rb{k}      bsrc{k} b{k}     1k" for k in range(4))
+    points = control()
+    return DECK.format(band=band, header=header, netlist=netlist, blocks=blocks,
+                       bits=bits,
+                       pwl=" ".join(f"{t:.4g} {v:.4f}" for t, v in points),
+                       step=f"{vco.STEP:g}", stop=f"{points[-1][0]:.4g}", data=data)
+
+
+def run_band(band, header, netlist, blocks, workdir):
+    name = f"band{band:02d}"
+    data = workdir / f"{name}.dat"
+    spice.run(deck(band, header, netlist, blocks, data.name), workdir, name)
+    return core_measure.band_points(data, band, windows(), vco.MIN_AMP)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="drawn core frequency over every band")
+    parser.add_argument("--corner", default=os.environ.get("CORNER", "tt"))
+    parser.add_argument("--netlist", type=Path,
+                        help="vco_core netlist in place of the corner's (an extraction)")
+    parser.add_argument("--workdir", type=Path, help="run folder, new for each run")
+    args = parser.parse_args()
+
+    if os.environ.get("SIGNOFF_DIR"):
+        workdir = Path(os.environ["SIGNOFF_DIR"])
+    elif args.workdir:
+        workdir = args.workdir.resolve()
+    else:
+        workdir = ROOT / "build" / "core" / f"{args.corner}-{time.strftime('%Y%m%d-%H%M%S')}"
+    if any(workdir.glob("band*.dat")):
+        raise kit.KitError(f"{workdir} holds an earlier run; give a new folder")
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    header, netlist, _ = kit.setup(workdir, corner=args.corner, cells=["vco_core"])
+    if args.netlist:
+        netlist = args.netlist.resolve()
+        if not netlist.is_file():
+            raise kit.KitError(f"missing netlist {netlist}")
+    blocks = workdir / "blocks.spice"
+    blocks.write_text(kit.netlist_text(BLOCKS))
+    jobs = max(1, int(os.environ.get("WRAP_JOBS", "2")))
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        results = list(pool.map(lambda band: run_band(band, header, netlist, blocks,
+                                                      workdir), BANDS))
+    tuning.write_curves(workdir / "core.csv", [row for rows in results for row in rows])
+
+    curves = tuning.read_curves(workdir / "core.csv")
+    high_band, f_high = core_measure.highest(core_measure.at_level(curves, TOP, BANDS))
+    low_band, f_low = core_measure.lowest(core_measure.at_level(curves, BOTTOM, BANDS))
+    print(f"f_high_ghz = {f_high:.4f}")
+    print(f"f_high_band = {high_band}")
+    print(f"f_low_ghz = {f_low:.4f}")
+    print(f"f_low_band = {low_band}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (kit.KitError, spice.SpiceError, tuning.TuningError) as exc:
+        print(f"core bench failed: {exc}", file=sys.stderr)
+        sys.exit(1)
