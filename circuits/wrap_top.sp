@@ -11,7 +11,7 @@
 * ----------------------------------------------------------------------------
 * Oscillator and buffer
 * ----------------------------------------------------------------------------
-Xvco    outp outn vtune vvar b0 b1 b2 b3 ivco en_vco vdd vss  vco_core
+Xvco    outp outn vtune var_f1 var_f2 var_f3 var_t1 b0 b1 b2 b3 ivco en_vco vdd vss vco_core
 Xcoil   outp outn vdd                                          coil_pi
 Xbuf    outp outn clk_out ckb ibuf en_buf vdd vss              cml2cmos
 
@@ -34,6 +34,7 @@ Xlf     cpout vtune vss                                        loop_filter
 * Bias
 * ----------------------------------------------------------------------------
 Xbias   en_bias ivco icp ibuf vvar vdd vss                     bias
+Xvbias  var_f1 var_f2 var_f3 var_t1 vdd vss                    varactor_bias
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -53,5 +54,9 @@ Cw_ivco     ivco     vss  20f
 Cw_icp      icp      vss  20f
 Cw_ibuf     ibuf     vss  20f
 Cw_vvar     vvar     vss  20f
+Cw_var_f1   var_f1   vss  20f
+Cw_var_f2   var_f2   vss  20f
+Cw_var_f3   var_f3   vss  20f
+Cw_var_t1   var_t1   vss  20f
 
 .ends wrap_top

@@ -28,12 +28,15 @@ CROSSINGS = {
 
 # command benches: arguments after python, cells, cores
 COMMANDS = {
-    "vco":              (["benches/vco.py"], ["coil_pi", "vco_core", "cml2cmos"], 2),
+    "vco":              (["benches/vco.py"],
+                         ["coil_pi", "varactor_bias", "vco_core", "cml2cmos"], 2),
     # the make vco-design script, with the bias block
     "vco_design":       (["-m", "design.vco_design", "--workdir", "{folder}"],
-                         ["coil_pi", "vco_core", "cml2cmos", "tspc_div2", "bias"], 2),
+                         ["coil_pi", "varactor_bias", "vco_core", "cml2cmos", "tspc_div2",
+                          "bias"], 2),
     # the signoff bench, with 100 uA into iref in place of the bias block
-    "vco_design_bench": (["benches/vco_design.py"], ["coil_pi", "vco_core", "cml2cmos"], 2),
+    "vco_design_bench": (["benches/vco_design.py"],
+                         ["coil_pi", "varactor_bias", "vco_core", "cml2cmos"], 2),
     "div_first_stage":  (["benches/div_first_stage.py", "--workdir", "{folder}"],
                          ["cml2cmos", "tspc_div2"], 1),
     "cp_codes":         (["benches/cp_codes.py", "--workdir", "{folder}"], ["cp", "loop_filter"], 1),

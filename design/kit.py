@@ -17,8 +17,8 @@ LIMITS = ROOT / "signoff" / "wrap.limits.toml"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 # leaf cells in dependency order; parents come last
-CELLS = ["coil_pi", "vco_core", "cml2cmos", "tspc_div2", "pfd", "cp",
-         "loop_filter", "bias"]
+CELLS = ["coil_pi", "varactor_bias", "vco_core", "cml2cmos", "tspc_div2", "pfd",
+         "cp", "loop_filter", "bias"]
 PARENTS = ["div32", "wrap_top"]
 
 MODELS = ["models_global", "models_fet", "models_bjt", "models_diodes",
