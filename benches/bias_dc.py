@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# bias_dc.py    bias currents, vvar, standby and start-up
+# bias_dc.py    bias currents, standby and start-up
 # ----------------------------------------------------------------------------
 import sys
 from pathlib import Path
@@ -15,8 +15,6 @@ from design import bias_measure as measure             # noqa: E402
 OUTPUTS   = ("ivco", "icp", "ibuf")
 # far-end diode of each block, width and length in um and fingers
 LOADS     = {"ivco": (5.0, 0.3, 1), "icp": (40.0, 2.0, 2), "ibuf": (2.0, 0.5, 1)}
-# the oscillator's varactor ladder, about 330 kohm to vss
-LADDER_L  = 350
 SUPPLIES  = (1.71, 1.89)
 TEMPS     = (-40, 125)
 RAMP      = 100e-6
@@ -45,10 +43,7 @@ def load_lines(vdd_node):
                   f"Vsense_{port} {port} {port}_load 0",
                   f"Xload_{port} {port}_load {port}_load 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} "
                   f"nf={fingers} {junctions(w, fingers)}"]
-    lines.append("Cw_vvar vvar 0 20f")
-    lines.append("Vsense_vvar vvar vvar_load 0")
-    lines.append(f"Xladder vvar_load 0 0 sky130_fd_pr__res_high_po w=0.35 l={LADDER_L:g}")
-    lines.append(f"Xbias en ivco icp ibuf vvar {vdd_node} 0 bias")
+    lines.append(f"Xbias en ivco icp ibuf {vdd_node} 0 bias")
     return lines
 
 
@@ -57,15 +52,15 @@ def dc_deck(header, netlist, vdd, temp):
     sweep = []
     for t in TEMPS:
         sweep += [f"option temp={t:g}", f"dc vdd {SUPPLIES[0]:g} {SUPPLIES[1]:g} 0.01",
-                  f"wrdata sweep_{'cold' if t < 0 else 'hot'}.txt {currents} v(vvar)"]
-    lines = ["bias_dc: bias currents and vvar", f".include {header}", f".include {netlist}",
+                  f"wrdata sweep_{'cold' if t < 0 else 'hot'}.txt {currents}"]
+    lines = ["bias_dc: bias currents", f".include {header}", f".include {netlist}",
              f"Vdd vdd 0 {vdd:g}", f"Ven en 0 {vdd:g}"] + load_lines("vdd") + [
         ".control", "set num_threads=1", "set wr_singlescale",
         "op",
-        f"print {currents} v(vvar) i(vdd) > op_on.txt",
+        f"print {currents} i(vdd) > op_on.txt",
         "alter ven dc=0",
         "op",
-        "print i(vdd) i(vsense_vvar) " + currents + " > op_standby.txt",
+        "print i(vdd) " + currents + " > op_standby.txt",
         "alter ven dc=" + f"{vdd:g}"] + sweep + [f"option temp={temp:g}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -90,26 +85,24 @@ def startup_deck(header, netlist, vdd, temp):
 
 
 def main():
-    header, netlist, row, workdir = kit.bench_setup("bias_dc", "bias currents, vvar, standby and start-up", ["bias"])
+    header, netlist, row, workdir = kit.bench_setup("bias_dc", "bias currents, standby and start-up", ["bias"])
     vdd, temp = float(row["vdd"]), float(row["temp"])
     results = {}
 
     spice.run(dc_deck(header, netlist, vdd, temp), workdir, "bias_dc")
     on = measure.read_print(workdir / "op_on.txt",
-                            [f"i(vsense_{p})" for p in OUTPUTS] + ["v(vvar)", "i(vdd)"])
-    standby = measure.read_print(workdir / "op_standby.txt", ["i(vdd)", "i(vsense_vvar)"]
-                                 + [f"i(vsense_{p})" for p in OUTPUTS])
+                            [f"i(vsense_{p})" for p in OUTPUTS] + ["i(vdd)"])
+    standby = measure.read_print(workdir / "op_standby.txt",
+                                 ["i(vdd)"] + [f"i(vsense_{p})" for p in OUTPUTS])
     for p in OUTPUTS:
         results[f"{p}_ua"] = 1e6 * on[f"i(vsense_{p})"]
-    results["vvar_v"] = on["v(vvar)"]
     results["supply_ua"] = -1e6 * on["i(vdd)"]
     results["standby_ua"] = -1e6 * standby["i(vdd)"]
-    results["standby_vvar_load_ua"] = 1e6 * standby["i(vsense_vvar)"]
     results["standby_output_na"] = 1e9 * measure.spread([[abs(standby[f"i(vsense_{p})"])]
                                                          for p in OUTPUTS])[1]
 
     # supply sweeps at both ends of the temperature range
-    columns = [f"i(vsense_{p})" for p in OUTPUTS] + ["v(vvar)"]
+    columns = [f"i(vsense_{p})" for p in OUTPUTS]
     sweeps = {name: spice.read_wrdata(workdir / f"sweep_{name}.txt", columns)
               for name in ("cold", "hot")}
     for p in OUTPUTS:
@@ -117,8 +110,6 @@ def main():
         low, high = measure.spread(currents)
         results[f"{p}_min_ua"], results[f"{p}_max_ua"] = 1e6 * low, 1e6 * high
         results[f"{p}_supply_pct"] = measure.worst_supply_change(currents)
-    results["vvar_min_v"], results["vvar_max_v"] = measure.spread(
-        [wave["v(vvar)"] for _, wave in sweeps.values()])
 
     # start-up from a slow ramp, held against the DC value at the same temperature
     spice.run(startup_deck(header, netlist, vdd, temp), workdir, "bias_startup")

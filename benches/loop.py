@@ -229,7 +229,7 @@ def tuning_deck(header, netlist, circuits, band, vtune, vdd):
              "Vtun cpout 0 " + f"{vtune:.6g}"]
     lines += [f"Vb{bit} b{bit} 0 {'{vdd}' if level else '0'}"
               for bit, level in enumerate(bits(band))]
-    lines += ["Xbias vdd ivco icp ibuf vvar vdd 0 bias",
+    lines += ["Xbias vdd ivco icp ibuf vdd 0 bias",
               "Xvbias f1 f2 f3 t1 vdd 0 varactor_bias",
               "Xvco  outp outn vtune f1 f2 f3 t1 b0 b1 b2 b3 ivco vdd vdd 0 vco_core",
               "Xcoil outp outn vdd coil_pi",
@@ -239,7 +239,7 @@ def tuning_deck(header, netlist, circuits, band, vtune, vdd):
               "Rcp   icp 0 5k",
               "Cw_outp outp 0 10f", "Cw_outn outn 0 10f", "Cw_ck ck 0 5f", "Cw_ckb ckb 0 5f",
               "Cload ck 0 50f", "Cw_fb fb 0 20f", "Cw_vtune vtune 0 20f",
-              "Cw_ivco ivco 0 20f", "Cw_icp icp 0 20f", "Cw_ibuf ibuf 0 20f", "Cw_vvar vvar 0 20f",
+              "Cw_ivco ivco 0 20f", "Cw_icp icp 0 20f", "Cw_ibuf ibuf 0 20f",
               "Cw_f1 f1 0 20f", "Cw_f2 f2 0 20f", "Cw_f3 f3 0 20f", "Cw_t1 t1 0 20f",
               f".ic v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}",
               ".control", "set num_threads=1", "option method=trap",

@@ -14,7 +14,6 @@ TEMPS     = (-40, 27, 125)
 NAMES     = {-40: "cold", 27: "room", 125: "hot"}
 # far-end diodes of the oscillator and buffer, width and length in um
 LOADS     = {"ivco": (5.0, 0.3), "ibuf": (2.0, 0.5)}
-LADDER_L  = 350
 R1_VOLTS  = 0.1
 
 
@@ -38,7 +37,7 @@ def deck(header, netlist, temp):
     lines = ["trim_drift: pump unit current and filter R1", f".include {header}",
              f".include {netlist}",
              "Vdd vdd 0 {vdd}", "Ven en 0 {vdd}",
-             "Xbias en ivco icp ibuf vvar vdd 0 bias"]
+             "Xbias en ivco icp ibuf vdd 0 bias"]
 
     # pump input, the same diode as the pump's iref device
     lines += ["Cw_icp icp 0 20f",
@@ -51,8 +50,6 @@ def deck(header, netlist, temp):
         lines += [f"Cw_{port} {port} 0 20f",
                   f"Xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} "
                   f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"]
-    lines += ["Cw_vvar vvar 0 20f",
-              f"Xladder vvar 0 0 sky130_fd_pr__res_high_po w=0.35 l={LADDER_L:g}"]
 
     # filter R1 copy at the filter's own sizes
     lines += [f"Vr1 r1_top 0 {R1_VOLTS:g}",

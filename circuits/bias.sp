@@ -2,7 +2,7 @@
 * bias.sp    beta multiplier and bandgap pump reference
 * ----------------------------------------------------------------------------
 
-.subckt bias en ivco icp ibuf vvar vdd vss
+.subckt bias en ivco icp ibuf vdd vss
 
 * ----------------------------------------------------------------------------
 * Beta-multiplier core, 4 uA a branch
@@ -129,35 +129,5 @@ XMS_icp    icp       enb       d_icp     vdd  sky130_fd_pr__pfet_01v8  w=78    l
 XMO_ibuf   d_ibuf    p2        vdd       vdd  sky130_fd_pr__pfet_01v8  w=50    l=1    nf=12 ad=7.25    as=8.458   pd=53.48   ps=62.39
 * drain switch, minimum length for a small drop
 XMS_ibuf   ibuf      enb       d_ibuf    vdd  sky130_fd_pr__pfet_01v8  w=50    l=0.15 nf=12 ad=7.25    as=8.458   pd=53.48   ps=62.39
-
-* ----------------------------------------------------------------------------
-* Varactor bias, half of vdd
-* ----------------------------------------------------------------------------
-* vvar stays on in standby because the oscillator filters it below 10 kHz and
-* would take tens of microseconds to settle after wake.
-* 2 Mohm each, 0.45 uA from the supply, to make room for the bandgap in standby
-XRV1       vdd       divider   vss  sky130_fd_pr__res_high_po  w=0.5 l=3076
-XRV2       divider   vss       vss  sky130_fd_pr__res_high_po  w=0.5 l=3076
-* 2 pF, 80 kHz with the divider
-XCV        divider   vss       sky130_fd_pr__cap_mim_m3_1  w=31.5 l=31.5
-
-* The oscillator's varactor ladder draws a few uA from vvar, so the divider
-* is buffered by an amplifier and an NMOS follower that sources that current.
-* lvt pair, keeps the tail in saturation at 0.86 V input
-XMA1       amp_diode divider   amp_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
-XMA2       amp_out   vvar      amp_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1    nf=1  ad=1.16    as=1.16    pd=8.58    ps=8.58
-* PMOS load, 2x minimum length or more
-XMA3       amp_diode amp_diode vdd       vdd  sky130_fd_pr__pfet_01v8  w=2     l=2    nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
-XMA4       amp_out   amp_diode vdd       vdd  sky130_fd_pr__pfet_01v8  w=2     l=2    nf=1  ad=0.58    as=0.58    pd=4.58    ps=4.58
-* tail, about a quarter of the core branch
-XMAT       amp_tail  n1        vss       vss  sky130_fd_pr__nfet_01v8  w=0.6   l=8    nf=1  ad=0.174   as=0.174   pd=1.78    ps=1.78
-* 1 pF, sets the loop's dominant pole
-XCA        amp_out   vss       sky130_fd_pr__cap_mim_m3_1  w=22.2 l=22.2
-* follower, wide for a small gate drive
-XMF        vdd       amp_out   vvar      vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.5  nf=2  ad=1.45    as=2.9     pd=10.58   ps=21.16
-* small sink that keeps the follower on without a load, three in series for 0.17 uA
-XMK1       vvar      n1        mk_1      vss  sky130_fd_pr__nfet_01v8  w=0.6   l=20   nf=1  ad=0.174   as=0.174   pd=1.78    ps=1.78
-XMK2       mk_1      n1        mk_2      vss  sky130_fd_pr__nfet_01v8  w=0.6   l=20   nf=1  ad=0.174   as=0.174   pd=1.78    ps=1.78
-XMK3       mk_2      n1        vss       vss  sky130_fd_pr__nfet_01v8  w=0.6   l=20   nf=1  ad=0.174   as=0.174   pd=1.78    ps=1.78
 
 .ends bias

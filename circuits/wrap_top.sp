@@ -33,7 +33,7 @@ Xlf     cpout vtune vss                                        loop_filter
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-Xbias   en_bias ivco icp ibuf vvar vdd vss                     bias
+Xbias   en_bias ivco icp ibuf vdd vss                          bias
 Xvbias  var_f1 var_f2 var_f3 var_t1 vdd vss                    varactor_bias
 
 * ----------------------------------------------------------------------------
@@ -53,7 +53,6 @@ Cw_vtune    vtune    vss  20f
 Cw_ivco     ivco     vss  20f
 Cw_icp      icp      vss  20f
 Cw_ibuf     ibuf     vss  20f
-Cw_vvar     vvar     vss  20f
 Cw_var_f1   var_f1   vss  20f
 Cw_var_f2   var_f2   vss  20f
 Cw_var_f3   var_f3   vss  20f

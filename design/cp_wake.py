@@ -26,7 +26,6 @@ PINS       = ["up", "upb", "dn", "dnb", "t0", "t1", "t2", "t3", "p0", "p1", "p2"
               "force", "offp", "offn", "hold"]
 # far-end diodes of the oscillator and buffer, width and length in um
 LOADS      = {"ivco": (5.0, 0.3), "ibuf": (2.0, 0.5)}
-LADDER_L   = 350
 SWITCHES   = {"up": ("xsup", "xsud"), "down": ("xsdn", "xsdd")}
 
 
@@ -159,7 +158,7 @@ def deck_head(title, header, netlist, vdd):
              f"vdd vdd 0 {vdd:g}",
              "* pump on its own supply, so that i(vdd_cp) is the pump alone",
              f"vdd_cp vdd_cp 0 {vdd:g}",
-             "xbias en_bias ivco icp ibuf vvar vdd 0 bias",
+             "xbias en_bias ivco icp ibuf vdd 0 bias",
              "vsense_icp icp iref 0",
              f"cw_iref iref 0 {WIRE:g}"]
 
@@ -168,8 +167,6 @@ def deck_head(title, header, netlist, vdd):
         lines += [f"cw_{port} {port} 0 {WIRE:g}",
                   f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} "
                   f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} ps={2 * (w + 0.29):.4g}"]
-    lines += [f"cw_vvar vvar 0 {WIRE:g}",
-              f"xladder vvar 0 0 sky130_fd_pr__res_high_po w=0.35 l={LADDER_L:g}"]
 
     # pump and filter, 0.3 pF of oscillator tuning input on vtune
     lines += ["xcp " + " ".join(PINS) + " iref en pump vdd_cp 0 cp",

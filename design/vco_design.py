@@ -215,8 +215,7 @@ def _core(setup, band, vtune, iref=None, biased=False):
 
     # bias block, or ideal sources at its currents for the model sweeps
     if biased:
-        lines += ["Xbias en ivco icp ibuf vvar vdd 0 bias",
-                  f"Cw_vvar vvar 0 {WIRE_LONG}",
+        lines += ["Xbias en ivco icp ibuf vdd 0 bias",
                   "Vsense ivco iref 0",
                   f"Cw_ivco ivco 0 {WIRE_LONG}",
                   "Vsbuf ibuf ibuf_in 0",
@@ -257,8 +256,8 @@ def deck_bias(setup):
     lines += ["Vct ct 0 {vdd}", "Xcoil outp outn ct coil_pi"]
     lines += _control(["op",
                        "let ivco = i(vsense)", "let ibuf = i(vsbuf)",
-                       "let vvar_op = v(vvar)", "let tail = -i(vct)",
-                       "print ivco", "print ibuf", "print vvar_op", "print tail"])
+                       "let tail = -i(vct)",
+                       "print ivco", "print ibuf", "print tail"])
     return "\n".join(lines)
 
 
@@ -388,10 +387,10 @@ def analyse(setup, transients=True):
     bias_tail = None
     if setup.bias:
         found, _ = spice.run(deck_bias(setup), setup.workdir, "bias",
-                             expect=["ivco", "ibuf", "vvar_op", "tail"])
+                             expect=["ivco", "ibuf", "tail"])
         if not 0.2 * IREF < found["ivco"] < 5 * IREF:
             raise DesignError(f"bias gives {found['ivco'] * 1e6:.3g} uA of ivco")
-        setup.iref, setup.ibuf, setup.vvar = found["ivco"], found["ibuf"], found["vvar_op"]
+        setup.iref, setup.ibuf = found["ivco"], found["ibuf"]
         bias_tail = found["tail"]
 
     _parallel(setup, [(deck_tail(setup), "tail"), (deck_coil(setup), "coil")])

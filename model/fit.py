@@ -239,10 +239,8 @@ def with_bias(lines):
         if line not in lines:
             raise FitError(f"cp_codes deck has no line {line!r}")
         lines.remove(line)
-    lines += ["xbias vdd ivco iref_bias ibuf vvar vdd 0 bias",
-              "vsense_icp iref_bias iref 0",
-              "cw_vvar vvar 0 20f",
-              f"xladder vvar 0 0 sky130_fd_pr__res_high_po w=0.35 l={drift_bench.LADDER_L:g}"]
+    lines += ["xbias vdd ivco iref_bias ibuf vdd 0 bias",
+              "vsense_icp iref_bias iref 0"]
     for port, (w, l) in drift_bench.LOADS.items():
         lines += [f"cw_{port} {port} 0 20f",
                   f"xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} "

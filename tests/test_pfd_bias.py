@@ -127,18 +127,18 @@ def test_missing_pulses_and_phases_fail(grid):
 # ----------------------------------------------------------------------------
 
 def test_print_file_is_read():
-    values = bias_measure.read_print(CASES / "bias_op_print.txt", ["i(vsense_ivco)", "v(vvar)"])
+    values = bias_measure.read_print(CASES / "bias_op_print.txt", ["i(vsense_ivco)", "i(vdd)"])
     assert values["i(vsense_ivco)"] == pytest.approx(1.119933e-04)
-    assert values["v(vvar)"] == pytest.approx(0.855)
+    assert values["i(vdd)"] == pytest.approx(-2.72445e-04)
 
 
 def test_garbled_or_missing_print_file_fails():
     with pytest.raises(bias_measure.MeasureError):
         bias_measure.read_print(CASES / "bias_op_garbled.txt", ["i(vsense_icp)"])
     with pytest.raises(bias_measure.MeasureError):
-        bias_measure.read_print(CASES / "bias_op_garbled.txt", ["v(vvar)"])
+        bias_measure.read_print(CASES / "bias_op_garbled.txt", ["i(vdd)"])
     with pytest.raises(bias_measure.MeasureError):
-        bias_measure.read_print(CASES / "no_such_file.txt", ["v(vvar)"])
+        bias_measure.read_print(CASES / "no_such_file.txt", ["i(vdd)"])
 
 
 def test_spread_in_both_orders():
@@ -242,7 +242,8 @@ def test_core_that_never_starts_fails():
 
 PORTS = {"pfd": "ref fb up upb dn dnb en vdd vss",
          "loop_filter": "in out vss",
-         "bias": "en ivco icp ibuf vvar vdd vss"}
+         "bias": "en ivco icp ibuf vdd vss",
+         "varactor_bias": "f1 f2 f3 t1 vdd vss"}
 KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
        "sky130_fd_pr__pfet_01v8_lvt",
        "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1",
