@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-COLUMNS = ["band", "vtune_v", "freq_ghz", "amp_v"]
+COLUMNS     = ["band", "vtune_v", "freq_ghz", "amp_v"]
+LOCK_WINDOW = (0.4, 1.3)           # V, control voltage held at lock
 
 
 class TuningError(ValueError):
@@ -60,6 +61,35 @@ def band_range(freq):
     if freq.size < 2 or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
         raise TuningError("a band needs at least two positive frequencies")
     return float(freq.min()), float(freq.max())
+
+
+def band_range_within(vtune, freq, low, high, reach=0.005):
+    """Lowest and highest frequency of one curve with vtune held in low to high.
+
+    The curve is interpolated at both ends of the span. It must reach each end
+    within `reach` volts, because the measured control voltage of a level sits
+    a few millivolts off its set value. With levels 125 mV apart the chord
+    lies under the curve's knee by about 1 MHz.
+    """
+    vtune = np.asarray(vtune, dtype=float)
+    freq = np.asarray(freq, dtype=float)
+    if vtune.shape != freq.shape or vtune.size < 2:
+        raise TuningError("need at least two points of one curve")
+    if not (np.all(np.isfinite(vtune)) and np.all(np.isfinite(freq))):
+        raise TuningError("non-finite point")
+    if not high > low:
+        raise TuningError(f"empty span {low:g} to {high:g} V")
+    order = np.argsort(vtune)
+    vtune, freq = vtune[order], freq[order]
+    if np.any(np.diff(vtune) <= 0):
+        raise TuningError("repeated control voltage")
+    if vtune[0] > low + reach or vtune[-1] < high - reach:
+        raise TuningError(f"curve spans {vtune[0]:.4g} to {vtune[-1]:.4g} V, "
+                          f"not {low:g} to {high:g} V")
+    inside = freq[(vtune > low) & (vtune < high)]
+    ends = np.interp([low, high], vtune, freq)
+    values = np.concatenate([ends, inside])
+    return float(values.min()), float(values.max())
 
 
 def overlap_pct(first, second):
@@ -135,15 +165,17 @@ def read_curves(path):
             for band, rows in sorted(points.items())}
 
 
-def figures(curves, mid=0.85):
+def figures(curves, mid=0.85, lock=LOCK_WINDOW):
     """Bench figures from {band: (vtune, freq_ghz, amp)}, bands 0 upwards."""
     bands = sorted(curves)
     if bands != list(range(len(bands))):
         raise TuningError(f"bands {bands} are not 0 to {len(bands) - 1}")
     ranges = [band_range(curves[band][1]) for band in bands]
+    locked = [band_range_within(curves[band][0], curves[band][1], *lock) for band in bands]
     result = {"f_low_ghz": min(low for low, _ in ranges),
               "f_high_ghz": max(high for _, high in ranges),
-              "overlap_min_pct": overlap_min_pct(ranges)}
+              "overlap_min_pct": overlap_min_pct(ranges),
+              "overlap_lock_min_pct": overlap_min_pct(locked)}
     for band in bands:
         vtune, freq = curves[band][0], curves[band][1]
         result[f"kvco_b{band}_mhz_per_v"] = 1000.0 * kvco(vtune, freq, mid)

@@ -133,8 +133,55 @@ def test_figures_of_the_three_band_case():
     assert result["f_low_ghz"] == pytest.approx(3.22)
     assert result["f_high_ghz"] == pytest.approx(3.40)
     assert result["overlap_min_pct"] == pytest.approx(25.0)
+    # 0.4 to 1.3 V: bands 1 and 2 share 3 of band 2's 36 MHz
+    assert result["overlap_lock_min_pct"] == pytest.approx(100 * 3 / 36)
     assert result["kvco_b0_mhz_per_v"] == pytest.approx(100.0)
     assert result["kvco_b2_mhz_per_v"] == pytest.approx(40.0)
+
+
+def test_lock_window_overlap_under_30_pct_while_full_range_passes():
+    # steep ends: 50 % over 0.35 to 1.35 V, but 10 MHz of 100 inside 0.4 to 1.3 V
+    result = tuning.figures(tuning.read_curves(CASES / "tuning_lock_window.csv"))
+    assert result["overlap_min_pct"] == pytest.approx(50.0)
+    assert result["overlap_lock_min_pct"] == pytest.approx(10.0)
+    assert result["overlap_lock_min_pct"] < 30
+
+
+def test_band_range_within_interpolates_the_ends():
+    vtune = np.array([0.35, 0.85, 1.35])
+    assert tuning.band_range_within(vtune, 3.3 + 0.1 * vtune, 0.4, 1.3) == pytest.approx(
+        (3.34, 3.43))
+    assert tuning.band_range_within(vtune[::-1], (3.3 - 0.1 * vtune)[::-1], 0.4, 1.3) == \
+        pytest.approx((3.17, 3.26))
+
+
+def test_band_range_within_keeps_an_inner_extreme():
+    vtune = np.array([0.35, 0.6, 0.85, 1.1, 1.35])
+    freq = np.array([3.30, 3.31, 3.45, 3.32, 3.31])
+    assert tuning.band_range_within(vtune, freq, 0.4, 1.3) == pytest.approx((3.302, 3.45))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lock_window_overlap_picks_the_worst_pair(order, tmp_path):
+    # 100 MHz bands in the lock window, 40 and 20 % overlap in either order
+    lows = [3.40, 3.34, 3.26] if order == 1 else [3.40, 3.32, 3.26]
+    rows = []
+    for band, low in enumerate(lows):
+        for vtune in (0.4, 0.85, 1.3):
+            rows.append((band, vtune, low + 0.1 * (vtune - 0.4) / 0.9, 0.6))
+    tuning.write_curves(tmp_path / "curves.csv", rows)
+    result = tuning.figures(tuning.read_curves(tmp_path / "curves.csv"))
+    assert result["overlap_lock_min_pct"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_curve_short_of_the_lock_window_fails():
+    vtune = np.array([0.35, 0.85, 1.25])
+    with pytest.raises(tuning.TuningError):
+        tuning.band_range_within(vtune, 3.3 + 0.1 * vtune, 0.4, 1.3)
+    with pytest.raises(tuning.TuningError):
+        tuning.band_range_within(vtune[1:], (3.3 + 0.1 * vtune)[1:], 0.4, 1.3)
+    with pytest.raises(tuning.TuningError):
+        tuning.band_range_within([0.35, 1.35], [3.3, np.nan], 0.4, 1.3)
 
 
 def test_curve_file_round_trip(tmp_path):
