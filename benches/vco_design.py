@@ -39,6 +39,15 @@ def main(argv=None):
         print(f"vco_design: no transient result for bands {missing}", file=sys.stderr)
         return 1
 
+    # An amplitude still moving after the long run cannot be compared, so the
+    # bench fails rather than print its error.
+    unsettled = [c for c in result["cases"] if "NOT SETTLED" in design.misses(c)]
+    if unsettled:
+        print("vco_design: amplitude not settled in " + ", ".join(
+            f"band {c.band} at {c.vtune:.3f} V ({c.settle_pct:.2f} %)" for c in unsettled),
+            file=sys.stderr)
+        return 1
+
     worst = design.worst_hopf(result)
     print(f"tail_over_hopf = {result['tail'] / worst.hopf:.4f}")
     for case in sorted(bands, key=lambda c: c.band):

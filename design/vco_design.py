@@ -24,8 +24,8 @@ IREF            = 100e-6           # ivco from bias
 IBUF            = 50e-6            # ibuf from bias
 VTUNE_MID       = 0.47             # centre tap, share of vdd
 TUNE_RANGE      = (0.35, 1.35)     # pump output range at ss_hot, V
-TUNE_BAND       = 8
-TUNE_POINTS     = 5
+TUNE_BAND       = 8                # band whose transients cover the tuning points
+TUNE_POINTS     = 5                # tuning points of every band for the Hopf current
 SWEEP_V         = 2.6              # largest differential voltage of the laws, V
 RAMP_LEG        = 0.2e-9           # one ramp leg, s, see ramp_legs
 RAMP_STEP       = 0.5e-12
@@ -37,7 +37,8 @@ IREF_SWEEP      = (2e-6, 200e-6, 2e-6)
 SLOPE_STEP      = 0.01             # V either side of zero for the pair slope
 TRAN_STEP       = 5e-12            # 50 steps a cycle up to 4 GHz
 TRAN_STOP       = 40e-9
-TRAN_KEEP       = 20e-9
+TRAN_KEEP       = 20e-9            # measured span at the end of every run
+TRAN_LONG       = 120e-9           # rerun of an unsettled transient
 KICK            = 2e-3             # start-up current pulse, A
 FREQ_LIMIT_PCT  = 1.0
 AMP_LIMIT_PCT   = 15.0
@@ -54,7 +55,6 @@ class Setup:
     netlist: Path
     row: dict
     workdir: Path
-    vvar: float
     jobs: int
     buffer: bool = False
     divider: bool = False
@@ -86,6 +86,7 @@ class Case:
     amp_sim: float = None
     settle_pct: float = None
     tail_sim: float = None
+    transient: bool = True
     notes: list = field(default_factory=list)
 
     def freq_error_pct(self):
@@ -337,14 +338,14 @@ def deck_core(setup, band, vtune, vcm, tag):
     return "\n".join(lines)
 
 
-def deck_transient(setup, band, vtune, vcm, tag):
+def deck_transient(setup, band, vtune, vcm, tag, stop=TRAN_STOP):
     lines = _preamble(setup, f"vco_design oscillator transient, {tag}")
     lines += _core(setup, band, vtune, biased=setup.bias)
     # A short current pulse starts the oscillation. An .ic across the coil
     # would set a large inductor current at the operating point instead.
     lines += ["Vct ct 0 {vdd}", "Xcoil outp outn ct coil_pi",
               f"Ikick outn outp pulse(0 {KICK:.6g} 0 20p 20p 100p 1)"]
-    lines += _control([f"tran {TRAN_STEP:.6g} {TRAN_STOP:.6g} {TRAN_KEEP:.6g} {TRAN_STEP:.6g}",
+    lines += _control([f"tran {TRAN_STEP:.6g} {stop:.6g} {stop - TRAN_KEEP:.6g} {TRAN_STEP:.6g}",
                        "let vd = v(outp) - v(outn)",
                        "let tail = -i(vct)",
                        f"wrdata tran_{tag}.dat vd tail"])
@@ -373,16 +374,45 @@ def tag_of(band, vtune):
     return f"b{band:02d}_v{int(round(vtune * 1000)):04d}"
 
 
-def cases(setup):
-    mid = VTUNE_MID * setup.vdd
-    chosen = [Case(band, mid) for band in range(BANDS)]
+def tuning_points(vdd):
+    mid = VTUNE_MID * vdd
     points = np.linspace(*TUNE_RANGE, TUNE_POINTS)
     points[np.argmin(np.abs(points - mid))] = mid
-    chosen += [Case(TUNE_BAND, float(vtune)) for vtune in points if vtune != mid]
-    return chosen
+    return [float(vtune) for vtune in points]
 
 
-def analyse(setup, transients=True):
+def cases(setup):
+    """Every band at every tuning point; transients at mid-tune and along TUNE_BAND."""
+    mid = VTUNE_MID * setup.vdd
+    return [Case(band, vtune, transient=vtune == mid or band == TUNE_BAND)
+            for band in range(BANDS) for vtune in tuning_points(setup.vdd)]
+
+
+def transients(setup, runs, vcm):
+    """Run and measure the transients; an unsettled one is run again, longer.
+
+    A case still unsettled after TRAN_LONG keeps its settle figure above
+    SETTLE_PCT, which misses() reports and the bench counts as a failure.
+    """
+    def measure(cases, suffix, stop):
+        _parallel(setup, [(deck_transient(setup, c.band, c.vtune, vcm,
+                                          tag_of(c.band, c.vtune) + suffix, stop),
+                           f"tran_{tag_of(c.band, c.vtune)}{suffix}") for c in cases])
+        for case in cases:
+            t, wave = _read(setup, f"tran_{tag_of(case.band, case.vtune)}{suffix}.dat",
+                            ["vd", "tail"])
+            case.f_sim, case.amp_sim, case.settle_pct = measure_oscillation(t, wave["vd"])
+            case.tail_sim = float(np.mean(wave["tail"]))
+
+    measure(runs, "", TRAN_STOP)
+    unsettled = [c for c in runs if c.settle_pct > SETTLE_PCT]
+    if unsettled:
+        measure(unsettled, "_long", TRAN_LONG)
+        for case in unsettled:
+            case.notes.append(f"run to {TRAN_LONG * 1e9:g} ns")
+
+
+def analyse(setup, with_transients=True):
     """Build the tank model at the corner, predict, and run the transients."""
     bias_tail = None
     if setup.bias:
@@ -476,22 +506,14 @@ def analyse(setup, transients=True):
             case.notes.append("below Hopf")
 
     # transients
-    if transients:
-        runs = [c for c in chosen if c.amp_model > 0]
-        _parallel(setup, [(deck_transient(setup, c.band, c.vtune, vcm, tag_of(c.band, c.vtune)),
-                           f"tran_{tag_of(c.band, c.vtune)}") for c in runs])
-        for case in runs:
-            t, wave = _read(setup, f"tran_{tag_of(case.band, case.vtune)}.dat", ["vd", "tail"])
-            case.f_sim, case.amp_sim, case.settle_pct = measure_oscillation(t, wave["vd"])
-            case.tail_sim = float(np.mean(wave["tail"]))
-            if case.settle_pct > SETTLE_PCT:
-                case.notes.append("not settled")
+    if with_transients:
+        transients(setup, [c for c in chosen if c.transient and c.amp_model > 0], vcm)
 
     return {"corner": setup.row, "vcm": vcm, "inductance": inductance,
             "coil_cap": coil_cap, "tail": tail_nominal, "slope": slope_nominal,
             "cases": chosen, "buffer": setup.buffer, "divider": setup.divider,
             "tail_design": float(np.interp(IREF, iref_axis, tails)),
-            "bias": setup.bias, "iref": setup.iref, "vvar": setup.vvar, "bias_tail": bias_tail}
+            "bias": setup.bias, "iref": setup.iref, "bias_tail": bias_tail}
 
 
 # ----------------------------------------------------------------------------
@@ -499,10 +521,21 @@ def analyse(setup, transients=True):
 # ----------------------------------------------------------------------------
 
 def worst_hopf(result):
-    bands = [c for c in result["cases"] if c.vtune == VTUNE_MID * float(result["corner"]["vdd"])]
-    if not bands:
-        raise DesignError("no band cases")
-    return max(bands, key=lambda c: c.hopf)
+    """Case of the highest Hopf current over every band and tuning point."""
+    if not result["cases"]:
+        raise DesignError("no cases")
+    found = {(c.band, round(c.vtune, 6)) for c in result["cases"]}
+    points = tuning_points(float(result["corner"]["vdd"]))
+    absent = [(band, vtune) for band in range(BANDS) for vtune in points
+              if (band, round(vtune, 6)) not in found]
+    if absent:
+        raise DesignError(f"no Hopf current for {len(absent)} of {BANDS * len(points)} "
+                          f"band and tuning points, first band {absent[0][0]} "
+                          f"at {absent[0][1]:.3f} V")
+    worst = max(result["cases"], key=lambda c: c.hopf)
+    if not worst.hopf > 0:
+        raise DesignError("no positive Hopf current")
+    return worst
 
 
 def misses(case):
@@ -514,6 +547,8 @@ def misses(case):
         marks.append("FREQ MISS")
     if abs(case.amp_error_pct()) > AMP_LIMIT_PCT:
         marks.append("AMP MISS")
+    if case.settle_pct is None or not case.settle_pct <= SETTLE_PCT:
+        marks.append("NOT SETTLED")
     return marks
 
 
@@ -536,11 +571,11 @@ def report(result):
              f"  pair slope at 0      {result['slope'] * 1e3:8.3f} mS",
              f"  ivco into iref       {result['iref'] * 1e6:8.2f} uA "
              f"({'bias block' if result['bias'] else 'ideal source'})",
-             f"  vvar                 {result['vvar']:8.4f} V",
              f"  tail current         {result['tail'] * 1e3:8.3f} mA",
              f"  tail at bias op      "
              f"{'       -' if result['bias_tail'] is None else format(result['bias_tail'] * 1e3, '8.3f')} mA",
-             f"  Hopf current         {worst.hopf * 1e3:8.3f} mA (band {worst.band}, worst)",
+             f"  Hopf current         {worst.hopf * 1e3:8.3f} mA (worst, band {worst.band} "
+             f"at {worst.vtune:.3f} V)",
              f"  tail over Hopf       {ratio:8.3f}",
              f"  same at 100 uA ivco  {result['tail_design'] / worst.hopf:8.3f}",
              f"  mean tail in runs    {_span([c.tail_sim for c in result['cases']], 1e3)} mA",
@@ -551,7 +586,7 @@ def report(result):
                  f"{'C0r fF':>7} {'f0 GHz':>7} {'hopf mA':>7} {'f_kbm GHz':>9} "
                  f"{'f_sim GHz':>9} {'err %':>6} {'A_kbm V':>7} {'A_sim V':>7} "
                  f"{'err %':>6} {'settle %':>8}  notes")
-    for c in result["cases"]:
+    for c in [c for c in result["cases"] if c.transient]:
         sim = c.f_sim is not None
         lines.append(
             f"{c.band:>4} {c.vtune:6.3f} {c.inductance * 1e9:7.4f} {1 / c.conductance:7.1f} "
@@ -563,6 +598,14 @@ def report(result):
             f"{(c.amp_error_pct() if sim else nan):6.2f} "
             f"{(c.settle_pct if sim else nan):8.2f}  "
             + " ".join(misses(c) + c.notes))
+    lines.append("")
+    points = sorted({c.vtune for c in result["cases"]})
+    lines.append("Hopf current in mA, every band and tuning point")
+    lines.append("  band " + " ".join(f"{v:7.3f}" for v in points))
+    for band in range(BANDS):
+        hopf = {c.vtune: c.hopf for c in result["cases"] if c.band == band}
+        lines.append(f"  {band:4d} " + " ".join(f"{hopf[v] * 1e3:7.3f}" if v in hopf
+                                                 else "      -" for v in points))
     lines.append("")
     tuning = sorted([c for c in result["cases"] if c.band == TUNE_BAND], key=lambda c: c.vtune)
     lines.append(f"Tuning curve of band {TUNE_BAND}")
@@ -586,8 +629,7 @@ def _has_subckt(text, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
-def make_setup(workdir, corner=None, process=None, temp=None, netlist=None, vvar=None,
-               jobs=None):
+def make_setup(workdir, corner=None, process=None, temp=None, netlist=None, jobs=None):
     workdir = Path(workdir)
     cells = ["coil_pi", "varactor_bias", "vco_core"] + [name for name in ("cml2cmos", "tspc_div2", "bias")
                                        if (kit.ROOT / "circuits" / f"{name}.sp").is_file()]
@@ -604,7 +646,7 @@ def make_setup(workdir, corner=None, process=None, temp=None, netlist=None, vvar
     vdd = float(row["vdd"])
     jobs = jobs or int(os.environ.get("WRAP_JOBS", "2"))
     return Setup(header=Path(header).resolve(), netlist=Path(cells_file).resolve(), row=row,
-                 workdir=workdir, vvar=vdd / 2 if vvar is None else vvar, jobs=max(1, jobs),
+                 workdir=workdir, jobs=max(1, jobs),
                  buffer=_has_subckt(text, "cml2cmos"), bias=_has_subckt(text, "bias"),
                  divider=_has_subckt(text, "cml2cmos") and _has_subckt(text, "tspc_div2"))
 
@@ -614,7 +656,6 @@ def main(argv=None):
     parser.add_argument("--corner", help="tt, ss_hot or ff_cold")
     parser.add_argument("--process", help="process with --temp, for example ss")
     parser.add_argument("--temp", type=float)
-    parser.add_argument("--vvar", type=float, help="varactor bias without the bias block, V (default vdd/2)")
     parser.add_argument("--netlist", help="cell netlist to use in place of circuits/")
     parser.add_argument("--workdir", help="run folder")
     parser.add_argument("--no-transient", action="store_true")
@@ -625,17 +666,18 @@ def main(argv=None):
     workdir = Path(args.workdir or ROOT / "build" / "vco_design" / name)
     try:
         setup = make_setup(workdir, corner=args.corner, process=args.process, temp=args.temp,
-                           netlist=args.netlist, vvar=args.vvar)
-        result = analyse(setup, transients=not args.no_transient)
+                           netlist=args.netlist)
+        result = analyse(setup, with_transients=not args.no_transient)
     except (kit.KitError, spice.SpiceError, tank.ModelError, DesignError) as exc:
         print(f"vco_design: {exc}", file=sys.stderr)
         return 1
     text = report(result)
     (workdir / "vco_design.txt").write_text(text)
     print(text, end="")
-    failed = [c for c in result["cases"] if misses(c)]
+    runs = [c for c in result["cases"] if c.transient]
+    failed = [c for c in runs if misses(c)]
     if failed:
-        print(f"{len(failed)} of {len(result['cases'])} cases miss the averaging limits.")
+        print(f"{len(failed)} of {len(runs)} transient cases miss the averaging limits.")
     return 0
 
 

@@ -281,19 +281,49 @@ def test_ramp_with_nan_raises():
 # ----------------------------------------------------------------------------
 
 def result_of(hopf_values, vdd=1.8):
-    mid = design.VTUNE_MID * vdd
-    cases = [design.Case(band, mid, hopf=value) for band, value in enumerate(hopf_values)]
+    """Every band and tuning point at 1 mA, with hopf_values at (band, vtune) keys."""
+    cases = [design.Case(band, vtune, hopf=hopf_values.get((band, round(vtune, 3)), 1e-3))
+             for band in range(design.BANDS) for vtune in design.tuning_points(vdd)]
     return {"corner": {"vdd": vdd}, "cases": cases}
 
 
 @pytest.mark.parametrize("values", [(1.0e-3, 1.4e-3), (1.4e-3, 1.0e-3)])
 def test_worst_hopf_is_the_largest(values):
-    worst = design.worst_hopf(result_of(values))
+    mid = round(design.VTUNE_MID * 1.8, 3)
+    worst = design.worst_hopf(result_of({(0, mid): values[0], (15, mid): values[1]}))
     assert worst.hopf == 1.4e-3
 
 
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_hopf_away_from_mid_tune(order):
+    # band 15 at the bottom of the tuning range, above every mid-tune case
+    mid = round(design.VTUNE_MID * 1.8, 3)
+    result = result_of({(15, mid): 1.25e-3, (15, 0.35): 1.6e-3, (3, 1.35): 1.3e-3})
+    result["cases"] = result["cases"][::order]
+    worst = design.worst_hopf(result)
+    assert (worst.band, worst.vtune, worst.hopf) == (15, 0.35, 1.6e-3)
+
+
+def test_worst_hopf_needs_every_point():
+    result = result_of({})
+    result["cases"] = [c for c in result["cases"] if not (c.band == 7 and c.vtune == 1.35)]
+    with pytest.raises(design.DesignError):
+        design.worst_hopf(result)
+
+
+def test_cases_cover_every_band_and_tuning_point():
+    chosen = design.cases(dummy_setup())
+    points = design.tuning_points(1.8)
+    assert len(chosen) == design.BANDS * design.TUNE_POINTS
+    assert {(c.band, c.vtune) for c in chosen} == {(b, v) for b in range(16) for v in points}
+    assert design.VTUNE_MID * 1.8 in points and 0.35 in points and 1.35 in points
+    runs = [c for c in chosen if c.transient]
+    assert len(runs) == design.BANDS + design.TUNE_POINTS - 1
+
+
 def test_misses_are_marked_in_both_directions():
-    case = design.Case(0, 0.846, f_model=3.2e9, f_sim=3.2e9, amp_model=1.0, amp_sim=1.0)
+    case = design.Case(0, 0.846, f_model=3.2e9, f_sim=3.2e9, amp_model=1.0, amp_sim=1.0,
+                       settle_pct=0.1)
     assert design.misses(case) == []
     case.f_model = 3.2e9 * 1.011
     assert "FREQ MISS" in design.misses(case)
@@ -307,6 +337,69 @@ def test_misses_are_marked_in_both_directions():
 
 def test_case_without_transient_is_a_miss():
     assert design.misses(design.Case(0, 0.846)) == ["no transient"]
+
+
+@pytest.mark.parametrize("settle, marked", [(0.9, False), (1.1, True), (None, True)])
+def test_unsettled_amplitude_is_a_miss(settle, marked):
+    case = design.Case(0, 0.846, f_model=3.2e9, f_sim=3.2e9, amp_model=1.0, amp_sim=1.0,
+                       settle_pct=settle)
+    assert ("NOT SETTLED" in design.misses(case)) == marked
+
+
+# ----------------------------------------------------------------------------
+# Unsettled transients
+# ----------------------------------------------------------------------------
+
+def wave(growth, stop=20e-9):
+    """Differential wave whose amplitude grows by `growth` over the window."""
+    t = np.linspace(0, stop, 8001)
+    return t, (0.8 + growth * t / stop) * np.sin(2 * np.pi * 3.2e9 * t)
+
+
+def fake_runs(monkeypatch, growth_first, growth_long):
+    ran = []
+
+    def parallel(setup, jobs):
+        ran.extend(name for _, name in jobs)
+
+    def read(setup, name, columns):
+        t, v = wave(growth_long if "_long" in name else growth_first)
+        return t, {"vd": v, "tail": np.full_like(t, 4e-3)}
+
+    monkeypatch.setattr(design, "_parallel", parallel)
+    monkeypatch.setattr(design, "_read", read)
+    return ran
+
+
+def test_unsettled_transient_is_run_longer(monkeypatch):
+    ran = fake_runs(monkeypatch, growth_first=0.1, growth_long=0.0)
+    moving, still = design.Case(15, 0.35), design.Case(0, 0.35)
+    design.transients(dummy_setup(), [moving], 1.8)
+    assert ran == ["tran_b15_v0350", "tran_b15_v0350_long"]
+    assert moving.settle_pct < design.SETTLE_PCT
+    assert "NOT SETTLED" not in design.misses(moving)
+
+    ran.clear()
+    monkeypatch.setattr(design, "_read", lambda *args: (wave(0.0)[0], {
+        "vd": wave(0.0)[1], "tail": np.full(8001, 4e-3)}))
+    design.transients(dummy_setup(), [still], 1.8)
+    assert ran == ["tran_b00_v0350"]
+
+
+def test_transient_unsettled_after_the_long_run_fails(monkeypatch):
+    fake_runs(monkeypatch, growth_first=0.1, growth_long=0.05)
+    case = design.Case(15, 0.35)
+    design.transients(dummy_setup(), [case], 1.8)
+    assert case.settle_pct > design.SETTLE_PCT
+    assert "NOT SETTLED" in design.misses(case)
+
+
+def test_long_run_is_longer_and_keeps_the_window():
+    short = design.deck_transient(dummy_setup(), 15, 0.35, 1.8, "x")
+    long = design.deck_transient(dummy_setup(), 15, 0.35, 1.8, "x_long", design.TRAN_LONG)
+    span = [[float(x) for x in deck.split("\ntran ")[1].split()[:3]] for deck in (short, long)]
+    assert span[1][1] >= 2.5 * span[0][1]
+    assert span[1][1] - span[1][2] == pytest.approx(span[0][1] - span[0][2])
 
 
 def test_band_bits_are_binary():
@@ -323,7 +416,7 @@ def test_band_bits_are_binary():
 
 def dummy_setup(bias=False):
     return design.Setup(header=Path("header.spice"), netlist=Path("cells.spice"),
-                        row={"name": "tt", "vdd": 1.8}, workdir=Path("."), vvar=0.9,
+                        row={"name": "tt", "vdd": 1.8}, workdir=Path("."),
                         jobs=1, buffer=True, divider=True, bias=bias)
 
 
