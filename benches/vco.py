@@ -142,6 +142,9 @@ def main():
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--buffer", type=Path,
                         help="buffer netlist in place of circuits/cml2cmos.sp")
+    parser.add_argument("--core", type=Path,
+                        help="core netlist in place of circuits/vco_core.sp")
+    parser.add_argument("--workdir", type=Path, help="run folder outside signoff")
     args = parser.parse_args()
 
     if args.process and (args.temp is None or args.vdd is None):
@@ -151,13 +154,15 @@ def main():
     if os.environ.get("SIGNOFF_DIR"):
         workdir = Path(os.environ["SIGNOFF_DIR"])
     else:
-        workdir = ROOT / "build" / "vco" / label
+        workdir = (args.workdir or ROOT / "build" / "vco" / label).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
 
-    cells = ["coil_pi", "varactor_bias", "vco_core"] + ([] if args.buffer else ["cml2cmos"])
+    cells = ["coil_pi", "varactor_bias"] + ([] if args.core else ["vco_core"]) \
+        + ([] if args.buffer else ["cml2cmos"])
     header, netlist, _ = kit.setup(workdir, corner=corner, process=args.process,
                                    temp=args.temp, vdd=args.vdd, cells=cells)
-    extra = f".include {args.buffer.resolve()}" if args.buffer else ""
+    extra = "\n".join(f".include {path.resolve()}" for path in (args.core, args.buffer)
+                      if path)
     jobs = max(1, int(os.environ.get("WRAP_JOBS", "2")))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
