@@ -75,16 +75,6 @@ def crossing_level(levels, table, target):
 # Sensitivities
 # ----------------------------------------------------------------------------
 
-def difference_slope(x_low, f_low, x_high, f_high):
-    """Slope of two points, which must differ in x."""
-    values = [float(v) for v in (x_low, f_low, x_high, f_high)]
-    if not all(math.isfinite(v) for v in values):
-        raise FitError("sensitivity points must be finite")
-    if abs(values[2] - values[0]) < 1e-6:
-        raise FitError("sensitivity points do not differ in voltage")
-    return (values[3] - values[1]) / (values[2] - values[0])
-
-
 def tap_weights(tap_shifts, freq_shifts):
     """Frequency per volt of each tap from runs that moved the taps.
 
@@ -104,19 +94,31 @@ def tap_weights(tap_shifts, freq_shifts):
     return weights
 
 
-def vvar_equivalent(deficits, weights, sensitivity):
-    """Tap deficits (one row a tap) as a deficit of vvar with the same
-    frequency effect."""
+def fraction_sensitivity(weights, taps):
+    """Frequency change for the whole set of settled taps, Hz per unit of
+    their settled fraction, from each tap's weight (Hz/V) and settled
+    voltage."""
+    weights = _series("weights", weights, minimum=1)
+    taps = _series("taps", taps, weights.size, minimum=1)
+    if np.any(taps <= 0):
+        raise FitError("settled taps must be above vss")
+    sensitivity = float(weights @ taps)
+    if abs(sensitivity) < 1e3:
+        raise FitError(f"tap sensitivity {sensitivity!r} Hz is too small to divide by")
+    return sensitivity
+
+
+def fraction_deficit(deficits, weights, finals):
+    """Tap deficits (one row a tap, in V below each final value) as the
+    fraction of the settled taps still missing, each tap weighted by its
+    frequency weight."""
     deficits = np.asarray(deficits, dtype=float)
     weights = _series("weights", weights, minimum=1)
     if deficits.ndim != 2 or deficits.shape[0] != weights.size:
         raise FitError("need one row of deficits a tap weight")
     if not np.all(np.isfinite(deficits)):
         raise FitError("tap deficits contain nan or inf")
-    sensitivity = float(sensitivity)
-    if not math.isfinite(sensitivity) or abs(sensitivity) < 1e3:
-        raise FitError(f"vvar sensitivity {sensitivity!r} Hz/V is too small to divide by")
-    return weights @ deficits / sensitivity
+    return weights @ deficits / fraction_sensitivity(weights, finals)
 
 
 # ----------------------------------------------------------------------------

@@ -110,7 +110,8 @@ class Scenario:
     vctrl         initial control voltage on cpout, the filter's C1 and
                   vtune, V; None starts them at 0 V
     taps_settled  True starts the varactor taps at their final value; False
-                  starts them at the fitted power-up deficit
+                  starts them at the fitted fraction still missing after
+                  the supply comes up
     phase_error   fb's delay against the reference, s, applied from release
     ref_step      reference delay step, s, taken at step_cycle's edge
                   (logic False)
@@ -206,6 +207,8 @@ def _check(fit):
     missing = [key for key in keys if key not in fit]
     if missing:
         raise DeckError("fit lacks " + ", ".join(missing))
+    if not 0 < fit["tap_deficit0"] <= 1.5:
+        raise DeckError(f"tap_deficit0 {fit['tap_deficit0']!r} is not a fraction of the settled taps")
     levels = list(fit["levels"])
     if len(levels) != 9:
         raise DeckError(f"fit has {len(levels)} tuning levels, the model takes 9")

@@ -43,8 +43,6 @@ TARGET       = 3.2e9             # Hz
 LOCK_WINDOW  = (0.4, 1.3)        # V
 SHORT_STOP   = 30e-9             # s, sensitivity runs
 SHORT_FROM   = 10e-9             # s, after start-up
-RVAR         = 10e3              # ohm, the vco bench's vvar source resistance
-VVAR_STEP    = 5e-3              # V, either side of vvar
 TAP_CURRENT  = 5e-9              # A, into one filtered tap, about 8 mV
 TAPS         = ("f1", "f2", "f3")
 TRIM_CODE    = 8
@@ -107,26 +105,18 @@ def short_run(runs, name, extra, nodes):
 
 
 def sensitivity_cases():
-    nodes = ["vvar"] + [f"xvco.{tap}" for tap in TAPS]
-    cases = {"vvar_low": [f"Ishift 0 vvar dc {-VVAR_STEP / RVAR:g}"],
-             "vvar_high": [f"Ishift 0 vvar dc {VVAR_STEP / RVAR:g}"],
-             "base": []}
+    cases = {"base": []}
     for tap in TAPS:
-        cases[tap] = [f"Ishift 0 xvco.{tap} dc {TAP_CURRENT:g}"]
-    return {name: (extra, nodes) for name, extra in cases.items()}
+        cases[tap] = [f"Ishift 0 {tap} dc {TAP_CURRENT:g}"]
+    return {name: (extra, list(TAPS)) for name, extra in cases.items()}
 
 
 def tap_fit(results):
-    """Sensitivity to vvar and the frequency weight of each tap."""
-    low, high = results["vvar_low"], results["vvar_high"]
-    sensitivity = fitting.difference_slope(low["vvar"], low["freq"], high["vvar"], high["freq"])
+    """Frequency weight of each filtered tap, and the taps of the base run."""
     base = results["base"]
-    shifts = [[results[tap][f"xvco.{other}"] - base[f"xvco.{other}"] for other in TAPS]
-              for tap in TAPS]
+    shifts = [[results[tap][other] - base[other] for other in TAPS] for tap in TAPS]
     weights = fitting.tap_weights(shifts, [results[tap]["freq"] - base["freq"] for tap in TAPS])
-    ladder = [(high[f"xvco.{tap}"] - low[f"xvco.{tap}"]) / (high["vvar"] - low["vvar"])
-              for tap in TAPS]
-    return sensitivity, weights, ladder
+    return weights, [base[tap] for tap in TAPS]
 
 
 def settle_deck(runs):
@@ -139,7 +129,7 @@ def settle_deck(runs):
         raise FitError("vvar_settle.sp holds no single tran line")
     lines[tran[0] + 1:tran[0] + 1] = [
         "set wr_singlescale",
-        "wrdata taps.txt " + " ".join(f"v(xvco.{tap})" for tap in TAPS)]
+        "wrdata taps.txt " + " ".join(f"v({tap})" for tap in TAPS)]
     return "\n".join(lines) + "\n"
 
 
@@ -147,8 +137,8 @@ def tap_settling(runs):
     folder = runs.folder("vvar_settle")
     values, _ = spice.run(settle_deck(runs), folder, "vvar_settle",
                           expect=["vvar_settle_us"] + [f"{tap}_end" for tap in TAPS])
-    t, columns = spice.read_wrdata(folder / "taps.txt", [f"v(xvco.{tap})" for tap in TAPS])
-    deficits = [values[f"{tap}_end"] - columns[f"v(xvco.{tap})"] for tap in TAPS]
+    t, columns = spice.read_wrdata(folder / "taps.txt", [f"v({tap})" for tap in TAPS])
+    deficits = [values[f"{tap}_end"] - columns[f"v({tap})"] for tap in TAPS]
     return {"time": t, "deficits": np.array(deficits), "settle_us": values["vvar_settle_us"],
             "finals": [values[f"{tap}_end"] for tap in TAPS]}
 
@@ -371,26 +361,25 @@ def fit(workdir, header, netlist, vdd, log=None, bands=range(16)):
                        f"(measured vtune within {1e3 * max(spans):.1f} mV of its level)")
 
     # varactor taps
+    # varactor taps, as fractions of their settled values
     short = {name: done[f"tap {name}"] for name in sensitivity_cases()}
-    sensitivity, weights, ladder = tap_fit(short)
+    weights, taps = tap_fit(short)
     settle = done["vvar_settle"]
-    equivalent = fitting.vvar_equivalent(settle["deficits"], weights, sensitivity)
-    deficit0, tau = fitting.single_pole(settle["time"], equivalent)
-    final = float(np.dot(weights, settle["finals"]) / sensitivity)
-    predicted = float(np.dot(weights, ladder))
-    result["tap_sensitivity"] = sensitivity
+    fraction = fitting.fraction_deficit(settle["deficits"], weights, settle["finals"])
+    deficit0, tau = fitting.single_pole(settle["time"], fraction)
+    result["tap_sensitivity"] = fitting.fraction_sensitivity(weights, taps)
     source["tap_sensitivity"] = (
-        f"vco bench deck, band {MID_BAND} at {MID_LEVEL:g} V for {SHORT_STOP * 1e9:g} ns, vvar "
-        f"{short['vvar_low']['vvar']:.4f} and {short['vvar_high']['vvar']:.4f} V: "
-        f"{short['vvar_low']['freq'] / 1e9:.6f} and {short['vvar_high']['freq'] / 1e9:.6f} GHz "
-        f"(tap weights {', '.join(f'{w / 1e6:.1f}' for w in weights)} MHz/V give "
-        f"{predicted / 1e6:.1f} MHz/V through the ladder)")
+        f"vco bench deck, band {MID_BAND} at {MID_LEVEL:g} V for {SHORT_STOP * 1e9:g} ns, "
+        f"{TAP_CURRENT * 1e9:g} nA into each filtered tap: weights "
+        f"{', '.join(f'{w / 1e6:.1f}' for w in weights)} MHz/V at taps "
+        f"{', '.join(f'{v:.4f}' for v in taps)} V (base {short['base']['freq'] / 1e9:.6f} GHz)")
     result["tap_tau"] = tau
     result["tap_deficit0"] = deficit0
     source["tap_tau"] = source["tap_deficit0"] = (
         f"vvar_settle bench (vvar_settle_us = {settle['settle_us']:.1f}): single pole fitted to "
-        f"the taps' deficit in vvar volts, weighted by each tap's frequency weight; final "
-        f"taps are worth {final:.3f} V of vvar")
+        f"the missing fraction of the settled taps ("
+        f"{', '.join(f'{v:.4f}' for v in settle['finals'])} V), weighted by each tap's "
+        f"frequency weight")
 
     # detector and pump
     charge, dc, unit = done["pump_offset"], done["pump_dc"], done["pump_unit"]
@@ -454,8 +443,8 @@ def fit(workdir, header, netlist, vdd, log=None, bands=range(16)):
 # ----------------------------------------------------------------------------
 # Table
 # ----------------------------------------------------------------------------
-UNITS = {"vdd": ("V", 1), "cin": ("pF", 1e12), "tap_sensitivity": ("MHz/V", 1e-6),
-         "tap_tau": ("us", 1e6), "tap_deficit0": ("V", 1), "iunit": ("uA", 1e6),
+UNITS = {"vdd": ("V", 1), "cin": ("pF", 1e12), "tap_sensitivity": ("MHz", 1e-6),
+         "tap_tau": ("us", 1e6), "tap_deficit0": ("", 1), "iunit": ("uA", 1e6),
          "pump_gain": ("", 1), "zero_charge": ("ps", 1e12), "reset_pulse": ("ps", 1e12),
          "vmin": ("V", 1), "vmax": ("V", 1), "force_offset": ("mV", 1e3), "wake": ("us", 1e6),
          "r1": ("kohm", 1e-3), "c1": ("pF", 1e12), "c2": ("pF", 1e12), "r3": ("kohm", 1e-3),

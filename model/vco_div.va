@@ -38,10 +38,11 @@ module vco_div(fb, perr, vtune, en, en_bias, rst, en_pfd, b0, b1, b2, b3, vdd, v
     parameter real    f14_0 = 3.2e9, f14_1 = 3.2e9, f14_2 = 3.2e9, f14_3 = 3.2e9, f14_4 = 3.2e9, f14_5 = 3.2e9, f14_6 = 3.2e9, f14_7 = 3.2e9, f14_8 = 3.2e9;
     parameter real    f15_0 = 3.2e9, f15_1 = 3.2e9, f15_2 = 3.2e9, f15_3 = 3.2e9, f15_4 = 3.2e9, f15_5 = 3.2e9, f15_6 = 3.2e9, f15_7 = 3.2e9, f15_8 = 3.2e9;
 
-    // varactor taps after power-up
+    // varactor taps after power-up: Hz per unit of the settled taps, and
+    // the fraction of them still missing at time zero
     parameter real    tap_sensitivity = 0;
     parameter real    tap_tau     = 30e-6   from (0:inf);
-    parameter real    tap_deficit = 0;
+    parameter real    tap_deficit = 0       from [0:1.5];
 
     // logic inputs, 1/V, and fb output
     parameter real    slope       = 16.7    from (0:inf);

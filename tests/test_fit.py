@@ -99,41 +99,60 @@ def test_tap_weights_missing_run_fails():
         fitting.tap_weights([[1e-3, 0, 0], [0, 1e-3, 0]], [1e5, 1e5, 1e5])
 
 
-def test_vvar_equivalent_of_a_vvar_move_is_that_move():
-    weights = np.array([-13e6, -41e6, -55e6])
-    ladder = np.array([0.9, 0.8, 0.49])
-    sensitivity = float(weights @ ladder)
-    deficits = np.outer(ladder, [0.3, 0.1, 0.0])
-    assert fitting.vvar_equivalent(deficits, weights, sensitivity) == pytest.approx([0.3, 0.1, 0.0])
+FINALS = np.array([0.808, 1.079, 1.360])
+WEIGHTS = np.array([-13e6, -41e6, -55e6])
 
 
-def test_vvar_equivalent_without_sensitivity_fails():
+def test_fraction_sensitivity_known_answer():
+    expected = -13e6 * 0.808 - 41e6 * 1.079 - 55e6 * 1.360
+    assert fitting.fraction_sensitivity(WEIGHTS, FINALS) == pytest.approx(expected)
+    assert fitting.fraction_sensitivity(WEIGHTS, 2 * FINALS) == pytest.approx(2 * expected)
+
+
+@pytest.mark.parametrize("taps", [[0.808, 1.079], [0.808, -1.079, 1.360], [0.808, np.nan, 1.360]])
+def test_fraction_sensitivity_of_bad_taps_fails(taps):
     with pytest.raises(FitError):
-        fitting.vvar_equivalent(np.ones((3, 4)), [1e6, 1e6, 1e6], 0.0)
+        fitting.fraction_sensitivity(WEIGHTS, taps)
 
 
-def test_difference_slope_is_the_same_in_both_orders():
-    forward = fitting.difference_slope(0.895, 3.1739e9, 0.905, 3.1732e9)
-    backward = fitting.difference_slope(0.905, 3.1732e9, 0.895, 3.1739e9)
-    assert forward == pytest.approx(-70e6)
-    assert backward == pytest.approx(forward)
+def test_fraction_sensitivity_without_weight_fails():
+    with pytest.raises(FitError, match="too small"):
+        fitting.fraction_sensitivity([0.0, 0.0, 0.0], FINALS)
 
 
-def test_difference_slope_of_one_point_fails():
+def test_fraction_deficit_of_a_proportional_move_is_that_fraction():
+    deficits = np.outer(FINALS, [1.0, 0.3, 0.1, 0.0])
+    assert fitting.fraction_deficit(deficits, WEIGHTS, FINALS) == pytest.approx([1.0, 0.3, 0.1, 0.0])
+
+
+def test_fraction_deficit_weighs_each_tap():
+    # 10 mV missing on f1 alone, then on f3 alone; f3 carries the larger weight
+    total = WEIGHTS @ FINALS
+    deficits = np.array([[0.01, 0.0], [0.0, 0.0], [0.0, 0.01]])
+    first, third = fitting.fraction_deficit(deficits, WEIGHTS, FINALS)
+    assert first == pytest.approx(-13e6 * 0.01 / total)
+    assert third == pytest.approx(-55e6 * 0.01 / total)
+    assert third > 4 * first > 0
+
+
+def test_fraction_deficit_with_a_missing_tap_fails():
     with pytest.raises(FitError):
-        fitting.difference_slope(0.9, 3.17e9, 0.9, 3.18e9)
+        fitting.fraction_deficit(np.ones((2, 4)), WEIGHTS, FINALS)
+    with pytest.raises(FitError):
+        fitting.fraction_deficit(np.full((3, 4), np.nan), WEIGHTS, FINALS)
 
 
 def test_tap_record_of_tt_run_gives_a_single_pole():
-    # weights and sensitivity typed in from the same tt fit run
+    # weights typed in from the same tt fit run
     weights = np.array([-13.36e6, -40.86e6, -55.49e6])
     time, columns = spice.read_wrdata(CASES / "fit_taps_tt.dat", ["f1", "f2", "f3"])
     taps = np.array([columns[name] for name in ("f1", "f2", "f3")])
     deficits = taps[:, -1:] - taps
-    equivalent = fitting.vvar_equivalent(deficits, weights, -66.94e6)
-    amplitude, tau = fitting.single_pole(time, equivalent)
+    fraction = fitting.fraction_deficit(deficits, weights, taps[:, -1])
+    assert fraction[0] == pytest.approx(1.0, abs=1e-6)
+    amplitude, tau = fitting.single_pole(time, fraction)
     assert 15e-6 < tau < 40e-6
-    assert amplitude == pytest.approx(equivalent[0], rel=0.25)
+    assert 0.8 < amplitude < 1.1
 
 
 def test_garbled_tap_record_fails():

@@ -77,6 +77,12 @@ def test_card_rejects_a_short_fit():
         deck.oscillator_card(lacking)
 
 
+def test_card_rejects_a_tap_deficit_in_volts():
+    # a deficit given in volts of tap (1.8 V) is not a fraction of the settled taps
+    with pytest.raises(deck.DeckError, match="fraction"):
+        deck.oscillator_card(dict(FIT, tap_deficit0=1.8), taps_settled=False)
+
+
 def test_logic_vectors_are_most_significant_first():
     assert deck.INPUTS[0] == "ref_d" and deck.INPUTS[1] == "fb_d"
     assert deck.INPUTS[-16:] == [f"wdata{bit}" for bit in range(15, -1, -1)]
@@ -118,6 +124,20 @@ def test_first_fb_edge_and_phase_error(tmp_path):
     expected = first - (release + deck.PERIOD)
     assert at == pytest.approx(expected, abs=2e-12)
     assert 0.7e-9 < at < 1.2e-9
+
+
+def test_cold_taps_raise_the_frequency_by_the_fitted_fraction(tmp_path):
+    # taps 0.9 short of settled at -120 MHz a unit put band 7 108 MHz higher
+    quiet = dict(FIT, pump_gain=1e-9)
+    t, columns = run_fixed(tmp_path, fit=quiet, stop=60e-9, band=7, trim=0, tap=7, vctrl=0.85,
+                           max_step=20e-12, release=2, taps_settled=False)
+    release = deck.ref_edge(2) + deck.LOGIC_DELAY
+    first = measure.rising_edge(t, columns["fb"], VDD, after=release)
+    missing = FIT["tap_deficit0"] * np.exp(-0.5 * (release + first) / FIT["tap_tau"])
+    settled = measure.tuning(FIT["levels"], FIT["bands"]["7"], 0.85)
+    frequency = settled - FIT["tap_sensitivity"] * missing
+    assert frequency - settled == pytest.approx(108e6, rel=0.01)
+    assert first - release == pytest.approx(32 / frequency, abs=10e-12)
 
 
 def test_fb_is_low_in_reset_and_with_the_oscillator_off(tmp_path):
