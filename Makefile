@@ -8,6 +8,8 @@ BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 OSDI    := $(BUILD)/model/wrap_vco.osdi
+GDS     := $(BUILD)/layout/vco_core.gds
+DRAW    := layout/vco_core.py
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PACKAGES := pytest==9.2.0 scipy==1.17.1 matplotlib==3.11.2
 
@@ -51,7 +53,25 @@ model-fit: $(PYTHON)
 wake: $(PYTHON)
 	$(PYTHON) benches/wake.py --corner $(CORNER)
 
-noise layout datasheet:
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+# The report runs the core bench at tt on the schematic and on the extraction,
+# each in a fresh folder, then prints the wiring and each band's shift.
+layout: $(GDS)
+	signoff extract signoff/vco_core.toml vco_core
+	rm -rf $(BUILD)/layout/core_schematic_tt $(BUILD)/layout/core_extracted_tt
+	$(PYTHON) benches/core.py --corner tt --workdir $(BUILD)/layout/core_schematic_tt
+	$(PYTHON) benches/core.py --corner tt --netlist $(BUILD)/extracted/vco_core.spice \
+	    --workdir $(BUILD)/layout/core_extracted_tt
+	$(PYTHON) -m design.extraction $(BUILD)/extracted/vco_core.spice \
+	    $(BUILD)/layout/core_schematic_tt/core.csv $(BUILD)/layout/core_extracted_tt/core.csv
+
+$(GDS): $(PYTHON) $(wildcard layout/*)
+	@test -f $(DRAW) || { echo "make layout: the drawing script $(DRAW) is not written yet" >&2; exit 1; }
+	$(PYTHON) $(DRAW)
+
+noise datasheet:
 	@echo "make $@: not built yet; it stands in signoff/pending" >&2
 	@exit 1
 
