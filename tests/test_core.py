@@ -137,3 +137,37 @@ def test_windows_sit_at_the_end_of_each_level():
     assert top_stop == pytest.approx(points[1][0])
     assert bottom_stop == pytest.approx(points[-1][0])
     assert top_start > 0 and bottom_start > points[2][0]
+
+
+# ----------------------------------------------------------------------------
+# Bench failures
+# ----------------------------------------------------------------------------
+def run_bench(monkeypatch, tmp_path, netlist):
+    core = importlib.import_module("benches.core")
+    monkeypatch.setattr(core, "BANDS", range(1))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setattr("sys.argv", ["core.py", "--corner", "tt", "--netlist", str(netlist),
+                                     "--workdir", str(tmp_path / "run")])
+    core.main()
+
+
+def test_netlist_without_the_core_stops_the_bench(monkeypatch, tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\nR1 a b 1k\n.ends other\n")
+    with pytest.raises(spice.SpiceError):
+        run_bench(monkeypatch, tmp_path, netlist)
+
+
+def test_missing_netlist_stops_the_bench(monkeypatch, tmp_path):
+    kit = importlib.import_module("design.kit")
+    with pytest.raises(kit.KitError, match="missing netlist"):
+        run_bench(monkeypatch, tmp_path, tmp_path / "none.spice")
+
+
+def test_earlier_run_folder_is_refused(monkeypatch, tmp_path):
+    kit = importlib.import_module("design.kit")
+    (tmp_path / "run").mkdir()
+    (tmp_path / "run" / "band00.dat").write_text("0 0 0\n")
+    with pytest.raises(kit.KitError, match="earlier run"):
+        run_bench(monkeypatch, tmp_path, tmp_path / "none.spice")
