@@ -144,15 +144,42 @@ def test_fraction_deficit_with_a_missing_tap_fails():
 
 def test_tap_record_of_tt_run_gives_a_single_pole():
     # weights typed in from the same tt fit run
-    weights = np.array([-13.36e6, -40.86e6, -55.49e6])
+    weights = np.array([-12.9e6, -40.2e6, -55.3e6])
     time, columns = spice.read_wrdata(CASES / "fit_taps_tt.dat", ["f1", "f2", "f3"])
     taps = np.array([columns[name] for name in ("f1", "f2", "f3")])
     deficits = taps[:, -1:] - taps
     fraction = fitting.fraction_deficit(deficits, weights, taps[:, -1])
     assert fraction[0] == pytest.approx(1.0, abs=1e-6)
     amplitude, tau = fitting.single_pole(time, fraction)
-    assert 15e-6 < tau < 40e-6
-    assert 0.8 < amplitude < 1.1
+    # the fit run printed 31.58 us and 0.8939
+    assert tau == pytest.approx(31.58e-6, rel=0.02)
+    assert amplitude == pytest.approx(0.894, rel=0.02)
+
+
+def test_tap_cases_drive_the_filtered_taps_of_the_vco_deck():
+    from model import fit
+    cases = fit.sensitivity_cases()
+    assert sorted(cases) == ["base", "f1", "f2", "f3"]
+    for tap in ("f1", "f2", "f3"):
+        assert cases[tap] == ([f"Ishift 0 {tap} dc 5e-09"], ["f1", "f2", "f3"])
+    text = fit.vco.deck(fit.MID_BAND, "header.spice", "cells.spice", "", "tune.dat")
+    instances = [line.split() for line in text.splitlines()
+                 if line.split() and line.split()[-1] == "varactor_bias"]
+    assert len(instances) == 1 and instances[0][1:4] == ["f1", "f2", "f3"]
+
+
+def test_tap_fit_known_answer():
+    from model import fit
+    base = {"freq": 3.17e9, "f1": 0.808, "f2": 1.079, "f3": 1.360}
+    results = {"base": base}
+    for k, tap in enumerate(("f1", "f2", "f3")):
+        shift = np.full(3, 1e-3)
+        shift[k] = 8e-3
+        results[tap] = {"freq": base["freq"] + shift @ WEIGHTS,
+                        **{name: base[name] + shift[j] for j, name in enumerate(("f1", "f2", "f3"))}}
+    weights, taps = fit.tap_fit(results)
+    assert weights == pytest.approx(WEIGHTS)
+    assert taps == pytest.approx([0.808, 1.079, 1.360])
 
 
 def test_garbled_tap_record_fails():
