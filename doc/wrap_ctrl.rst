@@ -284,7 +284,7 @@ cal_valid is kept with the codes over standby. Where it is clear at wake, the wh
 6. Varactor bias settling
 =========================
 
-The varactor bias vvar is filtered below 10 kHz inside vco_core, a time constant of at least 16 us. Band search must not start before vvar is within 3 mV of its final value, because vvar moves the oscillator at the full K_vco and 3 mV at 120 MHz/V is 0.36 MHz, a quarter of a count. The taps hang on a ladder from the supply, and benches/vvar_settle.sp shows them within 3 mV of their final values 168 us after the supply comes up at tt and 218 us at ss_hot (schematic). vvar_wait therefore defaults to 32768 cycles (328 us), and the row vvar_settle holds the circuit to that wait. The ladder stays on in standby and the bias keeps vvar driven, so the filters stay charged. The model carries vvar's settling, so that a shorter wait shows in the cold-start row. The logic bench starts the taps settled, because with vvar_wait cut to 2048 cycles the taps are at 57 % of their final values and calibration ends about one band off.
+The varactor slice gates of vco_core take their bias from varactor_bias, a res_high_po ladder from vdd with taps at 0.756, 0.6 and 0.45 of vdd, each filtered by 1.5 Mohm and 16 pF (6.6 kHz). Band search must not start before the filtered taps are within 3 mV of their final values. The three taps move the oscillator by -12.9, -40.2 and -55.3 MHz/V (make model-fit CORNER=tt, band 8 at 0.85 V, schematic), so 3 mV short on each is 0.33 MHz, a fifth of a count. benches/vvar_settle.sp shows the taps within 3 mV of their final values 188 us after the supply comes up at tt, 243 us at ss_hot and 144 us at ff_cold (schematic, signoff sim of the vvar_settle bench). vvar_wait therefore defaults to 32768 cycles (328 us), and the row vvar_settle holds the circuit to that wait. The ladder runs from vdd and stays on in standby, so the filters stay charged. The model carries the taps' settling as a fraction of their settled values, so that a shorter wait shows in the cold-start row. The logic bench starts the taps settled, because with vvar_wait cut to 2048 cycles the taps are at about 53 % of their final values (the same tt fit) and calibration can end a band or more off.
 
 7. Verification
 ===============

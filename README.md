@@ -15,7 +15,8 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
   ▲                           │ p[3:0]   │                             └──────────┘           └──────────┘       │
   │                           └──────────┘                                                                       │
   └───────────────────── div32: five tspc_div2 stages ◄───────────────────────────────────────────────────────────┘
- bias (beta multiplier and a bandgap for the pump current) feeds vco_core, cp and cml2cmos, and sets vvar
+ bias (beta multiplier and a bandgap for the pump current) feeds vco_core, cp and cml2cmos
+ varactor_bias (a ladder from vdd with filtered taps) sets the varactor gates of vco_core
 ```
 
 ## 2. Results
