@@ -108,10 +108,12 @@ def report(netlist, schematic_csv, extracted_csv, levels, bands):
     lines += [f"wiring_{net}_ff = {net_ff(capacitors, net):.2f}" for net in NETS]
     lines.append(f"coupling_outp_outn_ff = {coupling_ff(capacitors, 'outp', 'outn'):.2f}")
     lines.append("")
-    lines.append(f"{'band':>4} {'vtune V':>8} {'schematic GHz':>14} {'extracted GHz':>14} "
-                 f"{'shift %':>8}")
-    lines += [f"{band:4d} {level:8.3f} {before:14.4f} {after:14.4f} {shift:8.2f}"
-              for band, level, before, after, shift in rows]
+    lines.append("band" + "".join(f"   {'at ' + format(level, 'g') + ' V: schematic':>22} "
+                                  f"{'extracted':>9} {'shift %':>7}" for level in levels))
+    by_band = {}
+    for band, _, before, after, shift in rows:
+        by_band.setdefault(band, []).append(f"   {before:22.4f} {after:9.4f} {shift:7.2f}")
+    lines += [f"{band:4d}" + "".join(cells) for band, cells in sorted(by_band.items())]
     worst = min(rows, key=lambda row: row[4])
     lines.append("")
     lines.append(f"shift_worst_pct = {worst[4]:.2f}")
