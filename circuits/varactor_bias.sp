@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * varactor_bias.sp    varactor tap ladder and filters
 * ----------------------------------------------------------------------------
-* The taps are fixed fractions of vdd and stay on in standby, because each
-* filter takes about 130 us to settle within 3 mV after the supply comes up.
+* The taps are fixed fractions of vdd and stay on in standby, because the
+* filters take up to 250 us to settle within 3 mV after the supply comes up.
 
 .subckt varactor_bias f1 f2 f3 t1 vdd vss
 
