@@ -32,8 +32,8 @@ XM2    outn  outp  tail  vss  sky130_fd_pr__nfet_01v8 w=72  l=0.15 nf=16
 * Fixed tank capacitance
 * ----------------------------------------------------------------------------
 * Two antiparallel halves, top plate first, so that each output carries one
-* bottom-plate parasitic. The total is 25 fF under the first sizing, which
-* leaves room for the drawn core's wiring at the high end (ss_hot).
+* bottom-plate parasitic. The size leaves room for the drawn core's wiring,
+* which takes about 60 MHz off the high end at ss_hot.
 XCfixp outp  outn  sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85  $ 0.77 pF across in all
 XCfixn outn  outp  sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85  $ 1.53 pF a side
 
