@@ -33,6 +33,8 @@ def main():
                   linewidth=1, marker=".", markersize=3, label=f"b{band}")
 
     axes.axhspan(3.12, 3.28, color="0.85", zorder=0, label="required output")
+    for edge, label in zip(tuning.LOCK_WINDOW, ("lock window", None)):
+        axes.axvline(edge, color="0.4", linestyle="--", linewidth=0.8, label=label)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
     axes.set_title("vco_core tuning curves, tt, schematic")
