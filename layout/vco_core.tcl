@@ -34,11 +34,16 @@ array set size {
     XRg     {0.35 50}
 }
 
+# Drain and source strips of these carry m1 on one half of the finger each,
+# drains above and sources below, which halves their strip-to-strip capacitance.
+set splitStrips {XM1 XM2 XMtail XSb0 XSb1 XSb2 XSb3}
+
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
 set capEdge   31.0   ;# outer edge of the MIM columns
 set capMax    17.3   ;# widest MIM unit that leaves the middle free
+set topStrip  2.0    ;# top plate contact along the outer edge only
 set spineX    13.6   ;# vss spines either side of the middle
 set resX      33.5   ;# innermost resistor bar
 set resPitch  2.5
@@ -149,7 +154,11 @@ proc mos {inst device x y {orient ""} {key ""}} {
     if {$key eq ""} {set key $inst}
     lassign $size($key) wTotal l nf
     set w [expr {double($wTotal) / $nf}]
-    place $inst $device [list w $w l $l nf $nf] $x $y $orient
+    set params [list w $w l $l nf $nf]
+    if {$key in $::splitStrips} {
+        lappend params viadrn +45 viasrc -45
+    }
+    place $inst $device $params $x $y $orient
     set pitch [expr {($l == 0.15 && $nf > 1) ? 0.48 : $l + 0.29}]
     set pfet [string match *pfet* $device]
     set padOffset [expr {$pfet ? 0.205 : 0.16}]
@@ -281,13 +290,14 @@ proc small {inst device x key source gate drain well} {
 # faces the middle on the outp side and, mirrored, on the outn side.
 
 proc mim {inst key side y} {
-    global size capEdge capMax mimGeom
+    global size capEdge capMax topStrip mimGeom
     lassign $size($key) w l
     set units [expr {int(ceil($w / $capMax - 1e-9))}]
     set unitW [expr {$w / $units}]
     set halfW [expr {($unitW + 1.86) / 2}]
     set x [expr {$side * ($capEdge + 0.2 - $halfW)}]
-    place $inst sky130_fd_pr__cap_mim_m3_1 [list w $unitW l $l ny $units] $x $y \
+    set cover [format "+%.1f" [expr {100.0 * $topStrip / ($unitW - 0.4)}]]
+    place $inst sky130_fd_pr__cap_mim_m3_1 [list w $unitW l $l ny $units ccov $cover] $x $y \
         [expr {$side > 0 ? "h" : ""}]
     set pitch [expr {$l + 1.6}]
     set centres {}
@@ -310,7 +320,7 @@ proc top_plate {inst side} {
     set l [cap $inst l]
     foreach yc [cap $inst centres] {
         set h [expr {max($l/2 - 0.8, 0.6)}]
-        via 4 [expr {$side*($capEdge-0.9)}] [expr {$yc-$h}] [expr {$side*($capEdge-4.1)}] [expr {$yc+$h}]
+        via 4 [expr {$side*($capEdge-0.45)}] [expr {$yc-$h}] [expr {$side*($capEdge-1.95)}] [expr {$yc+$h}]
     }
 }
 
@@ -388,7 +398,7 @@ foreach side {-1 1} {
     top_plate $name $side
 
     # output bus over the top plates
-    rect m5 [expr {$side*($capEdge-0.5)}] [expr {$rowBottom}] [expr {$side*($capEdge-4.5)}] $top
+    rect m5 [expr {$side*($capEdge-0.2)}] $rowBottom [expr {$side*($capEdge-2.2)}] $top
 }
 
 # ----------------------------------------------------------------------------
@@ -462,7 +472,8 @@ foreach {inst side} {XM1 -1 XM2 1} {
     via 2 $x1 [expr {$d1+0.1}] $x2 [expr {$d2-0.25}]
     via 3 $x1 [expr {$d1+0.1}] $x2 [expr {$d2-0.25}]
     via 4 [expr {$x1+0.3}] [expr {$d1+0.25}] [expr {$x2-0.3}] [expr {$d1+1.65}]
-    rect m5 [expr {$side*1.0}] [expr {$pairY-2.6}] [expr {$side*($capEdge-0.5)}] [expr {$pairY+8.9}]
+    rect m5 [expr {$side*1.0}] [expr {$pairY+0.1}] [expr {$side*10.0}] [expr {$pairY+8.9}]
+    rect m5 [expr {$side*1.0}] [expr {$pairY+0.2}] [expr {$side*($capEdge-0.2)}] [expr {$pairY+2.2}]
 
     set gy [gate $inst $side [list [expr {$side*8.0}]]]
     stack [expr {$side*8.0}] $gy 2 3
@@ -566,8 +577,8 @@ foreach {net rail} [list vss $railVss vdd $railVdd] {
     rect m2 [expr {-$edge}] $y1 $edge $y2
     label_port $net m2 [expr {-$edge}] $y1 [expr {-$edge+0.4}] $y2
 }
-label_port outp m5 [expr {-$capEdge+0.5}] [expr {$top-1.0}] [expr {-$capEdge+4.5}] $top
-label_port outn m5 [expr {$capEdge-4.5}] [expr {$top-1.0}] [expr {$capEdge-0.5}] $top
+label_port outp m5 [expr {-$capEdge+0.2}] [expr {$top-1.0}] [expr {-$capEdge+2.2}] $top
+label_port outn m5 [expr {$capEdge-2.2}] [expr {$top-1.0}] [expr {$capEdge-0.2}] $top
 
 # ----------------------------------------------------------------------------
 # Output
