@@ -162,6 +162,43 @@ A 3 ns window after a 6 ns settling time held 8 rising crossings in the
 lowest band, and the bench failed as it should. The window is now 4 ns after
 5.5 ns of settling, which holds at least 10 cycles at 2.73 GHz.
 
+High edge with the drawn core's wiring
+--------------------------------------
+
+The core had no wire loads inside, and its high edge at ss_hot (3.358 to
+3.361 GHz on the schematic) is the one that wiring capacitance moves toward
+its limit. Before extraction, the wiring was estimated from the kit's nominal
+extraction rules: each MIM bottom plate as met3 0.14 um beyond its top plate
+over substrate (12.37 aF/um2 and 40.99 aF/um), a met4 trunk of 2 x 80 um a
+side, eleven met3 stubs of 1 x 8 um to the plates, pair and buffer, 8 fF a
+side over the pair and 5 fF between the trunks. This comes to about 29 fF
+from each output to ground, 5 fF between the outputs, 7 fF on each varactor
+gate and 2.3 to 8.1 fF on each bank plate node (the ``--wiring`` option of
+benches/vco.py). In the bank's off state and
+behind the coupling capacitors these parasitics add almost fully to the tank,
+so the estimate took 58 to 70 MHz off the high edge at ss_hot, 75 to 95 fF a
+side in effect, against 39 fF from the outputs alone.
+
+The attempts are listed in the following table (vco bench, schematic with the
+coil's temperature coefficient, own runs with one worker each).
+
+=======  ========================  =======  =========  =========  =========
+Attempt  Fixed capacitor           Wiring   f_high     f_low      Overlap,
+                                            ss_hot     ff_cold    lock
+=======  ========================  =======  =========  =========  =========
+1        two halves 14.07 um       estimate 3.2878     3.0245     62.1 %
+2        two halves 13.85 um       none     3.3866     3.0801     61.5 %
+2        two halves 13.85 um       estimate 3.3285     3.0484     62.1 %
+=======  ========================  =======  =========  =========  =========
+
+Attempt 1 kept the earlier 0.79 pF across the tank in two antiparallel halves
+and left the estimated extracted core only 8 MHz over output_high's 3.28 GHz.
+Fix (attempt 2): halves of 13.85 um, 0.77 pF across in all. With the estimate
+the high edge keeps 48 MHz at ss_hot and the low edge 72 MHz at ff_cold, and
+the schematic alone keeps 107 and 40 MHz. The bank and tail are unchanged.
+The estimate is not an extraction, and the drawn core's extracted netlist
+decides.
+
 
 Oscillator tank model and averaging
 ===================================
@@ -254,6 +291,30 @@ earlier run, so the change lies in the pair's measured law, and the 2.03 is
 no longer the design's figure. The coil's winding resistance is still fixed
 over temperature, so this margin does not yet include the coil's loss at
 125 C.
+
+Coil loss at 125 C
+------------------
+
+coil_pi's winding resistance was 4.02 ohm at every temperature, while a
+top-metal winding gains about a third by 125 C. Fix: the winding resistance
+follows the kit's met5 coefficients (TC1 3.5e-3/K and TC2 -7.5e-7/K^2 about
+30 C), 4.02 ohm at 27 C, 5.39 ohm at 125 C and 3.05 ohm at -40 C. At ss_hot
+R_t in band 15 at mid-tune fell from 264 to 206 ohm. The tail was not
+re-sized, because the final core still holds 2.36 with the bias block's
+107.1 uA and 2.21 with 100 uA into iref (make vco-design at ss_hot, tail
+4.25 mA, worst Hopf current 1.802 mA). The schematic's high edge at ss_hot
+fell by 3 MHz (3.361 to 3.357 GHz).
+
+Hopf current at mid-tune only
+-----------------------------
+
+vco_design took the Hopf current of each band at 0.47 of vdd alone. The
+lowest tuning point gives the lowest frequency and so the lowest R_t of a
+band, and at ss_hot band 15 at 0.35 V needs 1.802 mA against 1.733 mA at
+mid-tune, 4 % more (make vco-design at ss_hot, final core). Fix: every band
+is analysed at five tuning points from 0.35 to 1.35 V, the worst of the 80
+Hopf currents sets tail_over_hopf, and a transient whose amplitude moves by
+more than 1 % is run again to 120 ns and fails the bench if it still moves.
 
 
 Divider and buffer
