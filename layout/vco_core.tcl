@@ -41,10 +41,10 @@ set splitStrips {XM1 XM2 XMtail XSb0 XSb1 XSb2 XSb3}
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-set capEdge   31.0   ;# outer edge of the MIM columns
+set capInner  13.7   ;# inner edge of the MIM columns
 set capMax    17.3   ;# widest MIM unit that leaves the middle free
-set topStrip  2.0    ;# top plate contact along the outer edge only
-set spineX    13.6   ;# vss spines either side of the middle
+set topStrip  2.0    ;# width of the top plate contact
+set spineX    12.9   ;# vss spines either side of the middle
 set resX      33.5   ;# innermost resistor bar
 set resPitch  2.5
 set resBottom 20.5
@@ -285,28 +285,36 @@ proc small {inst device x key source gate drain well} {
 # ----------------------------------------------------------------------------
 # MIM capacitors
 # ----------------------------------------------------------------------------
-# Units wider than capMax are split into parallel units stacked upwards. The
-# generator puts the bottom plate's contact on the unit's right edge, which
-# faces the middle on the outp side and, mirrored, on the outn side.
+# Units wider than capMax are split into parallel units stacked upwards,
+# their bottom plates joined on m3. The generator puts the bottom plate's
+# contact on the unit's right edge; every unit's right edge faces the middle,
+# mirrored on the outn side, and the top plate is contacted along that same
+# edge, so that the fringe of the top contact and of the bus falls on the
+# bottom plate and not on the substrate.
 
 proc mim {inst key side y} {
-    global size capEdge capMax topStrip mimGeom
+    global size capInner capMax topStrip mimGeom
     lassign $size($key) w l
     set units [expr {int(ceil($w / $capMax - 1e-9))}]
     set unitW [expr {$w / $units}]
     set halfW [expr {($unitW + 1.86) / 2}]
-    set x [expr {$side * ($capEdge + 0.2 - $halfW)}]
-    set cover [format "+%.1f" [expr {100.0 * $topStrip / ($unitW - 0.4)}]]
-    place $inst sky130_fd_pr__cap_mim_m3_1 [list w $unitW l $l ny $units ccov $cover] $x $y \
-        [expr {$side > 0 ? "h" : ""}]
+    set x [expr {$side * ($capInner + $unitW + 0.2 - $halfW)}]
+    set cover [format "-%.1f" [expr {100.0 * $topStrip / ($unitW - 0.4)}]]
     set pitch [expr {$l + 1.6}]
     set centres {}
     for {set k 0} {$k < $units} {incr k} {
-        lappend centres [expr {$y + ($k - ($units-1)/2.0) * $pitch}]
+        set yc [expr {$y + ($k - ($units-1)/2.0) * $pitch}]
+        lappend centres $yc
+        place ${inst}_$k sky130_fd_pr__cap_mim_m3_1 [list w $unitW l $l ccov $cover] $x $yc \
+            [expr {$side > 0 ? "h" : ""}]
     }
-    set mimGeom($inst) [dict create inner [expr {$x - $side*$halfW}] \
-        outer [expr {$x + $side*$halfW}] l $l centres $centres \
-        height [expr {$units > 1 ? $units*$pitch : $l + 0.4}]]
+    set inner [expr {$x - $side*$halfW}]
+    if {$units > 1} {
+        rect m3 $inner [expr {[lindex $centres 0]-$l/2}] [expr {$inner+$side*0.6}] \
+            [expr {[lindex $centres end]+$l/2}]
+    }
+    set mimGeom($inst) [dict create inner $inner outer [expr {$x + $side*$halfW}] \
+        l $l centres $centres]
 }
 
 proc cap {inst key} {
@@ -314,13 +322,13 @@ proc cap {inst key} {
     return [dict get $mimGeom($inst) $key]
 }
 
-# top plates reach the output bus on m5
+# the fixed capacitor's top plate meets the pair's m5 output strap
 proc top_plate {inst side} {
-    global capEdge
+    global capInner
     set l [cap $inst l]
     foreach yc [cap $inst centres] {
         set h [expr {max($l/2 - 0.8, 0.6)}]
-        via 4 [expr {$side*($capEdge-0.45)}] [expr {$yc-$h}] [expr {$side*($capEdge-1.95)}] [expr {$yc+$h}]
+        via 4 [expr {$side*($capInner+0.45)}] [expr {$yc-$h}] [expr {$side*($capInner+1.95)}] [expr {$yc+$h}]
     }
 }
 
@@ -328,7 +336,7 @@ proc top_plate {inst side} {
 # Rows of the MIM columns and the middle
 # ----------------------------------------------------------------------------
 set rows {
-    Cc3 17.7 Cc2 17.7 Cc1 17.7 Cb0 8.6 Cb1 8.6 Cb2 14.0 Cb3 21.0 Cfix 20.5
+    Cc3 17.7 Cc2 17.7 Cc1 17.7 Cb0 8.6 Cb1 8.6 Cb2 14.0 Cb3 21.0 Cfix 24.0
 }
 set y $rowBottom
 foreach {name h} $rows {
@@ -355,16 +363,14 @@ proc bar {inst key side column riseY track} {
 
 foreach side {-1 1} {
     set half [expr {$side < 0 ? "p" : "n"}]
-    set outer [expr {$side*($capEdge+0.2)}]
 
     # coupling caps, varactor slices and gate resistors
     foreach k {1 2 3} {
         set y $rowY(Cc$k)
         mim XCc$k$half XCc $side $y
-        top_plate XCc$k$half $side
         set riseY [expr {$y + 1.6}]
         set column [lsearch $barOrder Cc$k]
-        hline m3 $riseY $outer [expr {$side*($resX + $column*$resPitch)}]
+        hline m3 $riseY [cap XCc$k$half outer] [expr {$side*($resX + $column*$resPitch)}]
         bar XRg$k$half XRg $side $column $riseY f$k
 
         set vx [expr {$side*5.2}]
@@ -382,10 +388,9 @@ foreach side {-1 1} {
         set y $rowY(Cb$i)
         set name [expr {$side < 0 ? "XCb${i}p" : "XCb${i}n"}]
         mim $name XCb$i $side $y
-        top_plate $name $side
         set riseY [expr {$y + 1.6}]
         set column [lsearch $barOrder Cb$i]
-        hline m3 $riseY $outer [expr {$side*($resX + $column*$resPitch)}]
+        hline m3 $riseY [cap $name outer] [expr {$side*($resX + $column*$resPitch)}]
         bar XRb$i$half XRb $side $column $riseY bb$i
         set plateY [expr {$y - $side*1.6}]
         hline m3 $plateY [cap $name inner] [expr {$side*5.0}] 0.7
@@ -394,11 +399,12 @@ foreach side {-1 1} {
 
     # fixed tank capacitor halves
     set name [expr {$side < 0 ? "XCfixp" : "XCfixn"}]
-    mim $name $name $side [expr {$rowY(Cfix) + 2.0}]
+    mim $name $name $side [expr {$rowY(Cfix) + 3.35}]
     top_plate $name $side
 
-    # output bus over the top plates
-    rect m5 [expr {$side*($capEdge-0.2)}] $rowBottom [expr {$side*($capEdge-2.2)}] $top
+    # output bus: the top plate contacts joined into one m4 column. A bus on
+    # m5 above them extracted 9 fF more to the substrate a side.
+    rect m4 [expr {$side*($capInner+0.2)}] $rowBottom [expr {$side*($capInner+2.2)}] $top
 }
 
 # ----------------------------------------------------------------------------
@@ -439,7 +445,7 @@ foreach i {0 1 2 3} {
 # ----------------------------------------------------------------------------
 # Cross-coupled pair and tail
 # ----------------------------------------------------------------------------
-set tailY [expr {$rowY(Cfix) - 6.5}]
+set tailY [expr {$rowY(Cfix) - 8.25}]
 set pairY [expr {$tailY + 7.2}]
 
 mos XMtail sky130_fd_pr__nfet_01v8 0 $tailY
@@ -472,8 +478,8 @@ foreach {inst side} {XM1 -1 XM2 1} {
     via 2 $x1 [expr {$d1+0.1}] $x2 [expr {$d2-0.25}]
     via 3 $x1 [expr {$d1+0.1}] $x2 [expr {$d2-0.25}]
     via 4 [expr {$x1+0.3}] [expr {$d1+0.25}] [expr {$x2-0.3}] [expr {$d1+1.65}]
-    rect m5 [expr {$side*1.0}] [expr {$pairY+0.1}] [expr {$side*10.0}] [expr {$pairY+8.9}]
-    rect m5 [expr {$side*1.0}] [expr {$pairY+0.2}] [expr {$side*($capEdge-0.2)}] [expr {$pairY+2.2}]
+    rect m5 [expr {$side*1.0}] [expr {$pairY+0.1}] [expr {$side*($capInner+2.2)}] [expr {$pairY+2.2}]
+    rect m5 [expr {$side*1.9}] [expr {$pairY+0.1}] [expr {$side*4.1}] [expr {$pairY+12.2}]
 
     set gy [gate $inst $side [list [expr {$side*8.0}]]]
     stack [expr {$side*8.0}] $gy 2 3
@@ -491,7 +497,7 @@ foreach {side lineY} {-1 3.6 1 4.8} {
 }
 
 # fixed capacitor bottom plates cross to the other output
-foreach {side lineY} {-1 6.4 1 8.0} {
+foreach {side lineY} {-1 9.6 1 11.3} {
     set y [expr {$pairY + $lineY}]
     set name [expr {$side < 0 ? "XCfixp" : "XCfixn"}]
     hline m4 $y [expr {[cap $name inner] + $side*1.0}] [expr {-$side*3.6}] 0.8
@@ -577,8 +583,8 @@ foreach {net rail} [list vss $railVss vdd $railVdd] {
     rect m2 [expr {-$edge}] $y1 $edge $y2
     label_port $net m2 [expr {-$edge}] $y1 [expr {-$edge+0.4}] $y2
 }
-label_port outp m5 [expr {-$capEdge+0.2}] [expr {$top-1.0}] [expr {-$capEdge+2.2}] $top
-label_port outn m5 [expr {$capEdge-2.2}] [expr {$top-1.0}] [expr {$capEdge-0.2}] $top
+label_port outp m4 [expr {-$capInner-2.2}] [expr {$top-1.0}] [expr {-$capInner-0.2}] $top
+label_port outn m4 [expr {$capInner+0.2}] [expr {$top-1.0}] [expr {$capInner+2.2}] $top
 
 # ----------------------------------------------------------------------------
 # Output
