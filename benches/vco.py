@@ -86,7 +86,7 @@ meas tran ivdd avg i(vdd) from={tail_from} to={stop}
 # substrate, met4 edges 94 aF/um over 2.57 um at 2 um spacing), with each MIM
 # bottom plate on met3 0.14 um beyond its top plate.
 WIRING = """* estimated wiring of the drawn core
-Cwire_fixp   outp      0     4.8f   $ bottom plate of XCfixn, met3 14.2 um square
+Cwire_fixp   outp      0     4.8f   $ bottom plate of XCfixn, met3 14.1 um square
 Cwire_fixn   outn      0     4.8f   $ bottom plate of XCfixp
 Cwire_trp    outp      0     7.4f   $ met4 trunk 2 x 80 um
 Cwire_trn    outn      0     7.4f
