@@ -80,7 +80,7 @@ noise datasheet:
 # ----------------------------------------------------------------------------
 # Every configuration runs whole; SIGNOFF OPEN (exit 0) means that all that
 # failed is on the pending list, which is printed after the verdicts.
-test: build
+test: build $(GDS)
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do \
