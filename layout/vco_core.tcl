@@ -51,7 +51,7 @@ set resBottom 20.5
 set deviceY   24.0   ;# bank inverters and tail mirror
 set rowBottom 28.5
 set rowGap    1.6
-set edge      49.5
+set edge      43.5
 
 # channel: rails, then one m2 track a net
 set railVss {0.4 2.0}
@@ -345,20 +345,34 @@ foreach {name h} $rows {
 }
 set top [expr {$y - $rowGap}]
 
-# resistor bars, innermost first, so that no m3 riser crosses another row
-set barOrder {Cc1 Cb0 Cb1 Cb2 Cb3 Cc2 Cc3}
+# Resistor bars stand in an outer column beside their caps, innermost first,
+# so that no m3 riser from a cap crosses another. The end nearer the cap
+# takes the riser, so that the plate node stays short; the far end, on a
+# node held by the bank inverter or the tap filter, runs down on m1 or m4.
+set gateBars  {Cc1 Cc2 Cc3}
+set plateBars {Cb0 Cb1 Cb2 Cb3}
+set plateBottom [expr {$rowY(Cb0) - 3.0}]
 
 set bars {}
-proc bar {inst key side column riseY track} {
+proc bar {inst key side column bottom riseY near track} {
     global size resX resPitch resBottom bars
     lassign $size($key) w l
     set x [expr {$side * ($resX + $column*$resPitch)}]
-    set yc [expr {$resBottom + $l/2 + 2.05}]
+    set yc [expr {$bottom + $l/2 + 2.05}]
     place $inst sky130_fd_pr__res_high_po_0p35 [list w $w l $l guard 0] $x $yc
-    set topY [expr {$yc + $l/2 + 1.0}]
-    stack $x $topY 1 3
-    vline m3 $x [expr {min($topY, $riseY)-0.2}] [expr {max($topY, $riseY)+0.2}]
-    lappend bars [list $x $track]
+    set ends [list [expr {$yc - $l/2 - 1.0}] [expr {$yc + $l/2 + 1.0}]]
+    set nearY [lindex $ends [expr {$near eq "top"}]]
+    set farY  [lindex $ends [expr {$near ne "top"}]]
+    stack $x $nearY 1 3
+    vline m3 $x [expr {min($nearY, $riseY)-0.2}] [expr {max($nearY, $riseY)+0.2}]
+    if {$near eq "top" && $bottom == $resBottom} {
+        lappend bars [list $x $track m1]
+    } else {
+        set x4 [expr {$x + $side*1.25}]
+        stack $x $farY 1 4
+        hline m4 $farY $x $x4 0.6
+        lappend bars [list $x4 $track m4 $farY]
+    }
 }
 
 foreach side {-1 1} {
@@ -369,9 +383,9 @@ foreach side {-1 1} {
         set y $rowY(Cc$k)
         mim XCc$k$half XCc $side $y
         set riseY [expr {$y + 1.6}]
-        set column [lsearch $barOrder Cc$k]
+        set column [lsearch $gateBars Cc$k]
         hline m3 $riseY [cap XCc$k$half outer] [expr {$side*($resX + $column*$resPitch)}]
-        bar XRg$k$half XRg $side $column $riseY f$k
+        bar XRg$k$half XRg $side $column $resBottom $riseY top f$k
 
         set vx [expr {$side*5.2}]
         mos XV$k$half sky130_fd_pr__nfet_01v8_lvt $vx $y [expr {$side > 0 ? "h" : ""}] XV
@@ -389,9 +403,10 @@ foreach side {-1 1} {
         set name [expr {$side < 0 ? "XCb${i}p" : "XCb${i}n"}]
         mim $name XCb$i $side $y
         set riseY [expr {$y + 1.6}]
-        set column [lsearch $barOrder Cb$i]
+        set column [lsearch $plateBars Cb$i]
         hline m3 $riseY [cap $name outer] [expr {$side*($resX + $column*$resPitch)}]
-        bar XRb$i$half XRb $side $column $riseY bb$i
+        bar XRb$i$half XRb $side $column $plateBottom $riseY \
+            [expr {$i < 2 ? "bottom" : "top"}] bb$i
         set plateY [expr {$y - $side*1.6}]
         hline m3 $plateY [cap $name inner] [expr {$side*5.0}] 0.7
         stack [expr {$side*4.95}] $plateY 2 3
@@ -557,10 +572,15 @@ foreach d $wellDrops {
     rect via1 [expr {$x-0.13}] [expr {$ty-0.13}] [expr {$x+0.13}] [expr {$ty+0.13}]
 }
 foreach b $bars {
-    lassign $b x net
+    lassign $b x net layer farY
     set ty [target $net]
-    vline m1 $x [expr {$ty-0.2}] [expr {$resBottom+0.6}] 0.3
-    rect via1 [expr {$x-0.13}] [expr {$ty-0.13}] [expr {$x+0.13}] [expr {$ty+0.13}]
+    if {$layer eq "m1"} {
+        vline m1 $x [expr {$ty-0.2}] [expr {$resBottom+0.6}] 0.3
+        rect via1 [expr {$x-0.13}] [expr {$ty-0.13}] [expr {$x+0.13}] [expr {$ty+0.13}]
+    } else {
+        vline m4 $x [expr {$ty-0.3}] [expr {$farY+0.3}] 0.6
+        stack $x $ty 2 4
+    }
     reach $net $x
 }
 foreach {net x} [array get bundleX] {
