@@ -34,9 +34,6 @@ array set size {
     XRg     {0.35 50}
 }
 
-# Drain and source strips of these carry m1 on one half of the finger each,
-# drains above and sources below, which halves their strip-to-strip capacitance.
-set splitStrips {XM1 XM2 XMtail XSb0 XSb1 XSb2 XSb3}
 
 # ----------------------------------------------------------------------------
 # Floorplan
@@ -154,11 +151,7 @@ proc mos {inst device x y {orient ""} {key ""}} {
     if {$key eq ""} {set key $inst}
     lassign $size($key) wTotal l nf
     set w [expr {double($wTotal) / $nf}]
-    set params [list w $w l $l nf $nf]
-    if {$key in $::splitStrips} {
-        lappend params viadrn +45 viasrc -45
-    }
-    place $inst $device $params $x $y $orient
+    place $inst $device [list w $w l $l nf $nf] $x $y $orient
     set pitch [expr {($l == 0.15 && $nf > 1) ? 0.48 : $l + 0.29}]
     set pfet [string match *pfet* $device]
     set padOffset [expr {$pfet ? 0.205 : 0.16}]
@@ -219,8 +212,12 @@ proc gate {inst side vias} {
         set g1 [expr {max($g1, $edgeX+0.1)}]
         rect m1 [expr {$edgeX-0.1}] [expr {$bottom-0.23}] [expr {$edgeX+0.1}] [expr {$top+0.23}]
     }
-    rect m1 $g0 [expr {$bottom-0.23}] $g1 $bottom
     rect m1 $g0 $top $g1 [expr {$top+0.23}]
+
+    # pads of short gates alone fall under the minimum m1 area
+    if {$l < 0.5 || $side == 0} {
+        rect m1 $g0 [expr {$bottom-0.23}] $g1 $bottom
+    }
     if {$side == 0} {
         foreach x $vias {
             rect m1 [expr {$x-0.18}] [expr {$bottom-0.45}] [expr {$x+0.18}] $bottom
