@@ -42,6 +42,7 @@ set capInner  13.7   ;# inner edge of the MIM columns
 set capMax    17.3   ;# widest MIM unit that leaves the middle free
 set topStrip  2.0    ;# width of the top plate contact
 set spineX    12.9   ;# vss spines either side of the middle
+set switchStrap 1.2  ;# switch straps at the finger ends, off the other strips
 set resX      33.5   ;# innermost resistor bar
 set resPitch  2.5
 set resBottom 20.5
@@ -172,12 +173,13 @@ proc strip {inst i} {
 }
 
 # source strips are the even ones, drains the odd ones
-proc strap {inst parity x1 x2} {
+proc strap {inst parity x1 x2 {band 0}} {
     set y [geom $inst y]
     set w [geom $inst w]
+    set inner [expr {$band > 0 ? $w/2 - 0.05 - $band : 0.3}]
     if {$w >= 1.5} {
-        set span [expr {$parity ? [list [expr {$y+0.3}] [expr {$y+$w/2-0.05}]] \
-                                : [list [expr {$y-$w/2+0.05}] [expr {$y-0.3}]]}]
+        set span [expr {$parity ? [list [expr {$y+$inner}] [expr {$y+$w/2-0.05}]] \
+                                : [list [expr {$y-$w/2+0.05}] [expr {$y-$inner}]]}]
     } else {
         set span [expr {$parity ? [list [expr {$y+0.19}] [expr {$y+0.45}]] \
                                 : [list [expr {$y-0.45}] [expr {$y-0.19}]]}]
@@ -404,7 +406,7 @@ foreach side {-1 1} {
         hline m3 $riseY [cap $name outer] [expr {$side*($resX + $column*$resPitch)}]
         bar XRb$i$half XRb $side $column $plateBottom $riseY \
             [expr {$i < 2 ? "bottom" : "top"}] bb$i
-        set plateY [expr {$y - $side*1.6}]
+        set plateY [expr {$y - $side*2.0}]
         hline m3 $plateY [cap $name inner] [expr {$side*5.0}] 0.7
         stack [expr {$side*4.95}] $plateY 2 3
     }
@@ -445,8 +447,8 @@ foreach i {0 1 2 3} {
     set y $rowY(Cb$i)
     mos XSb$i sky130_fd_pr__nfet_01v8_lvt 0 $y "" XSb$i
     set nf [geom XSb$i nf]
-    strap XSb$i 1 -5.3 [expr {[strip XSb$i $nf]+0.18}]
-    strap XSb$i 0 [expr {[strip XSb$i 0]-0.18}] 5.3
+    strap XSb$i 1 -5.3 [expr {[strip XSb$i $nf]+0.18}] $switchStrap
+    strap XSb$i 0 [expr {[strip XSb$i 0]-0.18}] 5.3 $switchStrap
     set gy [gate XSb$i -1 [list $bundleX(b$i)]]
     stack $bundleX(b$i) $gy 2 3
     vline m3 $bundleX(b$i) [expr {[dict get $trackY b$i]-0.2}] $gy
@@ -477,11 +479,11 @@ mos XM1 sky130_fd_pr__nfet_01v8 -5.0 $pairY
 mos XM2 sky130_fd_pr__nfet_01v8 5.0 $pairY h
 
 # shared source plate down to the tail's drains
-rect m2 -9.1 [expr {$tailY+0.3}] 9.1 [expr {$pairY-0.3}]
+rect m2 -9.1 [expr {$tailY+0.3}] 9.1 [expr {$pairY-1.0}]
 
 foreach {inst side} {XM1 -1 XM2 1} {
     set x [geom $inst x]
-    strap $inst 0 [expr {[strip $inst 0]-0.18}] [expr {[strip $inst 16]+0.18}]
+    strap $inst 0 [expr {[strip $inst 0]-0.18}] [expr {[strip $inst 16]+0.18}] 1.2
     lassign [strap $inst 1 [expr {[strip $inst 0]-0.18}] [expr {[strip $inst 16]+0.18}]] d1 d2
     set x1 [expr {[strip $inst 0]-0.1}]
     set x2 [expr {[strip $inst 16]+0.1}]
