@@ -1,12 +1,15 @@
 # ----------------------------------------------------------------------------
 # vco_core.tcl    drawn oscillator core, placed and wired
 # ----------------------------------------------------------------------------
-# Coordinates are in um, with the tank's axis at x = 0: the outp half is
-# drawn at x < 0 and the outn half is its mirror image.
+# Coordinates are in um. The tank's axis is x = 0, the outp half lies at
+# x < 0 and the outn half is its mirror image.
 
 # ----------------------------------------------------------------------------
-# Device sizes (total width, length, fingers; MIM width and length)
+# Device sizes
 # ----------------------------------------------------------------------------
+# MOS total width, length and fingers, MIM and resistor width and length. A
+# name without its half or bit sizes every such instance (XCb2 sizes XCb2p
+# and XCb2n, XMbp sizes XMb0p to XMb3p).
 array set size {
     XMref   {5   0.3  1}
     XMpass  {1   0.15 1}
@@ -34,22 +37,21 @@ array set size {
     XRg     {0.35 50}
 }
 
-
 # ----------------------------------------------------------------------------
 # Floorplan
 # ----------------------------------------------------------------------------
-set capInner  13.7   ;# inner edge of the MIM columns
-set capMax    17.3   ;# widest MIM unit that leaves the middle free
-set topStrip  2.0    ;# width of the top plate contact
-set spineX    12.9   ;# vss spines either side of the middle
-set switchStrap 1.2  ;# switch straps at the finger ends, off the other strips
-set resX      33.5   ;# innermost resistor bar
-set resPitch  2.5
-set resBottom 20.5
-set deviceY   24.0   ;# bank inverters and tail mirror
-set rowBottom 28.5
-set rowGap    1.6
-set edge      43.5
+set capInner    13.7   ;# inner edge of the MIM columns
+set capMax      17.3   ;# widest MIM unit that leaves the middle free
+set topStrip    2.0    ;# width of the top plate contact
+set spineX      12.9   ;# vss spines either side of the middle
+set switchStrap 1.2    ;# switch straps at the finger ends, off the other strips
+set resX        33.5   ;# innermost resistor bar
+set resPitch    2.5
+set resBottom   20.5
+set deviceY     24.0   ;# bank inverters and tail mirror
+set rowBottom   28.5
+set rowGap      1.6
+set edge        43.5
 
 # channel: rails, then one m2 track a net
 set railVss {0.4 2.0}
@@ -159,8 +161,7 @@ proc mos {inst device x y {orient ""} {key ""}} {
     set ringOffset [expr {$pfet ? 0.83 : 0.785}]
     set mosGeom($inst) [dict create x $x y $y w $w l $l nf $nf pitch $pitch \
         top [expr {$y + $w/2 + $padOffset}] bottom [expr {$y - $w/2 - $padOffset}] \
-        ringX [expr {$nf*$pitch/2 + 0.57}] ringY [expr {$y - $w/2 - $ringOffset}] \
-        orient $orient]
+        ringX [expr {$nf*$pitch/2 + 0.57}] ringY [expr {$y - $w/2 - $ringOffset}]]
 }
 
 proc geom {inst key} {
@@ -284,12 +285,12 @@ proc small {inst device x key source gate drain well} {
 # ----------------------------------------------------------------------------
 # MIM capacitors
 # ----------------------------------------------------------------------------
-# Units wider than capMax are split into parallel units stacked upwards,
+# A cap wider than capMax is split into parallel units stacked upwards, with
 # their bottom plates joined on m3. The generator puts the bottom plate's
-# contact on the unit's right edge; every unit's right edge faces the middle,
-# mirrored on the outn side, and the top plate is contacted along that same
-# edge, so that the fringe of the top contact and of the bus falls on the
-# bottom plate and not on the substrate.
+# contact on a unit's right edge, and every unit is drawn with that edge
+# facing the middle. The top plate is contacted along the same edge, so the
+# fringe of its contact and of the output bus falls on the bottom plate and
+# not on the substrate.
 
 proc mim {inst key side y} {
     global size capInner capMax topStrip mimGeom
@@ -345,9 +346,9 @@ foreach {name h} $rows {
 set top [expr {$y - $rowGap}]
 
 # Resistor bars stand in an outer column beside their caps, innermost first,
-# so that no m3 riser from a cap crosses another. The end nearer the cap
-# takes the riser, so that the plate node stays short; the far end, on a
-# node held by the bank inverter or the tap filter, runs down on m1 or m4.
+# so that no m3 riser from a cap crosses another. The end nearer the cap takes
+# the riser to keep the plate node short. The far end sits on a node held by
+# a bank inverter or a tap filter, and runs down to the channel on m1 or m4.
 set gateBars  {Cc1 Cc2 Cc3}
 set plateBars {Cb0 Cb1 Cb2 Cb3}
 set plateBottom [expr {$rowY(Cb0) - 3.0}]
@@ -416,8 +417,9 @@ foreach side {-1 1} {
     mim $name $name $side [expr {$rowY(Cfix) + 3.35}]
     top_plate $name $side
 
-    # output bus: the top plate contacts joined into one m4 column. A bus on
-    # m5 above them extracted 9 fF more to the substrate a side.
+    # Output bus. The top plate contacts are joined into one m4 column,
+    # because an m5 bus over them extracts about 9 fF more to the substrate
+    # a side.
     rect m4 [expr {$side*($capInner+0.2)}] $rowBottom [expr {$side*($capInner+2.2)}] $top
 }
 
@@ -427,12 +429,10 @@ foreach side {-1 1} {
 foreach k {1 2 3} {
     set y $rowY(Cc$k)
     foreach half {p n} {
-        foreach parity {0 1} {
-            for {set i $parity} {$i <= 8} {incr i 2} {
-                set sx [strip XV$k$half $i]
-                rect m1 [expr {$sx-0.13}] [expr {$y-1.96}] [expr {$sx+0.13}] [expr {$y+1.96}]
-                rect via1 [expr {$sx-0.13}] [expr {$y-1.9}] [expr {$sx+0.13}] [expr {$y+1.9}]
-            }
+        for {set i 0} {$i <= 8} {incr i} {
+            set sx [strip XV$k$half $i]
+            rect m1 [expr {$sx-0.13}] [expr {$y-1.96}] [expr {$sx+0.13}] [expr {$y+1.96}]
+            rect via1 [expr {$sx-0.13}] [expr {$y-1.9}] [expr {$sx+0.13}] [expr {$y+1.9}]
         }
     }
     rect m2 [expr {[strip XV${k}p 0]-0.18}] [expr {$y-1.9}] [expr {[strip XV${k}n 8]+0.18}] [expr {$y+1.9}]
