@@ -431,12 +431,12 @@ foreach k {1 2 3} {
     foreach half {p n} {
         for {set i 0} {$i <= 8} {incr i} {
             set sx [strip XV$k$half $i]
-            rect m1 [expr {$sx-0.13}] [expr {$y-1.96}] [expr {$sx+0.13}] [expr {$y+1.96}]
-            rect via1 [expr {$sx-0.13}] [expr {$y-1.9}] [expr {$sx+0.13}] [expr {$y+1.9}]
+            rect m1 [expr {$sx-0.13}] [expr {$y-1.96}] [expr {$sx+0.13}] [expr {$y-0.84}]
+            rect via1 [expr {$sx-0.13}] [expr {$y-1.9}] [expr {$sx+0.13}] [expr {$y-0.9}]
         }
     }
-    rect m2 [expr {[strip XV${k}p 0]-0.18}] [expr {$y-1.9}] [expr {[strip XV${k}n 8]+0.18}] [expr {$y+1.9}]
-    stack $bundleX(vtune) $y 2 3
+    rect m2 [expr {[strip XV${k}p 0]-0.18}] [expr {$y-1.9}] [expr {[strip XV${k}n 8]+0.18}] [expr {$y-0.9}]
+    stack $bundleX(vtune) [expr {$y-1.4}] 2 3
 }
 vline m3 $bundleX(vtune) [expr {[dict get $trackY vtune]-0.2}] [expr {$rowY(Cc1)+0.2}]
 
