@@ -43,7 +43,7 @@ array set size {
 set capInner    13.7   ;# inner edge of the MIM columns
 set capMax      17.3   ;# widest MIM unit that leaves the middle free
 set topStrip    2.0    ;# width of the top plate contact
-set spineX      12.9   ;# vss spines either side of the middle
+set spineX      13.0   ;# vss spines either side of the middle, 2 mA each
 set switchStrap 1.2    ;# switch straps at the finger ends, off the other strips
 set resX        33.5   ;# innermost resistor bar
 set resPitch    2.5
@@ -394,7 +394,7 @@ foreach side {-1 1} {
         stack $gx $gy 2 3
         hline m3 $gy [cap XCc$k$half inner] $gx
         set ry [ring XV$k$half]
-        hline m1 $ry $vx [expr {$side*($spineX+0.6)}] 0.23
+        hline m1 $ry $vx [expr {$side*($spineX+0.9)}] 0.23
     }
 
     # band caps, their switches and plate resistors
@@ -453,7 +453,7 @@ foreach i {0 1 2 3} {
     stack $bundleX(b$i) $gy 2 3
     vline m3 $bundleX(b$i) [expr {[dict get $trackY b$i]-0.2}] $gy
     set ry [ring XSb$i]
-    hline m1 $ry [expr {-$spineX-0.6}] [expr {$spineX+0.6}] 0.23
+    hline m1 $ry [expr {-$spineX-0.9}] [expr {$spineX+0.9}] 0.23
 }
 
 # ----------------------------------------------------------------------------
@@ -464,16 +464,16 @@ set pairY [expr {$tailY + 7.2}]
 
 mos XMtail sky130_fd_pr__nfet_01v8 0 $tailY
 strap XMtail 1 [expr {[strip XMtail 0]-0.18}] [expr {[strip XMtail 40]+0.18}]
-lassign [strap XMtail 0 [expr {-$spineX-0.6}] [expr {$spineX+0.6}]] s1 s2
+lassign [strap XMtail 0 [expr {-$spineX-0.9}] [expr {$spineX+0.9}]] s1 s2
 foreach side {-1 1} {
-    rect via1 [expr {$side*($spineX-0.4)}] [expr {$s1+0.1}] [expr {$side*($spineX+0.4)}] [expr {$s2-0.1}]
+    rect via1 [expr {$side*($spineX-0.7)}] [expr {$s1+0.1}] [expr {$side*($spineX+0.7)}] [expr {$s2-0.1}]
 }
 set gy [gate XMtail 0 [list $bundleX(gtail)]]
 stack $bundleX(gtail) $gy 2 3
 vline m3 $bundleX(gtail) [expr {[dict get $trackY gtail]-0.2}] $gy
 set ry [ring XMtail [list $bundleX(gtail)]]
-hline m1 $ry [expr {-$spineX-0.6}] [expr {$bundleX(gtail)-0.8}] 0.23
-hline m1 $ry [expr {$bundleX(gtail)+0.8}] [expr {$spineX+0.6}] 0.23
+hline m1 $ry [expr {-$spineX-0.9}] [expr {$bundleX(gtail)-0.8}] 0.23
+hline m1 $ry [expr {$bundleX(gtail)+0.8}] [expr {$spineX+0.9}] 0.23
 
 mos XM1 sky130_fd_pr__nfet_01v8 -5.0 $pairY
 mos XM2 sky130_fd_pr__nfet_01v8 5.0 $pairY h
@@ -498,7 +498,7 @@ foreach {inst side} {XM1 -1 XM2 1} {
     set gy [gate $inst $side [list [expr {$side*8.0}]]]
     stack [expr {$side*8.0}] $gy 2 3
     set ry [ring $inst]
-    hline m1 $ry $x [expr {$side*($spineX+0.6)}] 0.23
+    hline m1 $ry $x [expr {$side*($spineX+0.9)}] 0.23
 }
 
 # cross-coupling: each gate line starts under the other output's m5 strap
@@ -522,9 +522,9 @@ foreach {side lineY} {-1 9.6 1 11.3} {
 # vss spines
 # ----------------------------------------------------------------------------
 foreach side {-1 1} {
-    rect m1 [expr {$side*($spineX-0.6)}] [lindex $railVss 0] [expr {$side*($spineX+0.6)}] [expr {$tailY-0.3}]
-    rect via1 [expr {$side*($spineX-0.4)}] [expr {[lindex $railVss 0]+0.2}] \
-        [expr {$side*($spineX+0.4)}] [expr {[lindex $railVss 1]-0.2}]
+    rect m1 [expr {$side*($spineX-0.9)}] [lindex $railVss 0] [expr {$side*($spineX+0.9)}] [expr {$tailY-0.3}]
+    rect via1 [expr {$side*($spineX-0.7)}] [expr {[lindex $railVss 0]+0.2}] \
+        [expr {$side*($spineX+0.7)}] [expr {[lindex $railVss 1]-0.2}]
 }
 
 # ----------------------------------------------------------------------------
