@@ -33,9 +33,9 @@ XM2    outn  outp  tail  vss  sky130_fd_pr__nfet_01v8 w=72  l=0.15 nf=16
 * ----------------------------------------------------------------------------
 * Two antiparallel halves, top plate first, so that each output carries one
 * bottom-plate parasitic. The size leaves room for the drawn core's wiring,
-* which takes about 60 MHz off the high end at ss_hot.
-XCfixp outp  outn  sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85  $ 0.77 pF across in all
-XCfixn outn  outp  sky130_fd_pr__cap_mim_m3_1 w=13.85 l=13.85  $ 1.53 pF a side
+* which takes about 140 MHz off the high end at ss_hot.
+XCfixp outp  outn  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3  $ 0.71 pF across in all
+XCfixn outn  outp  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3  $ 1.42 pF a side
 
 * ----------------------------------------------------------------------------
 * Band bank
@@ -48,10 +48,10 @@ XMb0p  bb0   b0    t1    vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMb0n  bb0   b0    vss   vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58   ps=2.58
-XCb0p  outp  xb0   sky130_fd_pr__cap_mim_m3_1 w=5.4  l=5.4      $ 58 fF a side, one band step
-XCb0n  outn  yb0   sky130_fd_pr__cap_mim_m3_1 w=5.4  l=5.4
+XCb0p  outp  xb0   sky130_fd_pr__cap_mim_m3_1 w=5.4  l=6.0      $ 65 fF a side, one band step
+XCb0n  outn  yb0   sky130_fd_pr__cap_mim_m3_1 w=5.4  l=6.0
 XSb0   xb0   b0    yb0   vss  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2
-+ ad=1.74  as=3.48  pd=12.58  ps=25.16                  $ 62 ohm, switch Q near 28 in series with the bit
++ ad=1.74  as=3.48  pd=12.58  ps=25.16                  $ 62 ohm, switch Q near 25 in series with the bit
 XRb0p  xb0   bb0   vss   sky130_fd_pr__res_high_po w=0.35 l=40   $ 40 kOhm, far above the tank
 XRb0n  yb0   bb0   vss   sky130_fd_pr__res_high_po w=0.35 l=40
 
@@ -59,8 +59,8 @@ XMb1p  bb1   b1    t1    vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMb1n  bb1   b1    vss   vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58   ps=2.58
-XCb1p  outp  xb1   sky130_fd_pr__cap_mim_m3_1 w=10.8 l=5.4
-XCb1n  outn  yb1   sky130_fd_pr__cap_mim_m3_1 w=10.8 l=5.4
+XCb1p  outp  xb1   sky130_fd_pr__cap_mim_m3_1 w=10.8 l=6.0
+XCb1n  outn  yb1   sky130_fd_pr__cap_mim_m3_1 w=10.8 l=6.0
 XSb1   xb1   b1    yb1   vss  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4
 + ad=3.48  as=5.22  pd=25.16  ps=37.74
 XRb1p  xb1   bb1   vss   sky130_fd_pr__res_high_po w=0.35 l=40
@@ -70,8 +70,8 @@ XMb2p  bb2   b2    t1    vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMb2n  bb2   b2    vss   vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58   ps=2.58
-XCb2p  outp  xb2   sky130_fd_pr__cap_mim_m3_1 w=21.6 l=5.4
-XCb2n  outn  yb2   sky130_fd_pr__cap_mim_m3_1 w=21.6 l=5.4
+XCb2p  outp  xb2   sky130_fd_pr__cap_mim_m3_1 w=21.6 l=6.0
+XCb2n  outn  yb2   sky130_fd_pr__cap_mim_m3_1 w=21.6 l=6.0
 XSb2   xb2   b2    yb2   vss  sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=8
 + ad=6.96  as=8.7   pd=50.32  ps=62.9
 XRb2p  xb2   bb2   vss   sky130_fd_pr__res_high_po w=0.35 l=40
@@ -81,8 +81,8 @@ XMb3p  bb3   b3    t1    vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
 + ad=0.58  as=0.58  pd=4.58   ps=4.58
 XMb3n  bb3   b3    vss   vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58   ps=2.58
-XCb3p  outp  xb3   sky130_fd_pr__cap_mim_m3_1 w=43.2 l=5.4
-XCb3n  outn  yb3   sky130_fd_pr__cap_mim_m3_1 w=43.2 l=5.4
+XCb3p  outp  xb3   sky130_fd_pr__cap_mim_m3_1 w=43.2 l=6.0
+XCb3n  outn  yb3   sky130_fd_pr__cap_mim_m3_1 w=43.2 l=6.0
 XSb3   xb3   b3    yb3   vss  sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16
 + ad=13.92 as=15.66 pd=100.64 ps=113.22
 XRb3p  xb3   bb3   vss   sky130_fd_pr__res_high_po w=0.35 l=40
