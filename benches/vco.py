@@ -80,38 +80,6 @@ meas tran ivdd avg i(vdd) from={tail_from} to={stop}
 """
 
 
-# Estimated wiring of the drawn core, for own runs on the schematic before its
-# extraction. Areas and edges are taken at the kit's nominal extraction rules
-# (met3 12.37 aF/um2 and 40.99 aF/um, met4 8.42 aF/um2 and 36.68 aF/um to
-# substrate, met4 edges 94 aF/um over 2.57 um at 2 um spacing), with each MIM
-# bottom plate on met3 0.14 um beyond its top plate.
-WIRING = """* estimated wiring of the drawn core
-Cwire_fixp   outp      0     4.8f   $ bottom plate of XCfixn, met3 14.1 um square
-Cwire_fixn   outn      0     4.8f   $ bottom plate of XCfixp
-Cwire_trp    outp      0     7.4f   $ met4 trunk 2 x 80 um
-Cwire_trn    outn      0     7.4f
-Cwire_stp    outp      0     9.2f   $ eleven met3 stubs 1 x 8 um to plates, pair, buffer
-Cwire_stn    outn      0     9.2f
-Cwire_prp    outp      0     8f     $ drain straps and cross-coupling over the pair
-Cwire_prn    outn      0     8f
-Cwire_diff   outp      outn  5f     $ trunks side by side 80 um, 2.9 fF, and pair straps
-Cwire_g1p    xvco.g1p  0     7f     $ bottom plate of a coupling cap 6.7 fF, gate stub
-Cwire_g1n    xvco.g1n  0     7f
-Cwire_g2p    xvco.g2p  0     7f
-Cwire_g2n    xvco.g2n  0     7f
-Cwire_g3p    xvco.g3p  0     7f
-Cwire_g3n    xvco.g3n  0     7f
-Cwire_xb0    xvco.xb0  0     2.3f   $ bank bottom plates 1.3, 2.2, 3.8, 7.1 fF and 1 fF of stub
-Cwire_yb0    xvco.yb0  0     2.3f
-Cwire_xb1    xvco.xb1  0     3.2f
-Cwire_yb1    xvco.yb1  0     3.2f
-Cwire_xb2    xvco.xb2  0     4.8f
-Cwire_yb2    xvco.yb2  0     4.8f
-Cwire_xb3    xvco.xb3  0     8.1f
-Cwire_yb3    xvco.yb3  0     8.1f
-"""
-
-
 def stair():
     points, time = [], 0.0
     for k, level in enumerate(LEVELS):
@@ -175,10 +143,8 @@ def main():
     parser.add_argument("--buffer", type=Path,
                         help="buffer netlist in place of circuits/cml2cmos.sp")
     parser.add_argument("--core", type=Path,
-                        help="core netlist in place of circuits/vco_core.sp")
+                        help="core netlist in place of circuits/vco_core.sp, such as the extracted core")
     parser.add_argument("--workdir", type=Path, help="run folder outside signoff")
-    parser.add_argument("--wiring", action="store_true",
-                        help="add the estimated wiring of the drawn core")
     args = parser.parse_args()
 
     if args.process and (args.temp is None or args.vdd is None):
@@ -195,8 +161,8 @@ def main():
         + ([] if args.buffer else ["cml2cmos"])
     header, netlist, _ = kit.setup(workdir, corner=corner, process=args.process,
                                    temp=args.temp, vdd=args.vdd, cells=cells)
-    extra = "\n".join([f".include {path.resolve()}" for path in (args.core, args.buffer)
-                       if path] + ([WIRING] if args.wiring else []))
+    extra = "\n".join(f".include {path.resolve()}" for path in (args.core, args.buffer)
+                      if path)
     jobs = max(1, int(os.environ.get("WRAP_JOBS", "2")))
 
     with ThreadPoolExecutor(max_workers=jobs) as pool:
