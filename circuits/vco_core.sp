@@ -33,7 +33,7 @@ XM2    outn  outp  tail  vss  sky130_fd_pr__nfet_01v8 w=72  l=0.15 nf=16
 * ----------------------------------------------------------------------------
 * Two antiparallel halves, top plate first, so that each output carries one
 * bottom-plate parasitic. The size leaves room for the drawn core's wiring,
-* which takes about 140 MHz off the high end at ss_hot.
+* which takes about 170 MHz off the high end at ss_hot.
 XCfixp outp  outn  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3  $ 0.71 pF across in all
 XCfixn outn  outp  sky130_fd_pr__cap_mim_m3_1 w=13.3 l=13.3  $ 1.42 pF a side
 
