@@ -19,14 +19,14 @@ array set size {
     XMtail  {200 0.3  40}
     XM1     {72  0.15 16}
     XM2     {72  0.15 16}
-    XCfixp  {13.85 13.85}
-    XCfixn  {13.85 13.85}
+    XCfixp  {13.3 13.3}
+    XCfixn  {13.3 13.3}
     XMbp    {2   0.15 1}
     XMbn    {1   0.15 1}
-    XCb0    {5.4  5.4}
-    XCb1    {10.8 5.4}
-    XCb2    {21.6 5.4}
-    XCb3    {43.2 5.4}
+    XCb0    {5.4  6.0}
+    XCb1    {10.8 6.0}
+    XCb2    {21.6 6.0}
+    XCb3    {43.2 6.0}
     XSb0    {12  0.15 2}
     XSb1    {24  0.15 4}
     XSb2    {48  0.15 8}
@@ -335,15 +335,27 @@ proc top_plate {inst side} {
 # ----------------------------------------------------------------------------
 # Rows of the MIM columns and the middle
 # ----------------------------------------------------------------------------
+# each row is as tall as its stack of MIM units or its middle devices
+proc stack_height {key} {
+    global size capMax
+    lassign $size($key) w l
+    set units [expr {int(ceil($w / $capMax - 1e-9))}]
+    return [expr {$units * ($l + 1.6) - 1.2}]
+}
+
 set rows {
-    Cc3 17.7 Cc2 17.7 Cc1 17.7 Cb0 8.6 Cb1 8.6 Cb2 14.0 Cb3 21.0 Cfix 24.0
+    Cc3 XCc 6.0 Cc2 XCc 6.0 Cc1 XCc 6.0 Cb0 XCb0 8.6 Cb1 XCb1 8.6
+    Cb2 XCb2 8.6 Cb3 XCb3 8.6 Cfix XCfixp 24.0
 }
 set y $rowBottom
-foreach {name h} $rows {
+foreach {name key middle} $rows {
+    set h [expr {max([stack_height $key], $middle)}]
     set rowY($name) [expr {$y + $h/2}]
     set y [expr {$y + $h + $rowGap}]
 }
 set top [expr {$y - $rowGap}]
+set tailY [expr {$rowY(Cfix) - 8.25}]
+set pairY [expr {$tailY + 7.2}]
 
 # Resistor bars stand in an outer column beside their caps, innermost first,
 # so that no m3 riser from a cap crosses another. The end nearer the cap takes
@@ -414,7 +426,8 @@ foreach side {-1 1} {
 
     # fixed tank capacitor halves
     set name [expr {$side < 0 ? "XCfixp" : "XCfixn"}]
-    mim $name $name $side [expr {$rowY(Cfix) + 3.35}]
+    set l [lindex $size($name) 1]
+    mim $name $name $side [expr {$pairY + 11.7 - $l/2 - 0.14}]
     top_plate $name $side
 
     # Output bus. The top plate contacts are joined into one m4 column,
@@ -459,9 +472,6 @@ foreach i {0 1 2 3} {
 # ----------------------------------------------------------------------------
 # Cross-coupled pair and tail
 # ----------------------------------------------------------------------------
-set tailY [expr {$rowY(Cfix) - 8.25}]
-set pairY [expr {$tailY + 7.2}]
-
 mos XMtail sky130_fd_pr__nfet_01v8 0 $tailY
 strap XMtail 1 [expr {[strip XMtail 0]-0.18}] [expr {[strip XMtail 40]+0.18}]
 lassign [strap XMtail 0 [expr {-$spineX-0.9}] [expr {$spineX+0.9}]] s1 s2
