@@ -46,6 +46,7 @@ loop: build
 plots: $(PYTHON)
 	$(PYTHON) design/plot_tuning.py
 	$(PYTHON) design/plot_lock.py
+	$(PYTHON) $(DRAW) --plot
 
 model-fit: $(PYTHON)
 	$(PYTHON) -m model.fit $(CORNER) $(if $(TEMP),--temp $(TEMP))
