@@ -167,38 +167,52 @@ High edge with the drawn core's wiring
 
 The core had no wire loads inside, and its high edge at ss_hot (3.358 to
 3.361 GHz on the schematic) is the one that wiring capacitance moves toward
-its limit. Before extraction, the wiring was estimated from the kit's nominal
-extraction rules: each MIM bottom plate as met3 0.14 um beyond its top plate
-over substrate (12.37 aF/um2 and 40.99 aF/um), a met4 trunk of 2 x 80 um a
-side, eleven met3 stubs of 1 x 8 um to the plates, pair and buffer, 8 fF a
-side over the pair and 5 fF between the trunks. This comes to about 29 fF
-from each output to ground, 5 fF between the outputs, 7 fF on each varactor
-gate and 2.3 to 8.1 fF on each bank plate node (the ``--wiring`` option of
-benches/vco.py). In the bank's off state and
-behind the coupling capacitors these parasitics add almost fully to the tank,
-so the estimate took 58 to 70 MHz off the high edge at ss_hot, 75 to 95 fF a
-side in effect, against 39 fF from the outputs alone.
+its limit. Before the core was drawn, the wiring was estimated from the
+kit's nominal extraction rules: each MIM bottom plate as met3 0.14 um beyond
+its top plate over substrate (12.37 aF/um2 and 40.99 aF/um), a met4 trunk of
+2 x 80 um a side, eleven met3 stubs of 1 x 8 um, 8 fF a side over the pair
+and 5 fF between the trunks. That came to about 29 fF from each output to
+ground, 5 fF between the outputs, 7 fF on each varactor gate and 2.3 to
+8.1 fF on each bank plate node, and took 58 to 70 MHz off the high edge at
+ss_hot. The first extraction of the drawn core held about 83 fF on each
+output (20.5 fF of it to the other output and 10 fF to the tail), 23 to
+27 fF on each varactor gate and up to 37 fF on a bank plate node, and took
+137 to 166 MHz off. The bank plate nodes matter most at the high edge,
+because with every switch off the plate node's capacitance sets the bank's
+share of the tank.
 
-The attempts are listed in the following table (vco bench, schematic with the
-coil's temperature coefficient, own runs with one worker each).
+The attempts are listed in the following table (vco bench, coil with its
+temperature coefficient, own runs). The extracted rows use the layout script
+of the same revision with the attempt's sizes, drawn and extracted by
+``signoff extract signoff/vco_core.toml vco_core`` in a copy of the project.
 
-=======  ========================  =======  =========  =========  =========
-Attempt  Fixed capacitor           Wiring   f_high     f_low      Overlap,
-                                            ss_hot     ff_cold    lock
-=======  ========================  =======  =========  =========  =========
-1        two halves 14.07 um       estimate 3.2878     3.0245     62.1 %
-2        two halves 13.85 um       none     3.3866     3.0801     61.5 %
-2        two halves 13.85 um       estimate 3.3285     3.0484     62.1 %
-=======  ========================  =======  =========  =========  =========
+=======  ==========  ==========  =========  =========  =========  =========
+Attempt  Fixed cap   Bank plate  Core       f_high     f_low      Overlap,
+         halves      length                 ss_hot     ff_cold    lock
+=======  ==========  ==========  =========  =========  =========  =========
+1        14.07 um    5.4 um      estimate   3.2878     3.0245     62.1 %
+2        13.85 um    5.4 um      schematic  3.3866     3.0801     61.5 %
+2        13.85 um    5.4 um      estimate   3.3285     3.0484     62.1 %
+2        13.85 um    5.4 um      extracted  3.2498     3.0103     59.1 %
+3        13.45 um    5.8 um      extracted  3.2984     not run    56.6 %
+4        13.3 um     6.0 um      schematic  3.4965     3.0922     57.0 %
+4        13.3 um     6.0 um      extracted  3.3303     3.0198     55.8 %
+=======  ==========  ==========  =========  =========  =========  =========
 
-Attempt 1 kept the earlier 0.79 pF across the tank in two antiparallel halves
-and left the estimated extracted core only 8 MHz over output_high's 3.28 GHz.
-Fix (attempt 2): halves of 13.85 um, 0.77 pF across in all. With the estimate
-the high edge keeps 48 MHz at ss_hot and the low edge 72 MHz at ff_cold, and
-the schematic alone keeps 107 and 40 MHz. The bank and tail are unchanged.
-The estimate is not an extraction, and the drawn core's extracted netlist
-decides.
+Attempt 1 kept 0.79 pF across the tank in two halves and left the estimated
+core 8 MHz over output_high's 3.28 GHz. Attempt 2 met the estimate with
+48 MHz but missed output_high on the extracted core by 30 MHz. Attempt 3
+came within 18 MHz of the limit, short of the 25 MHz wanted. The overlap
+column is the least overlap over the lock window at ss_hot.
 
+Fix (attempt 4): fixed capacitor halves of 13.3 um (0.71 pF across) raise
+the whole plan, and bank plates 6.0 um long (65 fF a side for the first bit)
+pull the bottom of band 15 back, so the extracted core keeps 50 MHz over
+output_high at ss_hot and the schematic keeps 28 MHz under output_low at
+ff_cold. The wiring estimate was dropped from the vco bench, which runs the
+extracted core through ``--core``. A later layout with less wiring moves
+the plan up again, so the extracted rows must be rerun on each revision of
+the drawing.
 
 Oscillator tank model and averaging
 ===================================
@@ -300,9 +314,9 @@ top-metal winding gains about a third by 125 C. Fix: the winding resistance
 follows the kit's met5 coefficients (TC1 3.5e-3/K and TC2 -7.5e-7/K^2 about
 30 C), 4.02 ohm at 27 C, 5.39 ohm at 125 C and 3.05 ohm at -40 C. At ss_hot
 R_t in band 15 at mid-tune fell from 264 to 206 ohm. The tail was not
-re-sized, because the final core still holds 2.36 with the bias block's
-107.1 uA and 2.21 with 100 uA into iref (make vco-design at ss_hot, tail
-4.25 mA, worst Hopf current 1.802 mA). The schematic's high edge at ss_hot
+re-sized, because the final core still holds 2.31 with the bias block's
+107.1 uA and 2.16 with 100 uA into iref (make vco-design at ss_hot, tail
+4.25 mA, worst Hopf current 1.839 mA). The schematic's high edge at ss_hot
 fell by 3 MHz (3.361 to 3.357 GHz).
 
 Hopf current at mid-tune only
@@ -310,7 +324,7 @@ Hopf current at mid-tune only
 
 vco_design took the Hopf current of each band at 0.47 of vdd alone. The
 lowest tuning point gives the lowest frequency and so the lowest R_t of a
-band, and at ss_hot band 15 at 0.35 V needs 1.802 mA against 1.733 mA at
+band, and at ss_hot band 15 at 0.35 V needs 1.839 mA against 1.772 mA at
 mid-tune, 4 % more (make vco-design at ss_hot, final core). Fix: every band
 is analysed at five tuning points from 0.35 to 1.35 V, the worst of the 80
 Hopf currents sets tail_over_hopf, and a transient whose amplitude moves by
