@@ -331,6 +331,79 @@ Hopf currents sets tail_over_hopf, and a transient whose amplitude moves by
 more than 1 % is run again to 120 ns and fails the bench if it still moves.
 
 
+Drawn core layout
+=================
+
+Gate pads under the metal 1 minimum
+-----------------------------------
+
+The kit generator's single 0.29 x 0.23 um gate pad is smaller than the
+0.083 um2 metal 1 minimum, which gave 53 errors in the KLayout deck and 159
+in Magic. The script straps the top and bottom pads of every finger, except
+on the 0.5 um varactor gates, whose pads are large enough alone.
+
+Via 1 on narrow drain and source strips
+---------------------------------------
+
+Via 1 on the 0.23 um drain and source strips broke Magic's via enclosure
+rules (816 errors). Metal 1 is widened to the via and 0.06 um past it along
+each strip.
+
+Output wiring of the first drawing
+----------------------------------
+
+With the generator's full top-plate contact on every MIM and the output bus
+on metal 5 over the plates, outp extracted 229 fF and band 0 fell 6.5 % at
+tt. Each top plate is now contacted along a 2 um outer strip (1.6 um broke
+the MIM contact width rule), and the output bus is a metal 4 column built
+from those contacts, which brought outp to about 90 fF. Magic counts the
+top plate to bottom plate coupling of each MIM as wiring as well; it is in
+parallel with the capacitor and moves the high edge by 0.5 MHz.
+
+MIM width limit
+---------------
+
+The generator refuses a MIM wider than 30 um, and its stacking option left
+a floating metal 4 spine. The wide bank capacitors are drawn as units no
+wider than 17.3 um with their bottom plates joined on metal 3, which LVS
+merges.
+
+Half-length drain and source strips
+-----------------------------------
+
+Shortening the switch drain and source metal to half of each finger gained
+20 MHz at the high edge, but left the other half on local interconnect, about
+3 ohm more a side on XSb3, which a capacitance-only extraction cannot see.
+It was reverted. The straps run along the finger ends instead, which gains
+6 MHz with no added resistance. The first try also swapped the anchor signs
+and left the drains open, which LVS caught.
+
+Spacing and shorts while drawing
+--------------------------------
+
+The fixed capacitor crossing lines sat 0.21 um from the other line's via 4
+pad and left a 1.58 um metal 5 sliver; they are now 1.7 um apart with the
+tab extended. A switch plate line 0.15 um inside the edge of a three-unit
+plate broke the metal 3 rule and moved 0.55 um inside. Routing XRg3's far
+end on metal 4 shared a column with XRb2's line and shorted f3 to the bank
+inverters in LVS, so it was reverted.
+
+Core bench bottom level not settled
+-----------------------------------
+
+The core bench held 0.35 V for 9.5 ns after a 1 V step, and the control's
+mean was still 10 mV high, because the filter resistance and the varactor
+channels give a time constant near 3 ns. The top level now comes first, from
+the operating point, and the bottom level is held 28 ns.
+
+Runs on a layout being redrawn
+------------------------------
+
+An ss_hot run found no oscillation while the layout was being redrawn in the
+same tree, and two ``make layout`` runs removed each other's run folders.
+Figures of the drawn core come from runs on a fixed revision of the script,
+each in its own folder.
+
 Divider and buffer
 ==================
 
@@ -529,6 +602,16 @@ from 0.9 V to about 0.54 V. The divider is now 1 Mohm over 1 Mohm, buffered by
 an lvt NMOS amplifier and an NMOS follower that sources the ladder current.
 At tt vvar reads 0.888 V into the ladder, and a 1 uA load step moves it by
 10 mV and it recovers within 1 us with no ringing.
+
+Varactor taps after the split
+-----------------------------
+
+Once the ladder left vco_core and the bias block's vvar driver was removed,
+each 1.5 Mohm tap filter also sees the ladder's own resistance, so the taps'
+time constant rose from 27.6 to 31.6 us and vvar_settle from 168 to 188 us
+at tt (218 to 243 us at ss_hot), still under the 327 us wait. The tap nets
+in wrap_top are named var_f1 to var_t1, because wrap_top already has a port
+t1 (a preset tap code bit) that the varactor tap would have shorted.
 
 Bias currents over temperature
 ------------------------------
