@@ -29,64 +29,6 @@ WINDOW = vco.HOLD - vco.SETTLE                       # s, measured span a level
 LOWER  = 2 * vco.FIRST                               # s, bottom level's hold
 BLOCKS = ["coil_pi", "cml2cmos", "varactor_bias"]    # schematic around the core
 
-DECK = """* core band {band}
-.include {header}
-.include {netlist}
-.include {blocks}
-
-* supply and controls
-Vdd      vdd   0      {{vdd}}
-Ven      ensrc 0      {{vdd}}
-Ren      ensrc en     1k
-{bits}
-* iref and ibuf from kit mirrors, as bias drives them
-Iset     pgate 0      150u
-XPset    pgate pgate  vdd   vdd sky130_fd_pr__pfet_01v8 w=15 l=1 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XPvco    iref  pgate  vdd   vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=1 ad=2.9  as=2.9  pd=20.58 ps=20.58
-XPbuf    ibuf  pgate  vdd   vdd sky130_fd_pr__pfet_01v8 w=5  l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* varactor taps and control voltage through the filter's output impedance
-Xtaps    f1    f2     f3    t1  vdd 0 varactor_bias
-Vtune    vtsrc 0      pwl({pwl})
-Rtune    vtsrc vtune  1.3k
-Ctune    vtune 0      1.4p
-
-* core, coil and buffer
-Xcoil    outp  outn   vdd   coil_pi
-Xvco     outp  outn   vtune f1 f2 f3 t1 b0 b1 b2 b3 iref en vdd 0 vco_core
-Xbuf     outp  outn   ck    ckb  ibuf en vdd 0 cml2cmos
-Cload_ck  ck   0      50f
-Cload_ckb ckb  0      50f
-
-* wire loads outside the core
-Cw_outp  outp  0      10f
-Cw_outn  outn  0      10f
-Cw_vtune vtune 0      20f
-Cw_f1    f1    0      20f
-Cw_f2    f2    0      20f
-Cw_f3    f3    0      20f
-Cw_t1    t1    0      20f
-Cw_iref  iref  0      20f
-Cw_ibuf  ibuf  0      20f
-Cw_en    en    0      5f
-Cw_b0    b0    0      5f
-Cw_b1    b1    0      5f
-Cw_b2    b2    0      5f
-Cw_b3    b3    0      5f
-
-* A 40 mV kick sets the start-up direction.
-.ic v(outp)={{vdd+0.02}} v(outn)={{vdd-0.02}}
-.option method=trap
-
-.control
-set num_threads=1
-tran {step} {stop} 0 {step}
-set wr_singlescale
-wrdata {data} v(outp)-v(outn) v(vtune)
-.endc
-.end
-"""
-
 
 def control():
     """PWL points of the control voltage: top, then bottom."""
@@ -103,13 +45,8 @@ def windows():
 
 
 def deck(band, header, netlist, blocks, data):
-    bits = "\n".join(f"Vb{k}      bsrc{k} 0      {'{vdd}' if band >> k & 1 else 0}\n"
-                     f"Rb{k}      bsrc{k} b{k}     1k" for k in range(4))
-    points = control()
-    return DECK.format(band=band, header=header, netlist=netlist, blocks=blocks,
-                       bits=bits,
-                       pwl=" ".join(f"{t:.4g} {v:.4f}" for t, v in points),
-                       step=f"{vco.STEP:g}", stop=f"{points[-1][0]:.4g}", data=data)
+    """The oscillator bench's deck with the blocks around the core and the two levels."""
+    return vco.deck(band, header, netlist, f".include {blocks}", data, control())
 
 
 def run_band(band, header, netlist, blocks, workdir):

@@ -58,6 +58,10 @@ Cload_ckb ckb  0      50f
 Cw_outp  outp  0      10f
 Cw_outn  outn  0      10f
 Cw_vtune vtune 0      20f
+Cw_f1    f1    0      20f
+Cw_f2    f2    0      20f
+Cw_f3    f3    0      20f
+Cw_t1    t1    0      20f
 Cw_iref  iref  0      20f
 Cw_ibuf  ibuf  0      20f
 Cw_en    en    0      5f
