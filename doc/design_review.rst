@@ -152,13 +152,13 @@ The first transistor loop was read whole (netlists, benches and their measuremen
    * - 20
      - coil_pi's winding resistance does not follow temperature, which takes the tail margin at ss_hot to about 1.7.
      - Medium
-     - The winding resistance follows the top metal's temperature coefficient. Not built yet.
-     - pending (coil_temperature), then tail_margin.
+     - The winding resistance follows the top metal's temperature coefficient. The kit's res corner on the winding is pending (coil_res_corner).
+     - tail_margin row at ss_hot (schematic).
    * - 21
      - vco_design takes the Hopf current at mid-tune only and accepts unsettled transients.
      - Medium
-     - Worst Hopf current over every band and tuning point, and unsettled transients run longer or counted as misses. Not built yet.
-     - pending (hopf_every_point), then tail_margin and kbm_amplitude.
+     - The worst Hopf current over all 16 bands and five tuning points (band 15 at 0.35 V at ss_hot, 4 % over mid-tune). A transient whose amplitude still moves by more than 1 % is run to 120 ns, and fails the bench if it still moves.
+     - tail_margin and kbm_amplitude rows. tests/test_vco_design.py.
    * - 22
      - Sources left on in force halve the forced offset, and trim runs out of range.
      - Medium
@@ -182,8 +182,8 @@ The first transistor loop was read whole (netlists, benches and their measuremen
    * - 26
      - vco_core has no wire loads inside, and the high edge at ss_hot has about 120 fF a side of margin.
      - Medium
-     - The drawn core's extraction decides. Not built yet.
-     - pending (layout_vco_core), then output_high and core_high on the extracted core.
+     - The core is drawn and extracted (about 90 fF on each output and 25 to 37 fF on each bank plate and varactor gate), and every bench that holds vco_core simulates the extraction. Smaller fixed capacitor halves and longer bank plates keep the high edge over 3.28 GHz at ss_hot.
+     - output_high, output_low and band_overlap on the extracted core. core_high in the drawn core's configuration.
    * - 27
      - One fb count over 2048 cycles is 1.5625 MHz, not 0.78 MHz.
      - Low
@@ -192,8 +192,8 @@ The first transistor loop was read whole (netlists, benches and their measuremen
    * - 28
      - Band overlap is computed over 0.35 to 1.35 V while lock is held to 0.4 to 1.3 V.
      - Low
-     - The vco bench prints the overlap over 0.4 to 1.3 V with its own row. Not built yet.
-     - pending (overlap_lock_window).
+     - The vco bench prints the overlap over 0.4 to 1.3 V.
+     - band_overlap_lock row (at least 30 %).
    * - 29
      - Supply pushing is not measured, and the taps and the tank's centre tap follow vdd (about 110 MHz/V, estimate).
      - Low
