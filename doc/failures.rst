@@ -214,6 +214,63 @@ extracted core through ``--core``. A later layout with less wiring moves
 the plan up again, so the extracted rows must be rerun on each revision of
 the drawing.
 
+Coil resistance at the res corner
+---------------------------------
+
+coil_pi's winding followed the met5 temperature coefficients through its own
+resistor model but not the kit's res corner, which raises the met5 sheet
+resistance at ss_hot. Fix: each winding half is the kit's
+sky130_fd_pr__res_generic_m5, 10 um wide and 724.3 um long. An operating
+point deck on the corner headers reads 2.010 ohm a half at tt and 27 C,
+3.179 ohm at ss_hot and 1.205 ohm at ff_cold, which is 18 % over tt at
+125 C and 21 % under tt at -40 C. The corner moves both the sheet resistance
+(0.0275 to 0.032 ohm/sq at res high) and the line width. Note that ngspice
+ignores the model's tref with a warning, so its coefficients apply about
+27 C and not 30 C.
+
+With the 5 um mirror diode (tail 40 times the reference) the tank analysis
+gave a tail_over_hopf of 1.638 at ss_hot. That is a 3.94 mA tail against a
+worst Hopf current of 2.403 mA (band 15 at 0.35 V, R_t = 168.6 ohm at
+mid-tune). The earlier estimate of about 1.83 scaled the schematic core's
+2.164 by the winding resistance alone. The run was made on the extracted
+core, which lowers band 15 at mid-tune from 2.790 to 2.714 GHz and so
+lowers R_t as well. The extracted core was not run with the old winding, so
+the split between the two causes is not measured.
+
+The mirror diode was then narrowed, with l = 0.3 um kept for flicker noise.
+The attempts are listed in the following table (``signoff sim
+signoff/wrap.toml vco_design``, extracted core, 100 uA into iref). The
+ff_cold column is the averaged amplitude that stopped the run.
+
+=======  ========  ===========  ===========  ==========  ==============  ==============  ==========
+Attempt  Diode w   Tail ss_hot  Hopf worst   Tail over   kbm_frequency   kbm_frequency   Amplitude
+                                             Hopf        ss_hot          tt              ff_cold
+=======  ========  ===========  ===========  ==========  ==============  ==============  ==========
+1        5 um      3.936 mA     2.403 mA     1.638       0.628 %         not run         not run
+2        3.75 um   5.475 mA     2.406 mA     2.276       0.827 %         0.979 %         2.471 V
+3        4.1 um    4.943 mA     2.405 mA     2.056       0.758 %         not run         2.398 V
+=======  ========  ===========  ===========  ==========  ==============  ==============  ==========
+
+Attempt 2 meets the tail margin with room, and on the extracted core the vco
+bench gives an f_high of 3.3123 GHz at ss_hot (3.3302 GHz before) and an
+f_low of 3.0058 GHz at ff_cold, with a least overlap over the lock window of
+55.2 % at ss_hot. The core bench gives a core_high of 3.3116 GHz at ss_hot.
+The larger swing moves the averaged frequency away from the transient, so
+kbm_frequency at tt (band 0, tail 5.53 mA, 1.64 V peak) sits 0.02 % under
+its 1 % limit.
+
+At ff_cold the res low corner raises R_t, and the tank analysis stops
+because the averaged amplitude (2.471 V differential peak at attempt 2)
+lies beyond the 2.337 V span of its capacitance law, so tail_margin,
+kbm_frequency and kbm_amplitude have no value there. At attempt 3 the
+amplitude falls by only 0.073 V for about 9 % less tail, which suggests that
+the swing is near its voltage limit. Holding it inside the span would take a
+tail of about 40 times the reference (an estimate from attempts 2 and 3),
+where attempt 1 gave 1.638 at ss_hot. A fixed mirror ratio therefore cannot
+meet both corners with the coil's full res spread. This stays open, with
+attempt 2 kept. A tail that follows the tank loss, or amplitude control, is
+needed, and it must also bound the drain swing of the pair at ff_cold.
+
 Oscillator tank model and averaging
 ===================================
 
