@@ -26,8 +26,9 @@ VTUNE_MID       = 0.47             # centre tap, share of vdd
 TUNE_RANGE      = (0.35, 1.35)     # pump output range at ss_hot, V
 TUNE_BAND       = 8                # band whose transients cover the tuning points
 TUNE_POINTS     = 5                # tuning points of every band for the Hopf current
-SWEEP_V         = 2.6              # largest differential voltage of the laws, V
-RAMP_LEG        = 0.2e-9           # one ramp leg, s, see ramp_legs
+SWEEP_V         = 3.0              # largest differential voltage of the laws, V
+RAMP_SLEW       = 13e9             # V/s of the ramp, see ramp_legs
+RAMP_LEG        = SWEEP_V / RAMP_SLEW  # one ramp leg, s
 RAMP_STEP       = 0.5e-12
 AC_START        = 2.2e9
 AC_STOP         = 4.8e9
@@ -310,9 +311,11 @@ def deck_coil(setup):
 
 
 def ramp_legs():
-    # Legs of 0.2 ns are needed because the varactor gates recharge through
-    # their 50 kOhm bias resistors in tens of ns, and a slower ramp reads
-    # part of the coupling capacitance as tank capacitance.
+    # Legs of about 0.2 ns are needed because the varactor gates recharge
+    # through their 50 kOhm bias resistors in tens of ns, and a slower ramp
+    # reads part of the coupling capacitance as tank capacitance. The slew
+    # stays at 13 V/ns whatever the sweep, so a wider sweep reads the same
+    # law inside the narrower one.
     return ((RAMP_LEG, 3 * RAMP_LEG), (3 * RAMP_LEG, 5 * RAMP_LEG))
 
 

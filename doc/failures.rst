@@ -249,6 +249,7 @@ Attempt  Diode w   Tail ss_hot  Hopf worst   Tail over   kbm_frequency   kbm_fre
 1        5 um      3.936 mA     2.403 mA     1.638       0.628 %         not run         not run
 2        3.75 um   5.475 mA     2.406 mA     2.276       0.827 %         0.979 %         2.471 V
 3        4.1 um    4.943 mA     2.405 mA     2.056       0.758 %         not run         2.398 V
+4        4 um      5.07 mA      2.40 mA      2.114       0.764 %         1.062 %         measured
 =======  ========  ===========  ===========  ==========  ==============  ==============  ==========
 
 Attempt 2 meets the tail margin with room, and on the extracted core the vco
@@ -259,17 +260,20 @@ The larger swing moves the averaged frequency away from the transient, so
 kbm_frequency at tt (band 0, tail 5.53 mA, 1.64 V peak) sits 0.02 % under
 its 1 % limit.
 
-At ff_cold the res low corner raises R_t, and the tank analysis stops
-because the averaged amplitude (2.471 V differential peak at attempt 2)
-lies beyond the 2.337 V span of its capacitance law, so tail_margin,
-kbm_frequency and kbm_amplitude have no value there. At attempt 3 the
-amplitude falls by only 0.073 V for about 9 % less tail, which suggests that
-the swing is near its voltage limit. Holding it inside the span would take a
-tail of about 40 times the reference (an estimate from attempts 2 and 3),
-where attempt 1 gave 1.638 at ss_hot. A fixed mirror ratio therefore cannot
-meet both corners with the coil's full res spread. This stays open, with
-attempt 2 kept. A tail that follows the tank loss, or amplitude control, is
-needed, and it must also bound the drain swing of the pair at ff_cold.
+At ff_cold the res low corner raises R_t, and at attempts 2 and 3 the tank
+analysis stopped because the averaged amplitude (2.471 V differential peak
+at attempt 2) lay beyond the 2.337 V span of its capacitance law, so
+tail_margin, kbm_frequency and kbm_amplitude had no value there. Attempt 4
+keeps a 4 um diode (tail 50 times the reference) and sweeps the laws to
+3.0 V at the same 13 V/ns slew. At ff_cold it then gives a tail margin of
+15.6, kbm_frequency 0.455 % and kbm_amplitude 5.52 %, but at tt the larger
+swing takes kbm_frequency to 1.062 % in four bands (0.979 % at attempt 2
+with the narrower sweep, 1.059 % with the wider sweep at the faster slew),
+so the averaging prediction loses accuracy as the swing grows. Attempt 4 is
+kept and kbm_frequency stays open. The swing at ff_cold is about 1.2 V on
+each output about vdd, and the voltage across the pair's gate oxide is not
+checked. A tail that follows the tank loss, or an amplitude loop, would hold
+the margin at ss_hot without that swing at ff_cold.
 
 Oscillator tank model and averaging
 ===================================
