@@ -7,8 +7,8 @@
 * ----------------------------------------------------------------------------
 * Tail mirror and enable
 * ----------------------------------------------------------------------------
-XMref  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8 w=4   l=0.3  nf=1
-+ ad=1.16  as=1.16  pd=8.58   ps=8.58                   $ 100 uA diode, 1/50 of the tail for 2x Hopf with the coil at res high, 2x Lmin for flicker
+XMref  iref  iref  vss   vss  sky130_fd_pr__nfet_01v8 w=5   l=0.3  nf=1
++ ad=1.45  as=1.45  pd=10.58  ps=10.58                  $ 100 uA diode, 2x Lmin for flicker
 XMpass iref  en    gtail vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58   ps=2.58                   $ carries no current, minimum size
 XMoff  gtail enb   vss   vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
@@ -18,7 +18,7 @@ XMenp  enb   en    vdd   vdd  sky130_fd_pr__pfet_01v8 w=2   l=0.15 nf=1
 XMenn  enb   en    vss   vss  sky130_fd_pr__nfet_01v8 w=1   l=0.15 nf=1
 + ad=0.29  as=0.29  pd=2.58   ps=2.58
 XMtail tail  gtail vss   vss  sky130_fd_pr__nfet_01v8 w=200 l=0.3  nf=40
-+ ad=29    as=30.45 pd=211.6  ps=222.18                 $ 50x the diode for 5 mA, same L
++ ad=29    as=30.45 pd=211.6  ps=222.18                 $ 40x the diode for 4 mA, same L
 
 * ----------------------------------------------------------------------------
 * Cross-coupled pair

@@ -269,11 +269,24 @@ keeps a 4 um diode (tail 50 times the reference) and sweeps the laws to
 15.6, kbm_frequency 0.455 % and kbm_amplitude 5.52 %, but at tt the larger
 swing takes kbm_frequency to 1.062 % in four bands (0.979 % at attempt 2
 with the narrower sweep, 1.059 % with the wider sweep at the faster slew),
-so the averaging prediction loses accuracy as the swing grows. Attempt 4 is
-kept and kbm_frequency stays open. The swing at ff_cold is about 1.2 V on
+so the averaging prediction loses accuracy as the swing grows. With attempt
+4 the model bench's cold start at tt also stalled its time step at 468.55 us
+of simulated time, in the CI run of that revision and again alone. The swing at ff_cold is about 1.2 V on
 each output about vdd, and the voltage across the pair's gate oxide is not
 checked. A tail that follows the tank loss, or an amplitude loop, would hold
-the margin at ss_hot without that swing at ff_cold.
+the margin at ss_hot without that swing at ff_cold. Until it is built, the
+winding keeps its own temperature model without the res corner and the
+5 um diode (tail 40 times the reference), and the res corner stays open on
+the pending list (coil_res_corner).
+
+Averaged frequency on the extracted core
+----------------------------------------
+
+On the extracted core with the 5 um diode, vco_design at tt gives a
+kbm_frequency of 1.347 % in five bands (``signoff sim signoff/wrap.toml
+vco_design --corner tt``), against 0.91 % on the schematic core. The miss is
+open: the averaging analysis has not yet been checked against the wiring that
+the extraction adds between the outputs and on the tail.
 
 Oscillator tank model and averaging
 ===================================

@@ -11,7 +11,7 @@
 # name without its half or bit sizes every such instance (XCb2 sizes XCb2p
 # and XCb2n, XMbp sizes XMb0p to XMb3p).
 array set size {
-    XMref   {4    0.3 1}
+    XMref   {5    0.3 1}
     XMpass  {1   0.15 1}
     XMoff   {1   0.15 1}
     XMenp   {2   0.15 1}

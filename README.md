@@ -66,7 +66,38 @@ The project's own rows guard the blocks that the design reviews named. They are 
 
 pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to that wait less 25 %. Everything not yet built or met is in signoff/pending, which CI prints. The block benches were also run once outside CI at four crossings of supply, temperature and passives, and doc/crossings.rst lists their results and misses.
 
-## 3. Use
+## 3. Drawn core
+
+vco_core is the one block that WRAP draws. layout/vco_core.tcl places the kit's devices with Magic's own generators and wires them with straight metal written in the script, with the outp and outn halves mirrored about the tank's axis, and layout/vco_core.py checks its sizes against circuits/vco_core.sp before it draws. The pair sits at the top of the axis with the tail under its common source, the band switches and varactors follow down the axis, and the band, coupling and fixed capacitors form two mirrored columns joined by a metal 4 bus on each output. Each capacitor's top plate is contacted along a 2 um strip only, because a full contact put up to 27 fF of plate coupling on the outputs. `make layout` writes build/layout/vco_core.gds, extracts it with `signoff extract` (capacitance only) and prints the wiring capacitance and each band's shift at tt. signoff/vco_core.toml signs the core off with DRC in the kit's KLayout deck and Magic's full rules, LVS against the hand-written netlist, a planted layout fault, and the core_high row. signoff/wrap.toml gives vco_core its layout, so every bench that holds the core simulates the extraction.
+
+The drawn core's figures are listed in the following table. Frequencies are of the extracted core with coil_pi and the cml2cmos input as load.
+
+| Figure | Value | Run |
+|---|---|---|
+| Size | 87.0 x 169.2 um, 14,720 um2 | `signoff run signoff/vco_core.toml --only drc,lvs,faults` at this revision (vco_core.area_um2) |
+| DRC, LVS, layout fault | no errors, match, fault caught | the same run |
+| Wiring capacitance, all nets | 798 fF | `signoff extract` at this revision |
+| Wiring on outp and outn | 90.2 and 89.8 fF, 20.1 fF of it between them | `signoff extract` at this revision |
+| Wiring on a varactor gate, on the largest bank plate | 22.3 fF, 39.6 to 41.0 fF | `signoff extract` at this revision |
+| core_high (at least 3.28 GHz) | 3.489 GHz at tt, 3.331 at ss_hot, 3.643 at ff_cold | core bench on the drawing of commit 7895c59, which this revision draws again |
+| Shift from schematic at tt | -4.9 % at the top of band 0, -2.2 % at the bottom of band 15 | `make layout` at commit 7895c59 |
+
+The ports are listed in the following table.
+
+| Port | Use |
+|---|---|
+| outp, outn | tank outputs, to coil_pi and cml2cmos |
+| vtune | control voltage from loop_filter |
+| f1, f2, f3 | filtered varactor gate taps from varactor_bias |
+| t1 | bank off-plate tap from varactor_bias |
+| b0 to b3 | band code, b0 the least bit |
+| iref | 100 uA tail reference from bias (tail 40 times it) |
+| en | oscillator enable |
+| vdd, vss | supply |
+
+The layout is shown in doc/plots/vco_core_layout.png.
+
+## 4. Use
 
 Two commands run the design on a fresh machine. Each builds its own Python environment under build/ on first use.
 
@@ -82,13 +113,14 @@ The other targets are listed in the following table.
 | `make vco-design CORNER=ss TEMP=125` | Hopf current, averaging results and their comparison with transients for all 16 bands |
 | `make model-fit CORNER=ff` | the model fit from the block benches at a corner, each value beside the block figure that it came from |
 | `make wake CORNER=tt` | standby and relock on the model, with doc/plots/relock.png |
-| `make plots` | doc/plots/ from the last tt runs |
+| `make layout` | draws vco_core, extracts it and prints its wiring capacitance and each band's shift from schematic to extraction at tt |
+| `make plots` | doc/plots/ from the last tt runs, and the layout plot from the drawn core |
 
-The logic's own runs are `python3 benches/logic.py` (the logic bench around the model) and the pytest files tests/test_rtl_*.py (reset test, sequence bench in Icarus and Verilator, synthesis in yosys). The targets noise, layout and datasheet are not built yet and fail when called.
+The logic's own runs are `python3 benches/logic.py` (the logic bench around the model) and the pytest files tests/test_rtl_*.py (reset test, sequence bench in Icarus and Verilator, synthesis in yosys). The targets noise and datasheet are not built yet and fail when called.
 
-The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice 45, OpenVAF, Icarus Verilog, Verilator, yosys and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
+The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice 45, OpenVAF, Icarus Verilog, Verilator, yosys, Magic, Netgen, KLayout and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
-## 4. Layout of the project
+## 5. Layout of the project
 
 The project is arranged in the following folders.
 
@@ -97,9 +129,10 @@ The project is arranged in the following folders.
 | circuits/ | one block a file, with the parents div32 and wrap_top |
 | model/ | the fitted model: the OpenVAF oscillator with its divider, the fitted pump, the deck writer with wrap_ctrl in d_cosim, and the fit; the first-cut behavioural blocks that benches/loop.py --model still uses |
 | rtl/ | wrap_ctrl in SystemVerilog, with its benches in tb/ |
+| layout/ | the script that draws vco_core in Magic, and its size check against the netlist |
 | design/ | Python for the oscillator design, measurements, corner headers, crossing runs and plots |
 | benches/ | ngspice decks and command benches of the blocks, most of them run by signoff |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configurations of WRAP and of the drawn core, the locked limits and the pending list |
 | tests/ | pytest, with cases/ (inputs written here) and faults/ (planted bugs) |
 | doc/ | design review, wrap_ctrl datasheet, failure notes, crossing results and plots |
 | .ci/ | the CI script, run |
