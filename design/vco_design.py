@@ -41,6 +41,10 @@ TRAN_STOP       = 40e-9
 TRAN_KEEP       = 20e-9            # measured span at the end of every run
 TRAN_LONG       = 120e-9           # rerun of an unsettled transient
 KICK            = 2e-3             # start-up current pulse, A
+DRIVE_STEP      = 1e-12            # drive at the averaged point, see deck_drive
+DRIVE_STOP      = 4e-9
+DRIVE_KEEP      = 2e-9             # measured span at the end of every drive
+DRIVE_PASSES    = 2                # the second drive runs at the first one's frequency
 FREQ_LIMIT_PCT  = 1.0
 AMP_LIMIT_PCT   = 15.0
 SETTLE_PCT      = 1.0
@@ -62,6 +66,7 @@ class Setup:
     bias: bool = False
     iref: float = IREF
     ibuf: float = IBUF
+    source: str = "schematic"
 
     @property
     def vdd(self):
@@ -77,6 +82,11 @@ class Case:
     core_loss: float = 0.0
     cap_small: float = 0.0
     cap_ramp0: float = 0.0
+    cap_ramp_eff: float = 0.0
+    cap_drive: float = 0.0
+    cap_effective: float = 0.0
+    coil_cap: float = 0.0
+    f_average: float = 0.0
     hopf: float = 0.0
     inductance: float = 0.0
     f0: float = 0.0
@@ -147,6 +157,37 @@ def measure_oscillation(t, v, min_cycles=8):
     second = fundamental(edges[half], edges[2 * half])
     settle = 100.0 * abs(second - first) / amplitude
     return float(freq), amplitude, settle
+
+
+def drive_admittance(t, v, i, freq, min_cycles=4):
+    """First-harmonic admittance I_1 / V_1 of a drive at freq, complex.
+
+    Both signals are projected on exp(-j w t) over the whole cycles that end
+    at the last sample, so a current C dv/dt gives j w C and one in phase
+    with v gives a positive real part.
+    """
+    t, v, i = (np.asarray(x, float) for x in (t, v, i))
+    if not t.size == v.size == i.size or t.size < 3:
+        raise DesignError("drive: signals differ in length or are too short")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
+        raise DesignError("drive: NaN or infinite samples")
+    if np.any(np.diff(t) <= 0):
+        raise DesignError("drive: time does not increase")
+    if not freq > 0:
+        raise DesignError("drive: no positive frequency")
+    cycles = int(np.floor((t[-1] - t[0]) * freq * (1 + 1e-9)))
+    if cycles < min_cycles:
+        raise DesignError(f"drive: {cycles} cycles, at least {min_cycles} needed")
+    grid = np.linspace(t[-1] - cycles / freq, t[-1], 256 * cycles + 1)
+    turn = np.exp(-2j * np.pi * freq * grid)
+
+    def harmonic(x):
+        return 2 * np.trapezoid(np.interp(grid, t, x) * turn, grid) * freq / cycles
+
+    volts = harmonic(v)
+    if abs(volts) < 1e-6:
+        raise DesignError("drive: no voltage at the drive frequency")
+    return complex(harmonic(i) / volts)
 
 
 def ramp_capacitance(t, v, i, legs, trim=0.05, points=261):
@@ -341,6 +382,30 @@ def deck_core(setup, band, vtune, vcm, tag):
     return "\n".join(lines)
 
 
+def deck_drive(setup, band, vtune, amplitude, freq, tag):
+    """The core and coil driven across the tank at the averaged point.
+
+    The drive is a floating differential sinusoid, so the outputs' common mode
+    stays free on the coil's centre tap and moves at twice the frequency as it
+    does in oscillation (about 0.2 V at band 0, tt). The single-ended varactor
+    and bank capacitances turn that motion into fundamental current, which the
+    ramp, with its common mode held, cannot see. Sense sources give the coil's
+    own current, which is taken out, so what remains is the core's.
+    """
+    lines = _preamble(setup, f"vco_design drive at the averaged point, {tag}")
+    lines += _core(setup, band, vtune)
+    lines += ["Vct ct 0 {vdd}", "Xcoil cp cn ct coil_pi",
+              "Vsp outp cp 0", "Vsn outn cn 0",
+              f"Vdrive outp outn sin(0 {amplitude:.6g} {freq:.6g})"]
+    lines += _control([f"tran {DRIVE_STEP:.6g} {DRIVE_STOP:.6g} {DRIVE_STOP - DRIVE_KEEP:.6g} "
+                       f"{DRIVE_STEP:.6g}",
+                       "let vd = v(outp) - v(outn)",
+                       "let id = -i(vdrive)",
+                       "let ic = (i(vsp) - i(vsn))/2",
+                       f"wrdata drive_{tag}.dat vd id ic"])
+    return "\n".join(lines)
+
+
 def deck_transient(setup, band, vtune, vcm, tag, stop=TRAN_STOP):
     lines = _preamble(setup, f"vco_design oscillator transient, {tag}")
     lines += _core(setup, band, vtune, biased=setup.bias)
@@ -415,6 +480,32 @@ def transients(setup, runs, vcm):
             case.notes.append(f"run to {TRAN_LONG * 1e9:g} ns")
 
 
+def average(case, admittance, coil_at, law_v, law_i, freq, core_capacitance):
+    """Averaged amplitude and frequency of one case, with the Groszkowski shift.
+
+    core_capacitance(A) is the core's first-harmonic capacitance at amplitude
+    A; the conductance is taken at the averaged frequency, so both are
+    iterated together.
+    """
+    for _ in range(4):
+        coil_g, core_g, _ = admittance(freq)
+        conductance = coil_g + core_g
+        amplitude = tank.averaged_amplitude(law_v, law_i, conductance)
+        local_l, local_c = coil_at(freq)
+        capacitance = core_capacitance(amplitude) + local_c
+        if not capacitance > 0:
+            raise DesignError(f"band {case.band} at {case.vtune:.3f} V: no positive capacitance")
+        freq = 1 / (2 * np.pi * np.sqrt(local_l * capacitance))
+    shift = tank.groszkowski_shift(law_v, law_i, amplitude, 2 * np.pi * freq, capacitance)
+    case.inductance, case.coil_cap = local_l, local_c
+    case.cap_effective = capacitance - local_c
+    case.conductance = conductance
+    case.amp_model = amplitude
+    case.f_average = freq
+    case.grosz_ppm = 1e6 * shift
+    case.f_model = freq * (1 + shift)
+
+
 def analyse(setup, with_transients=True):
     """Build the tank model at the corner, predict, and run the transients."""
     bias_tail = None
@@ -456,6 +547,11 @@ def analyse(setup, with_transients=True):
     _parallel(setup, [(deck_core(setup, c.band, c.vtune, vcm, tag_of(c.band, c.vtune)),
                        f"core_{tag_of(c.band, c.vtune)}") for c in chosen])
 
+    def coil_at(freq):
+        near = np.abs(coil_freq - freq) <= COIL_SPAN * freq
+        return tank.fit_coil(coil_freq[near], coil_y[near])
+
+    small_signal = {}
     for case in chosen:
         tag = tag_of(case.band, case.vtune)
         core_freq, core = _read(setup, f"core_{tag}.dat", ["yr", "yi"])
@@ -464,23 +560,20 @@ def analyse(setup, with_transients=True):
         cap_v, cap = tank.check_curve(cap_v, cap, f"capacitance law {tag}", min_points=50)
         case.cap_ramp0 = float(np.interp(0.0, cap_v, cap))
 
-        def coil_at(freq):
-            near = np.abs(coil_freq - freq) <= COIL_SPAN * freq
-            return tank.fit_coil(coil_freq[near], coil_y[near])
-
         # The core's AC conductance holds the pair's own slope, which the
         # current law already carries, so it is taken out of the tank loss.
-        def small_signal(freq):
+        def admittance(freq, core_freq=core_freq, core=core):
             omega = 2 * np.pi * freq
             coil_g = tank.interpolate(coil_freq, coil_y.real, freq)
             core_g = tank.interpolate(core_freq, core["yr"], freq) - slope_nominal
             core_c = tank.interpolate(core_freq, core["yi"], freq) / omega
             return coil_g, core_g, core_c
+        small_signal[tag] = admittance
 
         # Hopf point at the small-signal resonance
         f0 = tank.averaged_frequency(inductance, cap_v, cap, 0.0, coil_cap)
         for _ in range(3):
-            coil_g, core_g, core_c = small_signal(f0)
+            coil_g, core_g, core_c = admittance(f0)
             local_l, local_c = coil_at(f0)
             f0 = 1 / (2 * np.pi * np.sqrt(local_l * (core_c + local_c)))
         case.f0 = f0
@@ -489,24 +582,28 @@ def analyse(setup, with_transients=True):
         case.conductance = coil_g + core_g
         case.hopf = tank.hopf_current(slope_tails, slopes, case.conductance)
 
-        # averaging with the conductance at the averaged frequency
-        freq = f0
-        for _ in range(4):
-            coil_g, core_g, _ = small_signal(freq)
-            conductance = coil_g + core_g
-            amplitude = tank.averaged_amplitude(law_v, law_i, conductance)
-            local_l, local_c = coil_at(freq)
-            freq = tank.averaged_frequency(local_l, cap_v, cap, amplitude, local_c)
-        case.inductance = local_l
-        omega = 2 * np.pi * freq
-        c_eff = tank.effective_capacitance(cap_v, cap, amplitude) + local_c
-        shift = tank.groszkowski_shift(law_v, law_i, amplitude, omega, c_eff)
-        case.grosz_ppm = 1e6 * shift
-        case.f_model = freq * (1 + shift)
-        case.amp_model = amplitude
-        case.conductance = conductance
-        if amplitude == 0:
+        average(case, admittance, coil_at, law_v, law_i, f0,
+                lambda amplitude, v=cap_v, c=cap: tank.effective_capacitance(v, c, amplitude))
+        case.cap_ramp_eff = case.cap_drive = case.cap_effective
+        if case.amp_model == 0:
             case.notes.append("below Hopf")
+
+    # The ramp holds the common mode, so the frequency is averaged again with
+    # the first-harmonic capacitance of a drive that leaves it free.
+    driven = [c for c in chosen if c.transient and c.amp_model > 0]
+    for step in range(DRIVE_PASSES):
+        _parallel(setup, [(deck_drive(setup, c.band, c.vtune, c.amp_model, c.f_average,
+                                      tag_of(c.band, c.vtune) + f"_d{step}"),
+                           f"drive_{tag_of(c.band, c.vtune)}_d{step}") for c in driven])
+        for case in driven:
+            tag = tag_of(case.band, case.vtune)
+            t, wave = _read(setup, f"drive_{tag}_d{step}.dat", ["vd", "id", "ic"])
+            core_y = drive_admittance(t, wave["vd"], wave["id"] - wave["ic"], case.f_average)
+            case.cap_drive = core_y.imag / (2 * np.pi * case.f_average)
+            if not case.cap_drive > 0:
+                raise DesignError(f"drive {tag}: no positive core capacitance")
+            average(case, small_signal[tag], coil_at, law_v, law_i, case.f_average,
+                    lambda amplitude, c=case.cap_drive: c)
 
     # transients
     if with_transients:
@@ -516,7 +613,8 @@ def analyse(setup, with_transients=True):
             "coil_cap": coil_cap, "tail": tail_nominal, "slope": slope_nominal,
             "cases": chosen, "buffer": setup.buffer, "divider": setup.divider,
             "tail_design": float(np.interp(IREF, iref_axis, tails)),
-            "bias": setup.bias, "iref": setup.iref, "bias_tail": bias_tail}
+            "bias": setup.bias, "iref": setup.iref, "bias_tail": bias_tail,
+            "source": setup.source}
 
 
 # ----------------------------------------------------------------------------
@@ -566,7 +664,7 @@ def report(result):
     ratio = result["tail"] / worst.hopf
     nan = float("nan")
     lines = [f"Corner {row['name']} (process {row['process']}, {float(row['vdd']):g} V, "
-             f"{float(row['temp']):g} C), schematic",
+             f"{float(row['temp']):g} C), {result['source']}",
              "",
              f"  L_t over the sweep   {result['inductance'] * 1e9:8.4f} nH",
              f"  coil capacitance     {result['coil_cap'] * 1e15:8.2f} fF",
@@ -586,14 +684,15 @@ def report(result):
              f"{' with tspc_div2' if result['divider'] else ''}",
              ""]
     lines.append(f"{'band':>4} {'vtune':>6} {'L_t nH':>7} {'R_t ohm':>7} {'C0 fF':>7} "
-                 f"{'C0r fF':>7} {'f0 GHz':>7} {'hopf mA':>7} {'f_kbm GHz':>9} "
+                 f"{'C0r fF':>7} {'C1r fF':>7} {'C1d fF':>7} {'f0 GHz':>7} {'hopf mA':>7} {'f_kbm GHz':>9} "
                  f"{'f_sim GHz':>9} {'err %':>6} {'A_kbm V':>7} {'A_sim V':>7} "
                  f"{'err %':>6} {'settle %':>8}  notes")
     for c in [c for c in result["cases"] if c.transient]:
         sim = c.f_sim is not None
         lines.append(
             f"{c.band:>4} {c.vtune:6.3f} {c.inductance * 1e9:7.4f} {1 / c.conductance:7.1f} "
-            f"{c.cap_small * 1e15:7.1f} {c.cap_ramp0 * 1e15:7.1f} {c.f0 / 1e9:7.4f} "
+            f"{c.cap_small * 1e15:7.1f} {c.cap_ramp0 * 1e15:7.1f} {c.cap_ramp_eff * 1e15:7.1f} "
+            f"{c.cap_drive * 1e15:7.1f} {c.f0 / 1e9:7.4f} "
             f"{c.hopf * 1e3:7.3f} {c.f_model / 1e9:9.4f} "
             f"{(c.f_sim / 1e9 if sim else nan):9.4f} "
             f"{(c.freq_error_pct() if sim else nan):6.2f} "
@@ -618,6 +717,9 @@ def report(result):
                      f"f_sim {sim} GHz")
     lines += ["",
               "C0 is the core capacitance from AC at the operating point and C0r from the ramp.",
+              "C1r is the first-harmonic capacitance at A_kbm from the ramp law, with the common",
+              "mode held; C1d the same from a drive that leaves the common mode free on the coil,",
+              "which f_kbm uses.",
               "Amplitudes are the fundamental of v(outp) - v(outn), peak.",
               f"Limits: {FREQ_LIMIT_PCT:g} % frequency, {AMP_LIMIT_PCT:g} % amplitude, "
               "tail over Hopf at least 2 at ss_hot."]
@@ -651,7 +753,10 @@ def make_setup(workdir, corner=None, process=None, temp=None, netlist=None, jobs
     return Setup(header=Path(header).resolve(), netlist=Path(cells_file).resolve(), row=row,
                  workdir=workdir, jobs=max(1, jobs),
                  buffer=_has_subckt(text, "cml2cmos"), bias=_has_subckt(text, "bias"),
-                 divider=_has_subckt(text, "cml2cmos") and _has_subckt(text, "tspc_div2"))
+                 divider=_has_subckt(text, "cml2cmos") and _has_subckt(text, "tspc_div2"),
+                 source=("vco_core extracted" if re.search(r"^\*\s*vco_core, extracted", text,
+                                                         re.IGNORECASE | re.MULTILINE)
+                         else "schematic"))
 
 
 def main(argv=None):

@@ -282,11 +282,31 @@ the pending list (coil_res_corner).
 Averaged frequency on the extracted core
 ----------------------------------------
 
-On the extracted core with the 5 um diode, vco_design at tt gives a
-kbm_frequency of 1.347 % in five bands (``signoff sim signoff/wrap.toml
-vco_design --corner tt``), against 0.91 % on the schematic core. The miss is
-open: the averaging analysis has not yet been checked against the wiring that
-the extraction adds between the outputs and on the tail.
+Cause
+   On the extracted core with the 5 um diode, vco_design at tt gave a
+   kbm_frequency of 1.347 % in five bands (``signoff sim signoff/wrap.toml
+   vco_design --corner tt``), against 0.91 % on the schematic core. The
+   averaged frequency was high in every band, most where the bank is off.
+   A transient of band 0 at tt with the coil's current sensed showed that
+   the core carries 1044 fF at the fundamental in oscillation, while the
+   ramp law averaged at the same amplitude gives 1021 fF, and a sinusoidal
+   drive with the common mode held gives 1023 fF. The difference is the
+   outputs' common mode, which moves by 0.21 V at twice the frequency on
+   the coil's centre tap while the ramp holds it. The single-ended varactor
+   and bank capacitances turn that motion into fundamental current. The
+   drawn wiring on the bank plates and the tail made the share larger.
+
+Fix
+   vco_design drives the core and coil with a floating differential
+   sinusoid at the averaged amplitude and frequency, takes the coil's own
+   current out, and averages the frequency again with the core's
+   first-harmonic capacitance from that drive (twice, the second at the
+   first one's frequency). The same drive reproduces 1043.7 fF at band 0.
+   kbm_frequency at tt is then 0.247 % (``signoff sim signoff/wrap.toml
+   vco_design --corner tt``, extracted core), 0.086 % at ss_hot and
+   0.278 % at ff_cold, with kbm_amplitude at most 12.2 %. The
+   ramp-only prediction at 1.347 % is the failing case the row was seen to
+   catch.
 
 Oscillator tank model and averaging
 ===================================

@@ -277,6 +277,59 @@ def test_ramp_with_nan_raises():
 
 
 # ----------------------------------------------------------------------------
+# Drive admittance
+# ----------------------------------------------------------------------------
+
+F_DRIVE = 3.2e9
+
+
+def drive(g=-2e-3, c=1.0e-12, third=0.0, amplitude=1.2, cycles=8, points=4000):
+    t = np.linspace(0, cycles / F_DRIVE, points) + 1.7e-9
+    phase = 2 * np.pi * F_DRIVE * t
+    v = amplitude * np.sin(phase)
+    i = g * v + c * amplitude * 2 * np.pi * F_DRIVE * np.cos(phase) + third * np.sin(3 * phase)
+    return t, v, i
+
+
+@pytest.mark.parametrize("g,c", [(-2e-3, 1.0e-12), (3e-3, 0.5e-12)])
+def test_drive_admittance_of_known_load(g, c):
+    y = design.drive_admittance(*drive(g, c), F_DRIVE)
+    assert y.real == pytest.approx(g, rel=1e-3)
+    assert y.imag / (2 * np.pi * F_DRIVE) == pytest.approx(c, rel=1e-3)
+
+
+def test_drive_admittance_sign_of_capacitance():
+    assert design.drive_admittance(*drive(c=-1e-12), F_DRIVE).imag < 0
+
+
+def test_drive_admittance_ignores_harmonics():
+    y = design.drive_admittance(*drive(third=5e-3), F_DRIVE)
+    assert y.imag / (2 * np.pi * F_DRIVE) == pytest.approx(1e-12, rel=1e-3)
+
+
+def test_drive_admittance_of_garbled_drive_raises():
+    t, v, i = drive()
+    i[100] = np.nan
+    with pytest.raises(design.DesignError):
+        design.drive_admittance(t, v, i, F_DRIVE)
+    with pytest.raises(design.DesignError):
+        design.drive_admittance(*drive(cycles=2), F_DRIVE)
+    with pytest.raises(design.DesignError):
+        design.drive_admittance(t, np.zeros_like(v), i, F_DRIVE)
+
+
+def test_average_of_closed_form_tank():
+    v, i = cubic_law()
+    case = design.Case(0, 0.846)
+    design.average(case, lambda f: (G, 0.0, 0.0), lambda f: (L, 0.1e-12), v, i, 3e9,
+                   lambda amplitude: C)
+    assert case.amp_model == pytest.approx(cubic_amplitude(), rel=1e-3)
+    assert case.f_average == pytest.approx(1 / (2 * np.pi * np.sqrt(L * 1.3e-12)), rel=1e-9)
+    assert case.cap_effective == pytest.approx(C)
+    assert case.f_model < case.f_average
+
+
+# ----------------------------------------------------------------------------
 # Worst band and limits
 # ----------------------------------------------------------------------------
 
@@ -435,6 +488,13 @@ def test_ramp_legs_match_the_drive():
     (down_start, down_stop), (up_start, up_stop) = design.ramp_legs()
     assert times[1:] == pytest.approx([down_start, down_stop, up_stop])
     assert down_stop == up_start
+
+
+def test_drive_leaves_the_common_mode_on_the_coil():
+    deck = design.deck_drive(dummy_setup(), 0, 0.846, 1.2, 3.3e9, "x")
+    assert "Vdrive outp outn sin(0 1.2 3.3e+09)" in deck
+    assert "Xcoil cp cn ct coil_pi" in deck
+    assert "Vp outp" not in deck and "Vn outn" not in deck
 
 
 def test_transient_uses_the_bias_block_when_present():
