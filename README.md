@@ -21,33 +21,35 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone, at tt, ss_hot and ff_cold (spec/table.md and the bench logs of that run). Every figure says whether it comes from the schematic (kit devices with junction areas and estimated wire loads) or from the model fitted to the schematic's block benches at the same corner. Nothing is extracted yet. Each worst value is given with the corner where it fell.
+The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone of commit a3a29d5 (2026-12-22), at tt, ss_hot and ff_cold (spec/table.md and spec/values.csv of that run). In that run every bench that holds vco_core simulates its extraction (capacitance only) with the other blocks from their SPICE netlists; signoff's table labels such rows "on the schematic" because the other cells are. Each figure says whether it comes from the extracted core, the schematic, or the model fitted at the same corner to those block benches. Each worst value is given with the corner where it fell.
 
 The specification's rows are listed in the following table.
 
 | Row | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| output_low | at most 3.12 GHz | 3.054 GHz | ff_cold | schematic | vco |
-| output_high | at least 3.28 GHz | 3.361 GHz | ss_hot | schematic | vco |
-| band_overlap | at least 30 % | 63.6 % | ss_hot | schematic | vco |
-| tail_margin | at least 2 | 3.18 | ss_hot | schematic and tank model | vco_design |
-| kbm_frequency | at most 1 % | 0.80 % | ff_cold | schematic and tank model | vco_design |
-| kbm_amplitude | at most 15 % | 10.2 % | ss_hot | schematic and tank model | vco_design |
-| bandwidth | 1.6 to 2.4 MHz | 1.88 MHz (2.05 at tt, 1.95 at ss_hot) | ff_cold | model | model |
-| phase_margin | at least 55 deg | 62.4 deg | ss_hot | model | model |
-| cold_start_vctrl | 0.4 to 1.3 V | 0.631 V (0.829 at tt, 0.801 at ff_cold) | ss_hot | model | model |
-| relock | at most 3 us | 2.62 us (2.35 at tt, 1.94 at ff_cold) | ss_hot | model | model |
-| lock_typical, lock_corners | 1 | 1 at every corner | all | schematic | loop |
-| settle | at most 25 ps | 19.7 ps (6.6 at tt, 14.1 at ff_cold) | ss_hot | schematic with fitted oscillator | loop |
-| model_agreement | at most 20 % | 10.3 % (9.7 at tt and ss_hot) | ff_cold | model against the settling run | loop |
-| locked_power | at most 36 mW | 15.78 mW (analog blocks only) | tt | schematic | loop |
+| output_low | at most 3.12 GHz | 3.020 GHz (2.860 at tt, 2.692 at ss_hot) | ff_cold | extracted core | vco |
+| output_high | at least 3.28 GHz | 3.330 GHz (3.489 at tt, 3.640 at ff_cold) | ss_hot | extracted core | vco |
+| band_overlap | at least 30 % | 59.0 % (64.8 at tt, 67.0 at ff_cold) | ss_hot | extracted core | vco |
+| tail_margin | at least 2 | 2.032 (4.364 at tt, 9.721 at ff_cold) | ss_hot | extracted core and tank model | vco_design |
+| kbm_frequency | at most 1 % | 0.278 % | ff_cold | extracted core and tank model | vco_design |
+| kbm_amplitude | at most 15 % | 11.9 % | tt | extracted core and tank model | vco_design |
+| bandwidth | 1.6 to 2.4 MHz | 1.765 MHz (2.037 at tt, 2.049 at ff_cold) | ss_hot | model | model |
+| phase_margin | at least 55 deg | 63.1 deg (64.0 at tt, 64.5 at ff_cold) | ss_hot | model | model |
+| cold_start_vctrl | 0.4 to 1.3 V | 0.964 V (0.836 at tt, 0.884 at ss_hot) | ff_cold | model | model |
+| relock | at most 3 us | 2.31 us (2.30 at ss_hot, 2.09 at ff_cold) | tt | model | model |
+| lock_typical, lock_corners | 1 | 1 at every corner | all | extracted core, other blocks schematic | loop |
+| settle | at most 25 ps | 15.9 ps (6.6 at tt, 14.4 at ss_hot) | ff_cold | transistor detector, pump and filter with fitted oscillator | loop |
+| model_agreement | at most 20 % | 10.5 % (9.8 at tt, 9.0 at ss_hot) | ff_cold | model against the settling run | loop |
+| locked_power | at most 36 mW | 15.83 mW (analog blocks only) | tt | extracted core, other blocks schematic | loop |
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
 | standby_current, reference_spur, static_phase_error, jitter | see limits | not built | | | standby, pump, pump_mismatch, noise |
 | flow_violations, flow_setup, flow_hold | see limits | not built | | | flow |
 
-The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 7, trim 8 at tt, band 2, trim 6 at ss_hot and band 12, trim 8 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.14 to 1.37 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run compares 350 reference cycles before the step, because at ss_hot the phase is still on the slow tail of the R1 C1 zero after 200 (25.5 ps then). Its settled phase sits 15 to 20 ps early at ss_hot, the detector and pump's zero-charge phase with the fitted fb edge, with a two-cycle ripple of about 5 ps.
+The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
 
-The project's own rows guard the blocks that the design reviews named. They are listed in the following table, all from the schematic.
+The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.23 to 1.32 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run compares 350 reference cycles before the step, because at ss_hot the phase is still on the slow tail of the R1 C1 zero after 200 (25.5 ps then). In the earlier run on the schematic core its settled phase sat 15 to 20 ps early at ss_hot, the detector and pump's zero-charge phase with the fitted fb edge, with a two-cycle ripple of about 5 ps; that offset was not read again in this run.
+
+The project's own rows guard the blocks that the design reviews named. They are listed in the following table, from the same run; none of these benches holds vco_core except band_overlap_lock.
 
 | Row | Limit | Worst | Corner | Bench |
 |---|---|---|---|---|
@@ -58,11 +60,12 @@ The project's own rows guard the blocks that the design reviews named. They are 
 | pump_trim_step | at most 12.5 % | 12.25 % | ff_cold | cp_codes |
 | pump_range_low, pump_range_high | 0.35 V or lower, 1.35 V or higher | 0.297 V, 1.401 V | ss_hot | cp_codes |
 | pump_temperature_drift | within 5 % | -3.3 % | ff_cold | trim_drift |
-| vvar_settle | at most 327 us | 218 us | ss_hot | vvar_settle |
+| vvar_settle | at most 327 us | 244 us | ss_hot | vvar_settle |
 | pump_lock_offset | within 15 ps | -10.2 ps | ff_cold | pump_offset |
 | pump_wake | at most 720 ns | 562 ns | ss_hot | cp_wake |
 | pump_force_offset | within 2 % | -0.70 % | ss_hot | cp_wake |
 | pump_force_sources_off | at most 100 nA | 16.9 nA | ss_hot | cp_wake |
+| band_overlap_lock | at least 30 % | 55.8 % | ss_hot | vco (extracted core) |
 
 pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to that wait less 25 %. Everything not yet built or met is in signoff/pending, which CI prints. The block benches were also run once outside CI at four crossings of supply, temperature and passives, and doc/crossings.rst lists their results and misses.
 
@@ -79,7 +82,7 @@ The drawn core's figures are listed in the following table. Frequencies are of t
 | Wiring capacitance, all nets | 798 fF | `signoff extract` at this revision |
 | Wiring on outp and outn | 90.2 and 89.8 fF, 20.1 fF of it between them | `signoff extract` at this revision |
 | Wiring on a varactor gate, on the largest bank plate | 22.3 fF, 39.6 to 41.0 fF | `signoff extract` at this revision |
-| core_high (at least 3.28 GHz) | 3.489 GHz at tt, 3.331 at ss_hot, 3.643 at ff_cold | core bench on the drawing of commit 7895c59, which this revision draws again |
+| core_high (at least 3.28 GHz) | 3.489 GHz at tt, 3.331 at ss_hot, 3.643 at ff_cold | `signoff run signoff/vco_core.toml` in the CI run of commit a3a29d5 |
 | Shift from schematic at tt | -4.9 % at the top of band 0, -2.2 % at the bottom of band 15 | `make layout` at commit 7895c59 |
 
 The ports are listed in the following table.
