@@ -308,6 +308,23 @@ Fix
    ramp-only prediction at 1.347 % is the failing case the row was seen to
    catch.
 
+Planted pump replica fault at ff_cold
+-------------------------------------
+
+Cause
+   The faults check of the CI run of a3a29d5 failed on rrep_half_length (R_rep
+   at half length, so pump trim picks about twice the pump current). In the
+   faulted copy bandwidth went from met to missed at tt (3.353 MHz) and
+   ss_hot (3.201 MHz). At ff_cold, with the extracted core, the trim search
+   left its range and calibration ended with cal_fail at band 11, so lock
+   never rose. The model bench then stopped on "no rising edge" without a
+   bandwidth, and signoff counts a run without a value as undecided.
+
+Fix
+   Not made yet. The logic catches the fault there, but the model bench
+   reports nothing that a row can judge when calibration fails. It stays on
+   the pending list as fault_rrep_ff_cold, and CI fails on it.
+
 Oscillator tank model and averaging
 ===================================
 
