@@ -85,7 +85,6 @@ class Case:
     cap_ramp_eff: float = 0.0
     cap_drive: float = 0.0
     cap_effective: float = 0.0
-    coil_cap: float = 0.0
     f_average: float = 0.0
     hopf: float = 0.0
     inductance: float = 0.0
@@ -129,6 +128,16 @@ def rising_crossings(t, v):
     return t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
 
 
+def first_harmonic(t, x, freq, start, stop, per_cycle=64):
+    """(2 / T) times the integral of x exp(-j w (t - start)) from start to stop.
+
+    The span holds whole cycles of freq, sampled per_cycle times a cycle.
+    """
+    grid = np.linspace(start, stop, per_cycle * int(round((stop - start) * freq)) + 1)
+    turn = np.exp(-2j * np.pi * freq * (grid - start))
+    return complex(2 * np.trapezoid(np.interp(grid, t, x) * turn, grid) / (stop - start))
+
+
 def measure_oscillation(t, v, min_cycles=8):
     """Frequency, fundamental amplitude and settling of a periodic waveform.
 
@@ -144,12 +153,7 @@ def measure_oscillation(t, v, min_cycles=8):
     freq = cycles / (edges[-1] - edges[0])
 
     def fundamental(start, stop):
-        grid = np.linspace(start, stop, 64 * int(round((stop - start) * freq)) + 1)
-        sample = np.interp(grid, t, v)
-        phase = 2 * np.pi * freq * (grid - start)
-        cos_part = 2 * np.trapezoid(sample * np.cos(phase), grid) / (stop - start)
-        sin_part = 2 * np.trapezoid(sample * np.sin(phase), grid) / (stop - start)
-        return float(np.hypot(cos_part, sin_part))
+        return abs(first_harmonic(t, v, freq, start, stop))
 
     half = cycles // 2
     amplitude = fundamental(edges[0], edges[-1])
@@ -178,16 +182,11 @@ def drive_admittance(t, v, i, freq, min_cycles=4):
     cycles = int(np.floor((t[-1] - t[0]) * freq * (1 + 1e-9)))
     if cycles < min_cycles:
         raise DesignError(f"drive: {cycles} cycles, at least {min_cycles} needed")
-    grid = np.linspace(t[-1] - cycles / freq, t[-1], 256 * cycles + 1)
-    turn = np.exp(-2j * np.pi * freq * grid)
-
-    def harmonic(x):
-        return 2 * np.trapezoid(np.interp(grid, t, x) * turn, grid) * freq / cycles
-
-    volts = harmonic(v)
+    start = t[-1] - cycles / freq
+    volts = first_harmonic(t, v, freq, start, t[-1], per_cycle=256)
     if abs(volts) < 1e-6:
         raise DesignError("drive: no voltage at the drive frequency")
-    return complex(harmonic(i) / volts)
+    return first_harmonic(t, i, freq, start, t[-1], per_cycle=256) / volts
 
 
 def ramp_capacitance(t, v, i, legs, trim=0.05, points=261):
@@ -497,7 +496,7 @@ def average(case, admittance, coil_at, law_v, law_i, freq, core_capacitance):
             raise DesignError(f"band {case.band} at {case.vtune:.3f} V: no positive capacitance")
         freq = 1 / (2 * np.pi * np.sqrt(local_l * capacitance))
     shift = tank.groszkowski_shift(law_v, law_i, amplitude, 2 * np.pi * freq, capacitance)
-    case.inductance, case.coil_cap = local_l, local_c
+    case.inductance = local_l
     case.cap_effective = capacitance - local_c
     case.conductance = conductance
     case.amp_model = amplitude
@@ -607,7 +606,7 @@ def analyse(setup, with_transients=True):
 
     # transients
     if with_transients:
-        transients(setup, [c for c in chosen if c.transient and c.amp_model > 0], vcm)
+        transients(setup, driven, vcm)
 
     return {"corner": setup.row, "vcm": vcm, "inductance": inductance,
             "coil_cap": coil_cap, "tail": tail_nominal, "slope": slope_nominal,
