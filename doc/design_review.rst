@@ -153,7 +153,7 @@ The first transistor loop was read whole (netlists, benches and their measuremen
      - coil_pi's winding resistance does not follow temperature, which takes the tail margin at ss_hot to about 1.7.
      - Medium
      - The winding resistance follows the top metal's temperature coefficient. The kit's res corner on the winding is pending (coil_res_corner).
-     - tail_margin row at ss_hot (schematic).
+     - tail_margin row at ss_hot (extracted core; 2.032 in the CI run of a3a29d5).
    * - 21
      - vco_design takes the Hopf current at mid-tune only and accepts unsettled transients.
      - Medium
@@ -182,7 +182,7 @@ The first transistor loop was read whole (netlists, benches and their measuremen
    * - 26
      - vco_core has no wire loads inside, and the high edge at ss_hot has about 120 fF a side of margin.
      - Medium
-     - The core is drawn and extracted (about 90 fF on each output and 25 to 37 fF on each bank plate and varactor gate), and every bench that holds vco_core simulates the extraction. Smaller fixed capacitor halves and longer bank plates keep the high edge over 3.28 GHz at ss_hot.
+     - The core is drawn and extracted (about 90 fF on each output, 22 fF on a varactor gate and up to 41 fF on the largest bank plate, `signoff extract` at 1e2b88a), and every bench that holds vco_core simulates the extraction. Smaller fixed capacitor halves and longer bank plates keep the high edge over 3.28 GHz at ss_hot.
      - output_high, output_low and band_overlap on the extracted core. core_high in the drawn core's configuration.
    * - 27
      - One fb count over 2048 cycles is 1.5625 MHz, not 0.78 MHz.
