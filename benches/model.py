@@ -108,16 +108,23 @@ def cold_start(fit, registers, workdir, osdi, library, log):
                              stop_when=f"v(lock) > {vdd * 0.6:.3f}")
     names = [name[2:-1] for name in COLD_SAVE]
     (t, columns), behind = simulate(fit, scenario, workdir, osdi, library, names, COLD_TIMEOUT)
-    when, vctrl = measure.lock_point(t, columns["lock"], columns["vtune"], vdd)
+    outcome = measure.cold_outcome(t, columns["lock"], columns["cal_fail"], columns["en_pfd"], vdd)
+    if outcome == "locked":
+        when, vctrl = measure.lock_point(t, columns["lock"], columns["vtune"], vdd)
+    else:
+        # A failed calibration holds its codes and leaves the detector off.
+        when, vctrl = t[-1], None
     codes = {name: measure.code_at(t, [columns[f"{name}{bit}"] for bit in range(4)], when, vdd)
              for name in ("band", "trim", "tap")}
     fail = measure.level_at(t, columns["cal_fail"], when, vdd)
     valid = measure.level_at(t, columns["cal_valid"], when, vdd)
-    log.write(f"cold start: run bounded at {cycles} cycles, lock at {when * 1e6:.2f} us, vtune "
-              f"{vctrl:.4f} V, band {codes['band']}, trim {codes['trim']}, tap {codes['tap']}, "
-              f"cal_valid {valid}, cal_fail {fail}; analog steps shortened behind the logic {behind} "
-              f"times\n")
-    return {"lock_us": when * 1e6, "vctrl": vctrl, "valid": valid, "fail": fail, **codes}
+    ending = (f"lock at {when * 1e6:.2f} us, vtune {vctrl:.4f} V" if vctrl is not None else
+              f"no lock by {when * 1e6:.2f} us, detector off")
+    log.write(f"cold start: run bounded at {cycles} cycles, {ending}, band {codes['band']}, "
+              f"trim {codes['trim']}, tap {codes['tap']}, cal_valid {valid}, cal_fail {fail}; "
+              f"analog steps shortened behind the logic {behind} times\n")
+    return {"outcome": outcome, "lock_us": when * 1e6, "vctrl": vctrl, "valid": valid,
+            "fail": fail, **codes}
 
 
 def relock(fit, codes, workdir, osdi, library, log):
@@ -200,6 +207,17 @@ def run(header, netlist, vdd, workdir, log, fit_file=None):
     library = deck.build_logic(workdir / "logic")
 
     cold = cold_start(fit, registers, workdir, osdi, library, log)
+    if cold["outcome"] == "failed":
+        # The logic stopped calibration and never enabled the detector, so
+        # the loop stays open: its gain is zero at every frequency and it has
+        # no unity-gain frequency above 0 Hz. The rows that need a lock
+        # (cold start voltage, margin, relock) get no value and fail.
+        cpu = cpu_seconds() - cpu
+        log.write("loop: calibration failed and the detector stays disabled; the loop is "
+                  "open, bandwidth 0 MHz\n")
+        log.write(f"cpu {cpu:.0f} s, wall {time.time() - started:.0f} s\n")
+        return {"band": cold["band"], "trim": cold["trim"], "tap": cold["tap"],
+                "cal_fail": cold["fail"], "bandwidth_mhz": 0.0, "cpu_s": cpu}
     if cold["fail"] or not cold["valid"]:
         raise BenchError(f"calibration ended with cal_fail {cold['fail']}, "
                          f"cal_valid {cold['valid']}")

@@ -71,6 +71,25 @@ def lock_point(t, lock, vtune, vdd, average=1e-6):
     return when, float(mean)
 
 
+def cold_outcome(t, lock, cal_fail, en_pfd, vdd):
+    """How a bounded cold start ended: 'locked' once lock has risen, or
+    'failed' when lock never rose and the run ends with cal_fail high and the
+    detector disabled, which leaves the loop open. Any other ending (no lock,
+    no failure, or a failure with the detector still on) is undecided and
+    fails."""
+    t, (lock, cal_fail, en_pfd) = _series(t, lock, cal_fail, en_pfd)
+    if np.any(lock >= vdd / 2):
+        if level_at(t, cal_fail, t[-1], vdd):
+            raise MeasureError("lock with cal_fail set")
+        rising_edge(t, lock, vdd)
+        return "locked"
+    if not level_at(t, cal_fail, t[-1], vdd):
+        raise MeasureError("the run ended with neither lock nor cal_fail")
+    if level_at(t, en_pfd, t[-1], vdd):
+        raise MeasureError("cal_fail with the detector still enabled")
+    return "failed"
+
+
 # ----------------------------------------------------------------------------
 # Relock
 # ----------------------------------------------------------------------------

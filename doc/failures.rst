@@ -321,9 +321,16 @@ Cause
    bandwidth, and signoff counts a run without a value as undecided.
 
 Fix
-   Not made yet. The logic catches the fault there, but the model bench
-   reports nothing that a row can judge when calibration fails. It stays on
-   the pending list as fault_rrep_ff_cold, and CI fails on it.
+   The logic had caught the fault: it stopped calibration with cal_fail set
+   and never enabled the detector. The model bench now decides how a bounded
+   cold start ended (model_measure.cold_outcome): locked, or failed with
+   cal_fail high and the detector off at the end of the run. Any other ending
+   is undecided and the bench fails. After a failed calibration the loop is
+   open, its gain is zero at every frequency, and the bench prints bandwidth
+   0 MHz with cal_fail 1; the rows that need a lock get no value. The
+   faulted copy at ff_cold (signoff sim of the model bench, 2026-12-22) then
+   ended with cal_fail 1, trim held at its reset code 0, band 11, and
+   bandwidth 0 MHz, a miss. No row, gate or fault definition changed.
 
 Oscillator tank model and averaging
 ===================================

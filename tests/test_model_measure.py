@@ -144,6 +144,47 @@ def test_lock_point_rejects_garbled_samples():
         measure.lock_point(t, lock, vtune, VDD)
 
 
+def cold_run(lock_at=None, fail_at=None, pfd_off_at=None, stop=10e-6):
+    t = np.linspace(0, stop, 1001)
+    def step(at, before, after):
+        return np.where(t >= at, after, before) if at is not None else np.full_like(t, before)
+    return (t, step(lock_at, 0.0, VDD), step(fail_at, 0.0, VDD),
+            step(pfd_off_at, VDD, 0.0))
+
+
+def test_cold_outcome_locked():
+    assert measure.cold_outcome(*cold_run(lock_at=6e-6), VDD) == "locked"
+
+
+def test_cold_outcome_failed_calibration_with_detector_off():
+    assert measure.cold_outcome(*cold_run(fail_at=4e-6, pfd_off_at=4e-6), VDD) == "failed"
+
+
+def test_cold_outcome_undecided_endings_fail():
+    # no lock and no failure: the bound was too short or the logic hung
+    with pytest.raises(measure.MeasureError):
+        measure.cold_outcome(*cold_run(), VDD)
+    # a failure that leaves the detector running is not an open loop
+    with pytest.raises(measure.MeasureError):
+        measure.cold_outcome(*cold_run(fail_at=4e-6), VDD)
+    # lock and cal_fail together contradict each other
+    with pytest.raises(measure.MeasureError):
+        measure.cold_outcome(*cold_run(lock_at=6e-6, fail_at=8e-6), VDD)
+    # cal_fail between the rails at the end
+    t, lock, fail, pfd = cold_run(fail_at=4e-6, pfd_off_at=4e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.cold_outcome(t, lock, fail * 0.5, pfd, VDD)
+
+
+def test_cold_outcome_rejects_garbled_samples():
+    t, lock, fail, pfd = cold_run(fail_at=4e-6, pfd_off_at=4e-6)
+    fail[300] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.cold_outcome(t, lock, fail, pfd, VDD)
+    with pytest.raises(measure.MeasureError):
+        measure.cold_outcome(t[:-1], lock, fail, pfd, VDD)
+
+
 # ----------------------------------------------------------------------------
 # Relock
 # ----------------------------------------------------------------------------

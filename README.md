@@ -45,7 +45,7 @@ The specification's rows are listed in the following table.
 | standby_current, reference_spur, static_phase_error, jitter | see limits | not built | | | standby, pump, pump_mismatch, noise |
 | flow_violations, flow_setup, flow_hold | see limits | not built | | | flow |
 
-That run ended with SIGNOFF FAIL for wrap: every specification row that is built was met, and the faults check failed on the planted pump replica fault, whose faulted copy misses bandwidth at tt and ss_hot but ends calibration with cal_fail at ff_cold, where the model bench gives no bandwidth (fault_rrep_ff_cold in signoff/pending). The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
+That run ended with SIGNOFF FAIL for wrap: every specification row that is built was met, and the faults check failed on the planted pump replica fault, whose faulted copy misses bandwidth at tt and ss_hot but ends calibration with cal_fail at ff_cold, where the model bench then gave no bandwidth. The model bench now reports a calibration that ends in cal_fail with the detector off as an open loop, bandwidth 0 MHz, which misses the row (doc/failures.rst, planted pump replica fault at ff_cold); no whole CI run has been made on that change yet. The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
 
 The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.23 to 1.32 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run compares 350 reference cycles before the step, because at ss_hot the phase is still on the slow tail of the R1 C1 zero after 200 (25.5 ps then). In the earlier run on the schematic core its settled phase sat 15 to 20 ps early at ss_hot, the detector and pump's zero-charge phase with the fitted fb edge, with a two-cycle ripple of about 5 ps; that offset was not read again in this run.
 
