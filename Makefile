@@ -17,8 +17,8 @@ PACKAGES := pytest==9.2.0 scipy==1.17.1 matplotlib==3.11.2
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/mpl
 
-.PHONY: all build model vco-design loop model-fit noise layout wake datasheet \
-        plots test clean
+.PHONY: all build model vco-design loop model-fit noise layout wake pushing \
+        datasheet plots test clean
 
 all: build
 
@@ -53,6 +53,13 @@ model-fit: $(PYTHON)
 
 wake: $(PYTHON)
 	$(PYTHON) benches/wake.py --corner $(CORNER)
+
+# Supply pushing on the extracted core, in a fresh folder. It costs about
+# 4 core-minutes a corner, so it stays out of the sign-off configuration.
+pushing: $(GDS)
+	signoff extract signoff/vco_core.toml vco_core
+	rm -rf $(BUILD)/pushing/$(CORNER)
+	$(PYTHON) benches/pushing.py --corner $(CORNER) --workdir $(BUILD)/pushing/$(CORNER)
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -4,6 +4,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -35,7 +36,7 @@ def run(deck, workdir, name="run", timeout=1800, expect=()):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     if not os.environ.get("SPICE_USERINIT_DIR"):
-        (workdir / ".spiceinit").write_text(SPICEINIT)
+        write_init(workdir)
     log = workdir / f"{name}.log"
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=workdir,
@@ -48,6 +49,8 @@ def run(deck, workdir, name="run", timeout=1800, expect=()):
     log.write_text(text)
     bad = [line for line in text.splitlines() if FATAL.search(line)
            and "warning" not in line.lower()]
+    if "No compatibility mode selected" in text:
+        bad.append("ran without ngbehavior=hsa")
     if done.returncode != 0 or bad:
         raise SpiceError(f"{name}: ngspice failed (exit {done.returncode}); "
                          f"see {log}: " + "; ".join(bad[:3]))
@@ -56,6 +59,20 @@ def run(deck, workdir, name="run", timeout=1800, expect=()):
     if missing:
         raise SpiceError(f"{name}: no value for {', '.join(missing)}; see {log}")
     return measures, text
+
+
+def write_init(workdir):
+    """The run folder's .spiceinit, replaced whole and only when it differs.
+
+    Parallel runs share the folder, and a rewrite in place let one ngspice
+    read an empty file and run without ngbehavior=hsa.
+    """
+    path = Path(workdir) / ".spiceinit"
+    if path.is_file() and path.read_text() == SPICEINIT:
+        return
+    spare = path.with_name(f".spiceinit.{os.getpid()}.{threading.get_ident()}")
+    spare.write_text(SPICEINIT)
+    os.replace(spare, path)
 
 
 def parse_measures(text):

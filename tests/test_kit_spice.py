@@ -83,6 +83,22 @@ def test_run_folder_gets_the_kit_settings(tmp_path, monkeypatch):
     assert "ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
 
 
+def test_emptied_init_is_written_again(tmp_path, monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    (tmp_path / ".spiceinit").write_text("")
+    spice.run(RC_DECK.format(extra=""), tmp_path, expect=["t_half"])
+    assert "ngbehavior=hsa" in (tmp_path / ".spiceinit").read_text()
+
+
+def test_run_without_the_kit_mode_fails(tmp_path, monkeypatch):
+    # an empty user folder leaves ngspice in its own mode
+    empty = tmp_path / "init"
+    empty.mkdir()
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(empty))
+    with pytest.raises(spice.SpiceError, match="hsa"):
+        spice.run(RC_DECK.format(extra=""), tmp_path / "run", expect=["t_half"])
+
+
 def test_waveform_checks_raise_the_callers_error():
     from design import waveform
 

@@ -1,0 +1,148 @@
+# ----------------------------------------------------------------------------
+# pushing.py    oscillator supply pushing and ripple spur
+# ----------------------------------------------------------------------------
+import math
+
+import numpy as np
+
+from design import tuning, waveform
+
+F_TARGET    = 3.2e9          # Hz, output at lock
+CENTRE_TAP  = 0.47           # of vdd
+CURVE_STEP  = 0.15           # V either side of the centre tap
+TOLERANCE   = 0.3e6          # Hz at the lock voltage
+F_RIPPLE    = 100e6          # Hz, reference rate
+SPUR_DBC    = -40.0          # dBc, reference spur limit
+
+
+class PushingError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Pushing and spur
+# ----------------------------------------------------------------------------
+def pushing(freq_low, freq_high, vdd_low, vdd_high):
+    """Frequency change over supply change in Hz/V, signed, from two runs."""
+    values = [freq_low, freq_high, vdd_low, vdd_high]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise PushingError(f"pushing needs four finite numbers, got {values}")
+    if freq_low <= 0 or freq_high <= 0:
+        raise PushingError("pushing needs positive frequencies")
+    if not vdd_high > vdd_low:
+        raise PushingError(f"supply steps {vdd_low:g} and {vdd_high:g} V are not in order")
+    return (freq_high - freq_low) / (vdd_high - vdd_low)
+
+
+def spur_dbc(k_vdd, amplitude, f_m=F_RIPPLE):
+    """Sideband of a supply ripple of amplitude A at f_m, narrow-band FM."""
+    if not (math.isfinite(k_vdd) and amplitude > 0 and f_m > 0):
+        raise PushingError("spur needs a finite gain, a positive ripple and rate")
+    if k_vdd == 0:
+        return -math.inf
+    return 20 * math.log10(abs(k_vdd) * amplitude / (2 * f_m))
+
+
+def ripple_for_spur(k_vdd, spur=SPUR_DBC, f_m=F_RIPPLE):
+    """Supply ripple amplitude in V at f_m that gives the spur through k_vdd."""
+    if not (math.isfinite(k_vdd) and k_vdd != 0):
+        raise PushingError(f"no ripple limit from a pushing of {k_vdd!r} Hz/V")
+    if not (math.isfinite(spur) and spur < 0 and f_m > 0):
+        raise PushingError("spur must be negative in dBc and the rate positive")
+    return 2 * f_m * 10 ** (spur / 20) / abs(k_vdd)
+
+
+def fm_tone(time, signal, f_m, start, stop, min_periods=2):
+    """Frequency deviation at f_m of an oscillation, as (in phase, quadrature).
+
+    The instantaneous frequency is one over each period between rising zero
+    crossings, placed at the period's middle, and a line plus a sine and a
+    cosine of (f_m, phase zero at start) are fitted to it over whole periods
+    of f_m. The line takes up the slow drift of the varactor gates' bias.
+    The in-phase part is the sine's, in Hz.
+    """
+    time, (signal,) = waveform.checked(time, signal, error=PushingError)
+    if not (f_m > 0 and stop > start):
+        raise PushingError("fm_tone needs a positive rate and a span")
+    periods = int(math.floor((stop - start) * f_m * (1 + 1e-9)))
+    if periods < min_periods:
+        raise PushingError(f"{periods} periods of {f_m:g} Hz between {start:g} and "
+                           f"{stop:g} s, need {min_periods}")
+    stop = start + periods / f_m
+    window = (time >= start) & (time <= stop)
+    edges = tuning.rising_crossings(time[window], signal[window])
+    if edges.size < 8 * periods + 1:
+        raise PushingError(f"{edges.size} rising crossings in {periods} periods of "
+                           f"{f_m:g} Hz, too few to read a tone")
+    middle = 0.5 * (edges[1:] + edges[:-1])
+    freq = 1 / np.diff(edges)
+    phase = 2 * np.pi * f_m * (middle - start)
+    basis = np.column_stack([np.ones_like(phase), phase, np.sin(phase), np.cos(phase)])
+    (_, _, in_phase, quadrature), *_ = np.linalg.lstsq(basis, freq, rcond=None)
+    return float(in_phase), float(quadrature)
+
+
+# ----------------------------------------------------------------------------
+# Lock point
+# ----------------------------------------------------------------------------
+def lock_point(frequency, vdd, target=F_TARGET, log=None):
+    """Band and control voltage where frequency(band, vtune) meets target.
+
+    Band search as calibration does it at the centre tap, then a quadratic
+    through three points of the band's curve and secant steps on the
+    measured curve. Returns (band, vtune, slope in Hz/V).
+    """
+    centre = CENTRE_TAP * vdd
+    cache = {}
+
+    def measure(band, vtune):
+        key = (band, round(vtune, 4))
+        if key not in cache:
+            cache[key] = frequency(band, vtune)
+            if log:
+                log(f"band {band:2d} vtune {vtune:.4f} V: {cache[key] / 1e9:.5f} GHz")
+        return cache[key]
+
+    # highest code still above the target, then the nearer neighbour
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if measure(band | bit, centre) >= target:
+            band |= bit
+    if band < 15 and measure(band, centre) >= target:
+        if abs(measure(band + 1, centre) - target) < abs(measure(band, centre) - target):
+            band += 1
+
+    # A band whose curve misses the target hands over to its neighbour,
+    # because the search compares the centre tap only.
+    volts = [centre - CURVE_STEP, centre, centre + CURVE_STEP]
+    tried = set()
+    while True:
+        tried.add(band)
+        freqs = [measure(band, v) for v in volts]
+        slope = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
+        if slope <= 0:
+            raise PushingError(f"band {band}: frequency falls with vtune "
+                               f"({slope / 1e6:.1f} MHz/V)")
+        if freqs[0] > target and band < 15 and band + 1 not in tried:
+            band += 1
+        elif freqs[2] < target and band > 0 and band - 1 not in tried:
+            band -= 1
+        else:
+            break
+
+    quad = np.polyfit(np.array(volts) - centre, freqs, 2)
+    roots = np.roots(quad - np.array([0, 0, target]))
+    real = [root.real + centre for root in roots
+            if abs(root.imag) < 1e-9 and abs(root.real) <= 2 * CURVE_STEP]
+    if not real:
+        raise PushingError(f"band {band}: {target / 1e9:g} GHz is not within "
+                           f"{2 * CURVE_STEP:.2f} V of the centre tap")
+    vlock = min(real, key=lambda v: abs(v - centre))
+
+    for _ in range(3):
+        error = measure(band, vlock) - target
+        if abs(error) < TOLERANCE:
+            return band, vlock, slope
+        vlock -= error / slope
+    raise PushingError(f"band {band}: lock voltage did not converge "
+                       f"({error / 1e6:.2f} MHz at {vlock:.4f} V)")
