@@ -23,7 +23,7 @@ SUPPLY_DV = 0.03             # V, supply step either side
 RIPPLE    = 0.03             # V, amplitude of the 100 MHz ripple run
 STEP      = 4e-12            # s, 78 steps a cycle at 3.2 GHz
 SEARCH    = (30e-9, 16e-9)   # s, stop and measured span of a lock search run
-HELD      = (150e-9, 20e-9)  # s, the same for the supply steps, see below
+HELD      = (60e-9, 20e-9)   # s, the same for the supply steps, see below
 RIPPLE_AT = 14e-9            # s, ripple start
 SKIP      = 10e-9            # s, first ripple period left out of the fit
 PERIODS   = 3                # ripple periods fitted
@@ -66,7 +66,9 @@ Cw_ivco  ivco  0      20f
 Cw_ibuf  ibuf  0      20f
 Cw_icp   icp   0      20f
 
-.ic v(outp)={{vdd+0.05}} v(outn)={{vdd-0.05}}
+* The kick sits on the run's own supply, because the coupling plates keep
+* the operating point's common mode and a step against it settles in 40 ns.
+.ic v(outp)={kick_high:.6f} v(outn)={kick_low:.6f}
 
 .control
 set num_threads=1
@@ -87,10 +89,11 @@ def bits(band):
                      for k in range(4))
 
 
-def deck(header, netlist, band, vtune, supply, stop, start, data, title):
+def deck(header, netlist, band, vtune, level, supply, stop, start, data, title):
+    """Deck of one run; level is the supply's value at the operating point."""
     return DECK.format(title=title, header=header, netlist=netlist, supply=supply,
-                       bits=bits(band), vtune=vtune, step=STEP, stop=stop, start=start,
-                       data=data)
+                       bits=bits(band), vtune=vtune, kick_high=level + 0.05,
+                       kick_low=level - 0.05, step=STEP, stop=stop, start=start, data=data)
 
 
 # ----------------------------------------------------------------------------
@@ -100,8 +103,9 @@ def held(workdir, header, netlist, band, vtune, vdd, name, span=SEARCH):
     """Frequency with the supply held at vdd from the operating point on."""
     stop, keep = span
     data = workdir / f"{name}.dat"
-    spice.run(deck(header, netlist, band, vtune, f"{vdd:.6f}", stop, stop - keep, data.name,
-                   f"band {band}, vtune {vtune:.4f} V, vdd {vdd:.4f} V"), workdir, name)
+    spice.run(deck(header, netlist, band, vtune, vdd, f"{vdd:.6f}", stop, stop - keep,
+                   data.name, f"band {band}, vtune {vtune:.4f} V, vdd {vdd:.4f} V"),
+              workdir, name)
     return held_frequency(data, stop - keep, stop)
 
 
@@ -120,7 +124,7 @@ def rippled(workdir, header, netlist, band, vtune, vdd):
     data = workdir / f"{name}.dat"
     stop = RIPPLE_AT + SKIP + PERIODS / pushing.F_RIPPLE
     supply = f"sin({vdd:.6f} {RIPPLE:g} {pushing.F_RIPPLE:g} {RIPPLE_AT:g})"
-    spice.run(deck(header, netlist, band, vtune, supply, stop, RIPPLE_AT, data.name,
+    spice.run(deck(header, netlist, band, vtune, vdd, supply, stop, RIPPLE_AT, data.name,
                    f"band {band}, vtune {vtune:.4f} V, {RIPPLE * 1e3:g} mV ripple"),
               workdir, name)
     return ripple_tone(data, RIPPLE_AT + SKIP, stop)
@@ -183,9 +187,8 @@ def main(argv=None):
     band, vlock, slope = pushing.lock_point(frequency, vdd, log=lines.append)
     lines.append(f"lock point: band {band}, vtune {vlock:.4f} V, K_vco {slope / 1e6:.1f} MHz/V")
 
-    # The varactor gates' own bias shifts with the swing through their 50 kOhm
-    # resistors and settles over about 40 ns, so the supply steps are held to
-    # 150 ns and read over the last 20 ns.
+    # The difference of the two steps settles to within 0.5 % of its 150 ns
+    # value by 40 ns at tt, so the steps are read over 40 to 60 ns.
     low, high = vdd - SUPPLY_DV, vdd + SUPPLY_DV
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = [pool.submit(held, workdir, header, netlist, band, vlock, low,

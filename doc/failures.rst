@@ -27,6 +27,22 @@ Fix
    signoff has not prepared, and tests/test_kit_spice.py checks it. The bias
    was re-centred in that mode (below).
 
+Parallel runs lost the simulator settings
+-----------------------------------------
+
+Cause
+   design/spice.py rewrote the run folder's .spiceinit before every run. Two
+   runs started together in one folder, so one ngspice could read the file
+   while the other run had just emptied it, and ran in ngspice's own mode
+   without a message that failed the run. In the first tt run of
+   `make pushing` the low supply step ran so, and the held pushing read
+   -144.7 MHz/V where the same deck in the kit's mode gives -91.2 MHz/V (extracted core).
+
+Fix
+   The file is written only when it differs, through a spare file and a
+   rename, and a run whose log says that no compatibility mode was selected
+   fails. tests/test_kit_spice.py covers both.
+
 Divider clocked from the loaded buffer output
 ---------------------------------------------
 
@@ -154,6 +170,24 @@ the critical point, and the fixed capacitor went from 0.82 to 0.79 pF to keep
 the band plan. The same bracket then decays slowly at 1.32 mA and holds
 0.21 V at 1.73 mA, so the 4.06 mA tail is 2.3 to 3.1 times the critical
 current.
+
+Supply steps started against the nominal common mode
+----------------------------------------------------
+
+Cause
+   The first pushing bench kicked the tank with an initial condition of the
+   nominal vdd plus and minus 50 mV in every run, also in the runs with the
+   supply 30 mV off. The operating point then charged the varactors'
+   coupling plates to the nominal common mode, and when the tank returned to
+   its own supply the gates followed through the plates and settled back
+   through their 50 kOhm resistors over about 40 ns. Read over 14 to 30 ns
+   the steps gave -137 MHz/V at tt, and still -91 MHz/V at 150 ns
+   (extracted core).
+
+Fix
+   The kick sits on the run's own supply. The difference of the two steps
+   then settles at -84.2 MHz/V and is within 0.5 % of that from 40 ns on, so
+   benches/pushing.py reads the steps over 40 to 60 ns.
 
 Measurement window too short
 ----------------------------
