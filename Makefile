@@ -55,7 +55,7 @@ wake: $(PYTHON)
 	$(PYTHON) benches/wake.py --corner $(CORNER)
 
 # Supply pushing on the extracted core, in a fresh folder. It costs about
-# 4 core-minutes a corner, so it stays out of the sign-off configuration.
+# 3.5 core-minutes a corner, so it stays out of the sign-off configuration.
 pushing: $(GDS)
 	signoff extract signoff/vco_core.toml vco_core
 	rm -rf $(BUILD)/pushing/$(CORNER)

@@ -201,8 +201,7 @@ def main(argv=None):
 
     # figures
     static = pushing.pushing(f_low, f_high, low, high)
-    deviation = float(np.hypot(in_phase, quadrature))
-    at_ripple = np.copysign(deviation, in_phase) / RIPPLE
+    at_ripple = pushing.pushing_at_rate(in_phase, quadrature, RIPPLE)
     ripple = pushing.ripple_for_spur(at_ripple)
     lines.append(f"vdd {low:.4f} V: {f_low / 1e9:.6f} GHz, "
                  f"vdd {high:.4f} V: {f_high / 1e9:.6f} GHz")

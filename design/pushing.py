@@ -34,6 +34,17 @@ def pushing(freq_low, freq_high, vdd_low, vdd_high):
     return (freq_high - freq_low) / (vdd_high - vdd_low)
 
 
+def pushing_at_rate(in_phase, quadrature, amplitude):
+    """Pushing in Hz/V from the deviation of a supply ripple of amplitude A,
+    its magnitude with the sign of the part in phase with the supply."""
+    values = [in_phase, quadrature, amplitude]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise PushingError(f"pushing at rate needs three finite numbers, got {values}")
+    if not amplitude > 0:
+        raise PushingError(f"ripple amplitude {amplitude!r} V is not positive")
+    return math.copysign(math.hypot(in_phase, quadrature), in_phase) / amplitude
+
+
 def spur_dbc(k_vdd, amplitude, f_m=F_RIPPLE):
     """Sideband of a supply ripple of amplitude A at f_m, narrow-band FM."""
     if not (math.isfinite(k_vdd) and amplitude > 0 and f_m > 0):

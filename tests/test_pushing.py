@@ -44,6 +44,20 @@ def test_pushing_refuses_bad_input(values):
         pushing.pushing(*values)
 
 
+def test_pushing_at_rate_of_a_known_deviation():
+    # 4.35 MHz against the supply's sine of 30 mV is -145 MHz/V
+    assert pushing.pushing_at_rate(-4.35e6, 0.0, 0.03) == pytest.approx(-145e6, rel=1e-9)
+    assert pushing.pushing_at_rate(3e6, 4e6, 0.05) == pytest.approx(100e6, rel=1e-9)
+    assert pushing.pushing_at_rate(-3e6, 4e6, 0.05) == pytest.approx(-100e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [(1e6, 0.0, 0.0), (1e6, 0.0, -0.03),
+                                    (float("nan"), 0.0, 0.03), (1e6, None, 0.03)])
+def test_pushing_at_rate_refuses_bad_input(values):
+    with pytest.raises(pushing.PushingError):
+        pushing.pushing_at_rate(*values)
+
+
 # ----------------------------------------------------------------------------
 # Ripple for a spur
 # ----------------------------------------------------------------------------

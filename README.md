@@ -116,6 +116,7 @@ The other targets are listed in the following table.
 | `make vco-design CORNER=ss TEMP=125` | Hopf current, averaging results and their comparison with transients for all 16 bands |
 | `make model-fit CORNER=ff` | the model fit from the block benches at a corner, each value beside the block figure that it came from |
 | `make wake CORNER=tt` | standby and relock on the model, with doc/plots/relock.png |
+| `make pushing CORNER=tt` | supply pushing of the extracted core at its lock point, held and at 100 MHz, in build/pushing/CORNER |
 | `make layout` | draws vco_core, extracts it and prints its wiring capacitance and each band's shift from schematic to extraction at tt |
 | `make plots` | doc/plots/ from the last tt runs, and the layout plot from the drawn core |
 
