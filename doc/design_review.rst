@@ -197,5 +197,5 @@ The first transistor loop was read whole (netlists, benches and their measuremen
    * - 29
      - Supply pushing is not measured, and the taps and the tank's centre tap follow vdd (about 110 MHz/V, estimate).
      - Low
-     - A supply-pushing bench with its figure in the datasheet. Not built yet.
-     - pending (supply_pushing).
+     - benches/pushing.py (`make pushing`) on the extracted core at the lock point, with the supply held 30 mV either side and with a 30 mV ripple at 100 MHz. The held figure is -70.7 to -83.7 MHz/V and the figure at 100 MHz -111.7 to -155.2 MHz/V over the corners, so 12.9 mV of ripple at 100 MHz gives a -40 dBc spur at ff_cold.
+     - `make pushing` at each corner, outside CI (2.9 to 4.0 core-minutes a corner), figures in the README. tests/test_pushing.py.

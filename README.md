@@ -85,6 +85,16 @@ The drawn core's figures are listed in the following table. Frequencies are of t
 | core_high (at least 3.28 GHz) | 3.489 GHz at tt, 3.331 at ss_hot, 3.643 at ff_cold | `signoff run signoff/vco_core.toml` in the CI run of commit a3a29d5 |
 | Shift from schematic at tt | -4.9 % at the top of band 0, -2.2 % at the bottom of band 15 | `make layout` at commit 7895c59 |
 
+The supply pushing of the extracted core is measured at its lock point by `make pushing` (benches/pushing.py). The bench finds the band and control voltage that give 3.2 GHz at the corner and holds that control voltage against ground. It then runs the supply 30 mV either side of the corner's value, read over 40 to 60 ns, and in a third run puts a 30 mV sine at 100 MHz on the supply. The bias block runs from the same supply, so the tail and buffer currents move with vdd as they do in the product. With ideal 100 uA and 50 uA sources in its place the tt figures were -77.0 MHz/V held and -139.4 MHz/V at 100 MHz, so the bias adds about 6 MHz/V. The held figure is smaller in magnitude because at low rates the varactor gates sit at fixed fractions of vdd from their filtered taps, while above a few MHz they follow the tank's centre tap, which is vdd, through their coupling plates. The ripple column is the supply ripple at 100 MHz that gives a -40 dBc reference spur through the figure at 100 MHz (narrow-band FM). Against the -55 dBc budget of the reference spur the same figure allows 2.3 mV at ff_cold. A 15 mV ripple at tt gave -145.4 MHz/V, so the figure is linear at these levels. The bench costs 2.9 to 4.0 core-minutes a corner and is not part of the sign-off run.
+
+The figures are listed in the following table. They come from the `make pushing` runs of commit 7b27ea2 in build/pushing/CORNER, on the extracted core with the other blocks from their netlists.
+
+| Corner | Lock band, control voltage | Pushing, held | Pushing at 100 MHz | Ripple for -40 dBc |
+|---|---|---|---|---|
+| tt | 6, 0.868 V | -83.7 MHz/V | -145.1 MHz/V | 13.8 mV |
+| ss_hot | 2, 0.892 V | -70.7 MHz/V | -111.7 MHz/V | 17.9 mV |
+| ff_cold | 11, 0.981 V | -82.3 MHz/V | -155.2 MHz/V | 12.9 mV |
+
 The ports are listed in the following table.
 
 | Port | Use |
