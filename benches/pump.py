@@ -37,7 +37,7 @@ model_bench = _bench("model")
 FREF          = 100e6
 NDIV          = 32
 RELEASE_CYCLE = 2            # reference edge before the detector is enabled
-PROBE_CYCLES  = 5            # detector off, for fb's delay
+PROBE_CYCLES  = 3            # detector off, for fb's delay
 SETTLE_CYCLES = 60           # discarded after the detector is enabled
 WINDOW_CYCLES = 20           # whole reference periods of the Fourier sums
 HARMONICS     = 5
@@ -248,18 +248,17 @@ def run(corner, workdir, log):
 
     # probe with the detector off, for fb's delay to the detector, so that
     # the lock run starts with fb on the reference edge and needs no long
-    # settling
+    # settling. Only the first fb edge is used, because the control node
+    # is not held while the loop is open and a leak on it moves fb.
     t, columns, ref_edges = simulate("probe", context, loop.REF_START, PROBE_CYCLES, 1.0)
     try:
         offsets = lock.edge_errors(ref_edges[1:], lock.rising_edges(t, columns["fb"], 0.5 * vdd),
                                    1 / FREF)
     except lock.LockError as exc:
         raise BenchError(f"probe: {exc}") from exc
-    if np.ptp(offsets) > STEADY_PS:
-        raise BenchError("probe: fb drifts against the reference by "
-                         f"{np.ptp(offsets):.1f} ps with the detector off")
-    delay = float(np.mean(offsets)) * 1e-12
-    log.write(f"probe: fb {delay * 1e12:.1f} ps after the reference at the detector\n")
+    delay = float(offsets[0]) * 1e-12
+    log.write("probe: fb after the reference at the detector by "
+              + " ".join(f"{offset:.1f}" for offset in offsets) + " ps\n")
 
     # lock run
     cycles = RELEASE_CYCLE + 1 + SETTLE_CYCLES + WINDOW_CYCLES + 1

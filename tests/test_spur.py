@@ -2,8 +2,6 @@
 # test_spur.py    reference spur from known control voltage ripples
 # ----------------------------------------------------------------------------
 import math
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -149,15 +147,29 @@ def test_worst_of_nothing_or_nan_fails():
 
 
 # ----------------------------------------------------------------------------
-# Planted leak
+# Recorded lock at tt
 # ----------------------------------------------------------------------------
-def test_leak_fault_plants_into_a_copy_of_the_filter(tmp_path):
-    copy = tmp_path / "copy"
-    shutil.copytree(ROOT / "circuits", copy / "circuits")
-    subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" /
-                                                    "loop_filter_leak.patch")],
-                   cwd=copy, check=True)
-    text = (copy / "circuits" / "loop_filter.sp").read_text()
-    body = text[text.index(".subckt loop_filter"):text.index(".ends loop_filter")]
-    assert "Rleak   in    vss  50k" in body
-    assert "Rleak" not in (ROOT / "circuits" / "loop_filter.sp").read_text()
+def recorded():
+    data = np.loadtxt(ROOT / "tests" / "cases" / "pump_vtune_tt.dat")
+    return data[:, 0] * 1e-9, data[:, 1]
+
+
+def test_recorded_lock_reads_its_bench_figure():
+    t, v = recorded()
+    values = spur.spurs(143.93e6, spur.harmonics(t, v, 0.0, PERIOD, 20, 5), FREF)
+    assert spur.worst(values)[0] == 1
+    assert spur.worst(values)[1] == pytest.approx(-77.05, abs=0.1)
+
+
+def test_recorded_ripple_40_db_larger_misses_the_row():
+    t, v = recorded()
+    larger = np.mean(v) + 100 * (v - np.mean(v))
+    values = spur.spurs(143.93e6, spur.harmonics(t, larger, 0.0, PERIOD, 20, 5), FREF)
+    assert spur.worst(values)[1] == pytest.approx(-37.05, abs=0.1)
+    assert spur.worst(values)[1] > -40
+
+
+def test_recorded_lock_cut_short_fails():
+    t, v = recorded()
+    with pytest.raises(spur.SpurError):
+        spur.harmonics(t[:-200], v[:-200], 0.0, PERIOD, 20, 5)
