@@ -42,12 +42,15 @@ The specification's rows are listed in the following table.
 | model_agreement | at most 20 % | 10.5 % (9.8 at tt, 9.0 at ss_hot) | ff_cold | model against the settling run | loop |
 | locked_power | at most 36 mW | 15.83 mW (analog blocks only) | tt | extracted core, other blocks schematic | loop |
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
-| standby_current, reference_spur, static_phase_error, jitter | see limits | not built | | | standby, pump, pump_mismatch, noise |
+| reference_spur | at most -40 dBc | -73.9 dBc (-77.1 at tt, -77.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias (schematic) with fitted oscillator | pump |
+| standby_current, static_phase_error, jitter | see limits | not built | | | standby, pump_mismatch, noise |
 | flow_violations, flow_setup, flow_hold | see limits | not built | | | flow |
 
 That run ended with SIGNOFF FAIL for wrap: every specification row that is built was met, and the faults check failed on the planted pump replica fault, whose faulted copy misses bandwidth at tt and ss_hot but ends calibration with cal_fail at ff_cold, where the model bench then gave no bandwidth. The model bench now reports a calibration that ends in cal_fail with the detector off as an open loop, bandwidth 0 MHz, which misses the row (doc/failures.rst, planted pump replica fault at ff_cold); no whole CI run has been made on that change yet. The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
 
 The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.23 to 1.32 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run compares 350 reference cycles before the step, because at ss_hot the phase is still on the slow tail of the R1 C1 zero after 200 (25.5 ps then). In the earlier run on the schematic core its settled phase sat 15 to 20 ps early at ss_hot, the detector and pump's zero-charge phase with the fitted fb edge, with a two-cycle ripple of about 5 ps; that offset was not read again in this run.
+
+The reference_spur row is not from that CI run. It comes from `signoff sim signoff/wrap.toml pump` at tt, ss_hot and ff_cold on the bench of commit 9d2af7c, with the extracted core. The pump bench runs the core's stair deck for the four bands that band search visits, applies the logic's calibration rule to those curves and gets the codes of the model bench's cold start (band 6, trim 8 at tt, band 2, trim 6 at ss_hot, band 11, trim 11 at ff_cold). The transistor detector, pump, filter and bias then run in lock with the fitted oscillator on the lock band's curve, started at its lock voltage with fb on the reference edge. After 60 reference cycles the phase is steady within 0.6 ps, and the control voltage's ripple over the next 20 whole cycles gives each harmonic's spur as 20 log10(K_vco V_n / (2 n f_ref)), the narrow-band FM sideband. The first harmonic is the largest at every corner, with 0.20 mV of ripple at tt and ss_hot and 0.34 mV at ff_cold, so the row holds the -55 dBc budget with about 19 dB to spare. The ripple comes from the detector and pump without device mismatch or leakage on the control node. A 50 kohm leak planted on the pump output in a copy (about 17 uA) gave -49.9 dBc at tt, and the bench failed that run because its phase was still moving after 60 cycles. The bench takes 3.1 to 3.9 core-minutes a corner, of which the core's stair runs are 1.8 to 2.2.
 
 The project's own rows guard the blocks that the design reviews named. They are listed in the following table, from the same run; none of these benches holds vco_core except band_overlap_lock.
 
