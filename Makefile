@@ -18,7 +18,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/mpl
 
 .PHONY: all build model vco-design loop model-fit noise layout wake datasheet \
-        plots test clean
+        plots flow test clean
 
 all: build
 
@@ -53,6 +53,13 @@ model-fit: $(PYTHON)
 
 wake: $(PYTHON)
 	$(PYTHON) benches/wake.py --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+# ORFS on sky130hd in build/flow/run, on every core unless FLOW_CORES is set
+flow: $(PYTHON)
+	$(PYTHON) flow/wrap_flow.py
 
 # ----------------------------------------------------------------------------
 # Layout

@@ -1,0 +1,36 @@
+# ----------------------------------------------------------------------------
+# config.mk    ORFS settings for wrap_ctrl on sky130hd
+# ----------------------------------------------------------------------------
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(DESIGN_CONFIG))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+KIT_LIB  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+
+# ----------------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------------
+export DESIGN_NAME        = wrap_ctrl
+export DESIGN_NICKNAME    = wrap_ctrl
+export PLATFORM           = sky130hd
+export VERILOG_FILES      = $(addprefix $(RTL_DIR)/,sync2.sv fb_counter.sv \
+                              wrap_regs.sv wrap_seq.sv wrap_ctrl.sv)
+export SDC_FILE           = $(FLOW_DIR)/wrap_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+export SYNTH_ARGS         = -noabc
+
+# ----------------------------------------------------------------------------
+# Corners
+# ----------------------------------------------------------------------------
+# Slow is ss at 1.60 V, 100 C and fast is ff at 1.95 V, -40 C, the kit views
+# just outside the supply of 1.71 to 1.89 V.
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# ----------------------------------------------------------------------------
+# Floorplan, repair and reports
+# ----------------------------------------------------------------------------
+export CORE_UTILIZATION      = 40
+export PLACE_DENSITY         = 0.60
+export TNS_END_PERCENT       = 100
+export HOLD_SLACK_MARGIN     = 0.1
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl

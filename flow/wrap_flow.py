@@ -1,0 +1,212 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# wrap_flow.py    ORFS run of wrap_ctrl and its figures
+# ----------------------------------------------------------------------------
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+FLOW_DIR = Path(__file__).resolve().parent
+CONFIG   = FLOW_DIR / "config.mk"
+POWER    = FLOW_DIR / "power.tcl"
+DESIGN   = "wrap_ctrl"
+PLATFORM = "sky130hd"
+CORNERS  = ("slow", "fast")
+SEED     = 7
+GATE     = re.compile(r"^\s*(sky130_fd_sc_hd__dlclkp_\d+)\s+clock_gate\b", re.M)
+NUMBER   = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Report readers
+# ----------------------------------------------------------------------------
+def read(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FlowError(f"missing report {path}")
+    return path.read_text()
+
+
+def route_drc(path):
+    """Violations in the detailed router's last DRC report (empty when clean)."""
+    text = read(path)
+    types = len(re.findall(r"^violation type:", text, re.M))
+    boxes = len(re.findall(rf"^\s*bbox = \( ?{NUMBER}, {NUMBER} ?\) - \( ?{NUMBER}, {NUMBER} ?\) "
+                           r"on Layer \S+", text, re.M))
+    if types != boxes:
+        raise FlowError(f"{path}: {types} violations but {boxes} readable boxes")
+    if not types and text.strip():
+        raise FlowError(f"{path}: text without a readable violation")
+    return types
+
+
+def antennas(path):
+    """Nets that break the antenna rule at the router's last check_antennas.
+
+    The report file is empty when the design is clean, so the count comes
+    from the route log, whose last check is the one after antenna repair.
+    """
+    lines = [line for line in read(path).splitlines() if "ANT-0002" in line]
+    if not lines:
+        raise FlowError(f"{path}: no antenna check")
+    found = re.fullmatch(r"\[INFO ANT-0002\] Found (\d+) net violations\.", lines[-1].strip())
+    if not found:
+        raise FlowError(f"{path}: unreadable antenna count: {lines[-1].strip()}")
+    return int(found.group(1))
+
+
+def design_rules(path):
+    """Max slew, capacitance and fanout violations of the final report."""
+    text = read(path)
+    counts = {}
+    for name in ("slew", "cap", "fanout"):
+        found = re.findall(rf"^max {name} violation count (\S+)\s*$", text, re.M)
+        if len(found) != 1 or not found[0].isdigit():
+            raise FlowError(f"{path}: max {name} violation count missing or unreadable")
+        counts[name] = int(found[0])
+    return counts
+
+
+def corner_slacks(path, corners=CORNERS):
+    """{(corner, 'max' or 'min'): worst slack in ns over the path groups}."""
+    text = read(path)
+    sections = re.split(r"^==== corner (\S+) path_delay (max|min)\s*$", text, flags=re.M)
+    slacks = {}
+    for corner, delay, body in zip(sections[1::3], sections[2::3], sections[3::3]):
+        lines = [line for line in body.splitlines() if "slack (" in line]
+        found = [re.fullmatch(rf"\s*{NUMBER}\s+slack \((?:MET|VIOLATED)\)\s*", line)
+                 for line in lines]
+        if not lines or not all(found):
+            raise FlowError(f"{path}: {corner} {delay} has no slack or an unreadable one")
+        if (corner, delay) in slacks:
+            raise FlowError(f"{path}: {corner} {delay} reported twice")
+        slacks[(corner, delay)] = min(float(match.group(1)) for match in found)
+    for corner in corners:
+        for delay in ("max", "min"):
+            if (corner, delay) not in slacks:
+                raise FlowError(f"{path}: no {delay} path at corner {corner}")
+    return slacks
+
+
+def worst(slacks, delay):
+    return min(value for (_, kind), value in slacks.items() if kind == delay)
+
+
+def total_power(path):
+    """Total power in W from report_power's Total row."""
+    text = read(path)
+    found = re.findall(rf"^Total\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+100\.0%\s*$",
+                       text, re.M)
+    if len(found) != 1:
+        raise FlowError(f"{path}: {len(found)} readable Total rows, expected 1")
+    internal, switching, leakage, total = (float(value) for value in found[0])
+    if abs(internal + switching + leakage - total) > 0.02 * abs(total) + 1e-12:
+        raise FlowError(f"{path}: Total row does not add up")
+    return total
+
+
+def figures(work):
+    """The bench's figures from a finished run in work."""
+    reports = Path(work) / "reports" / PLATFORM / DESIGN / "base"
+    logs = Path(work) / "logs" / PLATFORM / DESIGN / "base"
+    rules = design_rules(reports / "6_finish.rpt")
+    slacks = corner_slacks(reports / "6_corners.rpt")
+    result = {
+        "violations": (route_drc(reports / "5_route_drc.rpt")
+                       + antennas(logs / "5_2_route.log")
+                       + sum(rules.values())),
+        "setup_slack_ns": worst(slacks, "max"),
+        "hold_slack_ns": worst(slacks, "min"),
+    }
+    return result, slacks, rules
+
+
+def kept_gate(netlist):
+    gates = GATE.findall(read(netlist))
+    if len(gates) != 1 or len(re.findall(r"sky130_fd_sc_hd__dlclkp_", read(netlist))) != 1:
+        raise FlowError(f"{netlist}: the one kit clock gate clock_gate is not kept")
+    return gates[0]
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+def tool(command, work, env, log):
+    with open(work / log, "w") as stream:
+        done = subprocess.run(command, cwd=work, env=env, stdout=stream,
+                              stderr=subprocess.STDOUT)
+    if done.returncode != 0:
+        tail = (work / log).read_text().splitlines()[-30:]
+        raise FlowError(f"{command[0]} failed (exit {done.returncode}), "
+                        f"{work / log}:\n" + "\n".join(tail))
+
+
+def run(work, cores):
+    home = os.environ.get("FLOW_HOME")
+    if not home or not Path(home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not hold OpenROAD-flow-scripts")
+    for name in ("make", "openroad", "yosys"):
+        if not shutil.which(name):
+            raise FlowError(f"{name} is not installed")
+
+    # every run starts empty, so that no report of an older run is read
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+
+    # yosys-abc hangs with a long TMPDIR
+    env = dict(os.environ, TMPDIR="/tmp", WORK_HOME=str(work),
+               NUM_CORES=str(cores), OR_SEED=str(SEED))
+    start = time.monotonic()
+    tool(["make", "-f", str(Path(home) / "Makefile"), f"DESIGN_CONFIG={CONFIG}"],
+         work, env, "make.log")
+    tool(["openroad", "-no_init", "-no_splash", "-exit", str(POWER)], work,
+         dict(env, PLATFORM_DIR=str(Path(home) / "platforms" / PLATFORM),
+              RESULTS_DIR=str(work / "results" / PLATFORM / DESIGN / "base")),
+         "power.log")
+    return time.monotonic() - start
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", default="build/flow/run")
+    parser.add_argument("--cores", type=int,
+                        default=int(os.environ.get("FLOW_CORES", os.cpu_count() or 1)))
+    parser.add_argument("--report-only", action="store_true",
+                        help="read the reports of the last run without running it")
+    args = parser.parse_args()
+    work = Path(args.work).resolve()
+
+    if not args.report_only:
+        seconds = run(work, max(1, args.cores))
+        print(f"flow: {work} in {seconds / 60:.1f} min on {args.cores} cores", file=sys.stderr)
+
+    gate = kept_gate(work / "results" / PLATFORM / DESIGN / "base" / "6_final.v")
+    result, slacks, rules = figures(work)
+    for (corner, delay), slack in sorted(slacks.items()):
+        print(f"flow: {corner} {'setup' if delay == 'max' else 'hold'} slack {slack:.4f} ns",
+              file=sys.stderr)
+    print(f"flow: max slew, cap, fanout violations {rules['slew']}, {rules['cap']}, "
+          f"{rules['fanout']}; clock gate {gate}", file=sys.stderr)
+
+    print(f"violations = {result['violations']}")
+    print(f"setup_slack_ns = {result['setup_slack_ns']:.4f}")
+    print(f"hold_slack_ns = {result['hold_slack_ns']:.4f}")
+    print(f"power_mw = {total_power(work / 'power.rpt') * 1e3:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as exc:
+        print(f"flow: {exc}", file=sys.stderr)
+        sys.exit(1)
