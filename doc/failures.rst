@@ -2010,3 +2010,25 @@ Fix
    ss_hot loop bench to 28 minutes beside the other benches, so its time-out
    is 60 minutes.
 
+
+Logic flow
+==========
+
+Sequencer arithmetic at the slow corner
+---------------------------------------
+
+Cause
+   The first run of the flow bench (``signoff sim signoff/wrap.toml flow``,
+   ORFS on sky130hd, ss at 1.60 V and 100 C and ff at 1.95 V and -40 C, 5 %
+   derate) routed wrap_ctrl with no violation and 0.188 ns of hold slack,
+   but a worst setup slack of -8.086 ns at the slow corner. Every miss is in
+   the sequencer, which decides in one 10 ns cycle. The neighbour decision
+   subtracts the two counts, scales and compares them and subtracts again
+   into residual (20.7 ns of arrival against 12.7 ns). The window compare
+   behind step_done reaches the state, the codes and the enables 6.3 ns
+   late, and the trim accumulator 3.2 ns late. On the typical view the same
+   netlist meets setup by 0.59 ns.
+
+Fix
+   Not built. The neighbour decision and the window compare must each be
+   split over two cycles with registers halfway. flow_setup stays pending.

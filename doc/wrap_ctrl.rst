@@ -340,3 +340,64 @@ The logic bench (benches/logic.py, signoff bench logic) runs the reset test, fit
      - standby in the vvar wait, oscillator start, each band search step and neighbour count, each coarse and fine trim count, closure, pump start and lock, with the checks of the sequence bench except the stopped ref_pfd, which stays inside the d_cosim wrapper
 
 The bench was run once under signoff sim (signoff sim signoff/wrap.toml logic, model fitted at tt in that run, trim_target 644 from 2574). It printed failures = 4, cases = 29 and reset_unknowns = 0, with 259 checks in 2444 s of CPU and 1253 s of wall time on two cores, the fit included. The four failures are the standby cases in search 1, pair high, coarse up and trim down, which could not run. In each the model's time step collapsed to below 1 ps at the divider's second release after wake, and the run passed its guard of 120 s plus 8 ms a reference cycle, against about 40 s of CPU for a finished case. Every other check passed. An earlier run outside signoff, with the fit read from tests/cases/loop_fit_tt.json, stalled in the same four cases and passed the rest. After that run the model deck moved wrap_ctrl's outputs to 4.5 ns after the clock, and the bench now runs a stalled case once more at a 2 ns time step, as the model bench does. A second run under signoff sim then printed failures = 0, cases = 29 and reset_unknowns = 0, with 319 checks in 1940 s of CPU and 1111 s of wall time, the fit included. With the band search comparison inverted, the bench (outside signoff, same fit file, three cases) failed 12 checks in the startup and band0 cases, and band15 could not run for the same collapse.
+
+8. Physical flow
+================
+
+flow/wrap_flow.py takes wrap_ctrl from the RTL to a routed and filled sky130hd layout with the stock OpenROAD-flow-scripts of the design machine ($FLOW_HOME), read in place. flow/config.mk holds the design settings and flow/wrap_ctrl.sdc the constraints, and every run starts afresh in build/flow/run. The flow repairs and times two corners in one session from the kit's own Liberty views: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). The kit has no view at 1.71 V and 125 C, so the slow view is taken at the next lower supply. The SDC derates every cell and net delay by 5 %, early and late. OR_SEED is fixed at 7, and NUM_CORES is the machine's core count unless FLOW_CORES sets it. The script fails unless the routed netlist holds exactly one clock gate, the instantiated clock_gate of the kit's sky130_fd_sc_hd__dlclkp cell.
+
+The constraints are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Ports or paths
+     - Constraint
+   * - ref_clk, fb
+     - Clocks of 10 ns
+   * - reg_we, reg_addr, reg_wdata
+     - Input delay 2 ns after ref_clk
+   * - Every output but ref_pfd
+     - Output delay 2 ns before ref_clk
+   * - rst_n, standby, and the fb count into the logic's domain
+     - At most 5 ns, clock latency ignored, no hold check. The Gray bits then land well inside one fb cycle of each other.
+   * - ref_pfd
+     - The gated clock itself, not constrained
+
+The bench flow prints violations, the sum of the router's last DRC count, the nets that break the antenna rule at its last check, and the final max slew, capacitance and fanout violations. It also prints setup_slack_ns and hold_slack_ns, each the worst path over both corners on the flow's extracted parasitics, and power_mw. power_mw comes from openroad's report_power on the routed netlist with the platform's typical view (tt, 1.80 V, 25 C) and the same parasitics, with both clocks at 100 MHz, the gate open and every other input toggling 0.1 times a cycle, OpenSTA's default activity, which OpenSTA propagates through the logic. Every figure fails if its report or line is missing or unreadable, and tests/test_flow.py holds the readers to report excerpts in tests/cases/.
+
+The results of one run of the bench (``signoff sim signoff/wrap.toml flow --corner tt`` at commit 3aee777, two cores on a loaded machine) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Value
+     - Limit
+   * - violations
+     - 0
+     - 0
+   * - setup_slack_ns
+     - -8.086 (slow), 4.023 at fast
+     - at least 0
+   * - hold_slack_ns
+     - 0.188 (fast), 0.560 at slow
+     - at least 0
+   * - power_mw
+     - 14.25
+     -
+   * - Flip-flops, clock gate, repair buffers
+     - 471, 1, 1608
+     -
+   * - Core
+     - 98,851 um2, 57 % used with taps and repair
+     -
+   * - Wall time
+     - 22.6 minutes
+     -
+
+The setup miss lies in the sequencer alone, whose arithmetic runs in one cycle. At the slow corner the neighbour decision into residual needs 20.7 ns against 12.7 ns (-8.1 ns), the window compare through step_done into the state, codes and enables misses by up to 6.3 ns, and the trim accumulator product by 3.2 ns. The register block, the fb counter and the synchronisers meet. The same routed netlist on the typical view meets setup by 0.59 ns, so the miss is the corner, not the constraints. Repair cannot close gaps of this size, and it takes 7.4 minutes of the wall time (3.1 after the clock tree and 4.3 after global routing), beside 10 minutes of detailed routing. The row flow_setup stays pending until the decision and the compares are split over two cycles.
+
+The power figure is a bound from the default activity, because the register port and most of the datapath are idle while locked. With every input other than the clocks held, the same netlist gives 3.8 mW, the clock tree and the flip-flops' clock pins alone. The loop bench's locked power does not include the logic yet.

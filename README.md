@@ -43,7 +43,10 @@ The specification's rows are listed in the following table.
 | locked_power | at most 36 mW | 15.83 mW (analog blocks only) | tt | extracted core, other blocks schematic | loop |
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
 | standby_current, reference_spur, static_phase_error, jitter | see limits | not built | | | standby, pump, pump_mismatch, noise |
-| flow_violations, flow_setup, flow_hold | see limits | not built | | | flow |
+| flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.188 ns (0.560 at slow) | fast | routed logic, flow's extraction | flow |
+| flow_setup | at least 0 ns | -8.086 ns (4.023 at fast) | slow | routed logic, flow's extraction | flow |
+
+The flow rows come from a later run of the flow bench alone (`signoff sim signoff/wrap.toml flow` at commit 3aee777), at the kit's slow and fast views with a 5 % derate. The sequencer's single-cycle arithmetic misses setup at the slow corner (doc/wrap_ctrl.rst section 8), so flow_setup stays pending.
 
 That run ended with SIGNOFF FAIL for wrap: every specification row that is built was met, and the faults check failed on the planted pump replica fault, whose faulted copy misses bandwidth at tt and ss_hot but ends calibration with cal_fail at ff_cold, where the model bench then gave no bandwidth. The model bench now reports a calibration that ends in cal_fail with the detector off as an open loop, bandwidth 0 MHz, which misses the row (doc/failures.rst, planted pump replica fault at ff_cold); no whole CI run has been made on that change yet. The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
 
@@ -118,6 +121,7 @@ The other targets are listed in the following table.
 | `make wake CORNER=tt` | standby and relock on the model, with doc/plots/relock.png |
 | `make layout` | draws vco_core, extracts it and prints its wiring capacitance and each band's shift from schematic to extraction at tt |
 | `make plots` | doc/plots/ from the last tt runs, and the layout plot from the drawn core |
+| `make flow` | the OpenROAD flow of wrap_ctrl on sky130hd at the slow and fast corners in build/flow/run, then its violations, worst slacks and power |
 
 The logic's own runs are `python3 benches/logic.py` (the logic bench around the model) and the pytest files tests/test_rtl_*.py (reset test, sequence bench in Icarus and Verilator, synthesis in yosys). The targets noise and datasheet are not built yet and fail when called.
 
