@@ -177,10 +177,10 @@ def run(work, cores):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="ORFS run of wrap_ctrl and its figures")
     parser.add_argument("--work", default="build/flow/run")
     parser.add_argument("--cores", type=int,
-                        default=int(os.environ.get("FLOW_CORES", os.cpu_count() or 1)))
+                        default=int(os.environ.get("FLOW_CORES", len(os.sched_getaffinity(0)))))
     parser.add_argument("--report-only", action="store_true",
                         help="read the reports of the last run without running it")
     args = parser.parse_args()
