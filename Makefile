@@ -18,7 +18,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/mpl
 
 .PHONY: all build model vco-design loop model-fit noise layout wake pushing \
-        datasheet plots test clean
+        datasheet plots flow test clean
 
 all: build
 
@@ -60,6 +60,13 @@ pushing: $(GDS)
 	signoff extract signoff/vco_core.toml vco_core
 	rm -rf $(BUILD)/pushing/$(CORNER)
 	$(PYTHON) benches/pushing.py --corner $(CORNER) --workdir $(BUILD)/pushing/$(CORNER)
+
+# ----------------------------------------------------------------------------
+# Logic flow
+# ----------------------------------------------------------------------------
+# ORFS on sky130hd in build/flow/run, on every core unless FLOW_CORES is set
+flow: $(PYTHON)
+	$(PYTHON) flow/wrap_flow.py
 
 # ----------------------------------------------------------------------------
 # Layout
