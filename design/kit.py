@@ -79,7 +79,8 @@ def crossing_row(process, vdd, temp, res="typical", cap="typical"):
             "res": res, "cap": cap}
 
 
-def header_text(row):
+def header_text(row, seed=None):
+    """Corner header. A seed turns the kit's device mismatch on and seeds it."""
     process = row["process"]
     res = {"high": "high", "low": "low"}.get(row.get("res"), "nom")
     cap = {"high": "high", "low": "low"}.get(row.get("cap"), "nom")
@@ -88,7 +89,7 @@ def header_text(row):
     if not COMBINED.is_dir():
         raise KitError(f"kit models not found under {COMBINED}")
     lines = [f"* {row['name']}",
-             ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             f".param MC_MM_SWITCH={0 if seed is None else 1}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1",
              ".param mismatch_factor=1",
              f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
@@ -99,7 +100,7 @@ def header_text(row):
               f".include {COMBINED}/corners/{process}/specialized_cells.spice",
               f".include {COMBINED}/rescap/res_{rescap_res}__cap_{rescap_cap}.spice",
               f".include {COMBINED}/rescap/res_{rescap_res}__cap_{rescap_cap}__lin.spice",
-              ".option seed=1",
+              f".option seed={1 if seed is None else int(seed)}",
               f".temp {row['temp']:g}",
               f".param vdd={row['vdd']:g}"]
     return "\n".join(lines) + "\n"
@@ -116,13 +117,13 @@ def netlist_text(cells=None):
     return "\n".join(parts)
 
 
-def setup(workdir, corner=None, process=None, temp=None, vdd=None, cells=None):
+def setup(workdir, corner=None, process=None, temp=None, vdd=None, cells=None, seed=None):
     """Return (header, netlist, row) paths for a run in workdir.
 
     Under signoff the environment's files are used and the corner comes from
-    SIGNOFF_* variables. Otherwise both files are written into workdir. The
-    netlist holds leaf cells only; decks include div32 and wrap_top from
-    circuits/ themselves.
+    SIGNOFF_* variables. Otherwise both files are written into workdir, with
+    mismatch on when a seed is given. The netlist holds leaf cells only;
+    decks include div32 and wrap_top from circuits/ themselves.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -141,7 +142,7 @@ def setup(workdir, corner=None, process=None, temp=None, vdd=None, cells=None):
         return header, netlist, row
     row = corner_row(corner, process, temp, vdd)
     header = workdir / "header.spice"
-    header.write_text(header_text(row))
+    header.write_text(header_text(row, seed))
     netlist = workdir / "cells.spice"
     netlist.write_text(netlist_text(cells))
     return header, netlist, row

@@ -249,3 +249,68 @@ def worst_offset(offsets):
     if not all(math.isfinite(value) for value in values):
         raise PumpError("offsets contain nan or inf")
     return max(values, key=abs)
+
+
+# ----------------------------------------------------------------------------
+# Mismatch samples
+# ----------------------------------------------------------------------------
+SWITCH = re.compile(r"^\s*\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+SEED   = re.compile(r"^\s*\.option\s+seed\s*=\s*(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+def mismatch_seed(header):
+    """Seed of a corner header with the kit's device mismatch on.
+
+    A header with mismatch off, or with no single seed, fails, because its
+    figure would be the nominal circuit's under a sample's name.
+    """
+    switches = SWITCH.findall(header)
+    seeds = SEED.findall(header)
+    if len(switches) != 1:
+        raise PumpError(f"header sets MC_MM_SWITCH {len(switches)} times, expected once")
+    if switches[0] != "1":
+        raise PumpError(f"device mismatch is off (MC_MM_SWITCH={switches[0]})")
+    if len(seeds) != 1 or not seeds[0].isdigit():
+        raise PumpError("header holds no single integer seed")
+    return int(seeds[0])
+
+
+def window_charges(time, current, starts, period):
+    """Charge of current over one period from each start, trapezoidal on the
+    record's own time points."""
+    time = _clean("time", time)
+    current = _clean("current", current, time.size)
+    if np.any(np.diff(time) <= 0):
+        raise PumpError("time must rise")
+    if period <= 0:
+        raise PumpError("period must be positive")
+    charges = []
+    for start in starts:
+        stop = start + period
+        if start < time[0] or stop > time[-1]:
+            raise PumpError(f"window from {start:g} s lies outside the record")
+        inside = (time > start) & (time < stop)
+        grid = np.concatenate(([start], time[inside], [stop]))
+        values = np.interp(grid, time, current)
+        charges.append(float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))))
+    return np.array(charges)
+
+
+def edge_lags(ref_rises, fb_rises, edges, limit):
+    """fb rise less ref rise at the reference rise nearest each of edges.
+
+    Both rises must lie within limit of the edge, so that a missing or
+    doubled edge fails instead of pairing with the wrong cycle.
+    """
+    ref_rises = np.asarray(ref_rises, dtype=float)
+    fb_rises = np.asarray(fb_rises, dtype=float)
+    if ref_rises.size == 0 or fb_rises.size == 0:
+        raise PumpError("no ref or fb rises")
+    lags = []
+    for edge in edges:
+        ref = ref_rises[np.argmin(np.abs(ref_rises - edge))]
+        fb = fb_rises[np.argmin(np.abs(fb_rises - ref))]
+        if abs(ref - edge) > limit or abs(fb - ref) > limit:
+            raise PumpError(f"no ref and fb rise pair within {limit:g} s of {edge:g} s")
+        lags.append(float(fb - ref))
+    return np.array(lags)
