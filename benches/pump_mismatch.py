@@ -209,22 +209,30 @@ def arguments():
     parser.add_argument("corner", nargs="?", default="tt")
     parser.add_argument("workdir", nargs="?")
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed outside signoff")
+    parser.add_argument("--nominal", action="store_true",
+                        help="mismatch off, for the systematic part alone (never under signoff)")
     return parser.parse_args()
 
 
 def main():
     args = arguments()
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
-    default = ROOT / "build" / "pump_mismatch" / f"{corner}_seed{args.seed}"
+    signoff = bool(os.environ.get("SIGNOFF_HEADER"))
+    if args.nominal and signoff:
+        raise pump.PumpError("--nominal is for own runs, never a sample")
+    tag = "nominal" if args.nominal else f"seed{args.seed}"
+    default = ROOT / "build" / "pump_mismatch" / f"{corner}_{tag}"
     workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or default).resolve()
-    header, netlist, row = kit.setup(workdir, corner=corner, cells=CELLS, seed=args.seed)
+    header, netlist, row = kit.setup(workdir, corner=corner, cells=CELLS,
+                                     seed=None if args.nominal else args.seed)
     vdd = float(row["vdd"])
 
     # a sample whose header has mismatch off, or another seed, fails here
-    seed = pump.mismatch_seed(Path(header).read_text())
-    wanted = int(os.environ.get("SIGNOFF_SEED", args.seed))
-    if seed != wanted:
-        raise pump.PumpError(f"header seed {seed} is not the sample's seed {wanted}")
+    if signoff or not args.nominal:
+        seed = pump.mismatch_seed(Path(header).read_text())
+        wanted = os.environ.get("SIGNOFF_SEED", "") if signoff else str(args.seed)
+        if str(seed) != wanted:
+            raise pump.PumpError(f"header seed {seed} is not the sample's seed {wanted}")
 
     phases, charges, icp, skew = measure(header, netlist, vdd, workdir)
     if not 0.5 * I_UNIT < icp < 1.5 * I_UNIT:

@@ -1095,6 +1095,39 @@ and the next step is to hold dum at out through the pulse (it moved by
 up to 70 mV in the first circuit) and to cut the several pF on ps and ns.
 
 
+Static phase error with the divider's fb edge
+---------------------------------------------
+
+``benches/pump_mismatch.py`` finds the zero-charge phase in the same way at
+0.85 V, with fb from the divider's last stage (clocked by a copy of stage
+4's output buffer), ref from the two kit inverters of the loop bench, icp
+from bias and the kit's device mismatch on. The static_phase_error row is
+the mean plus and minus three sigma of 30 seeds.
+
+Cause
+   fb's edge from the TSPC output buffer (1.5/0.75 um into 20 fF and the
+   detector) is far slower than ref's, and the detector's first gates see
+   each edge at their own thresholds. With mismatch off the bench gives
+   -22.4 ps at tt (``--nominal``), while the same deck with pump_offset's
+   inverter drive on fb and ref gave +6.0 ps (a one-off variant, not
+   committed) and pump_offset itself +5.6 ps. Over 30 seeds the mean is
+   -19.1 ps at tt, -38.3 ps at ss_hot and -18.6 ps at ff_cold, and sigma is
+   6.0, 7.2 and 4.4 ps, so the row misses at every corner (-59.8 ps at
+   ss_hot). Sigma alone is 18 ps to 22 ps at three sigma at tt and ss_hot,
+   over the 15 ps budget. The pump's source currents are not the cause of
+   that spread: a DC run of bias and pump at code 8 and 0.85 V over 12
+   seeds at tt gave up 1.6 % under dn on average with a sigma of 0.3 %,
+   under 1 ps over a reset pulse of about 300 ps.
+
+Fix
+   Identical input buffers for ref and fb inside pfd are the mend for the
+   mean and are not in this circuit yet (pfd_input_buffers in
+   signoff/pending). The spread is then timing mismatch in the detector,
+   its switch drivers or the pump's switches, which was not split further.
+   The detector's latches and reset gates are 0.5 um to 2 um wide at
+   minimum length and are the first candidates to grow. The row stays
+   pending until the bench is rerun on both.
+
 Pump reference drift
 ====================
 

@@ -42,12 +42,23 @@ The specification's rows are listed in the following table.
 | model_agreement | at most 20 % | 10.5 % (9.8 at tt, 9.0 at ss_hot) | ff_cold | model against the settling run | loop |
 | locked_power | at most 36 mW | 15.83 mW (analog blocks only) | tt | extracted core, other blocks schematic | loop |
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
-| standby_current, reference_spur, static_phase_error, jitter | see limits | not built | | | standby, pump, pump_mismatch, noise |
+| static_phase_error | -25 to 25 ps, mean plus and minus 3 sigma of 30 seeds | -59.8 ps (-37.1 at tt, -31.7 at ff_cold), missed | ss_hot | schematic, later run (below) | pump_mismatch |
+| standby_current, reference_spur, jitter | see limits | not built | | | standby, pump, noise |
 | flow_violations, flow_setup, flow_hold | see limits | not built | | | flow |
 
 That run ended with SIGNOFF FAIL for wrap: every specification row that is built was met, and the faults check failed on the planted pump replica fault, whose faulted copy misses bandwidth at tt and ss_hot but ends calibration with cal_fail at ff_cold, where the model bench then gave no bandwidth. The model bench now reports a calibration that ends in cal_fail with the detector off as an open loop, bandwidth 0 MHz, which misses the row (doc/failures.rst, planted pump replica fault at ff_cold); no whole CI run has been made on that change yet. The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
 
 The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.23 to 1.32 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run compares 350 reference cycles before the step, because at ss_hot the phase is still on the slow tail of the R1 C1 zero after 200 (25.5 ps then). In the earlier run on the schematic core its settled phase sat 15 to 20 ps early at ss_hot, the detector and pump's zero-charge phase with the fitted fb edge, with a two-cycle ripple of about 5 ps; that offset was not read again in this run.
+
+The static phase error row was run after that CI run, with `signoff sim signoff/wrap.toml pump_mismatch -j 2` at commit 690325c on the schematics, at tt (run folder build/mm_tt2) and at ss_hot and ff_cold (build/mm_corners). Each sample seeds the kit's device mismatch from its own seed, and the 27 seeds that finished in an earlier tt run (build/mm_tt1) repeated there to the last digit. The bench takes fb from the divider's last stage and icp from bias, and finds the phase error of zero net charge at 0.85 V. Its figures are given in the following table.
+
+| Corner | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma | Seeds, least and greatest |
+|---|---|---|---|---|---|
+| tt | -19.1 ps | 6.0 ps | -37.1 ps | -1.1 ps | -30.0 to -6.6 ps |
+| ss_hot | -38.3 ps | 7.2 ps | -59.8 ps | -16.7 ps | -51.7 to -22.9 ps |
+| ff_cold | -18.6 ps | 4.4 ps | -31.7 ps | -5.5 ps | -26.6 to -10.1 ps |
+
+The row is missed at every corner. Most of the mean comes from fb's slow edge, which the detector's input buffers (not built yet) are meant to remove, and the spread alone exceeds the 15 ps budget at tt and ss_hot (doc/failures.rst, static phase error with the divider's fb edge). The same samples put the bias's icp at 80 uA with a sigma of 8.3 uA at tt, which trim absorbs.
 
 The project's own rows guard the blocks that the design reviews named. They are listed in the following table, from the same run; none of these benches holds vco_core except band_overlap_lock.
 
