@@ -43,7 +43,8 @@ The specification's rows are listed in the following table.
 | locked_power | at most 36 mW | 15.83 mW (analog blocks only) | tt | extracted core, other blocks schematic | loop |
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
 | reference_spur | at most -40 dBc | -73.9 dBc (-77.1 at tt, -77.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias (schematic) with fitted oscillator | pump |
-| standby_current, static_phase_error, jitter | see limits | not built | | | standby, pump_mismatch, noise |
+| static_phase_error | -25 to 25 ps, mean plus and minus 3 sigma of 30 seeds | -59.8 ps (-37.1 at tt, -31.7 at ff_cold), missed | ss_hot | schematic, later run (below) | pump_mismatch |
+| standby_current, jitter | see limits | not built | | | standby, noise |
 | flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.188 ns (0.560 at slow) | fast | routed logic, flow's extraction | flow |
 | flow_setup | at least 0 ns | -8.086 ns (4.023 at fast) | slow | routed logic, flow's extraction | flow |
 
@@ -54,6 +55,16 @@ That run ended with SIGNOFF FAIL for wrap: every specification row that is built
 The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.23 to 1.32 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run compares 350 reference cycles before the step, because at ss_hot the phase is still on the slow tail of the R1 C1 zero after 200 (25.5 ps then). In the earlier run on the schematic core its settled phase sat 15 to 20 ps early at ss_hot, the detector and pump's zero-charge phase with the fitted fb edge, with a two-cycle ripple of about 5 ps; that offset was not read again in this run.
 
 The reference_spur row is not from that CI run. It comes from `signoff sim signoff/wrap.toml pump` at tt, ss_hot and ff_cold on the bench of commit 9d2af7c, with the extracted core. The pump bench runs the core's stair deck for the four bands that band search visits, applies the logic's calibration rule to those curves and gets the codes of the model bench's cold start (band 6, trim 8 at tt, band 2, trim 6 at ss_hot, band 11, trim 11 at ff_cold). The transistor detector, pump, filter and bias then run in lock with the fitted oscillator on the lock band's curve, started at its lock voltage with fb on the reference edge. After 60 reference cycles the phase is steady within 0.6 ps, and the control voltage's ripple over the next 20 whole cycles gives each harmonic's spur as 20 log10(K_vco V_n / (2 n f_ref)), the narrow-band FM sideband. The first harmonic is the largest at every corner, with 0.20 mV of ripple at tt and ss_hot and 0.34 mV at ff_cold, so the row holds the -55 dBc budget with about 19 dB to spare. The ripple comes from the detector and pump without device mismatch or leakage on the control node. A 50 kohm leak planted on the pump output in a copy (about 17 uA) gave -49.9 dBc at tt, and the bench failed that run because its phase was still moving after 60 cycles. The bench takes 3.1 to 3.9 core-minutes a corner, of which the core's stair runs are 1.8 to 2.2.
+
+The static phase error row was run after that CI run, with `signoff sim signoff/wrap.toml pump_mismatch -j 2` at commit 690325c on the schematics, at tt (run folder build/mm_tt2) and at ss_hot and ff_cold (build/mm_corners). Each sample seeds the kit's device mismatch from its own seed, and the 27 seeds that finished in an earlier tt run (build/mm_tt1) repeated there to the last digit. The bench takes fb from the divider's last stage and icp from bias, and finds the phase error of zero net charge at 0.85 V. Its figures are given in the following table.
+
+| Corner | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma | Seeds, least and greatest |
+|---|---|---|---|---|---|
+| tt | -19.1 ps | 6.0 ps | -37.1 ps | -1.1 ps | -30.0 to -6.6 ps |
+| ss_hot | -38.3 ps | 7.2 ps | -59.8 ps | -16.7 ps | -51.7 to -22.9 ps |
+| ff_cold | -18.6 ps | 4.4 ps | -31.7 ps | -5.5 ps | -26.6 to -10.1 ps |
+
+The row is missed at every corner. Most of the mean comes from fb's slow edge, which the detector's input buffers (not built yet) are meant to remove, and the spread alone exceeds the 15 ps budget at tt and ss_hot (doc/failures.rst, static phase error with the divider's fb edge). The same samples put the bias's icp at 80 uA with a sigma of 8.3 uA at tt, which trim absorbs.
 
 The project's own rows guard the blocks that the design reviews named. They are listed in the following table, from the same run; none of these benches holds vco_core except band_overlap_lock.
 
