@@ -541,11 +541,13 @@ def reference_edges(cycles, step_cycle=None, step=0.0):
 
 
 def reference_pwl(edges, vdd):
+    """Reference source with its corners written to 1 fs. Six significant
+    digits would put them on a 10 ps grid past 1 us and jitter the edges."""
     points = ["0 0"]
     for edge in edges:
-        points += [f"{edge - EDGE / 2:.6g} 0", f"{edge + EDGE / 2:.6g} {vdd:g}",
-                   f"{edge + 0.5 / FREF - EDGE / 2:.6g} {vdd:g}",
-                   f"{edge + 0.5 / FREF + EDGE / 2:.6g} 0"]
+        points += [f"{edge - EDGE / 2:.15g} 0", f"{edge + EDGE / 2:.15g} {vdd:g}",
+                   f"{edge + 0.5 / FREF - EDGE / 2:.15g} {vdd:g}",
+                   f"{edge + 0.5 / FREF + EDGE / 2:.15g} 0"]
     return "pwl(" + " ".join(points) + ")"
 
 

@@ -131,17 +131,6 @@ def oscillator_card(row, cin, phase_error):
 # ----------------------------------------------------------------------------
 # Lock run
 # ----------------------------------------------------------------------------
-def reference_pwl(edges, vdd):
-    """Reference source with its corners written to 1 fs. Six significant
-    digits would put them on a 10 ps grid past 1 us and jitter the edges."""
-    points = ["0 0"]
-    for edge in edges:
-        points += [f"{edge - loop.EDGE / 2:.15g} 0", f"{edge + loop.EDGE / 2:.15g} {vdd:g}",
-                   f"{edge + 0.5 / FREF - loop.EDGE / 2:.15g} {vdd:g}",
-                   f"{edge + 0.5 / FREF + loop.EDGE / 2:.15g} 0"]
-    return "pwl(" + " ".join(points) + ")"
-
-
 def lock_deck(header, netlist, top, card, osdi, codes, vlock, vdd, edges, release, stop, data):
     """Transistor detector, pump, filter and bias with the fitted oscillator,
     started at the lock voltage with fb on its reference edge."""
@@ -154,7 +143,7 @@ def lock_deck(header, netlist, top, card, osdi, codes, vlock, vdd, edges, releas
              ] + loop.DRIVER + [
              "Vip   vdd  0 {vdd}",
              "Vbn   vddb 0 {vdd}",
-             "Vref  refs 0 " + reference_pwl(edges, vdd),
+             "Vref  refs 0 " + loop.reference_pwl(edges, vdd),
              "Xref  refs ref vddb 0 drive",
              f"Ven   ens  0 pwl(0 0 {release - loop.EDGE / 2:.6g} 0 "
              f"{release + loop.EDGE / 2:.6g} {vdd:g})",
