@@ -247,7 +247,7 @@ def results(table_path, values_path, config):
                                  f"configuration's {limit_text(spec)!r}")
         figures = values.get(name, [])
         if not figures:
-            if row["Status"] != "not measured" or row["Worst"]:
+            if not row["Status"].startswith("not measured") or row["Worst"]:
                 raise DatasheetError(f"{name}: table.md gives {row['Worst']!r} ({row['Status']}) "
                                      "but values.csv holds no value")
             found.append(Result(spec, None, None, None, "none", row["Status"], row["Limit"],
@@ -264,9 +264,11 @@ def results(table_path, values_path, config):
                                  f"{greatest.text}, worst {worst_value.text} at {worst_value.where}, "
                                  f"table.md {row['Least']}, {row['Greatest']}, {row['Worst']} at "
                                  f"{row['Where']}")
-        if row["Where"] != worst_value.where:
-            worst_value = next(value for value in figures
-                               if value.number == worst_value.number and value.where == row["Where"])
+        # figures are shown as the run's table rounds them
+        least, greatest, worst_value = (
+            Value(name, value.where, row[column], value.number, value.unit, value.netlist)
+            for value, column in ((least, "Least"), (greatest, "Greatest"), (worst_value, "Worst")))
+        worst_value.where = row["Where"]
         found.append(Result(spec, least, greatest, worst_value, source(spec, figures, config),
                             row["Status"], row["Limit"], row["Unit"]))
     return found
@@ -333,13 +335,15 @@ def name_run(run, root):
 
 
 def failed_items(checks):
+    """Check, item, status and text of every item that neither passed nor was not applicable."""
     items = []
     for check, entry in checks.items():
-        if entry.get("status") == "fail":
-            failing = [item for item in entry.get("items", []) if item.get("status") == "fail"]
-            items += [(check, item["name"], item.get("text", "")) for item in failing]
-            if not failing:
-                items.append((check, "", "; ".join(entry.get("notes", []))))
+        if entry.get("status") in ("pass", "n/a"):
+            continue
+        failing = [item for item in entry.get("items", []) if item.get("status") not in ("pass", "n/a")]
+        items += [(check, item["name"], item.get("status", ""), item.get("text", "")) for item in failing]
+        if not failing:
+            items.append((check, "", entry.get("status", ""), "; ".join(entry.get("notes", []))))
     return items
 
 
@@ -554,7 +558,7 @@ def render(run, found, config, root):
                        figure_text(result.worst, result.unit), result.worst.where]
         limit = f"{result.limit} {result.unit}".strip()
         rows.append([f"{spec['name']}: {spec.get('about', '')}", limit, *figures, result.source,
-                     run["commit"] if result.worst else "none", result.status])
+                     run["commit"], result.status])
     lines += ["The rows of the specification and of the project are listed in the following table.", ""]
     lines += table(["Row", "Limit", "Least", "Greatest", "Worst", "Corner", "Source", "Run", "Status"],
                    rows, [30, 10, 8, 8, 8, 8, 10, 7, 11])
@@ -562,20 +566,20 @@ def render(run, found, config, root):
     failed = failed_items(run["checks"])
     if failed:
         keys = [key for _, key, _ in pending]
-        rows = [[check, item or "whole check", text or "failed",
+        rows = [[check, item or "whole check", status or "unknown", text or "no text",
                  "yes" if listed(run["name"], check, item, keys) else "no"]
-                for check, item, text in failed]
-        lines += ["The items that failed in that run are listed in the following table, each with "
-                  "whether signoff/pending lists it.", ""]
-        lines += table(["Check", "Item", "Result", "Pending"], rows, [10, 22, 58, 10])
+                for check, item, status, text in failed]
+        lines += ["The items that failed or could not run in that run are listed in the following "
+                  "table, each with whether signoff/pending lists it.", ""]
+        lines += table(["Check", "Item", "Status", "Result", "Pending"], rows, [9, 18, 8, 55, 10])
     if run["not_run"]:
         lines += [f"The run left out the checks {', '.join(run['not_run'])}.", ""]
 
     lines += heading("7. Plots")
     plots = plot_rows(root)
-    lines += ["The plots below are committed images from earlier runs than the results of section 6, "
-              "each named by the commit that last changed it. A plot of phase noise by source is not "
-              "built yet, because the noise bench is not.", ""]
+    lines += ["The plots below come from their own runs, not from the run of section 6, and each is "
+              "named by the commit that last changed it. A plot of phase noise by source is not built "
+              "yet, because the noise bench is not.", ""]
     for file_name, caption in plots:
         lines += [f".. figure:: plots/{file_name}", "", f"   {caption}", ""]
 

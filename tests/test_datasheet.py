@@ -36,7 +36,7 @@ def value(where, number):
 def test_configuration_holds_the_included_rows_first():
     names = [spec["name"] for spec in config()["spec"]]
     assert names == ["output_low", "output_high", "bandwidth", "lock_typical", "lock_corners",
-                     "jitter", "divider_speed"]
+                     "jitter", "jitter_stretch", "divider_speed"]
 
 
 @pytest.mark.parametrize("bounds, numbers, where", [
@@ -72,9 +72,16 @@ def test_source_follows_bench_and_netlist():
     assert found["divider_speed"].source == "extracted"
 
 
-def test_row_without_value_is_not_measured():
-    jitter = case_results()["jitter"]
-    assert jitter.worst is None and jitter.status == "not measured"
+def test_rows_without_value_are_not_measured():
+    found = case_results()
+    assert found["jitter"].worst is None and found["jitter"].status == "not measured"
+    assert found["jitter_stretch"].worst is None
+
+
+def test_figures_are_shown_as_the_run_rounds_them():
+    high = case_results()["output_high"]
+    assert high.worst.number == pytest.approx(3.33004511)
+    assert high.worst.text == "3.33"
 
 
 # ----------------------------------------------------------------------------
@@ -106,11 +113,13 @@ def test_altered_values_fail(tmp_path, old, new, message):
 @pytest.mark.parametrize("old, new, message", [
     ("| 3.02 | GHz | ff_cold |", "| 3.02 | GHz | tt |", "values.csv gives"),
     ("| at most 3.12 |", "| at most 3.2 |", "limit"),
-    ("|  | ps |  |  |  | not measured |", "| 1.1 | ps | tt | 1.1 | 1.1 | met |", "holds no value"),
+    ("at most 1.5 |  | ps |  |  |  | not measured |", "at most 1.5 | 1.1 | ps | tt | 1.1 | 1.1 | met |",
+     "holds no value"),
     ("| Integrated jitter (test) |", "| Jitter (test) |", "matches no row"),
-    ("| Highest input frequency of the first stage (test) | at least 3.6 | 4.95 | GHz | ss_hot | 4.95 | 7.1 | met |\n",
+    ("| Highest input frequency of the first stage (test) | at least 3.6 | 4.95 | GHz | ss_hot | 4.95 | 7.1 "
+     "| met on the schematic |\n",
      "", "missing from the run's table: divider_speed"),
-    ("| 2.692 | 3.02 | met |", "| 2.692 | met |", "unreadable row"),
+    ("| 2.692 | 3.02 | met", "| 2.692 | met", "unreadable row"),
 ])
 def test_altered_table_fails(tmp_path, old, new, message):
     text = (CASES / "datasheet_table.md").read_text()
@@ -194,8 +203,11 @@ def make_run(root, verdict="FAIL"):
     shutil.copy(CASES / "datasheet_values.csv", run / "spec" / "values.csv")
     inputs = {"circuits/cp.sp": hashlib.sha256(b"* cp\n").hexdigest(), "build/layout/vco_core.gds": "0" * 64}
     report = {"name": "wrap", "verdict": verdict, "not_run": [], "inputs": inputs,
-              "checks": {"faults": {"status": "fail", "items": [
-                  {"name": "rrep_half_length", "status": "fail", "text": "not caught at ff_cold"}]}}}
+              "checks": {"spec": {"status": "error", "items": [
+                             {"name": "output_low", "status": "pass", "text": "3.02 GHz"},
+                             {"name": "jitter", "status": "error", "text": "no [[bench]] named noise"}]},
+                         "faults": {"status": "fail", "items": [
+                             {"name": "rrep_half_length", "status": "fail", "text": "not caught at ff_cold"}]}}}
     (run / "report.json").write_text(json.dumps(report))
     (run / ".signoff").touch()
     os.utime(run / ".signoff", (1797764400, 1797764400))          # 2026-12-20 11:00 UTC
@@ -241,11 +253,16 @@ def test_datasheet_names_its_run_and_every_row(tmp_path, monkeypatch):
     for number, title in enumerate(["Description", "Block diagram", "Ports", "Registers",
                                     "Operating conditions", "Results", "Plots", "Open items"], start=1):
         assert f"\n{number}. {title}\n" in text
-    assert "SIGNOFF FAIL" in text and "not caught at ff_cold" in text
+    assert "SIGNOFF FAIL" in text
+    failed = text.split("   * - Check\n")[1].split("\n\n")[0]
+    assert failed.count("   * - ") == 2
+    assert "   * - spec\n     - jitter\n     - error\n     - no [[bench]] named noise\n     - yes" in failed
+    assert "   * - faults\n     - rrep_half_length\n     - fail\n     - not caught at ff_cold\n     - no" in failed
     rows = text.split("   * - output_low: ")[1]
     assert rows.split("\n     - ")[1:8] == ["at most 3.12 GHz", "2.692 GHz", "3.02 GHz", "3.02 GHz",
                                             "ff_cold", "schematic, vco_core extracted", named["commit"]]
     assert "   * - jitter: Integrated jitter (test)\n     - at most 1.5 ps\n     - not measured" in text
+    assert "     - not measured (stretch)" in text
     assert "make_targets" in text
 
 

@@ -65,3 +65,11 @@ figure = "noise.jitter_rms_ps"
 max    = 1.5
 unit   = "ps"
 about  = "Integrated jitter (test)"
+
+[[spec]]
+name    = "jitter_stretch"
+figure  = "noise.jitter_rms_ps"
+max     = 1.2
+unit    = "ps"
+stretch = true
+about   = "Integrated jitter, stretch goal (test)"
