@@ -147,8 +147,9 @@ The other targets are listed in the following table.
 | `make layout` | draws vco_core, extracts it and prints its wiring capacitance and each band's shift from schematic to extraction at tt |
 | `make plots` | doc/plots/ from the last tt runs, and the layout plot from the drawn core |
 | `make flow` | the OpenROAD flow of wrap_ctrl on sky130hd at the slow and fast corners in build/flow/run, then its violations, worst slacks and power |
+| `make datasheet` | doc/datasheet.rst from the last whole run of `signoff run signoff/wrap.toml` in build/signoff/wrap (spec/table.md, spec/values.csv and report.json), named by its commit. Without that run it stops and names the missing file, and does not start the run, which takes about an hour. |
 
-The logic's own runs are `python3 benches/logic.py` (the logic bench around the model) and the pytest files tests/test_rtl_*.py (reset test, sequence bench in Icarus and Verilator, synthesis in yosys). The targets noise and datasheet are not built yet and fail when called.
+The logic's own runs are `python3 benches/logic.py` (the logic bench around the model) and the pytest files tests/test_rtl_*.py (reset test, sequence bench in Icarus and Verilator, synthesis in yosys). The target noise is not built yet and fails when called.
 
 The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice 45, OpenVAF, Icarus Verilog, Verilator, yosys, Magic, Netgen, KLayout and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
@@ -166,5 +167,5 @@ The project is arranged in the following folders.
 | benches/ | ngspice decks and command benches of the blocks, most of them run by signoff |
 | signoff/ | the configurations of WRAP and of the drawn core, the locked limits and the pending list |
 | tests/ | pytest, with cases/ (inputs written here) and faults/ (planted bugs) |
-| doc/ | design review, wrap_ctrl datasheet, failure notes, crossing results and plots |
+| doc/ | design review, wrap_ctrl datasheet, failure notes, crossing results and plots, and datasheet.rst once `make datasheet` has written it |
 | .ci/ | the CI script, run |
