@@ -70,10 +70,11 @@ module wrap_seq #(
     localparam logic [3:0] CENTRE_TAP   = 4'd7;
     localparam int         WIDE         = COUNT_BITS + 6;
 
-    // The count reaches the sequencer three edges after fb, so the first lock
-    // window opens four cycles after div32 is released, once fb has run
-    // through the synchroniser. An earlier start would count three edges short.
-    localparam int         FIRST_WINDOW = 4;
+    // The count reaches the window arithmetic four edges after fb, three
+    // through the synchroniser and one in count_late, so the first lock window
+    // opens five cycles after div32 is released. An earlier start would count
+    // short.
+    localparam int         FIRST_WINDOW = 5;
 
     typedef logic signed [WIDE-1:0] wide_t;
 
@@ -103,29 +104,41 @@ module wrap_seq #(
 
     state_t                 state;
     logic                   measuring;
+    logic                   step_done;
     logic [15:0]            elapsed;
+    logic [COUNT_BITS-1:0]  count_late;
     logic [COUNT_BITS-1:0]  start_count;
-    logic [COUNT_BITS-1:0]  count_low;
+    logic [COUNT_BITS-1:0]  counted;
     logic [COUNT_BITS-1:0]  count_high;
     logic [3:0]             mask;
     logic [3:0]             index;
+    logic [3:0]             error_code;
     logic [3:0]             best_code;
     wide_t                  best_error;
+    wide_t                  error;
+    wide_t                  faster_gap;
     wide_t                  residual;
     wide_t                  coarse_diff;
     wide_t                  trim_diff;
     wide_t                  product;
+    logic                   both_slow;
+    logic                   both_fast;
+    logic                   bad_step;
+    logic                   over;
+    logic                   reject;
     logic [15:0]            streak;
 
     // ------------------------------------------------------------------------
     // Window arithmetic
     // ------------------------------------------------------------------------
-    logic [COUNT_BITS-1:0] counted;
+    // Every decision reads registers alone, so that no cycle holds more than
+    // one carry chain. counted is registered on every edge, and start_count
+    // takes the count one edge late to match, so a window of W cycles still
+    // ends on the edge that step_done marks.
     logic [15:0]           window, length;
-    logic                  step_done, keep_trial;
-    wide_t                 target, result, low, high, step, lock_error;
+    logic                  step_next, keep_trial;
+    wide_t                 target, result, high, lock_error;
 
-    assign counted = count - start_count;
     assign window  = state == TRIM_UP || state == TRIM_DOWN ? trim_window : search_window;
 
     // Lengths are read from the registers while they run, so that a bench can
@@ -139,56 +152,64 @@ module wrap_seq #(
             default:    length = measuring ? window : 16'(SETTLE);
         endcase
 
-    assign step_done  = {1'b0, elapsed} + 17'd1 >= {1'b0, length};
+    // step_done is the compare of the cycle before, one ahead. Every step
+    // clears it as it starts, so a length below 2 runs for 2 cycles.
+    assign step_next  = {1'b0, elapsed} + 17'd2 >= {1'b0, length};
     assign target     = wide_t'(search_window);
     assign result     = wide_t'(counted);
-    assign low        = wide_t'(count_low);
     assign high       = wide_t'(count_high);
-    assign step       = low - high;
     assign lock_error = result - target;
     assign keep_trial = result >= target;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            count_late <= '0;
+            counted    <= '0;
+        end else begin
+            count_late <= count;
+            counted    <= count - start_count;
+        end
 
     // ------------------------------------------------------------------------
     // Neighbour decision
     // ------------------------------------------------------------------------
+    // faster_gap is target - count(b) and residual target - count(b + 1), so
+    // the band step is residual - faster_gap. DECIDE takes four cycles:
+    //   0  product takes the step, both_slow and both_fast the branch
+    //   1  bad_step, and product scaled by SHARE or REST
+    //   2  over, the comparison of the branch
+    //   3  band and residual, or the failure
     localparam wide_t SHARE = wide_t'(NEIGHBOUR_NUM);
     localparam wide_t REST  = wide_t'(NEIGHBOUR_DEN - NEIGHBOUR_NUM);
     localparam wide_t WHOLE = wide_t'(NEIGHBOUR_DEN);
 
-    logic       band_fail;
-    logic [3:0] band_pick;
-    wide_t      band_residual;
+    wide_t share_gap, share_sum;
 
-    always_comb begin
-        band_fail = 1'b0;
-        band_pick = band - 4'd1;
-        if (step <= 0 || step > target >>> STEP_LIMIT_SHIFT)
-            band_fail = 1'b1;
-        else if (low < target)
-            band_fail = WHOLE * (target - low) > SHARE * step;
-        else if (high >= target) begin
-            band_pick = band;
-            band_fail = WHOLE * (high - target) > REST * step;
-        end else if (WHOLE * (target - high) <= SHARE * step)
-            band_pick = band;
-        band_residual = target - (band_pick == band ? high : low);
-    end
+    assign share_gap = WHOLE * (both_slow ? faster_gap : residual);
+    assign share_sum = both_fast ? share_gap + product : share_gap - product;
 
     // ------------------------------------------------------------------------
     // Nearest tap and trim code
     // ------------------------------------------------------------------------
     // product steps through (code - 7) x coarse_diff for the taps and
     // level(code) x trim_diff for the trim codes, one code a cycle, because
-    // level runs 8 to 15 and then 16 to 30 in steps of 2.
+    // level runs 8 to 15 and then 16 to 30 in steps of 2. PREDICT and SELECT
+    // run as a pipeline over 20 cycles of elapsed:
+    //   0      product takes code 0
+    //   1-16   error of code index, product steps on
+    //   2-17   best_code and best_error take error_code if nearer
+    //   18     reject, the range check of the nearest code
+    //   19     tap or trim, or the failure
     localparam wide_t SPAN_TAPS = wide_t'(2 * OFFSET_TAPS);
 
-    wide_t candidate, candidate_error, product_step;
+    wide_t minuend, subtrahend, ahead, behind, product_step;
 
-    assign candidate       = state == PREDICT ? SPAN_TAPS * residual - product
-                                              : product - wide_t'(trim_target);
-    assign candidate_error = candidate < 0 ? -candidate : candidate;
-    assign product_step    = state == PREDICT ? coarse_diff
-                                              : index[3] ? trim_diff <<< 1 : trim_diff;
+    assign minuend      = state == PREDICT ? SPAN_TAPS * residual : product;
+    assign subtrahend   = state == PREDICT ? product : wide_t'(trim_target);
+    assign ahead        = minuend - subtrahend;
+    assign behind       = subtrahend - minuend;
+    assign product_step = state == PREDICT ? coarse_diff
+                                           : index[3] ? trim_diff <<< 1 : trim_diff;
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -197,18 +218,26 @@ module wrap_seq #(
         if (!rst_n) begin
             state       <= START;
             measuring   <= 1'b0;
+            step_done   <= 1'b0;
             elapsed     <= '0;
             start_count <= '0;
-            count_low   <= '0;
             count_high  <= '0;
             mask        <= '0;
             index       <= '0;
+            error_code  <= '0;
             best_code   <= '0;
             best_error  <= '0;
+            error       <= '0;
+            faster_gap  <= '0;
             residual    <= '0;
             coarse_diff <= '0;
             trim_diff   <= '0;
             product     <= '0;
+            both_slow   <= 1'b0;
+            both_fast   <= 1'b0;
+            bad_step    <= 1'b0;
+            over        <= 1'b0;
+            reject      <= 1'b0;
             streak      <= '0;
             band        <= '0;
             trim        <= '0;
@@ -251,6 +280,7 @@ module wrap_seq #(
         end else begin
             if (elapsed != 16'hffff)
                 elapsed <= elapsed + 1'b1;
+            step_done <= step_next;
 
             case (state)
                 // --------------------------------------------------------
@@ -262,7 +292,7 @@ module wrap_seq #(
                 BIAS_WAIT:
                     if (step_done) begin
                         state     <= OSC_START;
-                        elapsed   <= '0;
+                        restart();
                         en_vco    <= 1'b1;
                         en_buf    <= 1'b1;
                         force_tap <= 1'b1;
@@ -272,7 +302,7 @@ module wrap_seq #(
                 OSC_START:
                     if (step_done) begin
                         state   <= SEARCH;
-                        elapsed <= '0;
+                        restart();
                         div_rst <= 1'b0;
                         band    <= 4'b1000;
                         mask    <= 4'b1000;
@@ -284,36 +314,67 @@ module wrap_seq #(
                 SEARCH, PAIR_LOW, PAIR_HIGH, COARSE_UP, COARSE_DOWN, TRIM_UP, TRIM_DOWN:
                     if (step_done && !measuring) begin
                         measuring   <= 1'b1;
-                        start_count <= count;
-                        elapsed     <= '0;
+                        start_count <= count_late;
+                        restart();
                     end else if (step_done) begin
                         measuring <= 1'b0;
-                        elapsed   <= '0;
+                        restart();
                         measured();
                     end
 
                 DECIDE:
-                    if (band_fail)
-                        fail();
-                    else begin
-                        state    <= COARSE_UP;
-                        band     <= band_pick;
-                        residual <= band_residual;
-                        elapsed  <= '0;
-                        offp     <= 1'b1;
-                    end
+                    case (elapsed)
+                        16'd0: begin
+                            product   <= residual - faster_gap;
+                            both_slow <= faster_gap > 0;
+                            both_fast <= faster_gap <= 0 && residual <= 0;
+                        end
+                        16'd1: begin
+                            bad_step <= (product <= 0 || product > target >>> STEP_LIMIT_SHIFT);
+                            product  <= both_fast ? REST * product : SHARE * product;
+                        end
+                        16'd2:
+                            over <= both_fast ? share_sum < 0 : share_sum > 0;
+                        default:
+                            if (bad_step || (both_slow || both_fast) && over)
+                                fail();
+                            else begin
+                                // keep the faster band b and its residual
+                                if (both_slow || !both_fast && over) begin
+                                    band     <= band - 4'd1;
+                                    residual <= faster_gap;
+                                end
+                                state <= COARSE_UP;
+                                restart();
+                                offp  <= 1'b1;
+                            end
+                    endcase
 
                 // --------------------------------------------------------
                 // Nearest-code searches
                 // --------------------------------------------------------
                 PREDICT, SELECT: begin
-                    if (index == 4'd0 || candidate_error < best_error) begin
-                        best_code  <= index;
-                        best_error <= candidate_error;
+                    if (elapsed == 16'd0) begin
+                        product <= state == PREDICT ? coarse_diff - (coarse_diff <<< 3)
+                                                    : trim_diff <<< 3;
+                        index   <= '0;
                     end
-                    index   <= index + 1'b1;
-                    product <= product + product_step;
-                    if (index == 4'd15)
+                    if (elapsed >= 16'd1 && elapsed <= 16'd16) begin
+                        error      <= ahead < 0 ? behind : ahead;
+                        error_code <= index;
+                        product    <= product + product_step;
+                        index      <= index + 1'b1;
+                    end
+                    if (elapsed >= 16'd2 && elapsed <= 16'd17
+                            && (elapsed == 16'd2 || error < best_error)) begin
+                        best_code  <= error_code;
+                        best_error <= error;
+                    end
+                    if (elapsed == 16'd18)
+                        reject <= state == PREDICT
+                                  ? (coarse_diff <= 0 || 2 * best_error > coarse_diff)
+                                  : (trim_diff <= 0 || 16 * best_error > wide_t'(trim_target));
+                    if (elapsed == 16'd19)
                         searched();
                 end
 
@@ -323,7 +384,7 @@ module wrap_seq #(
                 CLOSE_FORCE:
                     if (step_done) begin
                         state     <= CLOSE_PUMP;
-                        elapsed   <= '0;
+                        restart();
                         force_tap <= 1'b0;
                         en_cp     <= 1'b1;
                     end
@@ -336,8 +397,8 @@ module wrap_seq #(
                     hold <= 1'b0;
                     if (step_done) begin
                         measuring   <= 1'b1;
-                        start_count <= count;
-                        elapsed     <= '0;
+                        start_count <= count_late;
+                        restart();
                     end
                     if (step_done && measuring) begin
                         if (lock_error >= -1 && lock_error <= 1) begin
@@ -378,7 +439,7 @@ module wrap_seq #(
                         parked <= 1'b0;
                         if (cal_valid) begin
                             state   <= WAKE_PUMP;
-                            elapsed <= '0;
+                            restart();
                             en_bias <= 1'b1;
                             en_vco  <= 1'b1;
                             en_buf  <= 1'b1;
@@ -396,10 +457,15 @@ module wrap_seq #(
     // ------------------------------------------------------------------------
     // Steps
     // ------------------------------------------------------------------------
+    task automatic restart();
+        elapsed   <= '0;
+        step_done <= 1'b0;
+    endtask
+
     task automatic start_calibration();
         state     <= BIAS_WAIT;
         measuring <= 1'b0;
-        elapsed   <= '0;
+        restart();
         tap       <= CENTRE_TAP;
         force_tap <= 1'b0;
         offp      <= 1'b0;
@@ -420,7 +486,7 @@ module wrap_seq #(
     task automatic close_loop();
         state     <= CLOSE_FORCE;
         measuring <= 1'b0;
-        elapsed   <= '0;
+        restart();
         force_tap <= 1'b1;
         offp      <= 1'b0;
         offn      <= 1'b0;
@@ -439,7 +505,7 @@ module wrap_seq #(
     task automatic start_tracking();
         state     <= TRACK;
         measuring <= 1'b0;
-        elapsed   <= '0;
+        restart();
         div_rst   <= 1'b0;
         en_pfd    <= 1'b1;
         streak    <= '0;
@@ -471,14 +537,14 @@ module wrap_seq #(
                 end
 
             PAIR_LOW: begin
-                state     <= PAIR_HIGH;
-                count_low <= counted;
-                band      <= band + 1'b1;
+                state      <= PAIR_HIGH;
+                faster_gap <= target - result;
+                band       <= band + 1'b1;
             end
 
             PAIR_HIGH: begin
-                state      <= DECIDE;
-                count_high <= counted;
+                state    <= DECIDE;
+                residual <= target - result;
             end
 
             COARSE_UP: begin
@@ -491,9 +557,7 @@ module wrap_seq #(
             COARSE_DOWN: begin
                 state       <= PREDICT;
                 coarse_diff <= high - result;
-                product     <= 7 * (result - high);
                 offn        <= 1'b0;
-                index       <= '0;
             end
 
             TRIM_UP: begin
@@ -506,41 +570,27 @@ module wrap_seq #(
             TRIM_DOWN: begin
                 state     <= SELECT;
                 trim_diff <= high - result;
-                product   <= (high - result) <<< 3;
                 offn      <= 1'b0;
-                index     <= '0;
             end
 
             default: fail();
         endcase
     endtask
 
-    // The last candidate is compared here as well, because best_error only
-    // takes it on this edge.
+    // The lock tap must lie inside the ladder, and the nearest trim code within
+    // half a trim step of the target.
     task automatic searched();
-        logic [3:0] code;
-        wide_t      error;
-        code  = candidate_error < best_error ? index : best_code;
-        error = candidate_error < best_error ? candidate_error : best_error;
-        if (state == PREDICT) begin
-            // the lock tap must lie inside the ladder
-            if (coarse_diff <= 0 || 2 * error > coarse_diff)
-                fail();
-            else begin
-                state   <= TRIM_UP;
-                tap     <= code;
-                elapsed <= '0;
-                offp    <= 1'b1;
-            end
+        if (reject)
+            fail();
+        else if (state == PREDICT) begin
+            state <= TRIM_UP;
+            tap   <= best_code;
+            restart();
+            offp  <= 1'b1;
         end else begin
-            // the nearest code must lie within half a trim step of the target
-            if (trim_diff <= 0 || 16 * error > wide_t'(trim_target))
-                fail();
-            else begin
-                trim      <= code;
-                cal_valid <= 1'b1;
-                close_loop();
-            end
+            trim      <= best_code;
+            cal_valid <= 1'b1;
+            close_loop();
         end
     endtask
 

@@ -22,7 +22,7 @@ module ctrl_tb;
     localparam real BAND_STEP = 38e6;
     localparam real SHARE     = 3.0 / 8.0;
     localparam int  SETTLE    = 256;
-    localparam int  FIRST     = 4;
+    localparam int  FIRST     = 5;
 
     logic        ref_clk = 1'b0, fb = 1'b0, rst_n = 1'b1, standby = 1'b0;
     logic        reg_we = 1'b0;
