@@ -34,6 +34,9 @@ TRIM_TARGET   = round(logic.register_default("trim_target") * TRIM_WINDOW
 LOCK_WINDOWS  = 4
 SETTLE        = 256
 WAKE_MIN      = 16
+DECIDE        = 4            # cycles of the neighbour decision
+NEAREST       = 20           # cycles of each nearest-code search
+FIRST_WINDOW  = 5            # cycles from the divider's release to the first lock window
 RESET_CYCLES  = 3
 FIRST_WRITE   = RESET_CYCLES + 3
 STANDBY_SPAN  = 300
@@ -80,15 +83,15 @@ def steps():
     lengths = ([("vvar wait", VVAR_WAIT), ("oscillator start", SETTLE)]
                + [(f"search {mask}", SETTLE + SEARCH_WINDOW) for mask in (8, 4, 2, 1)]
                + [("pair low", SETTLE + SEARCH_WINDOW), ("pair high", SETTLE + SEARCH_WINDOW),
-                  ("decide", 1), ("coarse up", SETTLE + SEARCH_WINDOW),
-                  ("coarse down", SETTLE + SEARCH_WINDOW), ("predict", 16),
+                  ("decide", DECIDE), ("coarse up", SETTLE + SEARCH_WINDOW),
+                  ("coarse down", SETTLE + SEARCH_WINDOW), ("predict", NEAREST),
                   ("trim up", SETTLE + TRIM_WINDOW), ("trim down", SETTLE + TRIM_WINDOW),
-                  ("select", 16), ("closure", SETTLE), ("pump start", PUMP_WAIT)])
+                  ("select", NEAREST), ("closure", SETTLE), ("pump start", PUMP_WAIT)])
     table, start = [], RESET_CYCLES + 2
     for name, length in lengths:
         table.append((name, start, length))
         start += length
-    table.append(("lock", start, (LOCK_WINDOWS + 1) * SEARCH_WINDOW + 4))
+    table.append(("lock", start, (LOCK_WINDOWS + 1) * SEARCH_WINDOW + FIRST_WINDOW))
     return table
 
 
@@ -284,7 +287,8 @@ def calibrate_case(name, fit, workdir, build, region=None, target=TRIM_TARGET):
     locked = first(run.rises("lock"))
     pfd = first(run.rises("en_pfd"))
     check(locked is not None and pfd is not None and
-          locked - pfd <= 4 + LOCK_TIMEOUT * SEARCH_WINDOW, "no lock after the detector's enable")
+          locked - pfd <= FIRST_WINDOW + LOCK_TIMEOUT * SEARCH_WINDOW,
+          "no lock after the detector's enable")
     check_calibrated(check, run, result)
     return check, result
 

@@ -68,7 +68,8 @@ def test_step_table_follows_the_sequencer():
     assert table["search 8"][0] == 5 + module.VVAR_WAIT + module.SETTLE
     assert table["pair low"][0] == table["search 8"][0] + 4 * search
     trim = module.SETTLE + module.TRIM_WINDOW
-    assert table["closure"][0] == table["trim up"][0] + 2 * trim + 16
+    assert table["closure"][0] == table["trim up"][0] + 2 * trim + 20
+    assert table["coarse up"][0] == table["pair low"][0] + 2 * search + 4
 
 
 def test_trim_target_scales_with_the_window():
