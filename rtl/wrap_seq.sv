@@ -109,7 +109,6 @@ module wrap_seq #(
     logic [COUNT_BITS-1:0]  count_late;
     logic [COUNT_BITS-1:0]  start_count;
     logic [COUNT_BITS-1:0]  counted;
-    logic [COUNT_BITS-1:0]  count_high;
     logic [3:0]             mask;
     logic [3:0]             index;
     logic [3:0]             error_code;
@@ -121,6 +120,8 @@ module wrap_seq #(
     wide_t                  coarse_diff;
     wide_t                  trim_diff;
     wide_t                  product;
+    wide_t                  increment;
+    wide_t                  aim;
     logic                   both_slow;
     logic                   both_fast;
     logic                   bad_step;
@@ -137,7 +138,7 @@ module wrap_seq #(
     // ends on the edge that step_done marks.
     logic [15:0]           window, length;
     logic                  step_next, keep_trial;
-    wide_t                 target, result, high, lock_error;
+    wide_t                 target, result, lock_error;
 
     assign window  = state == TRIM_UP || state == TRIM_DOWN ? trim_window : search_window;
 
@@ -157,7 +158,6 @@ module wrap_seq #(
     assign step_next  = {1'b0, elapsed} + 17'd2 >= {1'b0, length};
     assign target     = wide_t'(search_window);
     assign result     = wide_t'(counted);
-    assign high       = wide_t'(count_high);
     assign lock_error = result - target;
     assign keep_trial = result >= target;
 
@@ -195,21 +195,17 @@ module wrap_seq #(
     // level(code) x trim_diff for the trim codes, one code a cycle, because
     // level runs 8 to 15 and then 16 to 30 in steps of 2. PREDICT and SELECT
     // run as a pipeline over 20 cycles of elapsed:
-    //   0      product takes code 0
+    //   0      product takes code 0, increment its first step, aim the target
     //   1-16   error of code index, product steps on
     //   2-17   best_code and best_error take error_code if nearer
     //   18     reject, the range check of the nearest code
     //   19     tap or trim, or the failure
     localparam wide_t SPAN_TAPS = wide_t'(2 * OFFSET_TAPS);
 
-    wide_t minuend, subtrahend, ahead, behind, product_step;
+    wide_t ahead, behind;
 
-    assign minuend      = state == PREDICT ? SPAN_TAPS * residual : product;
-    assign subtrahend   = state == PREDICT ? product : wide_t'(trim_target);
-    assign ahead        = minuend - subtrahend;
-    assign behind       = subtrahend - minuend;
-    assign product_step = state == PREDICT ? coarse_diff
-                                           : index[3] ? trim_diff <<< 1 : trim_diff;
+    assign ahead  = product - aim;
+    assign behind = aim - product;
 
     // ------------------------------------------------------------------------
     // Sequencer
@@ -221,7 +217,6 @@ module wrap_seq #(
             step_done   <= 1'b0;
             elapsed     <= '0;
             start_count <= '0;
-            count_high  <= '0;
             mask        <= '0;
             index       <= '0;
             error_code  <= '0;
@@ -233,6 +228,8 @@ module wrap_seq #(
             coarse_diff <= '0;
             trim_diff   <= '0;
             product     <= '0;
+            increment   <= '0;
+            aim         <= '0;
             both_slow   <= 1'b0;
             both_fast   <= 1'b0;
             bad_step    <= 1'b0;
@@ -355,15 +352,20 @@ module wrap_seq #(
                 // --------------------------------------------------------
                 PREDICT, SELECT: begin
                     if (elapsed == 16'd0) begin
-                        product <= state == PREDICT ? coarse_diff - (coarse_diff <<< 3)
-                                                    : trim_diff <<< 3;
-                        index   <= '0;
+                        product   <= state == PREDICT ? coarse_diff - (coarse_diff <<< 3)
+                                                      : trim_diff <<< 3;
+                        increment <= state == PREDICT ? coarse_diff : trim_diff;
+                        aim       <= state == PREDICT ? SPAN_TAPS * residual
+                                                      : wide_t'(trim_target);
+                        index     <= '0;
                     end
                     if (elapsed >= 16'd1 && elapsed <= 16'd16) begin
                         error      <= ahead < 0 ? behind : ahead;
                         error_code <= index;
-                        product    <= product + product_step;
+                        product    <= product + increment;
                         index      <= index + 1'b1;
+                        if (state == SELECT && index == 4'd7)
+                            increment <= trim_diff <<< 1;
                     end
                     if (elapsed >= 16'd2 && elapsed <= 16'd17
                             && (elapsed == 16'd2 || error < best_error)) begin
@@ -547,29 +549,30 @@ module wrap_seq #(
                 residual <= target - result;
             end
 
+            // the up count waits in the difference register
             COARSE_UP: begin
-                state      <= COARSE_DOWN;
-                count_high <= counted;
+                state       <= COARSE_DOWN;
+                coarse_diff <= result;
                 offp       <= 1'b0;
                 offn       <= 1'b1;
             end
 
             COARSE_DOWN: begin
                 state       <= PREDICT;
-                coarse_diff <= high - result;
+                coarse_diff <= coarse_diff - result;
                 offn        <= 1'b0;
             end
 
             TRIM_UP: begin
-                state      <= TRIM_DOWN;
-                count_high <= counted;
+                state     <= TRIM_DOWN;
+                trim_diff <= result;
                 offp       <= 1'b0;
                 offn       <= 1'b1;
             end
 
             TRIM_DOWN: begin
                 state     <= SELECT;
-                trim_diff <= high - result;
+                trim_diff <= trim_diff - result;
                 offn      <= 1'b0;
             end
 
