@@ -1992,7 +1992,9 @@ Cause
    short and the first window always failed.
 
 Fix
-   The first lock window opens four cycles after release.
+   The first lock window opens four cycles after release. It opens five
+   since the sequencer registers the window difference (sequencer arithmetic
+   at the slow corner, below).
 
 Multipliers in the trim searches
 --------------------------------
@@ -2064,5 +2066,17 @@ Cause
    netlist meets setup by 0.59 ns.
 
 Fix
-   Not built. The neighbour decision and the window compare must each be
-   split over two cycles with registers halfway. flow_setup stays pending.
+   Every decision of the sequencer now reads registers alone. step_done is
+   compared one cycle ahead and registered, the window difference is
+   registered on every edge with the start count taken one edge late, the
+   neighbour decision runs over four cycles and the tap and trim searches as
+   a 20-cycle pipeline with their fixed term and step in registers. The rules
+   are unchanged. A first split that still let the state select the search
+   operands in front of the adders had 0.06 ns left after global routing, so
+   that run was stopped. The flow bench at commit bd7bb2c then gave 0.747 ns
+   of setup slack at the slow corner (4.472 at fast), 0.194 ns of hold slack
+   and no violation, with 580 flip-flops against 471 and 271 repair buffers
+   against 1608. Lock now comes one cycle later, and calibration 11 cycles
+   later, than before. On the same commit the logic bench passed all 29
+   cases, and the model bench at tt still calibrated to band 6, trim 8 and
+   tap 7 with 2.037 MHz of bandwidth and 64.0 deg of phase margin.

@@ -30,11 +30,11 @@ wrap_ctrl is the synthesisable SystemVerilog logic that starts WRAP, calibrates 
 
 The logic has three clock domains. The free 100 MHz reference clocks only the reset synchroniser, the two-flop wake synchroniser on standby and the enable of one kit clock gate (sky130_fd_sc_hd__dlclkp_1). The gate's output is the logic's own clock and also the detector's reference ref_pfd, so standby stops both at one cell. The registers, the sequencer and the count synchroniser run on the gated clock. The fb counter runs on fb.
 
-Three signals cross between domains and no others do. rst_n is asserted at once and released through two flops of the free reference. standby passes two flops of the free reference, and the gate opens again as soon as the synchronised request falls. The fb count is an 18-bit Gray code that changes by one bit an edge, so it is sampled through a two-flop synchroniser at any time and decoded to binary in the logic's domain. A window count is the difference between the decoded values sampled at the window's two ends, which carry the same three-cycle delay. The fb counter's reset is released while div32 holds fb still, because div_rst resets high.
+Three signals cross between domains and no others do. rst_n is asserted at once and released through two flops of the free reference. standby passes two flops of the free reference, and the gate opens again as soon as the synchronised request falls. The fb count is an 18-bit Gray code that changes by one bit an edge, so it is sampled through a two-flop synchroniser at any time and decoded to binary in the logic's domain. A window count is the difference between the decoded values sampled at the window's two ends, which carry the same delay of four cycles, three in the synchroniser and decoder and one in the sequencer. The fb counter's reset is released while div32 holds fb still, because div_rst resets high.
 
-Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. Apart from ref_pfd, which is the gated reference itself, no path runs from an input port to an output port, because in d_cosim an output that followed an input at once (reg_rdata from reg_addr in the first cut) made ngspice drop register writes. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier.
+Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. Apart from ref_pfd, which is the gated reference itself, no path runs from an input port to an output port, because in d_cosim an output that followed an input at once (reg_rdata from reg_addr in the first cut) made ngspice drop register writes. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier. Every decision of the sequencer reads registers alone, with about one adder or comparison between two flip-flops, so that the logic meets a 10 ns cycle at the slow corner (section 8). The window difference is registered on every edge, the end of each wait is compared one cycle ahead, and the neighbour decision and the two searches are pipelined over a few cycles.
 
-Generic synthesis in yosys 0.69 (read_slang and synth, the gate as a black box, no Liberty) gave 455 flip-flops, one clock gate and no latch. tests/test_rtl_synth.py repeats that run.
+Generic synthesis in yosys 0.69 (read_slang and synth, the gate as a black box, no Liberty) gave 580 flip-flops, one clock gate and no latch. tests/test_rtl_synth.py repeats that run.
 
 2. Ports
 ========
@@ -144,7 +144,7 @@ The registers are listed in the following table. Reset sets every register to it
      - read only
      - [0] cal_valid, [1] cal_fail, [2] lock, [3] loss, [7:4] band, [11:8] trim, [15:12] tap as driven
 
-Other addresses read 0 and ignore writes. A window or wait of 0 lasts one cycle.
+Other addresses read 0 and ignore writes. A window or wait of 0 or 1 lasts two cycles.
 
 4. Start-up and calibration
 ===========================
@@ -168,20 +168,20 @@ After reset, after recal and after a wake with cal_valid clear the sequencer run
      - one count a step at bands 8, then 4 or 12, down to the last bit
      - 4 x (settle + search_window)
    * - Neighbours
-     - counts of bands b and b + 1
-     - 2 x (settle + search_window)
+     - counts of bands b and b + 1, then the decision
+     - 2 x (settle + search_window) + 4 cycles
    * - Coarse trim
      - tap 7 with offp, then with offn
      - 2 x (settle + search_window)
    * - Tap prediction
      - tap moved to the predicted lock tap
-     - 16 cycles
+     - 20 cycles
    * - Fine trim
      - that tap with offp, then with offn
      - 2 x (settle + trim_window)
    * - Trim selection
      - trim set, cal_valid set
-     - 16 cycles
+     - 20 cycles
    * - Closure
      - force_tap alone on the final tap, div_rst high
      - settle
@@ -228,7 +228,7 @@ I_ref is a copy of the pump's unit current and R_rep is a res_high_po replica of
 
 After trim the force moves to the final tap alone and settles, then the force is released and the pump enabled on one edge, with the detector off and div32 in reset. pump_wait cycles later div32 is released and the detector enabled on the same reference edge, so the first fb edge comes 32 oscillator cycles after the release.
 
-Lock detection counts over search_window windows against the reference count. The first window opens four cycles after the release, once fb has passed the synchroniser, because an earlier start counts three edges short. A window within one count (1.5625 MHz at 2048 cycles) adds to a run, and lock is reported after lock_windows windows in a row. An error of 2 counts or more ends the run, and while lock is reported it clears lock and sets loss. loss stays set until the loop is closed again by a calibration, a wake or valid_set.
+Lock detection counts over search_window windows against the reference count. The first window opens five cycles after the release, once fb has passed the synchroniser and the sequencer's count register, because an earlier start counts short. A window within one count (1.5625 MHz at 2048 cycles) adds to a run, and lock is reported after lock_windows windows in a row. An error of 2 counts or more ends the run, and while lock is reported it clears lock and sets loss. loss stays set until the loop is closed again by a calibration, a wake or valid_set.
 
 4.5 Calibration failure
 -----------------------
@@ -302,9 +302,9 @@ The sequence bench (rtl/tb/ctrl_tb.sv) closes the loops around a behavioural osc
    * - startup
      - bias first, vvar_wait to the oscillator on the forced centre tap, settle to the divider's release, then calibration and closure
    * - search_middle, search_band0, search_band15
-     - target between bands 7 and 8 (codes 0x497), in the band 0 region (0x890) and in the band 15 region (0x59f). Band as the rule of section 4.1, lock voltage in 0.64 to 0.97 V, tap within 0.06 V of lock, trim nearest the target within one count.
+     - target between bands 7 and 8 (codes 0x487), in the band 0 region (0x880) and in the band 15 region (0x58f). Band as the rule of section 4.1, lock voltage in 0.64 to 0.97 V, tap within 0.06 V of lock, trim nearest the target within one count.
    * - lock, lock_one_count
-     - closure order and pump_wait, lock after four cycles and lock_windows windows, no loss while the fb phase crosses the reference edge or with 1.25 MHz of error, loss after 3.4 MHz
+     - closure order and pump_wait, lock after five cycles and lock_windows windows, no loss while the fb phase crosses the reference edge or with 1.25 MHz of error, loss after 3.4 MHz
    * - registers
      - defaults, write and read-back of every register, read-only status, override, valid_set closing the loop, recal
    * - fail_slow, fail_fast, fail_no_fb
@@ -339,7 +339,7 @@ The logic bench (benches/logic.py, signoff bench logic) runs the reset test, fit
    * - standby (15 cases)
      - standby in the vvar wait, oscillator start, each band search step and neighbour count, each coarse and fine trim count, closure, pump start and lock, with the checks of the sequence bench except the stopped ref_pfd, which stays inside the d_cosim wrapper
 
-The bench was run once under signoff sim (signoff sim signoff/wrap.toml logic, model fitted at tt in that run, trim_target 644 from 2574). It printed failures = 4, cases = 29 and reset_unknowns = 0, with 259 checks in 2444 s of CPU and 1253 s of wall time on two cores, the fit included. The four failures are the standby cases in search 1, pair high, coarse up and trim down, which could not run. In each the model's time step collapsed to below 1 ps at the divider's second release after wake, and the run passed its guard of 120 s plus 8 ms a reference cycle, against about 40 s of CPU for a finished case. Every other check passed. An earlier run outside signoff, with the fit read from tests/cases/loop_fit_tt.json, stalled in the same four cases and passed the rest. After that run the model deck moved wrap_ctrl's outputs to 4.5 ns after the clock, and the bench now runs a stalled case once more at a 2 ns time step, as the model bench does. A second run under signoff sim then printed failures = 0, cases = 29 and reset_unknowns = 0, with 319 checks in 1940 s of CPU and 1111 s of wall time, the fit included. With the band search comparison inverted, the bench (outside signoff, same fit file, three cases) failed 12 checks in the startup and band0 cases, and band15 could not run for the same collapse.
+The bench was run once under signoff sim (signoff sim signoff/wrap.toml logic, model fitted at tt in that run, trim_target 644 from 2574). It printed failures = 4, cases = 29 and reset_unknowns = 0, with 259 checks in 2444 s of CPU and 1253 s of wall time on two cores, the fit included. The four failures are the standby cases in search 1, pair high, coarse up and trim down, which could not run. In each the model's time step collapsed to below 1 ps at the divider's second release after wake, and the run passed its guard of 120 s plus 8 ms a reference cycle, against about 40 s of CPU for a finished case. Every other check passed. An earlier run outside signoff, with the fit read from tests/cases/loop_fit_tt.json, stalled in the same four cases and passed the rest. After that run the model deck moved wrap_ctrl's outputs to 4.5 ns after the clock, and the bench now runs a stalled case once more at a 2 ns time step, as the model bench does. A second run under signoff sim then printed failures = 0, cases = 29 and reset_unknowns = 0, with 319 checks in 1940 s of CPU and 1111 s of wall time, the fit included. After the sequencer's arithmetic was split over cycles (section 8), a run at commit bd7bb2c under signoff sim printed failures = 0, cases = 29 and reset_unknowns = 0 again, with 319 checks in 1206 s of CPU and 706 s of wall time, the fit included. Its expected codes were band 6, trim 8 and tap 7, and the calibrating cases passed their checks of band 6 exactly and of tap and trim within one code. With the band search comparison inverted, the bench (outside signoff, same fit file, three cases) failed 12 checks in the startup and band0 cases, and band15 could not run for the same collapse.
 
 8. Physical flow
 ================
@@ -367,7 +367,7 @@ The constraints are listed in the following table.
 
 The bench flow prints violations, the sum of the router's last DRC count, the nets that break the antenna rule at its last check, and the final max slew, capacitance and fanout violations. It also prints setup_slack_ns and hold_slack_ns, each the worst path over both corners on the flow's extracted parasitics, and power_mw. power_mw comes from openroad's report_power on the routed netlist with the platform's typical view (tt, 1.80 V, 25 C) and the same parasitics, with both clocks at 100 MHz, the gate open and every other input toggling 0.1 times a cycle, OpenSTA's default activity, which OpenSTA propagates through the logic. Every figure fails if its report or line is missing or unreadable, and tests/test_flow.py holds the readers to report excerpts in tests/cases/.
 
-The results of one run of the bench (``signoff sim signoff/wrap.toml flow --corner tt`` at commit 3aee777, two cores on a loaded machine) are listed in the following table.
+The results of one run of the bench (``signoff sim signoff/wrap.toml flow --corner tt`` at commit bd7bb2c, two cores on a loaded machine) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -380,24 +380,24 @@ The results of one run of the bench (``signoff sim signoff/wrap.toml flow --corn
      - 0
      - 0
    * - setup_slack_ns
-     - -8.086 (slow), 4.023 at fast
+     - 0.747 (slow), 4.472 at fast
      - at least 0
    * - hold_slack_ns
-     - 0.188 (fast), 0.560 at slow
+     - 0.194 (fast), 0.420 at slow
      - at least 0
    * - power_mw
-     - 14.25
+     - 7.30
      -
    * - Flip-flops, clock gate, repair buffers
-     - 471, 1, 1608
+     - 580, 1, 271
      -
    * - Core
-     - 98,851 um2, 57 % used with taps and repair
+     - 109,307 um2, 46 % used by cells (50,451 um2)
      -
    * - Wall time
-     - 22.6 minutes
+     - 17.5 minutes
      -
 
-The setup miss lies in the sequencer alone, whose arithmetic runs in one cycle. At the slow corner the neighbour decision into residual needs 20.7 ns against 12.7 ns (-8.1 ns), the window compare through step_done into the state, codes and enables misses by up to 6.3 ns, and the trim accumulator product by 3.2 ns. The register block, the fb counter and the synchronisers meet. The same routed netlist on the typical view meets setup by 0.59 ns, so the miss is the corner, not the constraints. Repair cannot close gaps of this size, and it takes 7.4 minutes of the wall time (3.1 after the clock tree and 4.3 after global routing), beside 10 minutes of detailed routing. The row flow_setup stays pending until the decision and the compares are split over two cycles.
+The worst setup path at the slow corner runs inside the neighbour decision, from the registered branch flag both_slow through the operand multiplexer and one adder to the zero and sign test that sets over. An earlier run (commit 3aee777) did all of the sequencer's arithmetic in one cycle and missed setup at the slow corner by 8.086 ns, with 1608 repair buffers and 7.4 minutes of repair. The sequencer now reads registers alone in every decision, with about one adder or comparison between flip-flops (section 1). This costs 109 flip-flops and adds a few cycles to the calibration, which runs for about 36,000 cycles (section 4). It removed most of the repair buffers, so the cell area is smaller than before.
 
-The power figure is a bound from the default activity, because the register port and most of the datapath are idle while locked. With every input other than the clocks held, the same netlist gives 3.8 mW, the clock tree and the flip-flops' clock pins alone. The loop bench's locked power does not include the logic yet.
+The power figure is a bound from the default activity, because the register port and most of the datapath are idle while locked. With every input other than the clocks held, the netlist of commit 3aee777 gave 3.8 mW, the clock tree and the flip-flops' clock pins alone. That figure was not taken again for the present netlist. The loop bench's locked power does not include the logic yet.

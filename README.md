@@ -44,10 +44,10 @@ The specification's rows are listed in the following table.
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
 | reference_spur | at most -40 dBc | -73.9 dBc (-77.1 at tt, -77.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias (schematic) with fitted oscillator | pump |
 | standby_current, static_phase_error, jitter | see limits | not built | | | standby, pump_mismatch, noise |
-| flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.188 ns (0.560 at slow) | fast | routed logic, flow's extraction | flow |
-| flow_setup | at least 0 ns | -8.086 ns (4.023 at fast) | slow | routed logic, flow's extraction | flow |
+| flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.194 ns (0.420 at slow) | fast | routed logic, flow's extraction | flow |
+| flow_setup | at least 0 ns | 0.747 ns (4.472 at fast) | slow | routed logic, flow's extraction | flow |
 
-The flow rows come from a later run of the flow bench alone (`signoff sim signoff/wrap.toml flow` at commit 3aee777), at the kit's slow and fast views with a 5 % derate. The sequencer's single-cycle arithmetic misses setup at the slow corner (doc/wrap_ctrl.rst section 8), so flow_setup stays pending.
+The flow rows come from a later run of the flow bench alone (`signoff sim signoff/wrap.toml flow` at commit bd7bb2c), at the kit's slow and fast views with a 5 % derate. The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8); before that split it missed setup at the slow corner by 8.086 ns. The logic row was run again on that commit (`signoff sim signoff/wrap.toml logic`) with 0 failures in 29 cases and 0 unknowns, and the model bench at tt (`signoff sim signoff/wrap.toml model --corner tt`) still calibrated to band 6, trim 8 and tap 7 with 2.037 MHz of bandwidth and 64.0 deg of phase margin, the tt figures of the table.
 
 That run ended with SIGNOFF FAIL for wrap: every specification row that is built was met, and the faults check failed on the planted pump replica fault, whose faulted copy misses bandwidth at tt and ss_hot but ends calibration with cal_fail at ff_cold, where the model bench then gave no bandwidth. The model bench now reports a calibration that ends in cal_fail with the detector off as an open loop, bandwidth 0 MHz, which misses the row (doc/failures.rst, planted pump replica fault at ff_cold); no whole CI run has been made on that change yet. The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
 
