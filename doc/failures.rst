@@ -1996,6 +1996,24 @@ Fix
    settling run, because its state doubled the Newton iterations next to
    the transistor pump.
 
+Reference edges on a 10 ps grid
+-------------------------------
+
+Cause
+   The settling run wrote the reference source's corners with six
+   significant digits. Past 1 us that puts them on a 10 ps grid, so the
+   reference edges jumped by up to 10 ps from cycle to cycle. The pump bench,
+   which reads the control voltage's ripple, showed it first. In the loop
+   bench this false jitter sat in the settled phase and in the step, as the
+   two-cycle ripple of about 5 ps seen at ss_hot.
+
+Fix
+   The corners are written to 1 fs, by one function that the loop and pump
+   benches share, and the pump bench's test reads the corners back past
+   1 us. At tt (signoff sim of the loop bench, extracted core) settle fell
+   from 6.6 ps to 1.88 ps and model_agreement from 9.8 % to 3.45 %, with
+   lock_ok 1 and locked power unchanged at 15.83 mW.
+
 
 Control logic
 =============
