@@ -1162,6 +1162,31 @@ Fix
    minimum length and are the first candidates to grow. The row stays
    pending until the bench is rerun on both.
 
+Slow reference edge in the offset bench (open)
+----------------------------------------------
+
+Cause
+   pump_offset drives ref from two 1 um inverters into 20 fF, a 158 ps edge,
+   where the loop bench's reference driver gives 36 ps. The detector's
+   delay follows its input edge time, so the slow ref widens up and hides
+   part of the offset. Run outside signoff at tt with ref from the loop's
+   driver, fb from div32's last two stages and icp from bias, the present
+   detector gave -33.7 ps at 0.85 V and -35.5 ps worst, outside the 15 ps
+   of pump_lock_offset. Its charge a cycle then matched the loop's ten
+   cycles within 3 fC over their common phase range.
+
+Fix
+   Not in the product yet. Identical two-stage input buffers in pfd (5/2 um
+   into 2.5/1 um), a 1/0.4 um gate load on qb_d and the pump's switches in
+   10 um fingers gave pump_offset 7.2, -14.3 and 6.7 ps worst at tt, ss_hot
+   and ff_cold with the loop's ref driver, and held cp_codes and cp_wake at
+   every corner. At tt the loop bench then read settle 24.3 ps against
+   25 ps, because the settling run's fitted near-sine fb edge meets the
+   buffers, and the model bench read 2.363 MHz, missing the stretch row.
+   The loop and model benches were not run at ss_hot and ff_cold, so the
+   change waits (pending rows pfd_input_buffers, pump_switch_fingers and
+   pump_offset_reference_edge).
+
 Pump reference drift
 ====================
 
