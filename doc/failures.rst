@@ -2099,3 +2099,22 @@ Cause
 Fix
    Not built. The neighbour decision and the window compare must each be
    split over two cycles with registers halfway. flow_setup stays pending.
+
+Free reference clock tree in standby
+------------------------------------
+
+Cause
+   The standby bench (``signoff sim signoff/wrap.toml standby --corner tt``,
+   schematic plus routed logic netlist) gives 196.7 uA against 50 uA. The
+   analog blocks draw 17.0 uA and the resting logic 0.07 uA, but the cells
+   that the free reference still drives draw 179.6 uA. Clock tree synthesis
+   balanced the four synchroniser flops on the free reference against the
+   gated tree, so ref_clk passes a chain of fourteen clkbuf_16 delay cells
+   and a tree of clkbuf_16 before those flops (20 clkbuf_16 in all), and
+   every one of them toggles at 100 MHz while the clock gate is closed.
+
+Fix
+   Not built. The synchronisers' clock must be kept out of latency
+   balancing with the gated tree (a separate clock for them in the
+   constraints, or a tree of small buffers) so that only a few small cells
+   run in standby, and the flow and the standby bench run again.

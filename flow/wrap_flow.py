@@ -20,6 +20,8 @@ CORNERS  = ("slow", "fast")
 SEED     = 7
 GATE     = re.compile(r"^\s*(sky130_fd_sc_hd__dlclkp_\d+)\s+clock_gate\b", re.M)
 NUMBER   = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+ROUTED   = FLOW_DIR / "wrap_ctrl_routed.v"
+INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+\s|\w+)\s*\((.*?)\);", re.M | re.S)
 
 
 class FlowError(RuntimeError):
@@ -137,6 +139,38 @@ def kept_gate(netlist):
     return gates[0]
 
 
+def routed_text(netlist):
+    """The routed netlist, one cell a line, without its wire declarations.
+
+    Nets are implicit wires, so the file stays small enough to keep beside
+    the flow and to reach the standby bench without a flow run.
+    """
+    text = read(netlist)
+    module = re.search(r"^module wrap_ctrl \((.*?)\);", text, re.M | re.S)
+    if not module or text.count("endmodule") != 1:
+        raise FlowError(f"{netlist}: not one module wrap_ctrl")
+    ports = [name.strip() for name in module.group(1).split(",")]
+    declarations = re.findall(r"^\s*((?:input|output)\s+(?:\[\d+:\d+\]\s+)?\w+);", text, re.M)
+    if len(declarations) != len(ports):
+        raise FlowError(f"{netlist}: {len(ports)} ports but {len(declarations)} declarations")
+    if re.search(r"^\s*assign\b", text, re.M):
+        raise FlowError(f"{netlist}: assign statements are not carried over")
+    cells = INSTANCE.findall(text)
+    if len(cells) != len(re.findall(r"^\s*sky130_\w+\s", text, re.M)):
+        raise FlowError(f"{netlist}: unreadable cell instance")
+    lines = ["// " + "-" * 76,
+             "// wrap_ctrl_routed.v    routed wrap_ctrl netlist, generated",
+             "// " + "-" * 76,
+             "// Written by flow/wrap_flow.py from the flow's 6_final.v. Do not edit.",
+             f"module wrap_ctrl ({', '.join(ports)});"]
+    lines += [f"  {declaration};" for declaration in declarations]
+    for cell, name, pins in cells:
+        pins = " ".join(pins.split())
+        lines.append(f"  {cell} {name.strip()} ({pins});")
+    lines.append("endmodule")
+    return "\n".join(lines) + "\n"
+
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
@@ -183,6 +217,8 @@ def main():
                         default=int(os.environ.get("FLOW_CORES", len(os.sched_getaffinity(0)))))
     parser.add_argument("--report-only", action="store_true",
                         help="read the reports of the last run without running it")
+    parser.add_argument("--write-netlist", action="store_true",
+                        help=f"write the routed netlist to {ROUTED.relative_to(FLOW_DIR.parent)}")
     args = parser.parse_args()
     work = Path(args.work).resolve()
 
@@ -190,7 +226,10 @@ def main():
         seconds = run(work, max(1, args.cores))
         print(f"flow: {work} in {seconds / 60:.1f} min on {args.cores} cores", file=sys.stderr)
 
-    gate = kept_gate(work / "results" / PLATFORM / DESIGN / "base" / "6_final.v")
+    final = work / "results" / PLATFORM / DESIGN / "base" / "6_final.v"
+    gate = kept_gate(final)
+    if args.write_netlist:
+        ROUTED.write_text(routed_text(final))
     result, slacks, rules = figures(work)
     for (corner, delay), slack in sorted(slacks.items()):
         print(f"flow: {corner} {'setup' if delay == 'max' else 'hold'} slack {slack:.4f} ns",
