@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 import importlib.util
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -340,7 +339,6 @@ def test_garbled_pin_print_fails(text):
         standby.parse_pins(text, PIN_CELLS)
 
 
-@pytest.mark.skipif(not shutil.which("iverilog"), reason="Icarus is installed by CI")
 def test_routed_netlist_parks_with_its_clock_gated(tmp_path):
     state, outputs, pins = standby.standby_state(tmp_path)
     _, cells = standby.read_routed()
