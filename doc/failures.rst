@@ -2156,3 +2156,22 @@ Fix
    later, than before. On the same commit the logic bench passed all 29
    cases, and the model bench at tt still calibrated to band 6, trim 8 and
    tap 7 with 2.037 MHz of bandwidth and 64.0 deg of phase margin.
+
+Free reference clock tree in standby
+------------------------------------
+
+Cause
+   The standby bench (``signoff sim signoff/wrap.toml standby --corner tt``,
+   schematic plus routed logic netlist) gives 196.7 uA against 50 uA. The
+   analog blocks draw 17.0 uA and the resting logic 0.07 uA, but the cells
+   that the free reference still drives draw 179.6 uA. Clock tree synthesis
+   balanced the four synchroniser flops on the free reference against the
+   gated tree, so ref_clk passes a chain of fourteen clkbuf_16 delay cells
+   and a tree of clkbuf_16 before those flops (20 clkbuf_16 in all), and
+   every one of them toggles at 100 MHz while the clock gate is closed.
+
+Fix
+   Not built. The synchronisers' clock must be kept out of latency
+   balancing with the gated tree (a separate clock for them in the
+   constraints, or a tree of small buffers) so that only a few small cells
+   run in standby, and the flow and the standby bench run again.
