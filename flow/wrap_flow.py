@@ -3,6 +3,7 @@
 # wrap_flow.py    ORFS run of wrap_ctrl and its figures
 # ----------------------------------------------------------------------------
 import argparse
+import hashlib
 import os
 import re
 import shutil
@@ -21,11 +22,40 @@ SEED     = 7
 GATE     = re.compile(r"^\s*(sky130_fd_sc_hd__dlclkp_\d+)\s+clock_gate\b", re.M)
 NUMBER   = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 ROUTED   = FLOW_DIR / "wrap_ctrl_routed.v"
+STAMP    = "sources.sha256"
+SOURCES  = [FLOW_DIR.parent / "rtl" / name for name in
+            ("sync2.sv", "fb_counter.sv", "wrap_regs.sv", "wrap_seq.sv", "wrap_ctrl.sv")]
+SOURCES += [CONFIG, FLOW_DIR / "wrap_ctrl.sdc"]
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+\s|\w+)\s*\((.*?)\);", re.M | re.S)
 
 
 class FlowError(RuntimeError):
     pass
+
+
+# ----------------------------------------------------------------------------
+# Sources of a run
+# ----------------------------------------------------------------------------
+def sources_digest(paths=None):
+    """One SHA-256 over the logic and flow sources that make the netlist."""
+    digest = hashlib.sha256()
+    for path in paths or SOURCES:
+        path = Path(path)
+        if not path.is_file():
+            raise FlowError(f"missing source {path}")
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def run_digest(work):
+    """The sources' digest that a run wrote when it started."""
+    path = Path(work) / STAMP
+    if not path.is_file():
+        raise FlowError(f"{path} is missing: the run did not record its sources")
+    text = path.read_text().strip()
+    if not re.fullmatch(r"[0-9a-f]{64}", text):
+        raise FlowError(f"{path}: not a SHA-256 digest")
+    return text
 
 
 # ----------------------------------------------------------------------------
@@ -139,7 +169,7 @@ def kept_gate(netlist):
     return gates[0]
 
 
-def routed_text(netlist):
+def routed_text(netlist, digest):
     """The routed netlist, one cell a line, without its wire declarations.
 
     Nets are implicit wires, so the file stays small enough to keep beside
@@ -162,6 +192,7 @@ def routed_text(netlist):
              "// wrap_ctrl_routed.v    routed wrap_ctrl netlist, generated",
              "// " + "-" * 76,
              "// Written by flow/wrap_flow.py from the flow's 6_final.v. Do not edit.",
+             f"// Sources sha256 {digest}",
              f"module wrap_ctrl ({', '.join(ports)});"]
     lines += [f"  {declaration};" for declaration in declarations]
     for cell, name, pins in cells:
@@ -196,6 +227,7 @@ def run(work, cores):
     if work.exists():
         shutil.rmtree(work)
     work.mkdir(parents=True)
+    (work / STAMP).write_text(sources_digest() + "\n")
 
     # yosys-abc hangs with a long TMPDIR
     env = dict(os.environ, TMPDIR="/tmp", WORK_HOME=str(work),
@@ -229,7 +261,10 @@ def main():
     final = work / "results" / PLATFORM / DESIGN / "base" / "6_final.v"
     gate = kept_gate(final)
     if args.write_netlist:
-        ROUTED.write_text(routed_text(final))
+        digest = run_digest(work)
+        if digest != sources_digest():
+            raise FlowError(f"{work} was routed from other sources than rtl/ and flow/ hold now")
+        ROUTED.write_text(routed_text(final, digest))
     result, slacks, rules = figures(work)
     for (corner, delay), slack in sorted(slacks.items()):
         print(f"flow: {corner} {'setup' if delay == 'max' else 'hold'} slack {slack:.4f} ns",

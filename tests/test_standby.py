@@ -224,11 +224,38 @@ def test_flow_writes_a_netlist_that_reads_back(tmp_path):
     body = SMALL.read_text().split("module", 1)[1]
     final.write_text("module" + body.replace(" input", "\n input").replace("); ", ");\n"))
     written = tmp_path / "routed.v"
-    written.write_text(wrap_flow.routed_text(final))
+    written.write_text(wrap_flow.routed_text(final, "0" * 64))
     ports, cells = standby.read_routed(written)
     assert ports == [("clk_in", "input", 1), ("q", "output", 1), ("bits", "output", 2)]
     assert [name for _, name, _ in cells][:2] == ["clock_gate", "\\state[0]$_DFF_PN0_"]
     assert wrap_flow.kept_gate(final) == "sky130_fd_sc_hd__dlclkp_1"
+
+
+def test_routed_netlist_comes_from_the_present_sources():
+    # a logic or constraint change must be followed by a flow run and a new netlist
+    stamped = re.search(r"^// Sources sha256 ([0-9a-f]{64})$", wrap_flow.ROUTED.read_text(), re.M)
+    assert stamped, "the routed netlist does not name its sources"
+    assert stamped.group(1) == wrap_flow.sources_digest()
+
+
+def test_sources_digest_follows_every_source(tmp_path):
+    first, second = tmp_path / "a.sv", tmp_path / "b.sv"
+    first.write_text("module a; endmodule\n")
+    second.write_text("module b; endmodule\n")
+    digest = wrap_flow.sources_digest([first, second])
+    assert digest != wrap_flow.sources_digest([second, first])
+    second.write_text("module b;  endmodule\n")
+    assert digest != wrap_flow.sources_digest([first, second])
+    with pytest.raises(wrap_flow.FlowError, match="missing"):
+        wrap_flow.sources_digest([first, tmp_path / "none.sv"])
+
+
+def test_run_without_its_sources_stamp_fails(tmp_path):
+    with pytest.raises(wrap_flow.FlowError, match="missing"):
+        wrap_flow.run_digest(tmp_path)
+    (tmp_path / wrap_flow.STAMP).write_text("not a digest\n")
+    with pytest.raises(wrap_flow.FlowError, match="SHA-256"):
+        wrap_flow.run_digest(tmp_path)
 
 
 @pytest.mark.parametrize("damage", ["cut", "garbled", "empty_pin", "ports"])
