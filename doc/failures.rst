@@ -2162,7 +2162,7 @@ Free reference clock tree in standby
 
 Cause
    The standby bench (``signoff sim signoff/wrap.toml standby --corner tt``,
-   schematic plus routed logic netlist) gives 196.7 uA against 50 uA. The
+   schematic plus routed logic netlist) gave 196.7 uA against 50 uA. The
    analog blocks draw 17.0 uA and the resting logic 0.07 uA, but the cells
    that the free reference still drives draw 179.6 uA. Clock tree synthesis
    balanced the four synchroniser flops on the free reference against the
@@ -2174,4 +2174,7 @@ Fix
    Not built. The synchronisers' clock must be kept out of latency
    balancing with the gated tree (a separate clock for them in the
    constraints, or a tree of small buffers) so that only a few small cells
-   run in standby, and the flow and the standby bench run again.
+   run in standby, and the flow and the standby bench run again. The
+   netlist of the split sequencer (commit 315c6d6) has the same fault, with
+   19 clkbuf_16 on the free reference: 188.4 uA, 171.4 uA of it in the
+   logic.

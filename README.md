@@ -44,7 +44,7 @@ The specification's rows are listed in the following table.
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
 | reference_spur | at most -40 dBc | -73.9 dBc (-77.1 at tt, -77.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias (schematic) with fitted oscillator | pump |
 | static_phase_error | -25 to 25 ps, mean plus and minus 3 sigma of 30 seeds | -59.8 ps (-37.1 at tt, -31.7 at ff_cold), missed | ss_hot | schematic, later run (below) | pump_mismatch |
-| standby_current | at most 50 uA | 196.7 uA, missed | tt | schematic plus routed logic netlist, later run (below) | standby |
+| standby_current | at most 50 uA | 188.4 uA, missed | tt | schematic plus routed logic netlist, later run (below) | standby |
 | jitter | see limits | not built | | | noise |
 | flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.194 ns (0.420 at slow) | fast | routed logic, flow's extraction | flow |
 | flow_setup | at least 0 ns | 0.747 ns (4.472 at fast) | slow | routed logic, flow's extraction | flow |
@@ -67,18 +67,18 @@ The static phase error row was run after that CI run, with `signoff sim signoff/
 
 The row is missed at every corner. Most of the mean comes from fb's slow edge, which the detector's input buffers (not built yet) are meant to remove, and the spread alone exceeds the 15 ps budget at tt and ss_hot (doc/failures.rst, static phase error with the divider's fb edge). The same samples put the bias's icp at 80 uA with a sigma of 8.3 uA at tt, which trim absorbs.
 
-The standby_current row comes from `signoff sim signoff/wrap.toml standby --corner tt` on this branch's bench (run folder build/standby_tt), with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (codes band 7, trim 8, tap 7 with cal_valid, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The 26 cells whose pins move with the free reference run as routed beside wrap_top, with ref_clk at 100 MHz, and the current is averaged over 16 reference cycles after 4. The 6095 resting cells fall into 543 groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. A flat deck of the whole netlist was tried first and took over 18 GB in nine minutes, so it was stopped. The shares are given in the following table against the standby budget.
+The standby_current row comes from `signoff sim signoff/wrap.toml standby --corner tt` at commit 315c6d6, with the routed netlist of the split sequencer (5181 cells, 580 flip-flops), with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (codes band 7, trim 8, tap 7 with cal_valid, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The 25 cells whose pins move with the free reference run as routed beside wrap_top, with ref_clk at 100 MHz, and the current is averaged over 16 reference cycles after 4. The resting cells fall into 456 groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. A flat deck of the whole netlist was tried first and took over 18 GB in nine minutes, so it was stopped. The shares are given in the following table against the standby budget.
 
 | Share | Figure | Budget |
 |---|---|---|
 | bias (core and bandgap) | 9.49 uA | 14 uA |
 | pump with the preset ladder on hold | 5.00 uA | 5 uA |
 | varactor ladder | 2.50 uA | 2.5 uA |
-| logic | 179.6 uA (0.07 uA of it in resting cells) | 8 uA |
+| logic | 171.4 uA (0.06 uA of it in resting cells) | 8 uA |
 | other analog leakage | 0.014 uA | 10 uA |
-| total | 196.7 uA | about 40 uA |
+| total | 188.4 uA | about 40 uA |
 
-The analog blocks meet their budget with 17.0 uA. The miss is the logic's free reference tree: clock tree synthesis balanced the four synchroniser flops against the gated tree and put 20 clkbuf_16 on the free reference, fourteen of them a delay chain, and they toggle at 100 MHz with the gate closed (doc/failures.rst, free reference clock tree in standby). Wire capacitance of the routed nets is not in the bench, so the logic's figure is a low estimate. With the bias enable planted on hold in a copy (tests/faults/standby_bias_on.patch) the same bench gave 434.8 uA, with 247.7 uA in the bias (run folder build/standby_fault_bias_on). A pump enable planted on hold alone moved nothing (17.01 uA for the analog blocks in an operating point), because the pump's mirrors take their current from the bias, which is off. The bench takes about 2.5 minutes on two cores.
+The analog blocks meet their budget with 17.0 uA. The miss is the logic's free reference tree: clock tree synthesis balanced the four synchroniser flops against the gated tree and put 19 clkbuf_16 on the free reference, most of them a delay chain, and they toggle at 100 MHz with the gate closed (doc/failures.rst, free reference clock tree in standby). Wire capacitance of the routed nets is not in the bench, so the logic's figure is a low estimate. With the bias enable planted on hold in a copy (tests/faults/standby_bias_on.patch) the bench with the earlier netlist of the one-cycle sequencer gave 434.8 uA, with 247.7 uA in the bias (run folder build/standby_fault_bias_on). A pump enable planted on hold alone moved nothing (17.01 uA for the analog blocks in an operating point), because the pump's mirrors take their current from the bias, which is off. The bench takes about 2.5 minutes on two cores.
 
 The control node's hold was run at ss_hot with `python3 benches/standby_hold.py ss_hot` (run folder build/standby_hold_ss_hot, schematic with the parked logic's output levels as sources). Started on tap 7 (0.8016 V), it moved to 1.86 mV below the tap within 0.3 ms and stayed there to 1 ms, against half a tap step of 26.7 mV. Over that run ck stayed at 4 uV and ckb at 1.71 V, the pump's output carried 1.7 nA and the supply drew 16.3 uA. The command fails unless the node stays within half a tap step, ck under 10 % and ckb over 90 % of vdd and the pump's output under 100 nA, the bound of pump_force_sources_off. No failing case has been run through it yet.
 
