@@ -8,7 +8,6 @@ import resource
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from design import kit, lock, spice  # noqa: E402
+from design import kit, lock, spice, tuning  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -30,8 +29,6 @@ SETTLE       = 20e-9         # oscillator start with the divider in reset
 EDGE         = 50e-12
 ENABLE_DELAY = 150e-12       # logic clock-to-output after the reference edge
 STEPS        = 50            # time steps an oscillator cycle
-CENTRE_TAP   = 0.47          # of vdd
-KVCO_STEP    = 0.15          # V either side of the centre tap
 TRIM_CODE    = 8             # Icp = 16 units = 1.33 mA
 LOCK_TOLERANCE = 0.3e6       # Hz at the lock voltage
 ICP          = lock.ICP      # design unit current at trim code 8
@@ -263,65 +260,11 @@ def tuning_point(workdir, header, netlist, circuits, band, vtune, vdd):
 
 def lock_point(workdir, header, netlist, circuits, vdd, log):
     """Band and control voltage for 3.2 GHz by band search and a quadratic fit."""
-    centre = CENTRE_TAP * vdd
-    cache = {}
-
     def frequency(band, vtune):
-        key = (band, round(vtune, 4))
-        if key not in cache:
-            cache[key] = tuning_point(workdir, header, netlist, circuits, band, vtune, vdd)
-            log.write(f"tuning band {band:2d} vtune {vtune:.3f} V: {cache[key] / 1e9:.4f} GHz\n")
-        return cache[key]
+        return tuning_point(workdir, header, netlist, circuits, band, vtune, vdd)
 
-    # binary search for the highest code still above the target
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if frequency(band | bit, centre) >= F_TARGET:
-            band |= bit
-    if band < 15 and frequency(band, centre) >= F_TARGET:
-        if abs(frequency(band + 1, centre) - F_TARGET) < abs(frequency(band, centre) - F_TARGET):
-            band += 1
-
-    # tuning curve; a band whose range misses the target hands over to its
-    # neighbour, because the search compares only the centre tap
-    volts = [centre - KVCO_STEP, centre, centre + KVCO_STEP]
-    tried = set()
-    while True:
-        tried.add(band)
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            list(pool.map(lambda v: frequency(band, v), volts[::2]))
-        freqs = [frequency(band, v) for v in volts]
-        slope = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
-        if slope <= 0:
-            raise BenchError(f"band {band}: frequency falls with vtune "
-                             f"({slope / 1e6:.1f} MHz/V)")
-        log.write(f"band {band}: K_vco {slope / 1e6:.1f} MHz/V at the centre tap\n")
-        if freqs[0] > F_TARGET and band < 15 and band + 1 not in tried:
-            band += 1
-        elif freqs[2] < F_TARGET and band > 0 and band - 1 not in tried:
-            band -= 1
-        else:
-            break
-
-    quad = np.polyfit(np.array(volts) - centre, freqs, 2)
-    roots = np.roots(quad - np.array([0, 0, F_TARGET]))
-    real = [r.real + centre for r in roots
-            if abs(r.imag) < 1e-9 and abs(r.real) <= 2 * KVCO_STEP]
-    if not real:
-        raise BenchError(f"band {band}: 3.2 GHz is not within {2 * KVCO_STEP:.2f} V "
-                         f"of the centre tap ({freqs[0] / 1e9:.4f} to {freqs[2] / 1e9:.4f} GHz)")
-    vlock = min(real, key=lambda v: abs(v - centre))
-
-    # secant steps on the measured curve, because the fit is read away from
-    # its points and an error of 1 MHz walks 3 ps a reference cycle
-    for _ in range(3):
-        error = frequency(band, vlock) - F_TARGET
-        if abs(error) < LOCK_TOLERANCE:
-            break
-        vlock -= error / slope
-    else:
-        raise BenchError(f"band {band}: lock voltage did not converge "
-                         f"({error / 1e6:.2f} MHz at {vlock:.4f} V)")
+    band, vlock, slope = tuning.lock_point(frequency, vdd, target=F_TARGET,
+                                           log=lambda line: log.write(line + "\n"), workers=2)
     log.write(f"lock point: band {band}, vtune {vlock:.4f} V, K_vco {slope / 1e6:.1f} MHz/V\n")
     return band, vlock, slope
 
@@ -797,7 +740,7 @@ def main():
         try:
             result, power, cpu, context = run(args.corner, model, workdir, log)
             zero, gain = result.zero_charge
-        except (kit.KitError, spice.SpiceError, lock.LockError, BenchError) as exc:
+        except (kit.KitError, spice.SpiceError, lock.LockError, tuning.TuningError, BenchError) as exc:
             log.write(f"failed: {exc}\n")
             print(f"loop: {exc}", file=sys.stderr)
             return 1

@@ -184,7 +184,7 @@ def main(argv=None):
         return held(workdir, header, netlist, band, vtune, vdd,
                     f"tune_b{band:02d}_v{int(round(vtune * 1e4)):05d}")
 
-    band, vlock, slope = pushing.lock_point(frequency, vdd, log=lines.append)
+    band, vlock, slope = tuning.lock_point(frequency, vdd, log=lines.append)
     lines.append(f"lock point: band {band}, vtune {vlock:.4f} V, K_vco {slope / 1e6:.1f} MHz/V")
 
     # The difference of the two steps settles to within 0.5 % of its 150 ns

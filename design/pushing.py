@@ -7,10 +7,6 @@ import numpy as np
 
 from design import tuning, waveform
 
-F_TARGET    = 3.2e9          # Hz, output at lock
-CENTRE_TAP  = 0.47           # of vdd
-CURVE_STEP  = 0.15           # V either side of the centre tap
-TOLERANCE   = 0.3e6          # Hz at the lock voltage
 F_RIPPLE    = 100e6          # Hz, reference rate
 SPUR_DBC    = -40.0          # dBc, reference spur limit
 
@@ -93,67 +89,3 @@ def fm_tone(time, signal, f_m, start, stop, min_periods=2):
     return float(in_phase), float(quadrature)
 
 
-# ----------------------------------------------------------------------------
-# Lock point
-# ----------------------------------------------------------------------------
-def lock_point(frequency, vdd, target=F_TARGET, log=None):
-    """Band and control voltage where frequency(band, vtune) meets target.
-
-    Band search as calibration does it at the centre tap, then a quadratic
-    through three points of the band's curve and secant steps on the
-    measured curve. Returns (band, vtune, slope in Hz/V).
-    """
-    centre = CENTRE_TAP * vdd
-    cache = {}
-
-    def measure(band, vtune):
-        key = (band, round(vtune, 4))
-        if key not in cache:
-            cache[key] = frequency(band, vtune)
-            if log:
-                log(f"band {band:2d} vtune {vtune:.4f} V: {cache[key] / 1e9:.5f} GHz")
-        return cache[key]
-
-    # highest code still above the target, then the nearer neighbour
-    band = 0
-    for bit in (8, 4, 2, 1):
-        if measure(band | bit, centre) >= target:
-            band |= bit
-    if band < 15 and measure(band, centre) >= target:
-        if abs(measure(band + 1, centre) - target) < abs(measure(band, centre) - target):
-            band += 1
-
-    # A band whose curve misses the target hands over to its neighbour,
-    # because the search compares the centre tap only.
-    volts = [centre - CURVE_STEP, centre, centre + CURVE_STEP]
-    tried = set()
-    while True:
-        tried.add(band)
-        freqs = [measure(band, v) for v in volts]
-        slope = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
-        if slope <= 0:
-            raise PushingError(f"band {band}: frequency falls with vtune "
-                               f"({slope / 1e6:.1f} MHz/V)")
-        if freqs[0] > target and band < 15 and band + 1 not in tried:
-            band += 1
-        elif freqs[2] < target and band > 0 and band - 1 not in tried:
-            band -= 1
-        else:
-            break
-
-    quad = np.polyfit(np.array(volts) - centre, freqs, 2)
-    roots = np.roots(quad - np.array([0, 0, target]))
-    real = [root.real + centre for root in roots
-            if abs(root.imag) < 1e-9 and abs(root.real) <= 2 * CURVE_STEP]
-    if not real:
-        raise PushingError(f"band {band}: {target / 1e9:g} GHz is not within "
-                           f"{2 * CURVE_STEP:.2f} V of the centre tap")
-    vlock = min(real, key=lambda v: abs(v - centre))
-
-    for _ in range(3):
-        error = measure(band, vlock) - target
-        if abs(error) < TOLERANCE:
-            return band, vlock, slope
-        vlock -= error / slope
-    raise PushingError(f"band {band}: lock voltage did not converge "
-                       f"({error / 1e6:.2f} MHz at {vlock:.4f} V)")

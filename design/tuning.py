@@ -2,12 +2,17 @@
 # tuning.py    oscillator tuning-curve measurements
 # ----------------------------------------------------------------------------
 import csv
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 COLUMNS     = ["band", "vtune_v", "freq_ghz", "amp_v"]
 LOCK_WINDOW = (0.4, 1.3)           # V, control voltage held at lock
+F_TARGET    = 3.2e9                # Hz, output at lock
+CENTRE_TAP  = 0.47                 # of vdd
+CURVE_STEP  = 0.15                 # V either side of the centre tap
+TOLERANCE   = 0.3e6                # Hz at the lock voltage
 
 
 class TuningError(ValueError):
@@ -180,3 +185,75 @@ def figures(curves, mid=0.85, lock=LOCK_WINDOW):
         vtune, freq = curves[band][0], curves[band][1]
         result[f"kvco_b{band}_mhz_per_v"] = 1000.0 * kvco(vtune, freq, mid)
     return result
+
+
+# ----------------------------------------------------------------------------
+# Lock point
+# ----------------------------------------------------------------------------
+def lock_point(frequency, vdd, target=F_TARGET, log=None, workers=1):
+    """Band and control voltage where frequency(band, vtune) meets target.
+
+    Band search as calibration does it at the centre tap, then a quadratic
+    through three points of the band's curve and secant steps on the
+    measured curve. Returns (band, vtune, slope in Hz/V). With workers > 1
+    the two ends of a band's curve run side by side.
+    """
+    centre = CENTRE_TAP * vdd
+    cache = {}
+
+    def measure(band, vtune):
+        key = (band, round(vtune, 4))
+        if key not in cache:
+            cache[key] = frequency(band, vtune)
+            if log:
+                log(f"band {band:2d} vtune {vtune:.4f} V: {cache[key] / 1e9:.5f} GHz")
+        return cache[key]
+
+    # highest code still above the target, then the nearer neighbour
+    band = 0
+    for bit in (8, 4, 2, 1):
+        if measure(band | bit, centre) >= target:
+            band |= bit
+    if band < 15 and measure(band, centre) >= target:
+        if abs(measure(band + 1, centre) - target) < abs(measure(band, centre) - target):
+            band += 1
+
+    # A band whose curve misses the target hands over to its neighbour,
+    # because the search compares the centre tap only.
+    volts = [centre - CURVE_STEP, centre, centre + CURVE_STEP]
+    tried = set()
+    while True:
+        tried.add(band)
+        if workers > 1:
+            with ThreadPoolExecutor(max_workers=min(workers, 2)) as pool:
+                list(pool.map(lambda v: measure(band, v), volts[::2]))
+        freqs = [measure(band, v) for v in volts]
+        slope = (freqs[2] - freqs[0]) / (volts[2] - volts[0])
+        if slope <= 0:
+            raise TuningError(f"band {band}: frequency falls with vtune "
+                               f"({slope / 1e6:.1f} MHz/V)")
+        if freqs[0] > target and band < 15 and band + 1 not in tried:
+            band += 1
+        elif freqs[2] < target and band > 0 and band - 1 not in tried:
+            band -= 1
+        else:
+            break
+
+    quad = np.polyfit(np.array(volts) - centre, freqs, 2)
+    roots = np.roots(quad - np.array([0, 0, target]))
+    real = [root.real + centre for root in roots
+            if abs(root.imag) < 1e-9 and abs(root.real) <= 2 * CURVE_STEP]
+    if not real:
+        raise TuningError(f"band {band}: {target / 1e9:g} GHz is not within "
+                           f"{2 * CURVE_STEP:.2f} V of the centre tap")
+    vlock = min(real, key=lambda v: abs(v - centre))
+
+    # secant steps on the measured curve, because the fit is read away from
+    # its points and an error of 1 MHz walks 3 ps a reference cycle
+    for _ in range(3):
+        error = measure(band, vlock) - target
+        if abs(error) < TOLERANCE:
+            return band, vlock, slope
+        vlock -= error / slope
+    raise TuningError(f"band {band}: lock voltage did not converge "
+                       f"({error / 1e6:.2f} MHz at {vlock:.4f} V)")

@@ -209,3 +209,29 @@ def test_missing_band_fails(tmp_path):
     tuning.write_curves(tmp_path / "curves.csv", rows)
     with pytest.raises(tuning.TuningError):
         tuning.figures(tuning.read_curves(tmp_path / "curves.csv"))
+
+
+# ----------------------------------------------------------------------------
+# Lock point
+# ----------------------------------------------------------------------------
+def curve(band, vtune):
+    """Bands 40 MHz apart, falling with the code, 150 MHz/V."""
+    return 3.5e9 - 40e6 * band + 150e6 * (vtune - 0.846)
+
+
+def test_lock_point_of_known_curves():
+    band, vtune, slope = tuning.lock_point(curve, 1.8)
+    # band 8 is 3.18 GHz at the centre tap, band 7 is 3.22 GHz
+    assert band in (7, 8)
+    assert curve(band, vtune) == pytest.approx(3.2e9, abs=tuning.TOLERANCE)
+    assert slope == pytest.approx(150e6, rel=1e-6)
+
+
+def test_lock_point_refuses_a_falling_curve():
+    with pytest.raises(tuning.TuningError):
+        tuning.lock_point(lambda band, vtune: 3.5e9 - 40e6 * band - 150e6 * vtune, 1.8)
+
+
+def test_lock_point_out_of_reach_fails():
+    with pytest.raises(tuning.TuningError):
+        tuning.lock_point(lambda band, vtune: 2.5e9 + 150e6 * vtune, 1.8)
