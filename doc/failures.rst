@@ -2171,7 +2171,14 @@ Cause
    every one of them toggles at 100 MHz while the clock gate is closed.
 
 Fix
-   Not built. The synchronisers' clock must be kept out of latency
-   balancing with the gated tree (a separate clock for them in the
-   constraints, or a tree of small buffers) so that only a few small cells
-   run in standby, and the flow and the standby bench run again.
+   flow/config.mk gives clock tree synthesis -no_insertion_delay through
+   CTS_ARGS, so it builds no delay chain to match the free flops to the
+   gated tree. The free reference then drives three clkbuf_16, with a
+   clkinv_1 dummy load on one leaf, ahead of the flops and the clock gate.
+   The flow run (build/flow/run, slow and fast) holds setup 0.706 ns at
+   slow, hold 0.187 ns at fast and 0 violations, and the standby bench at tt
+   (run folder build/standby_cts) gives 48.43 uA with 31.42 uA in the logic.
+   The logic still exceeds its 8 uA share and the bench has no wire
+   capacitance, so the 1.6 uA margin is thin. A tree of clkbuf_4 and
+   clkbuf_8 was started and stopped in detailed routing, so it is not
+   measured.

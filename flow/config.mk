@@ -34,3 +34,11 @@ export PLACE_DENSITY         = 0.60
 export TNS_END_PERCENT       = 100
 export HOLD_SLACK_MARGIN     = 0.1
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
+
+# ----------------------------------------------------------------------------
+# Clock tree
+# ----------------------------------------------------------------------------
+# No latency balancing across the clock gate. The ungated synchroniser flops
+# run through standby, and delay buffers that match them to the gated tree
+# would draw most of the standby current.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay

@@ -44,12 +44,12 @@ The specification's rows are listed in the following table.
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
 | reference_spur | at most -40 dBc | -73.9 dBc (-77.1 at tt, -77.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias (schematic) with fitted oscillator | pump |
 | static_phase_error | -25 to 25 ps, mean plus and minus 3 sigma of 30 seeds | -59.8 ps (-37.1 at tt, -31.7 at ff_cold), missed | ss_hot | schematic, later run (below) | pump_mismatch |
-| standby_current | at most 50 uA | 196.7 uA, missed | tt | schematic plus routed logic netlist, later run (below) | standby |
+| standby_current | at most 50 uA | 48.43 uA | tt | schematic plus routed logic netlist, later run (below) | standby |
 | jitter | see limits | not built | | | noise |
-| flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.194 ns (0.420 at slow) | fast | routed logic, flow's extraction | flow |
-| flow_setup | at least 0 ns | 0.747 ns (4.472 at fast) | slow | routed logic, flow's extraction | flow |
+| flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.187 ns (0.646 at slow) | fast | routed logic, flow's extraction | flow |
+| flow_setup | at least 0 ns | 0.706 ns (4.483 at fast) | slow | routed logic, flow's extraction | flow |
 
-The flow rows come from a later run of the flow bench alone (`signoff sim signoff/wrap.toml flow` at commit bd7bb2c), at the kit's slow and fast views with a 5 % derate. The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8); before that split it missed setup at the slow corner by 8.086 ns. The logic row was run again on that commit (`signoff sim signoff/wrap.toml logic`) with 0 failures in 29 cases and 0 unknowns, and the model bench at tt (`signoff sim signoff/wrap.toml model --corner tt`) still calibrated to band 6, trim 8 and tap 7 with 2.037 MHz of bandwidth and 64.0 deg of phase margin, the tt figures of the table.
+The flow rows come from a later run of the flow alone (`python3 flow/wrap_flow.py` on two cores, run folder build/flow/run), with clock tree synthesis told not to balance the free reference against the gated tree (doc/failures.rst, free reference clock tree in standby), at the kit's slow and fast views with a 5 % derate. That run's routed logic takes 6.886 mW at default activity, against 7.298 mW before the change. The figures before it came from the flow bench at commit bd7bb2c, with setup 0.747 ns at slow and hold 0.194 ns at fast. The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8); before that split it missed setup at the slow corner by 8.086 ns. The logic row was run again on that commit (`signoff sim signoff/wrap.toml logic`) with 0 failures in 29 cases and 0 unknowns, and the model bench at tt (`signoff sim signoff/wrap.toml model --corner tt`) still calibrated to band 6, trim 8 and tap 7 with 2.037 MHz of bandwidth and 64.0 deg of phase margin, the tt figures of the table.
 
 That run ended with SIGNOFF FAIL for wrap: every specification row that is built was met, and the faults check failed on the planted pump replica fault, whose faulted copy misses bandwidth at tt and ss_hot but ends calibration with cal_fail at ff_cold, where the model bench then gave no bandwidth. The model bench now reports a calibration that ends in cal_fail with the detector off as an open loop, bandwidth 0 MHz, which misses the row (doc/failures.rst, planted pump replica fault at ff_cold); no whole CI run has been made on that change yet. The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
 
@@ -67,18 +67,18 @@ The static phase error row was run after that CI run, with `signoff sim signoff/
 
 The row is missed at every corner. Most of the mean comes from fb's slow edge, which the detector's input buffers (not built yet) are meant to remove, and the spread alone exceeds the 15 ps budget at tt and ss_hot (doc/failures.rst, static phase error with the divider's fb edge). The same samples put the bias's icp at 80 uA with a sigma of 8.3 uA at tt, which trim absorbs.
 
-The standby_current row comes from `signoff sim signoff/wrap.toml standby --corner tt` on this branch's bench (run folder build/standby_tt), with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (codes band 7, trim 8, tap 7 with cal_valid, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The 26 cells whose pins move with the free reference run as routed beside wrap_top, with ref_clk at 100 MHz, and the current is averaged over 16 reference cycles after 4. The 6095 resting cells fall into 543 groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. A flat deck of the whole netlist was tried first and took over 18 GB in nine minutes, so it was stopped. The shares are given in the following table against the standby budget.
+The standby_current row comes from `signoff sim signoff/wrap.toml standby --corner tt` on this branch's bench (run folder build/standby_cts), with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (codes band 7, trim 8, tap 7 with cal_valid, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The 9 cells whose pins move with the free reference run as routed beside wrap_top, with ref_clk at 100 MHz, and the current is averaged over 16 reference cycles after 4. The other cells of the 5144 fall into 457 groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. A flat deck of the whole netlist was tried first and took over 18 GB in nine minutes, so it was stopped. The shares are given in the following table against the standby budget.
 
 | Share | Figure | Budget |
 |---|---|---|
 | bias (core and bandgap) | 9.49 uA | 14 uA |
 | pump with the preset ladder on hold | 5.00 uA | 5 uA |
 | varactor ladder | 2.50 uA | 2.5 uA |
-| logic | 179.6 uA (0.07 uA of it in resting cells) | 8 uA |
+| logic | 31.42 uA (0.06 uA of it in resting cells) | 8 uA |
 | other analog leakage | 0.014 uA | 10 uA |
-| total | 196.7 uA | about 40 uA |
+| total | 48.43 uA | about 40 uA |
 
-The analog blocks meet their budget with 17.0 uA. The miss is the logic's free reference tree: clock tree synthesis balanced the four synchroniser flops against the gated tree and put 20 clkbuf_16 on the free reference, fourteen of them a delay chain, and they toggle at 100 MHz with the gate closed (doc/failures.rst, free reference clock tree in standby). Wire capacitance of the routed nets is not in the bench, so the logic's figure is a low estimate. With the bias enable planted on hold in a copy (tests/faults/standby_bias_on.patch) the same bench gave 434.8 uA, with 247.7 uA in the bias (run folder build/standby_fault_bias_on). A pump enable planted on hold alone moved nothing (17.01 uA for the analog blocks in an operating point), because the pump's mirrors take their current from the bias, which is off. The bench takes about 2.5 minutes on two cores.
+The analog blocks meet their budget with 17.0 uA. The row holds with 1.6 uA to spare, and the logic takes four times its share. Clock tree synthesis no longer balances the four synchroniser flops against the gated tree, so the free reference passes three clkbuf_16 (a root and two leaves, one leaf also driving the clock gate) in place of 20 (doc/failures.rst, free reference clock tree in standby), and these still toggle at 100 MHz with the gate closed. Wire capacitance of the routed nets is not in the bench, so the logic's figure is a low estimate and the margin may not survive it (standby_logic_share in signoff/pending). With the bias enable planted on hold in a copy (tests/faults/standby_bias_on.patch) the same bench gave 434.8 uA, with 247.7 uA in the bias (run folder build/standby_fault_bias_on). A pump enable planted on hold alone moved nothing (17.01 uA for the analog blocks in an operating point), because the pump's mirrors take their current from the bias, which is off. The bench takes about 2.5 minutes on two cores.
 
 The control node's hold was run at ss_hot with `python3 benches/standby_hold.py ss_hot` (run folder build/standby_hold_ss_hot, schematic with the parked logic's output levels as sources). Started on tap 7 (0.8016 V), it moved to 1.86 mV below the tap within 0.3 ms and stayed there to 1 ms, against half a tap step of 26.7 mV. Over that run ck stayed at 4 uV and ckb at 1.71 V, the pump's output carried 1.7 nA and the supply drew 16.3 uA. The command fails unless the node stays within half a tap step, ck under 10 % and ckb over 90 % of vdd and the pump's output under 100 nA, the bound of pump_force_sources_off. No failing case has been run through it yet.
 
