@@ -78,7 +78,7 @@ The standby_current row comes from `signoff sim signoff/wrap.toml standby --corn
 | other analog leakage | 0.014 uA | 10 uA |
 | total | 48.43 uA | about 40 uA |
 
-The analog blocks meet their budget with 17.0 uA. The row holds with 1.6 uA to spare, and the logic takes four times its share. Clock tree synthesis no longer balances the four synchroniser flops against the gated tree, so the free reference passes three clkbuf_16 (a root and two leaves, one leaf also driving the clock gate) in place of 20 (doc/failures.rst, free reference clock tree in standby), and these still toggle at 100 MHz with the gate closed. Wire capacitance of the routed nets is not in the bench, so the logic's figure is a low estimate and the margin may not survive it (standby_logic_share in signoff/pending). With the bias enable planted on hold in a copy (tests/faults/standby_bias_on.patch) the same bench gave 434.8 uA, with 247.7 uA in the bias (run folder build/standby_fault_bias_on). A pump enable planted on hold alone moved nothing (17.01 uA for the analog blocks in an operating point), because the pump's mirrors take their current from the bias, which is off. The bench takes about 2.5 minutes on two cores.
+The analog blocks meet their budget with 17.0 uA. The row holds with 1.6 uA to spare, and the logic takes four times its share. Clock tree synthesis no longer balances the four synchroniser flops against the gated tree, so the free reference passes three clkbuf_16 (a root and two leaves, one leaf also driving the clock gate) in place of 20 (doc/failures.rst, free reference clock tree in standby), and these still toggle at 100 MHz with the gate closed. Wire capacitance of the routed nets is not in the bench, so the logic's figure is a low estimate and the margin may not survive it (standby_logic_share in signoff/pending). With the bias enable planted on hold in a copy (tests/faults/standby_bias_on.patch, a fault of the sign-off configuration) the bench at commit 031fd13 gave 286.6 uA, with 247.7 uA in the bias (`signoff sim` of the standby bench at tt in a patched copy); on the earlier netlist it gave 434.8 uA. A pump enable planted on hold alone moved nothing (17.01 uA for the analog blocks in an operating point), because the pump's mirrors take their current from the bias, which is off. The bench takes about 2.5 minutes on two cores.
 
 The control node's hold was run at ss_hot with `python3 benches/standby_hold.py ss_hot` (run folder build/standby_hold_ss_hot, schematic with the parked logic's output levels as sources). Started on tap 7 (0.8016 V), it moved to 1.86 mV below the tap within 0.3 ms and stayed there to 1 ms, against half a tap step of 26.7 mV. Over that run ck stayed at 4 uV and ckb at 1.71 V, the pump's output carried 1.7 nA and the supply drew 16.3 uA. The command fails unless the node stays within half a tap step, ck under 10 % and ckb over 90 % of vdd and the pump's output under 100 nA, the bound of pump_force_sources_off. No failing case has been run through it yet.
 
