@@ -136,7 +136,8 @@ def read_values(path, specs, corners):
             row, where, text, unit, netlist = (field.strip() for field in fields)
             if row not in names:
                 raise DatasheetError(f"{line}: row {row!r} is not in the configuration")
-            if not where or where.split()[0] not in corners:
+            # a sampled row reads "tt, 3sigma of 30 samples"
+            if not where or where.split(",")[0].strip() not in corners:
                 raise DatasheetError(f"{line}: {where!r} names no corner of the configuration")
             try:
                 number = float(text)
@@ -144,7 +145,8 @@ def read_values(path, specs, corners):
                 raise DatasheetError(f"{line}: value {text!r} is not a number") from None
             if not math.isfinite(number):
                 raise DatasheetError(f"{line}: value {text!r} is not finite")
-            if netlist not in ("schematic", "layout"):
+            # "configured" marks a command bench with no cells, such as the flow
+            if netlist not in ("schematic", "layout", "configured"):
                 raise DatasheetError(f"{line}: unknown netlist {netlist!r}")
             values.setdefault(row, []).append(Value(row, where, text, number, unit, netlist))
     return values
@@ -227,6 +229,8 @@ def source(spec, values, config):
     netlists = {value.netlist for value in values}
     if netlists == {"layout"}:
         return "extracted"
+    if netlists == {"configured"}:
+        return "routed logic"
     drawn = sorted(bench_cells(config).get(bench, set()) & drawn_cells(config))
     if netlists == {"schematic"}:
         return f"schematic, {' and '.join(drawn)} extracted" if drawn else "schematic"

@@ -72,6 +72,29 @@ def test_source_follows_bench_and_netlist():
     assert found["divider_speed"].source == "extracted"
 
 
+def sampled_values(tmp_path, where, netlist="schematic"):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    f'static_phase_error,"{where}",-37.05,ps,{netlist}\n'
+                    "flow_setup,tt,0.7064,ns,configured\n")
+    specs = [{"name": "static_phase_error", "figure": "pump_mismatch.static_phase_error_ps"},
+             {"name": "flow_setup", "figure": "flow.setup_slack_ns"}]
+    return datasheet.read_values(path, specs, {"tt", "ss_hot", "ff_cold"}), specs
+
+
+def test_sampled_row_and_command_bench_values_read(tmp_path):
+    values, specs = sampled_values(tmp_path, "tt, 3sigma of 30 samples")
+    assert values["static_phase_error"][0].number == pytest.approx(-37.05)
+    assert values["flow_setup"][0].netlist == "configured"
+    assert datasheet.source(specs[1], values["flow_setup"], {"cell": [], "bench": []}) == \
+        "routed logic"
+
+
+def test_sampled_row_at_an_unknown_corner_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="names no corner"):
+        sampled_values(tmp_path, "sf_hot, 3sigma of 30 samples")
+
+
 def test_rows_without_value_are_not_measured():
     found = case_results()
     assert found["jitter"].worst is None and found["jitter"].status == "not measured"
