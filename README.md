@@ -21,7 +21,7 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone of commit a3a29d5 (2026-12-22), at tt, ss_hot and ff_cold (spec/table.md and spec/values.csv of that run). In that run every bench that holds vco_core simulates its extraction (capacitance only) with the other blocks from their SPICE netlists; signoff's table labels such rows "on the schematic" because the other cells are. Each figure says whether it comes from the extracted core, the schematic, or the model fitted at the same corner to those block benches. Each worst value is given with the corner where it fell.
+The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone of commit b76f489 (2026-12-22 and 23, 64 minutes for make test), at tt, ss_hot and ff_cold (spec/table.md and spec/values.csv of that run; doc/datasheet.rst is generated from the same files). In that run every bench that holds vco_core simulates its extraction (capacitance only) with the other blocks from their SPICE netlists; signoff's table labels such rows "on the schematic" because the other cells are. Each figure says whether it comes from the extracted core, the schematic, or the model fitted at the same corner to those block benches. Each worst value is given with the corner where it fell. The run ended with SIGNOFF OPEN for wrap: every built row was met, the two that failed (static_phase_error and jitter) stand in signoff/pending, and all four planted faults were caught. vco_core ended with SIGNOFF PASS.
 
 The specification's rows are listed in the following table.
 
@@ -38,26 +38,26 @@ The specification's rows are listed in the following table.
 | cold_start_vctrl | 0.4 to 1.3 V | 0.964 V (0.836 at tt, 0.884 at ss_hot) | ff_cold | model | model |
 | relock | at most 3 us | 2.31 us (2.30 at ss_hot, 2.09 at ff_cold) | tt | model | model |
 | lock_typical, lock_corners | 1 | 1 at every corner | all | extracted core, other blocks schematic | loop |
-| settle | at most 25 ps | 15.9 ps (6.6 at tt, 14.4 at ss_hot) | ff_cold | transistor detector, pump and filter with fitted oscillator | loop |
-| model_agreement | at most 20 % | 10.5 % (9.8 at tt, 9.0 at ss_hot) | ff_cold | model against the settling run | loop |
+| settle | at most 25 ps | 10.5 ps (1.9 at tt, 9.6 at ss_hot) | ff_cold | transistor detector, pump and filter with fitted oscillator | loop |
+| model_agreement | at most 20 % | 3.45 % (1.76 at ss_hot, 2.0 at ff_cold) | tt | model against the settling run | loop |
 | locked_power | at most 36 mW | 15.83 mW (analog blocks only) | tt | extracted core, other blocks schematic | loop |
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
-| reference_spur | at most -40 dBc | -73.9 dBc (-77.1 at tt, -77.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias (schematic) with fitted oscillator | pump |
-| static_phase_error | -25 to 25 ps, mean plus and minus 3 sigma of 30 seeds | -59.8 ps (-37.1 at tt, -31.7 at ff_cold), missed | ss_hot | schematic, later run (below) | pump_mismatch |
-| standby_current | at most 50 uA | 48.43 uA | tt | schematic plus routed logic netlist, later run (below) | standby |
-| jitter | see limits | not built | | | noise |
-| flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.187 ns (0.646 at slow) | fast | routed logic, flow's extraction | flow |
-| flow_setup | at least 0 ns | 0.706 ns (4.483 at fast) | slow | routed logic, flow's extraction | flow |
+| reference_spur | at most -40 dBc | -73.9 dBc (-77.1 at tt, -77.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias with fitted oscillator | pump |
+| static_phase_error | -25 to 25 ps, mean plus and minus 3 sigma of 30 seeds | -37.1 ps at tt, missed (mean plus 3 sigma -1.1 ps) | tt | schematic | pump_mismatch |
+| standby_current | at most 50 uA | 48.43 uA | tt | schematic analog blocks, extracted core, routed logic netlist on the kit's cells | standby |
+| jitter | at most 1.5 ps | not built | | | noise |
+| flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.187 ns at fast | fast | routed logic | flow |
+| flow_setup | at least 0 ns | 0.706 ns at slow | slow | routed logic | flow |
 
-The flow rows come from a later run of the flow alone (`python3 flow/wrap_flow.py` on two cores, run folder build/flow/run), with clock tree synthesis told not to balance the free reference against the gated tree (doc/failures.rst, free reference clock tree in standby), at the kit's slow and fast views with a 5 % derate. That run's routed logic takes 6.886 mW at default activity, against 7.298 mW before the change. The figures before it came from the flow bench at commit bd7bb2c, with setup 0.747 ns at slow and hold 0.194 ns at fast. The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8); before that split it missed setup at the slow corner by 8.086 ns. The logic row was run again on that commit (`signoff sim signoff/wrap.toml logic`) with 0 failures in 29 cases and 0 unknowns, and the model bench at tt (`signoff sim signoff/wrap.toml model --corner tt`) still calibrated to band 6, trim 8 and tap 7 with 2.037 MHz of bandwidth and 64.0 deg of phase margin, the tt figures of the table.
+The flow bench runs the kit's stock OpenROAD flow on wrap_ctrl at the kit's slow (ss, 1.60 V, 100 C) and fast views with a 5 % derate. Clock tree synthesis is told not to balance the free reference against the gated tree (doc/failures.rst, free reference clock tree in standby). The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8); before that split it missed setup at the slow corner by 8.086 ns. In that run the routed logic took 6.886 mW at default activity (flow.power_mw), which is not yet in locked_power (locked_power_logic in signoff/pending).
 
-That run ended with SIGNOFF FAIL for wrap: every specification row that is built was met, and the faults check failed on the planted pump replica fault, whose faulted copy misses bandwidth at tt and ss_hot but ends calibration with cal_fail at ff_cold, where the model bench then gave no bandwidth. The model bench now reports a calibration that ends in cal_fail with the detector off as an open loop, bandwidth 0 MHz, which misses the row (doc/failures.rst, planted pump replica fault at ff_cold); no whole CI run has been made on that change yet. The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
+The planted pump replica fault (R_rep at half length) now fails bandwidth at every corner: at ff_cold its calibration ends in cal_fail with the detector off, and the model bench reports that open loop as bandwidth 0 MHz (doc/failures.rst, planted pump replica fault at ff_cold). The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
 
-The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.23 to 1.32 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run compares 350 reference cycles before the step, because at ss_hot the phase is still on the slow tail of the R1 C1 zero after 200 (25.5 ps then). In the earlier run on the schematic core its settled phase sat 15 to 20 ps early at ss_hot, the detector and pump's zero-charge phase with the fitted fb edge, with a two-cycle ripple of about 5 ps; that offset was not read again in this run.
+The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.23 to 1.32 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run compares 350 reference cycles before the step, because at ss_hot the phase is still on the slow tail of the R1 C1 zero after 200 (25.5 ps then). The settling run's reference corners are now written to 1 fs; on a 10 ps grid they had jittered the reference edges past 1 us, which had held settle at 6.6 to 15.9 ps and model_agreement near 10 % in earlier runs (doc/failures.rst, reference edges on a 10 ps grid).
 
-The reference_spur row is not from that CI run. It comes from `signoff sim signoff/wrap.toml pump` at tt, ss_hot and ff_cold on the bench of commit 9d2af7c, with the extracted core. The pump bench runs the core's stair deck for the four bands that band search visits, applies the logic's calibration rule to those curves and gets the codes of the model bench's cold start (band 6, trim 8 at tt, band 2, trim 6 at ss_hot, band 11, trim 11 at ff_cold). The transistor detector, pump, filter and bias then run in lock with the fitted oscillator on the lock band's curve, started at its lock voltage with fb on the reference edge. After 60 reference cycles the phase is steady within 0.6 ps, and the control voltage's ripple over the next 20 whole cycles gives each harmonic's spur as 20 log10(K_vco V_n / (2 n f_ref)), the narrow-band FM sideband. The first harmonic is the largest at every corner, with 0.20 mV of ripple at tt and ss_hot and 0.34 mV at ff_cold, so the row holds the -55 dBc budget with about 19 dB to spare. The ripple comes from the detector and pump without device mismatch or leakage on the control node. A 50 kohm leak planted on the pump output in a copy (about 17 uA) gave -49.9 dBc at tt, and the bench failed that run because its phase was still moving after 60 cycles. The bench takes 3.1 to 3.9 core-minutes a corner, of which the core's stair runs are 1.8 to 2.2.
+The pump bench runs the core's stair deck for the four bands that band search visits, applies the logic's calibration rule to those curves and gets the codes of the model bench's cold start (band 6, trim 8 at tt, band 2, trim 6 at ss_hot, band 11, trim 11 at ff_cold). The transistor detector, pump, filter and bias then run in lock with the fitted oscillator on the lock band's curve, started at its lock voltage with fb on the reference edge. After 60 reference cycles the phase is steady within 0.6 ps, and the control voltage's ripple over the next 20 whole cycles gives each harmonic's spur as 20 log10(K_vco V_n / (2 n f_ref)), the narrow-band FM sideband. The first harmonic is the largest at every corner, with 0.20 mV of ripple at tt and ss_hot and 0.34 mV at ff_cold, so the row holds the -55 dBc budget with about 19 dB to spare. The ripple comes from the detector and pump without device mismatch or leakage on the control node. A 50 kohm leak planted on the pump output in a copy (about 17 uA) gave -49.9 dBc at tt, and the bench failed that run because its phase was still moving after 60 cycles. The bench takes 3.1 to 3.9 core-minutes a corner, of which the core's stair runs are 1.8 to 2.2.
 
-The static phase error row was run after that CI run, with `signoff sim signoff/wrap.toml pump_mismatch -j 2` at commit 690325c on the schematics, at tt (run folder build/mm_tt2) and at ss_hot and ff_cold (build/mm_corners). Each sample seeds the kit's device mismatch from its own seed, and the 27 seeds that finished in an earlier tt run (build/mm_tt1) repeated there to the last digit. The bench takes fb from the divider's last stage and icp from bias, and finds the phase error of zero net charge at 0.85 V. Its figures are given in the following table.
+signoff judges the static phase error row at tt, where the CI run gave -37.1 to -1.1 ps. The bench was also run outside CI with `signoff sim signoff/wrap.toml pump_mismatch -j 2` at commit 690325c on the schematics, at tt and at ss_hot and ff_cold. Each sample seeds the kit's device mismatch from its own seed, and the 27 seeds that finished in an earlier tt run (build/mm_tt1) repeated there to the last digit. The bench takes fb from the divider's last stage and icp from bias, and finds the phase error of zero net charge at 0.85 V. Its figures are given in the following table.
 
 | Corner | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma | Seeds, least and greatest |
 |---|---|---|---|---|---|
@@ -67,7 +67,7 @@ The static phase error row was run after that CI run, with `signoff sim signoff/
 
 The row is missed at every corner. Most of the mean comes from fb's slow edge, which the detector's input buffers (not built yet) are meant to remove, and the spread alone exceeds the 15 ps budget at tt and ss_hot (doc/failures.rst, static phase error with the divider's fb edge). The same samples put the bias's icp at 80 uA with a sigma of 8.3 uA at tt, which trim absorbs.
 
-The standby_current row comes from `signoff sim signoff/wrap.toml standby --corner tt` at the flow settings of commit 263c289 (run folder build/standby_cts), with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (codes band 7, trim 8, tap 7 with cal_valid, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The 9 cells whose pins move with the free reference run as routed beside wrap_top, with ref_clk at 100 MHz, and the current is averaged over 16 reference cycles after 4. The other cells of the 5144 fall into 457 groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. A flat deck of the whole netlist was tried first and took over 18 GB in nine minutes, so it was stopped. The shares are given in the following table against the standby budget.
+The standby_current row comes from the standby bench in that CI run (the same 48.43 uA as its first run with these flow settings at commit 263c289), with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (codes band 7, trim 8, tap 7 with cal_valid, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The 9 cells whose pins move with the free reference run as routed beside wrap_top, with ref_clk at 100 MHz, and the current is averaged over 16 reference cycles after 4. The other cells of the 5144 fall into 457 groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. A flat deck of the whole netlist was tried first and took over 18 GB in nine minutes, so it was stopped. The shares are given in the following table against the standby budget.
 
 | Share | Figure | Budget |
 |---|---|---|
@@ -100,7 +100,7 @@ The project's own rows guard the blocks that the design reviews named. They are 
 | pump_force_sources_off | at most 100 nA | 16.9 nA | ss_hot | cp_wake |
 | band_overlap_lock | at least 30 % | 55.8 % | ss_hot | vco (extracted core) |
 
-pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to that wait less 25 %. Everything not yet built or met is in signoff/pending, which CI prints. The block benches were also run once outside CI at four crossings of supply, temperature and passives, and doc/crossings.rst lists their results and misses.
+pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to that wait less 25 %. pump_lock_offset is measured with ref from two small inverters (a 158 ps edge); with the loop bench's 36 ps reference edge the same detector gives -33.7 ps at tt in a run outside signoff, so that row holds only for the slow edge (pump_offset_reference_edge in signoff/pending). Everything not yet built or met is in signoff/pending, which CI prints. The block benches were also run once outside CI at four crossings of supply, temperature and passives, and doc/crossings.rst lists their results and misses.
 
 ## 3. Drawn core
 
@@ -115,7 +115,7 @@ The drawn core's figures are listed in the following table. Frequencies are of t
 | Wiring capacitance, all nets | 798 fF | `signoff extract` at this revision |
 | Wiring on outp and outn | 90.2 and 89.8 fF, 20.1 fF of it between them | `signoff extract` at this revision |
 | Wiring on a varactor gate, on the largest bank plate | 22.3 fF, 39.6 to 41.0 fF | `signoff extract` at this revision |
-| core_high (at least 3.28 GHz) | 3.489 GHz at tt, 3.331 at ss_hot, 3.643 at ff_cold | `signoff run signoff/vco_core.toml` in the CI run of commit a3a29d5 |
+| core_high (at least 3.28 GHz) | 3.489 GHz at tt, 3.331 at ss_hot, 3.643 at ff_cold | `signoff run signoff/vco_core.toml` in the CI run of commit b76f489 |
 | Shift from schematic at tt | -4.9 % at the top of band 0, -2.2 % at the bottom of band 15 | `make layout` at commit 7895c59 |
 
 The supply pushing of the extracted core is measured at its lock point by `make pushing` (benches/pushing.py). The bench finds the band and control voltage that give 3.2 GHz at the corner and holds that control voltage against ground. It then runs the supply 30 mV either side of the corner's value, read over 40 to 60 ns, and in a third run puts a 30 mV sine at 100 MHz on the supply. The bias block runs from the same supply, so the tail and buffer currents move with vdd as they do in the product. With ideal 100 uA and 50 uA sources in its place the tt figures were -77.0 MHz/V held and -139.4 MHz/V at 100 MHz, so the bias adds about 6 MHz/V. The held figure is smaller in magnitude because at low rates the varactor gates sit at fixed fractions of vdd from their filtered taps, while above a few MHz they follow the tank's centre tap, which is vdd, through their coupling plates. The ripple column is the supply ripple at 100 MHz that gives a -40 dBc reference spur through the figure at 100 MHz (narrow-band FM). Against the -55 dBc budget of the reference spur the same figure allows 2.3 mV at ff_cold. A 15 mV ripple at tt gave -145.4 MHz/V, so the figure is linear at these levels. The bench costs 2.9 to 4.0 core-minutes a corner and is not part of the sign-off run.
