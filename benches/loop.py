@@ -66,17 +66,7 @@ COLUMNS = ["ref", "fb", "osc", "ck", "cpout", "zero", "vtune", "ivdd"]
 
 
 # bench drivers
-DRIVER = [
-    "",
-    "* bench drivers, two kit inverters each",
-    ".subckt drive in out vdd vss",
-    "XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
-    "XN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-    "XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58",
-    "XN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
-    ".ends drive",
-    "",
-]
+DRIVER = ["", "* bench drivers, two kit inverters each", *kit.DRIVE, ""]
 
 
 class BenchError(RuntimeError):

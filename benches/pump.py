@@ -3,7 +3,6 @@
 # pump.py    reference spur in lock with the fitted oscillator gain
 # ----------------------------------------------------------------------------
 import argparse
-import importlib.util
 import os
 import resource
 import sys
@@ -21,15 +20,8 @@ from model import deck as model_deck  # noqa: E402
 from model import fit as model_fit  # noqa: E402
 
 
-def _bench(name):
-    spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-loop = _bench("loop")
-model_bench = _bench("model")
+loop = model_fit.load_bench("loop")
+model_bench = model_fit.load_bench("model")
 
 # ----------------------------------------------------------------------------
 # Bench settings

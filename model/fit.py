@@ -21,17 +21,18 @@ from design import cp_wake, fitting, kit, pfd_measure, pump, spice, tuning  # no
 from design.fitting import FitError  # noqa: E402
 
 
-def _bench(name):
+def load_bench(name):
+    """A bench script of benches/ as a module."""
     spec = importlib.util.spec_from_file_location(f"bench_{name}", ROOT / "benches" / f"{name}.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
 
 
-vco = _bench("vco")
-offset_bench = _bench("pump_offset")
-codes_bench = _bench("cp_codes")
-drift_bench = _bench("trim_drift")
+vco = load_bench("vco")
+offset_bench = load_bench("pump_offset")
+codes_bench = load_bench("cp_codes")
+drift_bench = load_bench("trim_drift")
 
 # ----------------------------------------------------------------------------
 # Settings
