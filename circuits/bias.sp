@@ -92,11 +92,19 @@ XMEN4      cancel    enb       vss       vss  sky130_fd_pr__nfet_01v8  w=0.42  l
 * The drains fall by about 0.9 V when en rises and kick p2 down through the
 * output gate-drain capacitance. This plate, driven the other way, cancels
 * most of that charge, which would otherwise take the core about 0.5 us to
-* recover from. It is sized for the ivco and ibuf outputs.
-XCN        p2        cancel    sky130_fd_pr__cap_mim_m3_1  w=3.6 l=3.6
+* recover from. It is sized for the ibuf output, since ivco's gate is on p2v.
+XCN        p2        cancel    sky130_fd_pr__cap_mim_m3_1  w=2.08 l=2.08
 
+* The core's tail copies ivco 40 times, so the beta multiplier's own noise
+* reached the oscillator 1000 times over and set the jitter. ivco's mirror
+* therefore takes p2 through a 400 kohm and 5 pF low-pass (80 kHz, far
+* under the loop's 2 MHz). p2 holds in standby, so the filter stays charged.
+XRF_ivco   p2        p2v       vss  sky130_fd_pr__res_xhigh_po  w=0.35 l=54
+XCF_ivco   vdd       p2v       sky130_fd_pr__cap_mim_m3_1  w=50 l=50
+* ivco's share of the wake kick lands on p2v, and this plate takes it back
+XCNV       p2v       cancel    sky130_fd_pr__cap_mim_m3_1  w=3.57 l=3.57
 * 25x MP2 for ivco
-XMO_ivco   d_ivco    p2        vdd       vdd  sky130_fd_pr__pfet_01v8  w=100   l=1    nf=25 ad=15.08   as=15.08   pd=111.5   ps=111.5
+XMO_ivco   d_ivco    p2v       vdd       vdd  sky130_fd_pr__pfet_01v8  w=100   l=1    nf=25 ad=15.08   as=15.08   pd=111.5   ps=111.5
 * drain switch, minimum length for a small drop
 XMS_ivco   ivco      enb       d_ivco    vdd  sky130_fd_pr__pfet_01v8  w=100   l=0.15 nf=25 ad=15.08   as=15.08   pd=111.5   ps=111.5
 

@@ -1,111 +1,108 @@
 * ----------------------------------------------------------------------------
 * cp.sp    current-steering charge pump with trim and preset
 * ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Gates
+* ----------------------------------------------------------------------------
+* PMOS at twice the NMOS width for even edges
+.subckt cp_inverter in out vdd vss
+xp         out     in      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xn         out     in      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+.ends cp_inverter
+
+* series NMOS at twice the inverter's width for the same pull-down
+.subckt cp_nand a b out vdd vss
+xpa        out     a       vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xpb        out     b       vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xna        out     a       mid     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xnb        mid     b       vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+.ends cp_nand
+
+* Transmission gates pass a to b while on is high and off is low. The
+* minimum one serves logic-level nodes that draw no steady current.
+.subckt cp_switch a b on off vdd vss
+xn         a       on      b       vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xp         a       off     b       vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+.ends cp_switch
+
+* Gate switches grow with the source gate they drive, so that about 30 pF
+* of PMOS gate (8 units on pbias) charges in tens of nanoseconds at enable.
+* With minimum switches the up current took 0.72 us after en at ss_hot.
+.subckt cp_switch2 a b on off vdd vss
+xn         a       on      b       vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xp         a       off     b       vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+.ends cp_switch2
+.subckt cp_switch4 a b on off vdd vss
+xn         a       on      b       vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xp         a       off     b       vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+.ends cp_switch4
+.subckt cp_switch8 a b on off vdd vss
+xn         a       on      b       vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xp         a       off     b       vdd  sky130_fd_pr__pfet_01v8    w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+.ends cp_switch8
+
+* lvt, because standard devices sat near threshold around 1 V and slowed
+* the plus step of the force
+.subckt cp_switch_lvt a b on off vdd vss
+xn         a       on      b       vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+xp         a       off     b       vdd  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
+.ends cp_switch_lvt
+
+* ----------------------------------------------------------------------------
+* Charge pump
+* ----------------------------------------------------------------------------
 .subckt cp up upb dn dnb t0 t1 t2 t3 p0 p1 p2 p3 force offp offn hold iref en out vdd vss
 
 * ----------------------------------------------------------------------------
 * Control decode
 * ----------------------------------------------------------------------------
 * enable and its complement
-xpen1      enb_i   en      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnen1      enb_i   en      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpen2      en_i    enb_i   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnen2      en_i    enb_i   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xen1       en      enb_i   vdd     vss     cp_inverter
+xen2       enb_i   en_i    vdd     vss     cp_inverter
 * Sources are off while forced, so that their output conductance does not
 * load the amplifier and its gain stays high.
-xpnsra     src_onb en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpnsrb     src_onb forceb  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnsra     src_onb en_i    nsr_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnsrb     nsr_s   forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpisr      src_on  src_onb vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnisr      src_on  src_onb vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnsr       en_i    forceb  src_onb vdd     vss     cp_nand
+xisr       src_onb src_on  vdd     vss     cp_inverter
 * upper half of the trim (t3)
-xpnb0a     eb0b    src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpnb0b     eb0b    t3      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnb0a     eb0b    src_on  nb0_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnb0b     nb0_s   t3      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpib0      eb0     eb0b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnib0      eb0     eb0b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnb0       src_on  t3      eb0b    vdd     vss     cp_nand
+xib0       eb0b    eb0     vdd     vss     cp_inverter
 * binary segments of both halves
-xpna1a     ea1b    src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpna1b     ea1b    t0      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnna1a     ea1b    src_on  na1_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnna1b     na1_s   t0      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpia1      ea1     ea1b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnia1      ea1     ea1b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpna2a     ea2b    src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpna2b     ea2b    t1      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnna2a     ea2b    src_on  na2_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnna2b     na2_s   t1      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpia2      ea2     ea2b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnia2      ea2     ea2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpna4a     ea4b    src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpna4b     ea4b    t2      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnna4a     ea4b    src_on  na4_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnna4b     na4_s   t2      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpia4      ea4     ea4b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnia4      ea4     ea4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpnb1a     eb1b    eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpnb1b     eb1b    t0      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnb1a     eb1b    eb0     nb1_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnb1b     nb1_s   t0      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpib1      eb1     eb1b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnib1      eb1     eb1b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpnb2a     eb2b    eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpnb2b     eb2b    t1      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnb2a     eb2b    eb0     nb2_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnb2b     nb2_s   t1      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpib2      eb2     eb2b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnib2      eb2     eb2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpnb4a     eb4b    eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpnb4b     eb4b    t2      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnb4a     eb4b    eb0     nb4_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnb4b     nb4_s   t2      vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpib4      eb4     eb4b    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnib4      eb4     eb4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xna1       src_on  t0      ea1b    vdd     vss     cp_nand
+xia1       ea1b    ea1     vdd     vss     cp_inverter
+xna2       src_on  t1      ea2b    vdd     vss     cp_nand
+xia2       ea2b    ea2     vdd     vss     cp_inverter
+xna4       src_on  t2      ea4b    vdd     vss     cp_nand
+xia4       ea4b    ea4     vdd     vss     cp_inverter
+xnb1       eb0     t0      eb1b    vdd     vss     cp_nand
+xib1       eb1b    eb1     vdd     vss     cp_inverter
+xnb2       eb0     t1      eb2b    vdd     vss     cp_nand
+xib2       eb2b    eb2     vdd     vss     cp_inverter
+xnb4       eb0     t2      eb4b    vdd     vss     cp_nand
+xib4       eb4b    eb4     vdd     vss     cp_inverter
 * force and offsets
-xpfo1      forceb  force   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnfo1      forceb  force   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpfo2      force_i forceb  vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnfo2      force_i forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpnopa     offpb   force_i vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpnopb     offpb   offp    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnopa     offpb   force_i nop_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnopb     nop_s   offp    vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpiop      offp_i  offpb   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xniop      offp_i  offpb   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpnona     offnb   force_i vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpnonb     offnb   offn    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnona     offnb   force_i non_s   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnnonb     non_s   offn    vss     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpion      offn_i  offnb   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnion      offn_i  offnb   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xfo1       force   forceb  vdd     vss     cp_inverter
+xfo2       forceb  force_i vdd     vss     cp_inverter
+xnop       force_i offp    offpb   vdd     vss     cp_nand
+xiop       offpb   offp_i  vdd     vss     cp_inverter
+xnon       force_i offn    offnb   vdd     vss     cp_nand
+xion       offnb   offn_i  vdd     vss     cp_inverter
 * ladder on with en or hold
 xpnlaa     nla_s   en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xpnlab     ladder_offb hold    nla_s   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 xnnlaa     ladder_offb en_i    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnnlab     ladder_offb hold    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xphl1      holdb   hold    vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnhl1      holdb   hold    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xphl2      hold_i  holdb   vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnhl2      hold_i  holdb   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xhl1       hold    holdb   vdd     vss     cp_inverter
+xhl2       holdb   hold_i  vdd     vss     cp_inverter
 * tap select
-xpps0      p0b     p0      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnps0      p0b     p0      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xppt0      p0i     p0b     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnpt0      p0i     p0b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpps1      p1b     p1      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnps1      p1b     p1      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xppt1      p1i     p1b     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnpt1      p1i     p1b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpps2      p2b     p2      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnps2      p2b     p2      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xppt2      p2i     p2b     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnpt2      p2i     p2b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpps3      p3b     p3      vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnps3      p3b     p3      vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xppt3      p3i     p3b     vdd     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnpt3      p3i     p3b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+xps0       p0      p0b     vdd     vss     cp_inverter
+xpt0       p0b     p0i     vdd     vss     cp_inverter
+xps1       p1      p1b     vdd     vss     cp_inverter
+xpt1       p1b     p1i     vdd     vss     cp_inverter
+xps2       p2      p2b     vdd     vss     cp_inverter
+xpt2       p2b     p2i     vdd     vss     cp_inverter
+xps3       p3      p3b     vdd     vss     cp_inverter
+xpt3       p3b     p3i     vdd     vss     cp_inverter
 
 * ----------------------------------------------------------------------------
 * Bias mirrors
@@ -114,8 +111,7 @@ xnpt3      p3i     p3b     vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.1
 xmref      iref    iref    vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
 * Copies are gate switched because a series switch drop of 10 mV moves
 * a unit by several percent.
-xngnb      iref    en_i    nbias   vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xpgnb      iref    enb_i   nbias   vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xgnb       iref    nbias   en_i    enb_i   vdd     vss     cp_switch4
 xknb       nbias   enb_i   vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * Eight units feed an eight-unit PMOS diode. The source gates (about 120 pF
 * at code 15) come back from vdd at eight times the slew of a single unit.
@@ -134,83 +130,64 @@ xmpoff     pbias   en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.1
 * segments are 0.98 of a unit, because exact units put the 8 to 9 step on
 * the 12.5 % limit, and any corner drift then crosses it. Code 8 is unchanged.
 * NMOS unit 40/2 and PMOS unit 240/2, L = 2 for output resistance
-* Gate switches grow with the segment (8/16 um for 8 units on pbias), so that
-* about 30 pF of PMOS gate charges in tens of nanoseconds at enable. With
-* 1/2 um switches the up current took 0.72 us after en at ss_hot.
 * segment a0, 8 units
-xngna0     iref    src_on  gn_a0   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpgna0     iref    src_onb gn_a0   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xgna0      iref    gn_a0   src_on  src_onb vdd     vss     cp_switch2
 xkna0      gn_a0   src_onb vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsna0      ns      gn_a0   vss     vss  sky130_fd_pr__nfet_01v8    w=320   l=2    nf=16 ad=46.4   as=52.2   pd=324.6  ps=365.2
-xngpa0     pbias   src_on  gp_a0   vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-xpgpa0     pbias   src_onb gp_a0   vdd  sky130_fd_pr__pfet_01v8    w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+xgpa0      pbias   gp_a0   src_on  src_onb vdd     vss     cp_switch8
 xkpa0      gp_a0   src_on  vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * split in two, because the kit's pfet bins end at 1000 um of total width
 xspa0a     ps      gp_a0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
 xspa0b     ps      gp_a0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
 * segment a1, 0.98 units
-xngna1     iref    ea1     gn_a1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgna1     iref    ea1b    gn_a1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgna1      iref    gn_a1   ea1     ea1b    vdd     vss     cp_switch
 xkna1      gn_a1   ea1b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsna1      ns      gn_a1   vss     vss  sky130_fd_pr__nfet_01v8    w=39.2  l=2    nf=2  ad=5.684  as=11.37  pd=39.78  ps=79.56
-xngpa1     pbias   ea1     gp_a1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgpa1     pbias   ea1b    gp_a1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgpa1      pbias   gp_a1   ea1     ea1b    vdd     vss     cp_switch
 xkpa1      gp_a1   ea1     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspa1      ps      gp_a1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=235.2 l=2    nf=4  ad=34.1   as=51.16  pd=236.4  ps=354.5
 * segment a2, 1.96 units
-xngna2     iref    ea2     gn_a2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgna2     iref    ea2b    gn_a2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgna2      iref    gn_a2   ea2     ea2b    vdd     vss     cp_switch
 xkna2      gn_a2   ea2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsna2      ns      gn_a2   vss     vss  sky130_fd_pr__nfet_01v8    w=78.4  l=2    nf=4  ad=11.37  as=17.05  pd=79.56  ps=119.3
-xngpa2     pbias   ea2     gp_a2   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpgpa2     pbias   ea2b    gp_a2   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xgpa2      pbias   gp_a2   ea2     ea2b    vdd     vss     cp_switch2
 xkpa2      gp_a2   ea2     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspa2      ps      gp_a2   vdd     vdd  sky130_fd_pr__pfet_01v8    w=470.4 l=2    nf=8  ad=68.21  as=85.26  pd=472.7  ps=590.9
 * segment a4, 3.92 units
-xngna4     iref    ea4     gn_a4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgna4     iref    ea4b    gn_a4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgna4      iref    gn_a4   ea4     ea4b    vdd     vss     cp_switch
 xkna4      gn_a4   ea4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsna4      ns      gn_a4   vss     vss  sky130_fd_pr__nfet_01v8    w=156.8 l=2    nf=8  ad=22.74  as=28.42  pd=159.1  ps=198.9
-xngpa4     pbias   ea4     gp_a4   vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xpgpa4     pbias   ea4b    gp_a4   vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xgpa4      pbias   gp_a4   ea4     ea4b    vdd     vss     cp_switch4
 xkpa4      gp_a4   ea4     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspa4      ps      gp_a4   vdd     vdd  sky130_fd_pr__pfet_01v8    w=940.8 l=2    nf=16 ad=136.4  as=153.5  pd=945.4  ps=1064
 * segment b0, 8 units
-xngnb0     iref    eb0     gn_b0   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpgnb0     iref    eb0b    gn_b0   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xgnb0      iref    gn_b0   eb0     eb0b    vdd     vss     cp_switch2
 xknb0      gn_b0   eb0b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsnb0      ns      gn_b0   vss     vss  sky130_fd_pr__nfet_01v8    w=320   l=2    nf=16 ad=46.4   as=52.2   pd=324.6  ps=365.2
-xngpb0     pbias   eb0     gp_b0   vss  sky130_fd_pr__nfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-xpgpb0     pbias   eb0b    gp_b0   vdd  sky130_fd_pr__pfet_01v8    w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
+xgpb0      pbias   gp_b0   eb0     eb0b    vdd     vss     cp_switch8
 xkpb0      gp_b0   eb0     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * split in two, because the kit's pfet bins end at 1000 um of total width
 xspb0a     ps      gp_b0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
 xspb0b     ps      gp_b0   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
 * segment b1, 0.98 units
-xngnb1     iref    eb1     gn_b1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgnb1     iref    eb1b    gn_b1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgnb1      iref    gn_b1   eb1     eb1b    vdd     vss     cp_switch
 xknb1      gn_b1   eb1b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsnb1      ns      gn_b1   vss     vss  sky130_fd_pr__nfet_01v8    w=39.2  l=2    nf=2  ad=5.684  as=11.37  pd=39.78  ps=79.56
-xngpb1     pbias   eb1     gp_b1   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgpb1     pbias   eb1b    gp_b1   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgpb1      pbias   gp_b1   eb1     eb1b    vdd     vss     cp_switch
 xkpb1      gp_b1   eb1     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspb1      ps      gp_b1   vdd     vdd  sky130_fd_pr__pfet_01v8    w=235.2 l=2    nf=4  ad=34.1   as=51.16  pd=236.4  ps=354.5
 * segment b2, 1.96 units
-xngnb2     iref    eb2     gn_b2   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgnb2     iref    eb2b    gn_b2   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgnb2      iref    gn_b2   eb2     eb2b    vdd     vss     cp_switch
 xknb2      gn_b2   eb2b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsnb2      ns      gn_b2   vss     vss  sky130_fd_pr__nfet_01v8    w=78.4  l=2    nf=4  ad=11.37  as=17.05  pd=79.56  ps=119.3
-xngpb2     pbias   eb2     gp_b2   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpgpb2     pbias   eb2b    gp_b2   vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xgpb2      pbias   gp_b2   eb2     eb2b    vdd     vss     cp_switch2
 xkpb2      gp_b2   eb2     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspb2      ps      gp_b2   vdd     vdd  sky130_fd_pr__pfet_01v8    w=470.4 l=2    nf=8  ad=68.21  as=85.26  pd=472.7  ps=590.9
 * segment b4, 3.92 units
-xngnb4     iref    eb4     gn_b4   vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgnb4     iref    eb4b    gn_b4   vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgnb4      iref    gn_b4   eb4     eb4b    vdd     vss     cp_switch
 xknb4      gn_b4   eb4b    vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xsnb4      ns      gn_b4   vss     vss  sky130_fd_pr__nfet_01v8    w=156.8 l=2    nf=8  ad=22.74  as=28.42  pd=159.1  ps=198.9
-xngpb4     pbias   eb4     gp_b4   vss  sky130_fd_pr__nfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
-xpgpb4     pbias   eb4b    gp_b4   vdd  sky130_fd_pr__pfet_01v8    w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
+xgpb4      pbias   gp_b4   eb4     eb4b    vdd     vss     cp_switch4
 xkpb4      gp_b4   eb4     vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 xspb4      ps      gp_b4   vdd     vdd  sky130_fd_pr__pfet_01v8    w=940.8 l=2    nf=16 ad=136.4  as=153.5  pd=945.4  ps=1064
 
@@ -221,24 +198,28 @@ xspb4      ps      gp_b4   vdd     vdd  sky130_fd_pr__pfet_01v8    w=940.8 l=2  
 * pair, so that each keeps its current until its phases cross. An up switch
 * with its source on out turned off early and lost about 40 ps of charge in
 * every pulse.
+* Every switch and charge-return device is drawn in 10 um fingers, drains on
+* the inner strips, because the kit's models have no gate resistance and an
+* 80 um finger would switch through about 1 ns of poly RC that the
+* simulation cannot show. out and dum see the same junction area.
 * lvt NMOS, saturates near the top of the range and cascodes the sink
-xsdn       out     dn      ns      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
-xsdd       dum     dnb     ns      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=1  ad=23.2   as=23.2   pd=160.6  ps=160.6
+xsdn       out     dn      ns      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
+xsdd       dum     dnb     ns      vss  sky130_fd_pr__nfet_01v8_lvt w=80    l=0.15 nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
 * lvt PMOS at l = 0.35 (the bin's minimum), keeps ps in headroom while the phases cross
-xsup       out     upb     ps      vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=0.35 nf=2  ad=11.6   as=23.2   pd=80.58  ps=161.2
-xsud       dum     up      ps      vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=0.35 nf=2  ad=11.6   as=23.2   pd=80.58  ps=161.2
+xsup       out     upb     ps      vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=0.35 nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
+xsud       dum     up      ps      vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=0.35 nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
 
 * Half-size devices with source and drain on out, driven by the opposite
 * phase, take back the channel charge that each out switch releases. The
 * copies on dum give both phases of a pair the same gate load.
 * half of xsdn
-xcdn       out     dnb     out     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+xcdn       out     dnb     out     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
 * half of xsup
-xcup       out     up      out     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+xcup       out     up      out     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35 nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
 * half of xsdd
-xcdd       dum     dn      dum     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+xcdd       dum     dn      dum     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.15 nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
 * half of xsud
-xcud       dum     upb     dum     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35 nf=1  ad=11.6   as=11.6   pd=80.58  ps=80.58
+xcud       dum     upb     dum     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.35 nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
 
 * ----------------------------------------------------------------------------
 * Dummy-branch amplifier
@@ -247,11 +228,9 @@ xcud       dum     upb     dum     vdd  sky130_fd_pr__pfet_01v8_lvt w=40    l=0.
 * pairs share the output so that the input range covers both ends of the
 * pump range.
 * tail biases, off while forced
-xngnl      nbias   forceb  nbl     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgnl      nbias   force_i nbl     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgnl       nbias   nbl     forceb  force_i vdd     vss     cp_switch
 xknl       nbl     force_i vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xngpl      pbias   forceb  pbl     vss  sky130_fd_pr__nfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xpgpl      pbias   force_i pbl     vdd  sky130_fd_pr__pfet_01v8    w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+xgpl       pbias   pbl     forceb  force_i vdd     vss     cp_switch2
 xkpl       pbl     forceb  vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * lvt pair for low-side headroom
 xan1       an_d1   inp     an_t    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.5  nf=1  ad=5.8    as=5.8    pd=40.58  ps=40.58
@@ -307,8 +286,7 @@ xfld       famp    pbf     vdd     vdd  sky130_fd_pr__pfet_01v8    w=480   l=2  
 xrz        fmid    fz      vss  sky130_fd_pr__res_high_po w=1 l=2.5
 xcc        fz      famp    sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * output switch
-xnfo       famp    force_i dum     vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
-xpfo       famp    forceb  dum     vdd  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
+xfo        famp    dum     force_i forceb  vdd     vss     cp_switch_lvt
 
 * Off-state clamps. With its tails off every inner node of the force
 * amplifier and the offset generator would float in lock and standby, and
@@ -327,14 +305,9 @@ xkon       onc     forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.1
 * ----------------------------------------------------------------------------
 * Input select and force
 * ----------------------------------------------------------------------------
-xninl      out     forceb  inp     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpinl      out     force_i inp     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xninf      tapsel  force_i inp     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpinf      tapsel  forceb  inp     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-* lvt, because standard devices sat near threshold around 1 V and slowed
-* the plus step
-xnfrc      dum     force_i out     vss  sky130_fd_pr__nfet_01v8_lvt w=16    l=0.15 nf=2  ad=2.32   as=4.64   pd=16.58  ps=33.16
-xpfrc      dum     forceb  out     vdd  sky130_fd_pr__pfet_01v8_lvt w=32    l=0.35 nf=4  ad=4.64   as=6.96   pd=33.16  ps=49.74
+xinl       out     inp     forceb  force_i vdd     vss     cp_switch
+xinf       tapsel  inp     force_i forceb  vdd     vss     cp_switch
+xfrc       dum     out     force_i forceb  vdd     vss     cp_switch_lvt
 * R1 replica, 2.7 kohm at w = 1. The filter's R1 is 2 um wide, so the two
 * share the sheet resistance but not the width and end terms, and R_rep / R1
 * moves by about 1 % between corners.
@@ -361,11 +334,9 @@ xonrs      dum     offn_i  onr_d   vss  sky130_fd_pr__nfet_01v8    w=2     l=0.1
 * reference's Vds from tap 0 to tap 15. Plain copies of the 0.73 V diode
 * were 2.2 % low at tap 0 (0.45 V of drain) and up to 1.8 % high at tap 15.
 * generator bias gates
-xngnf      nbias   force_i nbf     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgnf      nbias   forceb  nbf     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgnf       nbias   nbf     force_i forceb  vdd     vss     cp_switch
 xknf       nbf     forceb  vss     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xngpf      pbias   force_i pbf     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpgpf      pbias   forceb  pbf     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xgpf       pbias   pbf     force_i forceb  vdd     vss     cp_switch
 xkpf       pbf     force_i vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 * exact unit, same device as the diode
 xocn       ocn_d   nbf     vss     vss  sky130_fd_pr__nfet_01v8    w=40    l=2    nf=2  ad=5.8    as=11.6   pd=40.58  ps=81.16
@@ -429,68 +400,37 @@ xrl29      lad30   lad29   vss  sky130_fd_pr__res_high_po w=1 l=33.46
 xrl30      lad31   lad30   vss  sky130_fd_pr__res_high_po w=1 l=33.46
 xrl31      lad32   lad31   vss  sky130_fd_pr__res_high_po w=1 l=33.46
 * four-level selection tree, p0 first
-xnm00      lad8    p0b     m0_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm00      lad8    p0i     m0_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm01      lad9    p0i     m0_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm01      lad9    p0b     m0_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm02      lad10   p0b     m0_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm02      lad10   p0i     m0_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm03      lad11   p0i     m0_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm03      lad11   p0b     m0_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm04      lad12   p0b     m0_2    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm04      lad12   p0i     m0_2    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm05      lad13   p0i     m0_2    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm05      lad13   p0b     m0_2    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm06      lad14   p0b     m0_3    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm06      lad14   p0i     m0_3    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm07      lad15   p0i     m0_3    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm07      lad15   p0b     m0_3    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm08      lad16   p0b     m0_4    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm08      lad16   p0i     m0_4    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm09      lad17   p0i     m0_4    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm09      lad17   p0b     m0_4    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm010     lad18   p0b     m0_5    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm010     lad18   p0i     m0_5    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm011     lad19   p0i     m0_5    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm011     lad19   p0b     m0_5    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm012     lad20   p0b     m0_6    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm012     lad20   p0i     m0_6    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm013     lad21   p0i     m0_6    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm013     lad21   p0b     m0_6    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm014     lad22   p0b     m0_7    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm014     lad22   p0i     m0_7    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm015     lad23   p0i     m0_7    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm015     lad23   p0b     m0_7    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm10      m0_0    p1b     m1_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm10      m0_0    p1i     m1_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm11      m0_1    p1i     m1_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm11      m0_1    p1b     m1_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm12      m0_2    p1b     m1_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm12      m0_2    p1i     m1_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm13      m0_3    p1i     m1_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm13      m0_3    p1b     m1_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm14      m0_4    p1b     m1_2    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm14      m0_4    p1i     m1_2    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm15      m0_5    p1i     m1_2    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm15      m0_5    p1b     m1_2    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm16      m0_6    p1b     m1_3    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm16      m0_6    p1i     m1_3    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm17      m0_7    p1i     m1_3    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm17      m0_7    p1b     m1_3    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm20      m1_0    p2b     m2_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm20      m1_0    p2i     m2_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm21      m1_1    p2i     m2_0    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm21      m1_1    p2b     m2_0    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm22      m1_2    p2b     m2_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm22      m1_2    p2i     m2_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm23      m1_3    p2i     m2_1    vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm23      m1_3    p2b     m2_1    vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm30      m2_0    p3b     tapsel  vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm30      m2_0    p3i     tapsel  vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-xnm31      m2_1    p3i     tapsel  vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xpm31      m2_1    p3b     tapsel  vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xm00       lad8    m0_0    p0b     p0i     vdd     vss     cp_switch
+xm01       lad9    m0_0    p0i     p0b     vdd     vss     cp_switch
+xm02       lad10   m0_1    p0b     p0i     vdd     vss     cp_switch
+xm03       lad11   m0_1    p0i     p0b     vdd     vss     cp_switch
+xm04       lad12   m0_2    p0b     p0i     vdd     vss     cp_switch
+xm05       lad13   m0_2    p0i     p0b     vdd     vss     cp_switch
+xm06       lad14   m0_3    p0b     p0i     vdd     vss     cp_switch
+xm07       lad15   m0_3    p0i     p0b     vdd     vss     cp_switch
+xm08       lad16   m0_4    p0b     p0i     vdd     vss     cp_switch
+xm09       lad17   m0_4    p0i     p0b     vdd     vss     cp_switch
+xm010      lad18   m0_5    p0b     p0i     vdd     vss     cp_switch
+xm011      lad19   m0_5    p0i     p0b     vdd     vss     cp_switch
+xm012      lad20   m0_6    p0b     p0i     vdd     vss     cp_switch
+xm013      lad21   m0_6    p0i     p0b     vdd     vss     cp_switch
+xm014      lad22   m0_7    p0b     p0i     vdd     vss     cp_switch
+xm015      lad23   m0_7    p0i     p0b     vdd     vss     cp_switch
+xm10       m0_0    m1_0    p1b     p1i     vdd     vss     cp_switch
+xm11       m0_1    m1_0    p1i     p1b     vdd     vss     cp_switch
+xm12       m0_2    m1_1    p1b     p1i     vdd     vss     cp_switch
+xm13       m0_3    m1_1    p1i     p1b     vdd     vss     cp_switch
+xm14       m0_4    m1_2    p1b     p1i     vdd     vss     cp_switch
+xm15       m0_5    m1_2    p1i     p1b     vdd     vss     cp_switch
+xm16       m0_6    m1_3    p1b     p1i     vdd     vss     cp_switch
+xm17       m0_7    m1_3    p1i     p1b     vdd     vss     cp_switch
+xm20       m1_0    m2_0    p2b     p2i     vdd     vss     cp_switch
+xm21       m1_1    m2_0    p2i     p2b     vdd     vss     cp_switch
+xm22       m1_2    m2_1    p2b     p2i     vdd     vss     cp_switch
+xm23       m1_3    m2_1    p2i     p2b     vdd     vss     cp_switch
+xm30       m2_0    tapsel  p3b     p3i     vdd     vss     cp_switch
+xm31       m2_1    tapsel  p3i     p3b     vdd     vss     cp_switch
 * hold path through the ladder's own resistance
-xnhld      tapsel  hold_i  out     vss  sky130_fd_pr__nfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-xphld      tapsel  holdb   out     vdd  sky130_fd_pr__pfet_01v8    w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+xhld       tapsel  out     hold_i  holdb   vdd     vss     cp_switch
 
 .ends cp

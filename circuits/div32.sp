@@ -11,7 +11,12 @@ X1      ck  q1  rst vdd vss tspc_div2
 X2      q1  q2  rst vdd vss tspc_div2
 X3      q2  q3  rst vdd vss tspc_div2
 X4      q3  q4  rst vdd vss tspc_div2
-X5      q4  fb  rst vdd vss tspc_div2
+X5      q4  q5  rst vdd vss tspc_div2
+
+* ----------------------------------------------------------------------------
+* fb driver
+* ----------------------------------------------------------------------------
+Xfb     q5  fb  vdd vss fb_buf
 
 * ----------------------------------------------------------------------------
 * Estimated wire loads
@@ -20,4 +25,5 @@ Cw_q1   q1  vss 5f
 Cw_q2   q2  vss 5f
 Cw_q3   q3  vss 5f
 Cw_q4   q4  vss 5f
+Cw_q5   q5  vss 2f
 .ends div32

@@ -5,12 +5,31 @@
 .subckt pfd ref fb up upb dn dnb en vdd vss
 
 * ----------------------------------------------------------------------------
+* Input buffers, one pattern for ref and fb
+* ----------------------------------------------------------------------------
+* The flip-flops take their edges from these, so both see the same edge
+* whatever drives ref and fb. A buffer's delay still grows with its input's
+* edge time, by about 0.13 ps a ps here against 0.23 for a 2.5/1 um first
+* stage into a 5/2 um second, and fb's 210 ps edge from the divider meets
+* ref's 40 ps. The first stage is therefore 5/2 um, switching near half of
+* vdd at every corner, and drives only the 2.5/1 um second stage.
+XIRap     ref_m   ref     vdd     vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58
+XIRan     ref_m   ref     vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XIFap     fb_m    fb      vdd     vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58
+XIFan     fb_m    fb      vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+* second stage 2.5/1 um for the 6 um of flip-flop gate on each side
+XIRbp     ref_i   ref_m   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58
+XIRbn     ref_i   ref_m   vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XIFbp     fb_i    fb_m    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2.5   l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58
+XIFbn     fb_i    fb_m    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* ----------------------------------------------------------------------------
 * Reference flip-flop, up and upb
 * ----------------------------------------------------------------------------
 * Arming latch, set while the clock is low, 1 um NAND2 as nothing here is critical
-XAUpa     arm_u   ref     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XAUpa     arm_u   ref_i   vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XAUpb     arm_u   armb_u  vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XAUna     arm_u   ref     au_mid  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XAUna     arm_u   ref_i   au_mid  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XAUnb     au_mid  armb_u  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XABUpa    armb_u  rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XABUpb    armb_u  arm_u   vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -18,10 +37,10 @@ XABUna    armb_u  rstb    abu_mid vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  
 XABUnb    abu_mid arm_u   vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * Set gate, 2 um NMOS stack for the clock edge, rstb input makes reset dominant
-XSUpa     setb_u  ref     vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSUpa     setb_u  ref_i   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSUpb     setb_u  arm_u   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSUpc     setb_u  rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XSUna     setb_u  ref     su_mid1 vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSUna     setb_u  ref_i   su_mid1 vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSUnb     su_mid1 arm_u   su_mid2 vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSUnc     su_mid2 rstb    vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
@@ -34,9 +53,8 @@ XQBUpa    qb_u    rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  
 XQBUpb    qb_u    q_u     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XQBUna    qb_u    rstb    qbu_mid vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XQBUnb    qbu_mid q_u     vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-* Gate load on qb_u, ends up about 7 ps later at tt. With the 3 um dn
-* reset pull-up it gives up the 11 ps of extra width that the pump needs
-* for zero net charge in lock.
+* Gate load on qb_u. With fb's edge the same as ref's, dn still outweighs up
+* at zero phase by about 20 ps of pump current at tt; this load ends up later.
 XQBUc     vss     qb_u    vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.4   ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * Isolating inverter, 2/4 um, keeps the driver load off the latch
@@ -57,9 +75,9 @@ XIU3n     up      pass_u  vss     vss  sky130_fd_pr__nfet_01v8  w=8     l=0.15  
 * Feedback flip-flop, dn and dnb
 * ----------------------------------------------------------------------------
 * Arming latch, set while the clock is low, 1 um NAND2 as nothing here is critical
-XADpa     arm_d   fb      vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XADpa     arm_d   fb_i    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XADpb     arm_d   armb_d  vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XADna     arm_d   fb      ad_mid  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XADna     arm_d   fb_i    ad_mid  vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XADnb     ad_mid  armb_d  vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XABDpa    armb_d  rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XABDpb    armb_d  arm_d   vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -67,10 +85,10 @@ XABDna    armb_d  rstb    abd_mid vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  
 XABDnb    abd_mid arm_d   vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * Set gate, 2 um NMOS stack for the clock edge, rstb input makes reset dominant
-XSDpa     setb_d  fb      vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSDpa     setb_d  fb_i    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSDpb     setb_d  arm_d   vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSDpc     setb_d  rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XSDna     setb_d  fb      sd_mid1 vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSDna     setb_d  fb_i    sd_mid1 vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSDnb     sd_mid1 arm_d   sd_mid2 vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSDnc     sd_mid2 rstb    vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
@@ -79,8 +97,7 @@ XQDpa     q_d     setb_d  vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  
 XQDpb     q_d     qb_d    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XQDna     q_d     setb_d  qd_mid  vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
 XQDnb     qd_mid  qb_d    vss     vss  sky130_fd_pr__nfet_01v8  w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-* 3 um reset pull-up, ends dn about 4 ps sooner
-XQBDpa    qb_d    rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
+XQBDpa    qb_d    rstb    vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XQBDpb    qb_d    q_d     vdd     vdd  sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XQBDna    qb_d    rstb    qbd_mid vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XQBDnb    qbd_mid q_d     vss     vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29   as=0.29   pd=2.58   ps=2.58
