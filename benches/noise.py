@@ -1,0 +1,564 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# noise.py    jitter estimate from sensitivities and device noise
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import math
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from design import cp_wake, fitting, kit, spice  # noqa: E402
+from design import noise  # noqa: E402
+from model import deck as model_deck  # noqa: E402
+from model import fit as model_fit  # noqa: E402
+
+pump_bench = model_fit.load_bench("pump")
+model_bench = model_fit.load_bench("model")
+codes_bench = model_fit.load_bench("cp_codes")
+
+# ----------------------------------------------------------------------------
+# Bench settings
+# ----------------------------------------------------------------------------
+FREF        = 100e6
+NDIV        = 32
+F0          = FREF * NDIV
+STEPS       = 200            # time steps an oscillator cycle
+START       = 15e-9          # s, start-up before the first kick
+KICKS       = 32
+SPACING     = 8              # oscillator cycles from one kick to the next
+READ        = (4, 8)         # cycles after a kick whose crossings give its phase shift
+KICK_CHARGE = 20e-15         # C, about 1 % of the tank's charge swing
+KICK_STEPS  = 4              # time steps across each triangular kick
+PHASES      = 16             # bias points of the cycle for .noise
+FLICKER_AT  = (1e4, 1e6)     # Hz, where flicker densities are read
+COIL        = 2e-9           # H, coil_pi from p to n
+SENSE       = 1.0            # ohm, noiseless resistors that read the held nodes
+POINTS      = "dec 10 1e4 1e8"
+TAIL_STEP   = 1e-6           # A into ivco, about 1 % of the tail through the mirror
+TAIL_STOP   = 60e-9          # s, tail sensitivity runs, read from 30 ns
+TAIL_FROM   = 30e-9
+TAIL_STEPS  = 100            # time steps an oscillator cycle
+
+ESTIMATE = "estimate from simulated sensitivities and device noise"
+GROUPS   = ["oscillator", "pump", "filter", "bias", "vvar", "buffer"]
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Loop at the corner
+# ----------------------------------------------------------------------------
+def pump_values(runs):
+    """Trimmed pump's unit current, dynamic gain and reset pulse, from the
+    fit's own runs."""
+    charge = model_fit.charge_run(runs)
+    dc = model_fit.pump_dc(runs)
+    unit = model_fit.pump_unit(runs)
+    gain, _ = fitting.charge_line(charge["phases"], charge["charges"], dc["icp"])
+    return {"iunit": unit["icp"] / cp_wake.units(model_fit.TRIM_CODE), "pump_gain": gain,
+            "reset_pulse": fitting.reset_pulse(charge["widths"])}
+
+
+def tap_weights(runs):
+    cases = model_fit.sensitivity_cases()
+    short = {name: model_fit.short_run(runs, name, extra, nodes)
+             for name, (extra, nodes) in cases.items()}
+    weights, taps = model_fit.tap_fit(short)
+    return list(weights), taps
+
+
+def loop_parameters(header, netlist, vdd, workdir, log):
+    runs = model_fit.Runs(workdir / "fit", header, netlist, vdd)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        oscillator = pool.submit(pump_bench.oscillator_fit, header, netlist, vdd, workdir, log)
+        pump = pool.submit(lambda: (pump_values(runs), model_fit.filter_values(runs)[0],
+                                    tap_weights(runs)))
+        codes, row, vlock, cin = oscillator.result()
+        values, elements, (weights, taps) = pump.result()
+
+    fit = {"levels": model_fit.LEVELS, "bands": {str(codes.band): row}, "cin": cin,
+           **values, **elements}
+    fc, margin, kvco, icp = model_bench.loop_at(fit, codes.band, codes.trim, vlock)
+    filter_values = (fit["r1"], fit["c1"], fit["c2"] + model_deck.WIRE, fit["r3"],
+                     fit["c3"] + model_deck.WIRE + cin)
+    log.write(f"loop: band {codes.band}, trim {codes.trim}, lock at {vlock:.4f} V, K_vco "
+              f"{kvco / 1e6:.1f} MHz/V, Icp x gain {icp * 1e3:.4f} mA, fc {fc / 1e6:.3f} MHz, "
+              f"margin {margin:.1f} deg, reset pulse {values['reset_pulse'] * 1e12:.0f} ps, "
+              f"tap weights {', '.join(f'{w / 1e6:.1f}' for w in weights)} MHz/V\n")
+    return {"band": codes.band, "trim": codes.trim, "vlock": vlock, "kvco": kvco, "icp": icp,
+            "fc": fc, "margin": margin, "filter": filter_values, "cin": cin,
+            "reset_pulse": values["reset_pulse"], "weights": weights, "vdd": vdd}
+
+
+# ----------------------------------------------------------------------------
+# Oscillator decks
+# ----------------------------------------------------------------------------
+def oscillator_lines(header, netlist, band, vlock):
+    """Core, coil, buffer, taps and bias block at the lock band and voltage.
+    Bench resistors are noiseless, so that .noise lists the IP alone."""
+    lines = [f".include {header}", f".include {netlist}",
+             "Vdd      vdd   0      {vdd}",
+             "Ven      ensrc 0      {vdd}",
+             "Ren      ensrc en     1k noisy=0"]
+    for bit in range(4):
+        level = "{vdd}" if band >> bit & 1 else "0"
+        lines += [f"Vb{bit}      bsrc{bit} 0 {level}", f"Rb{bit}      bsrc{bit} b{bit} 1k noisy=0"]
+    lines += ["Xbias    en    ivco   icp   ibuf vdd 0 bias",
+              "Xload    icp   icp    0     0 sky130_fd_pr__nfet_01v8 w=5 l=0.3 "
+              "ad=1.45 as=1.45 pd=10.58 ps=10.58",
+              "Xvbias   f1    f2     f3    t1   vdd 0 varactor_bias",
+              f"Vtune    vtsrc 0      {vlock:.5f}",
+              "Rtune    vtsrc vtune  1.3k noisy=0",
+              "Ctune    vtune 0      1.4p",
+              "Xcoil    outp  outn   vdd   coil_pi",
+              "Xvco     outp  outn   vtune f1 f2 f3 t1 b0 b1 b2 b3 ivco en vdd 0 vco_core",
+              "Xbuf     outp  outn   ck    ckb  ibuf en vdd 0 cml2cmos",
+              "Cload_ck  ck   0      50f",
+              "Cload_ckb ckb  0      50f"]
+    lines += [f"Cw_{node} {node} 0 {load}" for node, load in
+              (("outp", "10f"), ("outn", "10f"), ("vtune", "20f"), ("f1", "20f"), ("f2", "20f"),
+               ("f3", "20f"), ("t1", "20f"), ("ivco", "20f"), ("ibuf", "20f"), ("icp", "20f"))]
+    return lines
+
+
+def kick_times(period):
+    """Centre of each kick, SPACING cycles apart and a 1/KICKS cycle later
+    each time, so that the kicks walk once around the cycle."""
+    return np.array([START + (k * SPACING + k / KICKS) * period for k in range(KICKS)])
+
+
+def kick_pwl(times, charge, step):
+    width = KICK_STEPS * step
+    peak = 2 * charge / width
+    points = [(0.0, 0.0)]
+    for centre in times:
+        points += [(centre - width / 2, 0.0), (centre, peak), (centre + width / 2, 0.0)]
+    return "pwl(" + " ".join(f"{t:.6e} {i:.6e}" for t, i in points) + ")"
+
+
+def kick_deck(header, netlist, band, vlock, vdd, charge, data):
+    """One transient with the kicks. The reference run carries the same
+    source at zero charge, so that both runs take the same breakpoints."""
+    period = 1 / F0
+    step = period / STEPS
+    stop = START + (KICKS + 1) * SPACING * period
+    lines = ["* WRAP noise, oscillator kicked at the lock point"]
+    lines += oscillator_lines(header, netlist, band, vlock)
+    lines += [f"Ikick    outn  outp   {kick_pwl(kick_times(period), charge, step)}",
+              ".ic v(outp)={vdd+0.02} v(outn)={vdd-0.02}",
+              ".control", "set num_threads=1", "set wr_singlescale",
+              "option method=trap",
+              f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+              f"wrdata {data} v(outp) v(outn)",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def held_deck(header, netlist, band, vlock, points, prefix):
+    """The oscillator with outp and outn held at each bias point of the
+    cycle; .noise reads the current into the held nodes, flicker at
+    FLICKER_AT and white at f0. Each spectrum is written and its plots
+    destroyed, so that the next one is noise1 again."""
+    lines = ["* WRAP noise, oscillator held at bias points of the cycle"]
+    lines += oscillator_lines(header, netlist, band, vlock)
+    lines += [f"Vhp      hp    0      {points[0][0]:.5f} ac 1",
+              f"Rsp      hp    outp   {SENSE:g} noisy=0",
+              f"Vhn      hn    0      {points[0][1]:.5f}",
+              f"Rsn      hn    outn   {SENSE:g} noisy=0",
+              ".control", "set num_threads=1", "set filetype=ascii"]
+    for index, (vp, vn) in enumerate(points):
+        lines += [f"alter vhp dc = {vp:.6f}", f"alter vhn dc = {vn:.6f}"]
+        for name, frequency in (("flicker_low", FLICKER_AT[0]), ("flicker_high", FLICKER_AT[1]),
+                                ("white", F0)):
+            lines += [f"noise v(outp,outn) vhp lin 1 {frequency:.6g} {frequency:.6g} 1",
+                      "setplot noise1", f"write {prefix}_{index:02d}_{name}.raw all",
+                      "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tail_deck(header, netlist, band, vlock, shift, data):
+    """The oscillator with a small current added into ivco, which the mirror
+    copies into the tail; the supply current and the frequency show how the
+    tail current moves the frequency."""
+    period = 1 / F0
+    step = period / TAIL_STEPS
+    lines = ["* WRAP noise, oscillator with the tail moved"]
+    lines += oscillator_lines(header, netlist, band, vlock)
+    lines += [f"Ishift   vdd   ivco   dc {shift:.6g}",
+              ".ic v(outp)={vdd+0.02} v(outn)={vdd-0.02}",
+              ".control", "set num_threads=1", "set wr_singlescale",
+              "option method=trap",
+              f"tran {step:.6e} {TAIL_STOP:.6e} 0 {step:.6e}",
+              f"wrdata {data} v(outp) v(outn)",
+              f"meas tran ivdd avg i(vdd) from={TAIL_FROM:g} to={TAIL_STOP:g}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tail_sensitivity(header, netlist, loop, folder, log):
+    """Frequency change per ampere of tail current, Hz/A, from two runs
+    with TAIL_STEP out of and into ivco."""
+    def one(shift):
+        name = "tail_up" if shift > 0 else "tail_down"
+        values, _ = spice.run(tail_deck(header, netlist, loop["band"], loop["vlock"], shift,
+                                        f"{name}.dat"), folder, name, expect=["ivdd"],
+                              timeout=1800)
+        t, columns = spice.read_wrdata(folder / f"{name}.dat", ["outp", "outn"])
+        edges = noise.rising_crossings(t, columns["outp"] - columns["outn"])
+        edges = edges[edges > TAIL_FROM]
+        if edges.size < 20:
+            raise BenchError(f"{name}: {edges.size} oscillator cycles after {TAIL_FROM:g} s")
+        # the supply also carries the added current
+        return (edges.size - 1) / (edges[-1] - edges[0]), -values["ivdd"] - shift
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        (f_down, i_down), (f_up, i_up) = pool.map(one, (-TAIL_STEP, TAIL_STEP))
+    tail = i_up - i_down
+    if not 20 < tail / (2 * TAIL_STEP) < 60:
+        raise BenchError(f"tail moved by {tail * 1e6:.2f} uA for {2 * TAIL_STEP * 1e6:g} uA into "
+                         f"ivco, not the mirror's 40 times")
+    gain = (f_up - f_down) / tail
+    log.write(f"tail: {tail * 1e6:.2f} uA more tail current moves the oscillator by "
+              f"{(f_up - f_down) / 1e3:.1f} kHz, {gain * 1e-9:.3f} MHz/mA\n")
+    return gain
+
+
+def tail_noise(header, netlist, loop, common, folder):
+    """Tail current noise at the lock point: bias block and core with outp
+    and outn held together at their common level, so that the sum of the
+    currents into the held nodes is the tail current."""
+    lines = ["* WRAP noise, tail current"]
+    lines += oscillator_lines(header, netlist, loop["band"], loop["vlock"])
+    lines = [line for line in lines if not line.startswith("Xcoil")]
+    lines += [f"Vhp      hp    0      {common:.5f} ac 1",
+              f"Rsp      hp    outp   {SENSE:g} noisy=0",
+              f"Vhn      hn    0      {common:.5f}",
+              f"Rsn      hn    outn   {SENSE:g} noisy=0",
+              "Btail    tail  0      v = v(hp) - v(outp) + v(hn) - v(outn)"]
+    spectra = run_noise(folder, "tail", lines, "v(tail)", "vhp")
+    groups = {}
+    for device, (total, _) in spectra.items():
+        group, _ = group_of(device)
+        groups[group] = groups.get(group, 0.0) + total / SENSE ** 2
+    return groups
+
+
+def tail_devices(netlist):
+    """Names of vco_core's tail mirror devices, whose gate is iref or gtail,
+    read from the netlist that the run simulates (drawn or schematic)."""
+    names, inside = set(), False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "vco_core"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and len(words) > 5 \
+                and "fet" in " ".join(words[5:6]) and words[2] in ("gtail", "iref"):
+            names.add(words[0])
+    if not names:
+        raise BenchError("no tail mirror device (gate iref or gtail) found in vco_core")
+    return names
+
+
+def group_of(device, tails=()):
+    """Source group of a .noise generator by its instance path, and whether
+    its current reaches the tank with the sign of the pair's state."""
+    parts = device.split(".")
+    top = parts[1] if len(parts) > 1 else parts[0]
+    if top == "xvco":
+        return "oscillator", len(parts) > 2 and parts[2] in tails
+    if top == "xcoil":
+        return "oscillator", False
+    if top in ("xbias", "xload"):
+        return "bias", True
+    if top == "xvbias":
+        return "vvar", False
+    if top == "xbuf":
+        return "buffer", False
+    raise BenchError(f"noise generator {device!r} belongs to no block of the IP")
+
+
+def oscillator_noise(header, netlist, loop, workdir, log):
+    """Impulse sensitivity from the kicks, device noise at the bias points,
+    and the free-running phase noise of each group."""
+    folder = workdir / "oscillator"
+    folder.mkdir(parents=True, exist_ok=True)
+    band, vlock, vdd = loop["band"], loop["vlock"], loop["vdd"]
+
+    def transient(name, charge):
+        data = folder / f"{name}.dat"
+        spice.run(kick_deck(header, netlist, band, vlock, vdd, charge, data.name), folder, name,
+                  timeout=3600)
+        t, columns = spice.read_wrdata(data, ["outp", "outn"])
+        keep = np.concatenate(([True], np.diff(t) > 0))
+        return t[keep], columns["outp"][keep], columns["outn"][keep]
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        reference, kicked = pool.map(lambda case: transient(*case),
+                                     (("reference", 0.0), ("kicked", KICK_CHARGE)))
+    t, outp, outn = reference
+    ref_edges = noise.rising_crossings(t, outp - outn)
+    kick_edges = noise.rising_crossings(kicked[0], kicked[1] - kicked[2])
+    period = float(np.mean(np.diff(ref_edges[-SPACING * 4:])))
+    centres = kick_times(1 / F0)
+    phases, shifts = noise.kick_shifts(ref_edges, kick_edges, centres, READ)
+    late = t > t[-1] - 4 * period
+    amplitude = 0.5 * float(np.ptp((outp - outn)[late]))
+    charge_max = noise.q_max(1 / period, COIL, amplitude)
+    gamma = noise.isf_from_kicks(shifts, KICK_CHARGE, charge_max)
+    c, rms = noise.isf_coefficients(phases, gamma)
+    log.write(f"oscillator: {1e-9 / period:.5f} GHz, {amplitude:.3f} V differential peak, "
+              f"q_max {charge_max * 1e12:.3f} pC; ISF c0 {c[0]:.4f}, c1 {c[1]:.4f}, c2 {c[2]:.4f}, "
+              f"c3 {c[3]:.4f}, rms {rms:.4f} from {len(gamma)} kicks\n")
+    log.write("ISF phase (deg) and Gamma: " + " ".join(
+        f"{math.degrees(x):.0f}:{g:.3f}" for x, g in zip(phases, gamma)) + "\n")
+
+    # bias points of the last whole cycle
+    last = ref_edges[-2]
+    bias_phases = 2 * math.pi * np.arange(PHASES) / PHASES
+    times = last + bias_phases / (2 * math.pi) * period
+    points = [(float(np.interp(x, t, outp)), float(np.interp(x, t, outn))) for x in times]
+    spice.run(held_deck(header, netlist, band, vlock, points, "held"), folder, "held",
+              timeout=1800)
+    tails = tail_devices(netlist)
+    gamma_at = noise.isf_series(phases, gamma)(bias_phases)
+    sign = np.sign([p - n for p, n in points])
+    scale = 1 / (2 * SENSE) ** 2            # differential current of the held pair
+    cases = (("white", F0), ("flicker_low", FLICKER_AT[0]), ("flicker_high", FLICKER_AT[1]))
+    stores = {name: {} for name, _ in cases}
+    for index in range(PHASES):
+        for name, freq in cases:
+            spectra = noise.read_noise_raw(folder / f"held_{index:02d}_{name}.raw", [freq])
+            for device, (total, one_over_f) in noise.device_densities(spectra).items():
+                value = (total if name == "white" else one_over_f)[0] * scale
+                stores[name].setdefault(device, np.zeros(PHASES))[index] = value
+
+    # Gamma_rms^2 S_w, then c0^2 S_f at each flicker frequency
+    weights = {group: [0.0, 0.0, 0.0] for group in GROUPS}
+    for device in stores["white"]:
+        group, signed = group_of(device, tails)
+        weights[group][0] += noise.white_weight(gamma_at, stores["white"][device])
+        # Slow tail and bias noise moves the frequency through the amplitude
+        # and the varactors long after a kick has died away, so it is taken
+        # from the tail runs instead of the upconverted flicker here.
+        if signed:
+            continue
+        for slot, name in ((1, "flicker_low"), (2, "flicker_high")):
+            weights[group][slot] += noise.flicker_weight(gamma_at, stores[name][device])
+    for group, (w, low, high) in weights.items():
+        if w or low or high:
+            log.write(f"oscillator deck, {group}: Gamma_rms^2 S_w {w:.4g} A^2/Hz, c0^2 S_f "
+                      f"{low:.4g} and {high:.4g} A^2/Hz at {FLICKER_AT[0] / 1e3:g} and "
+                      f"{FLICKER_AT[1] / 1e3:g} kHz\n")
+    return {"charge_max": charge_max, "weights": weights, "c": c, "rms": rms,
+            "frequency": 1 / period, "amplitude": amplitude,
+            "common": float(np.mean((outp + outn)[late]) / 2)}
+
+
+# ----------------------------------------------------------------------------
+# Pump, filter and taps
+# ----------------------------------------------------------------------------
+def run_noise(folder, name, lines, output, source):
+    deck = lines + [".control", "set num_threads=1", "set filetype=ascii",
+                    f"noise {output} {source} {POINTS} 1", "setplot noise1",
+                    f"write {name}.raw all", ".endc", ".end", ""]
+    spice.run("\n".join(deck), folder, name, timeout=1800)
+    return noise.device_densities(noise.read_noise_raw(folder / f"{name}.raw"))
+
+
+def pump_noise(header, netlist, loop, folder):
+    """Both pump sources on at the trimmed code, the output held at the lock
+    voltage; current into the held output, by group."""
+    vdd = loop["vdd"]
+    levels = {"en": vdd, "up": vdd, "dn": vdd}
+    levels |= {f"t{bit}": vdd for bit in range(4) if loop["trim"] >> bit & 1}
+    lines = model_fit.with_bias(codes_bench.deck_head(header, netlist, levels))
+    lines = [line + " noisy=0" if line.startswith("rs_") else line for line in lines]
+    lines += [f"vout hold 0 {loop['vlock']:.5f} ac 1", f"rsense hold out {SENSE:g} noisy=0"]
+    spectra = run_noise(folder, "pump", lines, "v(out,hold)", "vout")
+    groups = {}
+    for device, (total, one_over_f) in spectra.items():
+        group = "bias" if ".xbias." in f".{device}." or "xload_" in device else "pump"
+        white, flicker = groups.setdefault(group, [0.0, 0.0])
+        groups[group] = [white + (total - one_over_f) / SENSE ** 2, flicker + one_over_f / SENSE ** 2]
+    return groups
+
+
+def filter_noise(header, netlist, loop, folder):
+    """Filter alone with the pump open, its control node loaded by the
+    oscillator's tuning input."""
+    lines = ["* WRAP noise, loop filter", f".include {header}", f".include {netlist}",
+             f"Vdc   hold 0 {loop['vlock']:.5f} ac 1", "Rdc   hold in 1e12 noisy=0",
+             "Xlf   in vt 0 loop_filter",
+             f"Cw_in in 0 {model_deck.WIRE:.3g}", f"Cw_vt vt 0 {model_deck.WIRE:.3g}",
+             f"Ccin  vt 0 {loop['cin']:.5g}"]
+    spectra = run_noise(folder, "filter", lines, "v(vt)", "vdc")
+    return sum(total for total, _ in spectra.values())
+
+
+def tap_noise(header, netlist, loop, folder):
+    """Frequency noise from the varactor taps and the slices' gate resistors,
+    each tap weighted by its measured frequency sensitivity. The gate
+    resistors and coupling plates copy vco_core's schematic."""
+    weights = loop["weights"]
+    lines = ["* WRAP noise, varactor taps", f".include {header}", f".include {netlist}",
+             "Vdd   vdd 0 {vdd} ac 1", "Xvbias f1 f2 f3 t1 vdd 0 varactor_bias"]
+    for tap in (1, 2, 3):
+        lines.append(f"Cw_f{tap} f{tap} 0 20f")
+        for side in ("p", "n"):
+            lines += [f"XRg{tap}{side} g{tap}{side} f{tap} 0 sky130_fd_pr__res_high_po w=0.35 l=50",
+                      f"XCc{tap}{side} g{tap}{side} 0 sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3"]
+    terms = " + ".join(f"{w / 2:.6g} * (v(g{tap}p) + v(g{tap}n))"
+                       for tap, w in zip((1, 2, 3), weights))
+    lines.append(f"Bfm   fm 0 v = {terms}")
+    spectra = run_noise(folder, "taps", lines, "v(fm)", "vdd")
+    return sum(total for total, _ in spectra.values())
+
+
+# ----------------------------------------------------------------------------
+# Budget
+# ----------------------------------------------------------------------------
+def budget(inputs, offset, paths=None):
+    """Output phase noise of each group on the offsets (1/Hz), from the
+    bench's recorded inputs; paths, when given, gets each group's share
+    through the oscillator and through the pump."""
+    paths = {} if paths is None else paths
+    loop, oscillator = inputs["loop"], inputs["oscillator"]
+    frequency = np.asarray(inputs["frequency"])
+    shape = (loop["icp"], loop["kvco"], NDIV, loop["filter"])
+    high = np.abs(noise.high_pass(offset, *shape)) ** 2
+    result = {group: np.zeros_like(offset) for group in GROUPS}
+    for group, (white, flicker_low, flicker_high) in oscillator["weights"].items():
+        flicker = noise.power_law(offset, ((FLICKER_AT[0], flicker_low),
+                                           (FLICKER_AT[1], flicker_high)))
+        free = noise.oscillator_white(offset, white, oscillator["charge_max"]) \
+            + noise.oscillator_flicker(offset, flicker, oscillator["charge_max"])
+        if white or flicker_low or flicker_high:
+            paths[f"{group} through the oscillator"] = free * high
+        result[group] += free * high
+    for group, (white, flicker) in inputs["pump"].items():
+        density = noise.pump_duty_density(np.interp(offset, frequency, white),
+                                          np.interp(offset, frequency, flicker),
+                                          loop["reset_pulse"], 1 / FREF)
+        paths[f"{group} through the pump"] = noise.pump_phase_noise(offset, density, *shape)
+        result[group] += paths[f"{group} through the pump"]
+    for group, density in inputs["tail"].items():
+        free = noise.frequency_noise(offset, inputs["tail_gain"] ** 2
+                                     * np.interp(offset, frequency, density))
+        paths[f"{group} through the tail"] = free * high
+        result[group] += free * high
+    result["filter"] += noise.control_phase_noise(
+        offset, np.interp(offset, frequency, inputs["filter"]), *shape)
+    result["vvar"] += noise.frequency_noise(
+        offset, np.interp(offset, frequency, inputs["taps"])) * high
+    return result
+
+
+def jitter(inputs):
+    """Total rms jitter and each group's share (s), with the phase noise."""
+    offset = noise.offsets()
+    paths = {}
+    result = budget(inputs, offset, paths)
+    shares = {group: noise.rms_jitter(offset, values, F0) for group, values in result.items()}
+    shares |= {path: noise.rms_jitter(offset, values, F0) for path, values in paths.items()}
+    return noise.rms_jitter(offset, sum(result.values()), F0), shares, offset, result
+
+
+def as_lists(value):
+    if isinstance(value, dict):
+        return {key: as_lists(item) for key, item in value.items()}
+    if isinstance(value, (list, tuple, np.ndarray)):
+        return [as_lists(item) for item in value]
+    return float(value) if isinstance(value, (np.floating, float)) else value
+
+
+def run(corner, workdir, log):
+    header, netlist, row = kit.setup(workdir, corner=corner)
+    vdd = float(row["vdd"])
+
+    started = spice.cpu_seconds()
+    loop = loop_parameters(header, netlist, vdd, workdir, log)
+    fit_cpu = spice.cpu_seconds() - started
+
+    started = spice.cpu_seconds()
+    folder = workdir / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    pump = pump_noise(header, netlist, loop, folder)
+    filter_density = filter_noise(header, netlist, loop, folder)
+    tap_density = tap_noise(header, netlist, loop, folder)
+    oscillator = oscillator_noise(header, netlist, loop, workdir, log)
+    tail = tail_noise(header, netlist, loop, oscillator["common"], folder)
+    tail_gain = tail_sensitivity(header, netlist, loop, folder, log)
+    noise_cpu = spice.cpu_seconds() - started
+
+    inputs = {"corner": corner, "note": ESTIMATE, "loop": loop,
+              "oscillator": {key: oscillator[key] for key in ("charge_max", "weights")},
+              "frequency": noise.read_noise_raw(folder / "filter.raw")["frequency"],
+              "pump": pump, "filter": filter_density, "taps": tap_density,
+              "tail": tail, "tail_gain": tail_gain}
+    total, shares, offset, result = jitter(inputs)
+    inputs["jitter_rms_ps"] = total * 1e12
+    (workdir / "budget.json").write_text(json.dumps(as_lists(inputs), indent=1) + "\n")
+    with open(workdir / "phase_noise.csv", "w") as handle:
+        handle.write(f"# WRAP phase noise by source, dBc/Hz, {ESTIMATE}, corner {corner}\n")
+        handle.write("offset_hz," + ",".join(GROUPS) + ",total\n")
+        for index, f in enumerate(offset):
+            values = [result[group][index] for group in GROUPS] \
+                + [sum(result[group][index] for group in GROUPS)]
+            handle.write(f"{f:.6g}," + ",".join(f"{v:.3f}" for v in noise.dbc(values)) + "\n")
+    for path in sorted(name for name in shares if " through " in name):
+        log.write(f"{path}: {shares[path] * 1e12:.4f} ps\n")
+    for at in (1e5, 1e6, 1e7):
+        index = int(np.argmin(np.abs(offset - at)))
+        log.write(f"L({at / 1e6:g} MHz) = {noise.dbc(sum(result.values())[index]):.1f} dBc/Hz\n")
+    figures = {"jitter_rms_ps": total * 1e12}
+    figures |= {f"jitter_{group}_ps": shares[group] * 1e12 for group in GROUPS}
+    figures |= {"isf_c0": oscillator["c"][0], "isf_c1": oscillator["c"][1],
+                "isf_rms": oscillator["rms"], "loop_fc_mhz": loop["fc"] / 1e6,
+                "kvco_mhz_per_v": loop["kvco"] / 1e6}
+    return figures, fit_cpu, noise_cpu
+
+
+def main():
+    parser = argparse.ArgumentParser(description="WRAP jitter estimate")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--workdir", default=None)
+    args = parser.parse_args()
+    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR")
+                   or ROOT / "build" / "noise" / args.corner).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    started = time.time()
+    with open(workdir / "bench.log", "w", buffering=1) as log:
+        log.write(f"noise at {args.corner}: {ESTIMATE}\n")
+        try:
+            figures, fit_cpu, noise_cpu = run(args.corner, workdir, log)
+        except Exception as exc:
+            log.write(f"failed: {type(exc).__name__}: {exc}\n")
+            print(f"noise: {type(exc).__name__}: {exc}", file=sys.stderr)
+            return 1
+        log.write(f"cpu {fit_cpu:.0f} s loop values, {noise_cpu:.0f} s noise runs, wall "
+                  f"{time.time() - started:.0f} s\n")
+    print(f"noise: {ESTIMATE}; the reference's own noise is outside the IP and left out")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    print(f"noise: cpu {fit_cpu:.0f} s loop values, {noise_cpu:.0f} s noise runs", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

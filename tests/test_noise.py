@@ -1,0 +1,437 @@
+# ----------------------------------------------------------------------------
+# test_noise.py    jitter budget arithmetic and the noise bench
+# ----------------------------------------------------------------------------
+import importlib.util
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from design import model_measure, noise
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).resolve().parent / "cases"
+F0 = 3.2e9
+FILTER = (2.7e3, 160e-12, 5.72e-12, 1.3e3, 1.76e-12)
+
+
+def noise_bench():
+    spec = importlib.util.spec_from_file_location("noise_bench", ROOT / "benches" / "noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def uniform(count=32):
+    return 2 * math.pi * np.arange(count) / count
+
+
+# ----------------------------------------------------------------------------
+# Impulse sensitivity
+# ----------------------------------------------------------------------------
+def test_sinusoid_isf_coefficients():
+    x = uniform()
+    c, rms = noise.isf_coefficients(x, np.cos(x))
+    assert abs(c[0]) < 1e-12
+    assert c[1] == pytest.approx(1.0, rel=1e-9)
+    assert c[2] == pytest.approx(0.0, abs=1e-12)
+    assert rms == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+
+
+def test_offset_isf_gives_c0_twice_the_mean():
+    x = uniform()
+    c, _ = noise.isf_coefficients(x, 0.3 + np.cos(2 * x))
+    assert c[0] == pytest.approx(0.6, rel=1e-9)
+    assert c[1] == pytest.approx(0.0, abs=1e-12)
+    assert c[2] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_isf_from_uneven_shuffled_phases():
+    rng = np.random.default_rng(7)
+    x = np.sort(rng.uniform(0, 2 * math.pi, 48))
+    order = rng.permutation(x.size)
+    c, rms = noise.isf_coefficients(x[order], (0.2 + np.sin(x))[order])
+    assert c[0] == pytest.approx(0.4, rel=0.03)
+    assert c[1] == pytest.approx(1.0, rel=0.03)
+    assert rms == pytest.approx(math.sqrt(0.04 + 0.5), rel=0.03)
+
+
+def test_isf_series_rebuilds_the_samples():
+    x = uniform()
+    gamma = 0.1 + np.cos(x + 0.4) + 0.2 * np.sin(2 * x)
+    at = noise.isf_series(x, gamma)
+    assert np.allclose(at(x), gamma, atol=1e-9)
+    assert float(at(np.array([0.5]))[0]) == pytest.approx(
+        0.1 + math.cos(0.9) + 0.2 * math.sin(1.0), abs=1e-9)
+
+
+def test_isf_from_kicks_scales_by_charge():
+    gamma = noise.isf_from_kicks([0.01, -0.005], 20e-15, 2e-12)
+    assert np.allclose(gamma, [1.0, -0.5])
+    with pytest.raises(noise.NoiseError):
+        noise.isf_from_kicks([0.01], 0.0, 2e-12)
+    with pytest.raises(noise.NoiseError):
+        noise.isf_from_kicks([float("nan")], 20e-15, 2e-12)
+
+
+def test_q_max_of_the_tank():
+    # 2 nH at 3.2 GHz is 1.2368 pF; 1 V across it holds 1.2368 pC
+    assert noise.q_max(3.2e9, 2e-9, 1.0) == pytest.approx(1.2368e-12, rel=1e-3)
+    assert noise.q_max(3.2e9, 2e-9, 2.0) == pytest.approx(2.4736e-12, rel=1e-3)
+
+
+# ----------------------------------------------------------------------------
+# Oscillator phase noise
+# ----------------------------------------------------------------------------
+def test_white_phase_noise_formula():
+    # Gamma_rms^2 S = 1e-24 A^2/Hz, q_max = 1 pC, 1 MHz: 1e-24 / (2e-24 (2 pi 1e6)^2)
+    value = noise.oscillator_white(1e6, 1e-24, 1e-12)
+    assert value == pytest.approx(0.5 / (2 * math.pi * 1e6) ** 2, rel=1e-9)
+    assert noise.oscillator_white(2e6, 1e-24, 1e-12) == pytest.approx(value / 4, rel=1e-9)
+
+
+def test_flicker_phase_noise_formula():
+    at_ref = noise.oscillator_flicker(1e5, 4e-24, 1e-12)
+    assert at_ref == pytest.approx(4e-24 / (8e-24 * (2 * math.pi * 1e5) ** 2), rel=1e-9)
+    assert noise.oscillator_flicker(1e6, 4e-24, 1e-12) == pytest.approx(at_ref / 100, rel=1e-9)
+
+
+def test_power_law_through_two_points():
+    offsets = np.array([1e4, 1e5, 1e6])
+    assert np.allclose(noise.power_law(offsets, ((1e4, 1e-20), (1e6, 1e-22))),
+                       [1e-20, 1e-21, 1e-22])
+    assert np.allclose(noise.power_law(offsets, ((1e6, 1e-22), (1e4, 1e-20))),
+                       [1e-20, 1e-21, 1e-22])
+    assert np.all(noise.power_law(offsets, ((1e4, 0.0), (1e6, 1e-22))) == 0)
+    with pytest.raises(noise.NoiseError):
+        noise.power_law(offsets, ((1e4, 1e-20), (1e4, 1e-22)))
+
+
+def test_cyclostationary_weights():
+    x = uniform(64)
+    gamma = np.cos(x)
+    flat = np.full(x.size, 1e-22)
+    assert noise.white_weight(gamma, flat) == pytest.approx(0.5e-22, rel=1e-9)
+    # a source that reaches the tank with the sign of cos x upconverts with
+    # c0 = 2 mean |cos x| = 4 / pi; an unsigned one not at all
+    signed = noise.flicker_weight(gamma, flat, np.sign(gamma))
+    assert signed == pytest.approx((4 / math.pi) ** 2 * 1e-22, rel=1e-3)
+    assert noise.flicker_weight(gamma, flat) == pytest.approx(0.0, abs=1e-30)
+    with pytest.raises(noise.NoiseError):
+        noise.white_weight(gamma, -flat)
+
+
+def test_noise_where_gamma_is_small_counts_less():
+    x = uniform(64)
+    gamma = np.cos(x)
+    at_peak = np.where(np.abs(np.cos(x)) > 0.9, 1e-22, 0.0)
+    at_zero = np.where(np.abs(np.cos(x)) < 0.3, 1e-22, 0.0)
+    assert noise.white_weight(gamma, at_peak) > 10 * noise.white_weight(gamma, at_zero)
+
+
+# ----------------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------------
+def test_open_loop_agrees_with_the_model_bench():
+    icp, kvco = 1.12e-3, 125e6
+    fc, margin = model_measure.open_loop(icp, kvco, *FILTER)
+    gain = noise.open_loop(fc, icp, kvco, 32, FILTER)
+    assert abs(gain) == pytest.approx(1.0, rel=1e-6)
+    assert 180 + math.degrees(np.angle(gain)) == pytest.approx(margin, abs=1e-6)
+
+
+def test_transfer_functions_at_dc_and_far_above():
+    shape = (1.12e-3, 125e6, 32, FILTER)
+    assert abs(noise.low_pass(1e3, *shape)) == pytest.approx(1.0, abs=1e-3)
+    assert abs(noise.low_pass(1e9, *shape)) < 1e-4
+    assert abs(noise.high_pass(1e3, *shape)) < 1e-3
+    assert abs(noise.high_pass(1e9, *shape)) == pytest.approx(1.0, abs=1e-4)
+    offsets = np.logspace(3, 9, 61)
+    total = noise.low_pass(offsets, *shape) + noise.high_pass(offsets, *shape)
+    assert np.allclose(total, 1.0)
+
+
+def test_pump_noise_inside_the_loop_is_n_times():
+    icp, kvco = 1.12e-3, 125e6
+    value = noise.pump_phase_noise(1e3, 1e-22, icp, kvco, 32, FILTER)
+    assert value == pytest.approx(0.5 * 1e-22 * (2 * math.pi * 32 / icp) ** 2, rel=1e-3)
+    doubled = noise.pump_phase_noise(1e3, 1e-22, 2 * icp, kvco, 32, FILTER)
+    assert doubled == pytest.approx(value / 4, rel=1e-3)
+
+
+def test_control_noise_far_above_the_loop_is_free_running():
+    value = noise.control_phase_noise(1e9, 1e-16, 1.12e-3, 125e6, 32, FILTER)
+    assert value == pytest.approx(125e6 ** 2 * 1e-16 / (2 * 1e18), rel=1e-3)
+    assert noise.control_phase_noise(1e3, 1e-16, 1.12e-3, 125e6, 32, FILTER) < 1e-3 * \
+        125e6 ** 2 * 1e-16 / (2 * 1e6)
+
+
+def test_pump_duty():
+    density = noise.pump_duty_density(1e-22, 1e-20, 0.5e-9, 10e-9)
+    assert density == pytest.approx(0.05 * 1e-22 + 0.0025 * 1e-20, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.pump_duty_density(1e-22, 1e-20, 11e-9, 10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Integration
+# ----------------------------------------------------------------------------
+def test_flat_phase_noise_integrates_to_known_jitter():
+    # -120 dBc/Hz from 10 kHz to 50 MHz: sqrt(2e-12 x 49.99e6) = 10.0 mrad, 0.4972 ps
+    offsets = noise.offsets()
+    sigma = noise.rms_jitter(offsets, np.full(offsets.size, 1e-12), F0)
+    assert sigma == pytest.approx(math.sqrt(2e-12 * (50e6 - 10e3)) / (2 * math.pi * F0), rel=0.01)
+    assert sigma * 1e12 == pytest.approx(0.4972, rel=0.01)
+
+
+def test_falling_phase_noise_integrates_to_known_jitter():
+    offsets = noise.offsets()
+    level = 1e-2 / offsets ** 2
+    expected = math.sqrt(2 * 1e-2 * (1 / 10e3 - 1 / 50e6)) / (2 * math.pi * F0)
+    assert noise.rms_jitter(offsets, level, F0) == pytest.approx(expected, rel=0.01)
+    assert noise.rms_jitter(offsets, 4 * level, F0) == pytest.approx(2 * expected, rel=0.01)
+
+
+def test_integration_needs_the_whole_band():
+    offsets = np.logspace(5, 8, 31)
+    with pytest.raises(noise.NoiseError):
+        noise.rms_jitter(offsets, np.full(offsets.size, 1e-12), F0)
+    offsets = noise.offsets()
+    with pytest.raises(noise.NoiseError):
+        noise.rms_jitter(offsets[::-1], np.full(offsets.size, 1e-12), F0)
+    with pytest.raises(noise.NoiseError):
+        noise.rms_jitter(offsets, np.full(offsets.size, float("nan")), F0)
+
+
+# ----------------------------------------------------------------------------
+# Kicked transients
+# ----------------------------------------------------------------------------
+def kicked_crossings(shift_of_phase, period=1 / F0, kicks=32, spacing=8, start=15e-9):
+    """Crossings of an ideal oscillator and of a copy whose phase steps by
+    shift_of_phase(x) one cycle after each kick."""
+    reference = np.arange(int((start + (kicks + 1) * spacing * period) / period)) * period
+    centres = np.array([start + (k * spacing + k / kicks) * period for k in range(kicks)])
+    phases = 2 * math.pi * np.mod(centres, period) / period
+    advance = np.zeros_like(reference)
+    for centre, x in zip(centres, phases):
+        advance[reference > centre + period] += shift_of_phase(x)
+    kicked = reference - advance / (2 * math.pi) * period
+    return reference, kicked, centres, phases
+
+
+def test_kick_shifts_recover_a_known_sensitivity():
+    reference, kicked, centres, phases = kicked_crossings(lambda x: 0.01 * math.cos(x))
+    found_phases, shifts = noise.kick_shifts(reference, kicked, centres, (4, 8))
+    assert np.allclose(found_phases, phases, atol=1e-6)
+    assert np.allclose(shifts, 0.01 * np.cos(phases), atol=1e-9)
+
+
+def test_kick_shift_sign_is_positive_for_an_advance():
+    reference, kicked, centres, _ = kicked_crossings(lambda x: 0.02)
+    _, shifts = noise.kick_shifts(reference, kicked, centres, (4, 8))
+    assert np.all(shifts > 0.019)
+    _, shifts = noise.kick_shifts(kicked, reference, centres, (4, 8))
+    assert np.all(shifts < -0.019)
+
+
+def test_kick_shifts_fail_without_crossings():
+    reference, kicked, centres, _ = kicked_crossings(lambda x: 0.01)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(reference[:100], kicked[:100], centres, (4, 8))
+    with pytest.raises(noise.NoiseError):
+        noise.kick_shifts(reference, kicked[:len(kicked) // 2], centres, (4, 8))
+
+
+def test_rising_crossings_interpolate():
+    t = np.linspace(0, 1e-9, 1001)
+    crossings = noise.rising_crossings(t, np.sin(2 * math.pi * 3.2e9 * t - 0.3))
+    expected = (0.3 / (2 * math.pi) + np.arange(4)) / 3.2e9
+    assert np.allclose(crossings, expected[expected < 1e-9], atol=1e-15)
+
+
+# ----------------------------------------------------------------------------
+# ngspice output
+# ----------------------------------------------------------------------------
+def test_noise_raw_is_read_by_generator():
+    data = noise.read_noise_raw(CASES / "noise_pump_small.txt", [1e4, 1e6])
+    devices = noise.device_densities(data)
+    assert set(devices) == {"m.xcp.xmup.msky130_fd_pr__pfet_01v8", "r.xbias.xr1.rbody"}
+    total, flicker = devices["m.xcp.xmup.msky130_fd_pr__pfet_01v8"]
+    assert np.allclose(total, [25e-22, 3.162277660168380e-11 ** 2])
+    assert np.allclose(flicker, [16e-22, 1e-22])
+    total, flicker = devices["r.xbias.xr1.rbody"]
+    assert np.allclose(total, [4e-22, 4e-22]) and np.allclose(flicker, 0)
+
+
+def test_noise_raw_fails_when_garbled_missing_or_other():
+    with pytest.raises(noise.NoiseError):
+        noise.read_noise_raw(CASES / "noise_pump_garbled.txt")
+    with pytest.raises(noise.NoiseError):
+        noise.read_noise_raw(CASES / "noise_pump_missing.txt")
+    with pytest.raises(noise.NoiseError):
+        noise.read_noise_raw(CASES / "noise_pump_small.txt", [1e4, 1e7])
+
+
+def test_noise_raw_fails_on_an_integrated_plot(tmp_path):
+    text = (CASES / "noise_pump_small.txt").read_text()
+    path = tmp_path / "integrated.raw"
+    path.write_text(text.replace("Noise Spectral Density Curves", "Integrated Noise"))
+    with pytest.raises(noise.NoiseError):
+        noise.read_noise_raw(path)
+
+
+def test_negative_noise_fails(tmp_path):
+    text = (CASES / "noise_pump_small.txt").read_text()
+    path = tmp_path / "negative.raw"
+    path.write_text(text.replace("\t4.000000000000000e-11", "\t-4.000000000000000e-11"))
+    with pytest.raises(noise.NoiseError):
+        noise.read_noise_raw(path)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+DRAWN = """* vco_core, extracted
+.subckt vco_core outp outn vtune f1 f2 f3 t1 b0 b1 b2 b3 iref en vdd vss
+X0 vss gtail tail vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=0.725 ps=5.29 w=5 l=0.3
+X2 outn yb1 sky130_fd_pr__cap_mim_m3_1 l=6 w=10.8
+X4 tail outp outn vss sky130_fd_pr__nfet_01v8 ad=1.395 pd=9.62 as=0.7425 ps=4.83 w=4.5 l=0.15
+X7 tail gtail vss vss sky130_fd_pr__nfet_01v8 ad=0.725 pd=5.29 as=1.45 ps=10.58 w=5 l=0.3
+X9 iref iref vss vss sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 w=5 l=0.3
+C1 gtail vss 1f
+.ends
+.subckt other a b
+X1 a gtail b b sky130_fd_pr__nfet_01v8 w=1 l=0.15
+.ends
+"""
+
+
+def test_tail_devices_of_schematic_and_drawn_core(tmp_path):
+    bench = noise_bench()
+    assert bench.tail_devices(ROOT / "circuits" / "vco_core.sp") == {"xmref", "xmtail"}
+    drawn = tmp_path / "vco_core.spice"
+    drawn.write_text(DRAWN)
+    assert bench.tail_devices(drawn) == {"x0", "x7", "x9"}
+    with pytest.raises(bench.BenchError):
+        bench.tail_devices(ROOT / "circuits" / "loop_filter.sp")
+
+
+def test_groups_of_generators():
+    bench = noise_bench()
+    assert bench.group_of("m.xvco.xm1.msky130_fd_pr__nfet_01v8", {"xmtail"}) == ("oscillator", False)
+    assert bench.group_of("m.xvco.xmtail.msky130_fd_pr__nfet_01v8", {"xmtail"}) == ("oscillator", True)
+    assert bench.group_of("r.xvbias.xrf1.rbody") == ("vvar", False)
+    assert bench.group_of("m.xbias.xm3.msky130_fd_pr__pfet_01v8")[0] == "bias"
+    assert bench.group_of("m.xbuf.xmp1p.msky130_fd_pr__pfet_01v8")[0] == "buffer"
+    with pytest.raises(bench.BenchError):
+        bench.group_of("r.rstray")
+
+
+# ----------------------------------------------------------------------------
+# Recorded budget
+# ----------------------------------------------------------------------------
+def louder(inputs, factor, groups=None):
+    """The recorded inputs with every density of the groups times factor."""
+    case = json.loads(json.dumps(inputs))
+    for group, weights in case["oscillator"]["weights"].items():
+        if groups is None or group in groups:
+            case["oscillator"]["weights"][group] = [factor * w for w in weights]
+    for group, densities in case["pump"].items():
+        if groups is None or group in groups:
+            case["pump"][group] = [[factor * v for v in row] for row in densities]
+    for group, density in case["tail"].items():
+        if groups is None or group in groups:
+            case["tail"][group] = [factor * v for v in density]
+    for group in ("filter", "taps"):
+        if groups is None or {"filter": "filter", "taps": "vvar"}[group] in groups:
+            case[group] = [factor * v for v in case[group]]
+    return case
+
+
+def test_recorded_budget_gives_its_jitter():
+    bench = noise_bench()
+    inputs = json.loads((CASES / "noise_budget_tt.json").read_text())
+    total, shares, _, _ = bench.jitter(inputs)
+    assert total * 1e12 == pytest.approx(inputs["jitter_rms_ps"], rel=1e-6)
+    assert total == pytest.approx(noise.root_sum_square([shares[g] for g in bench.GROUPS]),
+                                  rel=1e-3)
+
+
+def test_tail_gain_sets_the_tail_share():
+    bench = noise_bench()
+    inputs = json.loads((CASES / "noise_budget_tt.json").read_text())
+    quiet = json.loads(json.dumps(inputs))
+    quiet["tail_gain"] = 0.0
+    _, shares, _, _ = bench.jitter(inputs)
+    _, without, _, _ = bench.jitter(quiet)
+    assert without["bias"] < shares["bias"]
+    assert "bias through the tail" in shares
+    assert without["bias through the tail"] < 1e-100
+    doubled = json.loads(json.dumps(inputs))
+    doubled["tail_gain"] = -2 * inputs["tail_gain"]
+    _, twice, _, _ = bench.jitter(doubled)
+    assert twice["bias through the tail"] == pytest.approx(2 * shares["bias through the tail"],
+                                                           rel=1e-6)
+
+
+def test_four_times_the_noise_fails_the_row():
+    bench = noise_bench()
+    inputs = json.loads((CASES / "noise_budget_tt.json").read_text())
+    total, _, _, _ = bench.jitter(inputs)
+    loud, _, _, _ = bench.jitter(louder(inputs, 16.0))
+    assert loud == pytest.approx(4 * total, rel=1e-6)
+    assert loud * 1e12 > 1.5
+    quiet, _, _, _ = bench.jitter(louder(inputs, 1 / 16))
+    assert quiet == pytest.approx(total / 4, rel=1e-6)
+    assert quiet * 1e12 < 1.5
+
+
+def test_one_louder_source_moves_its_own_share():
+    bench = noise_bench()
+    inputs = json.loads((CASES / "noise_budget_tt.json").read_text())
+    _, shares, _, _ = bench.jitter(inputs)
+    for group in ("pump", "oscillator", "vvar", "bias"):
+        _, loud, _, _ = bench.jitter(louder(inputs, 4.0, {group}))
+        assert loud[group] == pytest.approx(2 * shares[group], rel=1e-6)
+        others = [name for name in bench.GROUPS if name != group]
+        assert all(loud[name] == pytest.approx(shares[name], rel=1e-9) for name in others)
+
+
+def test_garbled_budget_fails():
+    bench = noise_bench()
+    inputs = json.loads((CASES / "noise_budget_tt.json").read_text())
+    inputs["filter"] = inputs["filter"][:-3]
+    with pytest.raises(ValueError):
+        bench.jitter(inputs)
+    inputs = json.loads((CASES / "noise_budget_tt.json").read_text())
+    inputs["loop"]["reset_pulse"] = 20e-9
+    with pytest.raises(noise.NoiseError):
+        bench.jitter(inputs)
+
+
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
+def plot_module():
+    spec = importlib.util.spec_from_file_location("plot_noise", ROOT / "design" / "plot_noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_plot_reads_phase_noise_and_fails_when_garbled(tmp_path):
+    plot = plot_module()
+    path = tmp_path / "phase_noise.csv"
+    path.write_text("# estimate\noffset_hz,pump,total\n1e4,-110,-109\n1e5,-111,-110\n")
+    offsets, sources = plot.read_phase_noise(path)
+    assert np.allclose(offsets, [1e4, 1e5]) and np.allclose(sources["total"], [-109, -110])
+    path.write_text("offset_hz,pump,total\n1e4,-110\n1e5,-111,-110\n")
+    with pytest.raises(plot.PlotError):
+        plot.read_phase_noise(path)
+    with pytest.raises(plot.PlotError):
+        plot.read_phase_noise(tmp_path / "missing.csv")
+    (tmp_path / "budget.json").write_text("{\"corner\": \"tt\"}")
+    with pytest.raises(plot.PlotError):
+        plot.read_budget(tmp_path / "budget.json")
