@@ -18,7 +18,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export MPLCONFIGDIR := $(CURDIR)/$(BUILD)/mpl
 
 .PHONY: all build model vco-design loop model-fit noise layout wake pushing \
-        datasheet plots flow test clean
+        trim-temperature datasheet plots flow test clean
 
 all: build
 
@@ -46,20 +46,40 @@ loop: build
 plots: $(PYTHON)
 	$(PYTHON) design/plot_tuning.py
 	$(PYTHON) design/plot_lock.py
+	$(PYTHON) design/plot_noise.py $(BUILD)/noise/tt/spec/noise/tt \
+	    --name "make noise in $(BUILD)/noise/tt, extracted core"
 	$(PYTHON) $(DRAW) --plot
 
 model-fit: $(PYTHON)
 	$(PYTHON) -m model.fit $(CORNER) $(if $(TEMP),--temp $(TEMP))
 
 wake: $(PYTHON)
-	$(PYTHON) benches/wake.py --corner $(CORNER)
+	$(PYTHON) benches/wake.py $(CORNER)
 
 # Supply pushing on the extracted core, in a fresh folder. It costs about
 # 3.5 core-minutes a corner, so it stays out of the sign-off configuration.
 pushing: $(GDS)
 	signoff extract signoff/vco_core.toml vco_core
 	rm -rf $(BUILD)/pushing/$(CORNER)
-	$(PYTHON) benches/pushing.py --corner $(CORNER) --workdir $(BUILD)/pushing/$(CORNER)
+	$(PYTHON) benches/pushing.py $(CORNER) $(BUILD)/pushing/$(CORNER)
+
+# Pump trim held across temperature on the model, fitted to the extracted core
+# and the other blocks' schematics at each process's supply at -40 and 125 C.
+# Six fits of about 11 core-minutes each, so it stays out of the sign-off
+# configuration. A fit is redone when the drawn core, a circuit or a bench it
+# runs changes, and extracts the core first.
+TRIM_PROCESSES ?= tt ss ff
+TRIM_ENDS := $(foreach process,$(TRIM_PROCESSES),$(foreach temp,-40 125,$(process)_$(temp)))
+TRIM_FITS := $(TRIM_ENDS:%=$(BUILD)/trim-temperature/%/fit.json)
+FIT_INPUTS := $(wildcard circuits/*.sp benches/*) model/fit.py \
+              $(filter-out design/trim_temperature.py design/datasheet.py,$(wildcard design/*.py))
+
+trim-temperature: $(TRIM_FITS)
+	$(PYTHON) -m design.trim_temperature runs $(TRIM_PROCESSES)
+
+$(BUILD)/trim-temperature/%/fit.json: $(GDS) $(FIT_INPUTS) | $(PYTHON)
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) -m design.trim_temperature fit $(subst _, ,$*)
 
 # ----------------------------------------------------------------------------
 # Logic flow
@@ -76,9 +96,9 @@ flow: $(PYTHON)
 layout: $(GDS)
 	signoff extract signoff/vco_core.toml vco_core
 	rm -rf $(BUILD)/layout/core_schematic_tt $(BUILD)/layout/core_extracted_tt
-	$(PYTHON) benches/core.py --corner tt --workdir $(BUILD)/layout/core_schematic_tt
-	$(PYTHON) benches/core.py --corner tt --netlist $(BUILD)/extracted/vco_core.spice \
-	    --workdir $(BUILD)/layout/core_extracted_tt
+	$(PYTHON) benches/core.py tt $(BUILD)/layout/core_schematic_tt
+	$(PYTHON) benches/core.py tt $(BUILD)/layout/core_extracted_tt \
+	    --netlist $(BUILD)/extracted/vco_core.spice
 	$(PYTHON) -m design.extraction $(BUILD)/extracted/vco_core.spice \
 	    $(BUILD)/layout/core_schematic_tt/core.csv $(BUILD)/layout/core_extracted_tt/core.csv
 
@@ -93,9 +113,18 @@ $(GDS): $(PYTHON) $(wildcard layout/*)
 datasheet:
 	python3 -m design.datasheet
 
-noise:
-	@echo "make $@: not built yet; it stands in signoff/pending" >&2
-	@exit 1
+# The noise bench as signoff runs it (extracted core) at $(CORNER) in a fresh
+# folder, then the plot of that run's phase noise by source. The plot is
+# drawn when the row is missed too, and make then exits with signoff's status.
+NOISE_RUN := $(BUILD)/noise/$(CORNER)
+
+noise: build $(GDS)
+	rm -rf $(NOISE_RUN)
+	WRAP_JOBS=2 signoff sim signoff/wrap.toml noise --corner $(CORNER) --out $(NOISE_RUN); \
+	status=$$?; \
+	$(PYTHON) design/plot_noise.py $(NOISE_RUN)/spec/noise/$(CORNER) \
+	    --name "make noise in $(NOISE_RUN), extracted core" || exit 1; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests

@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # core.py    drawn core frequency at the control range ends
 # ----------------------------------------------------------------------------
-import argparse
 import os
 import sys
 import time
@@ -57,24 +56,15 @@ def run_band(band, header, netlist, blocks, workdir):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="drawn core frequency over every band")
-    parser.add_argument("--corner", default=os.environ.get("CORNER", "tt"))
+    parser = kit.bench_arguments("drawn core frequency over every band")
     parser.add_argument("--netlist", type=Path,
                         help="vco_core netlist in place of the corner's (an extraction)")
-    parser.add_argument("--workdir", type=Path, help="run folder, new for each run")
     args = parser.parse_args()
 
-    if os.environ.get("SIGNOFF_DIR"):
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-    elif args.workdir:
-        workdir = args.workdir.resolve()
-    else:
-        workdir = ROOT / "build" / "core" / f"{args.corner}-{time.strftime('%Y%m%d-%H%M%S')}"
+    header, netlist, _, workdir = kit.bench_corner(args, "core", ["vco_core"],
+                                                   tag=time.strftime("%Y%m%d-%H%M%S"))
     if any(workdir.glob("band*.dat")):
         raise kit.KitError(f"{workdir} holds an earlier run; give a new folder")
-    workdir.mkdir(parents=True, exist_ok=True)
-
-    header, netlist, _ = kit.setup(workdir, corner=args.corner, cells=["vco_core"])
     if args.netlist:
         netlist = args.netlist.resolve()
         if not netlist.is_file():

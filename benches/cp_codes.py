@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # cp_codes.py    charge pump currents, range, ladder and force
 # ----------------------------------------------------------------------------
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -182,14 +180,9 @@ def pulse_deck(header, netlist, vdd, volts):
 # ----------------------------------------------------------------------------
 
 def main():
-    parser = argparse.ArgumentParser(description="charge pump code bench")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--workdir")
-    args = parser.parse_args()
-    workdir = Path(args.workdir or Path(__file__).resolve().parent.parent / "build" / "cp_codes" / args.corner)
-    workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist, row, workdir = kit.bench_setup("cp_codes", "charge pump code bench",
+                                                    ["cp", "loop_filter"])
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    header, netlist, row = kit.setup(workdir, corner=args.corner, cells=["cp", "loop_filter"])
     vdd = row["vdd"]
     figures = {}
 

@@ -4,6 +4,7 @@ div32 reset release at 3.2 GHz behind cml2cmos
 * ----------------------------------------------------------------------------
 .include ../circuits/cml2cmos.sp
 .include ../circuits/tspc_div2.sp
+.include ../circuits/fb_buf.sp
 .include ../circuits/div32.sp
 
 .param fin  = 3.2e9

@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # div_first_stage.py    first divider stage speed behind cml2cmos
 # ----------------------------------------------------------------------------
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -149,19 +147,9 @@ def sweep(header, netlist, workdir, vdd, log):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="first divider stage speed")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--process", help="a process in place of a named corner")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
-    parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args(argv)
-    label = args.process and f"{args.process}_{args.temp:g}_{args.vdd:g}" or args.corner
-    workdir = Path(args.workdir or ROOT / "build" / "div" / f"first_stage_{label}")
-    corner = None if args.process else args.corner
+    args = kit.bench_arguments("first divider stage speed").parse_args(argv)
     try:
-        header, netlist, row = kit.setup(workdir, corner=corner, process=args.process,
-                                         temp=args.temp, vdd=args.vdd, cells=CELLS)
+        header, netlist, row, workdir = kit.bench_corner(args, "div_first_stage", CELLS)
         vdd = float(row["vdd"])
         with open(workdir / "sweep.log", "w") as log:
             f_max = sweep(header, netlist, workdir, vdd, log)

@@ -7,7 +7,6 @@ import copy
 import json
 import os
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -422,13 +421,8 @@ def standby_case(step, fit, middle, workdir, build):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(header, netlist, vdd, workdir, log, fit_file=None, only=None):
-    started, cpu = time.time(), cpu_seconds()
+    started, cpu = time.time(), spice.cpu_seconds()
     unknowns, named = logic.reset_unknowns(workdir / "reset")
     log.write(f"reset test: {unknowns} unknown output bits {named}\n")
 
@@ -482,7 +476,7 @@ def run(header, netlist, vdd, workdir, log, fit_file=None, only=None):
         log.write(f"FAIL {line}\n")
         print(f"FAIL {line}", file=sys.stderr)
     log.write(f"{sum(check.count for check in checks)} checks in {len(checks)} cases, "
-              f"cpu {cpu_seconds() - cpu:.0f} s, wall {time.time() - started:.0f} s\n")
+              f"cpu {spice.cpu_seconds() - cpu:.0f} s, wall {time.time() - started:.0f} s\n")
     return {"failures": len(failures), "cases": len(checks), "reset_unknowns": unknowns}
 
 

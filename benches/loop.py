@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from design import kit, lock, spice, tuning  # noqa: E402
+from design import kit, lock, locked_logic, spice, tuning  # noqa: E402
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -47,6 +47,7 @@ FB_SHARPNESS  = 2            # model's fb edge, near a sine
 SETTLE_RELTOL = 1e-4
 MODEL_TMAX    = 0.1e-9       # model run's largest step, to place its reference step
 MODEL_SAMPLE  = 0.2e-9       # model's phase output read this long after each edge
+POWER_CORNER  = "tt"          # the locked power row's only corner
 
 # filter and wire capacitance on each node whose charge is counted
 CHARGE_NODES = {"cpout": 5.7e-12 + 20e-15,
@@ -141,7 +142,7 @@ def cell_includes(model, netlist, circuits):
     cells = [cell for cell in kit.CELLS
              if not (cell in MODEL_FILES and cell in model)
              and not (cell in ("vco_core", "coil_pi") and "vco" in model)
-             and not (cell == "tspc_div2" and "div" in model)]
+             and not (cell in ("tspc_div2", "fb_buf") and "div" in model)]
     for cell in cells:
         lines.append(f".include {circuits / (cell + '.sp')}")
     for block, name in MODEL_FILES.items():
@@ -326,11 +327,6 @@ def run_checked(deck, workdir, name, header, model):
     spice.run(deck, workdir, name)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(corner, model, workdir, log):
     header, netlist, row = kit.setup(workdir, corner=corner)
     vdd = float(row["vdd"])
@@ -413,7 +409,7 @@ def run(corner, model, workdir, log):
     log.write(f"net charge {result.net_charge_pc:.4f} pC against {result.predicted_charge_pc:.4f} "
               f"pC predicted at Icp {ICP * 1e3:.3f} mA, |error| slope "
               f"{result.error_slope_ps:.2f} ps a cycle\n")
-    cpu = cpu_seconds()
+    cpu = spice.cpu_seconds()
     log.write(f"cpu {cpu:.1f} s for the tuning and loop runs\n")
     context = {"header": header, "netlist": netlist, "circuits": circuits, "vdd": vdd}
     return result, power * 1e3, cpu, context
@@ -448,7 +444,8 @@ def settle_top_text(circuits):
                 "* tied low too, and fb runs from the start at the phase the card sets.",
                 "Nosc    fb_osc perr vtune en_vco en_bias vss vss b0 b1 b2 b3 vdd vss"
                 " wrap_osc",
-                "Xfbdrv  fb_osc fb vdd vss                              drive",
+                "* fb reaches the detector through the divider's own fb driver",
+                "Xfbbuf  fb_osc fb vdd vss                              fb_buf",
                 "* The model's fb is an algebraic node whose edge the time step would",
                 "* quantise. The card gives it a near-sine shape, and this capacitor",
                 "* behind the model's 50 ohm gives the step control a charge to follow.",
@@ -570,10 +567,10 @@ def settle_and_step(header, netlist, circuits, vdd, workdir, log):
     from model import fit as model_fit
 
     workdir = Path(workdir)
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     fitted = model_fit.fit(workdir / "fit", header, netlist, vdd,
                            log=lambda text: log.write(f"{text}\n"), bands=range(16))
-    fit_cpu = cpu_seconds() - started
+    fit_cpu = spice.cpu_seconds() - started
     codes = calibration.calibrate(fitted)
     if codes.failed:
         raise BenchError(f"calibration on the fitted table fails: {codes.failed}")
@@ -607,9 +604,9 @@ def settle_and_step(header, netlist, circuits, vdd, workdir, log):
              if "Nosc" not in line and "pre_osdi" not in line]
     if extra:
         raise BenchError("settle: behavioural lines besides the oscillator: " + "; ".join(extra[:3]))
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     spice.run(deck, workdir / "settle", "settle", timeout=3600)
-    settle_cpu = cpu_seconds() - started
+    settle_cpu = spice.cpu_seconds() - started
     t, columns = lock.load(data, ["ref", "fb", "cpout", "zero", "vtune"])
 
     # ngspice writes a breakpoint that falls on a time point twice
@@ -636,9 +633,9 @@ def settle_and_step(header, netlist, circuits, vdd, workdir, log):
                                    step_cycle=first + step_index, max_step=MODEL_TMAX,
                                    save=["v(fb)", "v(perr)", "v(vtune)"])
     model_path = model_deck.write(fitted, scenario, workdir / "model", osdi=osdi)
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     spice.run(model_path.read_text(), workdir / "model", "model_step", timeout=1800)
-    model_cpu = cpu_seconds() - started
+    model_cpu = spice.cpu_seconds() - started
     t, columns = lock.load(workdir / "model" / "model_step.dat", ["fb", "perr", "vtune"])
     model_edges = np.array([model_deck.ref_edge(c) + model_deck.LOGIC_DELAY
                             for c in range(first, first + SETTLE_CYCLES + STEP_CYCLES)])
@@ -670,9 +667,9 @@ def behavioural(workdir):
     deck = deck.replace("build/model/wrap_vco.osdi", str(osdi))
     data = Path(workdir) / "loop_behavioural.dat"
     deck = deck.replace("build/loop_behavioural.dat", str(data))
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     spice.run(deck, workdir, "loop_behavioural")
-    cpu = cpu_seconds() - started
+    cpu = spice.cpu_seconds() - started
 
     t, columns = lock.load(data, ["ref", "fb", "osc", "cpout", "zero", "vtune"])
     edges, errors = lock.phase_errors(t, columns["ref"], columns["fb"], 1.8)
@@ -730,7 +727,13 @@ def main():
         try:
             result, power, cpu, context = run(args.corner, model, workdir, log)
             zero, gain = result.zero_charge
-        except (kit.KitError, spice.SpiceError, lock.LockError, tuning.TuningError, BenchError) as exc:
+            # The specification sets locked power at tt alone, and the logic
+            # deck takes 5.8 GB and 12 to 23 core-minutes, so it runs only there.
+            logic = None
+            if args.corner == POWER_CORNER:
+                logic = locked_logic.logic_power(workdir / "logic", context["header"], context["vdd"])
+        except (kit.KitError, spice.SpiceError, lock.LockError, tuning.TuningError, BenchError,
+                locked_logic.LockedError) as exc:
             log.write(f"failed: {exc}\n")
             print(f"loop: {exc}", file=sys.stderr)
             return 1
@@ -743,7 +746,11 @@ def main():
         print(f"fb_edges = {result.fb_edges}")
         print(f"net_charge_pc = {result.net_charge_pc:.4f}")
         print(f"start_offset_ps = {result.start_offset_ps:.2f}")
-        print(f"power_mw = {power:.3f}")
+        if logic is None:
+            print(f"power_analog_mw = {power:.3f}")
+        else:
+            for name, value in locked_logic.power_figures(power, logic).items():
+                print(f"{name} = {value:.3f}")
         print(f"loop: waveforms in {workdir / 'loop.dat'}, cpu {cpu:.0f} s", file=sys.stderr)
         if model or args.cycles_only:
             return 0
@@ -772,7 +779,7 @@ def main():
         print(f"settle_band = {details['band']}")
         print(f"settle_trim = {details['trim']}")
         print(f"settle_tap = {details['tap']}")
-        total = cpu_seconds() + resource.getrusage(resource.RUSAGE_SELF).ru_utime
+        total = spice.cpu_seconds() + resource.getrusage(resource.RUSAGE_SELF).ru_utime
         log.write(f"cpu {total:.0f} s in all, wall {time.time() - started:.0f} s\n")
         print(f"loop: cpu {total:.0f} s in all (fit {details['fit_cpu']:.0f} s, settling run "
               f"{details['settle_cpu']:.0f} s, model {details['model_cpu']:.0f} s)",

@@ -2,11 +2,9 @@
 # ----------------------------------------------------------------------------
 # model.py    fitted model: cold start, loop gain and relock
 # ----------------------------------------------------------------------------
-import argparse
 import json
 import os
 import re
-import resource
 import sys
 import time
 from pathlib import Path
@@ -186,13 +184,8 @@ def top_of_window(fit, band, registers, log):
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(header, netlist, vdd, workdir, log, fit_file=None):
-    started, cpu = time.time(), cpu_seconds()
+    started, cpu = time.time(), spice.cpu_seconds()
     if fit_file:
         fit = json.loads(Path(fit_file).read_text())
         log.write(f"fit read from {fit_file}\n")
@@ -200,7 +193,7 @@ def run(header, netlist, vdd, workdir, log, fit_file=None):
         from model.fit import fit as fit_corner
         fit = fit_corner(workdir / "fit", header, netlist, vdd,
                          log=lambda line: log.write(line + "\n"))
-    log.write(f"fit: {cpu_seconds() - cpu:.0f} s cpu\n")
+    log.write(f"fit: {spice.cpu_seconds() - cpu:.0f} s cpu\n")
 
     registers = register_defaults()
     osdi = deck.build_osdi(workdir)
@@ -212,7 +205,7 @@ def run(header, netlist, vdd, workdir, log, fit_file=None):
         # the loop stays open: its gain is zero at every frequency and it has
         # no unity-gain frequency above 0 Hz. The rows that need a lock
         # (cold start voltage, margin, relock) get no value and fail.
-        cpu = cpu_seconds() - cpu
+        cpu = spice.cpu_seconds() - cpu
         log.write("loop: calibration failed and the detector stays disabled; the loop is "
                   "open, bandwidth 0 MHz\n")
         log.write(f"cpu {cpu:.0f} s, wall {time.time() - started:.0f} s\n")
@@ -226,7 +219,7 @@ def run(header, netlist, vdd, workdir, log, fit_file=None):
               f"fc {fc / 1e6:.3f} MHz, margin {margin:.1f} deg\n")
     relock_us = relock(fit, cold, workdir / "relock", osdi, library, log)
     top = top_of_window(fit, cold["band"], registers, log)
-    cpu = cpu_seconds() - cpu
+    cpu = spice.cpu_seconds() - cpu
     log.write(f"cpu {cpu:.0f} s, wall {time.time() - started:.0f} s\n")
     return {"lock_vctrl_v": cold["vctrl"], "band": cold["band"], "trim": cold["trim"],
             "tap": cold["tap"], "cal_fail": cold["fail"], "lock_us": cold["lock_us"],
@@ -236,16 +229,12 @@ def run(header, netlist, vdd, workdir, log, fit_file=None):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="fitted model of WRAP at a corner")
-    parser.add_argument("corner", nargs="?", default="tt")
-    parser.add_argument("workdir", nargs="?")
+    parser = kit.bench_arguments("fitted model of WRAP at a corner")
     parser.add_argument("--fit", help="fit.json to use in place of running the fit (development)")
     args = parser.parse_args()
     if args.fit and os.environ.get("SIGNOFF_HEADER"):
         parser.error("a signoff run fits its own corner")
-    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or ROOT / "build" / "model" / corner)
-    header, netlist, row = kit.setup(workdir, corner=corner)
+    header, netlist, row, workdir = kit.bench_corner(args, "model")
     with open(workdir / "bench.log", "w", buffering=1) as log:
         try:
             figures = run(header, netlist, float(row["vdd"]), workdir, log, args.fit)

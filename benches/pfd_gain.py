@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # pfd_gain.py    detector transfer, pulse width and frequency response
 # ----------------------------------------------------------------------------
-import os
 import sys
 from pathlib import Path
 
@@ -197,10 +196,8 @@ def analyse(t, wave, vdd):
 
 
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER") or (sys.argv[1] if len(sys.argv) > 1 else "tt")
-    default = ROOT / "build" / "pfd_gain" / corner
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or (sys.argv[2] if len(sys.argv) > 2 else default))
-    header, netlist, row = kit.setup(workdir, corner=corner, cells=["pfd"])
+    header, netlist, row, workdir = kit.bench_setup(
+        "pfd_gain", "detector transfer, pulse width and frequency response", ["pfd"])
     vdd = float(row["vdd"])
     deck, signals = build_deck(header, netlist, vdd)
     spice.run(deck, workdir, "pfd_gain")

@@ -2,9 +2,6 @@
 # ----------------------------------------------------------------------------
 # pump.py    reference spur in lock with the fitted oscillator gain
 # ----------------------------------------------------------------------------
-import argparse
-import os
-import resource
 import sys
 import time
 from collections.abc import Mapping
@@ -44,11 +41,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # ----------------------------------------------------------------------------
 # Oscillator fit
 # ----------------------------------------------------------------------------
@@ -67,10 +59,10 @@ class Bands(Mapping):
             raise KeyError(key)
         key = str(key)
         if key not in self.rows:
-            started = cpu_seconds()
+            started = spice.cpu_seconds()
             self.rows[key] = model_fit.band_table(self.runs, int(key))["table"]
             self.log.write(f"band {key}: " + " ".join(f"{f / 1e9:.4f}" for f in self.rows[key])
-                           + f" GHz, {cpu_seconds() - started:.0f} s cpu\n")
+                           + f" GHz, {spice.cpu_seconds() - started:.0f} s cpu\n")
         return self.rows[key]
 
     def __iter__(self):
@@ -210,16 +202,15 @@ def simulate(name, context, phase_error, cycles, release):
     return t, columns, ref_edges
 
 
-def run(corner, workdir, log):
-    header, netlist, row = kit.setup(workdir, corner=corner)
+def run(header, netlist, row, workdir, log):
     vdd = float(row["vdd"])
     circuits = loop.snapshot(workdir)
 
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     codes, tuning_row, vlock, cin = oscillator_fit(header, netlist, vdd, workdir, log)
-    fit_cpu = cpu_seconds() - started
+    fit_cpu = spice.cpu_seconds() - started
 
-    started = cpu_seconds()
+    started = spice.cpu_seconds()
     osdi = model_deck.build_osdi(workdir / "lock")
     top = workdir / "lock" / "wrap_top_settle.sp"
     top.write_text(loop.settle_top_text(circuits))
@@ -245,7 +236,7 @@ def run(corner, workdir, log):
     cycles = RELEASE_CYCLE + 1 + SETTLE_CYCLES + WINDOW_CYCLES + 1
     release = loop.reference_edges(cycles)[RELEASE_CYCLE] + 0.5 / FREF
     t, columns, ref_edges = simulate("lock", context, loop.REF_START - delay, cycles, release)
-    lock_cpu = cpu_seconds() - started
+    lock_cpu = spice.cpu_seconds() - started
     ref_edges = ref_edges[ref_edges > release]
     first = SETTLE_CYCLES
     if ref_edges.size < first + WINDOW_CYCLES + 1:
@@ -277,17 +268,12 @@ def run(corner, workdir, log):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="WRAP reference spur in lock")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--workdir", default=None)
-    args = parser.parse_args()
-    workdir = Path(args.workdir or os.environ.get("SIGNOFF_DIR")
-                   or ROOT / "build" / "pump" / args.corner).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
+    args = kit.bench_arguments("WRAP reference spur in lock").parse_args()
+    header, netlist, row, workdir = kit.bench_corner(args, "pump")
     started = time.time()
     with open(workdir / "bench.log", "w", buffering=1) as log:
         try:
-            figures, fit_cpu, lock_cpu = run(args.corner, workdir, log)
+            figures, fit_cpu, lock_cpu = run(header, netlist, row, workdir, log)
         except Exception as exc:
             log.write(f"failed: {type(exc).__name__}: {exc}\n")
             print(f"pump: {type(exc).__name__}: {exc}", file=sys.stderr)

@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # pump_mismatch.py    zero-charge phase of one mismatch sample
 # ----------------------------------------------------------------------------
-import argparse
 import os
 import sys
 from pathlib import Path
@@ -27,7 +26,7 @@ WINDOW    = 0.2 * PERIOD
 MAX_STEP  = 20e-12
 WIRE      = 20e-15
 I_UNIT    = 83e-6
-CELLS     = ["tspc_div2", "pfd", "cp", "loop_filter", "bias"]
+CELLS     = ["tspc_div2", "fb_buf", "pfd", "cp", "loop_filter", "bias"]
 PUMP_PINS = ["t0", "t1", "t2", "t3", "p0", "p1", "p2", "p3", "force", "offp", "offn",
              "hold", "en"]
 
@@ -99,7 +98,8 @@ def front_end(vdd):
     """Reference driver, divider stage and detector, enabled at ENABLE_AT."""
     return ["Xref ref_src ref vdd 0 drive", "Cw_ref ref 0 5f",
             "Xq4 q4_src q4 vdd 0 stage4", "Cw_q4 q4 0 5f",
-            "Xdiv q4 fb rst vdd 0 tspc_div2", f"Cw_fb fb 0 {WIRE:g}",
+            "Xdiv q4 q5 rst vdd 0 tspc_div2", "Cw_q5 q5 0 2f",
+            "Xfb q5 fb vdd 0 fb_buf", f"Cw_fb fb 0 {WIRE:g}",
             "Xen en_src en_pfd vdd 0 drive",
             "Xpfd ref fb up upb dn dnb en_pfd vdd 0 pfd"] + \
            [f"Cw_{pin} {pin} 0 5f" for pin in ("up", "upb", "dn", "dnb")]
@@ -200,9 +200,7 @@ def measure(header, netlist, vdd, workdir):
 
 
 def arguments():
-    parser = argparse.ArgumentParser(description="zero-charge phase of one mismatch sample")
-    parser.add_argument("corner", nargs="?", default="tt")
-    parser.add_argument("workdir", nargs="?")
+    parser = kit.bench_arguments("zero-charge phase of one mismatch sample")
     parser.add_argument("--seed", type=int, default=1, help="mismatch seed outside signoff")
     parser.add_argument("--nominal", action="store_true",
                         help="mismatch off, for the systematic part alone (never under signoff)")
@@ -211,15 +209,12 @@ def arguments():
 
 def main():
     args = arguments()
-    corner = os.environ.get("SIGNOFF_CORNER") or args.corner
     signoff = bool(os.environ.get("SIGNOFF_HEADER"))
     if args.nominal and signoff:
         raise pump.PumpError("--nominal is for own runs, never a sample")
     tag = "nominal" if args.nominal else f"seed{args.seed}"
-    default = ROOT / "build" / "pump_mismatch" / f"{corner}_{tag}"
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or default).resolve()
-    header, netlist, row = kit.setup(workdir, corner=corner, cells=CELLS,
-                                     seed=None if args.nominal else args.seed)
+    header, netlist, row, workdir = kit.bench_corner(args, "pump_mismatch", CELLS, tag=tag,
+                                                     seed=None if args.nominal else args.seed)
     vdd = float(row["vdd"])
 
     # a sample whose header has mismatch off, or another seed, fails here

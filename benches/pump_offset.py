@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # pump_offset.py    detector and pump charge against phase error
 # ----------------------------------------------------------------------------
-import os
 import re
 import sys
 from pathlib import Path
@@ -11,23 +10,28 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from design import kit, pump, spice                    # noqa: E402
+from design import cp_wake, kit, pump, spice           # noqa: E402
 from design import pfd_measure                         # noqa: E402
 
 PERIOD     = 10e-9
 EDGE       = 50e-12
-START      = 2e-9
+START      = 10e-9
 WARMUP     = 3
 HOLD       = 3
 SETTLE     = 1
 PHASES_PS  = [-40, -20, -10, 0, 10, 20, 40]
 CONTROLS   = [0.6, 0.85, 1.1]
 GAIN_AT    = 0.85
-I_UNIT     = 83e-6
 WIRE       = 20e-15
+DIV_WIRE   = 5e-15
+DIV_CLOCK  = PERIOD / 4
+DIV_EDGES  = 4
+DELAY      = 0.3e-9
+RELEASE    = 1e-9
+ICP_MIN    = 40e-6
 CAL_CHARGE = 1e-12
 MAX_STEP   = 20e-12
-CELLS      = ["pfd", "cp", "loop_filter"]
+CELLS      = ["pfd", "cp", "loop_filter", "bias", "tspc_div2", "fb_buf"]
 PUMP_PINS  = ["t0", "t1", "t2", "t3", "p0", "p1", "p2", "p3", "force", "offp", "offn",
               "hold", "en"]
 PLATE      = re.compile(r"^\s*(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_1\s+(.*)$",
@@ -70,7 +74,7 @@ def filter_plates(netlist_text):
 # Deck
 # ----------------------------------------------------------------------------
 
-def schedule():
+def schedule(phases=PHASES_PS):
     """Reference and fb rising edges, and the first measured window of each phase."""
     ref, fb, windows = [], [], []
     t = START
@@ -78,7 +82,7 @@ def schedule():
         ref.append(t)
         fb.append(t + phase * 1e-12)
         t += PERIOD
-    for phase in PHASES_PS:
+    for phase in phases:
         windows.append(t + (SETTLE - 0.5) * PERIOD)
         for _ in range(HOLD):
             ref.append(t)
@@ -87,13 +91,25 @@ def schedule():
     return ref, fb, windows, t
 
 
-def clock_pwl(rises, stop, vdd):
-    points = [(0.0, 0.0)]
+def clock_pwl(rises, stop, vdd, period=PERIOD, start=()):
+    points = list(start) or [(0.0, 0.0)]
     for rise in rises:
         points += [(rise, 0.0), (rise + EDGE, vdd),
-                   (rise + PERIOD / 2, vdd), (rise + PERIOD / 2 + EDGE, 0.0)]
+                   (rise + period / 2, vdd), (rise + period / 2 + EDGE, 0.0)]
     points.append((stop, 0.0))
     return " ".join(f"{t:.6e} {v:g}" for t, v in points)
+
+
+def divider_clock(fb_rises, delay):
+    """Clock edges of the last two divider stages that give fb rises near
+    fb_rises. Out of reset both q are high, so fb rises on every fourth edge."""
+    rises = []
+    for fb in fb_rises:
+        last = fb - delay
+        rises += [last - k * DIV_CLOCK for k in range(DIV_EDGES - 1, -1, -1)]
+    if rises[0] <= RELEASE + 4 * EDGE:
+        raise pump.PumpError("divider clock starts before its reset is released")
+    return rises
 
 
 def inverter(name, a, y, wn):
@@ -105,25 +121,44 @@ def inverter(name, a, y, wn):
     return lines
 
 
-def build_deck(header, netlist, vdd, volts, plates, probes=()):
-    ref, fb, _, stop = schedule()
+def build_deck(header, netlist, vdd, volts, plates, probes=(), delay=DELAY, phases=PHASES_PS):
+    ref, fb, _, stop = schedule(phases)
     lines = [f"pump_offset: detector and pump at {volts:g} V",
              f".include {header}", f".include {netlist}",
              f"Vdd vdd 0 {vdd:g}",
-             f"Vref ref_src 0 pwl {clock_pwl(ref, stop, vdd)}",
-             f"Vfb fb_src 0 pwl {clock_pwl(fb, stop, vdd)}"]
+             f"Vref ref_src 0 pwl {clock_pwl(ref, stop, vdd)}"]
 
-    # clock buffers, reference input and divider output stage
-    for name in ("ref", "fb"):
-        lines += inverter(f"{name}1", f"{name}_src", f"{name}_mid", 1)
-        lines += inverter(f"{name}2", f"{name}_mid", name, 1)
-    lines += ["Cw_ref ref 0 20f", "Cw_fb fb 0 20f"]
+    # The reference reaches the detector through a kit inverter pair with a
+    # 40 ps edge, as in the loop bench. A slower edge here moved the zero-
+    # charge phase by 30 ps, so it must stay that of the reference path.
+    lines += inverter("ref1", "ref_src", "ref_mid", 1)
+    lines += inverter("ref2", "ref_mid", "ref", 3)
+    lines += ["Cw_ref ref 0 5f"]
+
+    # fb from the last two div32 stages with their wire loads. q3 rests high
+    # in reset, as it does in div32, and falls once reset is released.
+    rest = [(0.0, vdd), (RELEASE + 2 * EDGE, vdd), (RELEASE + 3 * EDGE, 0.0)]
+    lines += [f"Vck q3 0 pwl {clock_pwl(divider_clock(fb, delay), stop, vdd, DIV_CLOCK, rest)}",
+              f"Vrst div_rst 0 pwl(0 {vdd:g} {RELEASE:.6e} {vdd:g} {RELEASE + EDGE:.6e} 0)",
+              "X4 q3 q4 div_rst vdd 0 tspc_div2",
+              "X5 q4 q5 div_rst vdd 0 tspc_div2",
+              "Xfb q5 fb vdd 0 fb_buf",
+              f"Cw_q4 q4 0 {DIV_WIRE:g}", "Cw_q5 q5 0 2f", f"Cw_fb fb 0 {WIRE:g}"]
+
+    # pump current from the bias block, other outputs on their own loads
+    lines += ["Xbias vdd ivco icp ibuf vdd 0 bias",
+              "Vsense_icp icp iref 0", f"Cw_iref iref 0 {WIRE:g}"]
+    for port, (w, l) in cp_wake.LOADS.items():
+        lines += [f"Cw_{port} {port} 0 {WIRE:g}",
+                  f"Xload_{port} {port} {port} 0 0 sky130_fd_pr__nfet_01v8 w={w:g} l={l:g} "
+                  f"ad={0.29 * w:.4g} as={0.29 * w:.4g} pd={2 * (w + 0.29):.4g} "
+                  f"ps={2 * (w + 0.29):.4g}"]
+    lines.append(f".meas tran icp_mean avg i(Vsense_icp) from={START / 2:.6e} to={START:.6e}")
 
     # detector and pump at code 8
     lines += ["Xpfd ref fb up upb dn dnb vdd vdd 0 pfd"]
     lines += [f"Cw_{pin} {pin} 0 5f" for pin in ("up", "upb", "dn", "dnb")]
-    lines += ["Vbias vbias 0 {vdd}", f"Iicp vbias iref {I_UNIT:g}", "Cw_iref iref 0 20f",
-              "Vlow low 0 0", "Vhigh high 0 {vdd}"]
+    lines += ["Vlow low 0 0", "Vhigh high 0 {vdd}"]
     for pin in PUMP_PINS:
         level = "high" if pin in ("t3", "en") else "low"
         lines += [f"Rs_{pin} {level} {pin} 1k", f"Cw_{pin} {pin} 0 5f"]
@@ -180,13 +215,38 @@ def pin_phases(time, ref, fb, level, windows):
     return np.array(phases)
 
 
-def measure(header, netlist, vdd, volts, plates, workdir, probes=()):
+def divider_delay(header, netlist, vdd, volts, plates, workdir):
+    """Time from the last divider clock edge to the fb rise at the pin, less
+    the reference buffer's delay, from the warm-up cycles alone. Placing the
+    divider clock that much ahead puts fb at the intended pin phase."""
+    deck, traces = build_deck(header, netlist, vdd, volts, plates, delay=0.0, phases=[])
+    names = [f"cal_{name}" for name, _, _, _ in plates]
+    spice.run(deck, workdir / "divider", "pump_offset", expect=names)
+    time, wave = spice.read_wrdata(workdir / "divider" / "offset_wave.txt",
+                                   [f"v({node})" for node in traces])
+    fb = pfd_measure.crossings(time, wave["v(fb)"], vdd / 2, "rise")
+    ref = pfd_measure.crossings(time, wave["v(ref)"], vdd / 2, "rise")
+    if fb.size != WARMUP or ref.size != WARMUP:
+        raise pump.PumpError(f"{fb.size} fb and {ref.size} reference rises in "
+                             f"{WARMUP} warm-up cycles")
+    lags = fb - ref
+    if np.ptp(lags) > 5e-12 or not 0 < np.median(lags) < DIV_CLOCK:
+        raise pump.PumpError("divider delay " + ", ".join(f"{lag * 1e12:.1f}" for lag in lags)
+                             + " ps is not one steady delay")
+    return float(np.median(lags))
+
+
+def measure(header, netlist, vdd, volts, plates, workdir, probes=(), delay=None):
     """Phase errors, net charges a cycle and total filter capacitance at one
     control voltage. Nodes in probes are added to the written waveform."""
-    deck, traces = build_deck(header, netlist, vdd, volts, plates, probes)
+    if delay is None:
+        delay = divider_delay(header, netlist, vdd, volts, plates, workdir)
+    deck, traces = build_deck(header, netlist, vdd, volts, plates, probes, delay)
     tag = f"v{volts * 100:.0f}"
-    names = [f"cal_{name}" for name, _, _, _ in plates]
+    names = [f"cal_{name}" for name, _, _, _ in plates] + ["icp_mean"]
     values, _ = spice.run(deck, workdir / tag, "pump_offset", expect=names)
+    if values["icp_mean"] < ICP_MIN:
+        raise pump.PumpError(f"bias gives the pump {values['icp_mean'] * 1e6:.1f} uA")
     farads = {}
     for name, node, _, _ in plates:
         if values[f"cal_{name}"] <= 0:
@@ -212,25 +272,27 @@ def measure(header, netlist, vdd, volts, plates, workdir, probes=()):
         table.write("source_phase_ps,pin_phase_ps,charge_fc\n")
         for source, phase, q in zip(PHASES_PS, phases, charges):
             table.write(f"{source},{phase * 1e12:.3f},{q * 1e15:.4f}\n")
-    return phases, np.array(charges), sum(farads.values())
+    return phases, np.array(charges), sum(farads.values()), values["icp_mean"]
 
 
 def main():
-    corner = os.environ.get("SIGNOFF_CORNER") or (sys.argv[1] if len(sys.argv) > 1 else "tt")
-    default = ROOT / "build" / "pump_offset" / corner
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or (sys.argv[2] if len(sys.argv) > 2 else default))
-    header, netlist, row = kit.setup(workdir, corner=corner, cells=CELLS)
+    header, netlist, row, workdir = kit.bench_setup(
+        "pump_offset", "detector and pump charge against phase error", CELLS)
     vdd = float(row["vdd"])
     plates = filter_plates(Path(netlist).read_text())
     figures, offsets = {}, []
+    delay = divider_delay(header, netlist, vdd, GAIN_AT, plates, workdir)
+    figures["divider_delay_ps"] = delay * 1e12
     for volts in CONTROLS:
-        phases, charges, total = measure(header, netlist, vdd, volts, plates, workdir)
+        phases, charges, total, icp = measure(header, netlist, vdd, volts, plates, workdir,
+                                              delay=delay)
         offset = pump.zero_crossing(phases, charges)
         offsets.append(offset)
         figures[f"offset_ps_v{volts * 100:.0f}"] = offset * 1e12
         if volts == GAIN_AT:
             figures["gain_ua_per_rad"] = pump.phase_gain(phases, charges) * 1e6
             figures["filter_capacitance_pf"] = total * 1e12
+            figures["icp_ua"] = icp * 1e6
     figures["offset_worst_ps"] = pump.worst_offset(offsets) * 1e12
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # pushing.py    oscillator supply pushing at the lock point
 # ----------------------------------------------------------------------------
-import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -156,19 +155,13 @@ def supply_tone(t, vdd, start, stop):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="supply pushing of the oscillator at lock")
-    parser.add_argument("--corner", default="tt", help="corner outside signoff")
-    parser.add_argument("--workdir", type=Path, help="run folder outside signoff")
+    parser = kit.bench_arguments("supply pushing of the oscillator at lock")
     parser.add_argument("--core", type=Path, default=ROOT / "build" / "extracted" / "vco_core.spice",
                         help="core netlist outside signoff, the extraction by default")
     args = parser.parse_args(argv)
 
-    name = os.environ.get("SIGNOFF_CORNER", args.corner)
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
-                   or ROOT / "build" / "pushing" / name).resolve()
     under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    header, netlist, row = kit.setup(workdir, corner=None if under_signoff else args.corner,
-                                     cells=CELLS)
+    header, netlist, row, workdir = kit.bench_corner(args, "pushing", CELLS)
     if not under_signoff:
         if not args.core.is_file():
             raise BenchError(f"missing core netlist {args.core}")
@@ -177,7 +170,7 @@ def main(argv=None):
     vdd = row["vdd"]
     jobs = max(1, min(2, int(os.environ.get("WRAP_JOBS", "2"))))
     start = os.times()
-    lines = [f"corner {name}, vdd {vdd:g} V, core {'signoff netlist' if under_signoff else args.core}"]
+    lines = [f"corner {row['name']}, vdd {vdd:g} V, core {'signoff netlist' if under_signoff else args.core}"]
 
     # lock point
     def frequency(band, vtune):

@@ -3,7 +3,6 @@
 # standby.py    standby supply current with the routed logic
 # ----------------------------------------------------------------------------
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,20 +33,9 @@ def main():
     library.write_text(standby.cell_library(cells))
 
     # resting cells: one of each cell and input state at its operating point
-    groups = standby.resting_groups(cells, pins, resting)
-    keys = list(groups)
-    batches = [keys[first:first + BATCH] for first in range(0, len(keys), BATCH)]
-
-    def run_batch(number):
-        batch = batches[number]
-        text = standby.resting_deck(header, library, batch, vdd, pin_order, cell_outputs)
-        measures, _ = spice.run(text, workdir / "resting", f"resting{number}",
-                                expect=[f"leak{index}" for index in range(len(batch))])
-        return standby.resting_current(measures, {key: groups[key] for key in batch},
-                                       vdd, cell_outputs)
-
-    with ThreadPoolExecutor(JOBS) as pool:
-        resting_current = sum(pool.map(run_batch, range(len(batches))))
+    resting_current, group_count = standby.resting_total(
+        header, library, cells, pins, resting, vdd, pin_order, cell_outputs,
+        workdir / "resting", BATCH, JOBS)
 
     # wrap_top and the reference's cells over whole reference cycles
     top, blocks = standby.split_top((ROOT / "circuits" / "wrap_top.sp").read_text())
@@ -62,7 +50,7 @@ def main():
     standby.parked(outputs, data["gclk"][time >= start], vdd)
     result = standby.shares(time, data, PERIOD, start, CYCLES, resting_current)
 
-    print(f"standby: {len(cells)} cells ({len(moving)} moved by the reference, {len(groups)} "
+    print(f"standby: {len(cells)} cells ({len(moving)} moved by the reference, {group_count} "
           f"resting groups), {len(state)} flops, codes band {outputs['band']} trim "
           f"{outputs['trim']} tap {outputs['tap']}, window {CYCLES} reference cycles after "
           f"{SETTLE}", file=sys.stderr)

@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # vco.py    oscillator tuning curves over every band
 # ----------------------------------------------------------------------------
-import argparse
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -139,32 +138,16 @@ def run_band(band, header, netlist, extra, workdir):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="tuning curves of vco_core")
-    parser.add_argument("--corner", default=os.environ.get("CORNER", "tt"))
-    parser.add_argument("--process", help="process in place of a named corner")
-    parser.add_argument("--temp", type=float)
-    parser.add_argument("--vdd", type=float)
+    parser = kit.bench_arguments("tuning curves of vco_core")
     parser.add_argument("--buffer", type=Path,
                         help="buffer netlist in place of circuits/cml2cmos.sp")
     parser.add_argument("--core", type=Path,
                         help="core netlist in place of circuits/vco_core.sp, such as the extracted core")
-    parser.add_argument("--workdir", type=Path, help="run folder outside signoff")
     args = parser.parse_args()
-
-    if args.process and (args.temp is None or args.vdd is None):
-        parser.error("--process needs --temp and --vdd")
-    corner = None if args.process else args.corner
-    label = corner or f"{args.process}_{args.temp:g}C_{args.vdd:g}V"
-    if os.environ.get("SIGNOFF_DIR"):
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        workdir = (args.workdir or ROOT / "build" / "vco" / label).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
 
     cells = ["coil_pi", "varactor_bias"] + ([] if args.core else ["vco_core"]) \
         + ([] if args.buffer else ["cml2cmos"])
-    header, netlist, _ = kit.setup(workdir, corner=corner, process=args.process,
-                                   temp=args.temp, vdd=args.vdd, cells=cells)
+    header, netlist, _, workdir = kit.bench_corner(args, "vco", cells)
     extra = "\n".join(f".include {path.resolve()}" for path in (args.core, args.buffer)
                       if path)
     jobs = max(1, int(os.environ.get("WRAP_JOBS", "2")))

@@ -2,8 +2,6 @@
 # ----------------------------------------------------------------------------
 # vco_design.py    command bench for the oscillator tank model
 # ----------------------------------------------------------------------------
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -15,17 +13,14 @@ from design import vco_design as design              # noqa: E402
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="vco_design figures at one corner")
-    parser.add_argument("--corner", default="tt", help="corner outside signoff")
-    args = parser.parse_args(argv)
+    args = kit.bench_arguments("vco_design figures at one corner").parse_args(argv)
 
     # Figures go to standard output and nothing else does, so the table and
     # every message are written to the run folder or to standard error.
-    under_signoff = bool(os.environ.get("SIGNOFF_HEADER"))
-    name = os.environ.get("SIGNOFF_CORNER", args.corner)
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "vco_design" / f"bench_{name}")
+    corner, process, workdir = kit.bench_target(args, "vco_design", tag="bench")
     try:
-        setup = design.make_setup(workdir, corner=None if under_signoff else args.corner)
+        setup = design.make_setup(workdir, corner=corner, process=process, temp=args.temp,
+                                  vdd=args.vdd)
         result = design.analyse(setup)
         table = design.report(result)
     except (kit.KitError, spice.SpiceError, tank.ModelError, design.DesignError) as exc:

@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # wake.py    standby and relock on the fitted model
 # ----------------------------------------------------------------------------
-import argparse
 import importlib.util
 import json
 import sys
@@ -54,14 +53,11 @@ def plot(workdir, corner, relock_us, out):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="standby and relock on the model at a corner")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--workdir")
+    parser = kit.bench_arguments("standby and relock on the model at a corner")
     parser.add_argument("--fit", help="fit.json to use in place of running the fit")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "relock.png"))
     args = parser.parse_args()
-    workdir = Path(args.workdir or ROOT / "build" / "wake" / args.corner)
-    header, netlist, row = kit.setup(workdir, corner=args.corner)
+    header, netlist, row, workdir = kit.bench_corner(args, "wake")
     with open(workdir / "bench.log", "w", buffering=1) as log:
         try:
             if args.fit:
@@ -81,7 +77,7 @@ def main():
             return 1
     print(f"relock_us = {relock_us:.6g}")
     print(f"band = {cold['band']}, trim = {cold['trim']}, tap = {cold['tap']}")
-    plot(workdir, args.corner, relock_us, args.out)
+    plot(workdir, row["name"], relock_us, args.out)
     print(f"wake: {args.out} from the model run in {workdir}", file=sys.stderr)
     return 0
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+from design import waveform
+
 
 class MeasureError(ValueError):
     pass
@@ -100,13 +102,7 @@ def window_mean(t, value, width, step):
     point to the next around its true value, so settling is judged on this
     mean rather than on single points.
     """
-    t, value = np.asarray(t, dtype=float), np.asarray(value, dtype=float)
-    if t.shape != value.shape or t.size < 2:
-        raise MeasureError("time and value must match and hold 2 points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(value))):
-        raise MeasureError("waveform holds a non-finite value")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time must rise")
+    t, (value,) = waveform.checked(t, value, error=MeasureError, minimum=2)
     if not (width > 0 and step > 0 and width >= step):
         raise MeasureError("window and step must be positive, the window at least one step")
     grid = np.arange(t[0], t[-1] + step / 2, step)

@@ -51,6 +51,9 @@ PLOTS = {
                 "transistor deck of benches/loop.py (schematic), drawn by design/plot_lock.py",
     "relock.png": "Relock from standby at tt on the fitted model, from make wake (benches/wake.py)",
     "vco_core_layout.png": "Layout of vco_core as drawn by layout/vco_core.py, from make plots",
+    "phase_noise.png": "Phase noise by source at tt, an estimate from simulated sensitivities and device "
+                       "noise (benches/noise.py on the extracted core, other blocks schematic), drawn by "
+                       "design/plot_noise.py",
 }
 
 

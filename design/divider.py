@@ -8,40 +8,15 @@ from pathlib import Path
 
 import numpy as np
 
-from design import spice
+from design import spice, waveform
 
 
 class MeasureError(ValueError):
     pass
 
 
-def _trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise MeasureError(f"time and signal differ in shape: {t.shape} and {v.shape}")
-    if t.size < 2:
-        raise MeasureError("a trace needs at least two points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise MeasureError("trace holds a value that is not finite")
-    if np.any(np.diff(t) <= 0):
-        raise MeasureError("time does not increase")
-    return t, v
-
-
 def crossings(t, v, level, edge="rise"):
-    """Interpolated times at which v crosses level on the given edge."""
-    if edge not in ("rise", "fall"):
-        raise MeasureError(f"unknown edge {edge!r}")
-    t, v = _trace(t, v)
-    above = v >= level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    t0, t1 = t[index], t[index + 1]
-    v0, v1 = v[index], v[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    return waveform.crossings(t, v, level, edge, error=MeasureError)
 
 
 def divides_by(clock_edges, output_edges, ratio, start, stop, min_periods):
@@ -69,7 +44,7 @@ def full_swing(t, v, vdd, start, margin=0.1, min_cycles=4):
     """
     if vdd <= 0 or not 0 < margin < 0.5:
         raise MeasureError("supply must be positive and margin below one half")
-    t, v = _trace(t, v)
+    t, (v,) = waveform.checked(t, v, error=MeasureError, minimum=2)
     keep = t >= start
     t, v = t[keep], v[keep]
     if t.size < 2:
@@ -115,7 +90,7 @@ def first_edge_cycles(release, clock_edges, stage_edges, fb_edges):
 
 def transition_times(t, v, vdd, start, low=0.2, high=0.8):
     """Mean rise and fall times between low and high shares of vdd after start."""
-    t, v = _trace(t, v)
+    t, (v,) = waveform.checked(t, v, error=MeasureError, minimum=2)
     if not 0 < low < high < 1:
         raise MeasureError("thresholds must satisfy 0 < low < high < 1")
     times = []

@@ -158,12 +158,24 @@ def single_pole(time, deficit, high=0.8, low=0.01):
 # Detector and pump
 # ----------------------------------------------------------------------------
 
+LOCK_POINTS = 3     # sweep points nearest zero charge that set the gain in lock
+
+
 def charge_line(phases, charges, icp):
-    """Dynamic gain against Icp / (2 pi) and phase of zero net charge."""
+    """Dynamic gain against Icp / (2 pi) and phase of zero net charge.
+
+    The gain is the slope through the sweep points nearest zero charge,
+    because the loop in lock sees only those phase errors. Where the charge
+    law bends away from zero charge, a slope over the whole sweep would move
+    the fitted bandwidth away from the loop's own."""
     icp = _positive("pump current", icp)
     try:
-        gain = pump.phase_gain(phases, charges) / (icp / (2 * math.pi))
         zero = pump.zero_crossing(phases, charges)
+        phases, charges = np.asarray(phases, dtype=float), np.asarray(charges, dtype=float)
+        if phases.size < LOCK_POINTS:
+            raise FitError(f"{phases.size} sweep points, {LOCK_POINTS} needed near zero charge")
+        nearest = np.sort(np.argsort(np.abs(phases - zero), kind="stable")[:LOCK_POINTS])
+        gain = pump.phase_gain(phases[nearest], charges[nearest]) / (icp / (2 * math.pi))
     except pump.PumpError as exc:
         raise FitError(str(exc)) from exc
     return float(gain), float(zero)

@@ -17,8 +17,8 @@ LIMITS = ROOT / "signoff" / "wrap.limits.toml"
 COMBINED = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 
 # leaf cells in dependency order; parents come last
-CELLS = ["coil_pi", "varactor_bias", "vco_core", "cml2cmos", "tspc_div2", "pfd",
-         "cp", "loop_filter", "bias"]
+CELLS = ["coil_pi", "varactor_bias", "vco_core", "cml2cmos", "tspc_div2", "fb_buf",
+         "pfd", "cp", "loop_filter", "bias"]
 PARENTS = ["div32", "wrap_top"]
 
 # bench driver for ref and fb pins, two kit inverters
@@ -158,28 +158,51 @@ def setup(workdir, corner=None, process=None, temp=None, vdd=None, cells=None, s
     return header, netlist, row
 
 
-def bench_setup(name, description, cells):
-    """Arguments, run folder and corner files of a block's command bench.
+def bench_arguments(description):
+    """Parser of a command bench's corner and run folder.
 
-    The bench takes a corner (or a process with --vdd and --temp for a
-    crossing) and an optional run folder; under signoff both come from the
-    environment. Returns (header, netlist, row, workdir).
+    The corner is a named one, or a process with --vdd and --temp for a
+    crossing. A bench adds its own options to the parser before parsing.
     """
     import argparse
     parser = argparse.ArgumentParser(description=description)
-    parser.add_argument("corner", nargs="?", default="tt")
-    parser.add_argument("workdir", nargs="?")
+    parser.add_argument("corner", nargs="?", default="tt",
+                        help="named corner, or a process with --vdd and --temp")
+    parser.add_argument("workdir", nargs="?", help="run folder outside signoff")
     parser.add_argument("--vdd", type=float, help="supply in V, for a crossing corner")
     parser.add_argument("--temp", type=float, help="temperature in C, for a crossing corner")
-    args = parser.parse_args()
+    return parser
+
+
+def bench_target(args, name, tag=None):
+    """(corner, process, workdir) of a parsed bench command, one of the
+    first two None.
+
+    Under signoff the corner and run folder come from the environment. The
+    default run folder is build/NAME/CORNER, with the supply, temperature
+    and tag appended when given.
+    """
     corner = os.environ.get("SIGNOFF_CORNER") or args.corner
-    folder = "_".join([corner] + [f"{v:g}" for v in (args.vdd, args.temp) if v is not None])
-    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir or ROOT / "build" / name / folder)
-    named = corner in corners()
-    header, netlist, row = setup(workdir, corner=corner if named else None,
-                                 process=None if named else corner,
-                                 vdd=args.vdd, temp=args.temp, cells=cells)
+    parts = [corner] + [f"{v:g}" for v in (args.vdd, args.temp) if v is not None]
+    folder = "_".join(parts + ([tag] if tag else []))
+    workdir = Path(os.environ.get("SIGNOFF_DIR") or args.workdir
+                   or ROOT / "build" / name / folder).resolve()
+    if corner in corners():
+        return corner, None, workdir
+    return None, corner, workdir
+
+
+def bench_corner(args, name, cells=None, seed=None, tag=None):
+    """(header, netlist, row, workdir) of a parsed bench command."""
+    corner, process, workdir = bench_target(args, name, tag)
+    header, netlist, row = setup(workdir, corner=corner, process=process,
+                                 vdd=args.vdd, temp=args.temp, cells=cells, seed=seed)
     return header, netlist, row, workdir
+
+
+def bench_setup(name, description, cells):
+    """Parse the command line and set up a bench that has no options of its own."""
+    return bench_corner(bench_arguments(description).parse_args(), name, cells)
 
 
 if __name__ == "__main__":

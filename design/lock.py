@@ -111,19 +111,11 @@ def _checked(time, *signals):
 
 
 def rising_edges(time, signal, threshold):
-    """Times where signal crosses threshold going up, linearly interpolated."""
-    time, (signal,) = _checked(time, signal)
-    above = signal >= threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    v0, v1 = signal[index], signal[index + 1]
-    return time[index] + (threshold - v0) * (time[index + 1] - time[index]) / (v1 - v0)
+    return waveform.crossings(time, signal, threshold, "rise", error=LockError)
 
 
 def value_at(time, signal, when):
-    time, (signal,) = _checked(time, signal)
-    if when < time[0] or when > time[-1]:
-        raise LockError(f"{when:.4g} s is outside the run")
-    return float(np.interp(when, time, signal))
+    return waveform.value_at(time, signal, when, error=LockError)
 
 
 def cycle_mean(time, signal, cycle_edges, when, cycles=4):

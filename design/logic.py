@@ -210,28 +210,18 @@ def synthesise(workdir, rtl=RTL, timeout=600):
 # Logic levels of bridged outputs
 # ----------------------------------------------------------------------------
 def edges(time, wave, vdd, rising=True):
-    """Times at which wave crosses half of vdd in one direction, interpolated."""
-    import numpy as np
+    """Times at which wave crosses half of vdd in one direction."""
+    from design import waveform
 
-    time = np.asarray(time, dtype=float)
-    wave = np.asarray(wave, dtype=float)
-    if time.shape != wave.shape or time.size < 2:
-        raise LogicError("waveform and time axis differ or hold under two points")
-    high = wave > vdd / 2
-    index = np.nonzero(high[1:] != high[:-1])[0]
-    index = index[high[index + 1] == rising]
-    fraction = (vdd / 2 - wave[index]) / (wave[index + 1] - wave[index])
-    return list(time[index] + fraction * (time[index + 1] - time[index]))
+    edge = "rise" if rising else "fall"
+    return list(waveform.crossings(time, wave, vdd / 2, edge, error=LogicError))
 
 
 def level_at(time, wave, t, vdd):
     """Logic level of wave at time t."""
-    import numpy as np
+    from design import waveform
 
-    time = np.asarray(time, dtype=float)
-    if not time[0] <= t <= time[-1]:
-        raise LogicError(f"time {t:.4g} s lies outside the run ({time[0]:.4g} to {time[-1]:.4g} s)")
-    return bool(np.interp(t, time, np.asarray(wave, dtype=float)) > vdd / 2)
+    return waveform.value_at(time, wave, t, error=LogicError) > vdd / 2
 
 
 def register_default(name, path=RTL / "wrap_regs.sv"):

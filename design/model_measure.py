@@ -24,22 +24,13 @@ def _series(t, *signals):
 # Logic levels
 # ----------------------------------------------------------------------------
 def rising_edge(t, signal, vdd, after=0.0):
-    """First time after `after` where signal crosses vdd/2 going up."""
-    t, (signal,) = _series(t, signal)
-    high = signal >= vdd / 2
-    index = np.nonzero(~high[:-1] & high[1:] & (t[1:] > after))[0]
-    if index.size == 0:
-        raise MeasureError("no rising edge")
-    i = index[0]
-    return float(t[i] + (vdd / 2 - signal[i]) / (signal[i + 1] - signal[i]) * (t[i + 1] - t[i]))
+    """First rise through vdd/2 whose sample interval ends after `after`."""
+    return waveform.first_crossing(t, signal, vdd / 2, after, "rise", error=MeasureError)
 
 
 def level_at(t, signal, time, vdd):
     """Logic level (0 or 1) of signal at time; a level between the rails fails."""
-    t, (signal,) = _series(t, signal)
-    if not t[0] <= time <= t[-1]:
-        raise MeasureError(f"time {time:g} s is outside the run")
-    value = float(np.interp(time, t, signal))
+    value = waveform.value_at(t, signal, time, error=MeasureError)
     if value < 0.2 * vdd:
         return 0
     if value > 0.8 * vdd:

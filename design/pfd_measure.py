@@ -15,17 +15,7 @@ def _check(t, *signals):
 
 
 def crossings(t, v, level, edge):
-    """Times at which v crosses level, by linear interpolation."""
-    t, (v,) = _check(t, v)
-    above = v > level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    elif edge == "fall":
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
-        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
-    v0, v1 = v[index], v[index + 1]
-    return t[index] + (level - v0) / (v1 - v0) * (t[index + 1] - t[index])
+    return waveform.crossings(t, v, level, edge, error=MeasureError)
 
 
 def high_time(t, v, level, start, stop):

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from design import waveform
+
 FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = ([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)$")
 
 
@@ -174,10 +176,7 @@ def stored_charge(voltages, capacitances):
 
 def cycle_average(time, value, start, period, samples=2000):
     """Mean of value over one period from start, on a uniform grid."""
-    time = _clean("time", time)
-    value = _clean("value", value, time.size)
-    if np.any(np.diff(time) <= 0):
-        raise PumpError("time must rise")
+    time, (value,) = waveform.checked(time, value, error=PumpError, minimum=2)
     if period <= 0 or start < time[0] or start + period > time[-1]:
         raise PumpError(f"cycle from {start:g} s lies outside the record")
     grid = np.linspace(start, start + period, samples)
@@ -278,10 +277,7 @@ def mismatch_seed(header):
 def window_charges(time, current, starts, period):
     """Charge of current over one period from each start, trapezoidal on the
     record's own time points."""
-    time = _clean("time", time)
-    current = _clean("current", current, time.size)
-    if np.any(np.diff(time) <= 0):
-        raise PumpError("time must rise")
+    time, (current,) = waveform.checked(time, current, error=PumpError, minimum=2)
     if period <= 0:
         raise PumpError("period must be positive")
     charges = []

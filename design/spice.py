@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 import os
 import re
+import resource
 import subprocess
 import threading
 from pathlib import Path
@@ -59,6 +60,12 @@ def run(deck, workdir, name="run", timeout=1800, expect=()):
     if missing:
         raise SpiceError(f"{name}: no value for {', '.join(missing)}; see {log}")
     return measures, text
+
+
+def cpu_seconds():
+    """CPU time of the finished child processes (the ngspice runs)."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def write_init(workdir):

@@ -5,9 +5,12 @@ import os
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from design import spice, waveform
 
 ROOT    = Path(__file__).resolve().parent.parent
 ROUTED  = ROOT / "flow" / "wrap_ctrl_routed.v"
@@ -125,16 +128,19 @@ def cell_library(cells, library=None):
 # ----------------------------------------------------------------------------
 # Logic state in standby
 # ----------------------------------------------------------------------------
-def testbench(flops, cells=()):
-    """Icarus testbench that parks the routed netlist and prints every flop,
-    then every connected pin once with ref_clk high and once with it low."""
-    dumps = "\n".join(f'    $display("flop {index} %b", dut.{name} .Q);'
-                      for index, name in enumerate(flops))
-    pins = "\n".join(f'    $display("pin {index} {pin} %b", dut.{instance} .{pin});'
+def pin_prints(cells):
+    """Testbench lines that print every connected pin of every cell."""
+    return "\n".join(f'    $display("pin {index} {pin} %b", dut.{instance} .{pin});'
                      for index, (_, instance, connections) in enumerate(cells)
                      for pin in connections)
+
+
+def harness(module, integers, watchers):
+    """Icarus testbench head around the routed wrap_ctrl: its ports, a
+    100 MHz ref_clk, the given integer declarations and always blocks, and a
+    register write task."""
     return f"""`timescale 1ns/1ps
-module standby_tb;
+module {module};
   reg ref_clk = 0, fb = 0, rst_n = 0, standby = 0, reg_we = 0;
   reg [3:0] reg_addr = 0;
   reg [15:0] reg_wdata = 0;
@@ -142,12 +148,12 @@ module standby_tb;
   wire [3:0] band, trim, tap;
   wire ref_pfd, force_tap, offp, offn, hold, en_bias, en_vco, en_buf, en_cp,
        en_pfd, div_rst, cal_valid, cal_fail, lock, loss;
-  integer edges = 0;
+  integer {integers};
 
   wrap_ctrl dut (.*);
 
   always #5 ref_clk = ~ref_clk;
-  always @(posedge ref_pfd) edges = edges + 1;
+{watchers}
 
   task write(input [3:0] address, input [15:0] data);
     begin
@@ -155,13 +161,27 @@ module standby_tb;
       @(negedge ref_clk) reg_we = 0;
     end
   endtask
+"""
 
-  initial begin
-    #22 rst_n = 1;
+
+# reset release, then the codes written and calibration started and released
+CALIBRATE = f"""    #22 rst_n = 1;
     repeat (4) @(negedge ref_clk);
     write(7, 16'h{CODES:03x});
     write(0, 16'h3);
-    write(0, 16'h0);
+    write(0, 16'h0);"""
+
+
+def testbench(flops, cells=()):
+    """Icarus testbench that parks the routed netlist and prints every flop,
+    then every connected pin once with ref_clk high and once with it low."""
+    dumps = "\n".join(f'    $display("flop {index} %b", dut.{name} .Q);'
+                      for index, name in enumerate(flops))
+    pins = pin_prints(cells)
+    return harness("standby_tb", "edges = 0",
+                   "  always @(posedge ref_pfd) edges = edges + 1;") + f"""
+  initial begin
+{CALIBRATE}
     repeat (8) @(negedge ref_clk);
     #3.3 standby = 1;
     repeat (12) @(negedge ref_clk);
@@ -207,55 +227,62 @@ def parse_state(text, flops):
     return state, {key: int(value, 2) for key, value in values.items()}
 
 
-def parse_pins(text, cells):
-    """[{pin: (value with ref_clk high, value with it low)}] for every cell."""
-    phases = re.split(r"^phase (high|low)$", text, flags=re.M)
-    if len(phases) != 5 or phases[1] != "high" or phases[3] != "low":
-        raise StandbyError("testbench printed no pin values at both reference phases")
+def parse_pins(text, cells, phases=("high", "low")):
+    """[{pin: (value at each phase)}] for every cell, the phases in print order."""
+    parts = re.split(r"^phase (\S+)$", text, flags=re.M)
+    if tuple(parts[1::2]) != tuple(phases):
+        raise StandbyError(f"testbench printed phases {parts[1::2][:4]}, not {list(phases)[:4]}")
     seen = []
-    for body in (phases[2], phases[4]):
+    for body in parts[2::2]:
         values = {}
         for index, pin, value in re.findall(r"^pin (\d+) (\w+) (\S+)$", body, re.M):
             if value not in ("0", "1"):
-                raise StandbyError(f"pin {pin} of {cells[int(index)][1]} is {value} in standby")
+                raise StandbyError(f"pin {pin} of {cells[int(index)][1]} is {value}")
             values[(int(index), pin)] = int(value)
         seen.append(values)
     result = []
     for index, (_, instance, connections) in enumerate(cells):
         pins = {}
         for pin in connections:
-            if (index, pin) not in seen[0] or (index, pin) not in seen[1]:
+            if any((index, pin) not in values for values in seen):
                 raise StandbyError(f"pin {pin} of {instance} not printed")
-            pins[pin] = (seen[0][(index, pin)], seen[1][(index, pin)])
+            pins[pin] = tuple(values[(index, pin)] for values in seen)
         result.append(pins)
     return result
 
 
-def standby_state(workdir, routed=ROUTED):
-    """Flop states and outputs of the routed netlist parked in standby (Icarus)."""
+def icarus(workdir, name, text, routed=ROUTED):
+    """Compile and run a testbench of the routed netlist on the kit's cell
+    models; returns what it printed."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise StandbyError(f"{tool} is not installed")
     models = KIT_SC / "verilog"
-    _, cells = read_routed(routed)
-    flops = [instance for cell, instance, _ in cells if cell in STORAGE]
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "standby_tb.v").write_text(testbench(flops, cells))
+    (workdir / f"{name}.v").write_text(text)
     compile_run = subprocess.run(
-        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.01", "-o", "standby_tb.vvp",
-         "standby_tb.v", str(Path(routed).resolve()), str(models / "primitives.v"),
+        ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.01", "-o", f"{name}.vvp",
+         f"{name}.v", str(Path(routed).resolve()), str(models / "primitives.v"),
          str(models / "sky130_fd_sc_hd.v")],
         cwd=workdir, capture_output=True, text=True, timeout=600)
     if compile_run.returncode != 0:
         raise StandbyError(f"iverilog failed: {compile_run.stderr[-2000:]}")
-    sim = subprocess.run(["vvp", "-n", "standby_tb.vvp"], cwd=workdir,
-                         capture_output=True, text=True, timeout=600)
-    (workdir / "standby_tb.log").write_text(sim.stdout + sim.stderr)
+    sim = subprocess.run(["vvp", "-n", f"{name}.vvp"], cwd=workdir,
+                         capture_output=True, text=True, timeout=1800)
+    (workdir / f"{name}.log").write_text(sim.stdout + sim.stderr)
     if sim.returncode != 0:
         raise StandbyError(f"vvp failed: {sim.stderr[-2000:]}")
-    state, outputs = parse_state(sim.stdout, flops)
-    return state, outputs, parse_pins(sim.stdout, cells)
+    return sim.stdout
+
+
+def standby_state(workdir, routed=ROUTED):
+    """Flop states and outputs of the routed netlist parked in standby (Icarus)."""
+    _, cells = read_routed(routed)
+    flops = [instance for cell, instance, _ in cells if cell in STORAGE]
+    text = icarus(workdir, "standby_tb", testbench(flops, cells), routed)
+    state, outputs = parse_state(text, flops)
+    return state, outputs, parse_pins(text, cells)
 
 
 # ----------------------------------------------------------------------------
@@ -267,14 +294,7 @@ def average_current(time, current, period, start, cycles):
     The window must be a whole, positive number of cycles and lie inside the
     samples, so that a short or broken run never reads as a low current.
     """
-    time = np.asarray(time, dtype=float)
-    current = np.asarray(current, dtype=float)
-    if time.ndim != 1 or time.shape != current.shape or time.size < 2:
-        raise StandbyError("current waveform is empty or its columns differ")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(current))):
-        raise StandbyError("current waveform holds a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise StandbyError("current waveform time does not rise")
+    time, (current,) = waveform.checked(time, current, error=StandbyError, minimum=2)
     if not float(cycles).is_integer() or cycles < 1:
         raise StandbyError(f"window of {cycles} cycles is not a whole number of cycles")
     if period <= 0:
@@ -361,9 +381,10 @@ def kit_outputs(cells, library=None):
 
 
 def split_cells(cells, pins):
-    """Indices of the cells that the free reference toggles, and of the rest."""
+    """Indices of the cells with a pin that changes between the printed
+    phases, and of the rest."""
     moving = [index for index, values in enumerate(pins)
-              if any(high != low for high, low in values.values())]
+              if any(len(set(levels)) > 1 for levels in values.values())]
     resting = [index for index in range(len(cells)) if index not in set(moving)]
     return moving, resting
 
@@ -405,6 +426,30 @@ def resting_deck(header, library, groups, vdd, pin_order, outputs):
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
+def resting_total(header, library, cells, pins, resting, vdd, pin_order, cell_outputs,
+                  workdir, batch=150, jobs=2):
+    """Supply current of the resting cells, from one operating point a group
+    in decks of batch groups, and the number of groups."""
+    groups = resting_groups(cells, pins, resting)
+    keys = list(groups)
+    batches = [keys[first:first + batch] for first in range(0, len(keys), batch)]
+
+    def run_batch(number):
+        chosen = batches[number]
+        text = resting_deck(header, library, chosen, vdd, pin_order, cell_outputs)
+        measures, _ = spice.run(text, Path(workdir), f"resting{number}",
+                                expect=[f"leak{index}" for index in range(len(chosen))])
+        return resting_current(measures, {key: groups[key] for key in chosen}, vdd, cell_outputs)
+
+    with ThreadPoolExecutor(jobs) as pool:
+        return sum(pool.map(run_batch, range(len(batches)))), len(groups)
+
+
+def reference_source(vdd, period):
+    """Reference pulse from low, its first rising edge a quarter period in."""
+    return f"pulse(0 {vdd:g} {period / 4:g} 100p 100p {period / 2 - 100e-12:g} {period:g})"
+
+
 def resting_current(measures, groups, vdd, outputs):
     """Sum of count times current over the groups, after checking that each
     cell's outputs came out at the levels that Icarus gave."""
@@ -423,43 +468,62 @@ def resting_current(measures, groups, vdd, outputs):
     return total
 
 
-def moving_deck(header, netlist, files, vdd, cells, pins, moving, outputs, pin_order,
-                cell_outputs, settle, cycles, period=10e-9):
-    """wrap_top parked and the cells that the free reference moves, with ref
-    running. Static inputs of those cells are tied at their standby levels."""
-    driven = {"ref_clk"}
+def driven_nets(cells, moving, cell_outputs, inputs=("ref_clk",)):
+    """Nets that move: the given inputs and every output of a moving cell."""
+    driven = set(inputs)
     for index in moving:
         cell, _, connections = cells[index]
         driven |= {net.strip() for pin, net in connections.items() if pin in cell_outputs[cell]}
-    gate_net = None
-    lines = ["* standby: wrap_top parked with the reference's share of the logic",
-             f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'circuits' / 'div32.sp'}",
-             f".include {files['top']}", f".include {files['cells']}", "",
-             f"vsupply vdd 0 {vdd:g}", "vlogic_supply vdd vdd_logic 0",
-             f"vref l_ref_clk 0 pulse(0 {vdd:g} {period / 4:g} 100p 100p "
-             f"{period / 2 - 100e-12:g} {period:g})"]
-    lines += [f"v{name}_supply vdd vdd_{name} 0" for name in files["blocks"]]
+    return driven
+
+
+def cell_lines(cells, pins, moving, pin_order, cell_outputs, vdd, driven, supply="vdd_logic"):
+    """Instances of the moving cells on supply, with their nets as nodes l_*,
+    inputs from resting cells tied at their first printed level, and each
+    flop's storage nodes started at its first printed Q."""
+    lines = []
     for index in moving:
-        cell, instance, connections = cells[index]
+        cell, _, connections = cells[index]
         nodes = []
         for pin in pin_order[cell]:
             if pin in POWER:
-                nodes.append("vdd_logic" if POWER[pin] == "vdd" else "0")
+                nodes.append(supply if POWER[pin] == "vdd" else "0")
             elif pin not in connections:
                 nodes.append(f"open_{index}_{pin.lower()}")
             elif pin in cell_outputs[cell] or connections[pin].strip() in driven:
                 nodes.append("l_" + node(connections[pin]))
             else:
                 nodes.append("vdd" if pins[index][pin][0] else "0")
-        if cell == GATE:
-            gate_net = "l_" + node(connections["GCLK"])
         lines.append(f"xg{index} {' '.join(nodes)} {cell}")
         for storage, same in STORAGE.get(cell, ()):
             level = vdd if bool(pins[index]["Q"][0]) == same else 0.0
             lines.append(f".ic v(xg{index}.{storage})={level:g}")
-    if gate_net is None:
-        raise StandbyError("the clock gate is not among the cells that the reference moves")
+    return lines
+
+
+def gate_node(cells, moving):
+    """Node of the clock gate's output, which must be among the moving cells."""
+    for index in moving:
+        cell, _, connections = cells[index]
+        if cell == GATE:
+            return "l_" + node(connections["GCLK"])
+    raise StandbyError("the clock gate is not among the cells that the reference moves")
+
+
+def moving_deck(header, netlist, files, vdd, cells, pins, moving, outputs, pin_order,
+                cell_outputs, settle, cycles, period=10e-9):
+    """wrap_top parked and the cells that the free reference moves, with ref
+    running. Static inputs of those cells are tied at their standby levels."""
+    driven = driven_nets(cells, moving, cell_outputs)
+    gate_net = gate_node(cells, moving)
+    lines = ["* standby: wrap_top parked with the reference's share of the logic",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'circuits' / 'div32.sp'}",
+             f".include {files['top']}", f".include {files['cells']}", "",
+             f"vsupply vdd 0 {vdd:g}", "vlogic_supply vdd vdd_logic 0",
+             f"vref l_ref_clk 0 {reference_source(vdd, period)}"]
+    lines += [f"v{name}_supply vdd vdd_{name} 0" for name in files["blocks"]]
+    lines += cell_lines(cells, pins, moving, pin_order, cell_outputs, vdd, driven)
 
     levels = {name: outputs[name] for name in
               ("force_tap", "offp", "offn", "hold", "en_bias", "en_vco", "en_buf", "en_pfd",

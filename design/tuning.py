@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from design import waveform
+
 COLUMNS     = ["band", "vtune_v", "freq_ghz", "amp_v"]
 LOCK_WINDOW = (0.4, 1.3)           # V, control voltage held at lock
 F_TARGET    = 3.2e9                # Hz, output at lock
@@ -20,25 +22,13 @@ class TuningError(ValueError):
 
 
 def _checked(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape:
-        raise TuningError("time and signal must be 1-D arrays of one length")
-    if t.size < 3:
-        raise TuningError("too few samples")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise TuningError("non-finite sample")
-    if np.any(np.diff(t) <= 0):
-        raise TuningError("time is not strictly increasing")
+    t, (v,) = waveform.checked(t, v, error=TuningError)
     return t, v
 
 
 def rising_crossings(t, v):
-    """Times where v crosses zero going up, linearly interpolated."""
-    t, v = _checked(t, v)
-    index = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
-    fraction = -v[index] / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
+    """Times where v crosses zero going up."""
+    return waveform.crossings(t, v, 0.0, "rise", error=TuningError)
 
 
 def frequency(t, v, start, stop, min_cycles=8):

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 import numpy as np
 
-from design import kit, spice, tank
+from design import kit, spice, tank, waveform
 
 # ----------------------------------------------------------------------------
 # Operating point and limits
@@ -115,17 +115,7 @@ class DesignError(RuntimeError):
 # ----------------------------------------------------------------------------
 
 def rising_crossings(t, v):
-    t, v = np.asarray(t, float), np.asarray(v, float)
-    if t.size != v.size or t.size < 3:
-        raise DesignError("waveform: too few points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise DesignError("waveform: NaN or infinite samples")
-    if np.any(np.diff(t) <= 0):
-        raise DesignError("waveform: time does not increase")
-    centre = 0.5 * (np.max(v) + np.min(v))
-    x = v - centre
-    k = np.nonzero((x[:-1] < 0) & (x[1:] >= 0))[0]
-    return t[k] - x[k] * (t[k + 1] - t[k]) / (x[k + 1] - x[k])
+    return waveform.mid_crossings(t, v, error=DesignError)
 
 
 def first_harmonic(t, x, freq, start, stop, per_cycle=64):
@@ -170,13 +160,7 @@ def drive_admittance(t, v, i, freq, min_cycles=4):
     at the last sample, so a current C dv/dt gives j w C and one in phase
     with v gives a positive real part.
     """
-    t, v, i = (np.asarray(x, float) for x in (t, v, i))
-    if not t.size == v.size == i.size or t.size < 3:
-        raise DesignError("drive: signals differ in length or are too short")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v)) and np.all(np.isfinite(i))):
-        raise DesignError("drive: NaN or infinite samples")
-    if np.any(np.diff(t) <= 0):
-        raise DesignError("drive: time does not increase")
+    t, (v, i) = waveform.checked(t, v, i, error=DesignError)
     if not freq > 0:
         raise DesignError("drive: no positive frequency")
     cycles = int(np.floor((t[-1] - t[0]) * freq * (1 + 1e-9)))
@@ -733,12 +717,12 @@ def _has_subckt(text, name):
     return re.search(rf"^\s*\.subckt\s+{name}\s", text, re.IGNORECASE | re.MULTILINE) is not None
 
 
-def make_setup(workdir, corner=None, process=None, temp=None, netlist=None, jobs=None):
+def make_setup(workdir, corner=None, process=None, temp=None, netlist=None, jobs=None, vdd=None):
     workdir = Path(workdir)
     cells = ["coil_pi", "varactor_bias", "vco_core"] + [name for name in ("cml2cmos", "tspc_div2", "bias")
                                        if (kit.ROOT / "circuits" / f"{name}.sp").is_file()]
     header, cells_file, row = kit.setup(workdir, corner=corner, process=process, temp=temp,
-                                        cells=cells)
+                                        vdd=vdd, cells=cells)
     if netlist is not None:
         cells_file = Path(netlist).resolve()
         if not cells_file.is_file():

@@ -186,7 +186,7 @@ def charge_run(runs):
     folder = runs.folder("pump_offset")
     plates = offset_bench.filter_plates(runs.netlist.read_text())
     volts = offset_bench.GAIN_AT
-    phases, charges, _ = offset_bench.measure(runs.header, runs.netlist, runs.vdd, volts, plates,
+    phases, charges, _, _ = offset_bench.measure(runs.header, runs.netlist, runs.vdd, volts, plates,
                                               folder, probes=("up", "dn"))
     _, traces = offset_bench.build_deck(runs.header, runs.netlist, runs.vdd, volts, plates,
                                         ("up", "dn"))

@@ -147,8 +147,9 @@ def run_bench(monkeypatch, tmp_path, netlist):
     monkeypatch.setattr(core, "BANDS", range(1))
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
-    monkeypatch.setattr("sys.argv", ["core.py", "--corner", "tt", "--netlist", str(netlist),
-                                     "--workdir", str(tmp_path / "run")])
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setattr("sys.argv", ["core.py", "tt", str(tmp_path / "run"),
+                                     "--netlist", str(netlist)])
     core.main()
 
 

@@ -215,6 +215,10 @@ def make_run(root, verdict="FAIL"):
     (root / "signoff").mkdir(exist_ok=True)
     shutil.copy(CASES / "datasheet_wrap.toml", root / "signoff" / "wrap.toml")
     shutil.copy(CASES / "datasheet_limits.toml", root / "datasheet_limits.toml")
+    (root / "signoff" / "pending").write_text(
+        "# " + "-" * 76 + "\n# Rows measured and missed\n# " + "-" * 76 + "\n"
+        "wrap:spec:jitter    the noise bench is not built in this case\n"
+        "jitter_edge_sources the detector's edges are not in the figure in this case\n")
     (root / "circuits" / "cp.sp").write_text("* cp\n")
     git(root, "init", "-q")
     git(root, "add", ".")
@@ -268,6 +272,10 @@ def test_datasheet_names_its_run_and_every_row(tmp_path, monkeypatch):
     run = make_run(tmp_path)
     monkeypatch.setattr(datasheet, "plot_rows", lambda root: [("lock.png", "Lock. Image of commit abc.")])
     out = tmp_path / "datasheet.rst"
+    # the case's own pending list, so that the live one can change
+    read = datasheet.pending_rows
+    monkeypatch.setattr(datasheet, "pending_rows",
+                        lambda path: read(tmp_path / "signoff" / "pending"))
     named = datasheet.build(run, out)
     text = out.read_text()
     head = text.splitlines()[:6]
@@ -286,7 +294,7 @@ def test_datasheet_names_its_run_and_every_row(tmp_path, monkeypatch):
                                             "ff_cold", "schematic, vco_core extracted", named["commit"]]
     assert "   * - jitter: Integrated jitter (test)\n     - at most 1.5 ps\n     - not measured" in text
     assert "     - not measured (stretch)" in text
-    assert "make_targets" in text
+    assert "jitter_edge_sources" in text
 
 
 @pytest.mark.parametrize("check, item, expected", [
@@ -296,3 +304,16 @@ def test_datasheet_names_its_run_and_every_row(tmp_path, monkeypatch):
 def test_failed_item_is_matched_to_its_pending_row(check, item, expected):
     keys = ["wrap:spec:jitter", "wrap:faults:rrep_*", "wrap*:lvs", "make_targets"]
     assert datasheet.listed("wrap", check, item, keys) is expected
+
+
+def test_every_committed_plot_has_a_caption():
+    rows = datasheet.plot_rows(ROOT)
+    names = {path.name for path in (ROOT / "doc" / "plots").glob("*.png")}
+    assert {name for name, _ in rows} == names
+
+
+def test_a_plot_without_caption_fails(tmp_path):
+    (tmp_path / "doc" / "plots").mkdir(parents=True)
+    (tmp_path / "doc" / "plots" / "unnamed.png").write_bytes(b"")
+    with pytest.raises(datasheet.DatasheetError, match="no caption"):
+        datasheet.plot_rows(tmp_path)

@@ -203,6 +203,29 @@ def test_charge_line_known_answer():
     assert zero == pytest.approx(7e-12, abs=1e-15)
 
 
+def test_charge_line_takes_the_gain_near_zero_charge():
+    # steeper by 2.5 with fb more than 15 ps early, zero charge at +4 ps
+    phases = np.array([-40, -20, -10, 0, 10, 20, 40]) * 1e-12
+    law = np.where(phases < -15e-12, 2.5 * (phases + 15e-12) - 19e-12, phases - 4e-12)
+    gain, zero = fitting.charge_line(phases, 0.8 * ICP * law, ICP)
+    assert zero == pytest.approx(4e-12, abs=1e-15)
+    assert gain == pytest.approx(0.8)
+
+
+def test_charge_line_follows_a_zero_on_the_steep_side():
+    # twice as steep below zero phase, zero charge at -12 ps
+    phases = np.array([-40, -20, -10, 0, 10, 20, 40]) * 1e-12
+    law = np.where(phases < 0, 2.0 * phases, phases) + 24e-12
+    gain, zero = fitting.charge_line(phases, 0.8 * ICP * law, ICP)
+    assert zero == pytest.approx(-12e-12, abs=1e-15)
+    assert gain == pytest.approx(1.6)
+
+
+def test_charge_line_with_too_few_points_fails():
+    with pytest.raises(FitError, match="needed near zero"):
+        fitting.charge_line(PHASES[:2], 0.8 * ICP * PHASES[:2], ICP)
+
+
 def test_charge_line_catches_a_factor_of_two():
     gain, _ = fitting.charge_line(PHASES, 0.8 * ICP * PHASES, ICP / 2)
     assert gain == pytest.approx(1.6)

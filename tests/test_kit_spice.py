@@ -99,20 +99,6 @@ def test_run_without_the_kit_mode_fails(tmp_path, monkeypatch):
         spice.run(RC_DECK.format(extra=""), tmp_path / "run", expect=["t_half"])
 
 
-def test_waveform_checks_raise_the_callers_error():
-    from design import waveform
-
-    class Own(ValueError):
-        pass
-
-    time, (signal,) = waveform.checked([0, 1, 2], [1, 2, 3], error=Own)
-    assert list(signal) == [1, 2, 3]
-    for bad in (([0, 1], [1, 2]), ([0, 2, 1], [1, 2, 3]), ([0, 1, 2], [1, float("nan"), 3]),
-                ([0, 1, 2], [1, 2])):
-        with pytest.raises(Own):
-            waveform.checked(*bad, error=Own)
-
-
 def test_crossing_sets_passives_against_the_transistors():
     text = kit.header_text(kit.crossing_row("ss", 1.71, 125, res="low", cap="low"))
     assert "parameters_fet_ss.spice" in text
@@ -126,3 +112,32 @@ def test_crossing_sets_passives_against_the_transistors():
 def test_crossing_refuses_unknown_settings(arguments):
     with pytest.raises(kit.KitError):
         kit.crossing_row(*arguments)
+
+
+def test_bench_corner_takes_a_named_corner_or_a_crossing(tmp_path, monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_DIR", "SIGNOFF_HEADER"):
+        monkeypatch.delenv(name, raising=False)
+    args = kit.bench_arguments("test").parse_args(["ss_hot", str(tmp_path / "named")])
+    _, _, row, workdir = kit.bench_corner(args, "test", ["pfd"])
+    assert (row["process"], workdir) == ("ss", tmp_path / "named")
+    args = kit.bench_arguments("test").parse_args(["ff", str(tmp_path / "crossing"),
+                                                   "--vdd", "1.71", "--temp", "125"])
+    _, _, row, _ = kit.bench_corner(args, "test", ["pfd"])
+    assert (row["process"], row["vdd"], row["temp"]) == ("ff", 1.71, 125)
+    assert kit.bench_target(args, "test")[:2] == (None, "ff")
+
+
+def test_bench_corner_under_signoff_takes_its_folder(tmp_path, monkeypatch):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_CORNER", "ff_cold")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.89")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    args = kit.bench_arguments("test").parse_args(["tt", str(tmp_path / "own")])
+    got_header, got_netlist, row, workdir = kit.bench_corner(args, "test", ["pfd"])
+    assert (got_header, got_netlist, workdir) == (header, netlist, tmp_path / "run")
+    assert (row["name"], row["vdd"]) == ("ff_cold", 1.89)

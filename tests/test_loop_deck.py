@@ -124,7 +124,7 @@ def test_settling_top_keeps_the_transistor_loop(tmp_path):
     path = tmp_path / "wrap_top_settle.sp"
     path.write_text(text)
     names = instances(path)
-    assert {"xpfd", "xcp", "xlf", "xbias", "nosc", "xfbdrv"} <= names
+    assert {"xpfd", "xcp", "xlf", "xbias", "nosc", "xfbbuf"} <= names
     assert not {"xvco", "xcoil", "xbuf", "xdiv"} & names
     # the pump's continuation line stays with it
     assert "+       icp en_cp cpout vdd vss" in text

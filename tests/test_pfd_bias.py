@@ -246,7 +246,7 @@ PORTS = {"pfd": "ref fb up upb dn dnb en vdd vss",
          "varactor_bias": "f1 f2 f3 t1 vdd vss"}
 KIT = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt",
        "sky130_fd_pr__pfet_01v8_lvt",
-       "sky130_fd_pr__res_high_po", "sky130_fd_pr__cap_mim_m3_1",
+       "sky130_fd_pr__res_high_po", "sky130_fd_pr__res_xhigh_po", "sky130_fd_pr__cap_mim_m3_1",
        "sky130_fd_pr__pnp_05v5_W3p40L3p40"}
 
 

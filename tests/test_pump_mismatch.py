@@ -141,7 +141,7 @@ def test_overlapping_source_edges_fail():
 
 def test_charge_deck_takes_fb_from_the_divider_and_icp_from_bias():
     deck = bench().charge_deck("header.spice", "cells.spice", 1.8, 150e-12)
-    assert "Xdiv q4 fb rst vdd 0 tspc_div2" in deck
+    assert "Xdiv q4 q5 rst vdd 0 tspc_div2" in deck and "Xfb q5 fb vdd 0 fb_buf" in deck
     assert "Xbias vdd ivco icp ibuf vdd 0 bias" in deck and "Vsense_icp icp iref 0" in deck
     assert " iref en out vdd 0 cp" in deck
     assert "Iicp" not in deck
@@ -168,7 +168,7 @@ def test_seed_sets_the_detector_input_skew(tmp_path):
     skews = []
     for run, seed in enumerate([1, 2, 1]):
         folder = tmp_path / f"run{run}"
-        header, netlist, row = kit.setup(folder, corner="tt", cells=["tspc_div2", "pfd"],
+        header, netlist, row = kit.setup(folder, corner="tt", cells=["tspc_div2", "fb_buf", "pfd"],
                                          seed=seed)
         skews.append(module.measure_skew(header, netlist, float(row["vdd"]), folder)[0])
     assert 100e-12 < skews[0] < 300e-12

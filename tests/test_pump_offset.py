@@ -204,3 +204,37 @@ def test_pin_phases_missing_edges_fail():
     module, time, ref, fb, windows = clocks([0.0] * 7)
     with pytest.raises(pump.PumpError):
         module.pin_phases(time, ref, np.zeros_like(fb), 0.9, windows)
+
+
+# ----------------------------------------------------------------------------
+# Divider clock placement
+# ----------------------------------------------------------------------------
+
+def test_divider_clock_leads_each_fb_rise_by_the_delay():
+    module = bench()
+    _, fb, _, _ = module.schedule()
+    rises = module.divider_clock(fb, 130e-12)
+    assert len(rises) == 4 * len(fb)
+    last = np.array(rises[3::4])
+    assert last == pytest.approx(np.array(fb) - 130e-12, abs=1e-15)
+    assert np.diff(rises[:4]) == pytest.approx([module.PERIOD / 4] * 3)
+
+
+def test_divider_clock_follows_a_late_fb():
+    module = bench()
+    early = module.divider_clock([20e-9], 100e-12)
+    late = module.divider_clock([20e-9 + 40e-12], 100e-12)
+    assert np.array(late) - np.array(early) == pytest.approx([40e-12] * 4, abs=1e-15)
+
+
+def test_divider_clock_inside_reset_fails():
+    module = bench()
+    with pytest.raises(pump.PumpError):
+        module.divider_clock([module.RELEASE + 2e-9], 100e-12)
+
+
+def test_warm_up_schedule_alone():
+    module = bench()
+    ref, fb, windows, stop = module.schedule(phases=[])
+    assert len(ref) == len(fb) == module.WARMUP and windows == []
+    assert stop == pytest.approx(module.START + module.WARMUP * module.PERIOD)

@@ -201,5 +201,4 @@ def test_garbled_run_fails():
 
 def test_missing_core_netlist_fails(tmp_path):
     with pytest.raises(bench.BenchError):
-        bench.main(["--corner", "tt", "--workdir", str(tmp_path),
-                    "--core", str(tmp_path / "absent.spice")])
+        bench.main(["tt", str(tmp_path), "--core", str(tmp_path / "absent.spice")])
