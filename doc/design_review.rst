@@ -26,22 +26,22 @@ The findings are listed in the following table.
      - The logic's flip-flops clocked at 100 MHz in standby cost about 2.6 uA each, near 200 uA in all against 50 uA.
      - High
      - One kit clock gate stops the reference into wrap_ctrl and the pfd in standby. Only a two-flop wake synchroniser runs.
-     - standby_current row with the routed logic in the deck. Not built yet (standby bench and logic are pending).
+     - standby_current row (standby bench with the routed logic on the kit's cells), met at tt.
    * - 2
      - With the oscillator off, cml2cmos would sit at its trip point and draw current, or leave ck at mid-rail into div32.
      - High
      - en low opens every self-bias loop and clamps ck low and ckb high.
-     - benches/buf_enable (ck and ckb at the rails, supply current). standby_current row later.
+     - benches/buf_enable (ck and ckb at the rails, supply current). standby_current row.
    * - 3
      - The control node is unheld in standby, drifts with leakage, and C1 recovers at wake only through R1 x C1, so relock at ss_hot takes 2.9 to 3.1 us.
      - High
      - In standby the preset tap holds the control node through the ladder (hold), about 5 uA.
-     - cp hold path in benches/cp_codes. Standby deck with a leakage case and the relock row are pending.
+     - cp hold path in benches/cp_codes. The standby_hold command at ss_hot (outside CI) and the relock row (model).
    * - 4
      - Correcting 1 ns at a 2 MHz crossover with 80 MHz/V takes the pump node past its range, so relock is not linear and takes 3.2 to 3.5 us.
      - High
      - K_vco 120 MHz/V, Icp 1.33 mA, preset at the predicted lock voltage, pump range 0.35 to 1.35 V at ss_hot, and the model carries the fitted range.
-     - Pump range in benches/cp_codes. relock (model) and settle rows are pending.
+     - Pump range in benches/cp_codes. relock (model) and settle (loop bench) rows.
    * - 5
      - The first TSPC stage is too slow at ss_hot (half a period at 3.28 GHz is 152 ps), and a divider that drops cycles misleads band search.
      - High
@@ -51,17 +51,17 @@ The findings are listed in the following table.
      - With coarse counts and low K_vco, lock lands at 1.33 V at ff_cold and 0.397 V at ss_hot.
      - Medium
      - 2048-cycle counts with a final neighbour comparison, centre tap at 0.47 of vdd, K_vco at least 90 MHz/V.
-     - K_vco per band in the vco bench. cold_start_vctrl row (model) is pending.
+     - K_vco per band in the vco bench. cold_start_vctrl row (model).
    * - 7
      - Trim at mid-rail measures a secant slope while lock can sit 0.36 V away, so fc falls to 1.28 to 1.46 MHz.
      - Medium
      - Trim in two steps, the second centred on the predicted lock voltage. Varactor slices at staggered bias.
-     - bandwidth row (model). Pending.
+     - bandwidth row (model).
    * - 8
      - An exact-count lock detector almost never sees 16 exact windows because the fb skew drifts across the sampling edge.
      - Medium
      - Lock on an error of at most one count, loss of lock at two or more, Gray-coded counter handed over after the window.
-     - Logic bench case sweeping the fb skew. Pending.
+     - Logic bench cases with fb at a sweep of offsets from the sampling edge (fb_*ps).
    * - 9
      - Four binary trim bits cannot give both 3.5 : 1 and steps under 13 %.
      - Medium
@@ -78,7 +78,7 @@ The findings are listed in the following table.
      - Band width at least 3 band steps (K_vco 120 MHz/V).
      - band_overlap row (vco bench) at every corner.
 
-Noise on the varactor bias vvar enters at the full K_vco (100 nV/sqrt(Hz) costs about 0.4 ps). It was raised without a failing row. vvar is filtered below 10 kHz, and the noise run must list vvar's share once it exists.
+Noise on the varactor bias vvar enters at the full K_vco (100 nV/sqrt(Hz) costs about 0.4 ps). It was raised without a failing row. vvar is filtered below 10 kHz, and the noise bench lists vvar's share (0.045 to 0.067 ps, an estimate from simulated sensitivities and device noise).
 
 2. Cases from the second review
 ===============================
@@ -98,17 +98,17 @@ A second reading of the architecture raised three more cases, and all three held
      - The varactor bias filter (time constant at least 16 us) is still charging when band search starts 0.64 us after the bias, so the first decisions can be a band or more off. In standby a decaying vvar would move the oscillator after wake.
      - High
      - The varactor taps hang on a ladder from the supply that stays on in standby, and the bias keeps vvar driven in standby. The taps settle in 168 us at tt and 218 us at ss_hot (benches/vvar_settle.sp), so the sequencer waits 32768 reference cycles (328 us) before band search.
-     - vvar_settle row (schematic). The logic's wait and the model's vvar state are pending with wrap_ctrl and the model.
+     - vvar_settle row (schematic). The sequencer's 32768-cycle wait in wrap_ctrl and the model's vvar state (tap_tau in the fit).
    * - 13
      - The pump current came from the beta multiplier, so I_unit x R1 rose by 52 % from -40 C to 125 C (benches/trim_drift.py on the first bias). A loop trimmed cold and run hot would reach about 3.4 MHz against 2.4 MHz.
      - High
      - The pump's unit current comes from a small bandgap forced across res_high_po of R1's width, so it follows 1/R1. The drift is now -2.5 % at tt and within 3.3 % at every corner.
-     - pump_temperature_drift row (schematic, within plus and minus 5 %). Model runs that trim at one temperature end and measure at the other are pending with the model.
+     - pump_temperature_drift row (schematic, within plus and minus 5 %). make trim-temperature (model, outside CI): tt holds both ways, ss trimmed hot misses cold (trim_temperature_model in signoff/pending).
    * - 14
      - Standby during band search or pump trim keeps unfinished codes, and wake goes straight to closing the loop, which cannot lock from four bands away.
      - High
      - A calibration-valid flag, cleared by reset and at the start of calibration and set only on success. Wake with the flag clear runs the whole start-up sequence (doc/wrap_ctrl.rst).
-     - Logic bench case per calibration state. Pending with wrap_ctrl.
+     - Logic bench cases with standby at each calibration step (standby_*).
 
 3. Review of the first loop
 ===========================
@@ -142,13 +142,13 @@ The first transistor loop was read whole (netlists, benches and their measuremen
    * - 18
      - The charge a cycle in the tt loop run falls to zero near -29 ps, while pump_lock_offset reported -10.5 ps. The offset bench drove fb from two small inverters and icp from an ideal source.
      - High
-     - The loop bench prints its fitted zero-charge phase (zero_charge_ps). Identical input buffers in pfd and an offset bench with fb from div32 and icp from bias are not built yet.
-     - zero_charge_ps printed by the loop bench (-35.4 ps at tt). static_phase_error row, pending.
+     - The loop bench prints its fitted zero-charge phase (zero_charge_ps). pfd buffers ref and fb through one 5/2 um and 2.5/1 um inverter pair each, and fb_buf drives fb from the divider with the reference path's 2/1 and 6/3 um inverters, so both inputs arrive with the same edge. The offset bench takes fb from the last two div32 stages and fb_buf, icp from bias and ref through the loop bench's reference driver (doc/failures.rst, charge law bent by fb's slow edge).
+     - pump_lock_offset row (10.8, -9.8 and -8.7 ps worst at tt, ss_hot and ff_cold, schematic, outside CI). The settling run's settled phase, 3.7 ps at tt against 6.2 ps from pump_offset at the same control voltage. static_phase_error row (tt, 30 seeds).
    * - 19
      - The pump switches are single 80 um fingers with about 1 ns of gate time constant against 340 ps pulses.
      - Medium
-     - Fingers of 10 um or less with matching junction areas. Not built yet.
-     - pending (pump_switch_fingers), then pump_lock_offset and static_phase_error.
+     - Every steering and charge-return device in 10 um fingers, drains on the inner strips, so out and dum carry the same junction area.
+     - pump_lock_offset, cp_codes and cp_wake rows. static_phase_error row.
    * - 20
      - coil_pi's winding resistance does not follow temperature, which takes the tail margin at ss_hot to about 1.7.
      - Medium

@@ -21,7 +21,7 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone of commit b76f489 (2026-12-22 and 23, 64 minutes for make test), at tt, ss_hot and ff_cold (spec/table.md and spec/values.csv of that run; doc/datasheet.rst is generated from the same files). In that run every bench that holds vco_core simulates its extraction (capacitance only) with the other blocks from their SPICE netlists; signoff's table labels such rows "on the schematic" because the other cells are. Each figure says whether it comes from the extracted core, the schematic, or the model fitted at the same corner to those block benches. Each worst value is given with the corner where it fell. The run ended with SIGNOFF OPEN for wrap: every built row was met, the two that failed (static_phase_error and jitter) stand in signoff/pending, and all four planted faults were caught. vco_core ended with SIGNOFF PASS.
+The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone of commit 693825f (2026-12-23), at tt, ss_hot and ff_cold (spec/table.md and spec/values.csv of that run; doc/datasheet.rst is generated from the same files). In that run every bench that holds vco_core simulates its extraction (capacitance only) with the other blocks from their SPICE netlists; signoff's table labels such rows "on the schematic" because the other cells are. Each figure says whether it comes from the extracted core, the schematic, or the model fitted at the same corner to those block benches. Each worst value is given with the corner where it fell. All 41 rows of the run were met, all four planted faults were caught, and both wrap and vco_core ended with SIGNOFF PASS. make test took 96 minutes.
 
 The specification's rows are listed in the following table.
 
@@ -33,54 +33,71 @@ The specification's rows are listed in the following table.
 | tail_margin | at least 2 | 2.032 (4.364 at tt, 9.721 at ff_cold) | ss_hot | extracted core and tank model | vco_design |
 | kbm_frequency | at most 1 % | 0.278 % | ff_cold | extracted core and tank model | vco_design |
 | kbm_amplitude | at most 15 % | 11.9 % | tt | extracted core and tank model | vco_design |
-| bandwidth | 1.6 to 2.4 MHz | 1.765 MHz (2.037 at tt, 2.049 at ff_cold) | ss_hot | model | model |
-| phase_margin | at least 55 deg | 63.1 deg (64.0 at tt, 64.5 at ff_cold) | ss_hot | model | model |
+| bandwidth | 1.6 to 2.4 MHz | 1.680 MHz (2.080 at tt, 2.162 at ff_cold) | ss_hot | model | model |
+| phase_margin | at least 55 deg | 63.4 deg (63.9 at tt, 64.5 at ff_cold) | ss_hot | model | model |
 | cold_start_vctrl | 0.4 to 1.3 V | 0.964 V (0.836 at tt, 0.884 at ss_hot) | ff_cold | model | model |
-| relock | at most 3 us | 2.31 us (2.30 at ss_hot, 2.09 at ff_cold) | tt | model | model |
+| relock | at most 3 us | 2.33 us (2.31 at tt, 2.09 at ff_cold) | ss_hot | model | model |
 | lock_typical, lock_corners | 1 | 1 at every corner | all | extracted core, other blocks schematic | loop |
-| settle | at most 25 ps | 10.5 ps (1.9 at tt, 9.6 at ss_hot) | ff_cold | transistor detector, pump and filter with fitted oscillator | loop |
-| model_agreement | at most 20 % | 3.45 % (1.76 at ss_hot, 2.0 at ff_cold) | tt | model against the settling run | loop |
-| locked_power | at most 36 mW | 15.83 mW (analog blocks only) | tt | extracted core, other blocks schematic | loop |
+| settle | at most 25 ps | 6.64 ps (3.96 at tt, 2.82 at ss_hot) | ff_cold | transistor detector, pump and filter with fitted oscillator | loop |
+| model_agreement | at most 20 % | 4.53 % (2.82 at tt, 2.94 at ff_cold) | ss_hot | model against the settling run | loop |
+| locked_power | at most 36 mW | 18.69 mW (15.85 analog, 2.84 logic) | tt | extracted core, other blocks schematic, routed logic netlist on the kit's cells | loop |
 | logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
-| reference_spur | at most -40 dBc | -73.9 dBc (-77.1 at tt, -77.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias with fitted oscillator | pump |
-| static_phase_error | -25 to 25 ps, mean plus and minus 3 sigma of 30 seeds | -37.1 ps at tt, missed (mean plus 3 sigma -1.1 ps) | tt | schematic | pump_mismatch |
+| reference_spur | at most -40 dBc | -74.6 dBc (-77.9 at tt, -78.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias with fitted oscillator | pump |
+| static_phase_error | -25 to 25 ps, mean plus and minus 3 sigma of 30 seeds | -14.7 to 24.3 ps (mean 4.8 ps, sigma 6.5 ps) | tt | schematic | pump_mismatch |
 | standby_current | at most 50 uA | 48.43 uA | tt | schematic analog blocks, extracted core, routed logic netlist on the kit's cells | standby |
-| jitter | at most 1.5 ps | not built | | | noise |
+| jitter | at most 1.5 ps | 0.947 ps (0.736 at tt, 0.659 at ss_hot) | ff_cold | estimate from simulated sensitivities and device noise, extracted core, other blocks schematic | noise |
 | flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.187 ns at fast | fast | routed logic | flow |
 | flow_setup | at least 0 ns | 0.706 ns at slow | slow | routed logic | flow |
 
-The flow bench runs the kit's stock OpenROAD flow on wrap_ctrl at the kit's slow (ss, 1.60 V, 100 C) and fast views with a 5 % derate. Clock tree synthesis is told not to balance the free reference against the gated tree (doc/failures.rst, free reference clock tree in standby). The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8); before that split it missed setup at the slow corner by 8.086 ns. In that run the routed logic took 6.886 mW at default activity (flow.power_mw), which is not yet in locked_power (locked_power_logic in signoff/pending).
+The stretch rows are printed and gate nothing. The jitter stretch (1.2 ps) is met at every corner, and the bandwidth stretch (1.8 to 2.2 MHz) is missed at ss_hot with 1.680 MHz. static_phase_error holds at tt by 0.7 ps. signoff judges that sampled row at tt only, and runs outside CI on the same circuits put it at -27.2 to 13.4 ps at ss_hot, a miss, and -18.2 to 8.6 ps at ff_cold (static_phase_error_corners in signoff/pending, doc/failures.rst, static phase error with the divider's fb edge). The seeds follow the device names, so the tt samples of this run differ from those of the earlier run on the same circuits before cp's helper cells (-10.9 to 21.5 ps).
 
-The planted pump replica fault (R_rep at half length) now fails bandwidth at every corner: at ff_cold its calibration ends in cal_fail with the detector off, and the model bench reports that open loop as bandwidth 0 MHz (doc/failures.rst, planted pump replica fault at ff_cold). The stretch bandwidth row (1.8 to 2.2 MHz) is missed at ss_hot with 1.765 MHz. The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending). The averaged frequency takes the core's first-harmonic capacitance from a drive that leaves the outputs' common mode free on the coil (doc/failures.rst, averaged frequency on the extracted core).
+The flow bench runs the kit's stock OpenROAD flow on wrap_ctrl at the kit's slow (ss, 1.60 V, 100 C) and fast views with a 5 % derate, in 20.7 minutes on 8 cores in that run. Clock tree synthesis is told not to balance the free reference against the gated tree (doc/failures.rst, free reference clock tree in standby). The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8). The routed logic takes 6.886 mW at default activity (flow.power_mw), an upper bound that locked_power does not use.
 
-The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. With lock forced to the top of the window the bandwidth falls to 1.23 to 1.32 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run compares 350 reference cycles before the step, because at ss_hot the phase is still on the slow tail of the R1 C1 zero after 200 (25.5 ps then). The settling run's reference corners are now written to 1 fs; on a 10 ps grid they had jittered the reference edges past 1 us, which had held settle at 6.6 to 15.9 ps and model_agreement near 10 % in earlier runs (doc/failures.rst, reference edges on a 10 ps grid).
+The locked_power row judges the sum of the analog blocks and the routed logic in lock, which the loop bench prints at tt as power_analog_mw, power_logic_mw and power_mw. The analog part is the transistor deck's supply over ten locked reference cycles. The logic part (design/locked_logic.py) first runs the routed wrap_ctrl netlist in Icarus from reset through calibration with codes band 7, trim 8, tap 7 until lock is set, with fb following ref_pfd by 0.1 ns, and prints every pin at both reference phases over ten cycles. Of the 5144 cells, 1079 have a pin that moves in lock. Of these, 542 are flops whose clock is their only moving pin, in 7 groups of cell and pin levels, and one flop of each group runs from a bench clock on its own ammeter and is counted as often as it occurs. The other 537 moving cells run as routed on the kit's SPICE netlists with ref_clk at 100 MHz. The 4065 resting cells are solved at their operating points in 413 groups. The run fails unless every routed flop matches Icarus before each reference edge and every held flop keeps its level. In the CI run the logic drew 2.841 mW, and an earlier run of the logic alone (outside signoff) gave 2.611 mW at ss_hot and 3.209 mW at ff_cold. The routed netlist carries no wire capacitance, so the logic's figure is low, but the row would still hold with the flow's 6.886 mW. The logic part takes 5.8 GB and about 12 core-minutes, so the loop bench runs it at tt alone, the row's only corner.
 
-The pump bench runs the core's stair deck for the four bands that band search visits, applies the logic's calibration rule to those curves and gets the codes of the model bench's cold start (band 6, trim 8 at tt, band 2, trim 6 at ss_hot, band 11, trim 11 at ff_cold). The transistor detector, pump, filter and bias then run in lock with the fitted oscillator on the lock band's curve, started at its lock voltage with fb on the reference edge. After 60 reference cycles the phase is steady within 0.6 ps, and the control voltage's ripple over the next 20 whole cycles gives each harmonic's spur as 20 log10(K_vco V_n / (2 n f_ref)), the narrow-band FM sideband. The first harmonic is the largest at every corner, with 0.20 mV of ripple at tt and ss_hot and 0.34 mV at ff_cold, so the row holds the -55 dBc budget with about 19 dB to spare. The ripple comes from the detector and pump without device mismatch or leakage on the control node. A 50 kohm leak planted on the pump output in a copy (about 17 uA) gave -49.9 dBc at tt, and the bench failed that run because its phase was still moving after 60 cycles. The bench takes 3.1 to 3.9 core-minutes a corner, of which the core's stair runs are 1.8 to 2.2.
+The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. The fitted pump gain is the slope of pump_offset's charge through the three sweep points nearest zero charge, the phase errors that the loop sees in lock. With lock forced to the top of the window the bandwidth falls to 1.17 to 1.39 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The planted pump replica fault (R_rep at half length) fails bandwidth, and at ff_cold its calibration ends in cal_fail with the detector off, which the model bench reports as an open loop of 0 MHz (doc/failures.rst, planted pump replica fault at ff_cold). The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending).
 
-signoff judges the static phase error row at tt, where the CI run gave -37.1 to -1.1 ps. The bench was also run outside CI with `signoff sim signoff/wrap.toml pump_mismatch -j 2` at commit 690325c on the schematics, at tt and at ss_hot and ff_cold. Each sample seeds the kit's device mismatch from its own seed, and the 27 seeds that finished in an earlier tt run (build/mm_tt1) repeated there to the last digit. The bench takes fb from the divider's last stage and icp from bias, and finds the phase error of zero net charge at 0.85 V. Its figures are given in the following table.
+The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run takes fb from the fitted divider through fb_buf, the divider's own fb driver, so that the detector sees the product's fb edge (doc/failures.rst, settling run fb edge). It settled at 3.6, -2.7 and -6.4 ps at tt, ss_hot and ff_cold, within 5 ps of pump_offset's zero-charge phase at the same control voltage. The loop's zero_charge_ps (-4.9, -9.1 and -24.6 ps) is a line through the ten cycles from 49 ps, extrapolated to zero charge, and reads lower than both.
 
-| Corner | Mean | Sigma | Mean minus 3 sigma | Mean plus 3 sigma | Seeds, least and greatest |
-|---|---|---|---|---|---|
-| tt | -19.1 ps | 6.0 ps | -37.1 ps | -1.1 ps | -30.0 to -6.6 ps |
-| ss_hot | -38.3 ps | 7.2 ps | -59.8 ps | -16.7 ps | -51.7 to -22.9 ps |
-| ff_cold | -18.6 ps | 4.4 ps | -31.7 ps | -5.5 ps | -26.6 to -10.1 ps |
+The detector buffers ref and fb through one identical inverter pair each, and fb_buf drives fb from the last divider stage with the reference path's inverter sizes, so both inputs arrive with the same edge (doc/failures.rst, charge law bent by fb's slow edge). pump_lock_offset then reads 10.8 ps worst at tt, -9.8 ps at ss_hot and -8.7 ps at ff_cold, with ref through the loop bench's reference driver, fb from the last two divider stages and fb_buf, and icp from the bias block.
 
-The row is missed at every corner. Most of the mean comes from fb's slow edge, which the detector's input buffers (not built yet) are meant to remove, and the spread alone exceeds the 15 ps budget at tt and ss_hot (doc/failures.rst, static phase error with the divider's fb edge). The same samples put the bias's icp at 80 uA with a sigma of 8.3 uA at tt, which trim absorbs.
+The pump bench runs the core's stair deck for the four bands that band search visits, applies the logic's calibration rule to those curves and gets the codes of the model bench's cold start. The transistor detector, pump, filter and bias then run in lock with the fitted oscillator on the lock band's curve. After 60 reference cycles the phase is steady within 0.6 ps, and the control voltage's ripple over the next 20 whole cycles gives each harmonic's spur as 20 log10(K_vco V_n / (2 n f_ref)), the narrow-band FM sideband. The first harmonic is the largest at every corner, with 0.18 mV of ripple at tt and ss_hot and 0.31 mV at ff_cold, so the row holds the -55 dBc budget with about 19 dB to spare. The ripple comes from the detector and pump without device mismatch or leakage on the control node. A 50 kohm leak planted on the pump output in a copy (about 17 uA) gave -49.9 dBc at tt in an earlier run, and the bench failed that run because its phase was still moving after 60 cycles.
 
-The standby_current row comes from the standby bench in that CI run (the same 48.43 uA as its first run with these flow settings at commit 263c289), with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (codes band 7, trim 8, tap 7 with cal_valid, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The 9 cells whose pins move with the free reference run as routed beside wrap_top, with ref_clk at 100 MHz, and the current is averaged over 16 reference cycles after 4. The other cells of the 5144 fall into 457 groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. A flat deck of the whole netlist was tried first and took over 18 GB in nine minutes, so it was stopped. The shares are given in the following table against the standby budget.
+The noise bench (benches/noise.py, with its equations in design/noise.py) runs at every corner. ngspice has no periodic noise analysis, so every figure of this bench is an estimate from simulated sensitivities and device noise. The bench first sets the loop as the pump bench does, with the fit's own runs for the pump's unit current, dynamic gain and reset pulse, the filter's values and each varactor tap's frequency weight. It then measures four paths on the extracted core at the lock band and voltage.
+
+1. Oscillator. 32 differential charge kicks of 20 fC, eight cycles apart and a 1/32 cycle later each time, in one transient at 200 steps a cycle (trap), against a run with the same source at zero charge. Each kick's phase shift is read from the rising zero crossings 4 to 8 cycles after it. The impulse sensitivity is close to a cosine about the rising crossing (c1 0.98 to 1.09, c0 -0.045 to -0.063, Gamma_rms 0.69 to 0.77). .noise with outp and outn held at 16 points of the last cycle gives each device's current into the tank at f0 and its flicker at 10 kHz and 1 MHz, and the white and flicker terms follow Hajimiri's formulas with the cyclostationary density folded into Gamma.
+2. Tail. Two runs with 1 uA out of and into ivco give the oscillator's frequency gain per ampere of tail current, and .noise with outp and outn held together gives the tail current's noise from the bias block and from the core's own mirror (doc/failures.rst, slow tail noise from the impulse sensitivity).
+3. Pump. .noise with both pump sources on at the trimmed code and the output held at the lock voltage, scaled by the reset pulse's share of the reference period (its square for flicker), with the bias block feeding icp.
+4. Control node. .noise of the filter with the pump open and the tuning input as its load, and of the varactor taps with the slices' gate resistors, each tap weighted by its measured frequency gain.
+
+Reference-side paths are shaped by N H(s) and the others by 1 - H(s), from the loop at the calibrated codes, and the sum is integrated from 10 kHz to 50 MHz at 3.2 GHz. The reference's own noise is outside the IP and is not included. The shares are listed in the following table as rms jitter, each against its budget in the architecture.
+
+| Source | Budget | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| oscillator (pair, coil, bank and the core's tail mirror) | 0.6 ps | 0.540 ps | 0.238 ps | 0.818 ps |
+| pump | 0.5 ps with the detector | 0.256 ps | 0.367 ps | 0.169 ps |
+| filter resistors | 0.25 ps | 0.051 ps | 0.066 ps | 0.034 ps |
+| bias block | 0.3 ps with the taps | 0.422 ps | 0.483 ps | 0.443 ps |
+| varactor taps (vvar) | in the bias share | 0.054 ps | 0.067 ps | 0.045 ps |
+| buffer load on the tank | 0.2 ps with the divider | 0.002 ps | 0.003 ps | 0.002 ps |
+| total | 0.9 ps | 0.736 ps | 0.659 ps | 0.947 ps |
+
+The core's tail is a 40 times copy of ivco, and ivco a 25 times copy of the beta multiplier's 4 uA branch, so without a filter the bias block took 1.48 ps at tt and over 2 ps at ff_cold through the tail. ivco's mirror now takes p2 through a 400 kohm, 5 pF low-pass (80 kHz) with its own wake cancel plate, and the bias_wake bench holds ivco within 1 % from 720 ns after wake (0.28, 0.35 and 0.16 %; doc/failures.rst, bias noise through the tail mirror). The bias share is still over its 0.3 ps, partly through icp into the pump. The edges of the detector, divider and buffer, budgeted at 0.5 and 0.2 ps, are not in the figure (jitter_edge_sources in signoff/pending). Added at their full budgets, the worst corner would read about 1.09 ps. doc/plots/phase_noise.png shows each source at tt from a run of the noise bench on the same circuits outside CI.
+
+The standby_current row comes from the standby bench with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (codes band 7, trim 8, tap 7 with cal_valid, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The 9 cells whose pins move with the free reference run as routed beside wrap_top, with ref_clk at 100 MHz, and the current is averaged over 16 reference cycles after 4. The other cells of the 5144 fall into 457 groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. The shares are given in the following table against the standby budget.
 
 | Share | Figure | Budget |
 |---|---|---|
 | bias (core and bandgap) | 9.49 uA | 14 uA |
 | pump with the preset ladder on hold | 5.00 uA | 5 uA |
 | varactor ladder | 2.50 uA | 2.5 uA |
-| logic | 31.42 uA (0.06 uA of it in resting cells) | 8 uA |
-| other analog leakage | 0.014 uA | 10 uA |
+| logic | 31.42 uA | 8 uA |
+| other analog leakage | 0.016 uA | 10 uA |
 | total | 48.43 uA | about 40 uA |
 
-The analog blocks meet their budget with 17.0 uA. The row holds with 1.6 uA to spare, and the logic takes four times its share. Clock tree synthesis no longer balances the four synchroniser flops against the gated tree, so the free reference passes three clkbuf_16 (a root and two leaves, one leaf also driving the clock gate) in place of 20 (doc/failures.rst, free reference clock tree in standby), and these still toggle at 100 MHz with the gate closed. Wire capacitance of the routed nets is not in the bench, so the logic's figure is a low estimate and the margin may not survive it (standby_logic_share in signoff/pending). With the bias enable planted on hold in a copy (tests/faults/standby_bias_on.patch, a fault of the sign-off configuration) the bench at commit 031fd13 gave 286.6 uA, with 247.7 uA in the bias (`signoff sim` of the standby bench at tt in a patched copy); on the earlier netlist it gave 434.8 uA. A pump enable planted on hold alone moved nothing (17.01 uA for the analog blocks in an operating point), because the pump's mirrors take their current from the bias, which is off. The bench takes about 2.5 minutes on two cores.
+The analog blocks meet their budget with 17.0 uA. The row holds with 1.6 uA to spare, and the logic takes four times its share. The free reference passes three clkbuf_16 (a root and two leaves, one leaf also driving the clock gate), and these toggle at 100 MHz with the gate closed. Wire capacitance of the routed nets is not in the bench, so the logic's figure is a low estimate and the margin may not survive it (standby_logic_share in signoff/pending). With the bias enable planted on hold in a copy (tests/faults/standby_bias_on.patch, a fault of the sign-off configuration) the bench at commit 031fd13 gave 286.6 uA.
 
-The control node's hold was run at ss_hot with `python3 benches/standby_hold.py ss_hot` (run folder build/standby_hold_ss_hot, schematic with the parked logic's output levels as sources). Started on tap 7 (0.8016 V), it moved to 1.86 mV below the tap within 0.3 ms and stayed there to 1 ms, against half a tap step of 26.7 mV. Over that run ck stayed at 4 uV and ckb at 1.71 V, the pump's output carried 1.7 nA and the supply drew 16.3 uA. The command fails unless the node stays within half a tap step, ck under 10 % and ckb over 90 % of vdd and the pump's output under 100 nA, the bound of pump_force_sources_off. No failing case has been run through it yet.
+The control node's hold was run at ss_hot with `python3 benches/standby_hold.py ss_hot` (run folder build/standby_hold_ss_hot, schematic with the parked logic's output levels as sources) before fb_buf and the ivco filter. Started on tap 7 (0.8016 V), it moved to 1.86 mV below the tap within 0.3 ms and stayed there to 1 ms, against half a tap step of 26.7 mV. Over that run ck stayed at 4 uV and ckb at 1.71 V, and the pump's output carried 1.7 nA. The command fails unless the node stays within half a tap step, ck under 10 % and ckb over 90 % of vdd and the pump's output under 100 nA. No failing case has been run through it yet.
 
 The project's own rows guard the blocks that the design reviews named. They are listed in the following table, from the same run; none of these benches holds vco_core except band_overlap_lock.
 
@@ -93,14 +110,34 @@ The project's own rows guard the blocks that the design reviews named. They are 
 | pump_trim_step | at most 12.5 % | 12.25 % | ff_cold | cp_codes |
 | pump_range_low, pump_range_high | 0.35 V or lower, 1.35 V or higher | 0.297 V, 1.401 V | ss_hot | cp_codes |
 | pump_temperature_drift | within 5 % | -3.3 % | ff_cold | trim_drift |
+| ivco_wake | at most 1 % | 0.35 % | ss_hot | bias_wake |
 | vvar_settle | at most 327 us | 244 us | ss_hot | vvar_settle |
-| pump_lock_offset | within 15 ps | -10.2 ps | ff_cold | pump_offset |
+| pump_lock_offset | within 15 ps | 10.8 ps | tt | pump_offset |
 | pump_wake | at most 720 ns | 562 ns | ss_hot | cp_wake |
-| pump_force_offset | within 2 % | -0.70 % | ss_hot | cp_wake |
-| pump_force_sources_off | at most 100 nA | 16.9 nA | ss_hot | cp_wake |
+| pump_force_offset | within 2 % | -0.71 % | ss_hot | cp_wake |
+| pump_force_sources_off | at most 100 nA | 16.0 nA | ss_hot | cp_wake |
 | band_overlap_lock | at least 30 % | 55.8 % | ss_hot | vco (extracted core) |
 
-pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to that wait less 25 %. pump_lock_offset is measured with ref from two small inverters (a 158 ps edge); with the loop bench's 36 ps reference edge the same detector gives -33.7 ps at tt in a run outside signoff, so that row holds only for the slow edge (pump_offset_reference_edge in signoff/pending). Everything not yet built or met is in signoff/pending, which CI prints. The block benches were also run once outside CI at four crossings of supply, temperature and passives, and doc/crossings.rst lists their results and misses.
+pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to that wait less 25 %. The ivco_wake row holds the core's tail reference to 1 % (about 0.4 MHz of oscillator) before the pump runs. Everything not yet built or met is in signoff/pending, which CI prints. The block benches were also run once outside CI at four crossings of supply, temperature and passives, before fb_buf and the ivco filter, and doc/crossings.rst lists their results and misses.
+
+### 2.1 Pump trim across temperature
+
+Calibration sets band and trim at whatever temperature the part starts, and the codes are then held while the die moves to the other end of the range, in lock or in standby. `make trim-temperature` checks this on the model. It fits the model at -40 C and at 125 C for each process at its own corner supply and passives (tt at 1.8 V, ss at 1.71 V with res and cap high, ff at 1.89 V with res and cap low), with the extracted core and the other blocks from their schematics. In each run wrap_ctrl calibrates from a cold start at one end by its own band search and trim rule. The codes are then held at the other end, where lock is placed at the control voltage that brings the band's tabulated curve to 3.2 GHz, and bandwidth and phase margin are taken from that end's fit at that point. A relock from standby on the held codes is also run on that end's model, to show that the loop takes lock there and settles at the same control voltage. Both directions are run, because the trim lands on a grid of about 12.5 % at the trim end and the move then adds to it or takes from it. The runs are judged on the bandwidth, phase_margin and cold_start_vctrl rows, and the command fails on a miss.
+
+The runs are given in the following table (model, `make trim-temperature TRIM_PROCESSES="tt ss"` on the circuits, model and fitting code of commit a359dea (fb_buf and the fitted gain near zero charge; the run itself was made before the noise files joined that tree), run folder build/trim-temperature/runs, fits in build/trim-temperature/PROCESS_TEMP). Each pair of figures is at the trim end and then at the run end.
+
+| Process and supply | Trim at | Run at | Band | Trim | Tap | vctrl at lock | K_vco | Bandwidth | Phase margin | Relock at run end |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.8 V | -40 C | 125 C | 6 | 9 | 7 | 0.832, 1.011 V | 129.3, 115.8 MHz/V | 2.216, 1.921 MHz | 63.8, 63.9 deg | 2.30 us |
+| tt, 1.8 V | 125 C | -40 C | 5 | 6 | 5 | 0.756, 0.578 V | 154.3, 129.7 MHz/V | 1.983, 1.765 MHz | 63.7, 64.7 deg | 2.55 us |
+| ss, 1.71 V | -40 C | 125 C | 2 | 9 | 7 | 0.785, 0.881 V | 122.1, 131.5 MHz/V | 1.620, 2.105 MHz | 64.4, 61.2 deg | 2.12 us |
+| ss, 1.71 V | 125 C | -40 C | 2 | 6 | 8 | 0.884, 0.781 V | 131.5, 122.1 MHz/V | 1.680, 1.286 MHz | 63.4, 64.8 deg | 2.85 us |
+
+ss at 125 C is the ss_hot corner, and its trim end repeats the model bench there (band 2, trim 6, 0.884 V, 1.680 MHz, 63.4 deg). Both tt directions hold every row. The ss part trimmed at 125 C misses the bandwidth row at -40 C with 1.286 MHz. At ss, 1.71 V and -40 C the detector and pump put zero charge at +31.1 ps, and the fitted gain near zero charge there is 0.68 of Icp / 2 pi against 0.82 at 125 C, because the pump's up current runs under dn at that crossing (crossing_pump_offset_ss_cold in signoff/pending, doc/failures.rst, bandwidth after a move from 125 C to -40 C). Every other figure is within its row, the control voltage stays between 0.578 and 1.011 V, and every relock settles within 1 mV of the table's lock point. The relock times at the run end (2.12 to 2.85 us) are given for information, and the relock row itself is judged at the trimmed corner.
+
+An earlier run of the same command on the detector without fb_buf (commit 4436685) gave 1.572 MHz for tt trimmed at 125 C and run at -40 C, a miss, and 1.608 MHz for the ss part. The ff pair has not been run. The fit at ff, 1.89 V, 125 C stops at its tuning-input check, which reads 0.542 pF at 1 MHz against 0.515 pF at 10 MHz, 5.3 % apart where the fit accepts 5 % (4.2 % at ff, -40 C). The ss miss and the ff pair keep trim_temperature_model in signoff/pending.
+
+Each fit takes 10 to 12 core-minutes (599, 575, 631, 585 and 717 s of CPU for ss and tt at both ends and ff at -40 C), and each run about 1.1 core-minutes. The model bench already exceeds its CI budget, so these runs stay a make target outside the sign-off configuration, and their results are recorded here. A fit is redone only when the drawn core, a circuit or a bench that it runs changes.
 
 ## 3. Drawn core
 
@@ -159,6 +196,8 @@ The other targets are listed in the following table.
 | `make vco-design CORNER=ss TEMP=125` | Hopf current, averaging results and their comparison with transients for all 16 bands |
 | `make model-fit CORNER=ff` | the model fit from the block benches at a corner, each value beside the block figure that it came from |
 | `make wake CORNER=tt` | standby and relock on the model, with doc/plots/relock.png |
+| `make trim-temperature` | model fits at -40 and 125 C for tt, ss and ff (or the processes in TRIM_PROCESSES), then calibration at each end with the codes held at the other, judged on the bandwidth, phase margin and lock window rows |
+| `make noise CORNER=tt` | the noise bench as signoff runs it, in build/noise/CORNER, then doc/plots/phase_noise.png from that run; it exits with signoff's status, so a missed jitter row fails it after the plot is drawn |
 | `make pushing CORNER=tt` | supply pushing of the extracted core at its lock point, held and at 100 MHz, in build/pushing/CORNER |
 | `make layout` | draws vco_core, extracts it and prints its wiring capacitance and each band's shift from schematic to extraction at tt |
 | `make plots` | doc/plots/ from the last tt runs, and the layout plot from the drawn core |
@@ -167,7 +206,7 @@ The other targets are listed in the following table.
 | `python3 flow/wrap_flow.py --report-only --write-netlist` | the figures of the last flow run, and flow/wrap_ctrl_routed.v written from its routed netlist for the standby bench |
 | `python3 benches/standby_hold.py ss_hot` | the control node held on the preset tap over 1 ms of standby, with ck, ckb and the pump's output current |
 
-The logic's own runs are `python3 benches/logic.py` (the logic bench around the model) and the pytest files tests/test_rtl_*.py (reset test, sequence bench in Icarus and Verilator, synthesis in yosys). The target noise is not built yet and fails when called.
+The logic's own runs are `python3 benches/logic.py` (the logic bench around the model) and the pytest files tests/test_rtl_*.py (reset test, sequence bench in Icarus and Verilator, synthesis in yosys).
 
 The project needs the sign-off command `signoff`, which is installed on the design machines with ngspice 45, OpenVAF, Icarus Verilog, Verilator, yosys, Magic, Netgen, KLayout and the sky130A PDK under $PDK_ROOT. Only a last line of SIGNOFF PASS from `signoff run` means signed off. SIGNOFF OPEN means that everything that failed is on the list in signoff/pending, which CI prints.
 
@@ -181,7 +220,7 @@ The project is arranged in the following folders.
 | model/ | the fitted model: the OpenVAF oscillator with its divider, the fitted pump, the deck writer with wrap_ctrl in d_cosim, and the fit; the first-cut behavioural blocks that benches/loop.py --model still uses |
 | rtl/ | wrap_ctrl in SystemVerilog, with its benches in tb/ |
 | layout/ | the script that draws vco_core in Magic, and its size check against the netlist |
-| design/ | Python for the oscillator design, measurements, corner headers, crossing runs and plots |
+| design/ | Python for the oscillator design, measurements, corner headers, crossing runs, the trim runs across temperature and plots |
 | benches/ | ngspice decks and command benches of the blocks, most of them run by signoff |
 | signoff/ | the configurations of WRAP and of the drawn core, the locked limits and the pending list |
 | tests/ | pytest, with cases/ (inputs written here) and faults/ (planted bugs) |
