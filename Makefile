@@ -43,11 +43,19 @@ vco-design: $(PYTHON)
 loop: build
 	$(PYTHON) benches/loop.py --corner $(CORNER)
 
+# Tuning, lock and phase noise come from the tt benches of one run of
+# signoff/wrap.toml (PLOT_RUN, the last whole run by default), named in
+# each title by PLOT_NAME.
+PLOT_RUN  ?= $(BUILD)/signoff/wrap
+PLOT_NAME ?= signoff run in $(PLOT_RUN)
+
 plots: $(PYTHON)
-	$(PYTHON) design/plot_tuning.py
-	$(PYTHON) design/plot_lock.py
-	$(PYTHON) design/plot_noise.py $(BUILD)/noise/tt/spec/noise/tt \
-	    --name "make noise in $(BUILD)/noise/tt, extracted core"
+	$(PYTHON) design/plot_tuning.py $(PLOT_RUN)/spec/vco/tt/tuning.csv \
+	    --name "extracted core, $(PLOT_NAME)"
+	$(PYTHON) design/plot_lock.py $(PLOT_RUN)/spec/loop/tt/loop.dat \
+	    --title "Loop on transistors, tt, ten reference cycles from lock, $(PLOT_NAME)"
+	$(PYTHON) design/plot_noise.py $(PLOT_RUN)/spec/noise/tt \
+	    --name "extracted core, $(PLOT_NAME)"
 	$(PYTHON) $(DRAW) --plot
 
 model-fit: $(PYTHON)

@@ -45,15 +45,16 @@ PORTS = [
 
 # committed plots, with what each shows and the run that made it
 PLOTS = {
-    "tuning.png": "Tuning curves of the 16 bands at tt from benches/vco.py, drawn by design/plot_tuning.py "
-                  "(schematic core, before vco_core was drawn)",
+    "tuning.png": "Tuning curves of the 16 bands at tt on the extracted core, from the vco bench of the "
+                  "sign-off run named in the plot's title, drawn by design/plot_tuning.py",
     "lock.png": "Control voltage and fb phase error over ten reference cycles from lock at tt, from the whole "
-                "transistor deck of benches/loop.py (schematic), drawn by design/plot_lock.py",
+                "transistor deck of the loop bench (extracted core, other blocks schematic) in the sign-off "
+                "run named in the plot's title, drawn by design/plot_lock.py",
     "relock.png": "Relock from standby at tt on the fitted model, from make wake (benches/wake.py)",
     "vco_core_layout.png": "Layout of vco_core as drawn by layout/vco_core.py, from make plots",
     "phase_noise.png": "Phase noise by source at tt, an estimate from simulated sensitivities and device "
-                       "noise (benches/noise.py on the extracted core, other blocks schematic), drawn by "
-                       "design/plot_noise.py",
+                       "noise (the noise bench on the extracted core, other blocks schematic, in the run "
+                       "named in the plot's title), drawn by design/plot_noise.py",
 }
 
 
@@ -584,9 +585,7 @@ def render(run, found, config, root):
 
     lines += heading("7. Plots")
     plots = plot_rows(root)
-    lines += ["The plots below come from their own runs, not from the run of section 6, and each is "
-              "named by the commit that last changed it. A plot of phase noise by source is not built "
-              "yet, because the noise bench is not.", ""]
+    lines += ["Each plot below names the run that made it and the commit that last changed it.", ""]
     for file_name, caption in plots:
         lines += [f".. figure:: plots/{file_name}", "", f"   {caption}", ""]
 

@@ -22,6 +22,7 @@ def main():
     parser = argparse.ArgumentParser(description="plot the oscillator tuning curves")
     parser.add_argument("curves", nargs="?", type=Path,
                         default=ROOT / "build" / "vco" / "tt" / "tuning.csv")
+    parser.add_argument("--name", required=True, help="run and core named in the title")
     parser.add_argument("--out", type=Path, default=ROOT / "doc" / "plots" / "tuning.png")
     args = parser.parse_args()
 
@@ -37,7 +38,7 @@ def main():
         axes.axvline(edge, color="0.4", linestyle="--", linewidth=0.8, label=label)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("vco_core tuning curves, tt, schematic")
+    axes.set_title(f"vco_core tuning curves, tt, {args.name}", fontsize=8)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=5, ncol=2, loc="center left", bbox_to_anchor=(1.0, 0.5))
     figure.tight_layout()
