@@ -24,6 +24,7 @@ from model import fit as model_fit  # noqa: E402
 pump_bench = model_fit.load_bench("pump")
 model_bench = model_fit.load_bench("model")
 codes_bench = model_fit.load_bench("cp_codes")
+gain_bench = model_fit.load_bench("pfd_gain")
 
 # ----------------------------------------------------------------------------
 # Bench settings
@@ -48,8 +49,57 @@ TAIL_STOP   = 60e-9          # s, tail sensitivity runs, read from 30 ns
 TAIL_FROM   = 30e-9
 TAIL_STEPS  = 100            # time steps an oscillator cycle
 
+EDGE_STEPS   = 200          # time steps an oscillator cycle in the edge run
+EDGE_POINTS  = 5            # bias points from the start of each edge to its crossing
+EDGE_START   = 0.1          # share of the swing where an edge starts
+EDGE_MARGIN  = 30e-12       # s, an edge may cross before the one that drives it
+EDGE_RELEASE = 2e-9         # s, div32 leaves reset
+EDGE_ENABLE  = 0.5e-9       # s, detector leaves reset
+EDGE_IBUF    = 50e-6        # A, the bias block's ibuf (12.5 times its 4 uA branch)
+
 ESTIMATE = "estimate from simulated sensitivities and device noise"
-GROUPS   = ["oscillator", "pump", "filter", "bias", "vvar", "buffer"]
+GROUPS   = ["oscillator", "pump", "filter", "bias", "vvar", "buffer", "detector", "divider"]
+
+# ----------------------------------------------------------------------------
+# Edge chains
+# ----------------------------------------------------------------------------
+# Each chain lists the nodes an edge passes, with the direction it crosses
+# them and the cell and instance that hold the node in the edge run. Chains
+# that end in the same event (up and upb) are alternatives, and the louder
+# one counts.
+def _detector_chain(side, reference, output):
+    s = side
+    common = [("ref_m" if reference else "fb_m", "fall"), ("ref_i" if reference else "fb_i", "rise"),
+              (f"setb_{s}", "fall"), (f"q_{s}", "rise"), (f"buf_{s}", "fall")]
+    tail = [(f"pass_{s}", "fall"), (output, "rise")] if not output.endswith("b") \
+        else [(f"drive_{s}", "rise"), (output, "fall")]
+    return [("pfd", "xpfd", node, edge) for node, edge in common + tail]
+
+
+EDGE_CHAINS = {
+    "up":  _detector_chain("u", True, "up"),
+    "upb": _detector_chain("u", True, "upb"),
+    "dn":  _detector_chain("d", False, "dn"),
+    "dnb": _detector_chain("d", False, "dnb"),
+    "fb":  [(cell, instance, node, edge) for stage in range(1, 6)
+            for cell, instance, node, edge in (("tspc_div2", f"xdiv.x{stage}", "d", "fall"),
+                                               ("tspc_div2", f"xdiv.x{stage}", "q", "rise"))]
+           + [("fb_buf", "xdiv.xfb", "mid", "fall"), ("fb_buf", "xdiv.xfb", "out", "rise")],
+    "ck":  [("cml2cmos", "xbuf", node, edge) for node, edge in
+            (("yp", "fall"), ("zp", "rise"), ("wp", "fall"), ("ck", "rise"))],
+    "ckb": [("cml2cmos", "xbuf", node, edge) for node, edge in
+            (("yn", "fall"), ("zn", "rise"), ("wn", "fall"), ("ckb", "rise"))],
+}
+
+# internal nodes that the held copies bring out as ports
+EXPOSED = {
+    "pfd": ["ref_m", "ref_i", "arm_u", "rstb", "setb_u", "q_u", "qb_u", "buf_u", "pass_u",
+            "drive_u", "fb_m", "fb_i", "arm_d", "setb_d", "q_d", "qb_d", "buf_d", "pass_d",
+            "drive_d"],
+    "tspc_div2": ["y", "d"],
+    "fb_buf": ["mid"],
+    "cml2cmos": ["xp", "xn", "yp", "yn", "zp", "zn", "wp", "wn"],
+}
 
 
 class BenchError(RuntimeError):
@@ -431,6 +481,302 @@ def tap_noise(header, netlist, loop, folder):
 
 
 # ----------------------------------------------------------------------------
+# Switching edges
+# ----------------------------------------------------------------------------
+RAILS = {"vdd": "vdd", "vss": "0", "en": "vdd"}
+
+
+def port_nets(cell, instance, ports):
+    """Net of the edge run on each port of an instance; rails and enables
+    are the supply itself."""
+    if cell == "tspc_div2":
+        stage = int(instance.rsplit("x", 1)[1])
+        named = {"ck": "ckb" if stage == 1 else f"xdiv.q{stage - 1}", "q": f"xdiv.q{stage}",
+                 "rst": "div_rst"}
+    elif cell == "fb_buf":
+        named = {"in": "xdiv.q5", "out": "fb"}
+    elif cell == "cml2cmos":
+        named = {"inp": "outp", "inn": "outn", "ck": "ck", "ckb": "ckb", "iref": "ibuf"}
+    elif cell == "pfd":
+        named = {port: port for port in ("ref", "fb", "up", "upb", "dn", "dnb")}
+    else:
+        raise BenchError(f"no edge nets for cell {cell}")
+    nets = {}
+    for port in ports:
+        if port in RAILS:
+            nets[port] = RAILS[port]
+        elif port in named:
+            nets[port] = named[port]
+        else:
+            raise BenchError(f"{cell} port {port} has no net in the edge run")
+    nets |= {node: f"{instance}.{node}" for node in EXPOSED[cell]}
+    return nets
+
+
+def subckt_text(netlist, cell):
+    """Header ports and body lines of one subcircuit of the netlist."""
+    lines, body, ports = Path(netlist).read_text().splitlines(), None, None
+    for line in lines:
+        words = line.split()
+        if body is None:
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+                ports, body = [word.lower() for word in words[2:]], []
+            continue
+        if words and words[0].startswith("+") and not body:
+            ports += [word.lower() for word in " ".join(words)[1:].split()]
+        elif words and words[0].lower() == ".ends":
+            return ports, body
+        else:
+            body.append(line)
+    raise BenchError(f"subcircuit {cell} not found in {netlist}")
+
+
+def opened_cell(netlist, cell):
+    """The cell as cell_open, with its EXPOSED internal nodes as ports."""
+    ports, body = subckt_text(netlist, cell)
+    return ports, [f".subckt {cell}_open {' '.join(ports + EXPOSED[cell])}"] + body \
+        + [f".ends {cell}_open"]
+
+
+def edge_deck(header, netlist, vdd, common, amplitude, ref_edge, stop, nets, data):
+    """Buffer from a sine at the core's swing, div32 from ckb, and the
+    detector from fb and the bench's reference driver into the pump's switch
+    gates, as in the product."""
+    step = 1 / F0 / EDGE_STEPS
+    lines = ["* WRAP noise, edges of the buffer, divider and detector",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'circuits' / 'div32.sp'}"] + kit.DRIVE
+    lines += ["Vdd   vdd   0 {vdd}",
+              f"Vinp  outp  0 sin({common:.5f} {amplitude / 2:.5f} {F0:.6g} 0 0 0)",
+              f"Vinn  outn  0 sin({common:.5f} {amplitude / 2:.5f} {F0:.6g} 0 0 180)",
+              f"Ibuf  vdd   ibuf dc {EDGE_IBUF:g}",
+              "Xbuf  outp  outn ck ckb ibuf vdd vdd 0 cml2cmos",
+              "Cload ck    0 50f",
+              "Cw_ck ck    0 5f",
+              "Cw_ckb ckb  0 5f",
+              f"Vrst  rsts  0 pwl(0 {{vdd}} {EDGE_RELEASE - 25e-12:.6g} {{vdd}} "
+              f"{EDGE_RELEASE + 25e-12:.6g} 0)",
+              "Xrst  rsts  div_rst vdd 0 drive",
+              "Xdiv  ckb   fb div_rst vdd 0 div32",
+              "Cw_fb fb    0 20f",
+              f"Vref  refs  0 pwl(0 0 {ref_edge - 25e-12:.6g} 0 {ref_edge + 25e-12:.6g} {{vdd}})",
+              "Xref  refs  ref vdd 0 drive",
+              "Cw_ref ref  0 5f",
+              f"Ven   en    0 pwl(0 0 {EDGE_ENABLE:.6g} 0 {EDGE_ENABLE + 50e-12:.6g} {{vdd}})",
+              "Xpfd  ref   fb up upb dn dnb en vdd 0 pfd"]
+    lines += [f"Cw_{pin} {pin} 0 5f" for pin in ("up", "upb", "dn", "dnb")]
+    lines += gain_bench.switch_load(vdd)
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "option method=trap",
+              f"tran {step:.6e} {stop:.6e} 0 {step:.6e}",
+              f"wrdata {data} " + " ".join(f"v({net})" for net in nets),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edge_times(t, waves, vdd):
+    """Crossing, slew and bias times of every node of every chain. Each
+    chain is found backward from its last edge, so that a ripple stage
+    takes the edge that drove the next one."""
+    def level(net):
+        return 0.5 * vdd if not net.startswith("xbuf.") else \
+            0.5 * (np.max(waves[net][t > t[-1] / 2]) + np.min(waves[net][t > t[-1] / 2]))
+
+    def backward(chain, last):
+        found = {}
+        when = last
+        for cell, instance, node, edge in reversed(EDGE_CHAINS[chain]):
+            net = port_nets(cell, instance, [])[node] if node in EXPOSED[cell] \
+                else port_nets(cell, instance, [node])[node]
+            mid = level(net)
+            crossing, slew = noise.edge_crossing(t, waves[net], mid, edge, before=when + EDGE_MARGIN)
+            rail = np.min(waves[net]) if edge == "rise" else np.max(waves[net])
+            start_level = rail + EDGE_START * 2 * (mid - rail)
+            start, _ = noise.edge_crossing(t, waves[net], start_level, edge, before=crossing)
+            if crossing - start > 1 / F0:
+                raise BenchError(f"{chain}: {net} takes {(crossing - start) * 1e12:.0f} ps to cross")
+            found[(cell, instance, node)] = {"net": net, "crossing": crossing, "slew": slew,
+                                             "times": np.linspace(start, crossing, EDGE_POINTS)}
+            when = crossing
+        return found, when
+
+    result = {}
+    fb_rise, _ = noise.edge_crossing(t, waves["fb"], 0.5 * vdd, "rise", after=EDGE_RELEASE + 20 / F0)
+    result["fb"], first = backward("fb", fb_rise)
+    ckb_rise, _ = noise.edge_crossing(t, waves["ckb"], level("ckb"), "rise", before=first)
+    result["ckb"], _ = backward("ckb", ckb_rise)
+    ck_rise, _ = noise.edge_crossing(t, waves["ck"], level("ck"), "rise", before=ckb_rise)
+    result["ck"], _ = backward("ck", ck_rise)
+    for chain, pin in (("up", "up"), ("upb", "upb"), ("dn", "dn"), ("dnb", "dnb")):
+        edge = EDGE_CHAINS[chain][-1][3]
+        anchor = EDGE_ENABLE + 1e-9 if chain.startswith("up") else fb_rise - EDGE_MARGIN
+        last, _ = noise.edge_crossing(t, waves[pin], 0.5 * vdd, edge, after=anchor)
+        result[chain], _ = backward(chain, last)
+    return result, fb_rise
+
+
+def held_edge_deck(header, netlist, cells, copies, prefix):
+    """Every node of the chains in its own copy of its cell, with the node
+    held through a noiseless sense resistor and every other port and brought
+    out node held, all at the edge run's values at each bias point; .noise
+    reads the current into each held node, white at f0 and flicker at
+    FLICKER_AT."""
+    lines = ["* WRAP noise, edge nodes held along their edges",
+             f".include {header}", f".include {netlist}"]
+    for cell in sorted({copy["cell"] for copy in copies}):
+        lines += cells[cell][1]
+    lines += ["Vdd   vdd 0 {vdd}", "Vac   acin 0 0 ac 1", "Rac   acin 0 1k noisy=0"]
+    terms = []
+    for index, copy in enumerate(copies):
+        pins = []
+        for port, net in copy["nets"].items():
+            name = f"c{index}_{port}"
+            if port == copy["node"]:
+                lines += [f"Vh{index} c{index}_hold 0 {copy['values'][net][0]:.6f}",
+                          f"Rs{index} c{index}_hold {name} {SENSE:g} noisy=0"]
+                terms.append(f"v(c{index}_hold, {name})")
+                pins.append(name)
+            elif net in ("vdd", "0"):
+                pins.append(net)
+            else:
+                lines.append(f"V{name} {name} 0 {copy['values'][net][0]:.6f}")
+                pins.append(name)
+        lines.append(f"Xc{index} {' '.join(pins)} {copy['cell']}_open")
+    lines.append("Bsum  sum 0 v = " + " + ".join(terms))
+    lines += [".control", "set num_threads=1", "set filetype=ascii"]
+    for point in range(EDGE_POINTS):
+        for index, copy in enumerate(copies):
+            for port, net in copy["nets"].items():
+                if net in ("vdd", "0"):
+                    continue
+                source = f"vh{index}" if port == copy["node"] else f"vc{index}_{port}"
+                lines.append(f"alter {source} dc = {copy['values'][net][point]:.6f}")
+        lines.append("op")
+        lines += [f"let cur_{point}_{index} = i(vh{index})" for index in range(len(copies))]
+        lines += [f"print cur_{point}_{index}" for index in range(len(copies))]
+        lines.append("destroy all")
+        for name, frequency in (("white", F0), ("flicker_low", FLICKER_AT[0]),
+                                ("flicker_high", FLICKER_AT[1])):
+            lines += [f"noise v(sum) vac lin 1 {frequency:.6g} {frequency:.6g} 1",
+                      "setplot noise1", f"write {prefix}_{point:02d}_{name}.raw all",
+                      "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def edge_noise(header, netlist, loop, oscillator, workdir, log):
+    """Timing error of every edge chain: white sigma per edge (s rms) and
+    the slow part's one-sided density at FLICKER_AT (s^2/Hz)."""
+    folder = workdir / "edges"
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = loop["vdd"]
+    cells = {cell: opened_cell(netlist, cell) for cell in EXPOSED}
+    nets = {}
+    for chain in EDGE_CHAINS.values():
+        for cell, instance, node, _ in chain:
+            nets |= {net: None for net in port_nets(cell, instance, cells[cell][0]).values()}
+    nets = [net for net in nets if net not in ("vdd", "0")]
+    nets += [net for net in ("ck", "ckb", "fb", "up", "upb", "dn", "dnb") if net not in nets]
+
+    ref_edge = EDGE_RELEASE + NDIV / F0 + 0.8e-9
+    stop = ref_edge + 1.5e-9
+    spice.run(edge_deck(header, netlist, vdd, oscillator["common"], oscillator["amplitude"],
+                        ref_edge, stop, nets, "edges.dat"), folder, "edges", timeout=1800)
+    t, waves = spice.read_wrdata(folder / "edges.dat", nets)
+    keep = np.concatenate(([True], np.diff(t) > 0))
+    t, waves = t[keep], {net: wave[keep] for net, wave in waves.items()}
+    found, fb_rise = edge_times(t, waves, vdd)
+    log.write(f"edges: fb rises at {fb_rise * 1e9:.4f} ns, ref at {ref_edge * 1e9:.4f} ns\n")
+
+    copies, seen = [], {}
+    for chain, nodes in found.items():
+        for (cell, instance, node), edge in nodes.items():
+            if (instance, node) in seen:
+                continue
+            seen[(instance, node)] = len(copies)
+            port_map = port_nets(cell, instance, cells[cell][0])
+            values = {net: np.interp(edge["times"], t, waves[net])
+                      for net in port_map.values() if net not in ("vdd", "0")}
+            copies.append({"cell": cell, "instance": instance, "node": node, "nets": port_map,
+                           "values": values, **edge})
+    detector = [copy for copy in copies if copy["cell"] == "pfd"]
+    others = [copy for copy in copies if copy["cell"] != "pfd"]
+
+    def held(case):
+        name, group = case
+        text = spice.run(held_edge_deck(header, netlist, cells, group, name), folder, name,
+                         timeout=1800)[1]
+        return name, group, spice.parse_measures(text)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = list(pool.map(held, (("held_pfd", detector), ("held_other", others))))
+
+    sigmas = {}
+    for name, group, currents in runs:
+        densities = {slot: np.zeros((len(group), EDGE_POINTS))
+                     for slot in ("white", "flicker_low", "flicker_high")}
+        for point in range(EDGE_POINTS):
+            for slot, frequency in (("white", F0), ("flicker_low", FLICKER_AT[0]),
+                                    ("flicker_high", FLICKER_AT[1])):
+                spectra = noise.read_noise_raw(folder / f"{name}_{point:02d}_{slot}.raw",
+                                               [frequency])
+                for device, (total, one_over_f) in noise.device_densities(spectra).items():
+                    parts = device.split(".")
+                    top = parts[1] if len(parts) > 1 else parts[0]
+                    if not top.startswith("xc") or not top[2:].isdigit() \
+                            or int(top[2:]) >= len(group):
+                        raise BenchError(f"{name}: noise generator {device!r} is in no held copy")
+                    value = (total if slot == "white" else one_over_f)[0] / SENSE ** 2
+                    densities[slot][int(top[2:]), point] += value
+        for index, copy in enumerate(group):
+            key = f"cur_{EDGE_POINTS - 1}_{index}"
+            if key not in currents:
+                raise BenchError(f"{name}: no held current for {copy['instance']}.{copy['node']}")
+            capacitance = abs(currents[key]) / copy["slew"]
+            if not 1e-16 < capacitance < 5e-12:
+                raise BenchError(f"{copy['instance']}.{copy['node']}: {capacitance * 1e15:.3g} fF "
+                                 "from its held current and slew")
+            args = (capacitance, copy["slew"])
+            sigma = noise.edge_sigma(copy["times"], densities["white"][index], *args)
+            low = noise.edge_flicker(copy["times"], densities["flicker_low"][index], *args)
+            high = noise.edge_flicker(copy["times"], densities["flicker_high"][index], *args)
+            sigmas[(copy["instance"], copy["node"])] = (sigma, low, high)
+            log.write(f"edge {copy['instance']}.{copy['node']}: slew "
+                      f"{copy['slew'] * 1e-9:.2f} V/ns, {capacitance * 1e15:.1f} fF, "
+                      f"{(copy['crossing'] - copy['times'][0]) * 1e12:.1f} ps from "
+                      f"{EDGE_START:.0%} of the swing, sigma {sigma * 1e15:.2f} fs\n")
+
+    chains = {}
+    for chain, nodes in EDGE_CHAINS.items():
+        values = [sigmas[(instance, node)] for _, instance, node, _ in nodes]
+        chains[chain] = [[v[slot] for v in values] for slot in range(3)]
+        log.write(f"edge chain {chain}: sigma {noise.root_sum_square(chains[chain][0]) * 1e15:.2f} "
+                  f"fs over {len(nodes)} nodes\n")
+    return chains
+
+
+# edge path: its group, and whether the loop sees it as reference phase
+EDGE_PATHS = {"detector": ("detector", True), "divider": ("divider", True),
+              "buffer_loop": ("buffer", True), "buffer_output": ("buffer", False)}
+
+
+def edge_paths(chains):
+    """Sigma per edge and slow timing densities of each edge path, from the
+    chains: the detector's louder up and dn chains together, the divider
+    with fb_buf, and the buffer's ckb side (clocks the divider) and ck side
+    (the output)."""
+    def path(*alternatives):
+        sigma2, low, high = 0.0, 0.0, 0.0
+        for names in alternatives:
+            name, sigma = noise.worst_chain({n: chains[n][0] for n in names})
+            sigma2 += sigma ** 2
+            low += sum(chains[name][1])
+            high += sum(chains[name][2])
+        return [math.sqrt(sigma2), low, high]
+    return {"detector": path(("up", "upb"), ("dn", "dnb")), "divider": path(("fb",)),
+            "buffer_loop": path(("ckb",)), "buffer_output": path(("ck",))}
+
+
+# ----------------------------------------------------------------------------
 # Budget
 # ----------------------------------------------------------------------------
 def budget(inputs, offset, paths=None):
@@ -462,6 +808,14 @@ def budget(inputs, offset, paths=None):
                                      * np.interp(offset, frequency, density))
         paths[f"{group} through the tail"] = free * high
         result[group] += free * high
+    low = np.abs(noise.low_pass(offset, *shape)) ** 2
+    for path, (group, inside) in EDGE_PATHS.items():
+        sigma, flicker_low, flicker_high = inputs["edges"][path]
+        slow = noise.power_law(offset, ((FLICKER_AT[0], flicker_low), (FLICKER_AT[1], flicker_high)))
+        value = noise.edge_phase_noise(offset, sigma, FREF if inside else F0, F0, slow)
+        value = value * low if inside else value
+        paths[f"{group} edges {'through the loop' if inside else 'at the output'}"] = value
+        result[group] += value
     result["filter"] += noise.control_phase_noise(
         offset, np.interp(offset, frequency, inputs["filter"]), *shape)
     result["vvar"] += noise.frequency_noise(
@@ -504,13 +858,17 @@ def run(corner, workdir, log):
     oscillator = oscillator_noise(header, netlist, loop, workdir, log)
     tail = tail_noise(header, netlist, loop, oscillator["common"], folder)
     tail_gain = tail_sensitivity(header, netlist, loop, folder, log)
+    edges_started = spice.cpu_seconds()
+    chains = edge_noise(header, netlist, loop, oscillator, workdir, log)
+    log.write(f"edges: cpu {spice.cpu_seconds() - edges_started:.0f} s\n")
     noise_cpu = spice.cpu_seconds() - started
 
     inputs = {"corner": corner, "note": ESTIMATE, "loop": loop,
               "oscillator": {key: oscillator[key] for key in ("charge_max", "weights")},
               "frequency": noise.read_noise_raw(folder / "filter.raw")["frequency"],
               "pump": pump, "filter": filter_density, "taps": tap_density,
-              "tail": tail, "tail_gain": tail_gain}
+              "tail": tail, "tail_gain": tail_gain, "edges": edge_paths(chains),
+              "edge_chains": chains}
     total, shares, offset, result = jitter(inputs)
     inputs["jitter_rms_ps"] = total * 1e12
     (workdir / "budget.json").write_text(json.dumps(as_lists(inputs), indent=1) + "\n")
@@ -521,8 +879,11 @@ def run(corner, workdir, log):
             values = [result[group][index] for group in GROUPS] \
                 + [sum(result[group][index] for group in GROUPS)]
             handle.write(f"{f:.6g}," + ",".join(f"{v:.3f}" for v in noise.dbc(values)) + "\n")
-    for path in sorted(name for name in shares if " through " in name):
+    for path in sorted(name for name in shares if name not in GROUPS):
         log.write(f"{path}: {shares[path] * 1e12:.4f} ps\n")
+    for first, second, limit in (("pump", "detector", 0.5), ("divider", "buffer", 0.2)):
+        log.write(f"{first} and {second}: {math.hypot(shares[first], shares[second]) * 1e12:.4f} ps "
+                  f"against {limit} ps\n")
     for at in (1e5, 1e6, 1e7):
         index = int(np.argmin(np.abs(offset - at)))
         log.write(f"L({at / 1e6:g} MHz) = {noise.dbc(sum(result.values())[index]):.1f} dBc/Hz\n")

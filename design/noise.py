@@ -222,6 +222,86 @@ def pump_duty_density(white, flicker, on_time, period):
 
 
 # ----------------------------------------------------------------------------
+# Switching edges
+# ----------------------------------------------------------------------------
+def edge_crossing(time, signal, level, edge, after=None, before=None):
+    """Time (s) and slew (V/s, positive) of one crossing of level in the
+    direction edge: the first after `after`, or the last before `before`."""
+    time, signal = _finite("time", time), _finite("signal", signal)
+    if time.shape != signal.shape or time.size < 2 or np.any(np.diff(time) <= 0):
+        raise NoiseError("time must rise, one signal value each")
+    if edge not in ("rise", "fall"):
+        raise NoiseError(f"edge must be rise or fall, not {edge!r}")
+    if (after is None) == (before is None):
+        raise NoiseError("give exactly one of after and before")
+    above = signal >= level
+    index = np.nonzero((~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:]))[0]
+    if after is not None:
+        index = index[time[index + 1] > after][:1]
+    else:
+        index = index[time[index] < before][-1:]
+    if index.size == 0:
+        where = f"after {after:.4g}" if after is not None else f"before {before:.4g}"
+        raise NoiseError(f"no {edge} through {level:.4g} V {where} s")
+    k = int(index[0])
+    slew = (signal[k + 1] - signal[k]) / (time[k + 1] - time[k])
+    return float(time[k] + (level - signal[k]) / slew), float(abs(slew))
+
+
+def edge_sigma(times, density, capacitance, slew):
+    """Timing error (s rms) of one edge from a white current noise of
+    one-sided density S_i(t) (A^2/Hz) into a node of capacitance C (F), at
+    times from the start of the edge to its crossing, where it moves at slew
+    (V/s): sigma_v^2 = int S_i / 2 dt / C^2 and sigma_t = sigma_v / slew."""
+    times, density = _finite("edge times", times), _finite("edge density", density)
+    if times.shape != density.shape or times.size < 2 or np.any(np.diff(times) <= 0):
+        raise NoiseError("edge times must rise, one density each")
+    if np.any(density < 0) or capacitance <= 0 or slew <= 0:
+        raise NoiseError("edge density must be non-negative, capacitance and slew positive")
+    charge = float(np.sum(0.25 * (density[1:] + density[:-1]) * np.diff(times)))
+    return math.sqrt(charge) / capacitance / slew
+
+
+def edge_flicker(times, density, capacitance, slew):
+    """One-sided density (s^2/Hz) of the slow timing error of an edge from a
+    flicker current of density S_f(t) (A^2/Hz at one frequency), which is the
+    same all along the edge: (int sqrt(S_f) dt / (C slew))^2."""
+    times, density = _finite("edge times", times), _finite("edge density", density)
+    if times.shape != density.shape or times.size < 2 or np.any(np.diff(times) <= 0):
+        raise NoiseError("edge times must rise, one density each")
+    if np.any(density < 0) or capacitance <= 0 or slew <= 0:
+        raise NoiseError("edge density must be non-negative, capacitance and slew positive")
+    root = np.sqrt(density)
+    charge = float(np.sum(0.5 * (root[1:] + root[:-1]) * np.diff(times)))
+    return (charge / capacitance / slew) ** 2
+
+
+def edge_phase_noise(offset, sigma, rate, carrier, flicker=0.0):
+    """L(f) (1/Hz) at the carrier of a white timing error of sigma (s rms)
+    on edges at rate (Hz), plus a slow timing error of one-sided density
+    flicker (s^2/Hz on the offsets): S_phi = (2 pi f0)^2 (2 sigma^2 / rate
+    + S_tau) and L = S_phi / 2. The loop's transfer is the caller's."""
+    if sigma < 0 or rate <= 0 or carrier <= 0:
+        raise NoiseError("edge sigma must be non-negative, rate and carrier positive")
+    flicker = np.asarray(flicker, dtype=float)
+    if np.any(~np.isfinite(flicker)) or np.any(flicker < 0):
+        raise NoiseError("edge flicker density must be finite and non-negative")
+    offset = np.asarray(offset, dtype=float)
+    return 0.5 * (2 * math.pi * carrier) ** 2 * (2 * sigma ** 2 / rate + flicker) \
+        + np.zeros_like(offset)
+
+
+def worst_chain(chains):
+    """Name and root-sum-square sigma of the loudest of several chains
+    ({name: [sigma of each edge]}) that time the same event."""
+    if not chains:
+        raise NoiseError("no edge chain to choose from")
+    totals = {name: root_sum_square(values) for name, values in chains.items()}
+    name = max(totals, key=totals.get)
+    return name, totals[name]
+
+
+# ----------------------------------------------------------------------------
 # Integration
 # ----------------------------------------------------------------------------
 def offsets(points_per_decade=40, low=F_LOW, high=F_HIGH):
