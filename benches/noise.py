@@ -782,7 +782,7 @@ def edge_paths(chains):
 def budget(inputs, offset, paths=None):
     """Output phase noise of each group on the offsets (1/Hz), from the
     bench's recorded inputs; paths, when given, gets each group's share
-    through the oscillator and through the pump."""
+    by the path it takes (oscillator, pump, tail, edges)."""
     paths = {} if paths is None else paths
     loop, oscillator = inputs["loop"], inputs["oscillator"]
     frequency = np.asarray(inputs["frequency"])
@@ -809,8 +809,13 @@ def budget(inputs, offset, paths=None):
         paths[f"{group} through the tail"] = free * high
         result[group] += free * high
     low = np.abs(noise.low_pass(offset, *shape)) ** 2
+    edges = inputs.get("edges")
     for path, (group, inside) in EDGE_PATHS.items():
-        sigma, flicker_low, flicker_high = inputs["edges"][path]
+        entry = edges.get(path) if isinstance(edges, dict) else None
+        if not isinstance(entry, list) or len(entry) != 3:
+            raise noise.NoiseError(f"edge path {path} is not recorded as sigma and two flicker "
+                                   "densities")
+        sigma, flicker_low, flicker_high = noise._finite(f"edge path {path}", entry)
         slow = noise.power_law(offset, ((FLICKER_AT[0], flicker_low), (FLICKER_AT[1], flicker_high)))
         value = noise.edge_phase_noise(offset, sigma, FREF if inside else F0, F0, slow)
         value = value * low if inside else value

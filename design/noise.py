@@ -22,6 +22,19 @@ Gamma(x)^2 S_w(x), and c0 sqrt(S_f) becomes twice the cycle mean of
 Gamma(x) a(x) sqrt(S_f(x)), where a(x) = +1 or -1 is the sign with which the
 source reaches the tank.
 
+A switching node of capacitance C that crosses its mid level at slew s
+integrates the white noise current S_i(t) of its own stage from the start
+of the edge to the crossing, so
+
+    sigma_v^2 = int S_i(t) / 2 dt / C^2,   sigma_t = sigma_v / s
+
+and a flicker current, the same all along the edge, moves every edge alike
+by int sqrt(S_f(t)) dt / (C s) per root hertz. A white error of sigma_t on
+edges at rate f_e is a phase noise S_phi = (2 pi f0)^2 2 sigma_t^2 / f_e,
+one-sided, so that the detector's and divider's edges (f_e = f_ref) reach
+the output like the reference and the buffer's output edges (f_e = f0) reach
+it unshaped.
+
 The loop is G(s) = I_cp Z(s) K_vco / (s N), with Z the filter's
 transimpedance from pump to control node. Phase noise of the reference side
 reaches the output through N H(s) with H = G / (1 + G), and that of the

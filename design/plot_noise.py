@@ -14,7 +14,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LABELS = {"oscillator": "oscillator", "pump": "pump", "filter": "filter resistors",
-          "bias": "bias", "vvar": "varactor taps", "buffer": "buffer load", "total": "total"}
+          "bias": "bias", "vvar": "varactor taps", "buffer": "buffer load and edges",
+          "detector": "detector edges", "divider": "divider and fb_buf edges", "total": "total"}
 
 
 class PlotError(RuntimeError):

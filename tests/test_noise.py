@@ -176,6 +176,122 @@ def test_pump_duty():
 
 
 # ----------------------------------------------------------------------------
+# Switching edges
+# ----------------------------------------------------------------------------
+def test_edge_crossing_of_a_ramp_gives_its_time_and_slew():
+    t = np.linspace(0, 100e-12, 101)
+    rising = 1.8 * np.clip((t - 20e-12) / 50e-12, 0, 1)
+    crossing, slew = noise.edge_crossing(t, rising, 0.9, "rise", after=0.0)
+    assert crossing == pytest.approx(45e-12, abs=1e-16)
+    assert slew == pytest.approx(36e9, rel=1e-9)
+    crossing, slew = noise.edge_crossing(t, 1.8 - rising, 0.45, "fall", before=100e-12)
+    assert crossing == pytest.approx(57.5e-12, abs=1e-16)
+    assert slew == pytest.approx(36e9, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_crossing(t, rising, 0.9, "fall", after=0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_crossing(t, rising, 0.9, "rise", after=50e-12)
+
+
+def test_edge_crossing_takes_the_first_after_and_the_last_before():
+    t = np.linspace(0, 1e-9, 1001)
+    clock = np.sin(2 * math.pi * 3.2e9 * t)
+    first, _ = noise.edge_crossing(t, clock, 0.0, "rise", after=0.1e-9)
+    last, _ = noise.edge_crossing(t, clock, 0.0, "rise", before=0.9e-9)
+    assert first == pytest.approx(1 / 3.2e9, abs=1e-15)
+    assert last == pytest.approx(2 / 3.2e9, abs=1e-15)
+
+
+def test_edge_crossing_fails_on_garbled_input():
+    t = np.linspace(0, 100e-12, 101)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_crossing(t, np.full(t.size, float("nan")), 0.9, "rise", after=0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_crossing(t[::-1], t * 1e10, 0.5, "rise", after=0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_crossing(t, t * 1e10, 0.5, "up", after=0.0)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_crossing(t, t * 1e10, 0.5, "rise")
+
+
+def test_edge_sigma_of_a_known_density():
+    # 2e-22 A^2/Hz for 10 ps is 1e-33 C^2, 31.6 aC; on 10 fF that is 3.16 mV,
+    # and at 10 V/ns 0.316 ps
+    times = np.linspace(0, 10e-12, 5)
+    flat = np.full(times.size, 2e-22)
+    sigma = noise.edge_sigma(times, flat, 10e-15, 1e10)
+    assert sigma == pytest.approx(3.1623e-13, rel=1e-4)
+    assert noise.edge_sigma(times, 4 * flat, 10e-15, 1e10) == pytest.approx(2 * sigma, rel=1e-9)
+    assert noise.edge_sigma(times, flat, 20e-15, 1e10) == pytest.approx(sigma / 2, rel=1e-9)
+    assert noise.edge_sigma(times, flat, 10e-15, 2e10) == pytest.approx(sigma / 2, rel=1e-9)
+    # a density that grows along the edge counts by its mean
+    ramp = np.linspace(0, 4e-22, 5)
+    assert noise.edge_sigma(times, ramp, 10e-15, 1e10) == pytest.approx(sigma, rel=1e-9)
+
+
+def test_edge_sigma_fails_on_garbled_input():
+    times = np.linspace(0, 10e-12, 5)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_sigma(times, np.full(5, -1e-22), 10e-15, 1e10)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_sigma(times, np.full(4, 1e-22), 10e-15, 1e10)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_sigma(times[::-1], np.full(5, 1e-22), 10e-15, 1e10)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_sigma(times, np.full(5, 1e-22), 0.0, 1e10)
+
+
+def test_edge_flicker_adds_coherently():
+    # 1e-20 A^2/Hz is 0.1 nA/rtHz; over 10 ps into 10 fF at 10 V/ns, 1e-17 s/rtHz
+    times = np.linspace(0, 10e-12, 5)
+    flat = np.full(times.size, 1e-20)
+    assert noise.edge_flicker(times, flat, 10e-15, 1e10) == pytest.approx(1e-34, rel=1e-9)
+    # twice the window is four times the density, where white noise gives twice
+    longer = np.linspace(0, 20e-12, 5)
+    assert noise.edge_flicker(longer, flat, 10e-15, 1e10) == pytest.approx(4e-34, rel=1e-9)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_flicker(times, np.full(5, float("nan")), 10e-15, 1e10)
+
+
+def test_reference_edge_noise_integrates_to_its_sigma():
+    # white on edges at 100 MHz, 10 kHz to 50 MHz unshaped: sqrt(2 x 49.99 / 100) ps
+    offsets = noise.offsets()
+    level = noise.edge_phase_noise(offsets, 1e-12, 100e6, F0)
+    sigma = noise.rms_jitter(offsets, level, F0)
+    assert sigma * 1e12 == pytest.approx(0.99990, rel=1e-3)
+    assert noise.rms_jitter(offsets, noise.edge_phase_noise(offsets, 2e-12, 100e6, F0), F0) \
+        == pytest.approx(2 * sigma, rel=1e-9)
+
+
+def test_output_edge_noise_integrates_to_its_share():
+    # white on every edge at 3.2 GHz: only 2 x 49.99 MHz / 3.2 GHz of it is in the band
+    offsets = noise.offsets()
+    level = noise.edge_phase_noise(offsets, 1e-12, F0, F0)
+    assert noise.rms_jitter(offsets, level, F0) * 1e12 == pytest.approx(0.17675, rel=1e-3)
+
+
+def test_slow_edge_noise_integrates_to_its_density():
+    # S_tau = 1e-26 s^2 / f: sigma^2 = 1e-26 ln(50e6 / 10e3)
+    offsets = noise.offsets()
+    level = noise.edge_phase_noise(offsets, 0.0, 100e6, F0, 1e-26 / offsets)
+    expected = math.sqrt(1e-26 * math.log(5000))
+    assert noise.rms_jitter(offsets, level, F0) == pytest.approx(expected, rel=1e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_phase_noise(offsets, -1e-12, 100e6, F0)
+    with pytest.raises(noise.NoiseError):
+        noise.edge_phase_noise(offsets, 1e-12, 100e6, F0, -1e-26 / offsets)
+
+
+def test_worst_chain_in_both_orders():
+    assert noise.worst_chain({"a": [3e-15, 4e-15], "b": [1e-15, 1e-15]}) == ("a", pytest.approx(5e-15))
+    assert noise.worst_chain({"b": [1e-15, 1e-15], "a": [3e-15, 4e-15]}) == ("a", pytest.approx(5e-15))
+    with pytest.raises(noise.NoiseError):
+        noise.worst_chain({})
+    with pytest.raises(noise.NoiseError):
+        noise.worst_chain({"a": [float("nan")]})
+
+
+# ----------------------------------------------------------------------------
 # Integration
 # ----------------------------------------------------------------------------
 def test_flat_phase_noise_integrates_to_known_jitter():
@@ -332,6 +448,10 @@ def test_groups_of_generators():
 # ----------------------------------------------------------------------------
 # Recorded budget
 # ----------------------------------------------------------------------------
+EDGE_GROUPS = {"detector": "detector", "divider": "divider", "buffer_loop": "buffer",
+               "buffer_output": "buffer"}
+
+
 def louder(inputs, factor, groups=None):
     """The recorded inputs with every density of the groups times factor."""
     case = json.loads(json.dumps(inputs))
@@ -347,6 +467,9 @@ def louder(inputs, factor, groups=None):
     for group in ("filter", "taps"):
         if groups is None or {"filter": "filter", "taps": "vvar"}[group] in groups:
             case[group] = [factor * v for v in case[group]]
+    for path, (sigma, low, high) in case["edges"].items():
+        if groups is None or EDGE_GROUPS[path] in groups:
+            case["edges"][path] = [math.sqrt(factor) * sigma, factor * low, factor * high]
     return case
 
 
@@ -392,7 +515,7 @@ def test_one_louder_source_moves_its_own_share():
     bench = noise_bench()
     inputs = json.loads((CASES / "noise_budget_tt.json").read_text())
     _, shares, _, _ = bench.jitter(inputs)
-    for group in ("pump", "oscillator", "vvar", "bias"):
+    for group in ("pump", "oscillator", "vvar", "bias", "detector", "divider"):
         _, loud, _, _ = bench.jitter(louder(inputs, 4.0, {group}))
         assert loud[group] == pytest.approx(2 * shares[group], rel=1e-6)
         others = [name for name in bench.GROUPS if name != group]
@@ -409,6 +532,84 @@ def test_garbled_budget_fails():
     inputs["loop"]["reset_pulse"] = 20e-9
     with pytest.raises(noise.NoiseError):
         bench.jitter(inputs)
+
+
+def quiet_edges(inputs, **paths):
+    """The recorded inputs with every edge path silent but those given."""
+    case = json.loads(json.dumps(inputs))
+    case["edges"] = {path: [0.0, 0.0, 0.0] for path in EDGE_GROUPS}
+    case["edges"] |= {path: list(values) for path, values in paths.items()}
+    return case
+
+
+def test_edge_paths_reach_the_output_as_placed():
+    bench = noise_bench()
+    inputs = json.loads((CASES / "noise_budget_tt.json").read_text())
+    _, output, _, _ = bench.jitter(quiet_edges(inputs, buffer_output=[1e-12, 0, 0]))
+    assert output["buffer edges at the output"] * 1e12 == pytest.approx(0.17675, rel=1e-3)
+    _, detector, _, _ = bench.jitter(quiet_edges(inputs, detector=[1e-12, 0, 0]))
+    _, divider, _, _ = bench.jitter(quiet_edges(inputs, divider=[1e-12, 0, 0]))
+    _, loop, _, _ = bench.jitter(quiet_edges(inputs, buffer_loop=[1e-12, 0, 0]))
+    # through the loop's low-pass of about 2 MHz only some 4 % of the
+    # 50 MHz band is left, which is 0.2 to 0.4 of the edge's sigma
+    shaped = detector["detector edges through the loop"]
+    assert 0.2e-12 < shaped < 0.4e-12
+    assert divider["divider edges through the loop"] == pytest.approx(shaped, rel=1e-9)
+    assert loop["buffer edges through the loop"] == pytest.approx(shaped, rel=1e-9)
+    assert detector["detector"] == pytest.approx(shaped, rel=1e-9)
+
+
+def test_edge_paths_take_the_louder_chain_in_both_orders():
+    bench = noise_bench()
+    quiet = [[1e-15] * 3, [1e-35] * 3, [1e-37] * 3]
+    loud = [[4e-15] * 3, [2e-35] * 3, [2e-37] * 3]
+    chains = {"up": quiet, "upb": loud, "dn": loud, "dnb": quiet, "fb": quiet, "ck": quiet,
+              "ckb": loud}
+    paths = bench.edge_paths(chains)
+    swapped = bench.edge_paths(chains | {"up": loud, "upb": quiet, "dn": quiet, "dnb": loud})
+    for result in (paths, swapped):
+        assert result["detector"][0] == pytest.approx(math.sqrt(2 * 3 * 16e-30), rel=1e-9)
+        assert result["detector"][1] == pytest.approx(2 * 6e-35, rel=1e-9)
+        assert result["divider"][0] == pytest.approx(math.sqrt(3) * 1e-15, rel=1e-9)
+        assert result["buffer_loop"][2] == pytest.approx(6e-37, rel=1e-9)
+        assert result["buffer_output"][1] == pytest.approx(3e-35, rel=1e-9)
+
+
+def test_missing_or_garbled_edges_fail():
+    bench = noise_bench()
+    inputs = json.loads((CASES / "noise_budget_tt.json").read_text())
+    for garble in ({}, {"detector": [1e-13, 0.0]}, {"divider": [float("nan"), 0.0, 0.0]},
+                   {"buffer_output": [-1e-13, 0.0, 0.0]}):
+        case = json.loads(json.dumps(inputs))
+        case["edges"] = case["edges"] | garble if garble else {}
+        with pytest.raises(noise.NoiseError):
+            bench.jitter(case)
+    del inputs["edges"]
+    with pytest.raises(noise.NoiseError):
+        bench.jitter(inputs)
+
+
+def test_edge_chains_name_nodes_of_their_cells(tmp_path):
+    bench = noise_bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("\n".join((ROOT / "circuits" / f"{cell}.sp").read_text()
+                                 for cell in bench.EXPOSED))
+    for cell, exposed in bench.EXPOSED.items():
+        ports, body = bench.subckt_text(netlist, cell)
+        text = " ".join(line.lower() for line in body if not line.startswith("*"))
+        assert all(f" {node} " in f" {text} " for node in exposed), cell
+        opened = bench.opened_cell(netlist, cell)[1]
+        assert opened[0].split()[2:] == ports + exposed
+    for chain in bench.EDGE_CHAINS.values():
+        for cell, instance, node, edge in chain:
+            ports = bench.subckt_text(netlist, cell)[0]
+            assert node in ports or node in bench.EXPOSED[cell]
+            assert edge in ("rise", "fall")
+            assert set(bench.port_nets(cell, instance, ports)) == set(ports + bench.EXPOSED[cell])
+    with pytest.raises(bench.BenchError):
+        bench.subckt_text(netlist, "nokit_cell")
+    with pytest.raises(bench.BenchError):
+        bench.port_nets("pfd", "xpfd", ["ref", "clock"])
 
 
 # ----------------------------------------------------------------------------
