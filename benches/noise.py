@@ -64,31 +64,41 @@ GROUPS   = ["oscillator", "pump", "filter", "bias", "vvar", "buffer", "detector"
 # Edge chains
 # ----------------------------------------------------------------------------
 # Each chain lists the nodes an edge passes, with the direction it crosses
-# them and the cell and instance that hold the node in the edge run. Chains
+# them, and the cell and instance that hold the node in the edge run. Chains
 # that end in the same event (up and upb) are alternatives, and the louder
-# one counts.
-def _detector_chain(side, reference, output):
-    s = side
-    common = [("ref_m" if reference else "fb_m", "fall"), ("ref_i" if reference else "fb_i", "rise"),
-              (f"setb_{s}", "fall"), (f"q_{s}", "rise"), (f"buf_{s}", "fall")]
-    tail = [(f"pass_{s}", "fall"), (output, "rise")] if not output.endswith("b") \
-        else [(f"drive_{s}", "rise"), (output, "fall")]
-    return [("pfd", "xpfd", node, edge) for node, edge in common + tail]
+# one counts. The reset edge is common to up and dn and is left out.
+def detector_chain(side, output):
+    first = "ref" if side == "u" else "fb"
+    nodes = [(f"{first}_m", "fall"), (f"{first}_i", "rise"), (f"setb_{side}", "fall"),
+             (f"q_{side}", "rise"), (f"buf_{side}", "fall")]
+    if output.endswith("b"):
+        nodes += [(f"drive_{side}", "rise"), (output, "fall")]
+    else:
+        nodes += [(f"pass_{side}", "fall"), (output, "rise")]
+    return [("pfd", "xpfd", node, edge) for node, edge in nodes]
+
+
+def divider_chain():
+    nodes = []
+    for stage in range(1, 6):
+        nodes += [("tspc_div2", f"xdiv.x{stage}", "d", "fall"),
+                  ("tspc_div2", f"xdiv.x{stage}", "q", "rise")]
+    return nodes + [("fb_buf", "xdiv.xfb", "mid", "fall"), ("fb_buf", "xdiv.xfb", "out", "rise")]
+
+
+def buffer_chain(side, output):
+    nodes = [(f"y{side}", "fall"), (f"z{side}", "rise"), (f"w{side}", "fall"), (output, "rise")]
+    return [("cml2cmos", "xbuf", node, edge) for node, edge in nodes]
 
 
 EDGE_CHAINS = {
-    "up":  _detector_chain("u", True, "up"),
-    "upb": _detector_chain("u", True, "upb"),
-    "dn":  _detector_chain("d", False, "dn"),
-    "dnb": _detector_chain("d", False, "dnb"),
-    "fb":  [(cell, instance, node, edge) for stage in range(1, 6)
-            for cell, instance, node, edge in (("tspc_div2", f"xdiv.x{stage}", "d", "fall"),
-                                               ("tspc_div2", f"xdiv.x{stage}", "q", "rise"))]
-           + [("fb_buf", "xdiv.xfb", "mid", "fall"), ("fb_buf", "xdiv.xfb", "out", "rise")],
-    "ck":  [("cml2cmos", "xbuf", node, edge) for node, edge in
-            (("yp", "fall"), ("zp", "rise"), ("wp", "fall"), ("ck", "rise"))],
-    "ckb": [("cml2cmos", "xbuf", node, edge) for node, edge in
-            (("yn", "fall"), ("zn", "rise"), ("wn", "fall"), ("ckb", "rise"))],
+    "up":  detector_chain("u", "up"),
+    "upb": detector_chain("u", "upb"),
+    "dn":  detector_chain("d", "dn"),
+    "dnb": detector_chain("d", "dnb"),
+    "fb":  divider_chain(),
+    "ck":  buffer_chain("p", "ck"),
+    "ckb": buffer_chain("n", "ckb"),
 }
 
 # internal nodes that the held copies bring out as ports
@@ -585,8 +595,7 @@ def edge_times(t, waves, vdd):
         found = {}
         when = last
         for cell, instance, node, edge in reversed(EDGE_CHAINS[chain]):
-            net = port_nets(cell, instance, [])[node] if node in EXPOSED[cell] \
-                else port_nets(cell, instance, [node])[node]
+            net = port_nets(cell, instance, [] if node in EXPOSED[cell] else [node])[node]
             mid = level(net)
             crossing, slew = noise.edge_crossing(t, waves[net], mid, edge, before=when + EDGE_MARGIN)
             # Dynamic divider nodes overshoot and droop before their edge, so
