@@ -612,6 +612,37 @@ def test_edge_chains_name_nodes_of_their_cells(tmp_path):
         bench.port_nets("pfd", "xpfd", ["ref", "clock"])
 
 
+def test_held_edge_deck_holds_all_but_its_node(tmp_path):
+    bench = noise_bench()
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((ROOT / "circuits" / "tspc_div2.sp").read_text())
+    cells = {"tspc_div2": bench.opened_cell(netlist, "tspc_div2")}
+    nets = bench.port_nets("tspc_div2", "xdiv.x2", cells["tspc_div2"][0])
+    points = bench.EDGE_POINTS
+    values = {net: np.linspace(0.1, 0.5, points) for net in nets.values() if net not in ("vdd", "0")}
+    copies = [{"cell": "tspc_div2", "node": "d", "nets": nets, "values": values}]
+    lines = bench.held_edge_deck("header.spice", netlist, cells, copies, "held").splitlines()
+    assert "Rs0 c0_hold c0_d 1 noisy=0" in lines
+    assert "Xc0 c0_ck c0_q c0_rst vdd 0 c0_y c0_d tspc_div2_open" in lines
+    assert {line.split()[0] for line in lines if line.startswith("Vc0_")} == \
+        {"Vc0_ck", "Vc0_q", "Vc0_rst", "Vc0_y"}
+    assert sum(line.startswith("alter ") for line in lines) == 5 * points
+    assert "alter vh0 dc = 0.500000" in lines
+    assert sum(line.startswith("noise v(sum) vac") for line in lines) == 3 * points
+
+
+def test_edge_times_fail_without_edges():
+    bench = noise_bench()
+    t = np.linspace(0, 15e-9, 1501)
+    waves = {net: np.full(t.size, 0.2) for chain in bench.EDGE_CHAINS.values()
+             for cell, instance, node, _ in chain
+             for net in bench.port_nets(cell, instance, [] if node in bench.EXPOSED[cell]
+                                        else [node]).values()}
+    waves |= {net: np.full(t.size, 0.2) for net in ("fb", "ck", "ckb", "up", "upb", "dn", "dnb")}
+    with pytest.raises(noise.NoiseError):
+        bench.edge_times(t, waves, 1.8)
+
+
 # ----------------------------------------------------------------------------
 # Plot
 # ----------------------------------------------------------------------------
