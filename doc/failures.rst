@@ -845,6 +845,13 @@ Figures are from benches/noise.py, estimates from simulated sensitivities and de
 :Fix: A filter on the core's tail gate (1 Mohm, 20 pF) gave 0.475 ps at tt in one run on a copy, but needed a wake bypass and a redrawn core, so the filter went into the bias block instead: ivco's mirror takes p2 through 400 kohm of res_xhigh_po and 5 pF (80 kHz, far under the 2 MHz loop). p2 runs through standby, so the filter stays charged. Without its own cancel plate the drain kick at wake left ivco 6.8 % high for microseconds, so a 3.57 um plate from the filtered node to the buffered en takes that charge back, and the plate on p2 shrinks to the ibuf share. Jitter then reads 0.736, 0.659 and 0.947 ps at tt, ss_hot and ff_cold (bias share 0.42 to 0.48 ps), and ivco_wake 0.28, 0.35 and 0.16 %.
 :Run: noise at every corner (estimates from simulated sensitivities and device noise) and bias_wake at every corner, outside CI on the branch that added the filter; bias_wake without the cancel plate at tt (6.84 %).
 
+18.3 Edge start on the divider's dynamic nodes
+----------------------------------------------
+
+:Cause: The first edge runs started each edge 5 % into its swing, measured from the node's own extremes. The divider's dynamic d nodes rise to 1.89 V by coupling and droop to 1.75 V before they fall, so the start level lay 2.3 ns before the crossing, and the bench stopped at its check that an edge crosses within one oscillator cycle. The extremes of the last two cycles stopped it the same way (473 ps).
+:Fix: Full-swing nodes start from the supply, and only the buffer's nodes take their swing from the run. A start at 5 % gives about 7 % more sigma than one at 10 %, and the bench uses 5 %.
+:Run: the edge runs of the noise bench at tt on the schematic core, outside the bench.
+
 19. Logic power in lock
 =======================
 
