@@ -53,6 +53,7 @@ EDGE_STEPS   = 200          # time steps an oscillator cycle in the edge run
 EDGE_POINTS  = 5            # bias points from the start of each edge to its crossing
 EDGE_START   = 0.05         # share of the swing where an edge starts
 EDGE_MARGIN  = 30e-12       # s, an edge may cross before the one that drives it
+EDGE_REST    = 100e-12      # s, before a crossing, where a logic node still rests
 EDGE_RELEASE = 2e-9         # s, div32 leaves reset
 EDGE_ENABLE  = 0.5e-9       # s, detector leaves reset
 EDGE_IBUF    = 50e-6        # A, the bias block's ibuf (12.5 times its 4 uA branch)
@@ -598,14 +599,14 @@ def edge_times(t, waves, vdd):
             net = port_nets(cell, instance, [] if node in EXPOSED[cell] else [node])[node]
             mid = level(net)
             crossing, slew = noise.edge_crossing(t, waves[net], mid, edge, before=when + EDGE_MARGIN)
-            # Dynamic divider nodes overshoot and droop before their edge, so
-            # full-swing nodes start from the supply and only the buffer's
-            # own swing is read from the run.
+            # Dynamic divider nodes overshoot and droop while they rest, so
+            # the edge starts from the level EDGE_REST before the crossing.
+            # The buffer's nodes never rest and start from their extreme.
             if net.startswith("xbuf."):
                 before = (t > crossing - 2 / F0) & (t <= crossing)
                 rail = np.min(waves[net][before]) if edge == "rise" else np.max(waves[net][before])
             else:
-                rail = 0.0 if edge == "rise" else vdd
+                rail = float(np.interp(crossing - EDGE_REST, t, waves[net]))
             start_level = rail + EDGE_START * 2 * (mid - rail)
             start, _ = noise.edge_crossing(t, waves[net], start_level, edge, before=crossing)
             if crossing - start > 1 / F0:

@@ -849,8 +849,8 @@ Figures are from benches/noise.py, estimates from simulated sensitivities and de
 ----------------------------------------------
 
 :Cause: The first edge runs started each edge 5 % into its swing, measured from the node's own extremes. The divider's dynamic d nodes rise to 1.89 V by coupling and droop to 1.75 V before they fall, so the start level lay 2.3 ns before the crossing, and the bench stopped at its check that an edge crosses within one oscillator cycle. The extremes of the last two cycles stopped it the same way (473 ps).
-:Fix: Full-swing nodes start from the supply, and only the buffer's nodes take their swing from the run. A start at 5 % gives about 7 % more sigma than one at 10 %, and the bench uses 5 %.
-:Run: the edge runs of the noise bench at tt on the schematic core, outside the bench.
+:Fix: A start from the supply held at tt, but at ss_hot the d node of the fifth stage droops below 5 % of the swing while it rests and the bench stopped again (1788 ps). A logic node's edge now starts from its own level 100 ps before the crossing, and only the buffer's nodes, which never rest, start from their extremes. A start at 5 % gives about 7 % more sigma than one at 10 %, and the bench uses 5 %.
+:Run: the edge runs of the noise bench at tt and ss_hot on the schematic core, outside the bench, and noise at ss_hot.
 
 19. Logic power in lock
 =======================
