@@ -645,8 +645,8 @@ Figures are from signoff sim of benches/cp_wake.py or benches/cp_codes.py on the
 --------------------------------------
 
 :Cause: Both devices of the force transmission gate (4/0.15 and 8/0.15) sat near threshold around 1.07 V. The plus step took 2.99 us to reach 99 % at tt, and at ss, 1.71 V, -40 C the forced node crept from 0.84 to 0.93 V over 7.5 us (doc/crossings.rst).
-:Fix: lvt devices of 16/0.15 and 32/0.35 in 8 um fingers. The plus step settles in 1.16 us at tt. The cold crossing has not been rerun.
-:Run: cp_codes at tt.
+:Fix: lvt devices of 16/0.15 and 32/0.35 in 8 um fingers. The plus step settles in 1.16 us at tt, and in 1.73 us at ss, 1.71 V, -40 C (doc/crossings.rst).
+:Run: cp_codes at tt, and at the crossings outside CI on the circuits of c431ec8.
 
 12.5 Detector started with dn high in the offset bench
 ------------------------------------------------------
