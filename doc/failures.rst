@@ -479,6 +479,32 @@ Figures are from benches/pump_offset.py on the schematics of pfd, cp and loop_fi
 :Fix: fb_buf, a pair of inverters with the reference path's sizes (2/1 into 6/3 um), now drives fb from the divider, so both detector inputs arrive with the same edge, and the law is straight within about 10 % over -40 to 40 ps. With equal edges dn outweighed up at zero phase (14.2 ps at 0.85 V and tt without a load), so the trim load moved from qb_d to qb_u. pump_offset then gave 10.8, -9.8 and -8.7 ps worst at tt, ss_hot and ff_cold.
 :Run: pump_offset and the model bench at every corner, outside CI.
 
+8.10 Detector latches and drivers at minimum size
+-------------------------------------------------
+
+:Cause: On the circuits of c431ec8 pump_mismatch at ss_hot read -32.7 to 17.5 ps over 30 seeds (mean -7.6 ps, sigma 8.36 ps), a miss by 7.7 ps. These samples differ from those of entry 8.7, because the seeds follow the device names and cp had gained helper cells in between. Runs with the kit's mismatch on in one group of devices at a time put most of the spread in the detector. The table below gives sigma over the first 8 seeds at ss_hot for each group.
+:Fix: The output latches are three times wider (4.5 um set NAND, 3 um reset NAND). The set gates, isolating inverters, first driver inverters and pass gates are twice as wide, the second stage of the input buffers and the reset gates grow to drive them, and the last driver stages, which meet the pump's gates, are unchanged. The qb_u trim load is 5/0.4 um, which puts the offset without mismatch at 5.4 ps at tt and 0.3 ps at ss_hot. Over the same 30 seeds ss_hot reads -19.4 to 15.9 ps (mean -1.8 ps, sigma 5.88 ps) and tt reads -11.5 to 20.8 ps (mean 4.6 ps, sigma 5.39 ps), so tt holds by 4.2 ps and ss_hot by 5.6 ps. pump_offset gives 13.9 ps worst at tt (at 1.1 V) and 12.2 ps at ss_hot. In pfd_gain at tt the detector's delays fall by about 43 ps on both sides and the reset pulse from 329 to 315 ps, and its supply current rises from 195 to 252 uA.
+:Run: pump_mismatch with mismatch on by group at ss_hot, devices outside the group at mult=1e12 (in the kit's models mult only divides the mismatch term, so the draws stay the same). signoff sim of pump_mismatch at ss_hot and tt (30 seeds) and of pump_offset at tt and ss_hot, and pfd_gain at tt, outside CI on the circuits of f3df501.
+
+The split by group was run with these sigmas (ss_hot, seeds 1 to 8, offset without mismatch -4.1 ps).
+
+========================================  ==========
+Devices with mismatch on                  Sigma (ps)
+========================================  ==========
+pfd output latches (XQ)                   6.59
+pfd first driver inverters (XIU1, XID1)   3.40
+pfd isolating inverters (XB)              3.07
+pfd pass gates (XT)                       1.94
+pfd set gates (XS)                        1.76
+pfd last driver stages                    1.16
+pfd input buffers                         0.76
+pfd reset taps and gates                  0.44
+pfd arming latches                        0.10
+cp                                        4.57
+bias                                      0.71
+fb_buf and the divider stage              0.14
+========================================  ==========
+
 9. Pump reference drift
 =======================
 
