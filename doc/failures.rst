@@ -483,8 +483,8 @@ Figures are from benches/pump_offset.py on the schematics of pfd, cp and loop_fi
 -------------------------------------------------
 
 :Cause: On the circuits of c431ec8 pump_mismatch at ss_hot read -32.7 to 17.5 ps over 30 seeds (mean -7.6 ps, sigma 8.36 ps), a miss by 7.7 ps. These samples differ from those of entry 8.7, because the seeds follow the device names and cp had gained helper cells in between. Runs with the kit's mismatch on in one group of devices at a time put most of the spread in the detector. The table below gives sigma over the first 8 seeds at ss_hot for each group.
-:Fix: The output latches are three times wider (4.5 um set NAND, 3 um reset NAND). The set gates, isolating inverters, first driver inverters and pass gates are twice as wide, the second stage of the input buffers and the reset gates grow to drive them, and the last driver stages, which meet the pump's gates, are unchanged. The qb_u trim load is 5/0.4 um, which puts the offset without mismatch at 5.4 ps at tt and 0.3 ps at ss_hot. Over the same 30 seeds ss_hot reads -19.4 to 15.9 ps (mean -1.8 ps, sigma 5.88 ps) and tt reads -11.5 to 20.8 ps (mean 4.6 ps, sigma 5.39 ps), so tt holds by 4.2 ps and ss_hot by 5.6 ps. ff_cold reads -16.9 to 13.8 ps (sigma 5.12 ps). pump_offset gives 13.9 ps worst at tt (at 1.1 V) and 12.2 ps at ss_hot, and the reference spur at tt is -79.0 dBc. In pfd_gain at tt the detector's delays fall by about 43 ps on both sides, the reset pulse from 329 to 315 ps, and its supply current rises from 195 to 252 uA. The pump gain without mismatch falls from 183.7 to 167.5 uA/rad at tt and from 161.8 to 155.3 uA/rad at ss_hot, and the model bench gives 2.130 MHz with 63.8 deg at tt and 1.664 MHz with 63.5 deg at ss_hot, against 2.080 and 1.680 MHz before. At ff_cold it gives 2.388 MHz with 64.4 deg against 2.162 MHz before, because the fitted gain near zero charge there rose to 0.963 of Icp / 2 pi and calibration chose trim 11, so the bandwidth row holds by only 0.012 MHz and the bandwidth stretch now misses at ff_cold as well as at ss_hot.
-:Run: pump_mismatch with mismatch on by group at ss_hot, devices outside the group at mult=1e12 (in the kit's models mult only divides the mismatch term, so the draws stay the same). signoff sim of pump_mismatch at ss_hot, tt and ff_cold (30 seeds), of pump_offset at tt and ss_hot, of pump at tt and of the model bench at every corner, and pfd_gain at tt, outside CI on the circuits of f3df501.
+:Fix: The output latches are three times wider (4.5 um set NAND, 3 um reset NAND). The set gates, isolating inverters, first driver inverters and pass gates are twice as wide, the second stage of the input buffers and the reset gates grow to drive them, and the last driver stages, which meet the pump's gates, are unchanged. The qb_u trim load is 5/0.4 um, which puts the offset without mismatch at 5.4 ps at tt and 0.3 ps at ss_hot. Over the same 30 seeds ss_hot reads -19.4 to 15.9 ps (mean -1.8 ps, sigma 5.88 ps) and tt reads -11.5 to 20.8 ps (mean 4.6 ps, sigma 5.39 ps), so tt holds by 4.2 ps and ss_hot by 5.6 ps. ff_cold reads -16.9 to 13.8 ps (sigma 5.12 ps). pump_offset gives 13.9 ps worst at tt (at 1.1 V) and 12.2 ps at ss_hot, and the reference spur at tt is -79.0 dBc. In pfd_gain at tt the detector's delays fall by about 43 ps on both sides, the reset pulse from 329 to 315 ps, and its supply current rises from 195 to 252 uA. The pump gain without mismatch falls from 183.7 to 167.5 uA/rad at tt and from 161.8 to 155.3 uA/rad at ss_hot, and the model bench gives 2.130 MHz with 63.8 deg at tt and 1.664 MHz with 63.5 deg at ss_hot, against 2.080 and 1.680 MHz before. At ff_cold it gives 2.388 MHz with 64.4 deg against 2.162 MHz before, because the fitted gain near zero charge there rose to 0.963 of Icp / 2 pi and calibration chose trim 11, so the bandwidth row holds by only 0.012 MHz and the bandwidth stretch now misses at ff_cold as well as at ss_hot. The loop bench at ss_hot locks and settles to 0.61 ps (2.9 ps before) with 3.36 % of model agreement.
+:Run: pump_mismatch with mismatch on by group at ss_hot, devices outside the group at mult=1e12 (in the kit's models mult only divides the mismatch term, so the draws stay the same). signoff sim of pump_mismatch at ss_hot, tt and ff_cold (30 seeds), of pump_offset at tt and ss_hot, of pump at tt and of the model bench at every corner and of the loop bench at ss_hot, and pfd_gain at tt, outside CI on the circuits of f3df501.
 
 The split by group was run with these sigmas (ss_hot, seeds 1 to 8, offset without mismatch -4.1 ps).
 
