@@ -176,12 +176,15 @@ GATE_STUB = """\
 (* blackbox *)
 module sky130_fd_sc_hd__dlclkp_1 (output GCLK, input GATE, input CLK);
 endmodule
+(* blackbox *)
+module sky130_fd_sc_hd__clkbuf_2 (output X, input A);
+endmodule
 """
 CELL_LINE = re.compile(r"^\s+(\d+)\s+(\S+)$")
 
 
 def synthesise(workdir, rtl=RTL, timeout=600):
-    """Generic yosys synthesis with the kit's clock gate as a black box.
+    """Generic yosys synthesis with the kit's clock cells as black boxes.
 
     Returns {cell type: count} of the flattened netlist, and fails on any
     error or on a problem that yosys's check pass reports.

@@ -42,3 +42,8 @@ export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
 # run through standby, and delay buffers that match them to the gated tree
 # would draw most of the standby current.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
+
+# The free reference runs through standby on the one small buffer of the
+# logic, which the flow keeps as it is and leaves out of the tree.
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/free_clock_place.tcl
+export PRE_CTS_TCL       = $(FLOW_DIR)/free_clock_cts.tcl

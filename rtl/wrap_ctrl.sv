@@ -19,7 +19,7 @@ module wrap_ctrl (
 
     localparam int COUNT_BITS = 18;
 
-    logic                  reset_n, standby_sync, parked, clock_on, clk;
+    logic                  free_clk, reset_n, standby_sync, parked, clock_on, clk;
     logic                  override, valid_set, recal;
     logic [15:0]           vvar_wait, pump_wait, search_window, trim_window;
     logic [15:0]           trim_target, lock_windows;
@@ -30,19 +30,25 @@ module wrap_ctrl (
     // ------------------------------------------------------------------------
     // Free reference domain
     // ------------------------------------------------------------------------
+    // The free branch keeps this one small buffer, and clock tree synthesis
+    // skips its net (flow/free_clock_cts.tcl). A tree of clkbuf_16 here would
+    // toggle through standby. clkbuf_2 drives four flops and the gate.
+    sky130_fd_sc_hd__clkbuf_2 free_buffer (
+        .A(ref_clk), .X(free_clk));
+
     // Reset is asserted at once and released two reference edges later.
     sync2 reset_sync (
-        .clk(ref_clk), .rst_n(rst_n), .d(1'b1), .q(reset_n));
+        .clk(free_clk), .rst_n(rst_n), .d(1'b1), .q(reset_n));
 
     sync2 wake_sync (
-        .clk(ref_clk), .rst_n(rst_n), .d(standby), .q(standby_sync));
+        .clk(free_clk), .rst_n(rst_n), .d(standby), .q(standby_sync));
 
     // One gate stops the logic and the detector's reference. The kit cell
     // latches clock_on while ref_clk is low, so the gated clock never glitches.
     assign clock_on = !(parked && standby_sync);
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
-        .GATE(clock_on), .CLK(ref_clk), .GCLK(clk));
+        .GATE(clock_on), .CLK(free_clk), .GCLK(clk));
 
     assign ref_pfd = clk;
 
