@@ -28,13 +28,13 @@ wrap_ctrl is the synthesisable SystemVerilog logic that starts WRAP, calibrates 
    * - sync2
      - Two-flop synchroniser, also used for the reset release
 
-The logic has three clock domains. The free 100 MHz reference clocks only the reset synchroniser, the two-flop wake synchroniser on standby and the enable of one kit clock gate (sky130_fd_sc_hd__dlclkp_1). The gate's output is the logic's own clock and also the detector's reference ref_pfd, so standby stops both at one cell. The registers, the sequencer and the count synchroniser run on the gated clock. The fb counter runs on fb.
+The logic has three clock domains. The free 100 MHz reference clocks only the reset synchroniser, the two-flop wake synchroniser on standby and the enable of one kit clock gate (sky130_fd_sc_hd__dlclkp_1), all through one instantiated kit buffer (free_buffer, sky130_fd_sc_hd__clkbuf_2) on the net free_clk. The gate's output is the logic's own clock and also the detector's reference ref_pfd, so standby stops both at one cell. The registers, the sequencer and the count synchroniser run on the gated clock. The fb counter runs on fb.
 
 Three signals cross between domains and no others do. rst_n is asserted at once and released through two flops of the free reference. standby passes two flops of the free reference, and the gate opens again as soon as the synchronised request falls. The fb count is an 18-bit Gray code that changes by one bit an edge, so it is sampled through a two-flop synchroniser at any time and decoded to binary in the logic's domain. A window count is the difference between the decoded values sampled at the window's two ends, which carry the same delay of four cycles, three in the synchroniser and decoder and one in the sequencer. The fb counter's reset is released while div32 holds fb still, because div_rst resets high.
 
 Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. Apart from ref_pfd, which is the gated reference itself, no path runs from an input port to an output port, because in d_cosim an output that followed an input at once (reg_rdata from reg_addr in the first cut) made ngspice drop register writes. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier. Every decision of the sequencer reads registers alone, with about one adder or comparison between two flip-flops, so that the logic meets a 10 ns cycle at the slow corner (section 8). The window difference is registered on every edge, the end of each wait is compared one cycle ahead, and the neighbour decision and the two searches are pipelined over a few cycles.
 
-Generic synthesis in yosys 0.69 (read_slang and synth, the gate as a black box, no Liberty) gave 580 flip-flops, one clock gate and no latch. tests/test_rtl_synth.py repeats that run.
+Generic synthesis in yosys 0.69 (read_slang and synth, the gate and the free buffer as black boxes, no Liberty) gave 580 flip-flops, one clock gate and no latch. tests/test_rtl_synth.py repeats that run.
 
 2. Ports
 ========
@@ -344,7 +344,7 @@ The bench was run once under signoff sim (signoff sim signoff/wrap.toml logic, m
 8. Physical flow
 ================
 
-flow/wrap_flow.py takes wrap_ctrl from the RTL to a routed and filled sky130hd layout with the stock OpenROAD-flow-scripts of the design machine ($FLOW_HOME), read in place. flow/config.mk holds the design settings and flow/wrap_ctrl.sdc the constraints, and every run starts afresh in build/flow/run. The flow repairs and times two corners in one session from the kit's own Liberty views: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). The kit has no view at 1.71 V and 125 C, so the slow view is taken at the next lower supply. The SDC derates every cell and net delay by 5 %, early and late. OR_SEED is fixed at 7, and NUM_CORES is the machine's core count unless FLOW_CORES sets it. The script fails unless the routed netlist holds exactly one clock gate, the instantiated clock_gate of the kit's sky130_fd_sc_hd__dlclkp cell.
+flow/wrap_flow.py takes wrap_ctrl from the RTL to a routed and filled sky130hd layout with the stock OpenROAD-flow-scripts of the design machine ($FLOW_HOME), read in place. flow/config.mk holds the design settings and flow/wrap_ctrl.sdc the constraints, and every run starts afresh in build/flow/run. The flow repairs and times two corners in one session from the kit's own Liberty views: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). The kit has no view at 1.71 V and 125 C, so the slow view is taken at the next lower supply. The SDC derates every cell and net delay by 5 %, early and late. OR_SEED is fixed at 7, and NUM_CORES is the machine's core count unless FLOW_CORES sets it. The script fails unless the routed netlist holds exactly one clock gate, the instantiated clock_gate of the kit's sky130_fd_sc_hd__dlclkp cell. flow/free_clock_place.tcl sets dont_touch on free_buffer before the floorplan, and flow/free_clock_cts.tcl leaves free_clk out of clock tree synthesis, which still builds the gated tree behind clock_gate. The free branch then toggles one clkbuf_2 in standby instead of a tree of clkbuf_16 (doc/failures.rst, free reference clock tree in standby).
 
 The constraints are listed in the following table.
 
