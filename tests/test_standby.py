@@ -208,8 +208,23 @@ def test_routed_netlist_holds_the_one_clock_gate_on_ref_clk():
     assert len(gates) == 1
     name, pins = gates[0]
     assert name == "clock_gate"
-    assert "ref_clk" in pins["CLK"]
     assert any(cell == "sky130_fd_sc_hd__dlclkp_1" for cell, _, _ in cells)
+
+    # ref_clk reaches the gate through free_buffer alone
+    drivers = [(cell, name, connections) for cell, name, connections in cells
+               if connections.get("X") == pins["CLK"]]
+    assert [(cell, name) for cell, name, _ in drivers] == [("sky130_fd_sc_hd__clkbuf_2", "free_buffer")]
+    assert drivers[0][2]["A"] == "ref_clk"
+
+
+def test_routed_free_reference_drives_only_the_synchronisers_and_the_gate():
+    _, cells = standby.read_routed()
+    loads = sorted(name for _, name, connections in cells
+                   for pin, net in connections.items() if net == "free_clk" and pin != "X")
+    assert loads == ["\\reset_sync.meta$_DFF_PN0_", "\\reset_sync.q$_DFF_PN0_",
+                     "\\wake_sync.meta$_DFF_PN0_", "\\wake_sync.q$_DFF_PN0_", "clock_gate"]
+    assert [name for _, name, connections in cells if "ref_clk" in connections.values()] \
+        == ["free_buffer"]
 
 
 def test_routed_netlist_flops_all_have_storage_nodes():
