@@ -809,7 +809,7 @@ Figures are from the logic bench (benches/logic.py, model with wrap_ctrl in d_co
 16.3 Strong buffers on the free reference
 -----------------------------------------
 
-:Cause: After the fix of 16.2 the logic still drew 31.42 uA in standby against its 8 uA share. Clock tree synthesis gave the five sinks of ref_clk, the four synchroniser flops and the clock gate, a root and two leaves of clkbuf_16 and a clkinv_1 dummy load, the buffer it characterises for the gated tree, and all four cells toggle at 100 MHz with the gate closed.
+:Cause: After the fix of 16.2 the logic still drew 31.42 uA in standby against its 8 uA share. Clock tree synthesis takes clkbuf_16 for the root, the leaves and its characterisation of every tree, so the five sinks of ref_clk (the four synchroniser flops and the clock gate) got three clkbuf_16 and a clkinv_1 dummy load, and these four cells toggle at 100 MHz with the gate closed.
 :Fix: wrap_ctrl.sv drives the four flops and the gate from one instantiated kit clkbuf_2 (free_buffer on the net free_clk). flow/free_clock_place.tcl sets dont_touch on it before the floorplan, and flow/free_clock_cts.tcl hands free_clk to set_cts_config -skip_nets, so clock tree synthesis still builds the gated tree behind clock_gate. Skipping ref_clk itself left the gated tree unbuilt in a probe run, because every net below a skipped root is skipped with it. The flow met setup by 0.873 ns (slow) and hold by 0.193 ns (fast) with no violation, after 6 hold buffers on nets that rest in standby. The standby bench (extracted core, the other analog blocks from their schematics, the routed logic on the kit's cells) gives 23.86 uA, of which 6.86 uA is in the logic, and 6 cells move with the reference. The logic bench passed all 29 cases with 0 unknown bits in the reset test. The flow's parasitics put 3.6 fF of wire on free_clk, about 0.65 uA at 100 MHz and 1.8 V, which the bench leaves out, so the logic stays inside its share with it. standby_logic_share is taken off signoff/pending.
 :Run: flow/wrap_flow.py --write-netlist in build/helper/flow (FLOW_CORES=2, the probe to clock tree synthesis in build/helper/flow_probe), then signoff sim of the standby bench at tt (build/helper/standby_tt) and of the logic bench (build/helper/logic). signoff sim of the flow bench (build/helper/flow_signoff) gave the same figures and the same routed netlist.
 
