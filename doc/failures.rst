@@ -442,7 +442,7 @@ Figures are from benches/pump_offset.py on the schematics of pfd, cp and loop_fi
 
 :Cause: The model bench at tt gave 2.363 MHz, a miss of the stretch row (1.8 to 2.2 MHz). The fitted gain, a least-squares slope over -40 to 40 ps, rose from 177 to 212 uA/rad, because the charge law is steeper with fb 20 to 40 ps early than near zero, while trim_target still carried the earlier gain.
 :Fix: fb_buf removed the steep law (entry 8.9), and the fit takes the gain through the three sweep points nearest zero charge, the phase errors the loop sees in lock. trim_target is unchanged. The model bench gave 2.080, 1.680 and 2.162 MHz at tt, ss_hot and ff_cold with 63.9, 63.4 and 64.5 deg, so the stretch row still misses at ss_hot.
-:Run: signoff sim of the model bench at every corner, outside CI, on the circuits of a359dea.
+:Run: signoff sim of the model bench at every corner, outside CI, on the circuits with fb_buf and before cp's helper cells.
 
 8.5 Divider clock placed against the reference source
 -----------------------------------------------------
@@ -463,14 +463,14 @@ Figures are from benches/pump_offset.py on the schematics of pfd, cp and loop_fi
 
 :Cause: pump_mismatch takes fb from the divider's last stage with the kit's mismatch on. fb's edge was far slower than ref's, and the detector's first gates see each edge at their own thresholds, so with mismatch off the bench gave -22.4 ps at tt. Over 30 seeds the mean was -19.1, -38.3 and -18.6 ps and sigma 6.0, 7.2 and 4.4 ps at tt, ss_hot and ff_cold, a miss at every corner. The pump's currents are not the cause of the spread.
 :Fix: Identical input buffers in pfd and fb_buf (entry 8.9). Over 30 seeds the row then reads -10.9 to 21.5 ps at tt (sigma 5.41 ps), -27.2 to 13.4 ps at ss_hot (sigma 6.77 ps) and -18.2 to 8.6 ps at ff_cold (sigma 4.47 ps), met at tt and ff_cold and missed at ss_hot by 2.2 ps. The mean moves by 12 ps between tt and ss_hot, and three sigma is over the 15 ps budget at tt and ss_hot, so centring alone cannot hold both. The detector's latches and reset gates, 0.5 to 2 um wide at minimum length, are the first candidates to grow (static_phase_error_corners in signoff/pending).
-:Run: pump_mismatch at each corner, 30 seeds, outside CI on the circuits of a359dea; signoff judges tt only.
+:Run: pump_mismatch at each corner, 30 seeds, outside CI on the circuits with fb_buf and before cp's helper cells; signoff judges tt only.
 
 8.8 Settling run fb edge
 ------------------------
 
 :Cause: The loop bench's settling run drove fb from the fitted divider through the bench's fast inverter pair, while the transistor divider's fb had a 210 ps edge. With the buffered detector the run settled 19 ps late at tt, so settle read 24.3 ps against 25 ps.
 :Fix: The settling run takes fb through fb_buf, the divider's own fb driver. Settle then read 3.99, 2.9 and 6.66 ps at tt, ss_hot and ff_cold, with the settled phase within 5 ps of pump_offset's at the same control voltage.
-:Run: the loop bench at every corner, outside CI, on the circuits of a359dea.
+:Run: the loop bench at every corner, outside CI, on the circuits with fb_buf and before cp's helper cells.
 
 8.9 Charge law bent by fb's slow edge
 -------------------------------------
@@ -848,9 +848,9 @@ Figures are from ``make trim-temperature`` on the model fitted to the extracted 
 17.1 Bandwidth after a move from 125 C to -40 C (open)
 ------------------------------------------------------
 
-:Cause: First run, detector without fb_buf: tt trimmed at 125 C (band 5, trim 6, lock at 0.756 V) locks at 0.578 V at -40 C, where K_vco is 16 % lower, and the fitted R1 is 8 % lower with the pump current unchanged, so the bandwidth fell to 1.572 MHz. Second run, with fb_buf and the gain near zero charge: tt holds both ways (1.765 MHz cold), but ss trimmed at 125 C reads 1.286 MHz at -40 C, because at ss, 1.71 V and -40 C zero charge sits at +31.1 ps and the fitted gain near it is 0.68 of Icp / 2 pi (0.82 at 125 C).
-:Fix: Not made. The ss cold offset needs the replica loop that matches up to dn at the output (crossing_pump_offset_ss_cold). The K_vco and I_unit x R1 drifts take most of the row's width at tt.
-:Run: make trim-temperature TRIM_PROCESSES="tt ss", at 4436685 and on the circuits of a359dea.
+:Cause: First run, detector without fb_buf: tt trimmed at 125 C (band 5, trim 6, lock at 0.756 V) locks at 0.578 V at -40 C, where K_vco is 16 % lower, and the fitted R1 is 8 % lower with the pump current unchanged, so the bandwidth fell to 1.572 MHz. Second run, with fb_buf and the gain near zero charge: tt holds both ways (1.765 MHz cold), but ss trimmed at 125 C reads 1.286 MHz at -40 C, because at ss, 1.71 V and -40 C zero charge sits at +31.1 ps and the fitted gain near it is 0.68 of Icp / 2 pi (0.82 at 125 C). Third run, ss only, with the resized detector (entry 8.10): zero charge at -40 C moves to +23.9 ps but the gain stays at 0.678 (0.813 at 125 C). Trimmed at 125 C (band 2, trim 6) the loop reads 1.664 MHz there and 1.279 MHz at -40 C. Trimmed at -40 C (trim 9) it reads 1.611 MHz there and 2.086 MHz at 125 C, within the rows.
+:Fix: Not made. From 125 C to -40 C the pump's gain near zero charge falls by 17 %, K_vco at the lock point by 7 % and R1 by 8 %, while I_unit rises 4 %, so the bandwidth falls to 0.77 of its trimmed value. That fits the window (0.67) only with the trimmed bandwidth near 2.2 MHz, but calibration puts ss at 1.61 to 1.66 MHz and ff_cold already reads 2.388 MHz, because band search and trim measure K_vco x I_ref x R_rep and not the pump's dynamic gain, which runs from 0.68 of Icp / 2 pi at ss, -40 C to 0.96 at ff_cold. A pump whose gain near zero charge holds over temperature, or a calibration step that measures the loop's own gain, is needed; the replica loop of the crossings (crossing_pump_offset_ss_cold) addresses the offset, not the gain.
+:Run: make trim-temperature TRIM_PROCESSES="tt ss" on the detector without fb_buf and on the circuits with fb_buf before cp's helper cells; make trim-temperature TRIM_PROCESSES=ss on the resized detector (build/trim-temperature, fits ss_-40 and ss_125, extracted core).
 
 17.2 Tuning input at ff, 125 C (open)
 -------------------------------------
