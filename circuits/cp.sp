@@ -141,9 +141,6 @@ xrnu       rn_d    nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=160   l=2  
 * 10 pF sets the dominant pole, about 1 MHz of loop crossover below the
 * 6 MHz of the PMOS diode with the source gates at code 15
 xcrep      rep     vss     sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* rep rests on the ladder tap in standby, which hold puts on out, so that
-* the trim starts centred at wake. On out itself the 10 pF slowed hold.
-xrpre      rep     tapsel  enb_i   en_i    vdd     vss     cp_switch
 * NMOS and PMOS pairs of two-unit tails cover the output range. Each drives
 * the diode through its own mirror, so its trim is zero at balance and
 * also when its tail runs out of headroom at one end of the range.
