@@ -137,7 +137,11 @@ xmpoff     pbias   en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.1
 xrpu       rp_d    pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
 xrps       rep     enb_i   rp_d    vdd  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35 nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
 xrns       rep     en_i    rn_d    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
-xrnu       rn_d    nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=160   l=2    nf=8  ad=23.2   as=29     pd=162.3  ps=202.9
+* Sink 0.9 % narrower, so that up settles 0.9 % under dn. With up exactly
+* equal to dn the zero-charge phase at tt ran from -2 ps at 0.6 V to -21 ps
+* at 1.1 V, because the detector's reset skew was set against the old
+* up deficit.
+xrnu       rn_d    nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=158.56 l=2   nf=8  ad=22.99  as=28.74  pd=160.9  ps=201.1
 * 10 pF sets the dominant pole, about 1 MHz of loop crossover below the
 * 6 MHz of the PMOS diode with the source gates at code 15
 xcrep      rep     vss     sky130_fd_pr__cap_mim_m3_1 w=70 l=70
