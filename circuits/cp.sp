@@ -124,52 +124,6 @@ xmpdb      pbias   pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2  
 xmpoff     pbias   en_i    vdd     vdd  sky130_fd_pr__pfet_01v8    w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ----------------------------------------------------------------------------
-* Replica loop
-* ----------------------------------------------------------------------------
-* A four-unit source and sink, the segments' own devices, meet at rep through
-* on-state copies of the steering switches at a quarter of the code 8 pair
-* (16 units), so that
-* both work at the source and drain voltages of the arrays at code 8. An
-* amplifier with rep against out steers a trim current into the PMOS diode
-* until rep sits near out, which sets up equal to dn at the output voltage.
-* Without it the NMOS copy worked at pbias (0.45 V at ss, -40 C) against
-* 0.77 V on its reference and up fell 3.4 % under dn.
-xrpu       rp_d    pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=960   l=2    nf=16 ad=139.2  as=147.9  pd=964.5  ps=1025
-xrps       rep     enb_i   rp_d    vdd  sky130_fd_pr__pfet_01v8_lvt w=20    l=0.35 nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
-xrns       rep     en_i    rn_d    vss  sky130_fd_pr__nfet_01v8_lvt w=20    l=0.15 nf=2  ad=2.9    as=5.8    pd=20.58  ps=41.16
-* Sink 0.9 % narrower, so that up settles 0.9 % under dn, near the up
-* deficit at tt against which the detector's reset skew was set
-xrnu       rn_d    nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=158.56 l=2   nf=8  ad=22.99  as=28.74  pd=160.9  ps=201.1
-* 10 pF sets the dominant pole, about 1 MHz of loop crossover below the
-* 6 MHz of the PMOS diode with the source gates at code 15
-xcrep      rep     vss     sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* The pairs see out through 100 ns of RC. Straight on out, each pulse's
-* ripple moved the trim and pbias within the pulse, and the zero-charge
-* phase at ff, 125 C fell from -10 ps at 0.6 V to -37 ps at 1.1 V.
-* about 50 kohm and 2 pF
-xrof       out     out_f   vss  sky130_fd_pr__res_high_po w=1 l=150
-xcof       out_f   vss     sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-* NMOS and PMOS pairs of two-unit tails cover the output range. Each drives
-* the diode through its own mirror, so its trim is zero at balance and
-* also when its tail runs out of headroom at one end of the range.
-* NMOS pair, sinks from the diode when out is above rep
-xran1      pbias   out_f   ra_n    vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
-xran2      ran_m   rep     ra_n    vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
-xrant      ra_n    nbias   vss     vss  sky130_fd_pr__nfet_01v8    w=80    l=2    nf=4  ad=11.6   as=17.4   pd=81.16  ps=121.7
-* lvt mirrors leave the pairs their headroom at the range ends
-xranl      ran_m   ran_m   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=120   l=1    nf=12 ad=17.4   as=20.3   pd=123.5  ps=144.1
-xrano      pbias   ran_m   vdd     vdd  sky130_fd_pr__pfet_01v8_lvt w=120   l=1    nf=12 ad=17.4   as=20.3   pd=123.5  ps=144.1
-* PMOS pair, feeds the diode when out is below rep
-xrap1      pbias   out_f   ra_p    vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5  nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
-xrap2      rap_d   rep     ra_p    vdd  sky130_fd_pr__pfet_01v8_lvt w=80    l=0.5  nf=8  ad=11.6   as=14.5   pd=82.32  ps=102.9
-xrapt      ra_p    pbias   vdd     vdd  sky130_fd_pr__pfet_01v8    w=480   l=2    nf=8  ad=69.6   as=87     pd=482.3  ps=602.9
-* The off diode at vdd would feed this pair from its drain side, so the
-* mirror is switched (86 uA in standby without it).
-xraps      rap_d   en_i    rap_m   vss  sky130_fd_pr__nfet_01v8_lvt w=8     l=0.15 nf=1  ad=2.32   as=2.32   pd=16.58  ps=16.58
-xrapl      rap_m   rap_m   vss     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
-xrapo      pbias   rap_m   vss     vss  sky130_fd_pr__nfet_01v8_lvt w=40    l=0.5  nf=4  ad=5.8    as=8.7    pd=41.16  ps=61.74
-
-* ----------------------------------------------------------------------------
 * Source arrays
 * ----------------------------------------------------------------------------
 * Gates are switched per segment so that trim costs no headroom. The binary
