@@ -450,6 +450,68 @@ amplifier on pbias), which also flattens the mismatch over the output range. A
 shorter reset pulse would cut the offset per percent of mismatch. pump_offset
 and cp_codes at A must then be run again.
 
+An operating point with xmpc's drain held at its reference by an ideal source
+(build/helper/diag_ideal) cuts the mismatch at A and 0.8 V only from -3.35 %
+to -0.79 %, because the PMOS diode also works at twice the sources' source to
+drain voltage, and a real cascode cannot hold that drain, since pbias is below
+nbias at A. A replica loop was therefore built and run on the schematic
+(branch commits 757cd79 to 0fff6a5). A four-unit source and sink meet at a
+replica node through on-state switch copies, and NMOS and PMOS pairs trim the
+PMOS diode until that node meets out. The results are given in the following
+table. The DC figures and the offsets marked plain come from the loop without
+input filter and without ratio set, and the offsets marked final from the loop
+with a 100 ns RC on the pairs' input and up set 0.9 % under dn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - A
+     - B
+     - tt
+     - ss_hot
+     - ff_cold
+   * - up and dn mismatch at 0.8 V, worst code (%)
+     - -0.14
+     - 1.78
+     - -0.10
+     - not read
+     - not run
+   * - range_low_v
+     - 0.261
+     - 0.319
+     - 0.267
+     - 0.297
+     - not run
+   * - range_high_v
+     - 1.495
+     - 1.468
+     - 1.576
+     - 1.445 (1.437 final)
+     - not run
+   * - pump_offset plain, 0.6 / 0.85 / 1.1 V (ps)
+     - 0.1 / -12.4 / -10.6
+     - -9.6 / -18.2 / -37.2
+     - -2.0 / -12.7 / -21.2
+     - not run
+     - not run
+   * - pump_offset final, 0.6 / 0.85 / 1.1 V (ps)
+     - 21.0 / 2.8 / 6.1
+     - 4.8 / -8.6 / -22.9
+     - 15.2 / -1.2 / -13.7
+     - 11.6 / -4.9 / -14.1
+     - 1.1 / -13.0 / -28.9
+
+The run folders are build/helper/r8_crossings (A and B), r7_cp_codes_tt,
+r8_cp_codes_ss_hot, r8_pump_offset_tt and r10_pump_offset_* and
+r10_crossings. The loop kept the wake at 482 ns at tt (491 ns before) and the
+standby current at 9.0 nA. Once up tracks dn, the zero-charge phase falls by
+15 to 30 ps from 0.6 V to 1.1 V at every corner and crossing run, where the old mismatch, which grew the
+other way, had hidden that slope under the detector's reset skew. The loop
+was therefore taken out again, and the misses of 3.1 and 3.2 stand on the
+present circuits. It can return once the detector's reset timing is set for
+matched currents.
+
 3.2 Pump range low edge at ff, 125 C and 1.71 V
 -----------------------------------------------
 

@@ -415,7 +415,7 @@ Figures are from benches/cp_codes.py on the schematic, with a stand-in filter of
 ------------------------------------------
 
 :Cause: The PMOS diode takes its current from an NMOS copy (xmpc) whose drain sits at pbias, 0.45 V at ss, 1.71 V, -40 C against 0.77 V on its reference diode, so up is 3.4 % under dn at 0.8 V and 5.2 % at 1.35 V. A cascode cannot hold that drain at 0.77 V, because pbias is the lower of the two. Held there by an ideal source, the mismatch at 0.8 V fell only to -0.8 %, because the diode also works at twice the sources' source to drain voltage. A cascode with a source follower from the diode's drain to pbias gave +0.04 % at ss, -40 C but +1.6 % at ff, 125 C, where the follower's drop does not track.
-:Fix: Not kept. A replica loop was built. A four-unit source and sink met at rep through on-state switch copies, and NMOS and PMOS pairs with mirror loads, rep against out, trimmed the PMOS diode. It held up within 0.14 % of dn at 0.8 V at ss, -40 C, met the range at both crossings (0.261 to 1.495 V and 0.319 to 1.468 V) and every cp_codes row at tt and ss_hot, and kept the wake at 482 ns at tt (491 ns before). pump_offset gave 0.1 to -12.4 ps at ss, -40 C, but -2.0 to -21.2 ps at tt and -9.6 to -37.2 ps at ff, 125 C, partly because the pairs, fed straight from out, moved pbias within each pulse. With a 100 ns RC on their input and up set 0.9 % under dn it gave 15.2 to -13.7 ps at tt, 11.6 to -14.1 ps at ss_hot, 1.1 to -28.9 ps at ff_cold and 4.8 to -22.9 ps at ff, 125 C, over 0.6 to 1.1 V. Once up tracks dn the offset falls with the control voltage, and the old mismatch, which fell the other way, hid that slope under the detector's reset skew. The loop can return once the detector's reset timing is set for matched currents.
+:Fix: Not kept. A replica loop was built. A four-unit source and sink met at rep through on-state switch copies, and NMOS and PMOS pairs with mirror loads, rep against out, trimmed the PMOS diode. It held up within 0.14 % of dn at 0.8 V at ss, -40 C, met the range at both crossings (0.261 to 1.495 V and 0.319 to 1.468 V) and every cp_codes row at tt and ss_hot, and kept the wake at 482 ns at tt (491 ns before). pump_offset gave 0.1 to -12.4 ps at ss, -40 C, but -2.0 to -21.2 ps at tt and -9.6 to -37.2 ps at ff, 125 C, partly because the pairs, fed straight from out, moved pbias within each pulse. With a 100 ns RC on their input and up set 0.9 % under dn it gave 15.2 to -13.7 ps at tt, 11.6 to -14.1 ps at ss_hot, 1.1 to -28.9 ps at ff_cold, 21.0 to 2.8 ps at ss, -40 C and 4.8 to -22.9 ps at ff, 125 C, over 0.6 to 1.1 V. Once up tracks dn the offset falls with the control voltage, and the old mismatch, which fell the other way, hid that slope under the detector's reset skew. The loop can return once the detector's reset timing is set for matched currents.
 :Run: cp_codes and pump_offset at ss_cold and ff_hot_low crossings, signoff cp_codes, cp_wake and pump_offset at tt, ss_hot and ff_cold, in build/helper (diag_ideal, diag_follower, r7 to r10) on the branch commits 757cd79 to 0fff6a5.
 
 8. Detector and pump offset in lock
