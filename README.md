@@ -124,20 +124,20 @@ pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to
 
 Calibration sets band and trim at whatever temperature the part starts, and the codes are then held while the die moves to the other end of the range, in lock or in standby. `make trim-temperature` checks this on the model. It fits the model at -40 C and at 125 C for each process at its own corner supply and passives (tt at 1.8 V, ss at 1.71 V with res and cap high, ff at 1.89 V with res and cap low), with the extracted core and the other blocks from their schematics. In each run wrap_ctrl calibrates from a cold start at one end by its own band search and trim rule. The codes are then held at the other end, where lock is placed at the control voltage that brings the band's tabulated curve to 3.2 GHz, and bandwidth and phase margin are taken from that end's fit at that point. A relock from standby on the held codes is also run on that end's model, to show that the loop takes lock there and settles at the same control voltage. Both directions are run, because the trim lands on a grid of about 12.5 % at the trim end and the move then adds to it or takes from it. The runs are judged on the bandwidth, phase_margin and cold_start_vctrl rows, and the command fails on a miss.
 
-The runs are given in the following table (model, `make trim-temperature TRIM_PROCESSES="tt ss"` on the circuits, model and fitting code of commit a359dea (fb_buf and the fitted gain near zero charge; the run itself was made before the noise files joined that tree), run folder build/trim-temperature/runs, fits in build/trim-temperature/PROCESS_TEMP). Each pair of figures is at the trim end and then at the run end.
+The runs are given in the following table (model, run folder build/trim-temperature/runs, fits in build/trim-temperature/PROCESS_TEMP). The ss rows are from `make trim-temperature TRIM_PROCESSES=ss` on the resized detector (doc/failures.rst, detector latches and drivers at minimum size) and the present pump, bias and fitting code. The tt rows are from `make trim-temperature TRIM_PROCESSES="tt ss"` on the circuits with fb_buf before cp's helper cells and the detector's resize, and have not been run again since. Each pair of figures is at the trim end and then at the run end.
 
 | Process and supply | Trim at | Run at | Band | Trim | Tap | vctrl at lock | K_vco | Bandwidth | Phase margin | Relock at run end |
 |---|---|---|---|---|---|---|---|---|---|---|
 | tt, 1.8 V | -40 C | 125 C | 6 | 9 | 7 | 0.832, 1.011 V | 129.3, 115.8 MHz/V | 2.216, 1.921 MHz | 63.8, 63.9 deg | 2.30 us |
 | tt, 1.8 V | 125 C | -40 C | 5 | 6 | 5 | 0.756, 0.578 V | 154.3, 129.7 MHz/V | 1.983, 1.765 MHz | 63.7, 64.7 deg | 2.55 us |
-| ss, 1.71 V | -40 C | 125 C | 2 | 9 | 7 | 0.785, 0.881 V | 122.1, 131.5 MHz/V | 1.620, 2.105 MHz | 64.4, 61.2 deg | 2.12 us |
-| ss, 1.71 V | 125 C | -40 C | 2 | 6 | 8 | 0.884, 0.781 V | 131.5, 122.1 MHz/V | 1.680, 1.286 MHz | 63.4, 64.8 deg | 2.85 us |
+| ss, 1.71 V | -40 C | 125 C | 2 | 9 | 7 | 0.785, 0.881 V | 122.1, 131.5 MHz/V | 1.611, 2.086 MHz | 64.4, 61.3 deg | 2.13 us |
+| ss, 1.71 V | 125 C | -40 C | 2 | 6 | 8 | 0.884, 0.781 V | 131.5, 122.1 MHz/V | 1.664, 1.279 MHz | 63.5, 64.8 deg | 2.85 us |
 
-ss at 125 C is the ss_hot corner, and its trim end repeats the model bench there (band 2, trim 6, 0.884 V, 1.680 MHz, 63.4 deg). Both tt directions hold every row. The ss part trimmed at 125 C misses the bandwidth row at -40 C with 1.286 MHz. At ss, 1.71 V and -40 C the detector and pump put zero charge at +31.1 ps, and the fitted gain near zero charge there is 0.68 of Icp / 2 pi against 0.82 at 125 C, because the pump's up current runs under dn at that crossing (crossing_pump_offset_ss_cold in signoff/pending, doc/failures.rst, bandwidth after a move from 125 C to -40 C). Every other figure is within its row, the control voltage stays between 0.578 and 1.011 V, and every relock settles within 1 mV of the table's lock point. The relock times at the run end (2.12 to 2.85 us) are given for information, and the relock row itself is judged at the trimmed corner.
+ss at 125 C is the ss_hot corner, and its trim end repeats the model bench there (band 2, trim 6, 0.884 V, 1.664 MHz). Both tt directions hold every row. The ss part trimmed at 125 C misses the bandwidth row at -40 C with 1.279 MHz. From 125 C to -40 C the fitted pump gain near zero charge falls from 0.813 to 0.678 of Icp / 2 pi, K_vco at the lock point falls 7 % and R1 8 %, and I_unit rises 4 %, so the bandwidth falls to 0.77 of its trimmed value. The window allows 0.67, but only with the trimmed bandwidth near 2.2 MHz, and calibration leaves ss at 1.61 to 1.66 MHz, because it measures K_vco x I_ref x R_rep and not the pump's dynamic gain (trim_temperature_model in signoff/pending, doc/failures.rst, bandwidth after a move from 125 C to -40 C). The resized detector moved the zero-charge phase at ss, -40 C from +31.1 to +23.9 ps without raising that gain. Every other figure is within its row, the control voltage stays between 0.578 and 1.011 V, and every relock settles within 1 mV of the table's lock point. The relock times at the run end (2.13 to 2.85 us) are given for information, and the relock row itself is judged at the trimmed corner.
 
-An earlier run of the same command on the detector without fb_buf (commit 4436685) gave 1.572 MHz for tt trimmed at 125 C and run at -40 C, a miss, and 1.608 MHz for the ss part. The ff pair has not been run. The fit at ff, 1.89 V, 125 C stops at its tuning-input check, which reads 0.542 pF at 1 MHz against 0.515 pF at 10 MHz, 5.3 % apart where the fit accepts 5 % (4.2 % at ff, -40 C). The ss miss and the ff pair keep trim_temperature_model in signoff/pending.
+Two earlier runs gave 1.572 MHz for tt trimmed at 125 C and run at -40 C (detector without fb_buf, a miss) and 1.286 MHz for the ss part (before the detector's resize). The ff pair has not been run. The fit at ff, 1.89 V, 125 C stops at its tuning-input check, which reads 0.542 pF at 1 MHz against 0.515 pF at 10 MHz, 5.3 % apart where the fit accepts 5 % (4.2 % at ff, -40 C). The ss miss and the ff pair keep trim_temperature_model in signoff/pending.
 
-Each fit takes 10 to 12 core-minutes (599, 575, 631, 585 and 717 s of CPU for ss and tt at both ends and ff at -40 C), and each run about 1.1 core-minutes. The model bench already exceeds its CI budget, so these runs stay a make target outside the sign-off configuration, and their results are recorded here. A fit is redone only when the drawn core, a circuit or a bench that it runs changes.
+Each fit takes 10 to 12 core-minutes (589 and 530 s of CPU for ss at -40 and 125 C in the last run), and each run about 1.1 core-minutes. The model bench already exceeds its CI budget, so these runs stay a make target outside the sign-off configuration, and their results are recorded here. A fit is redone only when the drawn core, a circuit or a bench that it runs changes.
 
 ## 3. Drawn core
 
