@@ -142,7 +142,7 @@ The first transistor loop was read whole (netlists, benches and their measuremen
    * - 18
      - The charge a cycle in the tt loop run falls to zero near -29 ps, while pump_lock_offset reported -10.5 ps. The offset bench drove fb from two small inverters and icp from an ideal source.
      - High
-     - The loop bench prints its fitted zero-charge phase (zero_charge_ps). pfd buffers ref and fb through one 5/2 um and 2.5/1 um inverter pair each, and fb_buf drives fb from the divider with the reference path's 2/1 and 6/3 um inverters, so both inputs arrive with the same edge. The offset bench takes fb from the last two div32 stages and fb_buf, icp from bias and ref through the loop bench's reference driver (doc/failures.rst, charge law bent by fb's slow edge).
+     - The loop bench prints its fitted zero-charge phase (zero_charge_ps). pfd buffers ref and fb through a pair of 5/2 um inverters each, and fb_buf drives fb from the divider with the reference path's 2/1 and 6/3 um inverters, so both inputs arrive with the same edge. The offset bench takes fb from the last two div32 stages and fb_buf, icp from bias and ref through the loop bench's reference driver (doc/failures.rst, charge law bent by fb's slow edge).
      - pump_lock_offset row (10.8, -9.8 and -8.7 ps worst at tt, ss_hot and ff_cold, schematic, outside CI). The settling run's settled phase, 3.7 ps at tt against 6.2 ps from pump_offset at the same control voltage. static_phase_error row (tt, 30 seeds).
    * - 19
      - The pump switches are single 80 um fingers with about 1 ns of gate time constant against 340 ps pulses.

@@ -21,7 +21,7 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/wrap.toml` by `.ci/run` in a fresh clone of commit 693825f (2026-12-23), at tt, ss_hot and ff_cold (spec/table.md and spec/values.csv of that run; doc/datasheet.rst is generated from the same files). In that run every bench that holds vco_core simulates its extraction (capacitance only) with the other blocks from their SPICE netlists; signoff's table labels such rows "on the schematic" because the other cells are. Each figure says whether it comes from the extracted core, the schematic, or the model fitted at the same corner to those block benches. Each worst value is given with the corner where it fell. All 41 rows of the run were met, all four planted faults were caught, and both wrap and vco_core ended with SIGNOFF PASS. make test took 96 minutes.
+The newest whole run is `.ci/run` in a fresh clone of commit 5890374 (2026-12-23): SIGNOFF PASS for wrap and vco_core, four of four faults caught, make test 71 minutes. doc/datasheet.rst is generated from that run and holds its figures at tt, ss_hot and ff_cold (bandwidth 2.130, 1.664 and 2.388 MHz, jitter 0.722, 0.654 and 0.880 ps as estimates from simulated sensitivities and device noise, standby 23.87 uA, reference spur -79.0, -81.2 and -77.9 dBc). The table and text below come from an earlier whole run on the circuits before the detector's resize and the free reference buffer, and are not updated to that run; where they differ, the datasheet stands.
 
 The specification's rows are listed in the following table.
 
