@@ -59,6 +59,7 @@ EDGE_ENABLE  = 0.5e-9       # s, detector leaves reset
 EDGE_IBUF    = 50e-6        # A, the bias block's ibuf (12.5 times its 4 uA branch)
 
 ESTIMATE = "estimate from simulated sensitivities and device noise"
+NOISE_AT = (("white", F0), ("flicker_low", FLICKER_AT[0]), ("flicker_high", FLICKER_AT[1]))
 GROUPS   = ["oscillator", "pump", "filter", "bias", "vvar", "buffer", "detector", "divider"]
 
 # ----------------------------------------------------------------------------
@@ -226,6 +227,15 @@ def kick_deck(header, netlist, band, vlock, vdd, charge, data):
     return "\n".join(lines)
 
 
+def noise_lines(output, source, prefix):
+    """One .noise at each frequency of NOISE_AT, each written to PREFIX_NAME.raw."""
+    lines = []
+    for name, frequency in NOISE_AT:
+        lines += [f"noise {output} {source} lin 1 {frequency:.6g} {frequency:.6g} 1",
+                  "setplot noise1", f"write {prefix}_{name}.raw all", "destroy all"]
+    return lines
+
+
 def held_deck(header, netlist, band, vlock, points, prefix):
     """The oscillator with outp and outn held at each bias point of the
     cycle; .noise reads the current into the held nodes, flicker at
@@ -240,11 +250,7 @@ def held_deck(header, netlist, band, vlock, points, prefix):
               ".control", "set num_threads=1", "set filetype=ascii"]
     for index, (vp, vn) in enumerate(points):
         lines += [f"alter vhp dc = {vp:.6f}", f"alter vhn dc = {vn:.6f}"]
-        for name, frequency in (("flicker_low", FLICKER_AT[0]), ("flicker_high", FLICKER_AT[1]),
-                                ("white", F0)):
-            lines += [f"noise v(outp,outn) vhp lin 1 {frequency:.6g} {frequency:.6g} 1",
-                      "setplot noise1", f"write {prefix}_{index:02d}_{name}.raw all",
-                      "destroy all"]
+        lines += noise_lines("v(outp,outn)", "vhp", f"{prefix}_{index:02d}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -400,10 +406,9 @@ def oscillator_noise(header, netlist, loop, workdir, log):
     gamma_at = noise.isf_series(phases, gamma)(bias_phases)
     sign = np.sign([p - n for p, n in points])
     scale = 1 / (2 * SENSE) ** 2            # differential current of the held pair
-    cases = (("white", F0), ("flicker_low", FLICKER_AT[0]), ("flicker_high", FLICKER_AT[1]))
-    stores = {name: {} for name, _ in cases}
+    stores = {name: {} for name, _ in NOISE_AT}
     for index in range(PHASES):
-        for name, freq in cases:
+        for name, freq in NOISE_AT:
             spectra = noise.read_noise_raw(folder / f"held_{index:02d}_{name}.raw", [freq])
             for device, (total, one_over_f) in noise.device_densities(spectra).items():
                 value = (total if name == "white" else one_over_f)[0] * scale
@@ -671,11 +676,7 @@ def held_edge_deck(header, netlist, cells, copies, prefix):
         lines += [f"let cur_{point}_{index} = i(vh{index})" for index in range(len(copies))]
         lines += [f"print cur_{point}_{index}" for index in range(len(copies))]
         lines.append("destroy all")
-        for name, frequency in (("white", F0), ("flicker_low", FLICKER_AT[0]),
-                                ("flicker_high", FLICKER_AT[1])):
-            lines += [f"noise v(sum) vac lin 1 {frequency:.6g} {frequency:.6g} 1",
-                      "setplot noise1", f"write {prefix}_{point:02d}_{name}.raw all",
-                      "destroy all"]
+        lines += noise_lines("v(sum)", "vac", f"{prefix}_{point:02d}")
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -730,10 +731,9 @@ def edge_noise(header, netlist, loop, oscillator, workdir, log):
     sigmas = {}
     for name, group, currents in runs:
         densities = {slot: np.zeros((len(group), EDGE_POINTS))
-                     for slot in ("white", "flicker_low", "flicker_high")}
+                     for slot, _ in NOISE_AT}
         for point in range(EDGE_POINTS):
-            for slot, frequency in (("white", F0), ("flicker_low", FLICKER_AT[0]),
-                                    ("flicker_high", FLICKER_AT[1])):
+            for slot, frequency in NOISE_AT:
                 spectra = noise.read_noise_raw(folder / f"{name}_{point:02d}_{slot}.raw",
                                                [frequency])
                 for device, (total, one_over_f) in noise.device_densities(spectra).items():
