@@ -73,8 +73,14 @@ Cw_b3    b3    0      5f
 * A 40 mV kick sets the start-up direction, and its growth shows the loop gain.
 .ic v(outp)={{vdd+0.02}} v(outn)={{vdd-0.02}}
 
+* KLU gave the stair, tap and input capacitance figures of the default solver
+* at tt, within 1e-11 GHz and 1e-10 V, at 10 to 14 % less CPU. Keep it out of
+* any deck that runs .noise, where KLU fails.
+.option klu
+
 .control
 set num_threads=1
+save {saved}
 tran {step} {stop} 0 {step}
 set wr_singlescale
 wrdata {data} v(outp)-v(outn) v(vtune)
@@ -115,8 +121,9 @@ def windows(shape=FULL):
     return result
 
 
-def deck(band, header, netlist, extra, data, points=None):
-    """Deck of one band; points is the control voltage's PWL, the stair by default."""
+def deck(band, header, netlist, extra, data, points=None, probes=()):
+    """Deck of one band; points is the control voltage's PWL, the stair by default.
+    Only the written and measured nodes are saved, with those of probes."""
     bits = "\n".join(f"Vb{k}      bsrc{k} 0      {'{vdd}' if band >> k & 1 else 0}\n"
                      f"Rb{k}      bsrc{k} b{k}     1k" for k in range(4))
     points = points or stair()
@@ -124,6 +131,7 @@ def deck(band, header, netlist, extra, data, points=None):
     return DECK.format(band=band, header=header, netlist=netlist, extra=extra,
                        bits=bits,
                        pwl=" ".join(f"{t:.4g} {v:.4f}" for t, v in points),
+                       saved=" ".join(["outp", "outn", "vtune", "vdd#branch", *probes]),
                        step=f"{STEP:g}", stop=f"{stop:.4g}",
                        tail_from=f"{stop - 2e-9:.4g}", data=data)
 

@@ -119,7 +119,7 @@ def short_run(runs, name, extra, nodes):
     measures = [f".meas tran {node.replace('.', '_')}_avg avg v({node}) "
                 f"from={SHORT_FROM:g} to={SHORT_STOP:g}" for node in nodes]
     deck = vco.deck(MID_BAND, runs.header, runs.netlist, "\n".join(extra + measures), "tune.dat",
-                    points=[(0.0, MID_LEVEL), (SHORT_STOP, MID_LEVEL)])
+                    points=[(0.0, MID_LEVEL), (SHORT_STOP, MID_LEVEL)], probes=nodes)
     names = [f"{node.replace('.', '_')}_avg" for node in nodes]
     values, _ = spice.run(deck, folder, "tune", expect=names)
     t, columns = spice.read_wrdata(folder / "tune.dat", ["vdiff", "vtune"])
