@@ -330,7 +330,7 @@ def test_sweep_deck_tightens_the_truncation_error_under_a_loose_cap():
     lines = deck.splitlines()
     tran = [k for k, line in enumerate(lines) if line.startswith("tran ")]
     assert len(tran) == 1
-    assert lines[tran[0] - 1] == "option trtol=1"
+    assert lines[tran[0] - 1] == "option trtol=1 klu"
     assert float(lines[tran[0]].split()[-1]) == pytest.approx(250e-12)
 
 
@@ -439,3 +439,9 @@ def test_sweep_figures_without_the_gain_point_fail():
     del partial[0.85]
     with pytest.raises(pump.PumpError):
         bench().sweep_figures(partial, ICP)
+
+
+def test_current_deck_keeps_the_default_solver():
+    deck = bench().current_deck("header.spice", "cells.spice", 1.8, 0.85)
+    assert "klu" not in deck.lower()
+    assert deck.count("\nop\n") == 2
