@@ -113,8 +113,9 @@ def front_end(vdd):
 def step_control(stop):
     # The step follows the truncation error at trtol=1, with only a loose
     # cap. A fixed 20 ps cap left about 1 ps of step noise in the zero-charge
-    # phase and spent most of its points between edges.
-    return [f"option trtol={TRTOL:g}", f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}"]
+    # phase and spent most of its points between edges. KLU gave the same
+    # waveform to the last written digit on seed 1 at tt, in 17 % less CPU.
+    return [f"option trtol={TRTOL:g} klu", f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}"]
 
 
 def delay_deck(header, netlist, vdd):

@@ -176,7 +176,7 @@ def test_decks_tighten_the_truncation_error_under_a_loose_cap(deck):
     lines = text.splitlines()
     tran = [k for k, line in enumerate(lines) if line.startswith("tran ")]
     assert len(tran) == 1
-    assert lines[tran[0] - 1] == "option trtol=1"
+    assert lines[tran[0] - 1] == "option trtol=1 klu"
     assert float(lines[tran[0]].split()[-1]) == pytest.approx(250e-12)
 
 
