@@ -3,6 +3,7 @@
 # cp_codes.py    charge pump currents, range, ladder and force
 # ----------------------------------------------------------------------------
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +17,10 @@ ENDS = (0.35, 1.35)
 TOLERANCE = 0.05
 FORCE_TAPS = (3, 7, 12)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# KLU on the transients alone. It gave the same pulse measures to the last
+# printed digit at tt in 18 % less CPU, but slowed the operating-point decks.
+TRAN_OPTION = "option klu"
 
 # ----------------------------------------------------------------------------
 # Deck pieces
@@ -118,7 +123,7 @@ def settle_deck(header, netlist, vdd, start_volts):
               f"vc_offn s_offn 0 pwl(0 0 8u 0 {{8u+{edge}}} {vdd})",
               f"xlf out vtune vss loop_filter", "cw_vtune vtune 0 20f",
               f".ic v(out)={start_volts} v(vtune)={start_volts} v(xlf.zero)={start_volts}",
-              ".control", "set num_threads=1", "set wr_singlescale",
+              ".control", "set num_threads=1", "set wr_singlescale", TRAN_OPTION,
               "tran 2n 16u uic", "wrdata force_settle.txt v(out)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -131,7 +136,7 @@ def hold_deck(header, netlist, vdd, start_volts):
     lines += [f"vc_hold s_hold 0 pwl(0 0 1u 0 {{1u+50p}} {vdd})",
               f"xlf out vtune vss loop_filter", "cw_vtune vtune 0 20f",
               f".ic v(out)={start_volts} v(vtune)={start_volts} v(xlf.zero)={start_volts}",
-              ".control", "set num_threads=1", "set wr_singlescale",
+              ".control", "set num_threads=1", "set wr_singlescale", TRAN_OPTION,
               "tran 20n 200u uic", "wrdata hold_settle.txt v(out)",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -171,7 +176,7 @@ def pulse_deck(header, netlist, vdd, volts):
               ".meas tran v_peak max v(out) from=21n to=31n",
               ".meas tran v_dip min v(out) from=21n to=31n",
               ".meas tran v_start find v(out) at=21n",
-              ".control", "set num_threads=1", "tran 2p 32n 0 2p", ".endc", ".end"]
+              ".control", "set num_threads=1", TRAN_OPTION, "tran 2p 32n 0 2p", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -184,13 +189,37 @@ def main():
                                                     ["cp", "loop_filter"])
     (workdir / ".spiceinit").write_text(SPICEINIT)
     vdd = row["vdd"]
+    with ThreadPoolExecutor(max_workers=spice.job_count()) as pool:
+        return figures_of_runs(pool, header, netlist, vdd, workdir)
+
+
+def figures_of_runs(pool, header, netlist, vdd, workdir):
     figures = {}
 
-    # currents per code
+    # Every deck is queued at once but settle and hold, which start from the
+    # ladder's tap and so wait for it.
     names = [f"i_{side}_c{code}_v{index}" for code in range(16) for index in range(3)
              for side in ("up", "dn")]
     names += ["supply_idle", "supply_both", "i_net_idle", "i_net_both"]
-    values, _ = spice.run(currents_deck(header, netlist, vdd), workdir, "currents", expect=names)
+    currents = pool.submit(spice.run, currents_deck(header, netlist, vdd), workdir, "currents",
+                           expect=names)
+    ladder_names = [f"tap{t}" for t in range(16)] + ["supply_hold"]
+    ladder_names += [f"force_{n}_tap{t}" for t in FORCE_TAPS for n in ("plain", "plus", "minus")]
+    ladder = pool.submit(spice.run, ladder_deck(header, netlist, vdd), workdir, "ladder",
+                         expect=ladder_names)
+    pulses = {}
+    for volts in (MID,) + ENDS:
+        tag = f"{volts * 100:.0f}"
+        pulses[tag] = pool.submit(spice.run, pulse_deck(header, netlist, vdd, volts), workdir,
+                                  f"pulse{tag}", expect=["q_cycle", "v_peak", "v_dip", "v_start"])
+    taps, _ = ladder.result()
+    settle = pool.submit(spice.run, settle_deck(header, netlist, vdd, taps["tap7"]), workdir,
+                         "settle")
+    hold = pool.submit(spice.run, hold_deck(header, netlist, vdd, taps["tap7"] - 0.2), workdir,
+                       "hold")
+
+    # currents per code
+    values, _ = currents.result()
     up = np.array([[values[f"i_up_c{c}_v{i}"] for i in range(3)] for c in range(16)])
     dn = np.array([[-values[f"i_dn_c{c}_v{i}"] for i in range(3)] for c in range(16)])
     for code in range(16):
@@ -224,52 +253,46 @@ def main():
     figures["rout_dn_kohm"] = 1e-3 / abs(slope_dn)
 
     # ladder and force
-    names = [f"tap{t}" for t in range(16)] + ["supply_hold"]
-    names += [f"force_{n}_tap{t}" for t in FORCE_TAPS for n in ("plain", "plus", "minus")]
-    values, _ = spice.run(ladder_deck(header, netlist, vdd), workdir, "ladder", expect=names)
     for tap in range(16):
-        figures[f"tap{tap}_v"] = values[f"tap{tap}"]
-    figures["hold_supply_ua"] = -values["supply_hold"] * 1e6
+        figures[f"tap{tap}_v"] = taps[f"tap{tap}"]
+    figures["hold_supply_ua"] = -taps["supply_hold"] * 1e6
     offsets, amp = [], []
     for tap in FORCE_TAPS:
         for name in ("plain", "plus", "minus"):
-            figures[f"force_{name}_tap{tap}_v"] = values[f"force_{name}_tap{tap}"]
-        offsets.append(0.5 * (values[f"force_plus_tap{tap}"] - values[f"force_minus_tap{tap}"]))
-        amp.append(values[f"force_plain_tap{tap}"] - values[f"tap{tap}"])
+            figures[f"force_{name}_tap{tap}_v"] = taps[f"force_{name}_tap{tap}"]
+        offsets.append(0.5 * (taps[f"force_plus_tap{tap}"] - taps[f"force_minus_tap{tap}"]))
+        amp.append(taps[f"force_plain_tap{tap}"] - taps[f"tap{tap}"])
         figures[f"offset_tap{tap}_v"] = offsets[-1]
     figures["offset_v"] = offsets[FORCE_TAPS.index(7)]
     figures["amp_offset_worst_mv"] = float(amp[int(np.argmax(np.abs(amp)))]) * 1e3
 
     # force settling into the filter
-    spice.run(settle_deck(header, netlist, vdd, values["tap7"]), workdir, "settle")
+    settle.result()
     time, trace = spice.read_wrdata(workdir / "force_settle.txt", ["v"])
-    plus = values["force_plus_tap7"]
-    minus = values["force_minus_tap7"]
+    plus = taps["force_plus_tap7"]
+    minus = taps["force_minus_tap7"]
     figures["force_settle_plus_us"] = pump.settling_time(
         time[time < 8e-6], trace["v"][time < 8e-6], plus, 2e-3, 0.5e-6) * 1e6
     figures["force_settle_minus_us"] = pump.settling_time(time, trace["v"], minus, 2e-3, 8e-6) * 1e6
 
     # hold from 0.2 V below the tap
-    spice.run(hold_deck(header, netlist, vdd, values["tap7"] - 0.2), workdir, "hold")
+    hold.result()
     time, trace = spice.read_wrdata(workdir / "hold_settle.txt", ["v"])
-    figures["hold_settle_us"] = pump.settling_time(time, trace["v"], values["tap7"], 2e-3, 1e-6) * 1e6
+    figures["hold_settle_us"] = pump.settling_time(time, trace["v"], taps["tap7"], 2e-3, 1e-6) * 1e6
 
     # equal up and dn pulses as in lock, at mid and at the range ends
-    for volts in (MID,) + ENDS:
-        tag = f"{volts * 100:.0f}"
-        values, _ = spice.run(pulse_deck(header, netlist, vdd, volts), workdir, f"pulse{tag}",
-                              expect=["q_cycle", "v_peak", "v_dip", "v_start"])
+    for tag, pulse in pulses.items():
+        values, _ = pulse.result()
         icp = figures["icp_code8_ma"] * 1e-3
         figures[f"lock_offset_v{tag}_ps"] = values["q_cycle"] / icp * 1e12
         figures[f"lock_ripple_v{tag}_mv"] = (values["v_peak"] - values["v_dip"]) * 1e3
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    return figures
 
 
 if __name__ == "__main__":
     try:
-        main()
+        for name, value in main().items():
+            print(f"{name} = {value:.6g}")
     except (spice.SpiceError, pump.PumpError, kit.KitError) as exc:
         print(f"cp_codes: {exc}", file=sys.stderr)
         sys.exit(1)
