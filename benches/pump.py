@@ -145,7 +145,7 @@ def lock_deck(header, netlist, top, card, osdi, codes, vlock, vdd, edges, releas
              ".control",
              f"pre_osdi {osdi}",
              "set num_threads=1", "set wr_singlescale",
-             f"option method=trap reltol={RELTOL:g}",
+             f"option method=trap reltol={RELTOL:g} klu",
              f"tran {step:.4g} {stop:.6g} 0 {MAX_STEP:.4g}",
              f"wrdata {data} v(ref) v(fb) v(xtop.cpout) v(xtop.vtune)",
              ".endc", ".end", ""]

@@ -45,7 +45,7 @@ def test_lock_deck_holds_only_the_oscillator_behavioural(tmp_path):
     assert found and all("Nosc" in line or "pre_osdi" in line for line in found)
     text = path.read_text()
     assert ".ic v(xtop.cpout)=0.83520 v(xtop.vtune)=0.83520 v(xtop.xlf.zero)=0.83520" in text
-    assert "reltol=0.0001" in text
+    assert "option method=trap reltol=0.0001 klu" in text
     # band 6, trim 8 and tap 7, least bit first
     assert "Xtop  ref clk_out fb 0 vdd vdd 0 0 0 0 vdd vdd vdd vdd 0 " in text
 
