@@ -35,6 +35,7 @@ BRIDGE_RISE = 50e-12        # dac_bridge ramp of every logic output
 LOGIC_DELAY = BRIDGE_IN + COSIM_DELAY + BRIDGE_RISE / 2
 WIRE        = 20e-15        # wire load on cpout and vtune, as in wrap_top
 FB_SHARP    = 10            # fb edges of about 350 ps, counted only
+INPUT_STEP  = 10            # V, code-model input step an iteration, above any node
 
 # Bits of the logic's input and output vectors, most significant first. The
 # outputs' digital nodes take the suffix _d and their bridged analog nodes
@@ -370,6 +371,12 @@ def write(fit, scenario, workdir, osdi=None, library=None):
             f".model ref_clock d_osc(cntl_array=[-1 1] freq_array=[{FREF:.6g} {FREF:.6g}] "
             f"duty_cycle=0.5 init_phase=0 rise_delay={BRIDGE_IN:.3g} fall_delay={BRIDGE_IN:.3g})",
             "Vcntl   ref_cntl 0 0",
+            # XSPICE limits a code model's analog input to 0.1 V of change an
+            # iteration by default, so each fb edge at the bridge took about
+            # ten extra Newton iterations. The limit is lifted above the
+            # supply. The logic bench's startup case and the model bench's
+            # cold start at tt gave the same codes, events and lock voltage.
+            f".options convabsstep={INPUT_STEP:g}",
             "Aref    ref_cntl ref_d ref_clock",
             "Afb     [fb] [fb_d] bridge_in",
             "Astim   [" + " ".join(STIMULUS) + "] stimulus",

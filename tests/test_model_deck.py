@@ -2,6 +2,7 @@
 # test_model_deck.py    model deck writer and the oscillator model
 # ----------------------------------------------------------------------------
 import json
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -97,6 +98,7 @@ def test_fixed_deck_has_no_logic(tmp_path):
                       osdi=tmp_path / "none.osdi")
     text = path.read_text()
     assert "d_cosim" not in text and "Nosc" in text and "cp_fitted" in text
+    assert "convabsstep" not in text
 
 
 # ----------------------------------------------------------------------------
@@ -171,7 +173,12 @@ def test_reference_step_moves_the_phase_error(tmp_path):
     assert jump == pytest.approx(-100e-12, abs=0.5e-12)
 
 
-def test_logic_takes_override_codes_and_wakes(tmp_path):
+@pytest.fixture(scope="module")
+def library(tmp_path_factory):
+    return deck.build_logic(tmp_path_factory.mktemp("logic"))
+
+
+def test_logic_takes_override_codes_and_wakes(tmp_path, library):
     # codes 5, 9 and 11 differ in every bit position that a swapped vector
     # would move
     word = 5 | 9 << 4 | 11 << 8
@@ -180,7 +187,6 @@ def test_logic_takes_override_codes_and_wakes(tmp_path):
         standby=[(14, 40)], vctrl=VDD * 19 / 32, phase_error=0.5e-9,
         save=["v(en_pfd)", "v(hold)", "v(div_rst)"]
         + [f"v({name}{bit})" for name in ("band", "trim", "tap") for bit in range(4)])
-    library = deck.build_logic(tmp_path / "logic")
     path = deck.write(FIT, scenario, tmp_path, library=library)
     spice.run(path.read_text(), tmp_path, "logic")
     names = [name[2:-1] for name in scenario.save]
@@ -195,6 +201,34 @@ def test_logic_takes_override_codes_and_wakes(tmp_path):
     assert codes == {"band": 5, "trim": 9, "tap": 11}
     # about pump_wait (100 cycles) between wake and the detector
     assert 0.9e-6 < enable - wake < 1.2e-6
+
+
+def iterations_a_point(log):
+    iterations = re.search(r"^Transient iterations\s*=\s*(\d+)", log, re.MULTILINE)
+    points = re.search(r"^Accepted timepoints\s*=\s*(\d+)", log, re.MULTILINE)
+    assert iterations and points, "no iteration count in the log"
+    return int(iterations.group(1)) / int(points.group(1))
+
+
+def test_fb_edges_take_no_extra_iterations(tmp_path, library):
+    # With the input step limit left at 0.1 V this run takes about 6.7
+    # iterations a time point, and about 2.3 without it.
+    scenario = deck.Scenario(name="edges", stop=deck.ref_edge(400),
+                             writes=[(8, 7, 5 | 9 << 4 | 11 << 8), (9, 0, 3)],
+                             standby=[(14, 20)], vctrl=VDD * 19 / 32, save=["v(fb)"])
+    path = deck.write(FIT, scenario, tmp_path, library=library)
+    text = path.read_text()
+    assert f".options convabsstep={deck.INPUT_STEP:g}" in text and deck.INPUT_STEP > VDD
+    _, log = spice.run(text.replace("rusage totcputime", "rusage all"), tmp_path, "edges")
+    t, columns = spice.read_wrdata(tmp_path / "edges.dat", ["fb"])
+    rises = np.count_nonzero(np.diff((columns["fb"] > VDD / 2).astype(int)) == 1)
+    assert rises > 200
+    assert iterations_a_point(log) < 3.5
+
+
+def test_iteration_count_needs_the_log():
+    with pytest.raises(AssertionError):
+        iterations_a_point("Accepted timepoints = 100\n")
 
 
 def test_logic_deck_keeps_its_step_below_the_logic_delay(tmp_path):
