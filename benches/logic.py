@@ -44,7 +44,7 @@ JUMP          = 3.2          # counts a window of the reference frequency jump
 OFFSETS_PS    = [-300, -60, -15, 0, 15, 60, 300]   # locked fb edge after the logic's reference edge
 LOCK_LOW      = 0.60         # V, lock voltage after calibration, with the
 LOCK_HIGH     = 1.00         # rule's 0.66 to 0.95 V and the count rounding
-# A finished run takes about 1.6 ms of CPU a reference cycle. The guard stops
+# A finished run takes about 0.3 ms of CPU a reference cycle. The guard stops
 # a run whose time step has collapsed; every run is bounded by its cycles.
 GUARD_BASE    = 120          # s
 GUARD_CYCLE   = 8e-3         # s a reference cycle
@@ -510,6 +510,7 @@ def run(header, netlist, vdd, workdir, log, fit_file=None, only=None):
         from model.fit import fit as fit_corner
         fit = fit_corner(workdir / "fit", header, netlist, vdd,
                          log=lambda line: log.write(line + "\n"))
+    log.write(f"fit: {spice.cpu_seconds() - cpu:.0f} s cpu\n")
     build = (deck.build_osdi(workdir), deck.build_logic(workdir / "logic"))
     middle = expected(fit)
     log.write(f"expected codes: band {middle.band} trim {middle.trim} tap {middle.tap}\n")

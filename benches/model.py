@@ -32,7 +32,7 @@ CODES_AT       = 8           # register writes of the relock run
 COLD_MARGIN    = 8192        # reference cycles past the longest calibration
 
 # Wall-time guards against a hung solver only; the runs are bounded by their
-# cycle counts and take about 80 s and 1 s.
+# cycle counts and take about 30 s and 1 s.
 COLD_TIMEOUT   = 600
 RELOCK_TIMEOUT = 120
 COSIM_FAULTS   = r"event is in the past|impossible delay|queue overflow|requested output in the past"
