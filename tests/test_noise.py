@@ -647,6 +647,24 @@ def test_transients_take_klu_and_noise_decks_do_not():
                                                    if line.startswith("tran "))
     assert "klu" not in held.lower()
     assert held.count("\nnoise v(outp,outn) vhp ") == 4
+    assert held.index("option noopiter") < held.index("\nnoise ")
+
+
+def test_tap_sensitivity_runs_take_klu(monkeypatch):
+    bench = noise_bench()
+    seen = {}
+
+    def short_run(runs, name, extra, nodes):
+        seen[name] = list(extra)
+        return {"freq": 3.2e9, **{node: 0.9 for node in nodes}}
+
+    monkeypatch.setattr(bench.model_fit, "short_run", short_run)
+    monkeypatch.setattr(bench.model_fit, "tap_fit", lambda short: ((1.0, 2.0, 3.0), short))
+    bench.tap_weights(None)
+    assert set(seen) == {"base", "f1", "f2", "f3"}
+    for name, extra in seen.items():
+        assert extra[-1] == ".option klu"
+        assert sum(line.startswith("Ishift") for line in extra) == (name != "base")
 
 
 def held_raws(folder, prefix, flicker=CASES / "noise_pump_small.txt"):
