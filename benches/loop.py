@@ -494,9 +494,9 @@ def settle_deck(header, netlist, top, card, osdi, codes, vdd, edges, release, st
     # At the default reltol the step control takes 0.5 ns steps through the
     # drivers' edges and times fb by up to 0.3 ns; at 1e-4 the fb driver's
     # delay holds within 3 ps from cycle to cycle.
-    # This run keeps the default solver. KLU saved about 30 % of its CPU at
-    # tt but took other time points, which moved the settle error by 0.2 ps
-    # and the step difference by 0.3 points.
+    # This run keeps the default solver. With KLU the tt run took other time
+    # points, which moved the settle error by 0.2 ps and the step difference
+    # by 0.3 points.
     step = 1 / (STEPS * F_TARGET)
     lines = ["* WRAP settling run, transistor detector, pump, filter and bias with the "
              "fitted oscillator",
