@@ -176,6 +176,7 @@ def test_deck_holds_the_clocked_flop_apart(tmp_path):
     assert "vgroup0_supply vdd vdd_group0 0" in lines
     assert "xfb l_ref_pfd l_fb vdd_bench 0 drive" in lines
     assert "tran 10p 3e-08 0 50p" in lines
+    assert lines.index(".option klu") < lines.index(".control")
     assert [index for index, _ in probed] == [2, 5]
     assert columns == ["logic", "group0", "gclk", "fb", "q2", "q5", "group0_q"]
     assert list(groups.values()) == [1]

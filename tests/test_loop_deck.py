@@ -57,6 +57,7 @@ def test_transistor_deck_holds_no_behavioural_block(tmp_path):
     assert "xtop" in instances(deck)
     top = instances(tmp_path / "circuits" / "wrap_top.sp")
     assert {"xvco", "xcoil", "xbuf", "xdiv", "xpfd", "xcp", "xlf", "xbias"} <= top
+    assert ".option klu" in deck.read_text().splitlines()
 
 
 def test_pump_data_goes_to_its_own_file(tmp_path):
@@ -153,6 +154,8 @@ def test_settling_deck_holds_only_the_oscillator_behavioural(tmp_path):
     text = deck.read_text()
     assert ".ic v(xtop.cpout)=0.84375 v(xtop.vtune)=0.84375 v(xtop.xlf.zero)=0.84375" in text
     assert "reltol=0.0001" in text
+    # KLU moved the settling run's figures, so this deck keeps the default solver
+    assert "klu" not in text.lower()
     lines = text.splitlines()
     saved = next(index for index, line in enumerate(lines) if line.startswith("save "))
     written = next(index for index, line in enumerate(lines) if line.startswith("wrdata "))
