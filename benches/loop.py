@@ -496,7 +496,8 @@ def settle_deck(header, netlist, top, card, osdi, codes, vdd, edges, release, st
     # delay holds within 3 ps from cycle to cycle.
     # This run keeps the default solver. With KLU the tt run took other time
     # points, which moved the settle error by 0.2 ps and the step difference
-    # by 0.3 points.
+    # by 0.3 points. A print step of 6.26 ps in place of 6.25 ps on the
+    # default solver moves the phase errors as much (0.35 ps rms).
     step = 1 / (STEPS * F_TARGET)
     lines = ["* WRAP settling run, transistor detector, pump, filter and bias with the "
              "fitted oscillator",
