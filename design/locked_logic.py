@@ -247,7 +247,7 @@ def deck(header, library, data, vdd, cells, pins, moving, held, pin_order, cell_
     columns += ["gclk", "fb"] + [f"q{index}" for index, _ in probed]
     columns += [f"group{number}_q" for number in range(len(groups))]
     # KLU gave the tt deck's currents to within 1e-8 of the default solver,
-    # at 385 s of CPU against about 990 s.
+    # and the logic part took 475 s of CPU in place of 1023 s.
     lines += ["", ".option klu", ".control", "set num_threads=1", "set wr_singlescale",
               "save " + " ".join(f"{name}#branch" for name in currents) + " " + " ".join(nodes),
               f"tran 10p {stop:g} 0 50p",
