@@ -296,8 +296,8 @@ def loop_deck(header, includes, model, osdi, band, vlock, vdd, ref_edge, release
         if "vco" not in model else []
     lines += [".ic " + " ".join([f"v(xtop.cpout)={vlock:.5f}", f"v(xtop.vtune)={vlock:.5f}",
                                  f"v(xtop.xlf.zero)={vlock:.5f}"] + kick)]
-    # KLU gave the ten-cycle tt deck's figures to within 1e-9 of the default
-    # solver.
+    # KLU gave the ten-cycle decks' figures at tt and ss_hot to within 1e-7
+    # of the default solver.
     control = [".option klu", ".control"]
     if "vco" in model:
         control.append(f"pre_osdi {osdi}")
