@@ -231,6 +231,9 @@ def tuning_deck(header, netlist, circuits, band, vtune, vdd):
               "Cw_ivco ivco 0 20f", "Cw_icp icp 0 20f", "Cw_ibuf ibuf 0 20f",
               "Cw_f1 f1 0 20f", "Cw_f2 f2 0 20f", "Cw_f3 f3 0 20f", "Cw_t1 t1 0 20f",
               f".ic v(outp)={vdd + 0.05:.4f} v(outn)={vdd - 0.05:.4f}",
+              # KLU gave the same three measures to all printed digits as the
+              # default solver on the tt deck of band 6, at 18 % less CPU.
+              ".option klu",
               ".control", "set num_threads=1", "option method=trap",
               f"tran {1 / (STEPS * F_TARGET):.4g} 18n 0 {1 / (STEPS * F_TARGET):.4g}",
               "let vd = v(outp) - v(outn)",
@@ -293,7 +296,9 @@ def loop_deck(header, includes, model, osdi, band, vlock, vdd, ref_edge, release
         if "vco" not in model else []
     lines += [".ic " + " ".join([f"v(xtop.cpout)={vlock:.5f}", f"v(xtop.vtune)={vlock:.5f}",
                                  f"v(xtop.xlf.zero)={vlock:.5f}"] + kick)]
-    control = [".control"]
+    # KLU gave the ten-cycle decks' figures at tt and ss_hot to within 1e-7
+    # of the default solver.
+    control = [".option klu", ".control"]
     if "vco" in model:
         control.append(f"pre_osdi {osdi}")
     control += ["set num_threads=1", "set wr_singlescale", "option method=trap",
@@ -489,6 +494,10 @@ def settle_deck(header, netlist, top, card, osdi, codes, vdd, edges, release, st
     # At the default reltol the step control takes 0.5 ns steps through the
     # drivers' edges and times fb by up to 0.3 ns; at 1e-4 the fb driver's
     # delay holds within 3 ps from cycle to cycle.
+    # This run keeps the default solver. With KLU the tt run took other time
+    # points, which moved the settle error by 0.2 ps and the step difference
+    # by 0.3 points. A print step of 6.26 ps in place of 6.25 ps on the
+    # default solver moves the phase errors as much (0.35 ps rms).
     step = 1 / (STEPS * F_TARGET)
     lines = ["* WRAP settling run, transistor detector, pump, filter and bias with the "
              "fitted oscillator",
