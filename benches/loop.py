@@ -494,10 +494,11 @@ def settle_deck(header, netlist, top, card, osdi, codes, vdd, edges, release, st
     # At the default reltol the step control takes 0.5 ns steps through the
     # drivers' edges and times fb by up to 0.3 ns; at 1e-4 the fb driver's
     # delay holds within 3 ps from cycle to cycle.
-    # This run keeps the default solver. With KLU the tt run took other time
-    # points, which moved the settle error by 0.2 ps and the step difference
-    # by 0.3 points. A print step of 6.26 ps in place of 6.25 ps on the
-    # default solver moves the phase errors as much (0.35 ps rms).
+    # KLU takes other time points than the default solver and moved the tt
+    # run's settle error from 3.95 to 3.74 ps and its step difference from
+    # 2.27 to 2.61 %. A print step of 6.26 ps in place of 6.25 ps on the
+    # default solver moves the phase errors as much (0.35 ps rms), so that is
+    # the run's own step noise, and KLU saves about a quarter of its CPU.
     step = 1 / (STEPS * F_TARGET)
     lines = ["* WRAP settling run, transistor detector, pump, filter and bias with the "
              "fitted oscillator",
@@ -520,6 +521,7 @@ def settle_deck(header, netlist, top, card, osdi, codes, vdd, edges, release, st
                       + ["0 0 0 0 vdd vdd vdd en_pfd vdd 0 vdd 0 wrap_top_settle"]),
              ".ic " + " ".join(f"v(xtop.{node})={preset:.5f}" for node in ("cpout", "vtune",
                                                                            "xlf.zero")),
+             ".option klu",
              ".control",
              f"pre_osdi {osdi}",
              "set num_threads=1", "set wr_singlescale",

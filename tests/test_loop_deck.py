@@ -154,8 +154,7 @@ def test_settling_deck_holds_only_the_oscillator_behavioural(tmp_path):
     text = deck.read_text()
     assert ".ic v(xtop.cpout)=0.84375 v(xtop.vtune)=0.84375 v(xtop.xlf.zero)=0.84375" in text
     assert "reltol=0.0001" in text
-    # KLU moved the settling run's figures, so this deck keeps the default solver
-    assert "klu" not in text.lower()
+    assert ".option klu" in text.splitlines()
     lines = text.splitlines()
     saved = next(index for index, line in enumerate(lines) if line.startswith("save "))
     written = next(index for index, line in enumerate(lines) if line.startswith("wrdata "))
