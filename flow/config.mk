@@ -34,6 +34,7 @@ export PLACE_DENSITY         = 0.60
 export TNS_END_PERCENT       = 100
 export HOLD_SLACK_MARGIN     = 0.1
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/corners.tcl
+export FASTROUTE_TCL         = $(FLOW_DIR)/fastroute.tcl
 
 # One free site each side of every cell. Pin access then sees no abutting
 # neighbours and takes half the CPU time, and the router starts from fewer
