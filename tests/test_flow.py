@@ -82,6 +82,14 @@ def test_figures_add_every_violation(tmp_path):
                       "setup_slack_ns": -8.0859, "hold_slack_ns": 0.1884}
 
 
+def test_every_flow_script_that_shapes_the_netlist_is_a_source():
+    # corners.tcl only reports, so a change to it needs no new routed netlist
+    named = set(re.findall(r"\$\(FLOW_DIR\)/(\w[\w.]*)", wrap_flow.CONFIG.read_text()))
+    sources = {path.name for path in wrap_flow.SOURCES}
+    assert "fastroute.tcl" in named
+    assert named - sources == {"corners.tcl"}
+
+
 # ----------------------------------------------------------------------------
 # Worst over both corners, in both orders
 # ----------------------------------------------------------------------------
