@@ -5,8 +5,8 @@
 # which the global router does not count. Derating met1 and met2 harder than
 # the 0.2 of the sky130hd platform moves longer runs to met3 and met4, and the
 # detailed router starts from fewer met1 crossings at the pins.
-set_global_routing_layer_adjustment met1      0.5
-set_global_routing_layer_adjustment met2      0.4
+set_global_routing_layer_adjustment met1      0.6
+set_global_routing_layer_adjustment met2      0.45
 set_global_routing_layer_adjustment met3-met5 0.2
 
 set_routing_layers -clock  met3-met5
