@@ -936,3 +936,17 @@ Figures are CPU seconds from each bench's own clock (design/bench_clock.py) in `
 :Cause: `make loop`, `make model-fit`, `make wake` and `make vco-design` built their netlist from circuits/, so vco_core ran without its extraction, and `make loop` at tt chose band 9 where the sign-off run chose band 6.
 :Fix: Targets at a named corner run the sign-off bench through `signoff sim` on signoff/wrap.toml, and the others extract the drawn core first and simulate build/extracted/vco_core.spice through kit.setup(core=...). Each target prints which. tests/test_make_targets.py holds this. `make model-fit CORNER=tt` now puts 3.2 GHz in band 6 at 0.835 V.
 :Run: `make model-fit CORNER=tt` once, and `make -n` of the other targets.
+
+20.4 Detailed routing of the logic
+----------------------------------
+
+:Cause: Detailed routing took 1040 of the flow's 1273 s of CPU. It started from 2522 violations, most of them met1 shorts and spacing between signal nets on the middle tracks of a row where the cell pins are reached, and needed a 443 s final pass for its last 6. The platform derates every layer by only 0.2 in global routing, which does not count the met1 and met2 tracks that pin access takes, so global routing saw met1 at 47 % and met3 at 4 % use.
+:Fix: flow/fastroute.tcl derates met1 by 0.6 and met2 by 0.45, so global routing moves longer runs to met3 and met4. Detailed routing starts from 1255 violations and is clean after four iterations. The flow takes 741 s of CPU and 7.1 minutes, with 0.685 ns of setup slack at the slow corner, 0.197 ns of hold slack at the fast corner and 5081 cells, and standby current at tt is 23.867 uA (was 23.8674).
+:Run: the flow bench at 0.5/0.4 and 0.6/0.45 on two threads, global and detailed routing alone from the clock-tree result at three settings, and the standby bench at tt with each netlist.
+
+20.5 Newton iterations at every fb edge of the model decks
+----------------------------------------------------------
+
+:Cause: The logic cases and the model bench's cold start and relock took about nine Newton iterations a time point. ngspice lets a code model's analog input move by at most 0.1 V an iteration, so each fb edge into the logic's adc_bridge took about ten more, and each iteration evaluates the fitted pump's B-sources again.
+:Fix: model/deck.py sets convabsstep above any node voltage in the decks that hold the logic. The logic cases take 157 s of CPU in place of 447 s and the model bench's runs after its fit 38 s in place of 89 s, with the same 319 checks and the same model figures at tt, ss_hot and ff_cold. A test holds the iterations per time point below 3.5.
+:Run: the logic bench and the model bench at tt, and the model bench's runs after the fit at ss_hot and ff_cold.

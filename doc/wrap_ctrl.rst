@@ -369,7 +369,7 @@ The constraints are listed in the following table.
 
 The bench flow prints violations, the sum of the router's last DRC count, the nets that break the antenna rule at its last check, and the final max slew, capacitance and fanout violations. It also prints setup_slack_ns and hold_slack_ns, each the worst path over both corners on the flow's extracted parasitics, and power_mw. power_mw comes from openroad's report_power on the routed netlist with the platform's typical view (tt, 1.80 V, 25 C) and the same parasitics, with both clocks at 100 MHz, the gate open and every other input toggling 0.1 times a cycle, OpenSTA's default activity, which OpenSTA propagates through the logic. Every figure fails if its report or line is missing or unreadable, and tests/test_flow.py holds the readers to report excerpts in tests/cases/.
 
-The results of one run of the bench (``signoff sim signoff/wrap.toml flow --corner tt`` at commit bd7bb2c, two cores on a loaded machine) are listed in the following table.
+The results of one run of the bench (``signoff sim signoff/wrap.toml flow`` on the flow settings of commit b4c4c9c, two cores on a loaded machine, which wrote the committed routed netlist) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -382,24 +382,24 @@ The results of one run of the bench (``signoff sim signoff/wrap.toml flow --corn
      - 0
      - 0
    * - setup_slack_ns
-     - 0.747 (slow), 4.472 at fast
+     - 0.685 (slow), 4.512 at fast
      - at least 0
    * - hold_slack_ns
-     - 0.194 (fast), 0.420 at slow
+     - 0.197 (fast), 0.655 at slow
      - at least 0
    * - power_mw
-     - 7.30
+     - 5.95
      -
-   * - Flip-flops, clock gate, repair buffers
-     - 580, 1, 271
+   * - Cells, flip-flops, clock gate
+     - 5081, 580, 1
      -
-   * - Core
-     - 109,307 um2, 46 % used by cells (50,451 um2)
+   * - Design area
+     - 49,225 um2, 46 % of the core
      -
-   * - Wall time
-     - 17.5 minutes
+   * - CPU and wall time
+     - 741 s, 7.1 minutes
      -
 
 The worst setup path at the slow corner runs inside the neighbour decision, from the registered branch flag both_slow through the operand multiplexer and one adder to the zero and sign test that sets over. An earlier run (commit 3aee777) did all of the sequencer's arithmetic in one cycle and missed setup at the slow corner by 8.086 ns, with 1608 repair buffers and 7.4 minutes of repair. The sequencer now reads registers alone in every decision, with about one adder or comparison between flip-flops (section 1). This costs 109 flip-flops and adds a few cycles to the calibration, which runs for about 36,000 cycles (section 4). It removed most of the repair buffers, so the cell area is smaller than before.
 
-The power figure is a bound from the default activity, because the register port and most of the datapath are idle while locked. With every input other than the clocks held, the netlist of commit 3aee777 gave 3.8 mW, the clock tree and the flip-flops' clock pins alone. That figure was not taken again for the present netlist. The loop bench's locked power does not include the logic yet.
+The power figure is a bound from the default activity, because the register port and most of the datapath are idle while locked. With every input other than the clocks held, the netlist of commit 3aee777 gave 3.8 mW, the clock tree and the flip-flops' clock pins alone. That figure was not taken again for the present netlist. The loop bench's locked power adds the routed netlist's own supply current in lock, simulated on the kit's cells.
