@@ -223,13 +223,13 @@ def band_bits(band):
     return [(band >> bit) & 1 for bit in range(4)]
 
 
-def _preamble(setup, title):
+def _preamble(setup, title, options=""):
     # The default reltol let one transient of a cap_var_lvt draft core stop
     # with a time step too small, so every deck runs at 1e-4.
     return [f"* {title}",
             f".include {setup.header}",
             f".include {setup.netlist}",
-            ".options method=trap reltol=1e-4"]
+            f".options method=trap reltol=1e-4{' ' + options if options else ''}"]
 
 
 def _core(setup, band, vtune, iref=None, biased=False):
@@ -292,9 +292,21 @@ def _control(body):
     return [".control", "set num_threads=1", "set wr_singlescale"] + body + [".endc", ".end", ""]
 
 
+# At -40 C plain Newton fails at every point of the DC sweeps, and each point
+# falls back to gmin stepping. noopiter drops the second Newton attempt that
+# the fallback would make first, which took a third off the CPU of the ff_cold
+# pair sweeps with the same values to the last printed digit.
+DC_OPTIONS = "noopiter"
+
+# KLU gave the same drive capacitance as the default solver to 1e-10 at
+# ff_cold, for 11 % less CPU. It stays off the AC and ramp decks, where it
+# saved nothing.
+TRAN_OPTIONS = "klu"
+
+
 def deck_tail(setup):
     start, stop, step = IREF_SWEEP
-    lines = _preamble(setup, "vco_design tail current against iref")
+    lines = _preamble(setup, "vco_design tail current against iref", DC_OPTIONS)
     lines += _core(setup, 0, VTUNE_MID * setup.vdd)
     lines += ["Vct ct 0 {vdd}", "Xcoil outp outn ct coil_pi"]
     lines += _control([f"dc Iref {start:.6g} {stop:.6g} {step:.6g}",
@@ -303,22 +315,25 @@ def deck_tail(setup):
     return "\n".join(lines)
 
 
-def deck_pair(setup, vcm):
+PAIR_PARTS = ("law", "plus", "minus")
+
+
+def deck_pair(setup, vcm, part):
+    """One of the pair's three sweeps, run as separate decks side by side."""
     start, stop, step = IREF_SWEEP
-    lines = _preamble(setup, "vco_design pair current law")
+    control = {"law": 0, "plus": SLOPE_STEP, "minus": -SLOPE_STEP}[part]
+    lines = _preamble(setup, f"vco_design pair current law, {part}", DC_OPTIONS)
     lines += _core(setup, 0, VTUNE_MID * setup.vdd)
-    lines += ["Vctl ctl 0 0",
+    lines += [f"Vctl ctl 0 {control:.6g}",
               f"Bp outp 0 V = {vcm:.6g} + v(ctl)/2",
               f"Bn outn 0 V = {vcm:.6g} - v(ctl)/2"]
-    body = [f"dc Vctl {-SWEEP_V:.6g} {SWEEP_V:.6g} 0.01",
-            "let id = (i(bn) - i(bp))/2",
-            "wrdata pair_law.dat id"]
-    for sign, name in ((1, "plus"), (-1, "minus")):
-        body += [f"alter vctl dc = {sign * SLOPE_STEP:.6g}",
-                 f"dc Iref {start:.6g} {stop:.6g} {step:.6g}",
-                 "let id = (i(bn) - i(bp))/2",
-                 f"wrdata pair_{name}.dat id"]
-    lines += _control(body)
+    if part == "law":
+        sweep = f"dc Vctl {-SWEEP_V:.6g} {SWEEP_V:.6g} 0.01"
+    else:
+        sweep = f"dc Iref {start:.6g} {stop:.6g} {step:.6g}"
+    lines += _control([sweep,
+                       "let id = (i(bn) - i(bp))/2",
+                       f"wrdata pair_{part}.dat id"])
     return "\n".join(lines)
 
 
@@ -346,30 +361,51 @@ def ramp_legs():
 
 def deck_core(setup, band, vtune, vcm, tag, ramp=True):
     """Small-signal admittance at the operating point, then the ramp if asked."""
+    return deck_band(setup, band, [(vtune, tag, ramp)], vcm)
+
+
+def deck_band(setup, band, points, vcm):
+    """deck_core for every (vtune, tag, ramp) of one band in one deck.
+
+    Loading the kit's devices costs more than an AC sweep, so the tuning
+    points of a band share one deck and step vtune with alter. Every analysis
+    still starts from its own operating point.
+    """
     leg = RAMP_LEG
     times = [0, leg, 3 * leg, 5 * leg]
     levels = [0, SWEEP_V, -SWEEP_V, SWEEP_V]
     pwl_p = " ".join(f"{t:.6g} {vcm + x / 2:.6g}" for t, x in zip(times, levels))
     pwl_n = " ".join(f"{t:.6g} {vcm - x / 2:.6g}" for t, x in zip(times, levels))
-    lines = _preamble(setup, f"vco_design core admittance{' and ramp' if ramp else ''}, {tag}")
-    lines += _core(setup, band, vtune)
+    tags = ", ".join(tag for _, tag, _ in points)
+    ramps = any(ramp for _, _, ramp in points)
+    lines = _preamble(setup, f"vco_design core admittance{' and ramp' if ramps else ''}, {tags}")
+    lines += _core(setup, band, points[0][0])
     lines += [f"Vp outp 0 dc {vcm:.6g} ac 0.5 pwl({pwl_p})",
               f"Vn outn 0 dc {vcm:.6g} ac 0.5 180 pwl({pwl_n})"]
-    body = [f"ac lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}",
-            "let y = (i(vn) - i(vp))/2",
-            "let yr = real(y)", "let yi = imag(y)",
-            f"wrdata core_{tag}.dat yr yi"]
-    if ramp:
-        body += [f"tran {RAMP_STEP:.6g} {5 * leg:.6g} 0 {RAMP_STEP:.6g}",
-                 "let vd = v(outp) - v(outn)",
-                 "let id = (i(vn) - i(vp))/2",
-                 f"wrdata ramp_{tag}.dat vd id"]
+    body = []
+    for index, (vtune, tag, ramp) in enumerate(points):
+        if index:
+            body.append(f"alter vtune dc = {vtune:.6g}")
+        body += [f"ac lin {AC_POINTS} {AC_START:.6g} {AC_STOP:.6g}",
+                 "let y = (i(vn) - i(vp))/2",
+                 "let yr = real(y)", "let yi = imag(y)",
+                 f"wrdata core_{tag}.dat yr yi"]
+        if ramp:
+            body += [f"tran {RAMP_STEP:.6g} {5 * leg:.6g} 0 {RAMP_STEP:.6g}",
+                     "let vd = v(outp) - v(outn)",
+                     "let id = (i(vn) - i(vp))/2",
+                     f"wrdata ramp_{tag}.dat vd id"]
     lines += _control(body)
     return "\n".join(lines)
 
 
 def deck_drive(setup, band, vtune, amplitude, freq, tag):
-    """The core and coil driven across the tank at the averaged point.
+    """The core and coil driven across the tank at the averaged point."""
+    return deck_drives(setup, [(band, vtune, amplitude, freq, tag)])
+
+
+def deck_drives(setup, drives):
+    """deck_drive for every (band, vtune, amplitude, freq, tag), one after another.
 
     The drive is a floating differential sinusoid, so the outputs' common mode
     stays free on the coil's centre tap and moves at twice the frequency as it
@@ -381,18 +417,33 @@ def deck_drive(setup, band, vtune, amplitude, freq, tag):
     Trap integration reads the capacitance slightly high at a long step. A
     3 ps step moved C1d of band 0 at ss_hot up by 0.5 fF against 0.2 fF at
     2 ps (both from 1 ps), so the step stays at 2 ps.
+
+    The drives share one deck to load the kit's devices once. Every drive
+    after the first sets the band bits, vtune and the sinusoid with alter,
+    and its transient starts from its own operating point.
     """
-    lines = _preamble(setup, f"vco_design drive at the averaged point, {tag}")
+    band, vtune, amplitude, freq, _ = drives[0]
+    tags = ", ".join(tag for *_, tag in drives)
+    lines = _preamble(setup, f"vco_design drive at the averaged point, {tags}", TRAN_OPTIONS)
     lines += _core(setup, band, vtune)
     lines += ["Vct ct 0 {vdd}", "Xcoil cp cn ct coil_pi",
               "Vsp outp cp 0", "Vsn outn cn 0",
-              f"Vdrive outp outn sin(0 {amplitude:.6g} {freq:.6g})"]
-    lines += _control([f"tran {DRIVE_STEP:.6g} {DRIVE_STOP:.6g} {DRIVE_STOP - DRIVE_KEEP:.6g} "
-                       f"{DRIVE_STEP:.6g}",
-                       "let vd = v(outp) - v(outn)",
-                       "let id = -i(vdrive)",
-                       "let ic = (i(vsp) - i(vsn))/2",
-                       f"wrdata drive_{tag}.dat vd id ic"])
+              f"Vdrive outp outn sin(0 {amplitude:.6g} {freq:.6g})",
+              ".save v(outp) v(outn) i(vdrive) i(vsp) i(vsn)"]
+    body = []
+    for index, (band, vtune, amplitude, freq, tag) in enumerate(drives):
+        if index:
+            body += [f"alter vb{bit} dc = {setup.vdd * level:.6g}"
+                     for bit, level in enumerate(band_bits(band))]
+            body += [f"alter vtune dc = {vtune:.6g}",
+                     f"alter @vdrive[sin] = [ 0 {amplitude:.6g} {freq:.6g} ]"]
+        body += [f"tran {DRIVE_STEP:.6g} {DRIVE_STOP:.6g} {DRIVE_STOP - DRIVE_KEEP:.6g} "
+                 f"{DRIVE_STEP:.6g}",
+                 "let vd = v(outp) - v(outn)",
+                 "let id = -i(vdrive)",
+                 "let ic = (i(vsp) - i(vsn))/2",
+                 f"wrdata drive_{tag}.dat vd id ic"]
+    lines += _control(body)
     return "\n".join(lines)
 
 
@@ -402,7 +453,8 @@ def deck_transient(setup, band, vtune, vcm, tag, stop=TRAN_STOP):
     # A short current pulse starts the oscillation. An .ic across the coil
     # would set a large inductor current at the operating point instead.
     lines += ["Vct ct 0 {vdd}", "Xcoil outp outn ct coil_pi",
-              f"Ikick outn outp pulse(0 {KICK:.6g} 0 20p 20p 100p 1)"]
+              f"Ikick outn outp pulse(0 {KICK:.6g} 0 20p 20p 100p 1)",
+              ".save v(outp) v(outn) i(vct)"]
     lines += _control([f"tran {TRAN_STEP:.6g} {stop:.6g} {stop - TRAN_KEEP:.6g} {TRAN_STEP:.6g}",
                        "let vd = v(outp) - v(outn)",
                        "let tail = -i(vct)",
@@ -543,7 +595,7 @@ def analyse(setup, with_transients=True):
     inductance, coil_cap = tank.fit_coil(coil_freq, coil_y)
 
     # pair law and slope against tail
-    _run(setup, deck_pair(setup, vcm), "pair")
+    _parallel(setup, [(deck_pair(setup, vcm, part), f"pair_{part}") for part in PAIR_PARTS])
     law_v, law = _read(setup, "pair_law.dat", ["id"])
     law_v, law_i = tank.check_curve(law_v, law["id"], "pair current law", min_points=50)
     slope_nominal = tank.slope_at_origin(law_v, law_i)
@@ -554,9 +606,10 @@ def analyse(setup, with_transients=True):
 
     # core admittance, and the capacitance law where a transient follows
     chosen = cases(setup)
-    _parallel(setup, [(deck_core(setup, c.band, c.vtune, vcm, tag_of(c.band, c.vtune),
-                                 ramp=c.transient),
-                       f"core_{tag_of(c.band, c.vtune)}") for c in chosen])
+    _parallel(setup, [(deck_band(setup, band,
+                                 [(c.vtune, tag_of(c.band, c.vtune), c.transient)
+                                  for c in chosen if c.band == band], vcm),
+                       f"core_b{band:02d}") for band in range(BANDS)])
 
     def coil_at(freq):
         near = np.abs(coil_freq - freq) <= COIL_SPAN * freq
@@ -602,9 +655,11 @@ def analyse(setup, with_transients=True):
     # the first-harmonic capacitance of a drive that leaves it free.
     driven = [c for c in chosen if c.transient and c.amp_model > 0]
     for step in range(DRIVE_PASSES):
-        _parallel(setup, [(deck_drive(setup, c.band, c.vtune, c.amp_model, c.f_average,
-                                      tag_of(c.band, c.vtune) + f"_d{step}"),
-                           f"drive_{tag_of(c.band, c.vtune)}_d{step}") for c in driven])
+        groups = [driven[first::setup.jobs] for first in range(setup.jobs)]
+        _parallel(setup, [(deck_drives(setup, [(c.band, c.vtune, c.amp_model, c.f_average,
+                                                tag_of(c.band, c.vtune) + f"_d{step}")
+                                               for c in group]),
+                           f"drive_d{step}_{index}") for index, group in enumerate(groups) if group])
         for case in driven:
             tag = tag_of(case.band, case.vtune)
             t, wave = _read(setup, f"drive_{tag}_d{step}.dat", ["vd", "id", "ic"])

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_vco_design.py    tank model, averaging and waveform measurement
 # ----------------------------------------------------------------------------
+import re
 from pathlib import Path
 
 import numpy as np
@@ -599,6 +600,97 @@ def test_only_transient_cases_run_the_ramp(monkeypatch):
     with pytest.raises(Stop):
         design.analyse(dummy_setup())
     chosen = design.cases(dummy_setup())
-    ramps = {name for name, deck in decks.items() if "wrdata ramp_" in deck}
-    assert len(decks) == len(chosen)
-    assert ramps == {f"core_{design.tag_of(c.band, c.vtune)}" for c in chosen if c.transient}
+    text = "\n".join(decks.values())
+    tags = [design.tag_of(c.band, c.vtune) for c in chosen]
+    assert len(decks) == design.BANDS
+    assert sorted(re.findall(r"wrdata core_(\S+)\.dat", text)) == sorted(tags)
+    assert sorted(re.findall(r"wrdata ramp_(\S+)\.dat", text)) == sorted(
+        design.tag_of(c.band, c.vtune) for c in chosen if c.transient)
+
+
+def band_sections(deck):
+    """(vtune, tag, ramp) of every analysis of a band deck, in run order."""
+    vtune = float(re.search(r"^Vtune vtune 0 (\S+)$", deck, re.MULTILINE).group(1))
+    found = []
+    for line in deck.splitlines():
+        if line.startswith("alter vtune dc = "):
+            vtune = float(line.split("=")[1])
+        elif line.startswith("wrdata core_"):
+            found.append([vtune, line.split()[1][5:-4], False])
+        elif line.startswith("wrdata ramp_"):
+            assert found and found[-1][1] == line.split()[1][5:-4]
+            found[-1][2] = True
+    return [tuple(item) for item in found]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_deck_sets_vtune_before_each_analysis(order):
+    points = [(0.35, "low", False), (0.846, "mid", True), (1.35, "high", False)][::order]
+    deck = design.deck_band(dummy_setup(), 3, points, 1.8)
+    assert band_sections(deck) == points
+    assert deck.count("\nac lin ") == 3 and deck.count("\ntran ") == 1
+    assert "Vb0 b0 0 {vdd}" in deck and "Vb1 b1 0 {vdd}" in deck and "Vb2 b2 0 0" in deck
+
+
+def test_single_core_deck_is_a_band_deck_of_one_point():
+    assert (design.deck_core(dummy_setup(), 2, 0.6, 1.8, "x", ramp=False)
+            == design.deck_band(dummy_setup(), 2, [(0.6, "x", False)], 1.8))
+
+
+def drive_sections(deck):
+    """(band, vtune, amplitude, freq, tag) of every drive of a deck, in run order."""
+    bits = {bit: float(re.search(rf"^Vb{bit} b{bit} 0 (\S+)$", deck, re.MULTILINE)
+                       .group(1).replace("{vdd}", "1.8")) for bit in range(4)}
+    vtune = float(re.search(r"^Vtune vtune 0 (\S+)$", deck, re.MULTILINE).group(1))
+    amplitude, freq = map(float, re.search(r"^Vdrive outp outn sin\(0 (\S+) (\S+)\)$",
+                                           deck, re.MULTILINE).groups())
+    found = []
+    for line in deck.split(".control")[1].splitlines():
+        if line.startswith("alter vb"):
+            bits[int(line[8])] = float(line.split("=")[1])
+        elif line.startswith("alter vtune dc = "):
+            vtune = float(line.split("=")[1])
+        elif line.startswith("alter @vdrive[sin] = "):
+            _, amplitude, freq = map(float, line.split("[")[2].split("]")[0].split())
+        elif line.startswith("wrdata drive_"):
+            band = sum(1 << bit for bit, level in bits.items() if level > 0.9)
+            found.append((band, vtune, amplitude, freq, line.split()[1][6:-4]))
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drive_deck_sets_every_drive(order):
+    drives = [(5, 0.846, 1.2, 3.3e9, "first"), (10, 0.35, 0.9, 3.1e9, "second"),
+              (0, 1.35, 1.5, 3.6e9, "third")][::order]
+    deck = design.deck_drives(dummy_setup(), drives)
+    assert drive_sections(deck) == drives
+    assert deck.count("\ntran ") == 3
+
+
+def test_pair_parts_sweep_their_own_source():
+    decks = {part: design.deck_pair(dummy_setup(), 1.7, part) for part in design.PAIR_PARTS}
+    assert "\ndc Vctl -2.6 2.6 0.01\n" in decks["law"]
+    assert "Vctl ctl 0 0.01" in decks["plus"] and "Vctl ctl 0 -0.01" in decks["minus"]
+    for part, deck in decks.items():
+        assert f"wrdata pair_{part}.dat id" in deck
+        assert deck.count("wrdata ") == 1
+    assert "\ndc Iref " in decks["plus"] and "\ndc Iref " in decks["minus"]
+
+
+def test_klu_only_on_the_drive():
+    setup = dummy_setup()
+    option = re.compile(r"^\.options .*\bklu\b", re.MULTILINE)
+    assert option.search(design.deck_drive(setup, 0, 0.846, 1.2, 3.3e9, "x"))
+    for deck in (design.deck_transient(setup, 0, 0.846, 1.8, "x"),
+                 design.deck_core(setup, 0, 0.846, 1.8, "x"), design.deck_coil(setup),
+                 design.deck_tail(setup), design.deck_pair(setup, 1.7, "law")):
+        assert not option.search(deck)
+
+
+def test_transient_decks_save_what_they_write():
+    # every vector that the control section reads
+    for deck in (design.deck_transient(dummy_setup(), 0, 0.846, 1.8, "x"),
+                 design.deck_drive(dummy_setup(), 0, 0.846, 1.2, 3.3e9, "x")):
+        saved = set(re.search(r"^\.save (.*)$", deck, re.MULTILINE).group(1).split())
+        used = set(re.findall(r"[vi]\(\w+\)", deck.split(".control")[1]))
+        assert used <= saved
