@@ -292,11 +292,11 @@ def _control(body):
     return [".control", "set num_threads=1", "set wr_singlescale"] + body + [".endc", ".end", ""]
 
 
-# At -40 C plain Newton fails at every point of the DC sweeps, and each point
-# falls back to gmin stepping. noopiter drops the second Newton attempt that
-# the fallback would make first, which took a third off the CPU of the ff_cold
-# pair sweeps with the same values to the last printed digit.
-DC_OPTIONS = "noopiter"
+# At -40 C plain Newton fails at every point of the DC sweeps before gmin
+# stepping finds it. Below 0 C the sweeps therefore go straight to gmin
+# stepping (noopiter), which took a third off the CPU of the ff_cold pair
+# sweeps with the same values. At 27 C the same option cost 60 % more.
+COLD_DC_OPTIONS = "noopiter"
 
 # KLU gave the same drive capacitance as the default solver to 1e-10 at
 # ff_cold, for 11 % less CPU. It stays off the AC and ramp decks, where it
@@ -304,9 +304,13 @@ DC_OPTIONS = "noopiter"
 TRAN_OPTIONS = "klu"
 
 
+def _dc_options(setup):
+    return COLD_DC_OPTIONS if float(setup.row.get("temp", 27)) < 0 else ""
+
+
 def deck_tail(setup):
     start, stop, step = IREF_SWEEP
-    lines = _preamble(setup, "vco_design tail current against iref", DC_OPTIONS)
+    lines = _preamble(setup, "vco_design tail current against iref", _dc_options(setup))
     lines += _core(setup, 0, VTUNE_MID * setup.vdd)
     lines += ["Vct ct 0 {vdd}", "Xcoil outp outn ct coil_pi"]
     lines += _control([f"dc Iref {start:.6g} {stop:.6g} {step:.6g}",
@@ -322,7 +326,7 @@ def deck_pair(setup, vcm, part):
     """One of the pair's three sweeps, run as separate decks side by side."""
     start, stop, step = IREF_SWEEP
     control = {"law": 0, "plus": SLOPE_STEP, "minus": -SLOPE_STEP}[part]
-    lines = _preamble(setup, f"vco_design pair current law, {part}", DC_OPTIONS)
+    lines = _preamble(setup, f"vco_design pair current law, {part}", _dc_options(setup))
     lines += _core(setup, 0, VTUNE_MID * setup.vdd)
     lines += [f"Vctl ctl 0 {control:.6g}",
               f"Bp outp 0 V = {vcm:.6g} + v(ctl)/2",

@@ -687,6 +687,16 @@ def test_klu_only_on_the_drive():
         assert not option.search(deck)
 
 
+@pytest.mark.parametrize("temp, cold", [(-40, True), (27, False), (125, False)])
+def test_dc_sweeps_skip_plain_newton_only_when_cold(temp, cold):
+    setup = dummy_setup()
+    setup.row["temp"] = temp
+    option = re.compile(r"^\.options .*\bnoopiter\b", re.MULTILINE)
+    for deck in (design.deck_tail(setup), design.deck_pair(setup, 1.7, "plus")):
+        assert bool(option.search(deck)) == cold
+    assert not option.search(design.deck_core(setup, 0, 0.846, 1.8, "x"))
+
+
 def test_transient_decks_save_what_they_write():
     # every vector that the control section reads
     for deck in (design.deck_transient(dummy_setup(), 0, 0.846, 1.8, "x"),
