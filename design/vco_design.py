@@ -299,8 +299,10 @@ def _control(body):
 COLD_DC_OPTIONS = "noopiter"
 
 # KLU gave the same drive capacitance as the default solver to 1e-10 at
-# ff_cold, for 11 % less CPU. It stays off the AC and ramp decks, where it
-# saved nothing.
+# ff_cold, for 11 % less CPU. In the oscillator transients it saved 13 to 17 %
+# and moved the measured amplitude by up to 3e-5 of its value and the frequency
+# by up to 2e-6, so amp_error_pct can differ by 0.003 from a default-solver
+# run. It stays off the AC and ramp decks, where it saved nothing.
 TRAN_OPTIONS = "klu"
 
 
@@ -452,7 +454,7 @@ def deck_drives(setup, drives):
 
 
 def deck_transient(setup, band, vtune, vcm, tag, stop=TRAN_STOP):
-    lines = _preamble(setup, f"vco_design oscillator transient, {tag}")
+    lines = _preamble(setup, f"vco_design oscillator transient, {tag}", TRAN_OPTIONS)
     lines += _core(setup, band, vtune, biased=setup.bias)
     # A short current pulse starts the oscillation. An .ic across the coil
     # would set a large inductor current at the operating point instead.

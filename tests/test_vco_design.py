@@ -677,12 +677,12 @@ def test_pair_parts_sweep_their_own_source():
     assert "\ndc Iref " in decks["plus"] and "\ndc Iref " in decks["minus"]
 
 
-def test_klu_only_on_the_drive():
+def test_klu_only_on_transient_decks():
     setup = dummy_setup()
     option = re.compile(r"^\.options .*\bklu\b", re.MULTILINE)
+    assert option.search(design.deck_transient(setup, 0, 0.846, 1.8, "x"))
     assert option.search(design.deck_drive(setup, 0, 0.846, 1.2, 3.3e9, "x"))
-    for deck in (design.deck_transient(setup, 0, 0.846, 1.8, "x"),
-                 design.deck_core(setup, 0, 0.846, 1.8, "x"), design.deck_coil(setup),
+    for deck in (design.deck_core(setup, 0, 0.846, 1.8, "x"), design.deck_coil(setup),
                  design.deck_tail(setup), design.deck_pair(setup, 1.7, "law")):
         assert not option.search(deck)
 
