@@ -12,13 +12,18 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT   = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/wrap.toml"
 RUN    = "build/signoff/wrap"
 OUTPUT = "doc/datasheet.rst"
+README = "README.md"
+
+# the README's results sit between these two lines
+BEGIN = "<!-- results: written by design/datasheet.py from a sign-off run; run it again in place of editing -->"
+END   = "<!-- end of results -->"
 
 TABLE_COLUMNS  = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
@@ -82,6 +87,7 @@ class Result:
     status: str
     limit: str
     unit: str
+    values: list = field(default_factory=list)
 
 
 def require(path):
@@ -278,7 +284,7 @@ def results(table_path, values_path, config):
             for value, column in ((least, "Least"), (greatest, "Greatest"), (worst_value, "Worst")))
         worst_value.where = row["Where"]
         found.append(Result(spec, least, greatest, worst_value, source(spec, figures, config),
-                            row["Status"], row["Limit"], row["Unit"]))
+                            row["Status"], row["Limit"], row["Unit"], figures))
     return found
 
 
@@ -483,6 +489,327 @@ def plot_rows(root):
 
 
 # ----------------------------------------------------------------------------
+# Bench logs
+# ----------------------------------------------------------------------------
+# jitter budgets of the architecture, by group of the noise bench's sources
+JITTER_BUDGETS = [
+    ("oscillator (pair, coil, bank and tail mirror)", ["oscillator"],            0.6),
+    ("pump and detector",                             ["pump", "detector"],      0.5),
+    ("filter resistors",                              ["filter"],                0.25),
+    ("bias block and varactor taps",                  ["bias", "vvar"],          0.3),
+    ("divider and buffer",                            ["divider", "buffer"],     0.2),
+]
+JITTER_TOTAL = 0.9
+
+STANDBY_SHARES = {
+    "bias":                   "bias (core and bandgap)",
+    "pump_and_preset_ladder": "pump with the preset ladder on hold",
+    "varactor_ladder":        "varactor ladder",
+    "logic":                  "logic",
+    "analog_leakage":         "other analog leakage",
+}
+
+# command bench figures quoted in the README, by bench
+BENCH_FIGURES = [
+    ("model", "band",                 "Band chosen by calibration from a cold start",      ""),
+    ("model", "trim",                 "Pump trim chosen by calibration",                   ""),
+    ("model", "tap",                  "Preset tap",                                        ""),
+    ("model", "lock_vctrl_v",         "Control voltage at lock",                           "V"),
+    ("model", "kvco_mhz_per_v",       "Oscillator gain at lock",                           "MHz/V"),
+    ("model", "bandwidth_top_mhz",    "Bandwidth with lock forced to the window's top",    "MHz"),
+    ("loop",  "power_analog_mw",      "Analog supply power over ten locked cycles",        "mW"),
+    ("loop",  "settled_phase_ps",     "Settled phase of the settling run",                 "ps"),
+    ("loop",  "model_settled_phase_ps", "Settled phase of the model",                      "ps"),
+    ("loop",  "zero_charge_ps",       "Zero-charge phase of the ten transistor cycles",    "ps"),
+    ("pump",  "ripple_1_mv",          "Control voltage ripple at the reference frequency", "mV"),
+    ("pump",  "lock_phase_ps",        "Phase in lock after 60 reference cycles",           "ps"),
+    ("flow",  "power_mw",             "Routed logic power at default activity",            "mW"),
+    ("noise", "isf_c1",               "Impulse sensitivity, first harmonic (c1)",          ""),
+    ("noise", "isf_c0",               "Impulse sensitivity, mean (c0)",                    ""),
+    ("noise", "isf_rms",              "Impulse sensitivity, rms (Gamma_rms)",              ""),
+]
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def log_figures(path):
+    """The key = value figures of a command bench's log."""
+    path = require(path)
+    figures = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if " = " not in line or ":" in line.split(" = ")[0]:
+            continue
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            raise DatasheetError(f"{path}:{number}: unreadable figure {line!r}")
+        try:
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: {match.group(2)!r} is not a number") from None
+        if not math.isfinite(figures[match.group(1)]):
+            raise DatasheetError(f"{path}:{number}: {match.group(2)!r} is not finite")
+    return figures
+
+
+def need(figures, key, path):
+    if key not in figures:
+        raise DatasheetError(f"{path}: no {key}")
+    return figures[key]
+
+
+def bench_corners(found, bench, config):
+    """Corners, in the configuration's order, at which the bench's rows hold a value."""
+    held = {value.where.split(",")[0] for result in found if result.spec["figure"].split(".")[0] == bench
+            for value in result.values}
+    return [corner["name"] for corner in config["corner"] if corner["name"] in held]
+
+
+def row_values(found, name, corner):
+    return [value for result in found if result.spec["name"] == name
+            for value in result.values if value.where.split(",")[0] == corner]
+
+
+def noise_shares(run_dir, corners, found):
+    """Jitter of each budget group, and the total, at each corner (ps)."""
+    shares = {}
+    for corner in corners:
+        folder = Path(run_dir) / "spec" / "noise" / corner
+        figures = log_figures(folder / "command.log")
+        groups = {group: need(figures, f"jitter_{group}_ps", folder / "command.log")
+                  for _, members, _ in JITTER_BUDGETS for group in members}
+        total = need(figures, "jitter_rms_ps", folder / "command.log")
+        if not math.isclose(math.sqrt(sum(value ** 2 for value in groups.values())), total, rel_tol=2e-3):
+            raise DatasheetError(f"{folder / 'command.log'}: the shares do not add up to jitter_rms_ps {total}")
+        recorded = [value for value in row_values(found, "jitter", corner)]
+        if recorded and not any(agrees(total, value.text) for value in recorded):
+            raise DatasheetError(f"{folder / 'command.log'}: jitter_rms_ps {total} is not the jitter row's "
+                                 f"{recorded[0].text} at {corner}")
+        log = require(folder / "bench.log").read_text()
+        row = {}
+        for title, members, budget in JITTER_BUDGETS:
+            row[title] = math.sqrt(sum(groups[member] ** 2 for member in members))
+            # the bench prints these two budgets itself
+            if members not in (["pump", "detector"], ["divider", "buffer"]):
+                continue
+            match = re.search(rf"^{members[0]} and {members[1]}: (\S+) ps against (\S+) ps$", log, re.M)
+            if not match:
+                raise DatasheetError(f"{folder / 'bench.log'}: no line for {members[0]} and {members[1]}")
+            if not agrees(row[title], match.group(1)) and abs(row[title] - float(match.group(1))) > 1e-4:
+                raise DatasheetError(f"{folder / 'bench.log'}: {members[0]} and {members[1]} give "
+                                     f"{match.group(1)} ps, command.log {row[title]:.4f} ps")
+            if not agrees(budget, match.group(2)):
+                raise DatasheetError(f"{folder / 'bench.log'}: budget {match.group(2)} ps for {members[0]} "
+                                     f"and {members[1]}, not {budget:g} ps")
+        row["total"] = total
+        shares[corner] = row
+    return shares
+
+
+STANDBY_LINE = re.compile(r"^standby: (\w+)\s+([-\d.]+) uA\s+budget\s+([\d.]+) uA$")
+STANDBY_HEAD = re.compile(r"^standby: (\d+) cells \((\d+) moved by the reference, (\d+) resting groups\), "
+                          r"(\d+) flops, codes band (\d+) trim (\d+) tap (\d+), window (\d+) reference "
+                          r"cycles after (\d+)$")
+
+
+def standby_shares(run_dir, corner, found):
+    """Each share of the standby current with its budget (uA), and the bench's setup."""
+    path = Path(run_dir) / "spec" / "standby" / corner / "command.log"
+    text = require(path).read_text()
+    head = next((STANDBY_HEAD.match(line) for line in text.splitlines() if STANDBY_HEAD.match(line)), None)
+    if head is None:
+        raise DatasheetError(f"{path}: no line with the cells, codes and window")
+    shares = {}
+    for line in text.splitlines():
+        match = STANDBY_LINE.match(line.strip())
+        if match:
+            shares[match.group(1)] = (float(match.group(2)), float(match.group(3)))
+    if sorted(shares) != sorted(STANDBY_SHARES):
+        raise DatasheetError(f"{path}: shares {sorted(shares)}, expected {sorted(STANDBY_SHARES)}")
+    total = need(log_figures(path), "current_ua", path)
+    if not math.isclose(sum(share for share, _ in shares.values()), total, rel_tol=1e-3):
+        raise DatasheetError(f"{path}: the shares do not add up to current_ua {total}")
+    recorded = row_values(found, "standby_current", corner)
+    if recorded and not any(agrees(total, value.text) for value in recorded):
+        raise DatasheetError(f"{path}: current_ua {total} is not the standby_current row's "
+                             f"{recorded[0].text} at {corner}")
+    setup = dict(zip(["cells", "moving", "groups", "flops", "band", "trim", "tap", "window", "after"],
+                     map(int, head.groups())))
+    return shares, total, setup
+
+
+def bench_figure_rows(run_dir, found, config):
+    """Rows of the command bench figures, one column a corner; benches without values are left out."""
+    corners = [corner["name"] for corner in config["corner"]]
+    rows = []
+    for bench, key, label, unit in BENCH_FIGURES:
+        held = bench_corners(found, bench, config)
+        if not held:
+            continue
+        cells = []
+        for corner in corners:
+            if corner not in held:
+                cells.append("not run")
+                continue
+            path = Path(run_dir) / "spec" / bench / corner / "command.log"
+            cells.append(f"{need(log_figures(path), key, path):.5g}")
+        rows.append([label, unit or "none", bench, *cells])
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# README results
+# ----------------------------------------------------------------------------
+def markdown_table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for row in rows:
+        if len(row) != len(header) or not all(str(cell).strip() for cell in row):
+            raise DatasheetError(f"table {header[0]}: blank or missing cell in {row}")
+        lines.append("| " + " | ".join(str(cell) for cell in row) + " |")
+    return lines + [""]
+
+
+def corner_of(value):
+    return value.where.split(",")[0].strip()
+
+
+def worst_text(result, config):
+    """The worst figure with the worst figure of each other corner, or the range of a one-corner row."""
+    if result.worst is None:
+        return "not measured"
+    text = figure_text(result.worst, result.unit)
+    by_corner = {}
+    for value in result.values:
+        by_corner.setdefault(corner_of(value), []).append(value)
+    others = [f"{worst(result.spec, by_corner[corner['name']]).number:.5g} at {corner['name']}"
+              for corner in config["corner"]
+              if corner["name"] in by_corner and corner["name"] != corner_of(result.worst)]
+    if others:
+        return f"{text} ({', '.join(others)})"
+    if len(result.values) > 1 and result.least.text != result.greatest.text:
+        return f"{text} ({result.least.text} to {result.greatest.text})"
+    return text
+
+
+def result_rows(results, config):
+    rows = []
+    for result in results:
+        limit = f"{result.limit} {result.unit}".strip()
+        corner = result.worst.where if result.worst else "none"
+        rows.append([result.spec["name"], limit, worst_text(result, config), corner, result.source,
+                     result.spec["figure"].split(".")[0]])
+    return rows
+
+
+def specification_names(root, config_path=CONFIG):
+    """Rows of the included limits files, which hold the specification."""
+    data = tomllib.loads(require(Path(root) / config_path).read_text())
+    includes = data.get("include", [])
+    names = set()
+    for include in [includes] if isinstance(includes, str) else includes:
+        names |= {spec["name"] for spec in read_config(root, include)["spec"]}
+    return names
+
+
+def faults_text(faults):
+    caught = sum(item.get("status") == "pass" for item in faults)
+    return f"caught {caught} of its {len(faults)} planted fault{'s' if len(faults) != 1 else ''}"
+
+
+def run_sentence(run, core):
+    text = (f"The results of this section come from one whole run of `signoff run {CONFIG}` at commit "
+            f"{run['commit']} ({run['date']}), which finished at {run['finished']:%Y-%m-%d %H:%M} UTC "
+            f"with SIGNOFF {run['verdict']} and "
+            f"{faults_text(run['checks'].get('faults', {}).get('items', []))}.")
+    if core:
+        at = "the same commit" if core["commit"] == run["commit"] else f"commit {core['commit']}"
+        text += (f" The run of signoff/vco_core.toml beside it, at {at}, ended with SIGNOFF "
+                 f"{core['verdict']} and {faults_text(core['checks'].get('faults', {}).get('items', []))}.")
+    return text
+
+
+def render_readme(run, core, found, config, run_dir, root):
+    """The README's results block, markers included."""
+    lines = [BEGIN, "", run_sentence(run, core) + " The source column names the netlists that a row was "
+             "measured on. model is the loop model fitted at the same corner to the block benches, "
+             "schematic means the blocks' SPICE netlists, extracted means the drawn vco_core with its "
+             "capacitance-only extraction, and routed logic is the flow's routed wrap_ctrl. Each worst "
+             "figure is followed by the worst figure at each other corner, or by the range of a row "
+             "measured at one corner.", ""]
+
+    names = specification_names(root)
+    specification = [result for result in found if result.spec["name"] in names]
+    project = [result for result in found if result.spec["name"] not in names]
+    header = ["Row", "Limit", "Worst", "Corner", "Source", "Bench"]
+    lines += ["The rows of the specification are listed in the following table.", ""]
+    lines += markdown_table(header, result_rows(specification, config))
+
+    stretch = [result for result in found if result.status.endswith("(stretch)")]
+    missed = [result for result in found if result not in stretch and not result.status.startswith("met")]
+    sentences = []
+    for result in stretch:
+        limit = f"{result.limit} {result.unit}".strip()
+        if result.worst is None:
+            sentences.append(f"{result.spec['name']} ({limit}) is not measured")
+        else:
+            verb = "met" if result.status.startswith("met") else "missed"
+            sentences.append(f"{result.spec['name']} ({limit}) is {verb} with "
+                             f"{figure_text(result.worst, result.unit)} at {result.worst.where}")
+    closing = "Every row that gates the run is met."
+    if missed:
+        closing = ("The rows " + ", ".join(f"{result.spec['name']} ({result.status})" for result in missed)
+                   + " are not met in this run.")
+    if stretch:
+        closing = "The stretch rows gate nothing. " + ", and ".join(sentences) + ". " + closing
+    lines += [closing, ""]
+
+    lines += ["The project's own rows guard single blocks. They are listed in the following table, from "
+              "the same run.", ""]
+    lines += markdown_table(header, result_rows(project, config))
+
+    figures = bench_figure_rows(run_dir, found, config)
+    if figures:
+        corners = [corner["name"] for corner in config["corner"]]
+        lines += ["The figures of the command benches that the text below quotes are listed in the "
+                  "following table, each from its bench's log in the same run.", ""]
+        lines += markdown_table(["Figure", "Unit", "Bench", *corners], figures)
+
+    noise_corners = bench_corners(found, "noise", config)
+    if noise_corners:
+        shares = noise_shares(run_dir, noise_corners, found)
+        jitter = next(result for result in found if result.spec["figure"].split(".")[0] == "noise")
+        rows = [[title, f"{budget:g} ps", *(f"{shares[corner][title]:.3f} ps" for corner in noise_corners)]
+                for title, _, budget in JITTER_BUDGETS]
+        rows.append(["total", f"{JITTER_TOTAL:g} ps",
+                     *(f"{shares[corner]['total']:.3f} ps" for corner in noise_corners)])
+        lines += ["The noise bench's shares of the jitter from 10 kHz to 50 MHz are listed in the following "
+                  "table against their budgets. They are estimates from simulated sensitivities and device "
+                  f"noise ({jitter.source}), and the reference's own noise is not included.", ""]
+        lines += markdown_table(["Source", "Budget", *noise_corners], rows)
+
+    for corner in bench_corners(found, "standby", config):
+        shares, total, setup = standby_shares(run_dir, corner, found)
+        rows = [[label, f"{shares[key][0]:.3f} uA", f"{shares[key][1]:g} uA"]
+                for key, label in STANDBY_SHARES.items()]
+        rows.append(["total", f"{total:.3f} uA", f"{sum(budget for _, budget in shares.values()):g} uA"])
+        lines += [f"In the standby bench at {corner} the routed wrap_ctrl ({setup['cells']} cells, "
+                  f"{setup['flops']} flops) is parked with band {setup['band']}, trim {setup['trim']} and tap "
+                  f"{setup['tap']}. Its {setup['moving']} cells that the free reference moves run as routed, "
+                  f"and the others are solved in {setup['groups']} groups. The current is averaged over "
+                  f"{setup['window']} reference cycles after {setup['after']}. Its shares are listed in the "
+                  "following table against their budgets.", ""]
+        lines += markdown_table(["Share", "Figure", "Budget"], rows)
+    return "\n".join(lines).rstrip("\n") + "\n\n" + END
+
+
+def replace_block(text, block, path):
+    if text.count(BEGIN) != 1 or text.count(END) != 1 or text.index(BEGIN) > text.index(END):
+        raise DatasheetError(f"{path}: no single pair of result markers ({BEGIN} ... {END})")
+    start, stop = text.index(BEGIN), text.index(END) + len(END)
+    return text[:start] + block + text[stop:]
+
+
+
+# ----------------------------------------------------------------------------
 # reStructuredText
 # ----------------------------------------------------------------------------
 def heading(title, mark="="):
@@ -596,9 +923,10 @@ def render(run, found, config, root):
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
-def build(run_dir, output, root=ROOT):
-    """Check every input, then write the datasheet in one piece."""
+def build(run_dir, output, root=ROOT, readme=None):
+    """Check every input, then write the datasheet and the README's results."""
     run_dir, root = Path(run_dir), Path(root)
+    readme = Path(readme) if readme else root / README
     run_root = run_dir.resolve().parent.parent.parent
     for path in (run_dir / "spec" / "table.md", run_dir / "spec" / "values.csv",
                  run_dir / "report.json", run_dir / ".signoff"):
@@ -610,8 +938,16 @@ def build(run_dir, output, root=ROOT):
     run = name_run(run_dir, run_root)
     if run["name"] != Path(CONFIG).stem:
         raise DatasheetError(f"{run_dir / 'report.json'} is a run of {run['name']}")
+    core = None
+    if (run_dir.parent / "vco_core").is_dir():
+        core = name_run(run_dir.parent / "vco_core", run_root)
+        if core["name"] != "vco_core":
+            raise DatasheetError(f"{run_dir.parent / 'vco_core' / 'report.json'} is a run of {core['name']}")
     text = render(run, found, config, root)
+    readme_text = replace_block(require(readme).read_text(),
+                                render_readme(run, core, found, config, run_dir, run_root), readme)
     Path(output).write_text(text)
+    readme.write_text(readme_text)
     return run
 
 
@@ -619,9 +955,10 @@ def main():
     parser = argparse.ArgumentParser(description="WRAP datasheet from the last sign-off run")
     parser.add_argument("--run", type=Path, default=ROOT / RUN, help="run folder of signoff/wrap.toml")
     parser.add_argument("--out", type=Path, default=ROOT / OUTPUT)
+    parser.add_argument("--readme", type=Path, default=ROOT / README)
     args = parser.parse_args()
-    run = build(args.run, args.out)
-    print(f"{args.out}: from the run of commit {run['commit']}, SIGNOFF {run['verdict']}")
+    run = build(args.run, args.out, readme=args.readme)
+    print(f"{args.out} and {args.readme}: from the run of commit {run['commit']}, SIGNOFF {run['verdict']}")
 
 
 if __name__ == "__main__":

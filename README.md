@@ -21,104 +21,141 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 ## 2. Results
 
-The newest whole run is `.ci/run` in a fresh clone of commit fef6cd4 (2026-12-23) with an empty HOME: SIGNOFF PASS for wrap and vco_core, four of four faults caught, make test 54 minutes (3242 s). doc/datasheet.rst is generated from that run and holds its figures at tt, ss_hot and ff_cold (bandwidth 2.065, 1.640 and 2.199 MHz, jitter 0.737, 0.659 and 0.936 ps as estimates from simulated sensitivities and device noise, standby 23.87 uA, reference spur -79.0, -81.2 and -77.9 dBc). The bandwidths moved from the run of 5890374 (2.130, 1.664 and 2.388 MHz) because pump_offset, whose slope near zero charge the fit reads, now lets the truncation error set its time step (doc/failures.rst, step noise in the detector benches). The table and text below come from an earlier whole run on the circuits before the detector's resize and the free reference buffer, and are not updated to that run; where they differ, the datasheet stands.
+<!-- results: written by design/datasheet.py from a sign-off run; run it again in place of editing -->
 
-The specification's rows are listed in the following table.
+The results of this section come from one whole run of `signoff run signoff/wrap.toml` at commit fef6cd4 (2026-12-23), which finished at 2026-12-23 21:32 UTC with SIGNOFF PASS and caught 4 of its 4 planted faults. The run of signoff/vco_core.toml beside it, at the same commit, ended with SIGNOFF PASS and caught 1 of its 1 planted fault. The source column names the netlists that a row was measured on. model is the loop model fitted at the same corner to the block benches, schematic means the blocks' SPICE netlists, extracted means the drawn vco_core with its capacitance-only extraction, and routed logic is the flow's routed wrap_ctrl. Each worst figure is followed by the worst figure at each other corner, or by the range of a row measured at one corner.
+
+The rows of the specification are listed in the following table.
 
 | Row | Limit | Worst | Corner | Source | Bench |
 |---|---|---|---|---|---|
-| output_low | at most 3.12 GHz | 3.020 GHz (2.860 at tt, 2.692 at ss_hot) | ff_cold | extracted core | vco |
-| output_high | at least 3.28 GHz | 3.330 GHz (3.489 at tt, 3.640 at ff_cold) | ss_hot | extracted core | vco |
-| band_overlap | at least 30 % | 59.0 % (64.8 at tt, 67.0 at ff_cold) | ss_hot | extracted core | vco |
-| tail_margin | at least 2 | 2.032 (4.364 at tt, 9.721 at ff_cold) | ss_hot | extracted core and tank model | vco_design |
-| kbm_frequency | at most 1 % | 0.278 % | ff_cold | extracted core and tank model | vco_design |
-| kbm_amplitude | at most 15 % | 11.9 % | tt | extracted core and tank model | vco_design |
-| bandwidth | 1.6 to 2.4 MHz | 1.680 MHz (2.080 at tt, 2.162 at ff_cold) | ss_hot | model | model |
-| phase_margin | at least 55 deg | 63.4 deg (63.9 at tt, 64.5 at ff_cold) | ss_hot | model | model |
-| cold_start_vctrl | 0.4 to 1.3 V | 0.964 V (0.836 at tt, 0.884 at ss_hot) | ff_cold | model | model |
-| relock | at most 3 us | 2.33 us (2.31 at tt, 2.09 at ff_cold) | ss_hot | model | model |
-| lock_typical, lock_corners | 1 | 1 at every corner | all | extracted core, other blocks schematic | loop |
-| settle | at most 25 ps | 6.64 ps (3.96 at tt, 2.82 at ss_hot) | ff_cold | transistor detector, pump and filter with fitted oscillator | loop |
-| model_agreement | at most 20 % | 4.53 % (2.82 at tt, 2.94 at ff_cold) | ss_hot | model against the settling run | loop |
-| locked_power | at most 36 mW | 18.69 mW (15.85 analog, 2.84 logic) | tt | extracted core, other blocks schematic, routed logic netlist on the kit's cells | loop |
-| logic_bench, logic_cases, logic_reset | 0, at least 7, 0 | 0 failures in 29 cases, 0 unknowns | tt | RTL around the model | logic |
-| reference_spur | at most -40 dBc | -74.6 dBc (-77.9 at tt, -78.6 at ss_hot) | ff_cold | transistor detector, pump, filter and bias with fitted oscillator | pump |
-| static_phase_error | -25 to 25 ps, mean plus and minus 3 sigma of 30 seeds | -14.7 to 24.3 ps (mean 4.8 ps, sigma 6.5 ps) | tt | schematic | pump_mismatch |
-| standby_current | at most 50 uA | 48.43 uA | tt | schematic analog blocks, extracted core, routed logic netlist on the kit's cells | standby |
-| jitter | at most 1.5 ps | 0.947 ps (0.736 at tt, 0.659 at ss_hot) | ff_cold | estimate from simulated sensitivities and device noise, extracted core, other blocks schematic | noise |
-| flow_violations, flow_hold | 0, at least 0 ns | 0 violations, hold 0.187 ns at fast | fast | routed logic | flow |
-| flow_setup | at least 0 ns | 0.706 ns at slow | slow | routed logic | flow |
+| output_low | at most 3.12 GHz | 3.02 GHz (2.8598 at tt, 2.6917 at ss_hot) | ff_cold | schematic, vco_core extracted | vco |
+| output_high | at least 3.28 GHz | 3.3302 GHz (3.4885 at tt, 3.6398 at ff_cold) | ss_hot | schematic, vco_core extracted | vco |
+| band_overlap | at least 30 % | 59.045 % (64.761 at tt, 66.999 at ff_cold) | ss_hot | schematic, vco_core extracted | vco |
+| tail_margin | at least 2 | 2.0322 (4.3637 at tt, 9.7208 at ff_cold) | ss_hot | schematic, vco_core extracted | vco_design |
+| kbm_frequency | at most 1 % | 0.2677 % (0.2326 at tt, 0.0743 at ss_hot) | ff_cold | schematic, vco_core extracted | vco_design |
+| kbm_amplitude | at most 15 % | 11.912 % (11.472 at ss_hot, 9.7633 at ff_cold) | tt | schematic, vco_core extracted | vco_design |
+| bandwidth | at least 1.6, at most 2.4 MHz | 1.6397 MHz (2.065 at tt, 2.1994 at ff_cold) | ss_hot | model | model |
+| bandwidth_stretch | at least 1.8, at most 2.2 MHz | 1.6397 MHz (2.065 at tt, 2.1994 at ff_cold) | ss_hot | model | model |
+| phase_margin | at least 55 deg | 63.615 deg (63.956 at tt, 64.508 at ff_cold) | ss_hot | model | model |
+| cold_start_vctrl | at least 0.4, at most 1.3 V | 0.96386 V (0.83587 at tt, 0.88404 at ss_hot) | ff_cold | model | model |
+| relock | at most 3 us | 2.337 us (2.3135 at tt, 2.0888 at ff_cold) | ss_hot | model | model |
+| lock_typical | at least 1 | 1 | tt | schematic, vco_core extracted | loop |
+| lock_corners | at least 1 | 1 (1 at ss_hot, 1 at ff_cold) | tt | schematic, vco_core extracted | loop |
+| settle | at most 25 ps | 3.95 ps (0.61 at ss_hot, 1.59 at ff_cold) | tt | schematic, vco_core extracted | loop |
+| model_agreement | at most 20 % | 4.36 % (2.27 at tt, 3.97 at ss_hot) | ff_cold | schematic, vco_core extracted | loop |
+| locked_power | at most 36 mW | 18.857 mW | tt | schematic, vco_core extracted | loop |
+| standby_current | at most 50 uA | 23.867 uA | tt | schematic, vco_core extracted | standby |
+| reference_spur | at most -40 dBc | -77.909 dBc (-78.987 at tt, -81.193 at ss_hot) | ff_cold | schematic, vco_core extracted | pump |
+| static_phase_error | at least -25, at most 25 ps | 19.703 ps (-11.619 to 19.703) | tt, 3sigma of 30 samples | schematic | pump_mismatch |
+| jitter | at most 1.5 ps | 0.93568 ps (0.73738 at tt, 0.65947 at ss_hot) | ff_cold | schematic, vco_core extracted | noise |
+| jitter_stretch | at most 1.2 ps | 0.93568 ps (0.73738 at tt, 0.65947 at ss_hot) | ff_cold | schematic, vco_core extracted | noise |
+| logic_bench | at most 0 | 0 | tt | model | logic |
+| logic_cases | at least 7 | 29 | tt | model | logic |
+| logic_reset | at most 0 | 0 | tt | model | logic |
+| flow_violations | at most 0 | 0 | tt | routed logic | flow |
+| flow_setup | at least 0 ns | 0.6296 ns | tt | routed logic | flow |
+| flow_hold | at least 0 ns | 0.1917 ns | tt | routed logic | flow |
 
-The stretch rows are printed and gate nothing. The jitter stretch (1.2 ps) is met at every corner, and the bandwidth stretch (1.8 to 2.2 MHz) is missed at ss_hot with 1.680 MHz. static_phase_error holds at tt by 0.7 ps. signoff judges that sampled row at tt only, and runs outside CI on the same circuits put it at -27.2 to 13.4 ps at ss_hot, a miss, and -18.2 to 8.6 ps at ff_cold (static_phase_error_corners in signoff/pending, doc/failures.rst, static phase error with the divider's fb edge). The seeds follow the device names, so the tt samples of this run differ from those of the earlier run on the same circuits before cp's helper cells (-10.9 to 21.5 ps).
+The stretch rows gate nothing. bandwidth_stretch (at least 1.8, at most 2.2 MHz) is missed with 1.6397 MHz at ss_hot, and jitter_stretch (at most 1.2 ps) is met with 0.93568 ps at ff_cold. Every row that gates the run is met.
 
-The flow bench runs the kit's stock OpenROAD flow on wrap_ctrl at the kit's slow (ss, 1.60 V, 100 C) and fast views with a 5 % derate, in 17.8 minutes on two threads in the run of fef6cd4, with each cell padded by one site in placement. Clock tree synthesis is told not to balance the free reference against the gated tree (doc/failures.rst, free reference clock tree in standby). The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8). The routed logic takes 6.886 mW at default activity (flow.power_mw), an upper bound that locked_power does not use.
+The project's own rows guard single blocks. They are listed in the following table, from the same run.
 
-The locked_power row judges the sum of the analog blocks and the routed logic in lock, which the loop bench prints at tt as power_analog_mw, power_logic_mw and power_mw. The analog part is the transistor deck's supply over ten locked reference cycles. The logic part (design/locked_logic.py) first runs the routed wrap_ctrl netlist in Icarus from reset through calibration with codes band 7, trim 8, tap 7 until lock is set, with fb following ref_pfd by 0.1 ns, and prints every pin at both reference phases over ten cycles. Of the 5144 cells, 1079 have a pin that moves in lock. Of these, 542 are flops whose clock is their only moving pin, in 7 groups of cell and pin levels, and one flop of each group runs from a bench clock on its own ammeter and is counted as often as it occurs. The other 537 moving cells run as routed on the kit's SPICE netlists with ref_clk at 100 MHz. The 4065 resting cells are solved at their operating points in 413 groups. The run fails unless every routed flop matches Icarus before each reference edge and every held flop keeps its level. In the CI run the logic drew 2.841 mW, and an earlier run of the logic alone (outside signoff) gave 2.611 mW at ss_hot and 3.209 mW at ff_cold. The routed netlist carries no wire capacitance, so the logic's figure is low, but the row would still hold with the flow's 6.886 mW. The logic part takes 5.8 GB and about 12 core-minutes, so the loop bench runs it at tt alone, the row's only corner.
+| Row | Limit | Worst | Corner | Source | Bench |
+|---|---|---|---|---|---|
+| divider_speed | at least 3.6 GHz | 5 GHz (6.875 at tt, 8.375 at ff_cold) | ss_hot | schematic | div_first_stage |
+| divider_first_edge | at least 32, at most 32 | 32 (32 at ss_hot, 32 at ff_cold) | tt | schematic | div32_reset |
+| buffer_clamp_ck | at most 10 % | 0.00031673 % (4.7576e-05 at tt, 2.211e-05 at ff_cold) | ss_hot | schematic | buf_enable |
+| buffer_clamp_ckb | at least 90 % | 99.999 % (99.999 at tt, 100 at ss_hot) | ff_cold | schematic | buf_enable |
+| pump_trim_ratio | at least 3.5 | 3.6985 (3.7041 at tt, 3.7076 at ff_cold) | ss_hot | schematic | cp_codes |
+| pump_trim_step | at most 12.5 % | 12.247 % (12.234 at tt, 12.218 at ss_hot) | ff_cold | schematic | cp_codes |
+| pump_range_low | at most 0.35 V | 0.29686 V (0.26744 at tt, 0.27036 at ff_cold) | ss_hot | schematic | cp_codes |
+| pump_range_high | at least 1.35 V | 1.4009 V (1.4997 at tt, 1.4647 at ff_cold) | ss_hot | schematic | cp_codes |
+| pump_temperature_drift | at least -5, at most 5 % | -3.3241 % (-2.457 at tt, -1.5958 at ss_hot) | ff_cold | schematic | trim_drift |
+| ivco_wake | at most 1 % | 0.35175 % (0.28009 at tt, 0.16114 at ff_cold) | ss_hot | schematic | bias_wake |
+| vvar_settle | at most 327 us | 243.7 us (188.48 at tt, 144.84 at ff_cold) | ss_hot | schematic | vvar_settle |
+| pump_lock_offset | at least -15, at most 15 ps | 12.958 ps (-10.918 at ss_hot, -9.6857 at ff_cold) | tt | schematic | pump_offset |
+| pump_charge_gain | at least 0.5 | 0.82007 (0.84133 at ss_hot, 0.82644 at ff_cold) | tt | schematic | pump_offset |
+| band_overlap_lock | at least 30 % | 55.769 % (61.991 at tt, 64.506 at ff_cold) | ss_hot | schematic, vco_core extracted | vco |
+| pump_wake | at most 720 ns | 561.77 ns (490.99 at tt, 428.18 at ff_cold) | ss_hot | schematic | cp_wake |
+| pump_force_offset | at least -2, at most 2 % | -0.70613 % (-0.4649 at tt, -0.36964 at ff_cold) | ss_hot | schematic | cp_wake |
+| pump_force_sources_off | at most 100 nA | 16.032 nA (0.11449 at tt, 0.15892 at ff_cold) | ss_hot | schematic | cp_wake |
 
-The model bench calibrates from a cold start with the production registers: wrap_ctrl in d_cosim picks band 6, trim 8 at tt, band 2, trim 6 at ss_hot and band 11, trim 11 at ff_cold. The fitted pump gain is the slope of pump_offset's charge through the three sweep points nearest zero charge, the phase errors that the loop sees in lock. With lock forced to the top of the window the bandwidth falls to 1.17 to 1.39 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The planted pump replica fault (R_rep at half length) fails bandwidth, and at ff_cold its calibration ends in cal_fail with the detector off, which the model bench reports as an open loop of 0 MHz (doc/failures.rst, planted pump replica fault at ff_cold). The tail margin at ss_hot holds with 1.6 % to spare, with the coil's winding on its own temperature model; at the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending).
+The figures of the command benches that the text below quotes are listed in the following table, each from its bench's log in the same run.
 
-The loop bench's ten transistor cycles run from a 49 ps start, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run takes fb from the fitted divider through fb_buf, the divider's own fb driver, so that the detector sees the product's fb edge (doc/failures.rst, settling run fb edge). It settled at 3.6, -2.7 and -6.4 ps at tt, ss_hot and ff_cold, within 5 ps of pump_offset's zero-charge phase at the same control voltage. The loop's zero_charge_ps (-4.9, -9.1 and -24.6 ps) is a line through the ten cycles from 49 ps, extrapolated to zero charge, and reads lower than both.
+| Figure | Unit | Bench | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Band chosen by calibration from a cold start | none | model | 6 | 2 | 11 |
+| Pump trim chosen by calibration | none | model | 8 | 6 | 11 |
+| Preset tap | none | model | 7 | 8 | 9 |
+| Control voltage at lock | V | model | 0.83587 | 0.88404 | 0.96386 |
+| Oscillator gain at lock | MHz/V | model | 143.93 | 131.54 | 119.39 |
+| Bandwidth with lock forced to the window's top | MHz | model | 1.2606 | 1.1428 | 1.4148 |
+| Analog supply power over ten locked cycles | mW | loop | 15.933 | 14.884 | 17.355 |
+| Settled phase of the settling run | ps | loop | 3.56 | 0.51 | -1.03 |
+| Settled phase of the model | ps | loop | 4.5 | -1.1 | -1.27 |
+| Zero-charge phase of the ten transistor cycles | ps | loop | -4.83 | -5.2 | -23.47 |
+| Control voltage ripple at the reference frequency | mV | pump | 0.15615 | 0.13253 | 0.21313 |
+| Phase in lock after 60 reference cycles | ps | pump | 0.82103 | -3.0202 | -3.9466 |
+| Routed logic power at default activity | mW | flow | 6.0511 | not run | not run |
+| Impulse sensitivity, first harmonic (c1) | none | noise | 0.98148 | 0.9855 | 1.0913 |
+| Impulse sensitivity, mean (c0) | none | noise | -0.051477 | -0.062662 | -0.045449 |
+| Impulse sensitivity, rms (Gamma_rms) | none | noise | 0.69496 | 0.69829 | 0.77254 |
 
-The detector buffers ref and fb through one identical inverter pair each, and fb_buf drives fb from the last divider stage with the reference path's inverter sizes, so both inputs arrive with the same edge (doc/failures.rst, charge law bent by fb's slow edge). pump_lock_offset then reads 10.8 ps worst at tt, -9.8 ps at ss_hot and -8.7 ps at ff_cold, with ref through the loop bench's reference driver, fb from the last two divider stages and fb_buf, and icp from the bias block.
+The noise bench's shares of the jitter from 10 kHz to 50 MHz are listed in the following table against their budgets. They are estimates from simulated sensitivities and device noise (schematic, vco_core extracted), and the reference's own noise is not included.
 
-The pump bench runs the core's stair deck for the four bands that band search visits, applies the logic's calibration rule to those curves and gets the codes of the model bench's cold start. The transistor detector, pump, filter and bias then run in lock with the fitted oscillator on the lock band's curve. After 60 reference cycles the phase is steady within 0.6 ps, and the control voltage's ripple over the next 20 whole cycles gives each harmonic's spur as 20 log10(K_vco V_n / (2 n f_ref)), the narrow-band FM sideband. The first harmonic is the largest at every corner, with 0.18 mV of ripple at tt and ss_hot and 0.31 mV at ff_cold, so the row holds the -55 dBc budget with about 19 dB to spare. The ripple comes from the detector and pump without device mismatch or leakage on the control node. A 50 kohm leak planted on the pump output in a copy (about 17 uA) gave -49.9 dBc at tt in an earlier run, and the bench failed that run because its phase was still moving after 60 cycles.
+| Source | Budget | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| oscillator (pair, coil, bank and tail mirror) | 0.6 ps | 0.543 ps | 0.242 ps | 0.807 ps |
+| pump and detector | 0.5 ps | 0.255 ps | 0.366 ps | 0.166 ps |
+| filter resistors | 0.25 ps | 0.052 ps | 0.067 ps | 0.034 ps |
+| bias block and varactor taps | 0.3 ps | 0.421 ps | 0.482 ps | 0.433 ps |
+| divider and buffer | 0.2 ps | 0.065 ps | 0.074 ps | 0.089 ps |
+| total | 0.9 ps | 0.737 ps | 0.659 ps | 0.936 ps |
 
-The noise bench (benches/noise.py, with its equations in design/noise.py) runs at every corner. ngspice has no periodic noise analysis, so every figure of this bench is an estimate from simulated sensitivities and device noise. The bench first sets the loop as the pump bench does, with the fit's own runs for the pump's unit current, dynamic gain and reset pulse, the filter's values and each varactor tap's frequency weight. It then measures four paths on the extracted core at the lock band and voltage.
+In the standby bench at tt the routed wrap_ctrl (5091 cells, 580 flops) is parked with band 7, trim 8 and tap 7. Its 6 cells that the free reference moves run as routed, and the others are solved in 430 groups. The current is averaged over 16 reference cycles after 4. Its shares are listed in the following table against their budgets.
 
-1. Oscillator. 32 differential charge kicks of 20 fC, eight cycles apart and a 1/32 cycle later each time, in one transient at 200 steps a cycle (trap), against a run with the same source at zero charge. Each kick's phase shift is read from the rising zero crossings 4 to 8 cycles after it. The impulse sensitivity is close to a cosine about the rising crossing (c1 0.98 to 1.09, c0 -0.045 to -0.063, Gamma_rms 0.69 to 0.77). .noise with outp and outn held at 16 points of the last cycle gives each device's current into the tank at f0 and its flicker at 10 kHz and 1 MHz, and the white and flicker terms follow Hajimiri's formulas with the cyclostationary density folded into Gamma.
+| Share | Figure | Budget |
+|---|---|---|
+| bias (core and bandgap) | 9.491 uA | 14 uA |
+| pump with the preset ladder on hold | 5.003 uA | 5 uA |
+| varactor ladder | 2.499 uA | 2.5 uA |
+| logic | 6.857 uA | 8 uA |
+| other analog leakage | 0.018 uA | 10 uA |
+| total | 23.867 uA | 39.5 uA |
+
+<!-- end of results -->
+
+signoff judges the sampled static_phase_error row at tt only. Runs of pump_mismatch outside CI over 30 seeds on the schematic of commit f3df501 gave -11.5 to 20.8 ps at tt, -19.4 to 15.9 ps at ss_hot and -16.9 to 13.8 ps at ff_cold, so the row is met at every corner (static_phase_error_corners in signoff/pending). The seeds follow the device names, so the samples change whenever a device is renamed.
+
+The flow bench runs the kit's stock OpenROAD flow on wrap_ctrl at the kit's slow (ss, 1.60 V, 100 C) and fast views with a 5 % derate, with each cell padded by one site in placement. Clock tree synthesis is told not to balance the free reference against the gated tree (doc/failures.rst, free reference clock tree in standby). The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8). The flow's own power figure at default activity (flow.power_mw) is an upper bound that locked_power does not use.
+
+The locked_power row judges the sum of the analog blocks and the routed logic in lock, which the loop bench prints at tt as power_analog_mw, power_logic_mw and power_mw. The analog part is the transistor deck's supply over ten locked reference cycles. The logic part (design/locked_logic.py) first runs the routed wrap_ctrl netlist in Icarus from reset through calibration with codes band 7, trim 8, tap 7 until lock is set, with fb following ref_pfd by 0.1 ns, and prints every pin at both reference phases over ten cycles. A flop whose clock is its only moving pin is grouped with the others of the same cell and pin levels, and one flop of each group runs from a bench clock on its own ammeter and is counted as often as it occurs. The other moving cells run as routed on the kit's SPICE netlists with ref_clk at 100 MHz, and the resting cells are solved at their operating points in groups. The run fails unless every routed flop matches Icarus before each reference edge and every held flop keeps its level. The routed netlist carries no wire capacitance, so the logic's share is low, but the row would still hold with the flow's power figure in its place. The logic part is the loop bench's longest, so it runs at tt alone, the row's only corner.
+
+The model bench calibrates from a cold start with the production registers, and wrap_ctrl in d_cosim picks the bands and trims of the bench figures table. The fitted pump gain is the slope of pump_offset's charge through the three sweep points nearest zero charge, the phase errors that the loop sees in lock. With lock forced to the top of the window the bandwidth falls well under the row's 1.6 MHz (bandwidth_top_mhz), which is why band search keeps lock below the tuning knee. The planted pump replica fault (R_rep at half length) fails bandwidth, and at ff_cold its calibration ends in cal_fail with the detector off, which the model bench reports as an open loop of 0 MHz (doc/failures.rst, planted pump replica fault at ff_cold). The tail margin at ss_hot is measured with the coil's winding on its own temperature model. At the kit's res high corner it would fall under 2 (coil_res_corner in signoff/pending).
+
+The loop bench's ten transistor cycles start about 49 ps off lock, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run takes fb from the fitted divider through fb_buf, the divider's own fb driver, so that the detector sees the product's fb edge (doc/failures.rst, settling run fb edge). It settles within 5 ps of pump_offset's zero-charge phase at the same control voltage. The loop's zero_charge_ps is a line through the ten cycles, extrapolated to zero charge, and reads lower than both.
+
+The detector buffers ref and fb through one identical inverter pair each, and fb_buf drives fb from the last divider stage with the reference path's inverter sizes, so both inputs arrive with the same edge (doc/failures.rst, charge law bent by fb's slow edge). pump_lock_offset is measured with ref through the loop bench's reference driver, fb from the last two divider stages and fb_buf, and icp from the bias block.
+
+The pump bench runs the core's stair deck for the four bands that band search visits, applies the logic's calibration rule to those curves and gets the codes of the model bench's cold start. The transistor detector, pump, filter and bias then run in lock with the fitted oscillator on the lock band's curve. After 60 reference cycles the phase must be steady, and the control voltage's ripple over the next 20 whole cycles gives each harmonic's spur as 20 log10(K_vco V_n / (2 n f_ref)), the narrow-band FM sideband. The ripple comes from the detector and pump without device mismatch or leakage on the control node.
+
+The noise bench (benches/noise.py, with its equations in design/noise.py) runs at every corner. ngspice has no periodic noise analysis, so every figure of this bench is an estimate from simulated sensitivities and device noise. The bench first sets the loop as the pump bench does, with the fit's own runs for the pump's unit current, dynamic gain and reset pulse, the filter's values and each varactor tap's frequency weight. It then measures four paths on the extracted core at the lock band and voltage, and the edges of the detector, divider and buffer.
+
+1. Oscillator. 32 differential charge kicks of 20 fC, eight cycles apart and a 1/32 cycle later each time, in one transient at 200 steps a cycle (trap), against a run with the same source at zero charge. Each kick's phase shift is read from the rising zero crossings 4 to 8 cycles after it. The impulse sensitivity is close to a cosine about the rising crossing (isf_c1, isf_c0 and isf_rms). .noise with outp and outn held at 16 points of the last cycle gives each device's current into the tank at f0 and its flicker at 10 kHz and 1 MHz, and the white and flicker terms follow Hajimiri's formulas with the cyclostationary density folded into Gamma.
 2. Tail. Two runs with 1 uA out of and into ivco give the oscillator's frequency gain per ampere of tail current, and .noise with outp and outn held together gives the tail current's noise from the bias block and from the core's own mirror (doc/failures.rst, slow tail noise from the impulse sensitivity).
 3. Pump. .noise with both pump sources on at the trimmed code and the output held at the lock voltage, scaled by the reset pulse's share of the reference period (its square for flicker), with the bias block feeding icp.
 4. Control node. .noise of the filter with the pump open and the tuning input as its load, and of the varactor taps with the slices' gate resistors, each tap weighted by its measured frequency gain.
 
-Reference-side paths are shaped by N H(s) and the others by 1 - H(s), from the loop at the calibrated codes, and the sum is integrated from 10 kHz to 50 MHz at 3.2 GHz. The reference's own noise is outside the IP and is not included. The shares are listed in the following table as rms jitter, each against its budget in the architecture.
+Reference-side paths are shaped by N H(s) and the others by 1 - H(s), from the loop at the calibrated codes, and the sum is integrated from 10 kHz to 50 MHz at 3.2 GHz. The budgets of the noise table are those of the architecture.
 
-| Source | Budget | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| oscillator (pair, coil, bank and the core's tail mirror) | 0.6 ps | 0.540 ps | 0.238 ps | 0.818 ps |
-| pump | 0.5 ps with the detector | 0.256 ps | 0.367 ps | 0.169 ps |
-| filter resistors | 0.25 ps | 0.051 ps | 0.066 ps | 0.034 ps |
-| bias block | 0.3 ps with the taps | 0.422 ps | 0.483 ps | 0.443 ps |
-| varactor taps (vvar) | in the bias share | 0.054 ps | 0.067 ps | 0.045 ps |
-| buffer load on the tank | 0.2 ps with the divider | 0.002 ps | 0.003 ps | 0.002 ps |
-| total | 0.9 ps | 0.736 ps | 0.659 ps | 0.947 ps |
+The core's tail is a 40 times copy of ivco, and ivco a 25 times copy of the beta multiplier's 4 uA branch, so the bias block's noise reaches the tank through the tail. ivco's mirror takes p2 through a 400 kohm, 5 pF low-pass (80 kHz) with its own wake cancel plate, and the ivco_wake row holds ivco within 1 % from 720 ns after wake (doc/failures.rst, bias noise through the tail mirror). Part of the bias share reaches the loop through icp into the pump. doc/plots/phase_noise.png shows each source at tt from the run named in its title.
 
-The core's tail is a 40 times copy of ivco, and ivco a 25 times copy of the beta multiplier's 4 uA branch, so without a filter the bias block took 1.48 ps at tt and over 2 ps at ff_cold through the tail. ivco's mirror now takes p2 through a 400 kohm, 5 pF low-pass (80 kHz) with its own wake cancel plate, and the bias_wake bench holds ivco within 1 % from 720 ns after wake (0.28, 0.35 and 0.16 %; doc/failures.rst, bias noise through the tail mirror). The bias share is still over its 0.3 ps, partly through icp into the pump. The edges of the detector, divider and buffer, budgeted at 0.5 and 0.2 ps, are not in the figure (jitter_edge_sources in signoff/pending). Added at their full budgets, the worst corner would read about 1.09 ps. doc/plots/phase_noise.png shows each source at tt from a run of the noise bench on the same circuits outside CI.
-
-The standby_current row comes from the standby bench with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (codes band 7, trim 8, tap 7 with cal_valid, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The 9 cells whose pins move with the free reference run as routed beside wrap_top, with ref_clk at 100 MHz, and the current is averaged over 16 reference cycles after 4. The other cells of the 5144 fall into 457 groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. The shares are given in the following table against the standby budget.
-
-| Share | Figure | Budget |
-|---|---|---|
-| bias (core and bandgap) | 9.49 uA | 14 uA |
-| pump with the preset ladder on hold | 5.00 uA | 5 uA |
-| varactor ladder | 2.50 uA | 2.5 uA |
-| logic | 31.42 uA | 8 uA |
-| other analog leakage | 0.016 uA | 10 uA |
-| total | 48.43 uA | about 40 uA |
-
-The analog blocks meet their budget with 17.0 uA. The row holds with 1.6 uA to spare, and the logic takes four times its share. The free reference passes three clkbuf_16 (a root and two leaves, one leaf also driving the clock gate), and these toggle at 100 MHz with the gate closed. Wire capacitance of the routed nets is not in the bench, so the logic's figure is a low estimate and the margin may not survive it (standby_logic_share in signoff/pending). With the bias enable planted on hold in a copy (tests/faults/standby_bias_on.patch, a fault of the sign-off configuration) the bench at commit 031fd13 gave 286.6 uA.
+The standby_current row comes from the standby bench with the extracted core, the other analog blocks from their schematics and the routed wrap_ctrl netlist on the kit's standard-cell SPICE netlists. The routed netlist is first parked in Icarus (cal_valid set, then standby), which gives every flop's state and every pin's level with ref_clk high and low. The cells whose pins move with the free reference run as routed beside wrap_top with ref_clk at 100 MHz. The other cells fall into groups of cell and pin levels, and one of each group is solved at its operating point and counted as many times as it occurs. Wire capacitance of the routed nets is not in the bench, so the logic's share is a low estimate. The planted fault standby_bias_on (tests/faults/standby_bias_on.patch, the bias enable left on in hold) is caught by this row.
 
 The control node's hold was run at ss_hot with `python3 benches/standby_hold.py ss_hot` (run folder build/standby_hold_ss_hot, schematic with the parked logic's output levels as sources) before fb_buf and the ivco filter. Started on tap 7 (0.8016 V), it moved to 1.86 mV below the tap within 0.3 ms and stayed there to 1 ms, against half a tap step of 26.7 mV. Over that run ck stayed at 4 uV and ckb at 1.71 V, and the pump's output carried 1.7 nA. The command fails unless the node stays within half a tap step, ck under 10 % and ckb over 90 % of vdd and the pump's output under 100 nA. No failing case has been run through it yet.
 
-The project's own rows guard the blocks that the design reviews named. They are listed in the following table, from the same run; none of these benches holds vco_core except band_overlap_lock.
-
-| Row | Limit | Worst | Corner | Bench |
-|---|---|---|---|---|
-| divider_speed | at least 3.6 GHz | 5.0 GHz | ss_hot | div_first_stage |
-| divider_first_edge | exactly 32 cycles | 32 | every corner | div32_reset |
-| buffer_clamp_ck, buffer_clamp_ckb | ck under 10 %, ckb over 90 % of vdd | 0.0003 %, 99.999 % | ss_hot, ff_cold | buf_enable |
-| pump_trim_ratio | at least 3.5 | 3.70 | ss_hot | cp_codes |
-| pump_trim_step | at most 12.5 % | 12.25 % | ff_cold | cp_codes |
-| pump_range_low, pump_range_high | 0.35 V or lower, 1.35 V or higher | 0.297 V, 1.401 V | ss_hot | cp_codes |
-| pump_temperature_drift | within 5 % | -3.3 % | ff_cold | trim_drift |
-| ivco_wake | at most 1 % | 0.35 % | ss_hot | bias_wake |
-| vvar_settle | at most 327 us | 244 us | ss_hot | vvar_settle |
-| pump_lock_offset | within 15 ps | 10.8 ps | tt | pump_offset |
-| pump_wake | at most 720 ns | 562 ns | ss_hot | cp_wake |
-| pump_force_offset | within 2 % | -0.71 % | ss_hot | cp_wake |
-| pump_force_sources_off | at most 100 nA | 16.0 nA | ss_hot | cp_wake |
-| band_overlap_lock | at least 30 % | 55.8 % | ss_hot | vco (extracted core) |
-
-pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to that wait less 25 %. The ivco_wake row holds the core's tail reference to 1 % (about 0.4 MHz of oscillator) before the pump runs. Everything not yet built or met is in signoff/pending, which CI prints. The block benches were also run once outside CI at four crossings of supply, temperature and passives, before fb_buf and the ivco filter, and doc/crossings.rst lists their results and misses.
+Of the project's rows, only band_overlap_lock comes from a bench that holds vco_core. pump_wait is 96 reference cycles, and the pump_wake row holds the pump's wake to that wait less 25 %. The ivco_wake row holds the core's tail reference to 1 % (about 0.4 MHz of oscillator) before the pump runs. Everything not yet built or met is in signoff/pending, which CI prints. The block benches were also run once outside CI at four crossings of supply, temperature and passives, before fb_buf and the ivco filter, and doc/crossings.rst lists their results and misses.
 
 ### 2.1 Pump trim across temperature
 
