@@ -580,7 +580,7 @@ def noise_shares(run_dir, corners, found):
         total = need(figures, "jitter_rms_ps", folder / "command.log")
         if not math.isclose(math.sqrt(sum(value ** 2 for value in groups.values())), total, rel_tol=2e-3):
             raise DatasheetError(f"{folder / 'command.log'}: the shares do not add up to jitter_rms_ps {total}")
-        recorded = [value for value in row_values(found, "jitter", corner)]
+        recorded = row_values(found, "jitter", corner)
         if recorded and not any(agrees(total, value.text) for value in recorded):
             raise DatasheetError(f"{folder / 'command.log'}: jitter_rms_ps {total} is not the jitter row's "
                                  f"{recorded[0].text} at {corner}")
