@@ -152,8 +152,8 @@ $(GDS): $(PYTHON) $(wildcard layout/*)
 	@test -f $(DRAW) || { echo "make layout: the drawing script $(DRAW) is not written yet" >&2; exit 1; }
 	$(PYTHON) $(DRAW)
 
-# The datasheet is written from the last whole run of signoff/wrap.toml in
-# build/signoff/wrap. That run takes about an hour and make test makes it, so
+# The datasheet and README section 2 are written from the last whole run of
+# signoff/wrap.toml in build/signoff/wrap. That run takes about an hour and make test makes it, so
 # without it this target stops and names the missing file instead of starting
 # the run.
 datasheet:
