@@ -153,9 +153,9 @@ $(GDS): $(PYTHON) $(wildcard layout/*)
 	$(PYTHON) $(DRAW)
 
 # The datasheet and README section 2 are written from the last whole run of
-# signoff/wrap.toml in build/signoff/wrap. That run takes about an hour and make test makes it, so
-# without it this target stops and names the missing file instead of starting
-# the run.
+# signoff/wrap.toml in build/signoff/wrap. make test makes that run, so
+# without it this target stops and names the missing file instead of
+# starting the run.
 datasheet:
 	python3 -m design.datasheet
 
