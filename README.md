@@ -23,7 +23,7 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 <!-- results: written by design/datasheet.py from a sign-off run; run it again in place of editing -->
 
-The results of this section come from one whole run of `signoff run signoff/wrap.toml` at commit fef6cd4 (2026-12-23), which finished at 2026-12-23 21:32 UTC with SIGNOFF PASS and caught 4 of its 4 planted faults. The run of signoff/vco_core.toml beside it, at the same commit, ended with SIGNOFF PASS and caught 1 of its 1 planted fault. The source column names the netlists that a row was measured on. model is the loop model fitted at the same corner to the block benches, schematic means the blocks' SPICE netlists, extracted means the drawn vco_core with its capacitance-only extraction, and routed logic is the flow's routed wrap_ctrl. Each worst figure is followed by the worst figure at each other corner, or by the range of a row measured at one corner.
+The results of this section come from one whole run of `signoff run signoff/wrap.toml` at commit 3e6acf9 (2026-12-24), which finished at 2026-12-24 00:59 UTC with SIGNOFF PASS and caught 4 of its 4 planted faults. The run of signoff/vco_core.toml beside it, at the same commit, ended with SIGNOFF PASS and caught 1 of its 1 planted fault. The source column names the netlists that a row was measured on. model is the loop model fitted at the same corner to the block benches, schematic means the blocks' SPICE netlists, extracted means the drawn vco_core with its capacitance-only extraction, and routed logic is the flow's routed wrap_ctrl. Each worst figure is followed by the worst figure at each other corner, or by the range of a row measured at one corner.
 
 The rows of the specification are listed in the following table.
 
@@ -42,11 +42,11 @@ The rows of the specification are listed in the following table.
 | relock | at most 3 us | 2.337 us (2.3135 at tt, 2.0888 at ff_cold) | ss_hot | model | model |
 | lock_typical | at least 1 | 1 | tt | schematic, vco_core extracted | loop |
 | lock_corners | at least 1 | 1 (1 at ss_hot, 1 at ff_cold) | tt | schematic, vco_core extracted | loop |
-| settle | at most 25 ps | 3.95 ps (0.61 at ss_hot, 1.59 at ff_cold) | tt | schematic, vco_core extracted | loop |
-| model_agreement | at most 20 % | 4.36 % (2.27 at tt, 3.97 at ss_hot) | ff_cold | schematic, vco_core extracted | loop |
-| locked_power | at most 36 mW | 18.857 mW | tt | schematic, vco_core extracted | loop |
+| settle | at most 25 ps | 3.74 ps (0.54 at ss_hot, 1.7 at ff_cold) | tt | schematic, vco_core extracted | loop |
+| model_agreement | at most 20 % | 4.22 % (2.61 at tt, 4 at ss_hot) | ff_cold | schematic, vco_core extracted | loop |
+| locked_power | at most 36 mW | 18.753 mW | tt | schematic, vco_core extracted | loop |
 | standby_current | at most 50 uA | 23.867 uA | tt | schematic, vco_core extracted | standby |
-| reference_spur | at most -40 dBc | -77.909 dBc (-78.987 at tt, -81.193 at ss_hot) | ff_cold | schematic, vco_core extracted | pump |
+| reference_spur | at most -40 dBc | -77.948 dBc (-78.981 at tt, -81.239 at ss_hot) | ff_cold | schematic, vco_core extracted | pump |
 | static_phase_error | at least -25, at most 25 ps | 19.703 ps (-11.619 to 19.703) | tt, 3sigma of 30 samples | schematic | pump_mismatch |
 | jitter | at most 1.5 ps | 0.93568 ps (0.73738 at tt, 0.65947 at ss_hot) | ff_cold | schematic, vco_core extracted | noise |
 | jitter_stretch | at most 1.2 ps | 0.93568 ps (0.73738 at tt, 0.65947 at ss_hot) | ff_cold | schematic, vco_core extracted | noise |
@@ -54,8 +54,8 @@ The rows of the specification are listed in the following table.
 | logic_cases | at least 7 | 29 | tt | model | logic |
 | logic_reset | at most 0 | 0 | tt | model | logic |
 | flow_violations | at most 0 | 0 | tt | routed logic | flow |
-| flow_setup | at least 0 ns | 0.6296 ns | tt | routed logic | flow |
-| flow_hold | at least 0 ns | 0.1917 ns | tt | routed logic | flow |
+| flow_setup | at least 0 ns | 0.6848 ns | tt | routed logic | flow |
+| flow_hold | at least 0 ns | 0.1973 ns | tt | routed logic | flow |
 
 The stretch rows gate nothing. bandwidth_stretch (at least 1.8, at most 2.2 MHz) is missed with 1.6397 MHz at ss_hot, and jitter_stretch (at most 1.2 ps) is met with 0.93568 ps at ff_cold. Every row that gates the run is met.
 
@@ -92,12 +92,12 @@ The figures of the command benches that the text below quotes are listed in the 
 | Oscillator gain at lock | MHz/V | model | 143.93 | 131.54 | 119.39 |
 | Bandwidth with lock forced to the window's top | MHz | model | 1.2606 | 1.1428 | 1.4148 |
 | Analog supply power over ten locked cycles | mW | loop | 15.933 | 14.884 | 17.355 |
-| Settled phase of the settling run | ps | loop | 3.56 | 0.51 | -1.03 |
+| Settled phase of the settling run | ps | loop | 3.48 | 0.45 | -1.18 |
 | Settled phase of the model | ps | loop | 4.5 | -1.1 | -1.27 |
 | Zero-charge phase of the ten transistor cycles | ps | loop | -4.83 | -5.2 | -23.47 |
-| Control voltage ripple at the reference frequency | mV | pump | 0.15615 | 0.13253 | 0.21313 |
-| Phase in lock after 60 reference cycles | ps | pump | 0.82103 | -3.0202 | -3.9466 |
-| Routed logic power at default activity | mW | flow | 6.0511 | not run | not run |
+| Control voltage ripple at the reference frequency | mV | pump | 0.15626 | 0.13184 | 0.21216 |
+| Phase in lock after 60 reference cycles | ps | pump | 0.85664 | -2.9941 | -3.8971 |
+| Routed logic power at default activity | mW | flow | 5.9465 | not run | not run |
 | Impulse sensitivity, first harmonic (c1) | none | noise | 0.98148 | 0.9855 | 1.0913 |
 | Impulse sensitivity, mean (c0) | none | noise | -0.051477 | -0.062662 | -0.045449 |
 | Impulse sensitivity, rms (Gamma_rms) | none | noise | 0.69496 | 0.69829 | 0.77254 |
@@ -113,7 +113,7 @@ The noise bench's shares of the jitter from 10 kHz to 50 MHz are listed in the f
 | divider and buffer | 0.2 ps | 0.065 ps | 0.074 ps | 0.089 ps |
 | total | 0.9 ps | 0.737 ps | 0.659 ps | 0.936 ps |
 
-In the standby bench at tt the routed wrap_ctrl (5091 cells, 580 flops) is parked with band 7, trim 8 and tap 7. Its 6 cells that the free reference moves run as routed, and the others are solved in 430 groups. The current is averaged over 16 reference cycles after 4. Its shares are listed in the following table against their budgets.
+In the standby bench at tt the routed wrap_ctrl (5081 cells, 580 flops) is parked with band 7, trim 8 and tap 7. Its 6 cells that the free reference moves run as routed, and the others are solved in 436 groups. The current is averaged over 16 reference cycles after 4. Its shares are listed in the following table against their budgets.
 
 | Share | Figure | Budget |
 |---|---|---|
@@ -253,7 +253,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 ### 4.1 Run time
 
-doc/ci_times.rst gives each bench's time at each corner and each fault's rerun from the run of fef6cd4, written by design/ci_times.py from the run folder (`python3 design/ci_times.py build/signoff/wrap`). Every command bench writes its CPU and wall time into its run folder. In that run make test took 54 minutes on an idle 8-core machine, against a target of 50. The spec check took 43.8 minutes and ran 324 core-minutes of command benches, so it is bound by the machine's cores rather than by one bench. The loop bench takes 108 core-minutes over its three corners and ran 26.7 to 30.1 minutes at each corner beside the other benches. Its ten-cycle part took 16.5 to 18.2 minutes, its settling part 26.7 to 30.1 minutes and at tt its logic part 28.7 minutes, each past the 20 minutes allowed to one bench at one corner on that loaded machine. The faults took 10.0 minutes, led by the model bench's three corners for rrep_half_length (ci_time in signoff/pending).
+doc/ci_times.rst gives each bench's time at each corner and each fault's rerun from the fresh-clone CI run of 3e6acf9, written by design/ci_times.py from the run folder (`python3 design/ci_times.py build/signoff/wrap`). Every command bench writes its CPU and wall time into its run folder. In that run make test took 37.9 minutes (2275 s) on an idle 8-core machine, against a target of 50. The spec check took 30.3 minutes and ran 221 core-minutes of command benches, so it is bound by the machine's cores rather than by one bench. Every transient deck runs on KLU except where a deck runs .noise or where KLU was slower, and the logic's routing and the model decks' Newton iterations were made cheaper (doc/failures.rst section 20). The loop bench takes 65 core-minutes over its three corners and ran 17.0 to 20.0 minutes at each corner beside the other benches, its settling part the longest. The faults took 7.4 minutes, led by the model bench's three corners for rrep_half_length.
 
 ## 5. Layout of the project
 
