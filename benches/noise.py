@@ -67,10 +67,6 @@ TRAN_OPTIONS = "option method=trap klu"
 # held deck starts there. Its densities agree with the full search to 1e-13.
 HELD_OPTIONS = "option noopiter"
 
-# The tap sensitivity runs of the fit take KLU as a card of their own. Their
-# frequencies and tap levels agree with the default solver's to 1 nV.
-SHORT_OPTIONS = ".option klu"
-
 ESTIMATE = "estimate from simulated sensitivities and device noise"
 SLOTS    = ("white", "flicker_low", "flicker_high")
 GROUPS   = ["oscillator", "pump", "filter", "bias", "vvar", "buffer", "detector", "divider"]
@@ -147,7 +143,7 @@ def pump_values(runs):
 
 def tap_weights(runs):
     cases = model_fit.sensitivity_cases()
-    short = {name: model_fit.short_run(runs, name, extra + [SHORT_OPTIONS], nodes)
+    short = {name: model_fit.short_run(runs, name, extra, nodes)
              for name, (extra, nodes) in cases.items()}
     weights, taps = model_fit.tap_fit(short)
     return list(weights), taps

@@ -663,7 +663,10 @@ def test_tap_sensitivity_runs_take_klu(monkeypatch):
     bench.tap_weights(None)
     assert set(seen) == {"base", "f1", "f2", "f3"}
     for name, extra in seen.items():
-        assert extra[-1] == ".option klu"
+        # the stair deck carries KLU itself, once
+        deck = bench.model_fit.vco.deck(bench.model_fit.MID_BAND, "header.spice", "cells.spice",
+                                        "\n".join(extra), "tune.dat")
+        assert deck.splitlines().count(".option klu") == 1
         assert sum(line.startswith("Ishift") for line in extra) == (name != "base")
 
 
