@@ -508,9 +508,10 @@ def run(header, netlist, vdd, workdir, log, fit_file=None, only=None):
         log.write(f"fit read from {fit_file}\n")
     else:
         from model.fit import fit as fit_corner
+        fit_cpu = spice.cpu_seconds()
         fit = fit_corner(workdir / "fit", header, netlist, vdd,
                          log=lambda line: log.write(line + "\n"))
-    log.write(f"fit: {spice.cpu_seconds() - cpu:.0f} s cpu\n")
+        log.write(f"fit: {spice.cpu_seconds() - fit_cpu:.0f} s cpu\n")
     build = (deck.build_osdi(workdir), deck.build_logic(workdir / "logic"))
     middle = expected(fit)
     log.write(f"expected codes: band {middle.band} trim {middle.trim} tap {middle.tap}\n")
