@@ -836,7 +836,7 @@ Figures are from the logic bench (benches/logic.py, model with wrap_ctrl in d_co
 -----------------------------------------
 
 :Cause: The standby bench gave 196.7 uA against 50 uA, of which 179.6 uA was in the cells on the free reference. Clock tree synthesis balanced the four synchroniser flops on the free reference against the gated tree, so ref_clk passed 20 clkbuf_16 that toggle at 100 MHz while the clock gate is closed.
-:Fix: flow/config.mk passes -no_insertion_delay to clock tree synthesis through CTS_ARGS, so the free reference drives three clkbuf_16 ahead of the flops and the gate. Setup and hold still hold (0.706 ns at slow, 0.187 ns at fast), and the standby bench gives 48.43 uA with 31.42 uA in the logic. The logic exceeds its 8 uA share without wire capacitance (standby_logic_share in signoff/pending).
+:Fix: flow/config.mk passes -no_insertion_delay to clock tree synthesis through CTS_ARGS, so the free reference drives three clkbuf_16 ahead of the flops and the gate. Setup and hold still hold (0.706 ns at slow, 0.187 ns at fast), and the standby bench gives 48.43 uA with 31.42 uA in the logic. The logic exceeded its 8 uA share without wire capacitance, which section 16.3 fixed.
 :Run: signoff sim of the standby bench at tt with the routed logic netlist.
 
 16.3 Strong buffers on the free reference
