@@ -218,12 +218,12 @@ The design that first passed sign-off with every row was read whole, with a fres
      - A fresh clone's CI took 90 minutes against a 120-minute limit. The loop bench ran 52 minutes at tt, and the pump swap fault ran it again at tt.
      - High
      - The loop bench runs its ten cycles, its fit with the settling run and at tt the locked logic as three processes side by side. The pump swap fails pump_charge_gain on pump_offset at every corner. Transient decks run on KLU where it is faster, the flow's global routing derates met1 and met2, and the model decks lift the code models' input step limit. make test runs pytest and both configurations side by side.
-     - doc/ci_times.rst from the fresh-clone run of 3e6acf9: make test 37.9 minutes, spec check 30.3, faults 7.4 (54 minutes in the run of fef6cd4 before the solver changes).
+     - doc/ci_times.rst from the fresh-clone run of b82b36c: make test 35.4 minutes, spec check 28.2, faults 7.1 (54 minutes in the run of fef6cd4 before the solver changes).
    * - 49
      - The plan's CI budget did not add up against the measured loop bench.
      - High
      - Every command bench writes its own CPU and wall time, and design/ci_times.py tabulates a run folder.
-     - doc/ci_times.rst (221 core-minutes of command benches in the spec check, loop 65). tests/test_ci_times.py.
+     - doc/ci_times.rst (211 core-minutes of command benches in the spec check, loop 64). tests/test_ci_times.py.
    * - 50
      - `make loop CORNER=tt` simulated the hand-written core without its extraction and chose band 9 where CI chose band 6.
      - Medium

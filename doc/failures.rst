@@ -920,8 +920,8 @@ Figures are CPU seconds from each bench's own clock (design/bench_clock.py) in `
 ---------------------------
 
 :Cause: A fresh clone's `.ci/run` took 90 minutes (make test 5404 s) and later 71 minutes against a 120-minute limit. The loop bench ran its ten transistor cycles, the routed logic's locked power at tt, the model fit and the 450-cycle settling run in series, 36 minutes at tt (2496 s of CPU), and the pump swap fault ran that whole bench again at tt. Every fit ran the 9-level stair of all 16 bands (651 s at tt), and it runs in the model, loop and logic benches.
-:Fix: The loop bench runs its three parts as separate processes side by side (22.9 minutes at tt under load, the same figures to the last digit). The fit runs the full stair only on the bands that calibration reads and their neighbours, and a two-level stair on the others (392 s at tt, the same model figures at tt, ss_hot and ff_cold). The pump swap now sits in cp's port list and fails pump_charge_gain on pump_offset at every corner (the charge gain reads -0.82 to -0.98 against 0.82 to 0.84 clean). The vco_design bench runs its ramp only in the cases that need it, at 2 ps (873 to 567 s at ss_hot), the logic bench's cases end at their last checked event (549 to 433 s), the flow pads each cell by one site and runs on two threads (1762 to 1187 s), and make test runs pytest and both configurations side by side. In the fresh-clone run of fef6cd4 make test still took 54 minutes against the 50 aimed at, with 324 core-minutes of command benches in the spec check. Every transient deck then went to KLU where it was faster (stairs, tuning, loop, settling, locked logic, pump, pump_offset, pump_mismatch, cp_codes, vco_design's drives and transients, noise's tap runs), the flow's global routing derates met1 and met2 (section 20.4) and the model decks lift the code models' input step limit (section 20.5). In the fresh-clone run of 3e6acf9 make test took 37.9 minutes, the spec check 30.3 minutes on 221 core-minutes and the faults 7.4 minutes (doc/ci_times.rst). The settling run's figures moved with KLU within its own step noise (settle 3.95 to 3.74 ps at tt), vco_design's amp_error_pct by at most 0.003 and the reference spur by at most 0.05 dB. Every other figure is the same as before to its printed digits.
-:Run: each bench before and after, one bench at one corner at a time, with single decks on both solvers, and the whole `.ci/run` in a fresh clone of fef6cd4 and of 3e6acf9.
+:Fix: The loop bench runs its three parts as separate processes side by side (22.9 minutes at tt under load, the same figures to the last digit). The fit runs the full stair only on the bands that calibration reads and their neighbours, and a two-level stair on the others (392 s at tt, the same model figures at tt, ss_hot and ff_cold). The pump swap now sits in cp's port list and fails pump_charge_gain on pump_offset at every corner (the charge gain reads -0.82 to -0.98 against 0.82 to 0.84 clean). The vco_design bench runs its ramp only in the cases that need it, at 2 ps (873 to 567 s at ss_hot), the logic bench's cases end at their last checked event (549 to 433 s), the flow pads each cell by one site and runs on two threads (1762 to 1187 s), and make test runs pytest and both configurations side by side. In the fresh-clone run of fef6cd4 make test still took 54 minutes against the 50 aimed at, with 324 core-minutes of command benches in the spec check. Every transient deck then went to KLU where it was faster (stairs, tuning, loop, settling, locked logic, pump, pump_offset, pump_mismatch, cp_codes, vco_design's drives and transients, noise's tap runs), the flow's global routing derates met1 and met2 (section 20.4) and the model decks lift the code models' input step limit (section 20.5). In the fresh-clone run of 3e6acf9 make test took 37.9 minutes, and in that of b82b36c 35.4 minutes, with the spec check at 28.2 minutes on 211 core-minutes and the faults at 7.1 minutes (doc/ci_times.rst). The settling run's figures moved with KLU within its own step noise (settle 3.95 to 3.74 ps at tt), vco_design's amp_error_pct by at most 0.003 and the reference spur by at most 0.05 dB. Every other figure is the same as before to its printed digits.
+:Run: each bench before and after, one bench at one corner at a time, with single decks on both solvers, and the whole `.ci/run` in a fresh clone of fef6cd4, 3e6acf9 and b82b36c.
 
 20.2 Step noise in the detector benches
 ---------------------------------------

@@ -23,7 +23,7 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 <!-- results: written by design/datasheet.py from a sign-off run; run it again in place of editing -->
 
-The results of this section come from one whole run of `signoff run signoff/wrap.toml` at commit 3e6acf9 (2026-12-24), which finished at 2026-12-24 00:59 UTC with SIGNOFF PASS and caught 4 of its 4 planted faults. The run of signoff/vco_core.toml beside it, at the same commit, ended with SIGNOFF PASS and caught 1 of its 1 planted fault. The source column names the netlists that a row was measured on. model is the loop model fitted at the same corner to the block benches, schematic means the blocks' SPICE netlists, extracted means the drawn vco_core with its capacitance-only extraction, and routed logic is the flow's routed wrap_ctrl. Each worst figure is followed by the worst figure at each other corner, or by the range of a row measured at one corner.
+The results of this section come from one whole run of `signoff run signoff/wrap.toml` at commit b82b36c (2026-12-24), which finished at 2026-12-24 01:42 UTC with SIGNOFF PASS and caught 4 of its 4 planted faults. The run of signoff/vco_core.toml beside it, at the same commit, ended with SIGNOFF PASS and caught 1 of its 1 planted fault. The source column names the netlists that a row was measured on. model is the loop model fitted at the same corner to the block benches, schematic means the blocks' SPICE netlists, extracted means the drawn vco_core with its capacitance-only extraction, and routed logic is the flow's routed wrap_ctrl. Each worst figure is followed by the worst figure at each other corner, or by the range of a row measured at one corner.
 
 The rows of the specification are listed in the following table.
 
@@ -253,7 +253,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 ### 4.1 Run time
 
-doc/ci_times.rst gives each bench's time at each corner and each fault's rerun from the fresh-clone CI run of 3e6acf9, written by design/ci_times.py from the run folder (`python3 design/ci_times.py build/signoff/wrap`). Every command bench writes its CPU and wall time into its run folder. In that run make test took 37.9 minutes (2275 s) on an idle 8-core machine, against a target of 50. The spec check took 30.3 minutes and ran 221 core-minutes of command benches, so it is bound by the machine's cores rather than by one bench. Every transient deck runs on KLU except where a deck runs .noise or where KLU was slower, and the logic's routing and the model decks' Newton iterations were made cheaper (doc/failures.rst section 20). The loop bench takes 65 core-minutes over its three corners and ran 17.0 to 20.0 minutes at each corner beside the other benches, its settling part the longest. The faults took 7.4 minutes, led by the model bench's three corners for rrep_half_length.
+doc/ci_times.rst gives each bench's time at each corner and each fault's rerun from the fresh-clone CI run of b82b36c, written by design/ci_times.py from the run folder (`python3 design/ci_times.py build/signoff/wrap`). Every command bench writes its CPU and wall time into its run folder. In that run make test took 35.4 minutes (2124 s) on an idle 8-core machine, against a target of 50. The spec check took 28.2 minutes and ran 211 core-minutes of command benches, so it is bound by the machine's cores rather than by one bench. Every transient deck runs on KLU except where a deck runs .noise or where KLU was slower, and the logic's routing and the model decks' Newton iterations were made cheaper (doc/failures.rst section 20). The loop bench takes 64 core-minutes over its three corners and ran 16.8 to 20.0 minutes at each corner beside the other benches, its settling part the longest. The faults took 7.1 minutes, led by the model bench's three corners for rrep_half_length.
 
 ## 5. Layout of the project
 
