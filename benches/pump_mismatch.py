@@ -11,10 +11,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from design import cp_wake, kit, pump, spice           # noqa: E402
-from design import pfd_measure                         # noqa: E402
+from design import pfd_measure, ref_path, standby      # noqa: E402
 
 PERIOD    = 10e-9
 EDGE      = 50e-12
+REF_EDGE  = 200e-12
+REF_OHMS  = 50
 START     = 7e-9
 RESET_END = 1e-9
 ENABLE_AT = START - 2.5e-9
@@ -35,9 +37,10 @@ PUMP_PINS = ["t0", "t1", "t2", "t3", "p0", "p1", "p2", "p3", "force", "offp", "o
 # ----------------------------------------------------------------------------
 # Drivers
 # ----------------------------------------------------------------------------
-# ref comes in through the two kit inverters that the loop bench uses. fb is
-# the divider's last stage, clocked by a copy of stage 4's output buffer with
-# stage 4's 5 fF of wire, so that fb has the edge and drive of div32.
+# ref comes from the routed logic's own cells between ref_clk and ref_pfd,
+# with every other cell on those nets as its load. fb is the divider's last
+# stage, clocked by a copy of stage 4's output buffer with stage 4's 5 fF of
+# wire, so that fb has the edge and drive of div32.
 DRIVERS = [
     *kit.DRIVE,
     ".subckt stage4 in out vdd vss",
@@ -50,14 +53,14 @@ DRIVERS = [
 ]
 
 
-def pwl(transitions, stop, start_level):
+def pwl(transitions, stop, start_level, edge=EDGE):
     """Piecewise-linear source from (mid-edge time, new level) pairs."""
     level = start_level
     points = [(0.0, level)]
     for when, new in sorted(transitions):
-        if when - EDGE / 2 <= points[-1][0]:
+        if when - edge / 2 <= points[-1][0]:
             raise pump.PumpError(f"edge at {when:g} s overlaps the one before")
-        points += [(when - EDGE / 2, level), (when + EDGE / 2, new)]
+        points += [(when - edge / 2, level), (when + edge / 2, new)]
         level = new
     points.append((stop, level))
     return "pwl(" + " ".join(f"{t:.6e} {v:g}" for t, v in points) + ")"
@@ -89,15 +92,21 @@ def clock_sources(vdd, rises, offsets, stop, skew):
         ref += [(rise, vdd), (rise + PERIOD / 2, 0.0)]
         fb = rise + offset - skew
         q4 += [(fb - PERIOD / 2, vdd), (fb - PERIOD / 4, 0.0), (fb, vdd), (fb + PERIOD / 4, 0.0)]
-    return [f"Vref ref_src 0 {pwl(ref, stop, 0.0)}",
+    return [f"Vref ref_src 0 {pwl(ref, stop, 0.0, REF_EDGE)}",
             f"Vq4 q4_src 0 {pwl(q4, stop, 0.0)}",
             f"Vrst rst 0 {pwl([(RESET_END, 0.0)], stop, vdd)}",
             f"Ven en_src 0 {pwl([(ENABLE_AT, vdd)], stop, 0.0)}"]
 
 
-def front_end(vdd):
-    """Reference driver, divider stage and detector, enabled at ENABLE_AT."""
-    return ["Xref ref_src ref vdd 0 drive", "Cw_ref ref 0 5f",
+def reference(workdir, routed=standby.ROUTED):
+    """The kit cell file and deck lines of the routed reference path."""
+    cells_file, path_lines = ref_path.routed(workdir, routed)
+    return cells_file, [f"Rref ref_src ref_clk {REF_OHMS:g}", *path_lines("ref_clk", "ref")]
+
+
+def front_end(reference_lines):
+    """Reference path, divider stage and detector, enabled at ENABLE_AT."""
+    return [*reference_lines, "Cw_ref ref 0 5f",
             "Xq4 q4_src q4 vdd 0 stage4", "Cw_q4 q4 0 5f",
             "Xdiv q4 q5 rst vdd 0 tspc_div2", "Cw_q5 q5 0 2f",
             "Xfb q5 fb vdd 0 fb_buf", f"Cw_fb fb 0 {WIRE:g}",
@@ -118,25 +127,26 @@ def step_control(stop):
     return [f"option trtol={TRTOL:g} klu", f"tran 1p {stop:.6e} 0 {MAX_STEP:.1e}"]
 
 
-def delay_deck(header, netlist, vdd):
+def delay_deck(header, netlist, vdd, ref):
     """Detector inputs alone, to find the source-to-pin delays of ref and fb."""
     rises, offsets, _, _ = schedule([])
     stop = rises[-1] + PERIOD
     lines = ["pump_mismatch: ref and fb delays", f".include {header}", f".include {netlist}",
-             *DRIVERS, f"Vdd vdd 0 {vdd:g}"]
+             f".include {ref[0]}", *DRIVERS, f"Vdd vdd 0 {vdd:g}"]
     lines += clock_sources(vdd, rises, offsets, stop, 0.0)
-    lines += front_end(vdd)
+    lines += front_end(ref[1])
     lines += [".control", "set num_threads=1", "set wr_singlescale", *step_control(stop),
               "wrdata delay_wave.txt v(ref) v(fb)", ".endc", ".end"]
     return "\n".join(lines) + "\n", rises
 
 
-def charge_deck(header, netlist, vdd, skew):
+def charge_deck(header, netlist, vdd, ref, skew):
     rises, offsets, _, stop = schedule(PHASES_PS)
     lines = [f"pump_mismatch: detector and pump at {CONTROL:g} V",
-             f".include {header}", f".include {netlist}", *DRIVERS, f"Vdd vdd 0 {vdd:g}"]
+             f".include {header}", f".include {netlist}", f".include {ref[0]}", *DRIVERS,
+             f"Vdd vdd 0 {vdd:g}"]
     lines += clock_sources(vdd, rises, offsets, stop, skew)
-    lines += front_end(vdd)
+    lines += front_end(ref[1])
 
     # bias, icp read through a 0 V source
     lines += ["Xbias vdd ivco icp ibuf vdd 0 bias", "Vsense_icp icp iref 0",
@@ -181,9 +191,9 @@ def pin_lags(time, wave, vdd, edges):
     return ref, fb, pump.edge_lags(ref, fb, edges, PERIOD / 4)
 
 
-def measure_skew(header, netlist, vdd, workdir):
+def measure_skew(header, netlist, vdd, workdir, ref):
     """fb source-to-pin delay less ref's, from the detector inputs alone."""
-    deck, rises = delay_deck(header, netlist, vdd)
+    deck, rises = delay_deck(header, netlist, vdd, ref)
     spice.run(deck, workdir / "delay", "delay")
     time, wave = read_wave(workdir / "delay" / "delay_wave.txt", ["v(ref)", "v(fb)"])
     ref, _, lags = pin_lags(time, wave, vdd, rises)
@@ -191,8 +201,9 @@ def measure_skew(header, netlist, vdd, workdir):
 
 
 def measure(header, netlist, vdd, workdir):
-    skew, _ = measure_skew(header, netlist, vdd, workdir)
-    spice.run(charge_deck(header, netlist, vdd, skew), workdir / "charge", "charge")
+    ref = reference(workdir)
+    skew, _ = measure_skew(header, netlist, vdd, workdir, ref)
+    spice.run(charge_deck(header, netlist, vdd, ref, skew), workdir / "charge", "charge")
     time, wave = read_wave(workdir / "charge" / "charge_wave.txt",
                            ["v(ref)", "v(fb)", "i(vsense)", "i(vsense_icp)"])
     _, _, measured, _ = schedule(PHASES_PS)
@@ -245,6 +256,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (spice.SpiceError, kit.KitError, pump.PumpError, pfd_measure.MeasureError) as error:
+    except (spice.SpiceError, kit.KitError, pump.PumpError, pfd_measure.MeasureError,
+            ref_path.PathError, standby.StandbyError) as error:
         print(f"pump_mismatch failed: {error}", file=sys.stderr)
         sys.exit(1)

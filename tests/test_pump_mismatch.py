@@ -158,8 +158,11 @@ def test_overlapping_source_edges_fail():
         bench().pwl([(1e-9, 1.8), (1.02e-9, 0.0)], 5e-9, 0.0)
 
 
+REF = ("ref_path_cells.spice", ["xr1 ref_clk 0 0 vdd vdd ref sky130_fd_sc_hd__clkbuf_16"])
+
+
 def test_charge_deck_takes_fb_from_the_divider_and_icp_from_bias():
-    deck = bench().charge_deck("header.spice", "cells.spice", 1.8, 150e-12)
+    deck = bench().charge_deck("header.spice", "cells.spice", 1.8, REF, 150e-12)
     assert "Xdiv q4 q5 rst vdd 0 tspc_div2" in deck and "Xfb q5 fb vdd 0 fb_buf" in deck
     assert "Xbias vdd ivco icp ibuf vdd 0 bias" in deck and "Vsense_icp icp iref 0" in deck
     assert " iref en out vdd 0 cp" in deck
@@ -170,14 +173,30 @@ def test_charge_deck_takes_fb_from_the_divider_and_icp_from_bias():
 def test_decks_tighten_the_truncation_error_under_a_loose_cap(deck):
     module = bench()
     if deck == "delay":
-        text, _ = module.delay_deck("header.spice", "cells.spice", 1.8)
+        text, _ = module.delay_deck("header.spice", "cells.spice", 1.8, REF)
     else:
-        text = module.charge_deck("header.spice", "cells.spice", 1.8, 150e-12)
+        text = module.charge_deck("header.spice", "cells.spice", 1.8, REF, 150e-12)
     lines = text.splitlines()
     tran = [k for k, line in enumerate(lines) if line.startswith("tran ")]
     assert len(tran) == 1
     assert lines[tran[0] - 1] == "option trtol=1 klu"
     assert float(lines[tran[0]].split()[-1]) == pytest.approx(250e-12)
+
+
+@pytest.mark.parametrize("deck", ["delay", "charge"])
+def test_decks_take_ref_from_the_routed_logic(tmp_path, deck):
+    module = bench()
+    ref = module.reference(tmp_path)
+    if deck == "delay":
+        text, _ = module.delay_deck("header.spice", "cells.spice", 1.8, ref)
+    else:
+        text = module.charge_deck("header.spice", "cells.spice", 1.8, ref, 150e-12)
+    lines = text.splitlines()
+    assert f".include {ref[0]}" in lines
+    assert "Rref ref_src ref_clk 50" in lines
+    drivers = [line for line in lines if line.startswith("xr") and line.split()[-2] == "ref"]
+    assert len(drivers) == 1
+    assert not any(line.split()[:3] == ["Xref", "ref_src", "ref"] for line in lines)
 
 
 def test_garbled_waveform_fails(tmp_path):
@@ -203,7 +222,8 @@ def test_seed_sets_the_detector_input_skew(tmp_path):
         folder = tmp_path / f"run{run}"
         header, netlist, row = kit.setup(folder, corner="tt", cells=["tspc_div2", "fb_buf", "pfd"],
                                          seed=seed)
-        skews.append(module.measure_skew(header, netlist, float(row["vdd"]), folder)[0])
-    assert 100e-12 < skews[0] < 300e-12
+        skews.append(module.measure_skew(header, netlist, float(row["vdd"]), folder,
+                                         module.reference(folder))[0])
+    assert -1.5e-9 < skews[0] < -0.2e-9
     assert abs(skews[0] - skews[1]) > 0.5e-12
     assert skews[2] == skews[0]
