@@ -7,11 +7,13 @@
 * ----------------------------------------------------------------------------
 * Input buffers, one pattern for ref and fb
 * ----------------------------------------------------------------------------
-* The flip-flops take their edges from these, so both see the same edge
-* whatever drives ref and fb. A buffer's delay still grows with its input's
-* edge time, by about 0.13 ps a ps with a 2.5/1 um second stage against 0.23
-* for a 2.5/1 um first stage into a 5/2 um second. The first stage is
-* therefore 5/2 um, switching near half of vdd at every corner.
+* The flip-flops take their edges from these. A buffer's delay still grows
+* with its input's edge time, by about 0.13 ps a ps with a 2.5/1 um second
+* stage against 0.23 for a 2.5/1 um first stage into a 5/2 um second, so a
+* slower edge on one input reads as phase error. The first stage is
+* therefore 5/2 um, switching near half of vdd at every corner. ref comes
+* from a clkbuf_16 in the logic and fb from fb_buf, with edges of 23 and
+* 47 ps (20 to 80 %) at tt.
 XIRap     ref_m   ref     vdd     vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58
 XIRan     ref_m   ref     vss     vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XIFap     fb_m    fb      vdd     vdd  sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45   as=1.45   pd=10.58  ps=10.58

@@ -179,6 +179,9 @@ endmodule
 (* blackbox *)
 module sky130_fd_sc_hd__clkbuf_2 (output X, input A);
 endmodule
+(* blackbox *)
+module sky130_fd_sc_hd__clkbuf_16 (output X, input A);
+endmodule
 """
 CELL_LINE = re.compile(r"^\s+(\d+)\s+(\S+)$")
 

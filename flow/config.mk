@@ -51,6 +51,9 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay
 
 # The free reference runs through standby on the one small buffer of the
-# logic, which the flow keeps as it is and leaves out of the tree.
+# logic, which the flow keeps as it is and leaves out of the tree. The
+# detector's reference driver ref_buffer is kept too, apart from the tree's
+# own step.
 export PRE_FLOORPLAN_TCL = $(FLOW_DIR)/free_clock_place.tcl
 export PRE_CTS_TCL       = $(FLOW_DIR)/free_clock_cts.tcl
+export POST_CTS_TCL      = $(FLOW_DIR)/ref_buffer_cts.tcl

@@ -1,5 +1,6 @@
 # ----------------------------------------------------------------------------
-# free_clock_place.tcl    keep the free reference buffer
+# free_clock_place.tcl    keep the instantiated clock buffers
 # ----------------------------------------------------------------------------
-# Buffer removal and repair would otherwise drop or resize it.
-set_dont_touch [get_cells free_buffer]
+# Buffer removal and repair would otherwise drop or resize them, and port
+# buffering would put a delay cell behind ref_buffer.
+set_dont_touch [get_cells {free_buffer ref_buffer}]

@@ -33,7 +33,8 @@ STAMP    = "sources.sha256"
 SOURCES  = [FLOW_DIR.parent / "rtl" / name for name in
             ("sync2.sv", "fb_counter.sv", "wrap_regs.sv", "wrap_seq.sv", "wrap_ctrl.sv")]
 SOURCES += [CONFIG, FLOW_DIR / "wrap_ctrl.sdc", FLOW_DIR / "free_clock_place.tcl",
-            FLOW_DIR / "free_clock_cts.tcl", FLOW_DIR / "fastroute.tcl"]
+            FLOW_DIR / "free_clock_cts.tcl", FLOW_DIR / "ref_buffer_cts.tcl",
+            FLOW_DIR / "fastroute.tcl"]
 INSTANCE = re.compile(r"^\s*(sky130_fd_sc_hd__\w+)\s+(\\\S+\s|\w+)\s*\((.*?)\);", re.M | re.S)
 ELAPSED  = re.compile(r"^Elapsed time: (?:(\d+):)?(\d+):(\d+(?:\.\d+)?)\[h:\]min:sec\. "
                       r"CPU time: user (\d+(?:\.\d+)?) sys (\d+(?:\.\d+)?) ", re.M)

@@ -50,7 +50,11 @@ module wrap_ctrl (
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
         .GATE(clock_on), .CLK(free_clk), .GCLK(clk));
 
-    assign ref_pfd = clk;
+    // The detector turns a slower ref edge than fb's into static phase
+    // error, so ref_pfd leaves through a kept clkbuf_16 and not through the
+    // flow's port buffer, which is a delay cell.
+    sky130_fd_sc_hd__clkbuf_16 ref_buffer (
+        .A(clk), .X(ref_pfd));
 
     // ------------------------------------------------------------------------
     // fb count into the logic's domain

@@ -26,10 +26,14 @@ def test_a_latch_in_the_logic_is_seen(tmp_path):
     rtl = tmp_path / "rtl"
     shutil.copytree(ROOT / "rtl", rtl)
     path = rtl / "wrap_ctrl.sv"
-    text = path.read_text().replace(
-        "    assign ref_pfd = clk;",
-        "    logic held;\n    always_latch if (ref_clk) held = standby;\n"
-        "    assign ref_pfd = clk & held;")
+    original = path.read_text()
+    text = original.replace(
+        "    sky130_fd_sc_hd__clkbuf_16 ref_buffer (\n        .A(clk), .X(ref_pfd));",
+        "    logic held, buffered;\n"
+        "    sky130_fd_sc_hd__clkbuf_16 ref_buffer (\n        .A(clk), .X(buffered));\n"
+        "    always_latch if (ref_clk) held = standby;\n"
+        "    assign ref_pfd = buffered & held;")
+    assert text != original
     path.write_text(text)
     cells = logic.synthesise(tmp_path / "run", rtl=rtl)
     assert [name for name in cells if "LATCH" in name.upper()]
