@@ -142,7 +142,7 @@ The first transistor loop was read whole (netlists, benches and their measuremen
    * - 18
      - The charge a cycle in the tt loop run falls to zero near -29 ps, while pump_lock_offset reported -10.5 ps. The offset bench drove fb from two small inverters and icp from an ideal source.
      - High
-     - The loop bench prints its fitted zero-charge phase (zero_charge_ps). pfd buffers ref and fb through a pair of 5/2 um inverters each, and fb_buf drives fb from the divider with the reference path's 2/1 and 6/3 um inverters, so both inputs arrive with the same edge. The offset bench takes fb from the last two div32 stages and fb_buf, icp from bias and ref through the loop bench's reference driver (doc/failures.rst, charge law bent by fb's slow edge).
+     - The loop bench prints its fitted zero-charge phase (zero_charge_ps). pfd buffers ref and fb through a pair of 5/2 um inverters each, and fb_buf drives fb from the divider with 2/1 and 6/3 um inverters. The offset bench takes fb from the last two div32 stages and fb_buf, icp from bias and ref through the loop bench's reference driver (doc/failures.rst, charge law bent by fb's slow edge).
      - pump_lock_offset row (10.8, -9.8 and -8.7 ps worst at tt, ss_hot and ff_cold, schematic, outside CI). The settling run's settled phase, 3.7 ps at tt against 6.2 ps from pump_offset at the same control voltage. static_phase_error row (tt, 30 seeds).
    * - 19
      - The pump switches are single 80 um fingers with about 1 ns of gate time constant against 340 ps pulses.
@@ -203,7 +203,7 @@ The first transistor loop was read whole (netlists, benches and their measuremen
 4. Review after the whole specification's first pass
 =====================================================
 
-The design that first passed sign-off with every row was read whole, with a fresh clone's CI run. The findings on the sign-off run's time and on the make targets are listed in the following table. The others of that review are open in signoff/pending or in later work, and no limit was eased.
+The design that first passed sign-off with every row was read whole, with a fresh clone's CI run. The findings on the sign-off run's time, on the make targets and on the detector's reference edge are listed in the following table. The others of that review are open in signoff/pending or in later work, and no limit was eased.
 
 .. list-table::
    :header-rows: 1
@@ -229,3 +229,8 @@ The design that first passed sign-off with every row was read whole, with a fres
      - Medium
      - Targets at a named corner run `signoff sim` on signoff/wrap.toml, and the others simulate build/extracted/vco_core.spice, each printing its route.
      - tests/test_make_targets.py. `make model-fit CORNER=tt` chose band 6.
+   * - 51
+     - ref_pfd left the logic through a delay cell. Its 158 ps edge put static phase error at 34 ps without mismatch at tt.
+     - High
+     - A kept clkbuf_16 drives ref_pfd.
+     - static_phase_error rows with ref through the routed path, at every corner.

@@ -512,6 +512,13 @@ bias                                      0.71
 fb_buf and the divider stage              0.14
 ========================================  ==========
 
+8.11 Reference edge from the routed logic
+-----------------------------------------
+
+:Cause: The flow's port buffering put a delay cell (sky130_fd_sc_hd__clkdlybuf4s15_1) on ref_pfd behind a leaf of the gated tree. Its edge at the detector was 158, 187 and 146 ps (20 to 80 %) at tt, ss_hot and ff_cold, against 47, 57 and 39 ps on fb, and the detector's input stages delay a slower edge more, so the loop settles with fb that much behind ref. With ref through the routed path, pump_mismatch read 34.3, 41.4 and 19.6 ps without mismatch, a miss of static_phase_error at every corner. No row saw it, because every detector bench drove ref from its own two-inverter driver, which has fb_buf's sizes.
+:Fix: pump_mismatch drives ref from ref_clk (200 ps edges, 50 ohm) through the routed netlist's own cells between ref_clk and ref_pfd, with the other inputs on those nets as their Liberty pin capacitance, and static_phase_error_corners samples ss_hot and ff_cold. wrap_ctrl instantiates a clkbuf_16 (ref_buffer) on ref_pfd. The flow keeps it from floorplan on, so that port buffering leaves ref_pfd alone, releases it for clock tree synthesis, which moves its input onto a leaf and refuses a kept cell, and keeps it again after. ref's edge at the detector is then 23, 32 and 19 ps, and pump_mismatch reads 2.5, -3.7 and -1.1 ps without mismatch. Over 30 seeds at ss_hot it reads -16.8 to 10.2 ps with a sigma of 6.24 ps, so the three-sigma bound of -22.1 ps holds by 2.9 ps. The routed netlist has 5009 cells in place of 5081, standby reads 23.866 uA at tt and the routed logic in lock 2.863 mW at tt. The new placement left 9 nets over the antenna rule after detailed routing, so the flow inserts diodes and routes again, and takes 1390 s of CPU where it took 741 s.
+:Run: pump_mismatch without mismatch at each corner on the routed netlists before and after, and signoff sim of pump_mismatch at ss_hot (30 seeds), of the flow and of standby at tt, and the loop bench's locked logic part at tt, outside CI on the circuits of 015b330. Lumping the side loads as pin capacitance moved the tt figure from 34.42 to 34.28 ps against every side cell on transistors.
+
 9. Pump reference drift
 =======================
 

@@ -28,13 +28,13 @@ wrap_ctrl is the synthesisable SystemVerilog logic that starts WRAP, calibrates 
    * - sync2
      - Two-flop synchroniser, also used for the reset release
 
-The logic has three clock domains. The free 100 MHz reference clocks only the reset synchroniser, the two-flop wake synchroniser on standby and the enable of one kit clock gate (sky130_fd_sc_hd__dlclkp_1), all through one instantiated kit buffer (free_buffer, sky130_fd_sc_hd__clkbuf_2) on the net free_clk. The gate's output is the logic's own clock and also the detector's reference ref_pfd, so standby stops both at one cell. The registers, the sequencer and the count synchroniser run on the gated clock. The fb counter runs on fb.
+The logic has three clock domains. The free 100 MHz reference clocks only the reset synchroniser, the two-flop wake synchroniser on standby and the enable of one kit clock gate (sky130_fd_sc_hd__dlclkp_1), all through one instantiated kit buffer (free_buffer, sky130_fd_sc_hd__clkbuf_2) on the net free_clk. The gate's output is the logic's own clock and, through a second instantiated kit buffer (ref_buffer, sky130_fd_sc_hd__clkbuf_16) on a leaf of the gated tree, the detector's reference ref_pfd, so standby stops both at one cell. ref_buffer gives ref an edge of 23 ps (20 to 80 %) at the detector at tt, because the detector turns a slower ref edge than fb's into static phase error (doc/failures.rst, reference edge from the routed logic). The registers, the sequencer and the count synchroniser run on the gated clock. The fb counter runs on fb.
 
 Three signals cross between domains and no others do. rst_n is asserted at once and released through two flops of the free reference. standby passes two flops of the free reference, and the gate opens again as soon as the synchronised request falls. The fb count is an 18-bit Gray code that changes by one bit an edge, so it is sampled through a two-flop synchroniser at any time and decoded to binary in the logic's domain. A window count is the difference between the decoded values sampled at the window's two ends, which carry the same delay of four cycles, three in the synchroniser and decoder and one in the sequencer. The fb counter's reset is released while div32 holds fb still, because div_rst resets high.
 
-Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. Apart from ref_pfd, which is the gated reference itself, no path runs from an input port to an output port, because in d_cosim an output that followed an input at once (reg_rdata from reg_addr in the first cut) made ngspice drop register writes. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier. Every decision of the sequencer reads registers alone, with about one adder or comparison between two flip-flops, so that the logic meets a 10 ns cycle at the slow corner (section 8). The window difference is registered on every edge, the end of each wait is compared one cycle ahead, and the neighbour decision and the two searches are pipelined over a few cycles.
+Every output is a flip-flop output or a multiplexer of flip-flops, and reset sets each one. Apart from ref_pfd, which is the gated reference through ref_buffer, no path runs from an input port to an output port, because in d_cosim an output that followed an input at once (reg_rdata from reg_addr in the first cut) made ngspice drop register writes. The gate is the only latch. Window lengths are read from the registers while they run, so that a write shortens a wait that has already started. The nearest-code searches of pump trim step one code a cycle through an accumulator, so the logic has no multiplier. Every decision of the sequencer reads registers alone, with about one adder or comparison between two flip-flops, so that the logic meets a 10 ns cycle at the slow corner (section 8). The window difference is registered on every edge, the end of each wait is compared one cycle ahead, and the neighbour decision and the two searches are pipelined over a few cycles.
 
-Generic synthesis in yosys 0.69 (read_slang and synth, the gate and the free buffer as black boxes, no Liberty) gave 580 flip-flops, one clock gate and no latch. tests/test_rtl_synth.py repeats that run.
+Generic synthesis in yosys 0.69 (read_slang and synth, the gate and the two kit buffers as black boxes, no Liberty) gave 580 flip-flops, one clock gate and no latch. tests/test_rtl_synth.py repeats that run.
 
 2. Ports
 ========
@@ -68,7 +68,7 @@ The ports are listed in the following table. Every length is in reference cycles
      - Register read, registered on the logic's clock from the reg_addr of the cycle before
    * - ref_pfd
      - out
-     - Gated reference to pfd, the gate's output
+     - Gated reference to pfd, the gate's output through ref_buffer
    * - band[3:0]
      - out
      - Oscillator bank code (vco_core b0 to b3). Code 0 is the highest frequency, and each step adds bank capacitance.
@@ -346,7 +346,7 @@ Each case now ends at its last checked event. standby_lock and registers stop at
 8. Physical flow
 ================
 
-flow/wrap_flow.py takes wrap_ctrl from the RTL to a routed and filled sky130hd layout with the stock OpenROAD-flow-scripts of the design machine ($FLOW_HOME), read in place. flow/config.mk holds the design settings and flow/wrap_ctrl.sdc the constraints, and every run starts afresh in build/flow/run. The flow repairs and times two corners in one session from the kit's own Liberty views: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). The kit has no view at 1.71 V and 125 C, so the slow view is taken at the next lower supply. The SDC derates every cell and net delay by 5 %, early and late. OR_SEED is fixed at 7, and NUM_CORES is the machine's core count unless FLOW_CORES sets it. The script fails unless the routed netlist holds exactly one clock gate, the instantiated clock_gate of the kit's sky130_fd_sc_hd__dlclkp cell. flow/free_clock_place.tcl sets dont_touch on free_buffer before the floorplan, and flow/free_clock_cts.tcl leaves free_clk out of clock tree synthesis, which still builds the gated tree behind clock_gate. The free branch then toggles one clkbuf_2 in standby instead of a tree of clkbuf_16 (doc/failures.rst, free reference clock tree in standby).
+flow/wrap_flow.py takes wrap_ctrl from the RTL to a routed and filled sky130hd layout with the stock OpenROAD-flow-scripts of the design machine ($FLOW_HOME), read in place. flow/config.mk holds the design settings and flow/wrap_ctrl.sdc the constraints, and every run starts afresh in build/flow/run. The flow repairs and times two corners in one session from the kit's own Liberty views: slow (ss, 1.60 V, 100 C) and fast (ff, 1.95 V, -40 C). The kit has no view at 1.71 V and 125 C, so the slow view is taken at the next lower supply. The SDC derates every cell and net delay by 5 %, early and late. OR_SEED is fixed at 7, and NUM_CORES is the machine's core count unless FLOW_CORES sets it. The script fails unless the routed netlist holds exactly one clock gate, the instantiated clock_gate of the kit's sky130_fd_sc_hd__dlclkp cell. flow/free_clock_place.tcl sets dont_touch on free_buffer and ref_buffer before the floorplan, so that neither is removed or resized and port buffering leaves ref_pfd alone. flow/free_clock_cts.tcl leaves free_clk out of clock tree synthesis, which still builds the gated tree behind clock_gate, and releases ref_buffer, whose input the tree moves onto a leaf. flow/ref_buffer_cts.tcl keeps it again after the tree. The free branch then toggles one clkbuf_2 in standby instead of a tree of clkbuf_16 (doc/failures.rst, free reference clock tree in standby).
 
 The constraints are listed in the following table.
 
@@ -365,11 +365,11 @@ The constraints are listed in the following table.
    * - rst_n, standby, and the fb count into the logic's domain
      - At most 5 ns, clock latency ignored, no hold check. The Gray bits then land well inside one fb cycle of each other.
    * - ref_pfd
-     - The gated clock itself, not constrained
+     - The gated clock through ref_buffer, not constrained
 
 The bench flow prints violations, the sum of the router's last DRC count, the nets that break the antenna rule at its last check, and the final max slew, capacitance and fanout violations. It also prints setup_slack_ns and hold_slack_ns, each the worst path over both corners on the flow's extracted parasitics, and power_mw. power_mw comes from openroad's report_power on the routed netlist with the platform's typical view (tt, 1.80 V, 25 C) and the same parasitics, with both clocks at 100 MHz, the gate open and every other input toggling 0.1 times a cycle, OpenSTA's default activity, which OpenSTA propagates through the logic. Every figure fails if its report or line is missing or unreadable, and tests/test_flow.py holds the readers to report excerpts in tests/cases/.
 
-The results of one run of the bench (``signoff sim signoff/wrap.toml flow`` on the flow settings of commit b4c4c9c, two cores on a loaded machine, which wrote the committed routed netlist) are listed in the following table.
+The results of one run of the bench (``signoff sim signoff/wrap.toml flow`` run as `python3 flow/wrap_flow.py` on the flow settings of commit 015b330, two cores on an idle machine, which wrote the committed routed netlist) are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -382,22 +382,22 @@ The results of one run of the bench (``signoff sim signoff/wrap.toml flow`` on t
      - 0
      - 0
    * - setup_slack_ns
-     - 0.685 (slow), 4.512 at fast
+     - 0.7385 (slow), 4.498 at fast
      - at least 0
    * - hold_slack_ns
-     - 0.197 (fast), 0.655 at slow
+     - 0.1926 (fast), 0.642 at slow
      - at least 0
    * - power_mw
-     - 5.95
+     - 7.38
      -
    * - Cells, flip-flops, clock gate
-     - 5081, 580, 1
+     - 5009, 580, 1
      -
    * - Design area
-     - 49,225 um2, 46 % of the core
+     - 48,458 um2, 46 % of the core
      -
    * - CPU and wall time
-     - 741 s, 7.1 minutes
+     - 1390 s, 13.1 minutes
      -
 
 The worst setup path at the slow corner runs inside the neighbour decision, from the registered branch flag both_slow through the operand multiplexer and one adder to the zero and sign test that sets over. An earlier run (commit 3aee777) did all of the sequencer's arithmetic in one cycle and missed setup at the slow corner by 8.086 ns, with 1608 repair buffers and 7.4 minutes of repair. The sequencer now reads registers alone in every decision, with about one adder or comparison between flip-flops (section 1). This costs 109 flip-flops and adds a few cycles to the calibration, which runs for about 36,000 cycles (section 4). It removed most of the repair buffers, so the cell area is smaller than before.

@@ -126,7 +126,7 @@ In the standby bench at tt the routed wrap_ctrl (5081 cells, 580 flops) is parke
 
 <!-- end of results -->
 
-signoff judges the sampled static_phase_error row at tt only. Runs of pump_mismatch outside CI over 30 seeds on the schematic of commit f3df501 gave -11.5 to 20.8 ps at tt, -19.4 to 15.9 ps at ss_hot and -16.9 to 13.8 ps at ff_cold, so the row is met at every corner (static_phase_error_corners in signoff/pending). The seeds follow the device names, so the samples change whenever a device is renamed.
+The static_phase_error row is sampled over 30 seeds at tt by its locked copy and at ss_hot and ff_cold by static_phase_error_corners. In pump_mismatch ref comes from ref_clk (200 ps edges, 50 ohm) through the routed wrap_ctrl's own cells up to ref_pfd (free_buffer, clock_gate, the gated tree and ref_buffer), with the other inputs on those nets as their Liberty pin capacitance. The seeds follow the device names, so the samples change whenever a device is renamed.
 
 The flow bench runs the kit's stock OpenROAD flow on wrap_ctrl at the kit's slow (ss, 1.60 V, 100 C) and fast views with a 5 % derate, with each cell padded by one site in placement. Clock tree synthesis is told not to balance the free reference against the gated tree (doc/failures.rst, free reference clock tree in standby). The sequencer's arithmetic is split so that each cycle holds about one adder or comparison (doc/wrap_ctrl.rst section 8). The flow's own power figure at default activity (flow.power_mw) is an upper bound that locked_power does not use.
 
@@ -136,7 +136,7 @@ The model bench calibrates from a cold start with the production registers, and 
 
 The loop bench's ten transistor cycles start about 49 ps off lock, and its settling run starts 1 ns off on the codes that calibration chooses. The settling run takes fb from the fitted divider through fb_buf, the divider's own fb driver, so that the detector sees the product's fb edge (doc/failures.rst, settling run fb edge). It settles within 5 ps of pump_offset's zero-charge phase at the same control voltage. The loop's zero_charge_ps is a line through the ten cycles, extrapolated to zero charge, and reads lower than both.
 
-The detector buffers ref and fb through one identical inverter pair each, and fb_buf drives fb from the last divider stage with the reference path's inverter sizes, so both inputs arrive with the same edge (doc/failures.rst, charge law bent by fb's slow edge). pump_lock_offset is measured with ref through the loop bench's reference driver, fb from the last two divider stages and fb_buf, and icp from the bias block.
+The detector buffers ref and fb through one identical inverter pair each, whose delay grows with the edge time of its input. ref reaches it from ref_buffer, a clkbuf_16 that wrap_ctrl instantiates and the flow keeps, and fb from fb_buf, a 2/1 and 6/3 um inverter pair after the last divider stage. Their edges at the detector are 23 and 47 ps (20 to 80 %) at tt, 32 and 57 ps at ss_hot and 19 and 39 ps at ff_cold, in pump_mismatch without mismatch on the circuits of 015b330 (doc/failures.rst, reference edge from the routed logic). pump_lock_offset is measured with ref through the loop bench's reference driver, fb from the last two divider stages and fb_buf, and icp from the bias block.
 
 The pump bench runs the core's stair deck for the four bands that band search visits, applies the logic's calibration rule to those curves and gets the codes of the model bench's cold start. The transistor detector, pump, filter and bias then run in lock with the fitted oscillator on the lock band's curve. After 60 reference cycles the phase must be steady, and the control voltage's ripple over the next 20 whole cycles gives each harmonic's spur as 20 log10(K_vco V_n / (2 n f_ref)), the narrow-band FM sideband. The ripple comes from the detector and pump without device mismatch or leakage on the control node.
 
