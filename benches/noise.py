@@ -134,9 +134,8 @@ def pump_values(runs):
     """Trimmed pump's unit current, dynamic gain and reset pulse, from the
     fit's own runs."""
     charge = model_fit.charge_run(runs)
-    dc = model_fit.pump_dc(runs)
     unit = model_fit.pump_unit(runs)
-    gain, _ = fitting.charge_line(charge["phases"], charge["charges"], dc["icp"])
+    gain, _ = model_fit.pump_terms(charge, unit)
     return {"iunit": unit["icp"] / cp_wake.units(model_fit.TRIM_CODE), "pump_gain": gain,
             "reset_pulse": fitting.reset_pulse(charge["widths"])}
 

@@ -34,7 +34,7 @@ MODEL_BENCHES = {"model", "logic"}
 # wrap_top's ports, in groups, with direction and use
 PORTS = [
     (["ref"], "in", "100 MHz reference, to pfd"),
-    (["clk_out"], "out", "3.2 GHz clock from cml2cmos"),
+    (["clk_out"], "out", "3.2 GHz clock from cml2cmos, for at most 60 fF of load"),
     (["fb"], "out", "div32 output, to pfd and to the logic's fb counter"),
     (["b0", "b1", "b2", "b3"], "in", "Band code of vco_core, b0 the least bit. Code 0 is the highest frequency."),
     (["t0", "t1", "t2", "t3"], "in", "Pump trim, Icp = I_unit x (8 + t[2:0]) x (1 + t3)"),

@@ -749,6 +749,13 @@ Figures are from make model-fit and the model bench (signoff sim signoff/wrap.to
 :Fix: trim_target is 2406, from the gain of 0.856 fitted at tt (doc/wrap_ctrl.rst). The model bench gives 2.047 MHz at tt and 1.880 MHz at ff_cold.
 :Run: model bench at tt and ff_cold.
 
+13.7 Bias ratio counted twice in the pump gain
+----------------------------------------------
+
+:Cause: The fit set pump_offset's charge slope, which runs on the bias block, against Icp at code 8 from cp_codes' deck on an ideal 83 uA reference, and the model then multiplied the gain by iunit, which is taken on the bias block. The block's current ratio (Icp on the block over Icp on 83 uA at code 8 and 0.85 V) is 0.993 at tt, 0.898 at ss_hot and 1.073 at ff_cold, so the model's loop gain was about 10 % low at ss_hot and 7 % high at ff_cold. The noise bench built its loop the same way.
+:Fix: The fit and the noise bench set the charge slope against Icp of the same pump on the bias block (model/fit.py, pump_terms). A test holds the gain unchanged when the block's current is scaled by 0.898, 1.073 and 0.5. The bandwidth, phase margin, relock and stretch figures are those of the whole run after this change.
+:Run: tests/test_fit_bands.py. No bench was run for this change alone.
+
 14. Lock measurement and settling run
 =====================================
 

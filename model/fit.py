@@ -282,6 +282,15 @@ def pump_unit(runs):
             "iref": 0.5 * (values["iref_up"] + values["iref_dn"])}
 
 
+def pump_terms(charge, unit):
+    """Dynamic gain against Icp / (2 pi), and the phase of zero net charge.
+
+    pump_offset runs on the bias block, so its charge is set against Icp on
+    the same block. The model multiplies the gain by iunit, also taken on the
+    block, and so counts the block's current ratio once."""
+    return fitting.charge_line(charge["phases"], charge["charges"], unit["icp"])
+
+
 def wake_of_code(runs, code):
     return cp_wake.measure_wake(runs.folder("cp_wake", f"code{code}"), runs.header, runs.netlist,
                                 runs.vdd, codes=(code,), jobs=1)
@@ -535,7 +544,7 @@ def fit(workdir, header, netlist, vdd, log=None, bands=range(16), coarse=True):
 
     # detector and pump
     charge, dc, unit = done["pump_offset"], done["pump_dc"], done["pump_unit"]
-    gain, zero = fitting.charge_line(charge["phases"], charge["charges"], dc["icp"])
+    gain, zero = pump_terms(charge, unit)
     units = cp_wake.units(TRIM_CODE)
     result["iunit"] = unit["icp"] / units
     source["iunit"] = (f"cp at code 8 on the bias block's icp ({unit['iref'] * 1e6:.2f} uA), "
@@ -543,8 +552,8 @@ def fit(workdir, header, netlist, vdd, log=None, bands=range(16), coarse=True):
                        f"{units:g} units")
     result["pump_gain"] = gain
     source["pump_gain"] = (f"pump_offset at {charge['volts']:g} V: gain_ua_per_rad = "
-                           f"{gain * dc['icp'] / (2 * math.pi) * 1e6:.2f} against Icp/(2 pi) from "
-                           f"cp_codes icp_code8_ma = {dc['icp'] * 1e3:.4f}")
+                           f"{gain * unit['icp'] / (2 * math.pi) * 1e6:.2f} against Icp/(2 pi) from "
+                           f"cp at code 8 on the bias block's icp, Icp {unit['icp'] * 1e3:.4f} mA")
     result["zero_charge"] = zero
     source["zero_charge"] = (f"pump_offset at {charge['volts']:g} V: offset_ps_v"
                              f"{charge['volts'] * 100:.0f} = {zero * 1e12:.2f}")
@@ -553,7 +562,8 @@ def fit(workdir, header, netlist, vdd, log=None, bands=range(16), coarse=True):
                              f"mean of {len(charge['widths'])} cycles, "
                              f"{charge['widths'].min() * 1e12:.1f} to {charge['widths'].max() * 1e12:.1f} ps")
     result["vmin"], result["vmax"] = dc["vmin"], dc["vmax"]
-    source["vmin"] = f"cp_codes range_low_v at code 8 = {dc['vmin']:.4f}"
+    source["vmin"] = (f"cp_codes range_low_v at code 8 = {dc['vmin']:.4f}, on "
+                      f"{codes_bench.I_UNIT * 1e6:g} uA with Icp {dc['icp'] * 1e3:.4f} mA")
     source["vmax"] = f"cp_codes range_high_v at code 8 = {dc['vmax']:.4f}"
     force = done["force"]
     result["force_offset"] = force["plus"]

@@ -326,3 +326,37 @@ def test_table_marks_the_coarse_bands():
     text = fit.table(result)
     assert text.count("(coarse stair)") == 2
     assert text.count("vco kvco_b") == 14
+
+
+# ----------------------------------------------------------------------------
+# Pump gain from one reference
+# ----------------------------------------------------------------------------
+
+PUMP_PHASES = np.array([-30, -10, 10, 30]) * 1e-12
+
+
+def pump_runs(scale):
+    """pump_offset's charges and cp's Icp on the bias block, with the bias
+    block's current scaled."""
+    icp = 1.33e-3 * scale
+    charge = {"phases": PUMP_PHASES, "charges": 0.8 * icp * (PUMP_PHASES - 4e-12)}
+    return charge, {"icp": icp, "iref": 83e-6 * scale}
+
+
+def test_pump_gain_known_answer():
+    gain, zero = fit.pump_terms(*pump_runs(1.0))
+    assert gain == pytest.approx(0.8)
+    assert zero == pytest.approx(4e-12)
+
+
+@pytest.mark.parametrize("scale", [0.898, 1.073, 0.5])
+def test_pump_gain_does_not_follow_the_reference_current(scale):
+    gain, zero = fit.pump_terms(*pump_runs(scale))
+    assert gain == pytest.approx(fit.pump_terms(*pump_runs(1.0))[0], rel=1e-9)
+    assert zero == pytest.approx(4e-12)
+
+
+def test_pump_gain_follows_the_charge_alone():
+    charge, unit = pump_runs(1.0)
+    charge["charges"] = 2 * charge["charges"]
+    assert fit.pump_terms(charge, unit)[0] == pytest.approx(1.6)
