@@ -752,9 +752,9 @@ Figures are from make model-fit and the model bench (signoff sim signoff/wrap.to
 13.7 Bias ratio counted twice in the pump gain
 ----------------------------------------------
 
-:Cause: The fit set pump_offset's charge slope, which runs on the bias block, against Icp at code 8 from cp_codes' deck on an ideal 83 uA reference, and the model then multiplied the gain by iunit, which is taken on the bias block. The block's current ratio (Icp on the block over Icp on 83 uA at code 8 and 0.85 V) is 0.993 at tt, 0.898 at ss_hot and 1.073 at ff_cold, so the model's loop gain was about 10 % low at ss_hot and 7 % high at ff_cold. The noise bench built its loop the same way.
-:Fix: The fit and the noise bench set the charge slope against Icp of the same pump on the bias block (model/fit.py, pump_terms). A test holds the gain unchanged when the block's current is scaled by 0.898, 1.073 and 0.5. The bandwidth, phase margin, relock and stretch figures are those of the whole run after this change.
-:Run: tests/test_fit_bands.py. No bench was run for this change alone.
+:Cause: The fit set pump_offset's charge slope, which runs on the bias block, against Icp at code 8 from cp_codes' deck on an ideal 83 uA reference, and the model then multiplied the gain by iunit, which is taken on the bias block. The block's current ratio (Icp on the block over Icp on 83 uA at code 8 and 0.8 V) is 0.993 at tt, 0.898 at ss_hot and 1.074 at ff_cold in the fit of the whole run of fd9ee20, so the model's loop gain was about 10 % low at ss_hot and 7 % high at ff_cold. The noise bench built its loop the same way.
+:Fix: The fit and the noise bench set the charge slope against Icp of the same pump on the bias block (model/fit.py, pump_terms). A test holds the gain unchanged when the block's current is scaled by 0.898, 1.073 and 0.5. In the whole run of fd9ee20 the bandwidth reads 2.079, 1.808 and 2.061 MHz at tt, ss_hot and ff_cold (was 2.065, 1.640 and 2.199 MHz), so bandwidth_stretch is met at ss_hot by 0.008 MHz, the phase margin is 62.8 deg at worst and relock 2.31 us at worst.
+:Run: tests/test_fit_bands.py, and the whole `.ci/run` of fd9ee20 in a fresh clone. No bench was run for this change alone.
 
 14. Lock measurement and settling run
 =====================================

@@ -23,7 +23,7 @@ The signal path is shown below. Every block is one SPICE subcircuit in circuits/
 
 <!-- results: written by design/datasheet.py from a sign-off run; run it again in place of editing -->
 
-The results of this section come from one whole run of `signoff run signoff/wrap.toml` at commit b82b36c (2026-12-24), which finished at 2026-12-24 01:42 UTC with SIGNOFF PASS and caught 4 of its 4 planted faults. The run of signoff/vco_core.toml beside it, at the same commit, ended with SIGNOFF PASS and caught 1 of its 1 planted fault. The source column names the netlists that a row was measured on. model is the loop model fitted at the same corner to the block benches, schematic means the blocks' SPICE netlists, extracted means the drawn vco_core with its capacitance-only extraction, and routed logic is the flow's routed wrap_ctrl. Each worst figure is followed by the worst figure at each other corner, or by the range of a row measured at one corner.
+The results of this section come from one whole run of `signoff run signoff/wrap.toml` at commit fd9ee20 (2026-12-24), which finished at 2026-12-24 12:22 UTC with SIGNOFF PASS and caught 4 of its 4 planted faults. The run of signoff/vco_core.toml beside it, at the same commit, ended with SIGNOFF PASS and caught 1 of its 1 planted fault. The source column names the netlists that a row was measured on. model is the loop model fitted at the same corner to the block benches, schematic means the blocks' SPICE netlists, extracted means the drawn vco_core with its capacitance-only extraction, and routed logic is the flow's routed wrap_ctrl. Each worst figure is followed by the worst figure at each other corner, or by the range of a row measured at one corner.
 
 The rows of the specification are listed in the following table.
 
@@ -35,29 +35,29 @@ The rows of the specification are listed in the following table.
 | tail_margin | at least 2 | 2.0322 (4.3637 at tt, 9.7208 at ff_cold) | ss_hot | schematic, vco_core extracted | vco_design |
 | kbm_frequency | at most 1 % | 0.2677 % (0.2326 at tt, 0.0743 at ss_hot) | ff_cold | schematic, vco_core extracted | vco_design |
 | kbm_amplitude | at most 15 % | 11.912 % (11.472 at ss_hot, 9.7633 at ff_cold) | tt | schematic, vco_core extracted | vco_design |
-| bandwidth | at least 1.6, at most 2.4 MHz | 1.6397 MHz (2.065 at tt, 2.1994 at ff_cold) | ss_hot | model | model |
-| bandwidth_stretch | at least 1.8, at most 2.2 MHz | 1.6397 MHz (2.065 at tt, 2.1994 at ff_cold) | ss_hot | model | model |
-| phase_margin | at least 55 deg | 63.615 deg (63.956 at tt, 64.508 at ff_cold) | ss_hot | model | model |
+| bandwidth | at least 1.6, at most 2.4 MHz | 1.8084 MHz (2.0786 at tt, 2.0608 at ff_cold) | ss_hot | model | model |
+| bandwidth_stretch | at least 1.8, at most 2.2 MHz | 1.8084 MHz (2.0786 at tt, 2.0608 at ff_cold) | ss_hot | model | model |
+| phase_margin | at least 55 deg | 62.848 deg (63.92 at tt, 64.467 at ff_cold) | ss_hot | model | model |
 | cold_start_vctrl | at least 0.4, at most 1.3 V | 0.96386 V (0.83587 at tt, 0.88404 at ss_hot) | ff_cold | model | model |
-| relock | at most 3 us | 2.337 us (2.3135 at tt, 2.0888 at ff_cold) | ss_hot | model | model |
+| relock | at most 3 us | 2.3095 us (2.2785 at ss_hot, 2.0895 at ff_cold) | tt | model | model |
 | lock_typical | at least 1 | 1 | tt | schematic, vco_core extracted | loop |
 | lock_corners | at least 1 | 1 (1 at ss_hot, 1 at ff_cold) | tt | schematic, vco_core extracted | loop |
 | settle | at most 25 ps | 3.74 ps (0.54 at ss_hot, 1.7 at ff_cold) | tt | schematic, vco_core extracted | loop |
-| model_agreement | at most 20 % | 4.22 % (2.61 at tt, 4 at ss_hot) | ff_cold | schematic, vco_core extracted | loop |
-| locked_power | at most 36 mW | 18.753 mW | tt | schematic, vco_core extracted | loop |
-| standby_current | at most 50 uA | 23.867 uA | tt | schematic, vco_core extracted | standby |
+| model_agreement | at most 20 % | 2.67 % (2.54 at tt, 2.6 at ff_cold) | ss_hot | schematic, vco_core extracted | loop |
+| locked_power | at most 36 mW | 18.796 mW | tt | schematic, vco_core extracted | loop |
+| standby_current | at most 50 uA | 23.866 uA | tt | schematic, vco_core extracted | standby |
 | reference_spur | at most -40 dBc | -77.948 dBc (-78.981 at tt, -81.239 at ss_hot) | ff_cold | schematic, vco_core extracted | pump |
-| static_phase_error | at least -25, at most 25 ps | 19.703 ps (-11.619 to 19.703) | tt, 3sigma of 30 samples | schematic | pump_mismatch |
-| jitter | at most 1.5 ps | 0.93568 ps (0.73738 at tt, 0.65947 at ss_hot) | ff_cold | schematic, vco_core extracted | noise |
-| jitter_stretch | at most 1.2 ps | 0.93568 ps (0.73738 at tt, 0.65947 at ss_hot) | ff_cold | schematic, vco_core extracted | noise |
+| static_phase_error | at least -25, at most 25 ps | 18.637 ps (-12.305 to 18.637) | tt, 3sigma of 30 samples | schematic | pump_mismatch |
+| jitter | at most 1.5 ps | 0.98251 ps (0.73413 at tt, 0.62406 at ss_hot) | ff_cold | schematic, vco_core extracted | noise |
+| jitter_stretch | at most 1.2 ps | 0.98251 ps (0.73413 at tt, 0.62406 at ss_hot) | ff_cold | schematic, vco_core extracted | noise |
 | logic_bench | at most 0 | 0 | tt | model | logic |
 | logic_cases | at least 7 | 29 | tt | model | logic |
 | logic_reset | at most 0 | 0 | tt | model | logic |
 | flow_violations | at most 0 | 0 | tt | routed logic | flow |
-| flow_setup | at least 0 ns | 0.6848 ns | tt | routed logic | flow |
-| flow_hold | at least 0 ns | 0.1973 ns | tt | routed logic | flow |
+| flow_setup | at least 0 ns | 0.7385 ns | tt | routed logic | flow |
+| flow_hold | at least 0 ns | 0.1926 ns | tt | routed logic | flow |
 
-The stretch rows gate nothing. bandwidth_stretch (at least 1.8, at most 2.2 MHz) is missed with 1.6397 MHz at ss_hot, and jitter_stretch (at most 1.2 ps) is met with 0.93568 ps at ff_cold. Every row that gates the run is met.
+The stretch rows gate nothing. bandwidth_stretch (at least 1.8, at most 2.2 MHz) is met with 1.8084 MHz at ss_hot, and jitter_stretch (at most 1.2 ps) is met with 0.98251 ps at ff_cold. Every row that gates the run is met.
 
 The project's own rows guard single blocks. They are listed in the following table, from the same run.
 
@@ -74,6 +74,7 @@ The project's own rows guard single blocks. They are listed in the following tab
 | pump_temperature_drift | at least -5, at most 5 % | -3.3241 % (-2.457 at tt, -1.5958 at ss_hot) | ff_cold | schematic | trim_drift |
 | ivco_wake | at most 1 % | 0.35175 % (0.28009 at tt, 0.16114 at ff_cold) | ss_hot | schematic | bias_wake |
 | vvar_settle | at most 327 us | 243.7 us (188.48 at tt, 144.84 at ff_cold) | ss_hot | schematic | vvar_settle |
+| static_phase_error_corners | at least -25, at most 25 ps | -22.069 ps (-13.349 at ff_cold) | ss_hot, 3sigma of 30 samples | schematic | pump_mismatch |
 | pump_lock_offset | at least -15, at most 15 ps | 12.958 ps (-10.918 at ss_hot, -9.6857 at ff_cold) | tt | schematic | pump_offset |
 | pump_charge_gain | at least 0.5 | 0.82007 (0.84133 at ss_hot, 0.82644 at ff_cold) | tt | schematic | pump_offset |
 | band_overlap_lock | at least 30 % | 55.769 % (61.991 at tt, 64.506 at ff_cold) | ss_hot | schematic, vco_core extracted | vco |
@@ -90,14 +91,14 @@ The figures of the command benches that the text below quotes are listed in the 
 | Preset tap | none | model | 7 | 8 | 9 |
 | Control voltage at lock | V | model | 0.83587 | 0.88404 | 0.96386 |
 | Oscillator gain at lock | MHz/V | model | 143.93 | 131.54 | 119.39 |
-| Bandwidth with lock forced to the window's top | MHz | model | 1.2606 | 1.1428 | 1.4148 |
+| Bandwidth with lock forced to the window's top | MHz | model | 1.2689 | 1.2619 | 1.3289 |
 | Analog supply power over ten locked cycles | mW | loop | 15.933 | 14.884 | 17.355 |
 | Settled phase of the settling run | ps | loop | 3.48 | 0.45 | -1.18 |
 | Settled phase of the model | ps | loop | 4.5 | -1.1 | -1.27 |
 | Zero-charge phase of the ten transistor cycles | ps | loop | -4.83 | -5.2 | -23.47 |
 | Control voltage ripple at the reference frequency | mV | pump | 0.15626 | 0.13184 | 0.21216 |
 | Phase in lock after 60 reference cycles | ps | pump | 0.85664 | -2.9941 | -3.8971 |
-| Routed logic power at default activity | mW | flow | 5.9465 | not run | not run |
+| Routed logic power at default activity | mW | flow | 7.3817 | not run | not run |
 | Impulse sensitivity, first harmonic (c1) | none | noise | 0.98148 | 0.9855 | 1.0913 |
 | Impulse sensitivity, mean (c0) | none | noise | -0.051477 | -0.062662 | -0.045449 |
 | Impulse sensitivity, rms (Gamma_rms) | none | noise | 0.69496 | 0.69829 | 0.77254 |
@@ -106,23 +107,23 @@ The noise bench's shares of the jitter from 10 kHz to 50 MHz are listed in the f
 
 | Source | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| oscillator (pair, coil, bank and tail mirror) | 0.6 ps | 0.543 ps | 0.242 ps | 0.807 ps |
-| pump and detector | 0.5 ps | 0.255 ps | 0.366 ps | 0.166 ps |
-| filter resistors | 0.25 ps | 0.052 ps | 0.067 ps | 0.034 ps |
-| bias block and varactor taps | 0.3 ps | 0.421 ps | 0.482 ps | 0.433 ps |
-| divider and buffer | 0.2 ps | 0.065 ps | 0.074 ps | 0.089 ps |
-| total | 0.9 ps | 0.737 ps | 0.659 ps | 0.936 ps |
+| oscillator (pair, coil, bank and tail mirror) | 0.6 ps | 0.540 ps | 0.227 ps | 0.849 ps |
+| pump and detector | 0.5 ps | 0.254 ps | 0.345 ps | 0.173 ps |
+| filter resistors | 0.25 ps | 0.051 ps | 0.063 ps | 0.035 ps |
+| bias block and varactor taps | 0.3 ps | 0.419 ps | 0.457 ps | 0.454 ps |
+| divider and buffer | 0.2 ps | 0.065 ps | 0.077 ps | 0.087 ps |
+| total | 0.9 ps | 0.734 ps | 0.624 ps | 0.983 ps |
 
-In the standby bench at tt the routed wrap_ctrl (5081 cells, 580 flops) is parked with band 7, trim 8 and tap 7. Its 6 cells that the free reference moves run as routed, and the others are solved in 436 groups. The current is averaged over 16 reference cycles after 4. Its shares are listed in the following table against their budgets.
+In the standby bench at tt the routed wrap_ctrl (5009 cells, 580 flops) is parked with band 7, trim 8 and tap 7. Its 6 cells that the free reference moves run as routed, and the others are solved in 413 groups. The current is averaged over 16 reference cycles after 4. Its shares are listed in the following table against their budgets.
 
 | Share | Figure | Budget |
 |---|---|---|
 | bias (core and bandgap) | 9.491 uA | 14 uA |
 | pump with the preset ladder on hold | 5.003 uA | 5 uA |
 | varactor ladder | 2.499 uA | 2.5 uA |
-| logic | 6.857 uA | 8 uA |
+| logic | 6.856 uA | 8 uA |
 | other analog leakage | 0.018 uA | 10 uA |
-| total | 23.867 uA | 39.5 uA |
+| total | 23.866 uA | 39.5 uA |
 
 <!-- end of results -->
 
@@ -253,7 +254,7 @@ The project needs the sign-off command `signoff`, which is installed on the desi
 
 ### 4.1 Run time
 
-doc/ci_times.rst gives each bench's time at each corner and each fault's rerun from the fresh-clone CI run of b82b36c, written by design/ci_times.py from the run folder (`python3 design/ci_times.py build/signoff/wrap`). Every command bench writes its CPU and wall time into its run folder. In that run make test took 35.4 minutes (2124 s) on an idle 8-core machine, against a target of 50. The spec check took 28.2 minutes and ran 211 core-minutes of command benches, so it is bound by the machine's cores rather than by one bench. Every transient deck runs on KLU except where a deck runs .noise or where KLU was slower, and the logic's routing and the model decks' Newton iterations were made cheaper (doc/failures.rst section 20). The loop bench takes 64 core-minutes over its three corners and ran 16.8 to 20.0 minutes at each corner beside the other benches, its settling part the longest. The faults took 7.1 minutes, led by the model bench's three corners for rrep_half_length.
+doc/ci_times.rst gives each bench's time at each corner and each fault's rerun from the fresh-clone CI run of fd9ee20, written by design/ci_times.py from the run folder (`python3 design/ci_times.py build/signoff/wrap`). Every command bench writes its CPU and wall time into its run folder. In that run make test took 98.7 minutes (5922 s) on an 8-core machine, against a target of 50, so the run time is open (ci_time in signoff/pending). The command benches took 618 core-minutes, where the run of b82b36c took 211, because every bench took about 2.5 times its earlier CPU on the machine that day and pump_mismatch, with the routed reference path and its two sampled corners, took 115. Every transient deck runs on KLU except where a deck runs .noise or where KLU was slower (doc/failures.rst section 20).
 
 ## 5. Layout of the project
 
